@@ -1,0 +1,44 @@
+from dataclasses import dataclass, field
+
+N_WIDTH = 1.10
+P_WIDTH = 2.60
+
+
+@dataclass(frozen=True)
+class Stage:
+    fingers: int
+    n_width: float = N_WIDTH
+    p_width: float = P_WIDTH
+
+
+@dataclass(frozen=True)
+class Recipe:
+    name: str
+    kind: str
+    ports: tuple
+    function: dict = field(default_factory=dict)
+    stages: tuple = ()
+    sites: int = 0
+    path: str = "flexcell"
+
+
+CELLS = (
+    Recipe("hvinv_1", "chain", ("A", "Y", "VDD", "VSS"), {"Y": "!A"}, (Stage(1),)),
+    Recipe("hvinv_4", "chain", ("A", "Y", "VDD", "VSS"), {"Y": "!A"}, (Stage(4),)),
+    Recipe("hvbuf_4", "chain", ("A", "X", "VDD", "VSS"), {"X": "A"}, (Stage(1), Stage(4))),
+    Recipe("hvtap", "tap", ("VDD", "VSS"), sites=2),
+    Recipe("hvtie", "tie", ("HI", "LO", "VDD", "VSS"), {"HI": "1", "LO": "0"},
+           (Stage(1, 1.00, 1.00),)),
+    Recipe("hvfill_1", "fill", ("VDD", "VSS"), sites=1),
+)
+
+PLANNED = (
+    "hvinv_2", "hvinv_8", "hvbuf_2", "hvbuf_8", "hvclkbuf_4", "hvfill_2",
+)
+
+BY_NAME = {recipe.name: recipe for recipe in CELLS}
+
+
+def widest():
+    stages = [stage for recipe in CELLS for stage in recipe.stages]
+    return max(s.n_width for s in stages), max(s.p_width for s in stages)

@@ -1,0 +1,308 @@
+import klayout.db as kdb
+
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "pSD": (14, 0),
+    "NWell": (31, 0),
+    "ThickGateOx": (44, 0),
+    "prBoundary": (189, 4),
+}
+DBU = 0.001
+RAILS = {"VSS": "bottom", "VDD": "top"}
+
+
+def nm(value):
+    return int(round(value / DBU))
+
+
+class Canvas:
+    def __init__(self, template, name, sites):
+        self.t = template
+        self.name = name
+        self.width = round(sites * template.site_width, 4)
+        self.layout = kdb.Layout()
+        self.layout.dbu = DBU
+        self.cell = self.layout.create_cell(name)
+        self.layers = {key: self.layout.layer(*number) for key, number in LAYERS.items()}
+        self.nets = {}
+
+    def box(self, layer, left, bottom, right, top, net=None):
+        shape = kdb.Box(nm(left), nm(bottom), nm(right), nm(top))
+        self.cell.shapes(self.layers[layer]).insert(shape)
+        if layer == "Metal1" and net:
+            self.nets.setdefault(net, kdb.Region()).insert(shape)
+
+    def column_x(self, column):
+        return self.t.site_width / 2 + column * self.t.column_pitch
+
+    # row frame
+    def frame(self, implants=True):
+        t, w, h = self.t, self.width, self.t.height
+        self.box("prBoundary", 0, 0, w, h)
+        self.box("Metal1", 0, 0, w, t.rail_width, "VSS")
+        self.box("Metal1", 0, h - t.rail_width, w, h, "VDD")
+        self.box("NWell", -t.nwell_side, t.well_edge, w + t.nwell_side, t.nwell_top)
+        margin = t.oxide_margin
+        self.box("ThickGateOx", -margin, -margin, w + margin, h + margin)
+        if implants:
+            side = t.implant_side
+            self.box("pSD", -side, 0, w + side, t.implant_tie)
+            self.box("pSD", -side, t.well_edge, w + side, t.implant_top)
+
+    def ties(self):
+        t, w, h = self.t, self.width, self.t.height
+        low, high = t.tie_low, t.tie_low + t.tie_height
+        self.box("Activ", low, low, w - low, high)
+        self.box("Activ", low, h - high, w - low, h - low)
+        for x in self.contact_row(low, w - low):
+            self.contact(x, (low + high) / 2)
+            self.contact(x, h - (low + high) / 2)
+
+    def contact_row(self, left, right):
+        t = self.t
+        span = right - left - 2 * t.contact_enclosure
+        count = int((span - t.contact + 1e-9) // t.contact_pitch) + 1
+        if count < 1:
+            raise ValueError(f"{self.name}: no room for a contact between {left} and {right}")
+        used = (count - 1) * t.contact_pitch
+        first = (left + right) / 2 - used / 2
+        return [round(first + i * t.contact_pitch, 4) for i in range(count)]
+
+    def contact(self, x, y):
+        half = self.t.contact / 2
+        self.box("Cont", x - half, y - half, x + half, y + half)
+
+    def label(self, net, x, y):
+        text = kdb.Text(net, kdb.Trans(nm(x), nm(y)))
+        self.cell.shapes(self.layers["Metal1.text"]).insert(text)
+
+    def pins(self, ports):
+        t, w, h = self.t, self.width, self.t.height
+        for net in ports:
+            region = self.nets.get(net)
+            if region is None or region.is_empty():
+                raise ValueError(f"{self.name}: port {net} has no Metal1")
+            self.cell.shapes(self.layers["Metal1.pin"]).insert(region.merged())
+            if net not in RAILS:
+                boxes = [polygon.bbox() for polygon in region.merged().decompose_trapezoids_to_region().each()]
+                largest = max(boxes, key=lambda box: box.height() * box.width())
+                centre = largest.center()
+                self.label(net, centre.x * DBU, centre.y * DBU)
+        self.label("VSS", w / 2, t.rail_width / 2)
+        self.label("VDD", w / 2, h - t.rail_width / 2)
+
+    def write(self, path):
+        self.layout.write(str(path))
+
+
+class Row:
+    """Columns of a one-row cell: diffusion columns carry an n-side and a p-side net, gate columns an n-side
+    and a p-side gate net."""
+
+    def __init__(self, canvas, n_width, p_width):
+        self.c = canvas
+        self.t = canvas.t
+        self.n_low = round(self.t.n_top - n_width, 4)
+        self.p_high = round(self.t.p_bottom + p_width, 4)
+        if self.n_low < self.t.n_bottom - 1e-9 or self.p_high > self.t.p_top + 1e-9:
+            raise ValueError(f"{canvas.name}: a finger does not fit the template")
+        self.columns = []
+
+    @property
+    def band_low(self):
+        return self.t.n_top + self.t.band_offset
+
+    @property
+    def band_high(self):
+        return self.t.p_bottom - self.t.band_offset
+
+    def add_island(self, columns):
+        start = len(self.columns)
+        for index, column in enumerate(columns):
+            kind = column[0]
+            end = 0
+            if kind == "sd" and index == 0:
+                end = 1
+            elif kind == "sd" and index == len(columns) - 1:
+                end = -1
+            self.columns.append((kind, column[1], column[2], end, start))
+        return start
+
+    def draw(self):
+        t, c = self.t, self.c
+        islands = {}
+        for number, (kind, net_n, net_p, end, start) in enumerate(self.columns):
+            islands.setdefault(start, []).append(number)
+        for members in islands.values():
+            left = c.column_x(members[0]) + t.end_nudge - t.contact / 2 - t.contact_enclosure
+            right = c.column_x(members[-1]) - t.end_nudge + t.contact / 2 + t.contact_enclosure
+            c.box("Activ", left, self.n_low, right, t.n_top)
+            c.box("Activ", left, t.p_bottom, right, self.p_high)
+        for number, (kind, net_n, net_p, end, start) in enumerate(self.columns):
+            if kind == "sd":
+                self.diffusion_column(number, net_n, net_p, end)
+            else:
+                self.gate_column(number, net_n, net_p)
+
+    def contact_column(self, x, low, high):
+        t = self.t
+        span = high - low - 2 * t.contact_enclosure
+        count = int((span - t.contact + 1e-9) // t.contact_pitch) + 1
+        used = (count - 1) * t.contact_pitch
+        first = (low + high) / 2 - used / 2
+        ys = [round(first + i * t.contact_pitch, 4) for i in range(count)]
+        for y in ys:
+            self.c.contact(x, y)
+        return ys[0] - t.contact / 2 - t.metal_endcap, ys[-1] + t.contact / 2 + t.metal_endcap
+
+    def diffusion_column(self, number, net_n, net_p, end):
+        t, c = self.t, self.c
+        x = c.column_x(number)
+        contact_x = x + end * t.end_nudge
+        n_low, n_high = self.contact_column(contact_x, self.n_low, t.n_top)
+        p_low, p_high = self.contact_column(contact_x, t.p_bottom, self.p_high)
+        half = t.strap_width / 2
+        if net_n == "VSS":
+            c.box("Metal1", x - half, t.rail_width / 2, x + half, n_high, "VSS")
+        if net_p == "VDD":
+            c.box("Metal1", x - half, p_low, x + half, t.height - t.rail_width / 2, "VDD")
+        if net_n == net_p:
+            c.box("Metal1", x - half, n_low, x + half, p_high, net_n)
+            return
+        run = t.run_width / 2
+        if net_n != "VSS":
+            c.box("Metal1", x - half, n_low, x + half, self.band_high + run, net_n)
+        if net_p != "VDD":
+            c.box("Metal1", x - half, self.band_low - run, x + half, p_high, net_p)
+
+    def gate_column(self, number, net_n, net_p):
+        t, c = self.t, self.c
+        x = c.column_x(number)
+        half = t.gate_length / 2
+        low = self.n_low - t.gate_endcap
+        high = self.p_high + t.gate_endcap
+        if net_n == net_p:
+            c.box("GatPoly", x - half, low, x + half, high)
+        else:
+            pad = t.poly_pad / 2
+            c.box("GatPoly", x - half, low, x + half, self.band_low + pad)
+            c.box("GatPoly", x - half, self.band_high - pad, x + half, high)
+
+    def gate_contact(self, number, band, net):
+        t, c = self.t, self.c
+        x = c.column_x(number)
+        y = self.band_low if band == "low" else self.band_high
+        c.contact(x, y)
+        pad = t.contact / 2 + t.metal_endcap
+        c.box("Metal1", x - pad, y - pad, x + pad, y + pad, net)
+
+    def poly_bar(self, first, last, band):
+        t, c = self.t, self.c
+        y = self.band_low if band == "low" else self.band_high
+        half = t.gate_length / 2
+        c.box("GatPoly", c.column_x(first) - half, y - t.poly_pad / 2, c.column_x(last) + half, y + t.poly_pad / 2)
+
+    def run(self, first, last, band, net, to_contact=False):
+        t, c = self.t, self.c
+        y = self.band_low if band == "low" else self.band_high
+        half = t.run_width / 2
+        reach = t.contact / 2 + t.metal_endcap if to_contact else t.strap_width / 2
+        c.box("Metal1", c.column_x(first) - t.strap_width / 2, y - half, c.column_x(last) + reach, y + half, net)
+
+    def input_strip(self, number, net):
+        t, c = self.t, self.c
+        x = c.column_x(number)
+        half = t.strap_width / 2
+        top = self.p_high - t.contact_enclosure + t.metal_endcap
+        c.box("Metal1", x - half, self.band_low - t.run_width / 2, x + half, top, net)
+
+
+def chain(template, recipe):
+    """Inverter stages in a row; a stage of f fingers takes the columns S G D G S ..."""
+    ports = recipe.ports
+    nets = [ports[0]] + [f"n{i}" for i in range(1, len(recipe.stages))] + [ports[1]]
+    islands = []
+    for index, stage in enumerate(recipe.stages):
+        columns = []
+        for finger in range(stage.fingers):
+            side = ("sd", "VSS", "VDD") if finger % 2 == 0 else ("sd", nets[index + 1], nets[index + 1])
+            columns += [side, ("gate", nets[index], nets[index])]
+        last = ("sd", "VSS", "VDD") if stage.fingers % 2 == 0 else ("sd", nets[index + 1], nets[index + 1])
+        columns.append(last)
+
+        # two sources side by side share one diffusion column
+        if islands and islands[-1][-1] == columns[0]:
+            islands[-1] += columns[1:]
+        else:
+            islands.append(columns)
+    canvas = Canvas(template, recipe.name, sum(len(columns) for columns in islands))
+    canvas.frame()
+    canvas.ties()
+    row = Row(canvas, max(s.n_width for s in recipe.stages), max(s.p_width for s in recipe.stages))
+    for columns in islands:
+        row.add_island(columns)
+    row.draw()
+
+    # gate bars, contacts and the runs between stages
+    for index, stage in enumerate(recipe.stages):
+        gates = [n for n, col in enumerate(row.columns) if col[0] == "gate" and col[1] == nets[index]]
+        drains = [n for n, col in enumerate(row.columns) if col[0] == "sd" and col[1] == nets[index + 1]]
+        if len(gates) > 1:
+            row.poly_bar(gates[0], gates[-1], "low")
+        if index == 0:
+            row.gate_contact(gates[0], "low", nets[0])
+            row.input_strip(gates[0], nets[0])
+        else:
+            row.gate_contact(gates[0], "low", nets[index])
+        if index + 1 < len(recipe.stages):
+            following = [n for n, col in enumerate(row.columns) if col[0] == "gate" and col[1] == nets[index + 1]]
+            row.run(drains[0], following[0], "low", nets[index + 1], to_contact=True)
+        elif len(drains) > 1:
+            row.run(drains[0], drains[-1], "high", nets[index + 1])
+    canvas.pins(ports)
+    return canvas
+
+
+def tie(template, recipe):
+    stage = recipe.stages[0]
+    canvas = Canvas(template, recipe.name, 3)
+    canvas.frame()
+    canvas.ties()
+    row = Row(canvas, stage.n_width, stage.p_width)
+    row.add_island([("sd", "LO", "VDD"), ("gate", "HI", "LO"), ("sd", "VSS", "HI")])
+    row.draw()
+    row.gate_contact(1, "low", "HI")
+    row.gate_contact(1, "high", "LO")
+    row.run(1, 2, "low", "HI")
+    row.run(0, 1, "high", "LO", to_contact=True)
+    canvas.pins(recipe.ports)
+    return canvas
+
+
+def tap(template, recipe):
+    canvas = Canvas(template, recipe.name, recipe.sites)
+    canvas.frame()
+    canvas.ties()
+    canvas.pins(recipe.ports)
+    return canvas
+
+
+def fill(template, recipe):
+    canvas = Canvas(template, recipe.name, recipe.sites)
+    canvas.frame(implants=False)
+    canvas.pins(recipe.ports)
+    return canvas
+
+
+DRAWERS = {"chain": chain, "tie": tie, "tap": tap, "fill": fill}
+
+
+def draw(template, recipe, path):
+    canvas = DRAWERS[recipe.kind](template, recipe)
+    canvas.write(path)
+    return canvas

@@ -1,0 +1,3 @@
+.SUBCKT hvtap VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS

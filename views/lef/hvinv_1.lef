@@ -1,0 +1,54 @@
+# LEF written by `python -m andrive.build`; do not edit.
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO hvinv_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN hvinv_1 0 0 ;
+  SIZE 1.44 BY 6.72 ;
+  SYMMETRY X Y ;
+  SITE hvsite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.6650 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.59 2.065 0.85 2.325 ;
+        RECT 0.62 2.325 0.82 5.755 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 1.4430 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.1 0.915 1.3 5.625 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.14 3.325 0.34 6.085 ;
+        RECT 0 6.085 1.44 6.72 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 0 1.44 0.635 ;
+        RECT 0.14 0.635 0.34 1.855 ;
+    END
+  END VSS
+END hvinv_1
+
+END LIBRARY

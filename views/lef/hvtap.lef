@@ -1,0 +1,33 @@
+# LEF written by `python -m andrive.build`; do not edit.
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO hvtap
+  CLASS CORE WELLTAP ;
+  ORIGIN 0 0 ;
+  FOREIGN hvtap 0 0 ;
+  SIZE 0.96 BY 6.72 ;
+  SYMMETRY X Y ;
+  SITE hvsite ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 6.085 0.96 6.72 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 0 0.96 0.635 ;
+    END
+  END VSS
+END hvtap
+
+END LIBRARY

@@ -1,0 +1,60 @@
+# LEF written by `python -m andrive.build`; do not edit.
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO hvtie
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN hvtie 0 0 ;
+  SIZE 1.44 BY 6.72 ;
+  SYMMETRY X Y ;
+  SITE hvsite ;
+  PIN HI
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.4500 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.3900 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.59 2.065 0.85 2.295 ;
+        RECT 0.85 2.095 1.3 2.295 ;
+        RECT 0.59 2.295 0.85 2.325 ;
+        RECT 1.1 2.295 1.3 4.145 ;
+    END
+  END HI
+  PIN LO
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.4500 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.3900 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.14 0.965 0.34 2.815 ;
+        RECT 0.59 2.785 0.85 3.045 ;
+        RECT 0.14 2.815 0.59 3.015 ;
+    END
+  END LO
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.14 3.205 0.34 6.085 ;
+        RECT 0 6.085 1.44 6.72 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 0 1.44 0.635 ;
+        RECT 1.1 0.635 1.3 1.905 ;
+    END
+  END VSS
+END hvtie
+
+END LIBRARY

@@ -1,0 +1,5 @@
+// Verilog model written by `python -m andrive.build`; do not edit.
+`timescale 1ns/1ps
+
+module hvtap ();
+endmodule

@@ -1,9 +1,12 @@
 import argparse
 import shutil
+import tempfile
 import sys
 from pathlib import Path
 
-from andrive import catalogue, draw, lef, template, verilog
+import klayout.db as kdb
+
+from andrive import catalogue, document, draw, lef, provenance, template, verilog
 
 CLASSES = {"tap": "CORE WELLTAP", "fill": "CORE SPACER", "chain": "CORE", "tie": "CORE TIEHIGH"}
 DIRECTIONS = {"A": "INPUT", "Y": "OUTPUT", "X": "OUTPUT", "HI": "OUTPUT", "LO": "OUTPUT",
@@ -21,6 +24,16 @@ def layouts(row, names, out):
         draw.draw(row, recipe, out / "gds" / f"{name}.gds")
 
 
+def same_layout(first, second):
+    layouts = []
+    for path in (first, second):
+        layout = kdb.Layout()
+        layout.read(str(path))
+        layouts.append(layout)
+    difference = kdb.LayoutDiff()
+    return difference.compare(layouts[0], layouts[1], kdb.LayoutDiff.SmartCellMapping)
+
+
 def views(row, names, out):
     (out / "lef").mkdir(parents=True, exist_ok=True)
     (out / "verilog").mkdir(parents=True, exist_ok=True)
@@ -34,26 +47,59 @@ def views(row, names, out):
     (out / "lef" / "hvsite.lef").write_text(lef.site_text(row, header("LEF")))
 
 
+def documents(row, out):
+    (out / "doc").mkdir(parents=True, exist_ok=True)
+    sizes = {}
+    for recipe in catalogue.CELLS:
+        path = out / "lef" / f"{recipe.name}.lef"
+        if not path.is_file():
+            raise FileNotFoundError(f"{path} is needed for the cell table")
+        size = [line.split() for line in path.read_text().splitlines() if line.strip().startswith("SIZE")][0]
+        sizes[recipe.name] = (float(size[1]), float(size[3]))
+    text = document.template_rst(row, sizes, document.c4m_sizes(), header("Document"))
+    (out / "doc" / "template.rst").write_text(text + "\n")
+
+
+COMMITTED = {"lef": "views/lef", "verilog": "views/verilog", "doc": "doc"}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m andrive.build")
     parser.add_argument("cells", nargs="*", help="cells to build (default: the whole catalogue)")
     parser.add_argument("--out", default="build")
-    parser.add_argument("--views", default=None, help="copy the views to this folder too")
+    parser.add_argument("--must-change", action="store_true",
+                        help="fail if a named cell's new layout equals the one already built")
+    parser.add_argument("--commit", action="store_true",
+                        help="copy the built LEF, Verilog and template document over the committed ones")
     args = parser.parse_args(argv)
     names = args.cells or [recipe.name for recipe in catalogue.CELLS]
     unknown = [name for name in names if name not in catalogue.BY_NAME]
     if unknown:
         parser.error(f"no recipe for {', '.join(unknown)}")
     row = template.from_kit(*catalogue.widest())
+    print("\n".join(provenance.report(provenance.check(row.rules, provenance.pdkmaster_tech()))))
     out = Path(args.out)
-    layouts(row, names, out)
+    if args.must_change:
+        with tempfile.TemporaryDirectory() as folder:
+            for name in names:
+                built = out / "gds" / f"{name}.gds"
+                if not built.is_file():
+                    parser.error(f"{built} must be built before it can be compared")
+                shutil.copy(built, Path(folder) / built.name)
+            layouts(row, names, out)
+            unchanged = [name for name in names if same_layout(Path(folder) / f"{name}.gds", out / "gds" / f"{name}.gds")]
+        if unchanged:
+            print(f"the change leaves these layouts as they were: {', '.join(unchanged)}", file=sys.stderr)
+            return 1
+    else:
+        layouts(row, names, out)
     views(row, names, out)
-    if args.views:
-        for kind in ("lef", "verilog"):
-            target = Path(args.views) / kind
-            target.mkdir(parents=True, exist_ok=True)
+    documents(row, out)
+    if args.commit:
+        for kind, folder in COMMITTED.items():
+            Path(folder).mkdir(parents=True, exist_ok=True)
             for path in (out / kind).glob("*"):
-                shutil.copy(path, target / path.name)
+                shutil.copy(path, Path(folder) / path.name)
     return 0
 
 

@@ -52,7 +52,7 @@ class Canvas:
         if implants:
             side = t.implant_side
             self.box("pSD", -side, 0, w + side, t.implant_tie)
-            self.box("pSD", -side, t.well_edge, w + side, t.implant_top)
+            self.box("pSD", -side, t.implant_bottom, w + side, t.implant_top)
 
     def ties(self):
         t, w, h = self.t, self.width, self.t.height

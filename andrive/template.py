@@ -6,7 +6,6 @@ from andrive.rules import RuleError, RuleTable, kit_root
 
 TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 GRID = 0.005
-TRACKS = 16
 
 
 def snap_up(value):
@@ -68,7 +67,6 @@ def build(rules, site_width, track, n_width, p_width, tracks=None):
     t.set("contact_pitch", r["Cnt_a"] + r["Cnt_b"], "Cnt.a, Cnt.b", "contact pitch in a column or a tie")
     t.set("contact_enclosure", r["Cnt_c"], "Cnt.c", "Activ enclosure of a contact")
     t.set("metal_endcap", r["M1_c1"], "M1.c1", "Metal1 end enclosure of a contact")
-    t.set("strap_width", snap_up(contact + 2 * 0.02), "M1.a, M1.c", "Metal1 strap over a contact column")
     t.set("gate_endcap", r["Gat_c"], "Gat.c", "GatPoly past Activ")
 
     # columns on the Metal2 grid
@@ -83,6 +81,8 @@ def build(rules, site_width, track, n_width, p_width, tracks=None):
     if spacing - nudge < r["Cnt_f"]:
         raise RuleError("the end shift breaks Cnt.f")
     t.set("activ_inset", pitch / 2 + nudge - reach, "Act.b", "Activ to the side edge of the cell")
+    t.set("strap_width", snap_up(max(r["M1_a"], contact + 2 * (nudge + r["M1_c"]))), "M1.a, M1.c",
+          "Metal1 strap on the grid over a contact column, which may lie off the grid by the end shift")
 
     # ties under the rails
     tie_low = t.set("tie_low", r["Act_b"] / 2, "Act.b", "tie Activ above the bottom edge, so flipped rows keep Act.b")
@@ -102,6 +102,8 @@ def build(rules, site_width, track, n_width, p_width, tracks=None):
     if rail < r["M1_a"]:
         raise RuleError("the rail is narrower than M1.a")
     top_margin = snap_up(implant_tie_top + r["pSD_i1"])
+    if top_margin + r["Cnt_c"] - r["M1_c1"] - rail < r["M1_e"] - 1e-9:
+        raise RuleError("a p-type drain strap would come closer than M1.e to the VDD rail")
     t.set("p_top_margin", top_margin, "pSD.i1, pSD.d1, Cnt.g1", "least distance from the p-type Activ to the top edge")
 
     # well edge and row height
@@ -111,13 +113,19 @@ def build(rules, site_width, track, n_width, p_width, tracks=None):
     p_bottom = t.set("p_bottom", well + r["NW_c1"], "NW.c1",
                      "bottom of the p-type Activ, to which every p-type finger is aligned")
     least = math.ceil(round((p_bottom + p_width + top_margin) / track, 6))
-    tracks = tracks or least
+    tracks = least if tracks is None else tracks
     if tracks < least:
         raise RuleError(f"{tracks} tracks cannot hold a p-type finger of {p_width} um")
     height = t.set("height", tracks * track, "NW.c1, NW.d1, pSD.i1, pSD.j1, the widest fingers",
                    f"row height, {tracks} Metal1 tracks")
     t.set("tracks", tracks, "NW.c1, NW.d1, pSD.i1, pSD.j1, the widest fingers", "Metal1 tracks in the row height")
     t.set("p_top", height - top_margin, "pSD.i1, pSD.d1, Cnt.g1", "highest top of a p-type finger")
+
+    # pSD in the well, from the well edge unless its own rules need more
+    implant_bottom = t.set("implant_bottom", max(well, n_top + max(r["pSD_j1"], r["pSD_d"])),
+                           "pSD.j1, pSD.d, the well edge", "bottom of pSD in the NWell")
+    if implant_bottom > p_bottom - max(r["pSD_i1"], r["pSD_c"]) + 1e-9:
+        raise RuleError("pSD cannot meet pSD.j1 and pSD.i1 between the fingers")
 
     # wells, implants, thick oxide
     t.set("nwell_top", height - tie_low + r["NW_e1"], "NW.e1", "top of NWell, past the top edge")
@@ -129,7 +137,8 @@ def build(rules, site_width, track, n_width, p_width, tracks=None):
     t.set("oxide_margin", r["TGO_a"], "TGO.a", "ThickGateOx past every edge")
 
     # Metal1 runs in the gap
-    run = t.set("run_width", snap_up(contact + 2 * 0.02), "M1.a, M1.c", "height of a Metal1 run in the gap")
+    run = t.set("run_width", snap_up(max(r["M1_a"], contact + 2 * r["M1_c"])), "M1.a, M1.c",
+                "height of a Metal1 run in the gap")
     lower = max(r["Cnt_e"] + contact / 2,
                 r["M1_b"] + run / 2 - (r["Cnt_c"] - r["M1_c1"]))
     t.set("band_offset", snap_up(lower), "Cnt.e, M1.b, M1.c1",

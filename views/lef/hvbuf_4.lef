@@ -16,8 +16,8 @@ MACRO hvbuf_4
     ANTENNAGATEAREA 1.6650 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.59 2.065 0.85 2.325 ;
-        RECT 0.62 2.325 0.82 5.755 ;
+        RECT 0.59 2.045 0.85 2.305 ;
+        RECT 0.625 2.305 0.815 5.755 ;
     END
   END A
   PIN X
@@ -26,10 +26,10 @@ MACRO hvbuf_4
     ANTENNADIFFAREA 3.7740 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.54 0.915 2.74 2.815 ;
-        RECT 4.46 0.915 4.66 5.625 ;
-        RECT 2.54 2.815 4.46 3.015 ;
-        RECT 2.54 3.015 2.74 5.625 ;
+        RECT 2.545 0.915 2.735 2.855 ;
+        RECT 4.465 0.915 4.655 5.625 ;
+        RECT 2.545 2.855 4.465 3.015 ;
+        RECT 2.545 3.015 2.735 5.625 ;
     END
   END X
   PIN VDD
@@ -38,10 +38,10 @@ MACRO hvbuf_4
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.14 3.325 0.34 6.085 ;
-        RECT 1.58 3.325 1.78 6.085 ;
-        RECT 3.5 3.325 3.7 6.085 ;
-        RECT 5.42 3.325 5.62 6.085 ;
+        RECT 0.145 3.325 0.335 6.085 ;
+        RECT 1.585 3.325 1.775 6.085 ;
+        RECT 3.505 3.325 3.695 6.085 ;
+        RECT 5.425 3.325 5.615 6.085 ;
         RECT 0 6.085 5.76 6.72 ;
     END
   END VDD
@@ -52,18 +52,18 @@ MACRO hvbuf_4
     PORT
       LAYER Metal1 ;
         RECT 0 0 5.76 0.635 ;
-        RECT 0.14 0.635 0.34 1.855 ;
-        RECT 1.58 0.635 1.78 1.855 ;
-        RECT 3.5 0.635 3.7 1.855 ;
-        RECT 5.42 0.635 5.62 1.855 ;
+        RECT 0.145 0.635 0.335 1.855 ;
+        RECT 1.585 0.635 1.775 1.855 ;
+        RECT 3.505 0.635 3.695 1.855 ;
+        RECT 5.425 0.635 5.615 1.855 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.1 0.915 1.3 2.095 ;
-      RECT 2.03 2.065 2.29 2.325 ;
-      RECT 1.1 2.095 2.03 2.295 ;
-      RECT 1.1 2.295 1.3 5.625 ;
+      RECT 1.105 0.915 1.295 2.095 ;
+      RECT 2.03 2.045 2.29 2.305 ;
+      RECT 1.105 2.095 2.03 2.255 ;
+      RECT 1.105 2.255 1.295 5.625 ;
   END
 END hvbuf_4
 

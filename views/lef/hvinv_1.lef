@@ -16,8 +16,8 @@ MACRO hvinv_1
     ANTENNAGATEAREA 1.6650 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.59 2.065 0.85 2.325 ;
-        RECT 0.62 2.325 0.82 5.755 ;
+        RECT 0.59 2.045 0.85 2.305 ;
+        RECT 0.625 2.305 0.815 5.755 ;
     END
   END A
   PIN Y
@@ -26,7 +26,7 @@ MACRO hvinv_1
     ANTENNADIFFAREA 1.4430 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.1 0.915 1.3 5.625 ;
+        RECT 1.105 0.915 1.295 5.625 ;
     END
   END Y
   PIN VDD
@@ -35,7 +35,7 @@ MACRO hvinv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.14 3.325 0.34 6.085 ;
+        RECT 0.145 3.325 0.335 6.085 ;
         RECT 0 6.085 1.44 6.72 ;
     END
   END VDD
@@ -46,7 +46,7 @@ MACRO hvinv_1
     PORT
       LAYER Metal1 ;
         RECT 0 0 1.44 0.635 ;
-        RECT 0.14 0.635 0.34 1.855 ;
+        RECT 0.145 0.635 0.335 1.855 ;
     END
   END VSS
 END hvinv_1

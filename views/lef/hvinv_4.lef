@@ -16,8 +16,8 @@ MACRO hvinv_4
     ANTENNAGATEAREA 6.6600 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.59 2.065 0.85 2.325 ;
-        RECT 0.62 2.325 0.82 5.755 ;
+        RECT 0.59 2.045 0.85 2.305 ;
+        RECT 0.625 2.305 0.815 5.755 ;
     END
   END A
   PIN Y
@@ -26,10 +26,10 @@ MACRO hvinv_4
     ANTENNADIFFAREA 3.7740 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.1 0.915 1.3 2.815 ;
-        RECT 3.02 0.915 3.22 5.625 ;
-        RECT 1.1 2.815 3.02 3.015 ;
-        RECT 1.1 3.015 1.3 5.625 ;
+        RECT 1.105 0.915 1.295 2.855 ;
+        RECT 3.025 0.915 3.215 5.625 ;
+        RECT 1.105 2.855 3.025 3.015 ;
+        RECT 1.105 3.015 1.295 5.625 ;
     END
   END Y
   PIN VDD
@@ -38,9 +38,9 @@ MACRO hvinv_4
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.14 3.325 0.34 6.085 ;
-        RECT 2.06 3.325 2.26 6.085 ;
-        RECT 3.98 3.325 4.18 6.085 ;
+        RECT 0.145 3.325 0.335 6.085 ;
+        RECT 2.065 3.325 2.255 6.085 ;
+        RECT 3.985 3.325 4.175 6.085 ;
         RECT 0 6.085 4.32 6.72 ;
     END
   END VDD
@@ -51,9 +51,9 @@ MACRO hvinv_4
     PORT
       LAYER Metal1 ;
         RECT 0 0 4.32 0.635 ;
-        RECT 0.14 0.635 0.34 1.855 ;
-        RECT 2.06 0.635 2.26 1.855 ;
-        RECT 3.98 0.635 4.18 1.855 ;
+        RECT 0.145 0.635 0.335 1.855 ;
+        RECT 2.065 0.635 2.255 1.855 ;
+        RECT 3.985 0.635 4.175 1.855 ;
     END
   END VSS
 END hvinv_4

@@ -17,10 +17,10 @@ MACRO hvtie
     ANTENNADIFFAREA 0.3900 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.59 2.065 0.85 2.295 ;
-        RECT 0.85 2.095 1.3 2.295 ;
-        RECT 0.59 2.295 0.85 2.325 ;
-        RECT 1.1 2.295 1.3 4.145 ;
+        RECT 0.59 2.045 0.85 2.255 ;
+        RECT 0.85 2.095 1.295 2.255 ;
+        RECT 0.59 2.255 0.85 2.305 ;
+        RECT 1.105 2.255 1.295 4.145 ;
     END
   END HI
   PIN LO
@@ -30,9 +30,9 @@ MACRO hvtie
     ANTENNADIFFAREA 0.3900 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.14 0.965 0.34 2.815 ;
-        RECT 0.59 2.785 0.85 3.045 ;
-        RECT 0.14 2.815 0.59 3.015 ;
+        RECT 0.145 0.965 0.335 2.855 ;
+        RECT 0.59 2.805 0.85 3.065 ;
+        RECT 0.145 2.855 0.59 3.015 ;
     END
   END LO
   PIN VDD
@@ -41,7 +41,7 @@ MACRO hvtie
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.14 3.205 0.34 6.085 ;
+        RECT 0.145 3.205 0.335 6.085 ;
         RECT 0 6.085 1.44 6.72 ;
     END
   END VDD
@@ -52,7 +52,7 @@ MACRO hvtie
     PORT
       LAYER Metal1 ;
         RECT 0 0 1.44 0.635 ;
-        RECT 1.1 0.635 1.3 1.905 ;
+        RECT 1.105 0.635 1.295 1.905 ;
     END
   END VSS
 END hvtie

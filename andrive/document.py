@@ -1,0 +1,90 @@
+from andrive import catalogue
+
+JMAX_M1 = 1.0
+C4M_NAMES = {"hvinv_1": "inv_x1", "hvinv_4": "inv_x4", "hvbuf_4": "buf_x4"}
+
+
+def c4m_sizes():
+    from c4m.pdk import ihpsg13g2
+
+    sizes = {}
+    for ours, theirs in C4M_NAMES.items():
+        boundary = ihpsg13g2.stdcell3v3lib.cells[theirs].layout.boundary
+        sizes[ours] = (theirs, round(boundary.right - boundary.left, 3), round(boundary.top - boundary.bottom, 3))
+    return sizes
+
+
+def table(header, rows, widths=None):
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append("   :widths: " + " ".join(str(w) for w in widths))
+    lines.append("")
+    for row in [header] + rows:
+        lines.append("   * - " + str(row[0]))
+        for cell in row[1:]:
+            lines.append("     - " + str(cell))
+    return lines + [""]
+
+
+def number(value):
+    return f"{value:g}"
+
+
+def template_rst(t, sizes, theirs, header):
+    rating = t.rail_width * JMAX_M1
+    lines = [f".. {header}", "", "Row template", "============", "",
+             "The row is derived from the kit's rule values by ``andrive/template.py``. "
+             "Each value below names the rules that bound it. "
+             "The cells sit in rows of their own, which never abut ``sg13g2_stdcell`` rows.", "",
+             "Row height", "----------", "",
+             f"The row is {t.tracks} Metal1 tracks of {number(t.track)} um high ({number(t.height)} um). "
+             "This is the least whole number of tracks that holds the widest n-type finger of the catalogue "
+             f"({number(catalogue.N_WIDTH)} um) and the widest p-type finger ({number(catalogue.P_WIDTH)} um) "
+             "between the ties, with NW.d1 and NW.c1 on either side of the well edge and pSD.j1 and pSD.i1 "
+             "between the transistors and the tie implants. "
+             "The starting value of the architecture, 16 tracks, is confirmed.", "",
+             "Values", "------", ""]
+    rows = [[v.name, number(v.value), v.bound_by, v.meaning] for v in t.values.values()]
+    lines += table(["name", "value (um)", "bound by", "meaning"], rows, [18, 10, 24, 48])
+    lines += ["Edges", "-----", "",
+              "The edges follow c4m-flexcell's canvas. "
+              "The Metal1 rails lie inside the outline, VSS from the bottom edge up and VDD from the top edge "
+              "down, so flipped rows form a rail of twice the width on the shared edge. "
+              "The substrate tie and the NWell tie lie under the rails, inset from every edge by half of Act.b, "
+              "so that ties of abutted and flipped cells keep their spacing. "
+              "NWell reaches past the top edge and past the sides far enough to enclose the NWell tie by NW.e1, "
+              "and ThickGateOx covers the outline grown by TGO.a, so abutted and flipped cells form one well and "
+              "one oxide band. "
+              "pSD runs from the well edge up to the NWell tie and over the substrate tie. "
+              "A lone cell is clean as it stands.", "",
+              "Transistor columns and gates lie on the Metal2 grid, every 0.24 um plus a multiple of the site "
+              "width. "
+              "The contact column at each end of an Activ island moves inward by the end shift, and the "
+              "Metal1 strap above it stays on the grid. "
+              "Each signal pin is a Metal1 strap centred on a Metal2 track and crosses several Metal1 tracks.", "",
+              "Taps", "----", "",
+              "Every logic cell carries a substrate tie under VSS and an NWell tie under VDD, so each cell "
+              "is correct in LVS on its own. "
+              "The ``hvtap`` cell holds only ties. "
+              "It is placed at both ends of every row and at most 40 um apart, which keeps every active area "
+              "within the 20 um of LU.a and LU.b even where a cell has no ties. "
+              "Fill cells have no active area.", "",
+              "Rail rating", "-----------", "",
+              f"Metal1 is rated for {number(JMAX_M1)} mA per um of width above 0.36 um "
+              "(SG13G2 Process Specification, section 2.15, 11 years at 105 °C). "
+              f"One rail of a lone row is {number(t.rail_width)} um wide and carries {number(rating)} mA. "
+              f"The shared rail of two flipped rows carries {number(2 * rating)} mA. "
+              "The block's straps must keep every rail segment within this rating with unequal sharing "
+              "between its two feeds and with neighbouring drivers, which is checked on the placed block.", "",
+              "Cells", "-----", "",
+              "The table sets each cell's size, as its LEF gives it, beside c4m-flexcell's own 3.3 V cell of "
+              "the same function and drive where there is one.", ""]
+    rows = []
+    for name, (width, height) in sizes.items():
+        other = theirs.get(name)
+        compared = f"{other[0]}, {number(other[1])} × {number(other[2])}, {number(round(other[1] * other[2], 2))}" \
+            if other else "none"
+        rows.append([name, f"{number(width)} × {number(height)}", number(round(width * height, 2)), compared])
+    lines += table(["cell", "size (um)", "area (um²)", "c4m-flexcell 3.3 V cell, size and area"], rows,
+                   [14, 18, 12, 40])
+    return "\n".join(lines)

@@ -1,0 +1,191 @@
+"""The c4m-flexcell drawing path.
+
+A c4m StdCellCanvas is built from the andrive template (row height, placement grid, rail widths, well
+edge, thick-oxide devices and margin), the closest c4m factory cell is made for a recipe, and the
+result is exported with pdkmaster.io.klayout, renamed to the recipe's name and given the andrive
+conventions: a prBoundary outline on 189/4, Metal1.pin (8/2) over all Metal1 of each port and a
+Metal1.text (8/25) label with the port name.
+
+Every problem of the canvas, the factory or the export raises Failed, so that the caller can fall
+back to the klayout.db path in andrive.draw.
+"""
+
+import math
+import warnings
+
+from andrive import draw as _draw
+
+# c4m net names of each factory cell, mapped to the ports of a recipe by position
+NETS = {
+    "inv": ("i", "nq", "vdd", "vss"),
+    "buf": ("i", "q", "vdd", "vss"),
+    "zeroone": ("one", "zero", "vdd", "vss"),
+    "tie": ("vdd", "vss"),
+    "fill": ("vdd", "vss"),
+}
+
+
+class Failed(Exception):
+    """The flexcell path could not make a cell; the reason says why."""
+
+    def __init__(self, reason):
+        super().__init__(reason)
+        self.reason = reason
+
+
+def _c4m():
+    try:
+        from c4m.flexcell import factory as fab
+        from c4m.flexcell.canvas import StdCellCanvas
+        from c4m.pdk.ihpsg13g2 import pdkmaster as pdk
+        from pdkmaster.design import library as lbry
+        from pdkmaster.io.klayout import export2db
+        from pdkmaster.technology import property_ as prp
+    except ImportError as error:
+        raise Failed(f"c4m-flexcell or its IHP SG13G2 kit is not installed: {error}") from error
+    return fab, StdCellCanvas, pdk, lbry, export2db, prp
+
+
+def widths(template, recipe):
+    """Least n- and p-type finger widths: those of the recipe's stages, or of the template for a
+    recipe without transistors."""
+    if recipe.stages:
+        return max(s.n_width for s in recipe.stages), max(s.p_width for s in recipe.stages)
+    return template.n_width, template.p_width
+
+
+def canvas(template, recipe, grid_sites=1):
+    """A c4m StdCellCanvas whose values all come from the template."""
+    fab, StdCellCanvas, pdk, lbry, export2db, prp = _c4m()
+    prims = pdk.tech.primitives
+    nmos, pmos = prims["sg13g2_hv_nmos"], prims["sg13g2_hv_pmos"]
+    oxide = nmos.gate.oxide
+    if oxide is None or oxide.name != "ThickGateOx":
+        raise Failed("sg13g2_hv_nmos of the c4m kit has no ThickGateOx gate oxide")
+    n_width, p_width = widths(template, recipe)
+    try:
+        with warnings.catch_warnings():
+            # c4m warns that the gate oxide is also added to inside; the template's margin is meant
+            warnings.simplefilter("ignore", DeprecationWarning)
+            return StdCellCanvas(
+                tech=pdk.tech,
+                nmos=nmos, nmos_min_w=n_width,
+                pmos=pmos, pmos_min_w=p_width,
+                l=template.gate_length,
+                cell_height=template.height,
+                cell_horplacement_grid=round(grid_sites * template.site_width, 4),
+                m1_vssrail_width=template.rail_width,
+                m1_vddrail_width=template.rail_width,
+                well_edge_height=template.well_edge,
+                inside=oxide, inside_enclosure=prp.Enclosure(template.oxide_margin),
+            )
+    except Exception as error:
+        raise Failed(f"c4m StdCellCanvas refuses the template: {type(error).__name__}: {error}") from error
+
+
+def factory_cell(factory, template, recipe, grid):
+    """The closest c4m factory cell for a recipe and its c4m net names."""
+    kind = recipe.kind
+    if kind == "chain":
+        stages = recipe.stages
+        if len(stages) == 1:
+            return factory.inv(drive=stages[0].fingers), NETS["inv"]
+        if len(stages) == 2 and stages[0].fingers == 1:
+            # c4m's buf_xN has one finger in its first stage for N > 2
+            if stages[1].fingers <= 2:
+                raise Failed(f"c4m buf_x{stages[1].fingers} has a zero-drive first stage, not one finger")
+            return factory.buf(drive=stages[1].fingers), NETS["buf"]
+        raise Failed(f"no c4m factory cell for a chain of {len(stages)} stages")
+    if kind == "tie":
+        return factory.zeroone(), NETS["zeroone"]
+    if kind in ("tap", "fill"):
+        ratio = recipe.sites * template.site_width / grid
+        if abs(ratio - round(ratio)) > 1e-6 or round(ratio) < 1:
+            raise Failed(f"{recipe.sites} sites of {template.site_width} um is not a whole number "
+                         f"of {grid} um placement pitches")
+        width = int(round(ratio))
+        if kind == "tap":
+            return factory.fill(well_tie=True, width=width), NETS["tie"]
+        return factory.fill(width=width), NETS["fill"]
+    raise Failed(f"no c4m factory cell for recipe kind {kind!r}")
+
+
+def make(template, recipe, grid_sites=1):
+    """Make the c4m cell for a recipe and return (c4m cell, c4m net names)."""
+    fab, StdCellCanvas, pdk, lbry, export2db, prp = _c4m()
+    cv = canvas(template, recipe, grid_sites)
+    try:
+        lib = lbry.RoutingGaugeLibrary(name=f"andrive_{recipe.name}", tech=pdk.tech,
+                                       routinggauge=cv.routinggauge)
+        factory = fab.StdCellFactory(lib=lib, cktfab=pdk.cktfab, layoutfab=pdk.layoutfab, canvas=cv)
+        cell, nets = factory_cell(factory, template, recipe, cv._cell_horplacement_grid)
+        cell.layout  # c4m builds the layout lazily; make it fail here
+    except Failed:
+        raise
+    except Exception as error:
+        raise Failed(f"c4m factory cannot make {recipe.name}: {type(error).__name__}: {error}") from error
+    return cell, nets
+
+
+def export(template, recipe, cell, nets):
+    """Export a c4m cell to a klayout.db Layout with the andrive conventions."""
+    import klayout.db as kdb
+
+    fab, StdCellCanvas, pdk, lbry, export2db, prp = _c4m()
+    try:
+        layout = export2db(cell, gds_layers=pdk.gds_layers, textgds_layers=pdk.textgds_layers,
+                           add_pin_label=True)
+    except Exception as error:
+        raise Failed(f"pdkmaster export of {cell.name} fails: {type(error).__name__}: {error}") from error
+    if layout.dbu != _draw.DBU:
+        layout.dbu = _draw.DBU  # pdkmaster exports with the kit grid of 1 nm; keep ours
+    top = layout.cell(cell.name)
+    if top is None:
+        raise Failed(f"pdkmaster export has no cell {cell.name}")
+    top.name = recipe.name
+
+    layer = {key: layout.layer(*number) for key, number in _draw.LAYERS.items()}
+    names = dict(zip(nets, recipe.ports))
+    if len(nets) != len(recipe.ports):
+        raise Failed(f"c4m cell {cell.name} has nets {nets}, the recipe ports {recipe.ports}")
+
+    # c4m's pin shapes and labels, by c4m net name
+    pins, labels = {}, {}
+    for shape in top.shapes(layer["Metal1.pin"]).each():
+        pins.setdefault(None, kdb.Region()).insert(shape.polygon)
+    for shape in top.shapes(layer["Metal1.text"]).each():
+        if shape.is_text():
+            labels[shape.text_string] = shape.text_trans
+    top.shapes(layer["Metal1.pin"]).clear()
+    top.shapes(layer["Metal1.text"]).clear()
+    missing = [net for net in nets if net not in labels]
+    if missing:
+        raise Failed(f"c4m cell {cell.name} has no pin label for {', '.join(missing)}")
+
+    metal = kdb.Region(top.begin_shapes_rec(layer["Metal1"])).merged()
+    pin_shapes = pins.get(None, kdb.Region())
+    for net in nets:
+        trans = labels[net]
+        spot = kdb.Box(trans.disp.x - 1, trans.disp.y - 1, trans.disp.x + 1, trans.disp.y + 1)
+        own = pin_shapes.interacting(kdb.Region(spot))
+        port = metal.interacting(own if not own.is_empty() else kdb.Region(spot))
+        if port.is_empty():
+            raise Failed(f"port {names[net]} of {recipe.name} has no Metal1 under its label")
+        top.shapes(layer["Metal1.pin"]).insert(port)
+        top.shapes(layer["Metal1.text"]).insert(kdb.Text(names[net], trans))
+
+    width, height = cell.width, template.height
+    if abs(cell.layout.boundary.top - height) > 1e-6:
+        raise Failed(f"c4m cell height {cell.layout.boundary.top} is not the template's {height}")
+    top.shapes(layer["prBoundary"]).insert(
+        kdb.Box(_draw.nm(0), _draw.nm(0), _draw.nm(width), _draw.nm(height)))
+    return layout, top
+
+
+def draw(template, recipe, path, grid_sites=1):
+    """Draw a recipe by c4m-flexcell into the GDS file path; return the klayout.db Layout.
+    grid_sites is the c4m horizontal placement grid in sites of the template (1 or 2)."""
+    cell, nets = make(template, recipe, grid_sites)
+    layout, top = export(template, recipe, cell, nets)
+    layout.write(str(path))
+    return layout

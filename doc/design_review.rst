@@ -1,0 +1,227 @@
+=============
+Design review
+=============
+
+The plan was reviewed once before design work began, and it was changed for
+every finding. The table gives each finding with its failing case, its
+severity, the fix taken and the test or run that covers it. Where the part that
+a finding concerns is built in a later step, its row names that part instead.
+The figures in the failing cases come from short ngspice runs on plain devices
+with the kit's thick-oxide corner models and from the kit's DRC deck, so they
+shift once we characterise extracted cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 26 8 24 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - NWell and ThickGateOx end too close to the rail ties.
+     - With NWell ending at the top edge (6.72 um), ThickGateOx at 6.99 um and
+       an N+ tie from 6.57 to 6.87 um, the kit's deck reports three NW.e1
+       errors and one TGO.a error. Every tied cell would fail when checked
+       alone.
+     - serious
+     - The template follows c4m-flexcell, with the ties inside the outline
+       under the rails and their Activ 0.105 um inside each edge. NWell
+       reaches past the top edge by NW.e1 less that inset (0.515 um), and
+       ThickGateOx past every edge by TGO.a.
+     - The sign-off drc on every lone cell and the abutment check, which pass
+       in CI. The template document names the rule that bounds each value.
+   * - 2
+     - The cross-check against PDKMaster would stop every build.
+     - c4m-pdk-ihpsg13g2 0.1.3 gives TV1.c as 0.01 um where the kit has
+       0.10 um, one thick-oxide minimum length of 0.45 um where Gat.a4 is
+       0.40 um, and rule names that the kit lacks.
+     - blocker
+     - Only the rules that the generators read, from the front end to Metal2,
+       are compared. Known differences are listed and printed, and any other
+       difference stops the build.
+     - ``tests/test_provenance.py``, in which a listed difference passes and
+       an unlisted one fails with both values.
+   * - 3
+     - The kit's rule file holds zeros and "No value" entries.
+     - M1.c is 0.00 and 20 other rules are zero, and LBE.h reads "No value". A
+       rule that had to be positive would reject M1.c, and no contact could be
+       drawn.
+     - blocker
+     - Zero is a valid value. A missing, negative or non-numeric rule,
+       "No value" included, is an error only when a generator asks for it.
+     - ``tests/test_rules.py``.
+   * - 4
+     - The two drawing paths did not share the planned cell edges.
+     - c4m-flexcell draws the rails inside the outline and derives pSD from
+       the well edge, while the plan centred the rails on the edge and fixed
+       the pSD heights. A flexcell cell beside a klayout.db cell would not
+       match.
+     - serious
+     - The template takes c4m-flexcell's rail and pSD convention, and the
+       klayout.db path draws the same edges.
+     - ``tests/test_paths.py`` abuts a flexcell cell with a klayout.db cell in
+       every flip. Its outcome is listed in the provenance document.
+   * - 5
+     - Every ngspice deck fails with the kit's ``.spiceinit``.
+     - The ``.spiceinit`` finds its models through ``$PDK_ROOT/$PDK``, and
+       ``PDK`` names another kit on the build machines, so the deck stops at
+       "Could not find library file cornerMOShv.lib".
+     - blocker
+     - Every ngspice run is started with ``PDK=ihp-sg13g2``, and any load
+       error in its log fails the run.
+     - Built with the characteriser. A test run with ``PDK=nokit`` must fail.
+   * - 6
+     - The stock flow would remove the buffers that the block exists to prove.
+     - Global placement calls ``remove_buffers`` while GPL_TIMING_DRIVEN is 1,
+       its default, and ``buffer_ports`` and ``repair_design`` insert and
+       resize cells.
+     - serious
+     - A floorplan hook sets dont_touch on every instance, DONT_BUFFER_PORTS
+       is 1, and the block driver fails if ``6_final.odb`` lacks any cell of
+       the netlist.
+     - Built with the fan-out block.
+   * - 7
+     - One cell that cannot be drawn would take the whole block down.
+     - Without views for hvbuf_8, synthesis stops at ``hierarchy -check``. No
+       routed block exists and every routed item fails.
+     - serious
+     - The fan-out netlist is generated from the cells that have a LEF and a
+       Liberty entry. A missing cell stays in the sign-off list with its own
+       pending rows.
+     - Built with the fan-out block.
+   * - 8
+     - The planned low-voltage spacing fault could change nothing.
+     - pSD.j1 never sets the pSD edge between the devices, because NW.c1 plus
+       NW.d1 (1.24 um) exceeds pSD.i1 plus pSD.j1 (0.80 um). Taking pSD_j for
+       pSD_j1 leaves every shape where it was.
+     - serious
+     - The fault takes NW_d (0.31 um) for NW_d1 (0.62 um) in the template,
+       where the NWell edge sits at exactly its rule distance. A fault build
+       whose layout equals the clean one fails.
+     - The fault ``low_voltage_spacing`` in ``signoff/andrive.toml``, which
+       must fail drc.
+   * - 9
+     - The swapped-edges fault could pass on a balanced cell.
+     - A balanced inverter's rise and fall delays agree within 1.3 to 2.7 % at
+       the grid point that arcs re-simulates, inside its 5 % tolerance.
+       hvclkbuf_4 is balanced by design.
+     - serious
+     - A unit test of the Liberty writer feeds it unequal tables in both
+       orders, and arcs catches the swap wherever the tables differ by more
+       than 5 %.
+     - Built with the Liberty writer, as part of the characterisation.
+   * - 10
+     - max_capacitance had no stated input transition and no margin.
+     - For hvinv_1 at the slow corner with 130 fF, the output transition was
+       1.1975 ns with a 0.1 ns input, 1.2004 ns with another time step and
+       1.315 ns with a 1.2 ns input. A typical-corner value could pass a slow
+       bench driven by a sharp input.
+     - serious
+     - max_capacitance is the largest load at which the worse output
+       transition at the slow corner, driven by a 1.2 ns input, stays within
+       0.95 × 1.2 ns, rounded down to 1 fF. The own bench uses the same input
+       and a bound of 1.2 ns, which a clean cell meets at about 1.14 ns and the
+       fault breaks at about 1.67 ns.
+     - Built with the characteriser and the own bench.
+   * - 11
+     - The IO documentation's VOL formula and the simulation differ by more
+       than two times.
+     - At the slow corner against 10 kΩ, one finger gives 1.22 V by formula
+       and 0.55 V in simulation, and eight fingers give 0.229 V against
+       0.064 V. Rout is a saturation figure, while the NMOS is linear at VOL.
+     - serious
+     - VOL is reported as simulated, with the formula printed beside it as a
+       pessimistic estimate. The hand check uses Ron at a drain voltage of
+       0.1 V and must agree within 15 %.
+     - Built with the drive figures.
+   * - 12
+     - The CI budget did not add up.
+     - Only 8 cells have arcs (2,688 transients), and the five fault builds
+       had no line, although re-characterising for each would take about 26
+       minutes on two cores.
+     - minor
+     - Measurements are kept in the build folder and the Liberty is written
+       from them. Each drive's load index is fixed in its recipe, each fault
+       build remakes only what its patch touches, and the budget was recounted
+       with a line for the faults.
+     - ``.ci/run`` prints the time of each step. Each fault build remakes only
+       the cells that its patch touches.
+   * - 13
+     - The rail current at the datasheet's own operating point exceeds the
+       Metal1 rating.
+     - hvbuf_8 at 1.02 pF and 344 MHz draws 1.08 to 1.45 mA, while one
+       0.76 um rail fed from one side carries 0.76 mA.
+     - minor
+     - The rail rating and the strap pitch are stated, and each datasheet
+       prints the rail current beside the rating.
+     - The template document states the rail rating. The datasheet figure and
+       the block's strap pitch come with the characterisation and the block.
+
+Second review
+=============
+
+A second reading of the plan raised four further cases. Those not built yet
+keep their rule in the plan and a ``plan:`` row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 26 10 22 22
+
+   * - No.
+     - Case
+     - Failing case
+     - Status
+     - Fix or rule
+     - Covered by
+   * - S1
+     - Feeding a rail from both sides does not keep hvbuf_8 within the Metal1
+       rating.
+     - Current divides in inverse proportion to resistance. With straps 20 um
+       apart and the cell 4 um from one of them, the near side carries 80 %,
+       or 0.88 to 1.2 mA. Two hvbuf_8 side by side draw 2.2 to 3.0 mA, against
+       1.52 mA for both sides together.
+     - Holds for the plan, not built yet.
+     - Every rail segment must carry its worst current with unequal sharing
+       and neighbouring drivers, checked on the placed block. The rail rating
+       stands in the template document.
+     - The plan row ``plan:rail-current`` in ``signoff/pending``, carried by
+       the fan-out block.
+   * - S2
+     - Energy is not defined, and energy, leakage and input capacitance have
+       no independent check.
+     - With hvbuf_8 driving 1 pF at 3.3 V, the supply integral holds the
+       load's C·VDD² of 10.9 pJ per cycle, which power tools add a second
+       time.
+     - Holds for the plan, not built yet.
+     - internal_power is the supply energy less the load's C·VDD² per cycle.
+       Energy, leakage and input capacitance are each compared once with a
+       hand calculation or a second simulation.
+     - The plan rows ``plan:internal-power`` and
+       ``plan:energy-leakage-capacitance-check``, carried by the
+       characteriser.
+   * - S3
+     - The LEF carries no antenna data.
+     - A long net to input A gets no antenna check.
+     - Fixed in part.
+     - The LEF writer takes ANTENNAGATEAREA of each input and ANTENNADIFFAREA
+       of each output from the layout, as the GatPoly over Activ on the pin's
+       net and the Activ that its contacts reach.
+     - ``tests/test_lef.py`` compares the gate area of hvinv_1 with
+       L × (Wn + Wp) worked by hand. The router test on a deliberately long
+       net is not built yet and stands as ``plan:antenna-long-net``, carried
+       by the fan-out block.
+   * - S4
+     - Area, delay and power are not compared with the kit's own cells.
+     - Nothing tells a user whether a drive is smaller, faster or more
+       frugal than the kit cell that would otherwise be used.
+     - Holds for the plan, not built yet.
+     - A generated table sets each drive's area, delay and energy against a
+       named kit cell, stating supply, load and input transition for both.
+     - The plan row ``plan:kit-comparison``. In this release the template
+       document sets each cell's area beside c4m-flexcell's own 3.3 V cells.
+       hvinv_1 is 1.44 × 6.72 um against 2.00 × 5.53 um for inv_x1, hvinv_4
+       is 4.32 × 6.72 um against 4.00 × 5.53 um for inv_x4, and hvbuf_4 is
+       5.76 × 6.72 um against 5.00 × 5.53 um for buf_x4.

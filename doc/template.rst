@@ -1,0 +1,211 @@
+.. Document written by `python -m andrive.build`; do not edit.
+
+Row template
+============
+
+The row is derived from the kit's rule values by ``andrive/template.py``. Each value below names the rules that bound it. The cells sit in rows of their own, which never abut ``sg13g2_stdcell`` rows.
+
+Row height
+----------
+
+The row is 16 Metal1 tracks of 0.42 um high (6.72 um). This is the least whole number of tracks that holds the widest n-type finger of the catalogue (1.1 um) and the widest p-type finger (2.6 um) between the ties, with NW.d1 and NW.c1 on either side of the well edge and pSD.j1 and pSD.i1 between the transistors and the tie implants. The starting value of the architecture, 16 tracks, is confirmed.
+
+Values
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 24 48
+
+   * - name
+     - value (um)
+     - bound by
+     - meaning
+   * - site_width
+     - 0.48
+     - Metal2 PITCH of the technology LEF
+     - width of hvsite
+   * - track
+     - 0.42
+     - Metal1 PITCH of the technology LEF
+     - Metal1 track pitch
+   * - gate_length
+     - 0.45
+     - Gat.a3, Gat.a4
+     - drawn L of sg13_hv_nmos and sg13_hv_pmos
+   * - contact
+     - 0.16
+     - Cnt.a
+     - contact size
+   * - contact_pitch
+     - 0.34
+     - Cnt.a, Cnt.b
+     - contact pitch in a column or a tie
+   * - contact_enclosure
+     - 0.07
+     - Cnt.c
+     - Activ enclosure of a contact
+   * - metal_endcap
+     - 0.05
+     - M1.c1
+     - Metal1 end enclosure of a contact
+   * - gate_endcap
+     - 0.18
+     - Gat.c
+     - GatPoly past Activ
+   * - column_pitch
+     - 0.48
+     - Metal2 pitch
+     - distance between a diffusion column and a gate column
+   * - end_nudge
+     - 0.015
+     - Act.b, Cnt.c
+     - inward shift of the contact column at each end of an Activ island
+   * - activ_inset
+     - 0.105
+     - Act.b
+     - Activ to the side edge of the cell
+   * - strap_width
+     - 0.19
+     - M1.a, M1.c
+     - Metal1 strap on the grid over a contact column, which may lie off the grid by the end shift
+   * - tie_low
+     - 0.105
+     - Act.b
+     - tie Activ above the bottom edge, so flipped rows keep Act.b
+   * - tie_height
+     - 0.3
+     - Cnt.a, Cnt.c
+     - height of a tie Activ
+   * - implant_tie
+     - 0.435
+     - pSD.c1, Cnt.g2
+     - top of pSD over the substrate tie
+   * - n_bottom
+     - 0.835
+     - pSD.j1, pSD.d, Act.b
+     - bottom of the n-type Activ
+   * - rail_width
+     - 0.635
+     - M1.e, M1.c1, Cnt.c
+     - Metal1 rail width inside the outline
+   * - p_top_margin
+     - 0.835
+     - pSD.i1, pSD.d1, Cnt.g1
+     - least distance from the p-type Activ to the top edge
+   * - n_top
+     - 1.935
+     - the widest n-type finger of the catalogue
+     - top of the n-type Activ, to which every n-type finger is aligned
+   * - well_edge
+     - 2.555
+     - NW.d1
+     - bottom edge of NWell
+   * - p_bottom
+     - 3.175
+     - NW.c1
+     - bottom of the p-type Activ, to which every p-type finger is aligned
+   * - height
+     - 6.72
+     - NW.c1, NW.d1, pSD.i1, pSD.j1, the widest fingers
+     - row height, 16 Metal1 tracks
+   * - tracks
+     - 16
+     - NW.c1, NW.d1, pSD.i1, pSD.j1, the widest fingers
+     - Metal1 tracks in the row height
+   * - p_top
+     - 5.885
+     - pSD.i1, pSD.d1, Cnt.g1
+     - highest top of a p-type finger
+   * - implant_bottom
+     - 2.555
+     - pSD.j1, pSD.d, the well edge
+     - bottom of pSD in the NWell
+   * - nwell_top
+     - 7.235
+     - NW.e1
+     - top of NWell, past the top edge
+   * - nwell_side
+     - 0.515
+     - NW.e1, NW.c1
+     - NWell past each side edge
+   * - implant_side
+     - 0.075
+     - pSD.c, pSD.c1
+     - pSD past each side edge
+   * - implant_top
+     - 6.285
+     - pSD.d1, Cnt.g1
+     - top of pSD in the NWell
+   * - oxide_margin
+     - 0.27
+     - TGO.a
+     - ThickGateOx past every edge
+   * - run_width
+     - 0.16
+     - M1.a, M1.c
+     - height of a Metal1 run in the gap
+   * - band_offset
+     - 0.24
+     - Cnt.e, M1.b, M1.c1
+     - from each Activ edge into the gap to the centre of a Metal1 run
+   * - poly_pad
+     - 0.3
+     - Cnt.d
+     - GatPoly around a gate contact
+
+Edges
+-----
+
+The edges follow c4m-flexcell's canvas. The Metal1 rails lie inside the outline, VSS from the bottom edge up and VDD from the top edge down, so flipped rows form a rail of twice the width on the shared edge. The substrate tie and the NWell tie lie under the rails, inset from every edge by half of Act.b, so that ties of abutted and flipped cells keep their spacing. NWell reaches past the top edge and past the sides far enough to enclose the NWell tie by NW.e1, and ThickGateOx covers the outline grown by TGO.a, so abutted and flipped cells form one well and one oxide band. pSD runs from the well edge up to the NWell tie and over the substrate tie. A lone cell is clean as it stands.
+
+Transistor columns and gates lie on the Metal2 grid, every 0.24 um plus a multiple of the site width. The contact column at each end of an Activ island moves inward by the end shift, and the Metal1 strap above it stays on the grid. Each signal pin is a Metal1 strap centred on a Metal2 track and crosses several Metal1 tracks.
+
+Taps
+----
+
+Every logic cell carries a substrate tie under VSS and an NWell tie under VDD, so each cell is correct in LVS on its own. The ``hvtap`` cell holds only ties. It is placed at both ends of every row and at most 40 um apart, which keeps every active area within the 20 um of LU.a and LU.b even where a cell has no ties. Fill cells have no active area.
+
+Rail rating
+-----------
+
+Metal1 is rated for 1 mA per um of width above 0.36 um (SG13G2 Process Specification, section 2.15, 11 years at 105 °C). One rail of a lone row is 0.635 um wide and carries 0.635 mA. The shared rail of two flipped rows carries 1.27 mA. The block's straps must keep every rail segment within this rating with unequal sharing between its two feeds and with neighbouring drivers, which is checked on the placed block.
+
+Cells
+-----
+
+The table sets each cell's size, as its LEF gives it, beside c4m-flexcell's own 3.3 V cell of the same function and drive where there is one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 12 40
+
+   * - cell
+     - size (um)
+     - area (um²)
+     - c4m-flexcell 3.3 V cell, size and area
+   * - hvinv_1
+     - 1.44 × 6.72
+     - 9.68
+     - inv_x1, 2 × 5.53, 11.06
+   * - hvinv_4
+     - 4.32 × 6.72
+     - 29.03
+     - inv_x4, 4 × 5.53, 22.12
+   * - hvbuf_4
+     - 5.76 × 6.72
+     - 38.71
+     - buf_x4, 5 × 5.53, 27.65
+   * - hvtap
+     - 0.96 × 6.72
+     - 6.45
+     - none
+   * - hvtie
+     - 1.44 × 6.72
+     - 9.68
+     - none
+   * - hvfill_1
+     - 0.48 × 6.72
+     - 3.23
+     - none
+

@@ -182,7 +182,8 @@ keep their rule in the plan and a ``plan:`` row in ``signoff/pending``.
      - Current divides in inverse proportion to resistance. With straps 20 um
        apart and the cell 4 um from one of them, the near side carries 80 %,
        or 0.88 to 1.2 mA. Two hvbuf_8 side by side draw 2.2 to 3.0 mA, against
-       1.52 mA for both sides together.
+       1.52 mA for both sides together. The resistor bench
+       ``benches/rail_split.sp`` gives the same 80 % split.
      - Holds for the plan, not built yet.
      - Every rail segment must carry its worst current with unequal sharing
        and neighbouring drivers, checked on the placed block. The rail rating
@@ -192,9 +193,11 @@ keep their rule in the plan and a ``plan:`` row in ``signoff/pending``.
    * - S2
      - Energy is not defined, and energy, leakage and input capacitance have
        no independent check.
-     - With hvbuf_8 driving 1 pF at 3.3 V, the supply integral holds the
-       load's C·VDD² of 10.9 pJ per cycle, which power tools add a second
-       time.
+     - A cell driving 1 pF at 3.3 V draws the load's C·VDD² of 10.9 pJ per
+       cycle from the supply, which power tools add a second time. The bench
+       ``benches/energy_split.sp`` on hvinv_4 as extracted in this release
+       drew 11.07 pJ per cycle at the typical corner, so the load's share is
+       98 % of the supply integral.
      - Holds for the plan, not built yet.
      - internal_power is the supply energy less the load's C·VDD² per cycle.
        Energy, leakage and input capacitance are each compared once with a
@@ -221,7 +224,5 @@ keep their rule in the plan and a ``plan:`` row in ``signoff/pending``.
      - A generated table sets each drive's area, delay and energy against a
        named kit cell, stating supply, load and input transition for both.
      - The plan row ``plan:kit-comparison``. In this release the template
-       document sets each cell's area beside c4m-flexcell's own 3.3 V cells.
-       hvinv_1 is 1.44 × 6.72 um against 2.00 × 5.53 um for inv_x1, hvinv_4
-       is 4.32 × 6.72 um against 4.00 × 5.53 um for inv_x4, and hvbuf_4 is
-       5.76 × 6.72 um against 5.00 × 5.53 um for buf_x4.
+       document sets each cell's area beside c4m-flexcell's own 3.3 V cell of
+       the same function and drive.

@@ -1,0 +1,115 @@
+import klayout.db as kdb
+import pytest
+
+from andrive import build, catalogue, draw, lef, template
+
+
+@pytest.fixture(scope="module")
+def row():
+    return template.from_kit(*catalogue.widest())
+
+
+@pytest.fixture(scope="module")
+def drawn(row, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gds")
+    paths = {}
+    for recipe in catalogue.CELLS:
+        paths[recipe.name] = folder / f"{recipe.name}.gds"
+        draw.draw(row, recipe, paths[recipe.name])
+    return paths
+
+
+def abstract(drawn, name):
+    recipe = catalogue.BY_NAME[name]
+    directions = {port: build.DIRECTIONS[port] for port in recipe.ports}
+    return lef.Abstract(drawn[name], recipe.ports, directions)
+
+
+def test_gate_area_of_hvinv_1_by_hand(drawn, row):
+    gate, _ = abstract(drawn, "hvinv_1").antenna["A"]
+    assert gate == pytest.approx(row.gate_length * (catalogue.N_WIDTH + catalogue.P_WIDTH), abs=1e-6)
+    assert gate == pytest.approx(1.665, abs=1e-6)
+
+
+def test_gate_area_of_hvbuf_4_is_its_first_stage_only(drawn, row):
+    gate, _ = abstract(drawn, "hvbuf_4").antenna["A"]
+    assert gate == pytest.approx(row.gate_length * (catalogue.N_WIDTH + catalogue.P_WIDTH), abs=1e-6)
+
+
+def test_drain_area_of_hvinv_1_by_hand(drawn, row):
+    _, diffusion = abstract(drawn, "hvinv_1").antenna["Y"]
+
+    # the end column sits off the grid by the end shift
+    gate_edge = row.site_width / 2 + row.column_pitch + row.gate_length / 2
+    activ_edge = row.site_width / 2 + 2 * row.column_pitch - row.end_nudge + row.contact / 2 + row.contact_enclosure
+    assert diffusion == pytest.approx((activ_edge - gate_edge) * (catalogue.N_WIDTH + catalogue.P_WIDTH), abs=1e-6)
+
+
+def test_four_fingers_have_four_times_the_gate(drawn):
+    one, _ = abstract(drawn, "hvinv_1").antenna["A"]
+    four, _ = abstract(drawn, "hvinv_4").antenna["A"]
+    assert four == pytest.approx(4 * one, abs=1e-6)
+
+
+def test_signal_pins_are_centred_on_the_metal2_grid(drawn, row):
+    for recipe in catalogue.CELLS:
+        cell = abstract(drawn, recipe.name)
+        for port, shapes in cell.pins.items():
+            if port in lef.RAILS:
+                continue
+            strips = [box for box in cell.rectangles(shapes) if box.height() >= 2 * row.track / cell.dbu]
+            assert strips, f"{recipe.name}/{port} has no strip that crosses two tracks"
+            for box in strips:
+                centre = box.center().x * cell.dbu
+                assert (centre - row.site_width / 2) / row.site_width == pytest.approx(
+                    round((centre - row.site_width / 2) / row.site_width), abs=1e-6), f"{recipe.name}/{port}"
+
+
+def test_size_is_the_boundary(drawn, row):
+    text = abstract(drawn, "hvbuf_4").text("hvsite", "test")
+    assert "SIZE 5.76 BY 6.72 ;" in text
+    assert "SITE hvsite ;" in text
+
+
+def test_label_off_every_pin_fails(drawn, tmp_path):
+    layout = kdb.Layout()
+    layout.read(str(drawn["hvinv_1"]))
+    cell = layout.top_cells()[0]
+    texts = cell.shapes(layout.layer(*draw.LAYERS["Metal1.text"]))
+    for shape in list(texts.each()):
+        if shape.text.string == "A":
+            texts.erase(shape)
+    texts.insert(kdb.Text("A", kdb.Trans(-5000, -5000)))
+    path = tmp_path / "moved.gds"
+    layout.write(str(path))
+    with pytest.raises(ValueError, match="label of A lies on no pin"):
+        abstract({"hvinv_1": path}, "hvinv_1")
+
+
+def test_missing_label_fails(drawn, tmp_path):
+    layout = kdb.Layout()
+    layout.read(str(drawn["hvinv_1"]))
+    cell = layout.top_cells()[0]
+    cell.shapes(layout.layer(*draw.LAYERS["Metal1.text"])).clear()
+    path = tmp_path / "bare.gds"
+    layout.write(str(path))
+    with pytest.raises(ValueError, match="has no label"):
+        abstract({"hvinv_1": path}, "hvinv_1")
+
+
+def test_missing_layout_fails(tmp_path):
+    with pytest.raises(Exception):
+        lef.Abstract(tmp_path / "none.gds", ("VDD", "VSS"), {"VDD": "INOUT", "VSS": "INOUT"})
+
+
+def test_unchanged_layout_is_reported(row, drawn, tmp_path):
+    (tmp_path / "gds").mkdir()
+    for name in ("hvinv_1", "hvbuf_4"):
+        (tmp_path / "gds" / f"{name}.gds").write_bytes(drawn[name].read_bytes())
+    assert build.main(["hvinv_1", "--out", str(tmp_path), "--must-change"]) == 1
+
+
+def test_layout_comparison(drawn):
+    assert build.same_layout(drawn["hvinv_1"], drawn["hvinv_1"])
+    assert not build.same_layout(drawn["hvinv_1"], drawn["hvtie"])
+    assert not build.same_layout(drawn["hvtie"], drawn["hvinv_1"])

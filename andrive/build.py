@@ -1,4 +1,5 @@
 import argparse
+import json
 import shutil
 import tempfile
 import sys
@@ -6,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from andrive import catalogue, document, draw, lef, provenance, template, verilog
+from andrive import catalogue, document, flexcell, lef, provenance, template, verilog
 
 CLASSES = {"tap": "CORE WELLTAP", "fill": "CORE SPACER", "chain": "CORE", "tie": "CORE TIEHIGH"}
 DIRECTIONS = {"A": "INPUT", "Y": "OUTPUT", "X": "OUTPUT", "HI": "OUTPUT", "LO": "OUTPUT",
@@ -19,9 +20,14 @@ def header(what):
 
 def layouts(row, names, out):
     (out / "gds").mkdir(parents=True, exist_ok=True)
+    (out / "paths").mkdir(parents=True, exist_ok=True)
     for name in names:
         recipe = catalogue.BY_NAME[name]
-        draw.draw(row, recipe, out / "gds" / f"{name}.gds")
+        workdir = out / "paths" / name
+        workdir.mkdir(exist_ok=True)
+        path, reason = flexcell.first(row, recipe, (out / "gds" / f"{name}.gds").resolve(), workdir.resolve())
+        (out / "paths" / f"{name}.json").write_text(json.dumps({"path": path, "reason": reason}) + "\n")
+        print(f"{name}: {path}" + (f" ({reason})" if reason else ""))
 
 
 def same_layout(first, second):
@@ -58,6 +64,15 @@ def documents(row, out):
         sizes[recipe.name] = (float(size[1]), float(size[3]))
     text = document.template_rst(row, sizes, document.c4m_sizes(), header("Document"))
     (out / "doc" / "template.rst").write_text(text + "\n")
+    paths = {}
+    for recipe in catalogue.CELLS:
+        record = out / "paths" / f"{recipe.name}.json"
+        if not record.is_file():
+            raise FileNotFoundError(f"{record} is needed for the path table")
+        found = json.loads(record.read_text())
+        paths[recipe.name] = (found["path"], found["reason"])
+    text = document.provenance_rst(provenance.KNOWN, paths, header("Document"))
+    (out / "doc" / "provenance.rst").write_text(text + "\n")
 
 
 COMMITTED = {"lef": "views/lef", "verilog": "views/verilog", "doc": "doc"}

@@ -1,4 +1,4 @@
-from andrive import catalogue
+from andrive import catalogue, provenance
 
 JMAX_M1 = 1.0
 C4M_NAMES = {"hvinv_1": "inv_x1", "hvinv_4": "inv_x4", "hvbuf_4": "buf_x4"}
@@ -87,4 +87,36 @@ def template_rst(t, sizes, theirs, header):
         rows.append([name, f"{number(width)} × {number(height)}", number(round(width * height, 2)), compared])
     lines += table(["cell", "size (um)", "area (um²)", "c4m-flexcell 3.3 V cell, size and area"], rows,
                    [14, 18, 12, 40])
+    return "\n".join(lines)
+
+
+def provenance_rst(known, paths, header):
+    lines = [f".. {header}", "", "Provenance", "==========", "",
+             "Rule values", "-----------", "",
+             "The rule table comes from the kit's KLayout rule-value file, "
+             "``libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json`` of ``ihp-sg13g2``. "
+             "Every rule value that the generators read comes from there, and ``andrive.provenance.READ`` "
+             "lists each of them. The site width and the track pitch come from the kit's technology LEF.", "",
+             "The build compares those rules with PDKMaster's technology for the kit "
+             "(``c4m-pdk-ihpsg13g2`` 0.1.3) to within 1e-6 um. "
+             "Where the two differ, the kit's value is the one used. "
+             "The known differences are these.", ""]
+    rows = [[provenance.dotted(known_row.rule), f"{known_row.kit:.2f}",
+             known_row.pdkmaster if isinstance(known_row.pdkmaster, str) else f"{known_row.pdkmaster:.2f}",
+             known_row.note] for known_row in known]
+    lines += table(["Rule", "Kit (used)", "PDKMaster", "Note"], rows, [10, 10, 15, 65])
+    lines += ["Every build prints the known differences that it sees. "
+              "Any other difference stops the build with both values, and so does a listed one whose "
+              "values are no longer the listed ones, or one that is gone.", "",
+              "Drawing paths", "-------------", "",
+              "Each cell is drawn first by the c4m-flexcell path on a canvas computed from the template. "
+              "The flexcell cell is kept only where the kit's DRC finds it clean on its own and its signal "
+              "pins lie on the Metal2 grid. Otherwise the klayout.db path draws the cell from the same rule "
+              "table. The build records the path of every cell and the reason for every fallback.", "",
+              "c4m-flexcell puts the rail-side source contacts and the ties under the rails and takes the "
+              "transistors' Activ edges from the rails' inner edges. Its own 3.3 V canvas has rails of 1.22 um "
+              "for this. With the template's narrower rails its gates and contacts run over the substrate tie "
+              "and its p-type pSD covers the NWell tie, which the DRC counts below show.", ""]
+    rows = [[name, path, reason or "kept"] for name, (path, reason) in paths.items()]
+    lines += table(["cell", "path", "reason for the fallback"], rows, [12, 12, 76])
     return "\n".join(lines)

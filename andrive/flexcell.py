@@ -1,16 +1,4 @@
-"""The c4m-flexcell drawing path.
-
-A c4m StdCellCanvas is built from the andrive template (row height, placement grid, rail widths, well
-edge, thick-oxide devices and margin), the closest c4m factory cell is made for a recipe, and the
-result is exported with pdkmaster.io.klayout, renamed to the recipe's name and given the andrive
-conventions: a prBoundary outline on 189/4, Metal1.pin (8/2) over all Metal1 of each port and a
-Metal1.text (8/25) label with the port name.
-
-Every problem of the canvas, the factory or the export raises Failed, so that the caller can fall
-back to the klayout.db path in andrive.draw.
-"""
-
-import math
+import contextlib
 import warnings
 
 from andrive import draw as _draw
@@ -33,14 +21,25 @@ class Failed(Exception):
         self.reason = reason
 
 
+@contextlib.contextmanager
+def _quiet():
+    """c4m's own deprecation warnings say nothing about the cell: its 3.3 V canvas, made on import,
+    passes the gate oxide as inside (as canvas() here does, for the template's margin), and its
+    layouter calls asyncio.get_event_loop()."""
+    with warnings.catch_warnings():
+        warnings.filterwarnings("ignore", category=DeprecationWarning, module=r"c4m\.")
+        yield
+
+
 def _c4m():
     try:
-        from c4m.flexcell import factory as fab
-        from c4m.flexcell.canvas import StdCellCanvas
-        from c4m.pdk.ihpsg13g2 import pdkmaster as pdk
-        from pdkmaster.design import library as lbry
-        from pdkmaster.io.klayout import export2db
-        from pdkmaster.technology import property_ as prp
+        with _quiet():
+            from c4m.flexcell import factory as fab
+            from c4m.flexcell.canvas import StdCellCanvas
+            from c4m.pdk.ihpsg13g2 import pdkmaster as pdk
+            from pdkmaster.design import library as lbry
+            from pdkmaster.io.klayout import export2db
+            from pdkmaster.technology import property_ as prp
     except ImportError as error:
         raise Failed(f"c4m-flexcell or its IHP SG13G2 kit is not installed: {error}") from error
     return fab, StdCellCanvas, pdk, lbry, export2db, prp
@@ -64,9 +63,9 @@ def canvas(template, recipe, grid_sites=1):
         raise Failed("sg13g2_hv_nmos of the c4m kit has no ThickGateOx gate oxide")
     n_width, p_width = widths(template, recipe)
     try:
-        with warnings.catch_warnings():
-            # c4m warns that the gate oxide is also added to inside; the template's margin is meant
-            warnings.simplefilter("ignore", DeprecationWarning)
+        with _quiet():
+            # ThickGateOx as inside with the template's margin; c4m would otherwise add the gate
+            # oxide itself with the kit's enclosure
             return StdCellCanvas(
                 tech=pdk.tech,
                 nmos=nmos, nmos_min_w=n_width,
@@ -118,8 +117,9 @@ def make(template, recipe, grid_sites=1):
         lib = lbry.RoutingGaugeLibrary(name=f"andrive_{recipe.name}", tech=pdk.tech,
                                        routinggauge=cv.routinggauge)
         factory = fab.StdCellFactory(lib=lib, cktfab=pdk.cktfab, layoutfab=pdk.layoutfab, canvas=cv)
-        cell, nets = factory_cell(factory, template, recipe, cv._cell_horplacement_grid)
-        cell.layout  # c4m builds the layout lazily; make it fail here
+        with _quiet():
+            cell, nets = factory_cell(factory, template, recipe, cv._cell_horplacement_grid)
+            cell.layout  # c4m may build the layout lazily; make it fail here
     except Failed:
         raise
     except Exception as error:
@@ -137,8 +137,8 @@ def export(template, recipe, cell, nets):
                            add_pin_label=True)
     except Exception as error:
         raise Failed(f"pdkmaster export of {cell.name} fails: {type(error).__name__}: {error}") from error
-    if layout.dbu != _draw.DBU:
-        layout.dbu = _draw.DBU  # pdkmaster exports with the kit grid of 1 nm; keep ours
+    if abs(layout.dbu - _draw.DBU) > 1e-12:
+        raise Failed(f"pdkmaster exports with a database unit of {layout.dbu} um, not {_draw.DBU} um")
     top = layout.cell(cell.name)
     if top is None:
         raise Failed(f"pdkmaster export has no cell {cell.name}")
@@ -149,26 +149,23 @@ def export(template, recipe, cell, nets):
     if len(nets) != len(recipe.ports):
         raise Failed(f"c4m cell {cell.name} has nets {nets}, the recipe ports {recipe.ports}")
 
-    # c4m's pin shapes and labels, by c4m net name
-    pins, labels = {}, {}
-    for shape in top.shapes(layer["Metal1.pin"]).each():
-        pins.setdefault(None, kdb.Region()).insert(shape.polygon)
-    for shape in top.shapes(layer["Metal1.text"]).each():
-        if shape.is_text():
-            labels[shape.text_string] = shape.text_trans
+    # c4m's pin shapes and labels (its net names); ours replace them
+    pin_shapes = kdb.Region(top.shapes(layer["Metal1.pin"]))
+    labels = {shape.text_string: shape.text_trans
+              for shape in top.shapes(layer["Metal1.text"]).each() if shape.is_text()}
     top.shapes(layer["Metal1.pin"]).clear()
     top.shapes(layer["Metal1.text"]).clear()
     missing = [net for net in nets if net not in labels]
     if missing:
         raise Failed(f"c4m cell {cell.name} has no pin label for {', '.join(missing)}")
 
+    # as in draw.py: the pin of a port is all Metal1 of its net, here all Metal1 that touches c4m's pin
     metal = kdb.Region(top.begin_shapes_rec(layer["Metal1"])).merged()
-    pin_shapes = pins.get(None, kdb.Region())
     for net in nets:
         trans = labels[net]
-        spot = kdb.Box(trans.disp.x - 1, trans.disp.y - 1, trans.disp.x + 1, trans.disp.y + 1)
-        own = pin_shapes.interacting(kdb.Region(spot))
-        port = metal.interacting(own if not own.is_empty() else kdb.Region(spot))
+        spot = kdb.Region(kdb.Box(trans.disp.x - 1, trans.disp.y - 1, trans.disp.x + 1, trans.disp.y + 1))
+        own = pin_shapes.interacting(spot)
+        port = metal.interacting(own if not own.is_empty() else spot)
         if port.is_empty():
             raise Failed(f"port {names[net]} of {recipe.name} has no Metal1 under its label")
         top.shapes(layer["Metal1.pin"]).insert(port)
@@ -189,3 +186,48 @@ def draw(template, recipe, path, grid_sites=1):
     layout, top = export(template, recipe, cell, nets)
     layout.write(str(path))
     return layout
+
+
+def off_grid_pins(template, layout, recipe):
+    import klayout.db as kdb
+
+    top = layout.top_cells()[0]
+    pins = kdb.Region(top.shapes(layout.layer(*_draw.LAYERS["Metal1.pin"]))).merged()
+    found = []
+    for port in recipe.ports:
+        if port in _draw.RAILS:
+            continue
+        for shape in top.shapes(layout.layer(*_draw.LAYERS["Metal1.text"])).each():
+            if not shape.is_text() or shape.text_string != port:
+                continue
+            spot = kdb.Region(kdb.Box(shape.text_pos, shape.text_pos).enlarged(1))
+            for polygon in pins.interacting(spot).each():
+                centre = (polygon.bbox().left + polygon.bbox().right) / 2 * layout.dbu
+                steps = (centre - template.site_width / 2) / template.site_width
+                if abs(steps - round(steps)) > 1e-6:
+                    found.append(f"{port} at x = {centre:.3f}")
+    return found
+
+
+def first(template, recipe, path, workdir, grid_sites=1):
+    """c4m-flexcell first, kept only where the kit's DRC finds the cell clean alone and its pins lie on
+    the Metal2 grid, else the klayout.db path. Returns the path and the reason for a fallback."""
+    from andrive import kitdrc
+
+    try:
+        layout = draw(template, recipe, path, grid_sites)
+    except Failed as error:
+        _draw.draw(template, recipe, path)
+        return "klayout.db", f"flexcell failed: {error.reason}"
+    counts = kitdrc.run(path, recipe.name, workdir)
+    off = off_grid_pins(template, layout, recipe)
+    if not counts and not off:
+        return "flexcell", None
+    _draw.draw(template, recipe, path)
+    reasons = []
+    if counts:
+        reasons.append("the flexcell cell breaks the kit's DRC alone: "
+                       + ", ".join(f"{rule} {count}" for rule, count in sorted(counts.items())))
+    if off:
+        reasons.append("its pins lie off the Metal2 grid: " + ", ".join(off))
+    return "klayout.db", "; ".join(reasons)

@@ -1,19 +1,5 @@
-"""The kit's own KLayout DRC on one cell.
-
-The IHP SG13G2 rule decks in $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc are run unmodified with
-`klayout -b -r`, the same switches that the kit's run_drc.py passes, and the full rule set less density
-and antenna: the main deck ihp-sg13g2.drc (FEOL, BEOL, pin, forbidden, offgrid and angle tables) and
-the extra rules of rule_decks/sg13g2_maximal.drc.
-
-run_drc.py runs these one after the other (about 27 s for one small cell, most of it KLayout start-up
-and the offgrid table). Here the main deck is split by its own switches into parts that run side by
-side, each on one thread, when the machine has the cores for it; the parts together list the same
-rule categories as one run_drc.py --no_density run (tests/test_kitdrc.py checks that).
-
-run() raises KitDrcError when klayout is missing, a deck crashes or times out, or a report is missing
-or cannot be parsed; a clean cell gives {}.
-"""
-
+# The kit's decks run unchanged with the switches that run_drc.py passes, flat and side by side. Split
+# this way they check the same rules as one run of run_drc.py --no_density, in about a quarter of its time.
 import os
 import shutil
 import subprocess
@@ -52,7 +38,7 @@ class KitDrcError(RuntimeError):
 
 
 def klayout():
-    exe = os.environ.get("KLAYOUT") or shutil.which("klayout")
+    exe = shutil.which("klayout")
     if not exe:
         raise KitDrcError("klayout is not on PATH; the kit DRC cannot run")
     return exe
@@ -72,13 +58,18 @@ def deck_dir(pdk_root=None):
 def parts(cores=None):
     """The deck parts to run: split when there are cores for every part, else the whole main deck
     beside the maximal deck."""
-    cores = cores or os.cpu_count() or 1
+    if not cores:
+        try:
+            cores = len(os.sched_getaffinity(0))
+        except AttributeError:
+            cores = os.cpu_count() or 1
     return SPLIT if cores >= len(SPLIT) else WHOLE
 
 
 def switches(drc, gds, cell, report, log, run_mode="flat"):
     """The switches run_drc.py passes to every deck (see its generate_klayout_switches)."""
-    tech_json = drc.parents[1] / "python/sg13g2_pycell_lib/sg13g2_tech_mod.json"
+    # run_drc.py prefers the kit's pycell rule file, as the decks do when given no drc_json
+    tech_json = drc.parents[len(Path(DRC_DIR).parts) - 1] / TECH_JSON
     default_json = drc / DEFAULT_JSON
     return {
         "threads": "1",

@@ -39,18 +39,16 @@ class Known:
 
 KNOWN = (
     Known("Gat_a4", 0.40, 0.45,
-          "PDKMaster has one minimum length for the thick-oxide gate (hvmosgate min_l, commented Gat.a3/a4) "
-          "and uses the NFET's 0.45 for sg13g2_hv_pmos too; the template draws max(Gat.a3, Gat.a4) = 0.45 "
-          "anyway"),
-    Known("Cnt_g1", 0.09, NOT_MODELLED, "PDKMaster has no pSD space to Cont on nSD-Activ"),
-    Known("Cnt_g2", 0.09, NOT_MODELLED, "PDKMaster has no pSD overlap of Cont on pSD-Activ"),
+          "PDKMaster has one minimum length for the thick-oxide gate and gives the NFET's 0.45 um to "
+          "sg13g2_hv_pmos too. The template draws the larger of Gat.a3 and Gat.a4 in either case."),
+    Known("Cnt_g1", 0.09, NOT_MODELLED, "PDKMaster has no pSD space to Cont on nSD-Activ."),
+    Known("Cnt_g2", 0.09, NOT_MODELLED, "PDKMaster has no pSD overlap of Cont on pSD-Activ."),
     Known("pSD_d1", 0.03, 0.18,
-          "PDKMaster has one pSD space to Activ, Spacing(Activ, pSD) = 0.18 (pSD.d), in NWell too; its 0.03 "
-          "commented pSD.d1 is Activ min_well_enclosure_same_type, an NWell enclosure that binds no Activ "
-          "here since pSD is Activ's only implant"),
+          "PDKMaster has one pSD space to Activ, 0.18 um (pSD.d), which it applies in NWell too. Its 0.03 um "
+          "labelled pSD.d1 is an NWell enclosure of Activ that binds no Activ here."),
     Known("TV1_c", 0.10, 0.01,
-          "TopVia1 min_bottom_enclosure (Metal5 enclosure of TopVia1); outside the front end to Metal2, "
-          "listed because the architecture names it"),
+          "Metal5 enclosure of TopVia1. It lies outside the front end to Metal2 and is listed because the "
+          "architecture names it."),
 )
 KNOWN_BY_RULE = {known.rule: known for known in KNOWN}
 

@@ -60,10 +60,13 @@ shift once we characterise extracted cells.
        the pSD heights. A flexcell cell beside a klayout.db cell would not
        match.
      - serious
-     - The template takes c4m-flexcell's rail and pSD convention, and the
-       klayout.db path draws the same edges.
+     - The template takes c4m-flexcell's convention of rails inside the
+       outline and pSD from the well edge up, and the klayout.db path draws
+       these edges.
      - ``tests/test_paths.py`` abuts a flexcell cell with a klayout.db cell in
-       every flip. Its outcome is listed in the provenance document.
+       every flip. No flexcell cell is clean alone on this template, so the
+       case stands as a listed miss, and the provenance document gives the
+       reason.
    * - 5
      - Every ngspice deck fails with the kit's ``.spiceinit``.
      - The ``.spiceinit`` finds its models through ``$PDK_ROOT/$PDK``, and

@@ -1,19 +1,14 @@
+.. Document written by `python -m andrive.build`; do not edit.
+
 Provenance
 ==========
 
 Rule values
 -----------
 
-The rule table comes from the kit's KLayout rule-value file,
-``libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json`` of ``ihp-sg13g2``
-(``andrive.rules.RuleTable.from_kit()``). Every rule value the generators read comes from there,
-and ``andrive.provenance.READ`` lists each rule they read. The site width and the track pitch
-come from the kit's technology LEF.
+The rule table comes from the kit's KLayout rule-value file, ``libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json`` of ``ihp-sg13g2``. Every rule value that the generators read comes from there, and ``andrive.provenance.READ`` lists each of them. The site width and the track pitch come from the kit's technology LEF.
 
-``andrive.provenance.check()`` compares those rules with PDKMaster's technology for the kit
-(package ``c4m-pdk-ihpsg13g2`` 0.1.3, ``c4m.pdk.ihpsg13g2.pdkmaster.tech``), to within 1e-6 um.
-Where the two differ, the kit's value is the one used. The known differences are these
-(``andrive.provenance.KNOWN``):
+The build compares those rules with PDKMaster's technology for the kit (``c4m-pdk-ihpsg13g2`` 0.1.3) to within 1e-6 um. Where the two differ, the kit's value is the one used. The known differences are these.
 
 .. list-table::
    :header-rows: 1
@@ -26,8 +21,7 @@ Where the two differ, the kit's value is the one used. The known differences are
    * - Gat.a4
      - 0.40
      - 0.45
-     - PDKMaster has one minimum length for the thick-oxide gate, the NFET's, for
-       ``sg13g2_hv_pmos`` too. The template draws max(Gat.a3, Gat.a4) = 0.45 anyway.
+     - PDKMaster has one minimum length for the thick-oxide gate and gives the NFET's 0.45 um to sg13g2_hv_pmos too. The template draws the larger of Gat.a3 and Gat.a4 in either case.
    * - Cnt.g1
      - 0.09
      - not modelled
@@ -39,18 +33,44 @@ Where the two differ, the kit's value is the one used. The known differences are
    * - pSD.d1
      - 0.03
      - 0.18
-     - PDKMaster's one pSD space to Activ (pSD.d) holds in NWell too. Its 0.03 commented
-       pSD.d1 is an NWell enclosure of Activ of the well's type, which binds no Activ here.
+     - PDKMaster has one pSD space to Activ, 0.18 um (pSD.d), which it applies in NWell too. Its 0.03 um labelled pSD.d1 is an NWell enclosure of Activ that binds no Activ here.
    * - TV1.c
      - 0.10
      - 0.01
-     - Metal5 enclosure of TopVia1; outside the front end to Metal2 that the generators
-       read, listed because the architecture names it.
+     - Metal5 enclosure of TopVia1. It lies outside the front end to Metal2 and is listed because the architecture names it.
 
-Every build prints the known differences it sees. Any other difference stops the build with
-both values: so does a listed one whose values are no longer the listed ones, or one that is gone.
+Every build prints the known differences that it sees. Any other difference stops the build with both values, and so does a listed one whose values are no longer the listed ones, or one that is gone.
 
 Drawing paths
 -------------
 
-The build writes the path of each cell below.
+Each cell is drawn first by the c4m-flexcell path on a canvas computed from the template. The flexcell cell is kept only where the kit's DRC finds it clean on its own and its signal pins lie on the Metal2 grid. Otherwise the klayout.db path draws the cell from the same rule table. The build records the path of every cell and the reason for every fallback.
+
+c4m-flexcell puts the rail-side source contacts and the ties under the rails and takes the transistors' Activ edges from the rails' inner edges. Its own 3.3 V canvas has rails of 1.22 um for this. With the template's narrower rails its gates and contacts run over the substrate tie and its p-type pSD covers the NWell tie, which the DRC counts below show.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - cell
+     - path
+     - reason for the fallback
+   * - hvinv_1
+     - klayout.db
+     - the flexcell cell breaks the kit's DRC alone: Act.c 2, Cnt.b 2, Cnt.f 2, Cnt.g1 1, Cnt.g2 1, Cnt.j 4, LU.a 1, pSD.c 1, pSD.i 1, pSD.i1 1; its pins lie off the Metal2 grid: A at x = 0.255, Y at x = 1.085
+   * - hvinv_4
+     - klayout.db
+     - the flexcell cell breaks the kit's DRC alone: Act.c 8, Cnt.b 12, Cnt.d 4, Cnt.f 4, Cnt.g1 3, Cnt.g2 3, Cnt.j 16, LU.a 1, pSD.c 1, pSD.i 4, pSD.i1 4; its pins lie off the Metal2 grid: A at x = 0.255, Y at x = 1.915
+   * - hvbuf_4
+     - klayout.db
+     - the flexcell cell breaks the kit's DRC alone: Act.c 10, Cnt.b 6, Cnt.d 6, Cnt.f 6, Cnt.g1 3, Cnt.g2 3, Cnt.j 18, LU.a 1, pSD.c 1, pSD.i 5, pSD.i1 5; its pins lie off the Metal2 grid: A at x = 0.645, X at x = 2.745
+   * - hvtap
+     - klayout.db
+     - the flexcell cell breaks the kit's DRC alone: LU.a 1, pSD.c 1
+   * - hvtie
+     - klayout.db
+     - the flexcell cell breaks the kit's DRC alone: Act.c 2, Cnt.b 2, Cnt.f 2, Cnt.g1 1, Cnt.g2 1, Cnt.j 4, LU.a 1, pSD.c 1, pSD.i 1, pSD.i1 1; its pins lie off the Metal2 grid: HI at x = 0.255, LO at x = 1.085
+   * - hvfill_1
+     - klayout.db
+     - the flexcell cell breaks the kit's DRC alone: pSD.k 1
+

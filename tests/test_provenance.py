@@ -261,7 +261,7 @@ def test_pdkmaster_value_not_a_number(kit, tech):
 
 
 def test_doc_lists_every_known_difference():
-    text = (PACKAGE.parent / "doc" / "provenance.rst").read_text()
+    text = (PACKAGE.parent / "doc" / "provenance.rst").read_text().split("Drawing paths")[0]
     rows = dict((rule, (kit, pdk)) for rule, kit, pdk in re.findall(
         r"\* - (\S+)\s*\n\s*- ([^\n]+?)\s*\n\s*- ([^\n]+?)\s*\n", text))
     rows.pop("Rule")

@@ -1,0 +1,168 @@
+import klayout.db as kdb
+import pytest
+
+from andrive import catalogue, draw, flexcell, kitdrc, template
+
+FLIPS = {"R0": (0, False), "MY": (2, True), "MX": (0, True), "R180": (2, False)}
+ROWS = {"N": ("R0", "MY"), "FS": ("MX", "R180")}
+GAP = 10.0  # um between arrangements, far past every rule distance
+
+# the measured misses
+MISS_FILL_BESIDE = (
+    "listed miss: flexcell hvfill_1 beside klayout.db hvinv_1 gives NBL.b 2 in the shifted stacks; c4m's "
+    "NWell reaches 0.62 um (NW.c1) past the sides and top, the template's 0.515 um"
+)
+MISS_FILL_ALONE = (
+    "listed miss: flexcell hvfill_1 alone has pSD.k 1 (a 0.31 um pSD strip across one 0.48 um site is "
+    "0.149 um2 < 0.25 um2)"
+)
+MISS_TAP_BESIDE = (
+    "listed miss: flexcell hvtap beside klayout.db hvinv_1 gives pSD.c 28 and pSD.b 2; with the 0.635 um "
+    "rail c4m's pSD covers its NWell tie"
+)
+
+
+@pytest.fixture(scope="module")
+def row():
+    return template.from_kit(*catalogue.widest())
+
+
+def outline(layout, cell):
+    box = kdb.Region(cell.shapes(layout.layer(*draw.LAYERS["prBoundary"]))).bbox()
+    assert not box.empty(), f"{cell.name} has no prBoundary"
+    return box
+
+
+def place(top, cell, flip, x, y, box):
+    """Place cell with its outline's lower left corner at (x, y) after the flip (in dbu)."""
+    rot, mirror = FLIPS[flip]
+    dx = box.right if flip in ("MY", "R180") else -box.left
+    dy = box.top if flip in ("MX", "R180") else -box.bottom
+    top.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(rot, mirror, x + dx, y + dy)))
+
+
+def abutment(flex_gds, flex_name, db_gds, db_name, path):
+    """Every flip of a flexcell cell F beside a klayout.db cell D, and stacked rows flipped on the VSS and
+    the VDD edge, in one top cell 'abutment'. Returns the arrangements as (name, left, right) in dbu."""
+    assert flex_name != db_name
+    layout = kdb.Layout()
+    layout.read(str(flex_gds))
+    layout.read(str(db_gds))
+    F, D = layout.cell(flex_name), layout.cell(db_name)
+    fbox, dbox = outline(layout, F), outline(layout, D)
+    assert fbox.height() == dbox.height(), "the two paths give different row heights"
+    height = fbox.height()
+    gap = int(round(GAP / layout.dbu))
+    top = layout.create_cell("abutment")
+    x, arrangements = 0, []
+
+    # side by side, sharing the outline edge, in each row orientation and each order
+    for row_name, flips in ROWS.items():
+        for f_flip in flips:
+            for d_flip in flips:
+                for order in ("FD", "DF"):
+                    left = x
+                    for key in order:
+                        cell, flip, box = (F, f_flip, fbox) if key == "F" else (D, d_flip, dbox)
+                        place(top, cell, flip, x, 0, box)
+                        x += box.width()
+                    arrangements.append((f"{row_name} {order} F={f_flip} D={d_flip}", left, x))
+                    x += gap
+
+    # three rows: the middle one upright (R0 or MY), the rows above (on the VDD edge) and below (on the
+    # VSS edge) flipped (MX or R180); the cells of a row either over the same cells or shifted
+    for middle, flipped in (("R0", "MX"), ("MY", "R180")):
+        for name, orders in (("stack", ("FD", "FD", "FD")), ("stack swapped", ("DF", "FD", "DF"))):
+            left, right = x, x
+            for order, (y, flip) in zip(orders, ((-height, flipped), (0, middle), (height, flipped))):
+                xx = left
+                for key in order:
+                    cell, box = (F, fbox) if key == "F" else (D, dbox)
+                    place(top, cell, flip, xx, y, box)
+                    xx += box.width()
+                right = max(right, xx)
+            arrangements.append((f"{name} {middle}/{flipped}", left, right))
+            x = right + gap
+    layout.write(str(path))
+    return arrangements
+
+
+def check_abutment(row, tmp_path, flex_name, db_name, grid_sites=1, flex_path=None):
+    """Kit DRC counts of flex_name (drawn by flex_path, flexcell by default) beside the klayout.db
+    db_name in every flip."""
+    flex_gds, db_gds = tmp_path / f"{flex_name}.first.gds", tmp_path / f"{db_name}.klayout_db.gds"
+    if flex_path is None:
+        flexcell.draw(row, catalogue.BY_NAME[flex_name], flex_gds, grid_sites=grid_sites)
+    else:
+        flex_path(row, catalogue.BY_NAME[flex_name], flex_gds)
+    draw.draw(row, catalogue.BY_NAME[db_name], db_gds)
+    gds = tmp_path / "abutment.gds"
+    arrangements = abutment(flex_gds, flex_name, db_gds, db_name, gds)
+    assert len(arrangements) == 20
+    return kitdrc.run(gds, "abutment", tmp_path / "drc")
+
+
+# quick: what the flexcell path makes
+
+@pytest.mark.parametrize("name", [recipe.name for recipe in catalogue.CELLS])
+def test_flexcell_cell_carries_our_conventions(row, tmp_path, name):
+    recipe = catalogue.BY_NAME[name]
+    layout = flexcell.draw(row, recipe, tmp_path / f"{name}.gds")
+    cell = layout.cell(name)
+    assert cell is not None and layout.top_cell().name == name
+    box = outline(layout, cell)
+    assert (box.left, box.bottom, box.top) == (0, 0, draw.nm(row.height))
+    assert box.width() % draw.nm(row.site_width) == 0
+    pins = kdb.Region(cell.shapes(layout.layer(*draw.LAYERS["Metal1.pin"])))
+    metal = kdb.Region(cell.shapes(layout.layer(*draw.LAYERS["Metal1"])))
+    assert (pins - metal).is_empty()
+    texts = cell.shapes(layout.layer(*draw.LAYERS["Metal1.text"]))
+    labels = {s.text_string: s.text_trans.disp for s in texts.each()}
+    assert sorted(labels) == sorted(recipe.ports)
+    for port, spot in labels.items():
+        dot = kdb.Region(kdb.Box(spot.x - 1, spot.y - 1, spot.x + 1, spot.y + 1))
+        assert not pins.interacting(dot).is_empty(), port
+
+
+def test_flexcell_canvas_comes_from_the_template(row):
+    canvas = flexcell.canvas(row, catalogue.BY_NAME["hvinv_4"], grid_sites=2)
+    assert canvas._cell_height == row.height
+    assert canvas._cell_horplacement_grid == pytest.approx(2 * row.site_width)
+    assert canvas._m1_vssrail_width == canvas._m1_vddrail_width == row.rail_width
+    assert canvas._well_edge_height == row.well_edge
+    assert (canvas._nmos_min_w, canvas._pmos_min_w) == (catalogue.N_WIDTH, catalogue.P_WIDTH)
+    assert canvas.l == row.gate_length
+    assert [p.name for p in canvas._inside] == ["ThickGateOx"]
+    assert canvas._inside_enclosure[0].max() == row.oxide_margin
+
+
+def test_flexcell_fill_of_one_site_fails_on_the_two_site_grid(row, tmp_path):
+    with pytest.raises(flexcell.Failed, match="not a whole number"):
+        flexcell.draw(row, catalogue.BY_NAME["hvfill_1"], tmp_path / "f.gds", grid_sites=2)
+
+
+# slow: the kit's DRC
+
+@pytest.mark.slow
+def test_klayout_db_cells_abut_in_every_flip(row, tmp_path):
+    """The harness itself: the same arrangements of two klayout.db cells are clean."""
+    assert check_abutment(row, tmp_path, "hvfill_1", "hvinv_1", flex_path=draw.draw) == {}
+
+
+@pytest.mark.slow
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=MISS_FILL_BESIDE)
+def test_flexcell_fill_abuts_klayout_db_inverter_in_every_flip(row, tmp_path):
+    assert check_abutment(row, tmp_path, "hvfill_1", "hvinv_1") == {}
+
+
+@pytest.mark.slow
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=MISS_FILL_ALONE)
+def test_flexcell_fill_alone_is_clean(row, tmp_path):
+    flexcell.draw(row, catalogue.BY_NAME["hvfill_1"], tmp_path / "hvfill_1.gds")
+    assert kitdrc.run(tmp_path / "hvfill_1.gds", "hvfill_1", tmp_path / "drc") == {}
+
+
+@pytest.mark.slow
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=MISS_TAP_BESIDE)
+def test_flexcell_tap_abuts_klayout_db_inverter_in_every_flip(row, tmp_path):
+    assert check_abutment(row, tmp_path, "hvtap", "hvinv_1") == {}

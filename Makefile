@@ -1,26 +1,28 @@
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-CELLS := hvinv_1 hvinv_4 hvbuf_4 hvtap hvtie hvfill_1
+INSTALLED := $(VENV)/installed
 SIGNOFF := signoff/andrive.toml
 
 .PHONY: all library extract views test check signoff clean
 
 all: library extract
 
-$(PYTHON): pyproject.toml
+# a stamp, since the venv's python is a link to an interpreter older than any source
+$(INSTALLED): pyproject.toml
 	@python=$$(tools/find-python) && echo "Python 3.12 interpreter: $$python" && \
 	  tools/timed venv sh -c "$$python -m venv --clear $(VENV) && $(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test]'"
+	touch $(INSTALLED)
 
-library: $(PYTHON)
+library: $(INSTALLED)
 	tools/timed library $(PYTHON) -m andrive.build
 
 extract: library
 	tools/timed extract signoff extract $(SIGNOFF)
 
-views: $(PYTHON)
+views: $(INSTALLED)
 	$(PYTHON) -m andrive.build --commit
 
-check: $(PYTHON)
+check: $(INSTALLED)
 	tools/timed pytest $(PYTHON) -m pytest -q
 
 signoff:

@@ -2,8 +2,8 @@
 Design review
 =============
 
-The plan was reviewed once before design work began, and it was changed for
-every finding. The table gives each finding with its failing case, its
+One design review of the plan was held before design work began, and the
+plan was changed for every finding. The table gives each finding with its failing case, its
 severity, the fix taken and the test or run that covers it. Where the part that
 a finding concerns is built in a later step, its row names that part instead.
 The figures in the failing cases come from short ngspice runs on plain devices
@@ -216,7 +216,7 @@ keep their rule in the plan and a ``plan:`` row in ``signoff/pending``.
        of each output from the layout, as the GatPoly over Activ on the pin's
        net and the Activ that its contacts reach.
      - ``tests/test_lef.py`` compares the gate area of hvinv_1 with
-       L × (Wn + Wp) worked by hand. The router test on a deliberately long
+       the hand calculation L × (Wn + Wp). The router test on a deliberately long
        net is not built yet and stands as ``plan:antenna-long-net``, carried
        by the fan-out block.
    * - S4

@@ -1,8 +1,3 @@
-"""andrive.kitdrc: the kit's own KLayout DRC on one cell.
-
-The slow tests run the kit's decks (about 7 s a run on 8 cores, 10 s on 2); the whole file stays under a
-minute. `pytest -m "not slow"` runs only the quick ones."""
-
 import os
 import shutil
 import stat

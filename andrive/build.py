@@ -1,15 +1,15 @@
 import argparse
 import json
 import shutil
-import tempfile
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as kdb
 
 from andrive import catalogue, document, flexcell, lef, provenance, template, verilog
 
-CLASSES = {"tap": "CORE WELLTAP", "fill": "CORE SPACER", "chain": "CORE", "tie": "CORE TIEHIGH"}
+CLASSES = {"tap": "CORE WELLTAP", "fill": "CORE SPACER", "chain": "CORE", "tie": "CORE"}
 DIRECTIONS = {"A": "INPUT", "Y": "OUTPUT", "X": "OUTPUT", "HI": "OUTPUT", "LO": "OUTPUT",
               "VDD": "INOUT", "VSS": "INOUT"}
 
@@ -46,8 +46,7 @@ def views(row, names, out):
     for name in names:
         recipe = catalogue.BY_NAME[name]
         directions = {port: DIRECTIONS[port] for port in recipe.ports}
-        cell_class = "CORE" if recipe.kind == "tie" else CLASSES[recipe.kind]
-        abstract = lef.Abstract(out / "gds" / f"{name}.gds", recipe.ports, directions, cell_class)
+        abstract = lef.Abstract(out / "gds" / f"{name}.gds", recipe.ports, directions, CLASSES[recipe.kind])
         (out / "lef" / f"{name}.lef").write_text(abstract.text("hvsite", header("LEF")))
         (out / "verilog" / f"{name}.v").write_text(verilog.model(recipe, header("Verilog model")))
     (out / "lef" / "hvsite.lef").write_text(lef.site_text(row, header("LEF")))
@@ -85,7 +84,7 @@ def main(argv=None):
     parser.add_argument("--must-change", action="store_true",
                         help="fail if a named cell's new layout equals the one already built")
     parser.add_argument("--commit", action="store_true",
-                        help="copy the built LEF, Verilog and template document over the committed ones")
+                        help="copy the built LEF, Verilog and documents over the committed ones")
     args = parser.parse_args(argv)
     names = args.cells or [recipe.name for recipe in catalogue.CELLS]
     unknown = [name for name in names if name not in catalogue.BY_NAME]

@@ -19,7 +19,6 @@ class Recipe:
     function: dict = field(default_factory=dict)
     stages: tuple = ()
     sites: int = 0
-    path: str = "flexcell"
 
 
 CELLS = (
@@ -30,10 +29,6 @@ CELLS = (
     Recipe("hvtie", "tie", ("HI", "LO", "VDD", "VSS"), {"HI": "1", "LO": "0"},
            (Stage(1, 1.00, 1.00),)),
     Recipe("hvfill_1", "fill", ("VDD", "VSS"), sites=1),
-)
-
-PLANNED = (
-    "hvinv_2", "hvinv_8", "hvbuf_2", "hvbuf_8", "hvclkbuf_4", "hvfill_2",
 )
 
 BY_NAME = {recipe.name: recipe for recipe in CELLS}

@@ -13,7 +13,7 @@ LAYERS = {
     "prBoundary": (189, 4),
 }
 DBU = 0.001
-RAILS = {"VSS": "bottom", "VDD": "top"}
+RAILS = ("VDD", "VSS")
 
 
 def nm(value):

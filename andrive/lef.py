@@ -1,8 +1,6 @@
 import klayout.db as kdb
 
-from andrive.draw import LAYERS
-
-RAILS = ("VDD", "VSS")
+from andrive.draw import LAYERS, RAILS
 
 
 def um(value):

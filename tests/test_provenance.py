@@ -172,11 +172,15 @@ def test_every_unlisted_rule_is_compared(kit, tech, rule):
     assert f"kit {value:g}" in str(error.value)
 
 
+def spacing_between(tech, first, second):
+    return next(prim for prim in tech.primitives
+                if getattr(prim, "primitives1", None)
+                and [p.name for p in prim.primitives1] == [first]
+                and [p.name for p in prim.primitives2] == [second])
+
+
 def test_pdkmaster_spacing_change_fails(kit, tech):
-    spacing = next(prim for prim in tech.primitives
-                   if getattr(prim, "primitives1", None)
-                   and [p.name for p in prim.primitives1] == ["Cont"]
-                   and [p.name for p in prim.primitives2] == ["Activ"])
+    spacing = spacing_between(tech, "Cont", "Activ")
     with pytest.raises(Mismatch) as error:
         check(kit, StandIn(tech, spacing.name, min_space=0.12))
     assert "Cnt.e: kit 0.14" in str(error.value) and "PDKMaster 0.12" in str(error.value)
@@ -204,10 +208,7 @@ def test_listed_not_modelled_with_other_kit_value_fails(kit, tech):
 
 
 def test_listed_difference_with_other_pdkmaster_value_fails(kit, tech):
-    spacing = next(prim for prim in tech.primitives
-                   if getattr(prim, "primitives1", None)
-                   and [p.name for p in prim.primitives1] == ["Activ"]
-                   and [p.name for p in prim.primitives2] == ["pSD"])
+    spacing = spacing_between(tech, "Activ", "pSD")
     with pytest.raises(Mismatch) as error:
         check(kit.replaced(pSD_d=0.20), StandIn(tech, spacing.name, min_space=0.20))
     message = str(error.value)

@@ -3,9 +3,9 @@ PYTHON := $(VENV)/bin/python
 INSTALLED := $(VENV)/installed
 SIGNOFF := signoff/andrive.toml
 
-.PHONY: all library extract views test check signoff clean
+.PHONY: all library extract characterise views test check signoff clean
 
-all: library extract
+all: library extract characterise
 
 # a stamp, since the venv's python is a link to an interpreter older than any source
 $(INSTALLED): pyproject.toml
@@ -19,8 +19,13 @@ library: $(INSTALLED)
 extract: library
 	tools/timed extract signoff extract $(SIGNOFF)
 
+characterise: extract
+	tools/timed characterisation $(PYTHON) -m andrive.char
+
 views: $(INSTALLED)
 	$(PYTHON) -m andrive.build --commit
+	signoff extract $(SIGNOFF)
+	$(PYTHON) -m andrive.char --commit
 
 check: $(INSTALLED)
 	tools/timed pytest $(PYTHON) -m pytest -q

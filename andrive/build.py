@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from andrive import catalogue, document, flexcell, lef, provenance, template, verilog
+from andrive import catalogue, document, flexcell, lef, provenance, template
 
 CLASSES = {"tap": "CORE WELLTAP", "fill": "CORE SPACER", "chain": "CORE", "tie": "CORE"}
 DIRECTIONS = {"A": "INPUT", "Y": "OUTPUT", "X": "OUTPUT", "HI": "OUTPUT", "LO": "OUTPUT",
@@ -42,13 +42,11 @@ def same_layout(first, second):
 
 def views(row, names, out):
     (out / "lef").mkdir(parents=True, exist_ok=True)
-    (out / "verilog").mkdir(parents=True, exist_ok=True)
     for name in names:
         recipe = catalogue.BY_NAME[name]
         directions = {port: DIRECTIONS[port] for port in recipe.ports}
         abstract = lef.Abstract(out / "gds" / f"{name}.gds", recipe.ports, directions, CLASSES[recipe.kind])
         (out / "lef" / f"{name}.lef").write_text(abstract.text("hvsite", header("LEF")))
-        (out / "verilog" / f"{name}.v").write_text(verilog.model(recipe, header("Verilog model")))
     (out / "lef" / "hvsite.lef").write_text(lef.site_text(row, header("LEF")))
 
 
@@ -74,7 +72,7 @@ def documents(row, out):
     (out / "doc" / "provenance.rst").write_text(text + "\n")
 
 
-COMMITTED = {"lef": "views/lef", "verilog": "views/verilog", "doc": "doc"}
+COMMITTED = {"lef": "views/lef", "doc": "doc"}
 
 
 def main(argv=None):
@@ -84,7 +82,7 @@ def main(argv=None):
     parser.add_argument("--must-change", action="store_true",
                         help="fail if a named cell's new layout equals the one already built")
     parser.add_argument("--commit", action="store_true",
-                        help="copy the built LEF, Verilog and documents over the committed ones")
+                        help="copy the built LEF and documents over the committed ones")
     args = parser.parse_args(argv)
     names = args.cells or [recipe.name for recipe in catalogue.CELLS]
     unknown = [name for name in names if name not in catalogue.BY_NAME]

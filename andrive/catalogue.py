@@ -19,12 +19,28 @@ class Recipe:
     function: dict = field(default_factory=dict)
     stages: tuple = ()
     sites: int = 0
+    loads: tuple = ()
+
+    @property
+    def inputs(self):
+        return tuple(port for port in self.ports if port not in self.function and port not in ("VDD", "VSS"))
+
+    @property
+    def outputs(self):
+        return tuple(self.function)
+
+    @property
+    def inverting(self):
+        return len(self.stages) % 2 == 1
 
 
 CELLS = (
-    Recipe("hvinv_1", "chain", ("A", "Y", "VDD", "VSS"), {"Y": "!A"}, (Stage(1),)),
-    Recipe("hvinv_4", "chain", ("A", "Y", "VDD", "VSS"), {"Y": "!A"}, (Stage(4),)),
-    Recipe("hvbuf_4", "chain", ("A", "X", "VDD", "VSS"), {"X": "A"}, (Stage(1), Stage(4))),
+    Recipe("hvinv_1", "chain", ("A", "Y", "VDD", "VSS"), {"Y": "!A"}, (Stage(1),),
+           loads=(0.005, 0.01, 0.02, 0.04, 0.07, 0.1, 0.14, 0.19)),
+    Recipe("hvinv_4", "chain", ("A", "Y", "VDD", "VSS"), {"Y": "!A"}, (Stage(4),),
+           loads=(0.005, 0.02, 0.05, 0.1, 0.2, 0.3, 0.5, 0.75)),
+    Recipe("hvbuf_4", "chain", ("A", "X", "VDD", "VSS"), {"X": "A"}, (Stage(1), Stage(4)),
+           loads=(0.005, 0.02, 0.05, 0.1, 0.2, 0.35, 0.55, 0.85)),
     Recipe("hvtap", "tap", ("VDD", "VSS"), sites=2),
     Recipe("hvtie", "tie", ("HI", "LO", "VDD", "VSS"), {"HI": "1", "LO": "0"},
            (Stage(1, 1.00, 1.00),)),

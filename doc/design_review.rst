@@ -75,7 +75,8 @@ shift once we characterise extracted cells.
      - blocker
      - Every ngspice run is started with ``PDK=ihp-sg13g2``, and any load
        error in its log fails the run.
-     - Built with the characteriser. A test run with ``PDK=nokit`` must fail.
+     - ``tests/test_spice.py`` runs a deck with ``PDK=nokit`` and requires a
+       failure that names the missing model library.
    * - 6
      - The stock flow would remove the buffers that the block exists to prove.
      - Global placement calls ``remove_buffers`` while GPL_TIMING_DRIVEN is 1,
@@ -115,7 +116,8 @@ shift once we characterise extracted cells.
      - A unit test of the Liberty writer feeds it unequal tables in both
        orders, and arcs catches the swap wherever the tables differ by more
        than 5 %.
-     - Built with the Liberty writer, as part of the characterisation.
+     - ``tests/test_liberty.py`` feeds the writer unequal rise and fall tables
+       in both orders. The fault ``swapped_edges`` must fail it, and does.
    * - 10
      - max_capacitance had no stated input transition and no margin.
      - For hvinv_1 at the slow corner with 130 fF, the output transition was
@@ -128,7 +130,9 @@ shift once we characterise extracted cells.
        0.95 × 1.2 ns, rounded down to 1 fF. The own bench uses the same input
        and a bound of 1.2 ns, which a clean cell meets at about 1.14 ns and the
        fault breaks at about 1.67 ns.
-     - Built with the characteriser and the own bench.
+     - The own bench ``max_transition`` in ``signoff/andrive.toml`` gives
+       1.13 to 1.14 ns on the clean build and 1.67 ns on hvinv_4 under the
+       fault ``typical_max_capacitance``, which it must fail.
    * - 11
      - The IO documentation's VOL formula and the simulation differ by more
        than two times.
@@ -139,7 +143,9 @@ shift once we characterise extracted cells.
      - VOL is reported as simulated, with the formula printed beside it as a
        pessimistic estimate. The hand check uses Ron at a drain voltage of
        0.1 V and must agree within 15 %.
-     - Built with the drive figures.
+     - ``doc/drive.rst`` and ``tests/test_char_build.py``. hvinv_4 and
+       hvbuf_4 agree within 2 %. hvinv_1 gives 0.643 V against 0.530 V, 21 %
+       apart, and stands as a listed miss.
    * - 12
      - The CI budget did not add up.
      - Only 8 cells have arcs (2,688 transients), and the five fault builds
@@ -150,8 +156,11 @@ shift once we characterise extracted cells.
        from them. Each drive's load index is fixed in its recipe, each fault
        build remakes only what its patch touches, and the budget was recounted
        with a line for the faults.
-     - ``.ci/run`` prints the time of each step. Each fault build remakes only
-       the cells that its patch touches.
+     - ``.ci/run`` prints the time of each step. Each layout fault rebuilds
+       only the cells that its patch touches. The fault
+       ``typical_max_capacitance`` runs the max_capacitance search again and
+       ``swapped_edges`` simulates nothing, both writing the Liberty from the
+       kept measurements.
    * - 13
      - The rail current at the datasheet's own operating point exceeds the
        Metal1 rating.

@@ -1,4 +1,4 @@
-// Verilog model written by `python -m andrive.build`; do not edit.
+// Verilog model written by `python -m andrive.char`; do not edit.
 `timescale 1ns/1ps
 
 module hvtap ();

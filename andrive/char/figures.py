@@ -1,0 +1,168 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+from andrive import drive
+from andrive.char import decks, measure
+
+SWING = decks.HIGH - decks.LOW
+PLAIN_TOLERANCE = 0.05
+VOL_TOLERANCE = 0.15
+SEARCH_TOLERANCE = 0.05
+RISE_TOLERANCE = 0.1
+TABLE_SLEW = 0.1
+
+
+class FigureError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Comparison:
+    name: str
+    measured: float
+    reference: float
+    tolerance: float
+    unit: str
+
+    @property
+    def holds(self):
+        return drive.within(self.measured, self.reference, self.tolerance)
+
+
+def crossing(loads, values, limit):
+    """The load at which values first exceed limit, by straight lines between the grid points."""
+    if len(loads) != len(values) or len(loads) < 2:
+        raise FigureError("a crossing needs matching loads and values, two at least")
+    for k in range(len(loads) - 1):
+        if values[k] <= limit < values[k + 1]:
+            return loads[k] + (limit - values[k]) * (loads[k + 1] - loads[k]) / (values[k + 1] - values[k])
+    raise FigureError(f"the values {values} do not cross {limit} once upward within the load index")
+
+
+def worse(first, second):
+    if len(first) != len(second):
+        raise FigureError("rise and fall rows differ in length")
+    return [max(a, b) for a, b in zip(first, second)]
+
+
+def row_at(record, name, slew):
+    if slew not in record["slews"]:
+        raise FigureError(f"{record['cell']} at {record['corner']}: the slew index lacks {slew} ns")
+    return record[name][record["slews"].index(slew)]
+
+
+def drive_figures(recipe, corners, build):
+    slow = measure.corner_of(measure.DRIVE_PROCESS, corners)
+    typical = measure.corner_of(measure.TYPICAL_PROCESS, corners)
+    record = measure.load(build, "drive", slow, recipe)
+    search = measure.load(build, "search", measure.corner_of(measure.SEARCH_PROCESS, corners), recipe)
+    slow_grid = measure.load(build, "grid", slow, recipe)
+    typical_grid = measure.load(build, "grid", typical, recipe)
+    vdd = record["vdd"]
+    load = slow_grid["loads"][-1]
+
+    rout = drive.output_resistance(vdd, record["sink_current"])
+    ron = drive.on_resistance(record["on_voltage"], record["on_current"])
+    vol_estimate = drive.vol_estimate(vdd, rout, record["load_resistance"])
+    vol_hand = drive.vol_hand(vdd, ron, record["load_resistance"])
+    rise_estimate = drive.rise_time_estimate(load * 1e-12, SWING * vdd, record["source_current"]) * 1e9
+    rise_simulated = row_at(slow_grid, "rise_transition", decks.SLEWS[0])[-1]
+    rise_swept = load * 1e-12 * record["rise_integral"] * 1e9
+    transitions = worse(row_at(slow_grid, "rise_transition", decks.MAX_TRANSITION),
+                        row_at(slow_grid, "fall_transition", decks.MAX_TRANSITION))
+    grid_capacitance = crossing(slow_grid["loads"], transitions, search["limit"])
+
+    values = {
+        "max_capacitance": search["max_capacitance"], "sink_current": record["sink_current"],
+        "source_current": record["source_current"], "rout": rout, "ron": ron, "vol": record["vol"],
+        "vol_estimate": vol_estimate, "vol_hand": vol_hand, "rise_load": load,
+        "rise_estimate": rise_estimate, "rise_simulated": rise_simulated, "rise_swept": rise_swept, "vdd": vdd,
+        "load_resistance": record["load_resistance"], "corner": slow.name, "typical": typical.name,
+        "loads": typical_grid["loads"], "cell_rise": row_at(typical_grid, "cell_rise", TABLE_SLEW),
+        "cell_fall": row_at(typical_grid, "cell_fall", TABLE_SLEW),
+        "runs": {"drive": record["run"], "search": search["run"], "slow_grid": slow_grid["run"],
+                 "typical_grid": typical_grid["run"]},
+    }
+    comparisons = [
+        Comparison("sink current against the plain n-type devices", record["sink_current"],
+                   record["plain_sink_current"], PLAIN_TOLERANCE, "mA"),
+        Comparison("source current against the plain p-type devices", record["source_current"],
+                   record["plain_source_current"], PLAIN_TOLERANCE, "mA"),
+        Comparison("VOL against VDD Ron / (Ron + Rload)", record["vol"], vol_hand, VOL_TOLERANCE, "V"),
+        Comparison("max_capacitance against the slow grid", search["max_capacitance"], grid_capacitance,
+                   SEARCH_TOLERANCE, "pF"),
+        Comparison("simulated rise against C times the integral of dV / I", rise_simulated, rise_swept,
+                   RISE_TOLERANCE, "ns"),
+    ]
+    return values, comparisons
+
+
+def milli(value):
+    return f"{value * 1e3:.3g}"
+
+
+def document(results, header):
+    lines = [f".. {header}", "", "Drive figures", "=============", "",
+             "The drive figures follow the method of the sg13g2_io documentation (Choosing the Right Drive "
+             "Strength, section 1.4.3). Every figure is simulated by our own ngspice decks on the netlist that "
+             "``signoff extract`` writes, at the corner named in each table, and each names the run folder of "
+             "the build that made it.", "",
+             "Rout is VDD / Isink with the output driven low and held at VDD. VOL is simulated against "
+             "10 kΩ to VDD, with the documentation's VDD · Rout / (Rout + Rload) beside it as its pessimistic "
+             "estimate and VDD · Ron / (Ron + Rload) as the hand calculation, where Ron is measured at a drain "
+             "voltage of 0.1 V. The rise-time estimate is C · ΔV / I with the source current and the swing "
+             "between the 10 % and 90 % thresholds, set against the simulated rise_transition at the largest "
+             "load of the index, driven by the sharpest input of the index (0.02 ns). The simulated rise is "
+             "checked against C times the integral of dV / I over the same swing, from a DC sweep of the "
+             "output with the output stage fully on. max_capacitance is the largest load at which the "
+             "worse output transition at the slow corner, driven by a 1.2 ns input, stays within "
+             "0.95 × 1.2 ns, rounded down to 1 fF.", ""]
+    for name, (values, comparisons) in results.items():
+        runs = {key: f"``{value}``" for key, value in values["runs"].items()}
+        title = f"{name}"
+        lines += [title, "-" * len(title), "",
+                  f"Figures at {values['corner']} ({values['vdd']:g} V).", "",
+                  ".. list-table::", "   :header-rows: 1", "   :widths: 40 20 40", "",
+                  "   * - figure", "     - value", "     - run"]
+        rows = [
+            ("max_capacitance", f"{values['max_capacitance'] * 1e3:g} fF", runs["search"]),
+            ("load index", f"{values['loads'][0] * 1e3:g} to {values['loads'][-1] * 1e3:g} fF", "the recipe"),
+            ("Isink", f"{milli(values['sink_current'])} mA", runs["drive"]),
+            ("Isource", f"{milli(values['source_current'])} mA", runs["drive"]),
+            ("Rout", f"{values['rout'] / 1e3:.3g} kΩ", runs["drive"]),
+            ("Ron at 0.1 V", f"{values['ron'] / 1e3:.3g} kΩ", runs["drive"]),
+            ("VOL, simulated", f"{values['vol']:.3g} V", runs["drive"]),
+            ("VOL, documentation's estimate", f"{values['vol_estimate']:.3g} V", runs["drive"]),
+            ("VOL, hand calculation with Ron", f"{values['vol_hand']:.3g} V", runs["drive"]),
+            (f"rise, estimate C · ΔV / I at {values['rise_load'] * 1e3:g} fF", f"{values['rise_estimate']:.3g} ns",
+             runs["drive"]),
+            (f"rise, simulated at {values['rise_load'] * 1e3:g} fF", f"{values['rise_simulated']:.3g} ns",
+             runs["slow_grid"]),
+            ("rise, simulated over estimate", f"{values['rise_simulated'] / values['rise_estimate']:.3g}", ""),
+        ]
+        for figure, value, run in rows:
+            lines += [f"   * - {figure}", f"     - {value}", f"     - {run}"]
+        lines += ["", f"Delays at {values['typical']} with an input transition of {TABLE_SLEW:g} ns, "
+                  f"from {runs['typical_grid']}.", "",
+                  ".. list-table::", "   :header-rows: 1", "", "   * - load (fF)", "     - cell_rise (ns)",
+                  "     - cell_fall (ns)"]
+        for load, rise, fall in zip(values["loads"], values["cell_rise"], values["cell_fall"]):
+            lines += [f"   * - {load * 1e3:g}", f"     - {rise:.3g}", f"     - {fall:.3g}"]
+        lines += ["", "Comparisons with a hand calculation or a second simulation.", "",
+                  ".. list-table::", "   :header-rows: 1", "", "   * - comparison", "     - figure",
+                  "     - reference", "     - tolerance", "     - holds"]
+        for comparison in comparisons:
+            scale = 1e3 if comparison.unit == "mA" else 1
+            lines += [f"   * - {comparison.name}", f"     - {comparison.measured * scale:.4g} {comparison.unit}",
+                      f"     - {comparison.reference * scale:.4g} {comparison.unit}",
+                      f"     - {comparison.tolerance * 100:g} %", f"     - {'yes' if comparison.holds else 'no'}"]
+        lines.append("")
+    return "\n".join(lines)
+
+
+def write_document(build, corners, header):
+    results = {recipe.name: drive_figures(recipe, corners, build) for recipe in measure.timed_cells()}
+    path = Path(build) / "doc" / "drive.rst"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(document(results, header))
+    return results

@@ -1,0 +1,217 @@
+import json
+import math
+from pathlib import Path
+
+from andrive import catalogue
+from andrive.char import decks, spice
+
+SLOW_PROCESS = "ss"
+TYPICAL_PROCESS = "tt"
+SEARCH_PROCESS = SLOW_PROCESS
+DRIVE_PROCESS = SLOW_PROCESS
+SETTLED = 0.01
+KINDS = ("grid", "leakage", "search", "drive")
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+def timed_cells():
+    return [recipe for recipe in catalogue.CELLS if recipe.kind == "chain"]
+
+
+def leaky_cells():
+    return [recipe for recipe in catalogue.CELLS if recipe.stages]
+
+
+def corner_of(process, corners):
+    found = [corner for corner in corners if corner.process == process]
+    if len(found) != 1:
+        raise MeasureError(f"expected one corner of process {process}, found {len(found)}")
+    return found[0]
+
+
+def netlist(recipe, build):
+    path = Path(build) / "extracted" / f"{recipe.name}.spice"
+    if not path.is_file():
+        raise MeasureError(f"{path} does not exist; run signoff extract first")
+    return path
+
+
+def jobs(kinds, corners, build, length):
+    build = Path(build)
+    work = build / "char" / "runs"
+    found = []
+    for kind in kinds:
+        if kind == "grid":
+            for corner in corners:
+                for recipe in timed_cells():
+                    deck = decks.grid(recipe, corner, netlist(recipe, build))
+                    found.append((kind, recipe, corner, deck, work / kind / corner.name / recipe.name))
+        elif kind == "leakage":
+            for corner in corners:
+                for recipe in leaky_cells():
+                    deck = decks.leakage(recipe, corner, netlist(recipe, build))
+                    found.append((kind, recipe, corner, deck, work / kind / corner.name / recipe.name))
+        elif kind == "search":
+            corner = corner_of(SEARCH_PROCESS, corners)
+            for recipe in timed_cells():
+                deck = decks.search(recipe, corner, netlist(recipe, build))
+                found.append((kind, recipe, corner, deck, work / kind / corner.name / recipe.name))
+        elif kind == "drive":
+            corner = corner_of(DRIVE_PROCESS, corners)
+            for recipe in timed_cells():
+                deck = decks.drive(recipe, corner, netlist(recipe, build), length)
+                found.append((kind, recipe, corner, deck, work / kind / corner.name / recipe.name))
+        else:
+            raise MeasureError(f"no measurement called {kind}")
+    return found
+
+
+def single(results, name, count, where):
+    rows = results.get(name)
+    if not rows or len(rows) != 1 or len(rows[0]) != count:
+        raise MeasureError(f"{where}: expected one result {name} of {count} values, got {rows}")
+    return rows[0]
+
+
+def grid_record(recipe, corner, results, where):
+    rows = results.get("point", [])
+    slews, loads = decks.SLEWS, recipe.loads
+    if len(rows) != len(slews) * len(loads):
+        raise MeasureError(f"{where}: expected {len(slews) * len(loads)} grid points, got {len(rows)}")
+    tables = {name: [[None] * len(loads) for _ in slews] for name in (
+        "cell_rise", "cell_fall", "rise_transition", "fall_transition",
+        "rise_supply_energy", "fall_supply_energy", "rise_window", "fall_window",
+        "input_rise_charge", "input_fall_charge")}
+    first, second = decks.output_edges(recipe)
+    vdd = corner.vdd
+    for row in rows:
+        if len(row) != 15:
+            raise MeasureError(f"{where}: a grid point has {len(row)} values, not 15")
+        i, j = int(row[0]), int(row[1])
+        if not (0 <= i < len(slews) and 0 <= j < len(loads)) or tables["cell_rise"][i][j] is not None:
+            raise MeasureError(f"{where}: grid point {i} {j} is out of range or repeated")
+        d1, t1, d2, t2, e1, e2, q1, q2, start, middle, stop, v1, v2 = row[2:]
+        for edge, final in ((first, v1), (second, v2)):
+            target = vdd if edge == "rise" else 0.0
+            if abs(final - target) > SETTLED * vdd:
+                raise MeasureError(f"{where}: at slew {slews[i]} ns and load {loads[j]} pF the output "
+                                   f"had not settled after its {edge} ({final:.4g} V)")
+        for edge, delay, transition, energy, window in (
+                (first, d1, t1, e1, middle - start), (second, d2, t2, e2, stop - middle)):
+            # a slow input can let a strong cell's output cross half the supply first, so a delay
+            # may be negative; a transition may not
+            if transition <= 0:
+                raise MeasureError(f"{where}: a transition is not positive at point {i} {j}")
+            tables[f"cell_{edge}"][i][j] = delay * 1e9
+            tables[f"{edge}_transition"][i][j] = transition * 1e9
+            tables[f"{edge}_supply_energy"][i][j] = energy * 1e12
+            tables[f"{edge}_window"][i][j] = window * 1e9
+        tables["input_rise_charge"][i][j] = -q1 * 1e12
+        tables["input_fall_charge"][i][j] = q2 * 1e12
+    return {"slews": list(slews), "loads": list(loads), **tables}
+
+
+def leakage_record(recipe, corner, results, where):
+    rows = results.get("state", [])
+    count = 2 ** len(recipe.inputs)
+    states = {}
+    for row in rows:
+        if len(row) != 2:
+            raise MeasureError(f"{where}: a leakage state has {len(row)} values, not 2")
+        states[int(row[0])] = row[1]
+    if sorted(states) != list(range(count)):
+        raise MeasureError(f"{where}: expected leakage states 0 to {count - 1}, got {sorted(states)}")
+    return {"inputs": list(recipe.inputs),
+            "power": {str(state): -current * corner.vdd * 1e12 for state, current in sorted(states.items())}}
+
+
+def search_record(results, limit, where):
+    low = single(results, "low", 3, where)
+    high = single(results, "high", 3, where)
+    worst_low, worst_high = max(low[1:]), max(high[1:])
+    if high[0] - low[0] != 1:
+        raise MeasureError(f"{where}: the search ended with {low[0]:g} and {high[0]:g} fF, not one step apart")
+    if worst_low > limit * 1e-9:
+        raise MeasureError(f"{where}: even {low[0]:g} fF gives a transition of {worst_low * 1e9:.4g} ns")
+    if worst_high <= limit * 1e-9:
+        raise MeasureError(f"{where}: {high[0]:g} fF still meets the limit; the search range is too small")
+    return {"max_capacitance": low[0] / 1000, "low_ff": low[0], "high_ff": high[0],
+            "low_transition": worst_low * 1e9, "high_transition": worst_high * 1e9,
+            "slew": decks.MAX_TRANSITION, "limit": limit}
+
+
+def drive_record(recipe, corner, results, where):
+    sink, loaded, plain_sink, plain_source = single(results, "sink", 4, where)
+    on = single(results, "on", 1, where)[0]
+    source = single(results, "source", 1, where)[0]
+    sweep = single(results, "sweep", 1, where)[0]
+    record = {
+        "sink_current": -sink, "source_current": source, "on_current": -on,
+        "on_voltage": decks.ON_VOLTAGE, "vol": loaded, "load_resistance": decks.LOAD_RESISTANCE,
+        "plain_sink_current": -plain_sink * recipe.stages[-1].fingers,
+        "plain_source_current": plain_source * recipe.stages[-1].fingers,
+        "fingers": recipe.stages[-1].fingers, "vdd": corner.vdd, "rise_integral": sweep,
+    }
+    for name in ("sink_current", "source_current", "on_current", "plain_sink_current", "plain_source_current",
+                 "rise_integral"):
+        if not record[name] > 0:
+            raise MeasureError(f"{where}: {name} is not positive ({record[name]:g} A)")
+    return record
+
+
+def record_path(build, kind, corner, recipe):
+    return Path(build) / "char" / kind / corner.name / f"{recipe.name}.json"
+
+
+def simulate(kinds, build="build", length=0.45, corners=None, workers=None):
+    corners = corners or spice.corners()
+    found = jobs(kinds, corners, build, length)
+    outcomes = spice.run_all([(deck, folder) for _, _, _, deck, folder in found], workers)
+    for (kind, recipe, corner, _, folder), results in zip(found, outcomes):
+        where = str(folder)
+        if kind == "grid":
+            record = grid_record(recipe, corner, results, where)
+        elif kind == "leakage":
+            record = leakage_record(recipe, corner, results, where)
+        elif kind == "search":
+            record = search_record(results, decks.MARGIN * decks.MAX_TRANSITION, where)
+        else:
+            record = drive_record(recipe, corner, results, where)
+        record.update({"cell": recipe.name, "corner": corner.name, "vdd": corner.vdd,
+                       "temp": corner.temp, "process": corner.process, "run": str(folder)})
+        path = record_path(build, kind, corner, recipe)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(record, indent=1) + "\n")
+    return len(found)
+
+
+def load(build, kind, corner, recipe):
+    path = record_path(build, kind, corner, recipe)
+    if not path.is_file():
+        raise MeasureError(f"{path} does not exist; simulate {kind} first")
+    try:
+        record = json.loads(path.read_text())
+    except ValueError as error:
+        raise MeasureError(f"{path} is not a measurement record: {error}") from error
+    if record.get("cell") != recipe.name or record.get("corner") != corner.name:
+        raise MeasureError(f"{path} holds {record.get('cell')} at {record.get('corner')}")
+    for value in numbers(record):
+        if not math.isfinite(value):
+            raise MeasureError(f"{path} holds a value that is not finite")
+    return record
+
+
+def numbers(value):
+    if isinstance(value, bool):
+        return
+    if isinstance(value, (int, float)):
+        yield float(value)
+    elif isinstance(value, list):
+        for item in value:
+            yield from numbers(item)
+    elif isinstance(value, dict):
+        for item in value.values():
+            yield from numbers(item)

@@ -1,0 +1,189 @@
+from pathlib import Path
+
+from liberty.parser import LibertyParser, LibertyParserError
+
+from andrive import catalogue
+from andrive.char import decks, liberty, measure
+
+SPECIFY_SLEW = 0.1
+SPECIFY_LOAD = 0.02
+
+
+class ViewError(ValueError):
+    pass
+
+
+def lef_area(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ViewError(f"{path} is needed for the cell area")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["SIZE"] and len(words) >= 4 and words[2] == "BY":
+            return round(float(words[1]) * float(words[3]), 6)
+    raise ViewError(f"{path} has no SIZE line")
+
+
+def liberty_name(corner):
+    return f"andrive_{corner.name}.lib"
+
+
+def write_liberty(build, corners, header):
+    build = Path(build)
+    search_corner = measure.corner_of(measure.SEARCH_PROCESS, corners)
+    areas = {recipe.name: lef_area(build / "lef" / f"{recipe.name}.lef") for recipe in catalogue.CELLS}
+    searches = {recipe.name: measure.load(build, "search", search_corner, recipe) for recipe in measure.timed_cells()}
+    written = []
+    for corner in corners:
+        grids = {recipe.name: measure.load(build, "grid", corner, recipe) for recipe in measure.timed_cells()}
+        leakages = {recipe.name: measure.load(build, "leakage", corner, recipe) for recipe in measure.leaky_cells()}
+        text = liberty.library(corner, areas, grids, searches, leakages, header)
+        path = build / "lib" / liberty_name(corner)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        written.append(path)
+    return written
+
+
+def parse(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ViewError(f"Liberty file {path} does not exist")
+    try:
+        return LibertyParser().parse_liberty(path.read_text())
+    except LibertyParserError as error:
+        raise ViewError(f"Liberty file {path} cannot be parsed: {error}") from error
+
+
+def name_of(group):
+    argument = group.args[0] if group.args else None
+    return str(getattr(argument, "value", argument))
+
+
+def find(groups, name, what):
+    found = [group for group in groups if name_of(group) == name]
+    if len(found) != 1:
+        raise ViewError(f"expected one {what} {name}, found {len(found)}")
+    return found[0]
+
+
+def numbers(attribute):
+    parts = attribute if isinstance(attribute, list) else [attribute]
+    text = ",".join(str(getattr(part, "value", part)) for part in parts)
+    return [float(item) for item in text.replace("\\", "").split(",") if item.strip()]
+
+
+def read_table(timing, name):
+    tables = timing.get_groups(name)
+    if len(tables) != 1:
+        raise ViewError(f"expected one {name} table, found {len(tables)}")
+    table = tables[0]
+    index_1 = numbers(table["index_1"])
+    index_2 = numbers(table["index_2"])
+    rows = [list(map(float, line)) for line in table.get_array("values")]
+    if len(rows) != len(index_1) or any(len(line) != len(index_2) for line in rows):
+        raise ViewError(f"table {name} does not match its indices")
+    return index_1, index_2, rows
+
+
+def between(index, value):
+    if not index[0] <= value <= index[-1]:
+        raise ViewError(f"{value} lies outside the index {index[0]} to {index[-1]}")
+    for k in range(len(index) - 1):
+        if index[k] <= value <= index[k + 1]:
+            return k, (value - index[k]) / (index[k + 1] - index[k])
+    raise ViewError(f"index {index} is not increasing")
+
+
+def interpolate(table, slew, load):
+    index_1, index_2, rows = table
+    i, u = between(index_1, slew)
+    j, v = between(index_2, load)
+    return ((1 - u) * (1 - v) * rows[i][j] + u * (1 - v) * rows[i + 1][j]
+            + (1 - u) * v * rows[i][j + 1] + u * v * rows[i + 1][j + 1])
+
+
+def arc_delays(library, recipe, slew=SPECIFY_SLEW, load=SPECIFY_LOAD):
+    cell = find(library.get_groups("cell"), recipe.name, "cell")
+    pin = find(cell.get_groups("pin"), recipe.outputs[0], "pin")
+    timings = pin.get_groups("timing")
+    if len(timings) != 1:
+        raise ViewError(f"{recipe.name} has {len(timings)} timing groups, not one")
+    return tuple(interpolate(read_table(timings[0], name), slew, load) for name in ("cell_rise", "cell_fall"))
+
+
+def max_capacitance(library, recipe):
+    cell = find(library.get_groups("cell"), recipe.name, "cell")
+    pin = find(cell.get_groups("pin"), recipe.outputs[0], "pin")
+    value = pin["max_capacitance"]
+    if value is None:
+        raise ViewError(f"{recipe.name} has no max_capacitance")
+    return float(value)
+
+
+def verilog(recipe, header, delays=None, corner=None):
+    signals = [port for port in recipe.ports if port not in ("VDD", "VSS")]
+    lines = [f"// {header}", "`timescale 1ns/1ps", "", f"module {recipe.name} ({', '.join(signals)});"]
+    lines += [f"  input {port};" for port in recipe.inputs]
+    lines += [f"  output {port};" for port in recipe.outputs]
+    for port, expression in recipe.function.items():
+        if expression in ("0", "1"):
+            expression = f"1'b{expression}"
+        lines.append(f"  assign {port} = {expression};")
+    if delays is not None:
+        rise, fall = delays
+        lines += ["",
+                  f"  // cell_rise and cell_fall of the {corner} Liberty at {SPECIFY_SLEW:g} ns and {SPECIFY_LOAD:g} pF",
+                  "  specify",
+                  f"    ({recipe.inputs[0]} => {recipe.outputs[0]}) = ({rise:.3f}, {fall:.3f});",
+                  "  endspecify"]
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+def write_verilog(build, typical, header):
+    build = Path(build)
+    library = parse(build / "lib" / liberty_name(typical))
+    folder = build / "verilog"
+    folder.mkdir(parents=True, exist_ok=True)
+    for recipe in catalogue.CELLS:
+        delays = arc_delays(library, recipe) if recipe.kind == "chain" else None
+        (folder / f"{recipe.name}.v").write_text(verilog(recipe, header, delays, typical.name))
+
+
+def bench(build, slow, header):
+    """The own bench: each drive at the max_capacitance of the built slow Liberty, driven by a 1.2 ns input."""
+    build = Path(build)
+    source = build / "lib" / liberty_name(slow)
+    library = parse(source)
+    cells = measure.timed_cells()
+    loads = {recipe.name: max_capacitance(library, recipe) for recipe in cells}
+    ramp = decks.MAX_TRANSITION / (decks.HIGH - decks.LOW)
+    settle = max(1.0 + decks.settle_ohm(recipe) * loads[recipe.name] * 1e-3 for recipe in cells)
+    width = ramp + settle
+    stop = decks.START * 1e9 + 2 * ramp + 2 * width
+    lines = [f"* {header}",
+             f"* from {source}",
+             "Vdd vdd 0 {vdd}",
+             f"Va a 0 pulse(0 {{vdd}} {decks.START * 1e9:g}n {ramp:g}n {ramp:g}n {width:g}n {2 * stop:g}n)"]
+    for recipe in cells:
+        output = f"y_{recipe.name}"
+        lines.append(decks.instance(recipe, f"X_{recipe.name}", {recipe.inputs[0]: "a"}, output))
+        lines.append(f"C_{recipe.name} {output} 0 {loads[recipe.name]:g}p")
+    lines += [".control", f"tran {decks.STEP:g} {stop + 0.5:g}n", "let supply = v(vdd)[0]",
+              f"let low = {decks.LOW:g}*supply", f"let high = {decks.HIGH:g}*supply"]
+    for recipe in cells:
+        output = f"y_{recipe.name}"
+        lines += [f"meas tran rise_{recipe.name} trig v({output}) val=$&low rise=1 targ v({output}) val=$&high rise=1",
+                  f"meas tran fall_{recipe.name} trig v({output}) val=$&high fall=1 targ v({output}) val=$&low fall=1",
+                  f"let worst = rise_{recipe.name}",
+                  f"if fall_{recipe.name} > rise_{recipe.name}",
+                  f"let worst = fall_{recipe.name}",
+                  "end",
+                  "let nanoseconds = worst*1e9",
+                  f"echo \"{recipe.name}_transition = $&nanoseconds\""]
+    lines += [".endc", ".end"]
+    path = build / "bench" / "max_transition.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path

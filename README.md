@@ -1,6 +1,6 @@
 # Andrive
 
-Andrive draws a row of 3.3 V thick-oxide cells for IHP SG13G2 from the kit's own rule values. The cells use `sg13_hv_nmos` and `sg13_hv_pmos` at L = 0.45 um and are meant for driving `sg13g2_io` pads and long 3.3 V nets. Each cell comes with a layout, a CDL schematic, a LEF abstract and a Verilog model.
+Andrive draws a row of 3.3 V thick-oxide cells for IHP SG13G2 from the kit's own rule values. The cells use `sg13_hv_nmos` and `sg13_hv_pmos` at L = 0.45 um and are meant for driving `sg13g2_io` pads and long 3.3 V nets. Each cell comes with a layout, a CDL schematic, a LEF abstract, Liberty timing and power at three corners and a Verilog model.
 
 ## Cells
 
@@ -13,33 +13,51 @@ Andrive draws a row of 3.3 V thick-oxide cells for IHP SG13G2 from the kit's own
 | hvtie | HI = 1, LO = 0, no gate on a rail | HI LO VDD VSS | 1.44 × 6.72 |
 | hvfill_1 | rails, wells and ThickGateOx only | VDD VSS | 0.48 × 6.72 |
 
-The row template, with every value and the rules that bound it, is described in `doc/template.rst`. The drawing path of each cell and the known differences between the kit's rule values and PDKMaster's are listed in `doc/provenance.rst`.
+The row template, with every value and the rules that bound it, is described in `doc/template.rst`. The drive figures of the three drives (max_capacitance, Rout, VOL and rise time, as the sg13g2_io documentation gives them for its pads) are in `doc/drive.rst`. The drawing path of each cell and the known differences between the kit's rule values and PDKMaster's are listed in `doc/provenance.rst`.
 
 ## Set-up
 
 On a fresh machine two commands are needed.
 
 ```
-make        # builds the library: layouts, LEF, Verilog and the extracted netlists
+make        # builds the library: layouts, LEF, extracted netlists, Liberty and Verilog
 make test   # builds what it needs, runs every test and the sign-off
 ```
 
 Each makes its own virtual environment in `.venv` with a Python 3.12 interpreter, which `tools/find-python` looks for on PATH and under pyenv and prints. `PDK_ROOT` must name the folder that holds `ihp-sg13g2`. The packages are PDKMaster, c4m-flexcell, c4m-pdk-ihpsg13g2 and klayout, all as the architecture names them.
 
-`make views` copies the rebuilt LEF, Verilog and template document over the committed ones after a change to the generators.
+`make views` copies the rebuilt LEF, Liberty, Verilog and documents over the committed ones after a change to the generators.
+
+## Characterisation
+
+The cells are characterised by `python -m andrive.char` on the netlists that `signoff extract` writes, at the three corners of the specification.
+
+| corner | process | VDD | temperature | Liberty |
+|---|---|---|---|---|
+| typ_3p3V_25C | tt | 3.3 V | 25 °C | `views/lib/andrive_typ_3p3V_25C.lib` |
+| slow_3p0V_125C | ss | 3.0 V | 125 °C | `views/lib/andrive_slow_3p0V_125C.lib` |
+| fast_3p6V_m40C | ff | 3.6 V | −40 °C | `views/lib/andrive_fast_3p6V_m40C.lib` |
+
+Delays are taken from 50 % to 50 % and transitions from 10 % to 90 %, with a straight input ramp. Internal power is the supply energy of each output edge less leakage, and less the load's C·VDD² on the rising edge. The max_capacitance of each output is the largest load at which the worse output transition at the slow corner, driven by a 1.2 ns input, stays within 0.95 × 1.2 ns, rounded down to 1 fF. The same value stands in all three files. The Verilog specify delays are read from the typical Liberty at an input transition of 0.1 ns and a load of 0.02 pF.
+
+Each ngspice run uses the kit's `cornerMOShv.lib` and `.spiceinit`, one thread and a folder of its own under `build/char/runs`. It is started with `PDK=ihp-sg13g2`, since the kit's `.spiceinit` finds its models through `$PDK_ROOT/$PDK`. The runs share the machine's cores. The measurements are kept in `build/char`, so `python -m andrive.char --simulate` with no names rewrites the views from them without simulating again.
 
 ## Sign-off
 
 The project needs the sign-off tool `signoff`, which must be on PATH together with KLayout, Magic, Netgen and ngspice. `make test` ends with `signoff run signoff/andrive.toml`, whose last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which also holds a `plan:` row for each cell, figure and fault of the specification that is not built yet. No release is cut while that list holds a row.
 
+The configuration holds one bench of our own. The characteriser writes `build/bench/max_transition.sp` from the built slow Liberty, and the bench drives each drive cell at its max_capacitance with a 1.2 ns input at the slow corner. Its rows require the worse output transition to stay within 1.2 ns. The faults of the specification are planted by the patches in `tests/faults/`, and each must fail the check or test that its `[[fault]]` entry names.
+
 ## Repository
 
 | folder | holds |
 |---|---|
-| `andrive/` | the Python package: rule table, template, catalogue, the two drawing paths, LEF and Verilog writers |
+| `andrive/` | the Python package: rule table, template, catalogue, the two drawing paths, LEF writer, drive helper |
+| `andrive/char/` | the characteriser: ngspice decks and runs, measurements, Liberty, Verilog, drive figures and the own bench |
 | `cells/` | the CDL schematic of every cell, written apart from the layout |
-| `views/` | committed LEF and Verilog, each naming the command that made it |
+| `views/` | committed LEF, Liberty and Verilog, each naming the command that made it |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | template, provenance and design review |
+| `doc/` | template, provenance, drive figures and design review |
 | `tests/` | pytest tests, `cases/` for inputs written here, `faults/` for the planted faults |
+| `benches/` | stand-alone ngspice benches of the review cases |
 | `tools/` | the interpreter search and the step timer |

@@ -174,8 +174,8 @@ def last_lines(log, count=5):
 
 
 def run_all(jobs, workers=None):
-    """Runs (deck, folder) pairs, one thread each, as many at once as the machine has cores."""
-    workers = workers or os.cpu_count() or 1
+    """Runs (deck, folder) pairs, one thread each, as many at once as this process may use cores."""
+    workers = workers or len(os.sched_getaffinity(0))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(run, deck, folder) for deck, folder in jobs]
         outcomes = []

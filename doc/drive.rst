@@ -7,6 +7,49 @@ The drive figures follow the method of the sg13g2_io documentation (Choosing the
 
 Rout is VDD / Isink with the output driven low and held at VDD. VOL is simulated against 10 kΩ to VDD, with the documentation's VDD · Rout / (Rout + Rload) beside it as its pessimistic estimate and VDD · Ron / (Ron + Rload) as the hand calculation, where Ron is measured at a drain voltage of 0.1 V. The rise-time estimate is C · ΔV / I with the source current and the swing between the 10 % and 90 % thresholds, set against the simulated rise_transition at the largest load of the index, driven by the sharpest input of the index (0.02 ns). The simulated rise is checked against C times the integral of dV / I over the same swing, from a DC sweep of the output with the output stage fully on. max_capacitance is the largest load at which the worse output transition at the slow corner, driven by a 1.2 ns input, stays within 0.95 × 1.2 ns, rounded down to 1 fF.
 
+Drive strength selection
+------------------------
+
+The table sets out each drive as the documentation sets out its output pads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - max_capacitance (fF)
+     - load index (fF)
+     - Rout at the slow corner
+   * - hvinv_1
+     - 92
+     - 5 to 190
+     - 7.91 kΩ (3 V / 0.379 mA)
+   * - hvinv_4
+     - 375
+     - 5 to 750
+     - 1.98 kΩ (3 V / 1.52 mA)
+   * - hvbuf_4
+     - 421
+     - 5 to 850
+     - 1.98 kΩ (3 V / 1.52 mA)
+
+The kit's output pads, as its typical sg13g2_io Liberty gives them, are read back for comparison only and set no limit of ours.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pad
+     - max_capacitance (fF)
+     - load index (fF)
+   * - sg13g2_IOPadOut4mA
+     - 1111
+     - 1000 to 10000
+   * - sg13g2_IOPadOut16mA
+     - 4213
+     - 1000 to 15000
+   * - sg13g2_IOPadOut30mA
+     - 4532
+     - 2000 to 30000
+
 hvinv_1
 -------
 

@@ -3,6 +3,7 @@ from pathlib import Path
 
 from andrive import drive
 from andrive.char import decks, measure
+from andrive.rules import kit_root
 
 SWING = decks.HIGH - decks.LOW
 PLAIN_TOLERANCE = 0.05
@@ -10,6 +11,8 @@ VOL_TOLERANCE = 0.15
 SEARCH_TOLERANCE = 0.05
 RISE_TOLERANCE = 0.1
 TABLE_SLEW = 0.1
+PAD_LIBERTY = "libs.ref/sg13g2_io/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib"
+PADS = ("sg13g2_IOPadOut4mA", "sg13g2_IOPadOut16mA", "sg13g2_IOPadOut30mA")
 
 
 class FigureError(ValueError):
@@ -33,10 +36,12 @@ def crossing(loads, values, limit):
     """The load at which values first exceed limit, by straight lines between the grid points."""
     if len(loads) != len(values) or len(loads) < 2:
         raise FigureError("a crossing needs matching loads and values, two at least")
+    if values[0] > limit:
+        raise FigureError(f"the values {values} exceed {limit} at the first load already")
     for k in range(len(loads) - 1):
         if values[k] <= limit < values[k + 1]:
             return loads[k] + (limit - values[k]) * (loads[k + 1] - loads[k]) / (values[k + 1] - values[k])
-    raise FigureError(f"the values {values} do not cross {limit} once upward within the load index")
+    raise FigureError(f"the values {values} do not cross {limit} upward within the load index")
 
 
 def worse(first, second):
@@ -101,7 +106,7 @@ def milli(value):
     return f"{value * 1e3:.3g}"
 
 
-def document(results, header):
+def document(results, pads, header):
     lines = [f".. {header}", "", "Drive figures", "=============", "",
              "The drive figures follow the method of the sg13g2_io documentation (Choosing the Right Drive "
              "Strength, section 1.4.3). Every figure is simulated by our own ngspice decks on the netlist that "
@@ -116,11 +121,25 @@ def document(results, header):
              "checked against C times the integral of dV / I over the same swing, from a DC sweep of the "
              "output with the output stage fully on. max_capacitance is the largest load at which the "
              "worse output transition at the slow corner, driven by a 1.2 ns input, stays within "
-             "0.95 × 1.2 ns, rounded down to 1 fF.", ""]
+             "0.95 × 1.2 ns, rounded down to 1 fF.", "",
+             "Drive strength selection", "------------------------", "",
+             "The table sets out each drive as the documentation sets out its output pads.", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - cell", "     - max_capacitance (fF)", "     - load index (fF)", "     - Rout at the slow corner"]
+    for name, (values, _) in results.items():
+        lines += [f"   * - {name}", f"     - {values['max_capacitance'] * 1e3:g}",
+                  f"     - {values['loads'][0] * 1e3:g} to {values['loads'][-1] * 1e3:g}",
+                  f"     - {values['rout'] / 1e3:.3g} kΩ ({values['vdd']:g} V / {milli(values['sink_current'])} mA)"]
+    lines += ["", "The kit's output pads, as its typical sg13g2_io Liberty gives them, are read back for "
+              "comparison only and set no limit of ours.", "",
+              ".. list-table::", "   :header-rows: 1", "",
+              "   * - pad", "     - max_capacitance (fF)", "     - load index (fF)"]
+    for pad, (capacitance, (low, high)) in pads.items():
+        lines += [f"   * - {pad}", f"     - {capacitance * 1e15:.0f}", f"     - {low * 1e15:g} to {high * 1e15:g}"]
+    lines.append("")
     for name, (values, comparisons) in results.items():
         runs = {key: f"``{value}``" for key, value in values["runs"].items()}
-        title = f"{name}"
-        lines += [title, "-" * len(title), "",
+        lines += [name, "-" * len(name), "",
                   f"Figures at {values['corner']} ({values['vdd']:g} V).", "",
                   ".. list-table::", "   :header-rows: 1", "   :widths: 40 20 40", "",
                   "   * - figure", "     - value", "     - run"]
@@ -160,9 +179,14 @@ def document(results, header):
     return "\n".join(lines)
 
 
+def kit_pads():
+    path = kit_root() / PAD_LIBERTY
+    return {pad: drive.read_pad_drive(path, pad, "pad") for pad in PADS}
+
+
 def write_document(build, corners, header):
     results = {recipe.name: drive_figures(recipe, corners, build) for recipe in measure.timed_cells()}
     path = Path(build) / "doc" / "drive.rst"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(document(results, header))
+    path.write_text(document(results, kit_pads(), header))
     return results

@@ -121,6 +121,8 @@ def leakage_record(recipe, corner, results, where):
     for row in rows:
         if len(row) != 2:
             raise MeasureError(f"{where}: a leakage state has {len(row)} values, not 2")
+        if int(row[0]) in states:
+            raise MeasureError(f"{where}: leakage state {int(row[0])} appears twice")
         states[int(row[0])] = row[1]
     if sorted(states) != list(range(count)):
         raise MeasureError(f"{where}: expected leakage states 0 to {count - 1}, got {sorted(states)}")
@@ -196,6 +198,8 @@ def load(build, kind, corner, recipe):
         record = json.loads(path.read_text())
     except ValueError as error:
         raise MeasureError(f"{path} is not a measurement record: {error}") from error
+    if not isinstance(record, dict):
+        raise MeasureError(f"{path} is not a measurement record")
     if record.get("cell") != recipe.name or record.get("corner") != corner.name:
         raise MeasureError(f"{path} holds {record.get('cell')} at {record.get('corner')}")
     for value in numbers(record):

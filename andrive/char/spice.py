@@ -61,10 +61,16 @@ def corners(path=LIMITS):
         raise SpiceError(f"corner file {path} has no [[corner]] entries")
     found = []
     for entry in entries:
-        try:
-            corner = Corner(str(entry["name"]), str(entry["process"]), float(entry["vdd"]), float(entry["temp"]))
-        except (KeyError, TypeError, ValueError) as error:
-            raise SpiceError(f"corner {entry.get('name', '?')} of {path} lacks name, process, vdd or temp") from error
+        if not isinstance(entry, dict):
+            raise SpiceError(f"corner file {path} has a [[corner]] entry that is no table")
+        name, process, vdd, temp = (entry.get(key) for key in ("name", "process", "vdd", "temp"))
+        # bool is an int in Python, and a flag is no supply
+        if not (isinstance(name, str) and isinstance(process, str)
+                and all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in (vdd, temp))):
+            raise SpiceError(f"corner {name or '?'} of {path} lacks a name, process, vdd or temp of its kind")
+        corner = Corner(name, process, float(vdd), float(temp))
+        if any(other.name == name for other in found):
+            raise SpiceError(f"corner {name} appears twice in {path}")
         if corner.process not in SECTIONS:
             raise SpiceError(f"corner {corner.name} has process {corner.process!r}, which {MODELS} lacks here")
         if not (math.isfinite(corner.vdd) and corner.vdd > 0 and math.isfinite(corner.temp)):

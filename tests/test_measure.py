@@ -1,0 +1,312 @@
+import json
+import math
+
+import pytest
+
+from andrive import catalogue
+from andrive.char import decks, measure
+from andrive.char.measure import MeasureError
+from andrive.char.spice import Corner
+
+SLOW = Corner("slow_3p0V_125C", "ss", 3.0, 125)
+TYPICAL = Corner("typ_3p3V_25C", "tt", 3.3, 25)
+INVERTER = catalogue.BY_NAME["hvinv_1"]
+BUFFER = catalogue.BY_NAME["hvbuf_4"]
+LIMIT = decks.MARGIN * decks.MAX_TRANSITION
+
+
+def point(recipe, i, j, vdd=SLOW.vdd):
+    # the output after a rising input ends low in an inverter and high in a buffer
+    start, middle, stop = 0.1e-9, 5e-9 + i * 1e-9, 10e-9 + (i + j) * 1e-9
+    v1, v2 = (0.0, vdd) if recipe.inverting else (vdd, 0.0)
+    return [i, j, (1 + i + 10 * j) * 1e-11, (2 + i + 10 * j) * 1e-11, (3 + i + 10 * j) * 1e-11,
+            (4 + i + 10 * j) * 1e-11, (5 + i) * 1e-12, (6 + j) * 1e-12, -(7 + i) * 1e-14, (8 + j) * 1e-14,
+            start, middle, stop, v1, v2]
+
+
+def grid_results(recipe, change=None):
+    rows = [point(recipe, i, j) for i in range(len(decks.SLEWS)) for j in range(len(recipe.loads))]
+    if change:
+        change(rows)
+    return {"point": rows}
+
+
+def search_results(low=(92, 1.13e-9, 1.12e-9), high=(93, 1.141e-9, 1.13e-9)):
+    return {"low": [list(low)], "high": [list(high)]}
+
+
+def drive_results(sink=-3.8e-4, loaded=0.64, plain_sink=-3.8e-4, plain_source=3.2e-4, on=-4.7e-5, source=3.2e-4,
+                  sweep=1.04e4):
+    return {"sink": [[sink, loaded, plain_sink, plain_source]], "on": [[on]], "source": [[source]],
+            "sweep": [[sweep]]}
+
+
+# grid
+@pytest.mark.parametrize("recipe, first, second", [(INVERTER, "fall", "rise"), (BUFFER, "rise", "fall")],
+                         ids=["hvinv_1", "hvbuf_4"])
+def test_grid_fills_each_edge(recipe, first, second):
+    record = measure.grid_record(recipe, SLOW, grid_results(recipe), "here")
+    assert record["slews"] == list(decks.SLEWS)
+    assert record["loads"] == list(recipe.loads)
+    i, j = 2, 3
+    d1, t1, d2, t2, e1, e2, q1, q2, start, middle, stop = point(recipe, i, j)[2:13]
+    assert record[f"cell_{first}"][i][j] == pytest.approx(d1 * 1e9)
+    assert record[f"{first}_transition"][i][j] == pytest.approx(t1 * 1e9)
+    assert record[f"{first}_supply_energy"][i][j] == pytest.approx(e1 * 1e12)
+    assert record[f"{first}_window"][i][j] == pytest.approx((middle - start) * 1e9)
+    assert record[f"cell_{second}"][i][j] == pytest.approx(d2 * 1e9)
+    assert record[f"{second}_transition"][i][j] == pytest.approx(t2 * 1e9)
+    assert record[f"{second}_supply_energy"][i][j] == pytest.approx(e2 * 1e12)
+    assert record[f"{second}_window"][i][j] == pytest.approx((stop - middle) * 1e9)
+    assert record["input_rise_charge"][i][j] == pytest.approx(-q1 * 1e12)
+    assert record["input_fall_charge"][i][j] == pytest.approx(q2 * 1e12)
+    assert record["input_rise_charge"][i][j] > 0
+
+
+def test_grid_row_and_column_follow_the_indices():
+    record = measure.grid_record(INVERTER, SLOW, grid_results(INVERTER), "here")
+    assert record["cell_fall"][1][0] == pytest.approx(0.02)
+    assert record["cell_fall"][0][1] == pytest.approx(0.11)
+
+
+def test_grid_accepts_a_negative_delay():
+    def early(rows):
+        rows[0][2] = -2e-11
+    record = measure.grid_record(INVERTER, SLOW, grid_results(INVERTER, early), "here")
+    assert record["cell_fall"][0][0] == pytest.approx(-0.02)
+
+
+# a missing, repeated or misplaced point
+def drop(rows):
+    del rows[5]
+
+
+def repeat(rows):
+    rows[5][:2] = rows[4][:2]
+
+
+def extra(rows):
+    rows.append(list(rows[0]))
+
+
+def past_slews(rows):
+    rows[5][0] = len(decks.SLEWS)
+
+
+def past_loads(rows):
+    rows[5][1] = len(INVERTER.loads)
+
+
+def negative_index(rows):
+    rows[5][1] = -1
+
+
+def short(rows):
+    rows[5] = rows[5][:14]
+
+
+def long(rows):
+    rows[5] = rows[5] + [0.0]
+
+
+@pytest.mark.parametrize("change, message", [
+    (drop, "grid points"), (repeat, "repeated"), (extra, "grid points"), (past_slews, "out of range"),
+    (past_loads, "out of range"), (negative_index, "out of range"), (short, "not 15"), (long, "not 15"),
+], ids=["missing", "repeated", "extra", "past slews", "past loads", "negative index", "short row", "long row"])
+def test_grid_garbled_points_fail(change, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.grid_record(INVERTER, SLOW, grid_results(INVERTER, change), "here")
+
+
+def test_grid_without_points_fails():
+    with pytest.raises(MeasureError, match="grid points"):
+        measure.grid_record(INVERTER, SLOW, {"v": [[1.0]]}, "here")
+
+
+# settling within 1 % of VDD, 30 mV at 3 V
+@pytest.mark.parametrize("recipe", [INVERTER, BUFFER], ids=["hvinv_1", "hvbuf_4"])
+@pytest.mark.parametrize("column", [13, 14], ids=["first edge", "second edge"])
+@pytest.mark.parametrize("miss, settled", [(0.029, True), (0.031, False)], ids=["just inside", "just outside"])
+def test_grid_settling(recipe, column, miss, settled):
+    def shift(rows):
+        final = rows[7][column]
+        rows[7][column] = final - miss if final > 0 else final + miss
+    if settled:
+        measure.grid_record(recipe, SLOW, grid_results(recipe, shift), "here")
+    else:
+        with pytest.raises(MeasureError, match="had not settled"):
+            measure.grid_record(recipe, SLOW, grid_results(recipe, shift), "here")
+
+
+@pytest.mark.parametrize("column", [13, 14], ids=["first edge", "second edge"])
+def test_grid_overshoot_fails(column):
+    def shift(rows):
+        rows[7][column] += 0.031 if rows[7][column] > 0 else -0.031
+    with pytest.raises(MeasureError, match="had not settled"):
+        measure.grid_record(INVERTER, SLOW, grid_results(INVERTER, shift), "here")
+
+
+@pytest.mark.parametrize("column", [3, 5], ids=["first edge", "second edge"])
+@pytest.mark.parametrize("value", [0.0, -1e-12], ids=["zero", "negative"])
+def test_grid_transition_not_positive_fails(column, value):
+    def flat(rows):
+        rows[9][column] = value
+    with pytest.raises(MeasureError, match="transition is not positive"):
+        measure.grid_record(BUFFER, SLOW, grid_results(BUFFER, flat), "here")
+
+
+# max_capacitance search
+def test_search_record():
+    record = measure.search_record(search_results(), LIMIT, "here")
+    assert record["max_capacitance"] == pytest.approx(0.092)
+    assert (record["low_ff"], record["high_ff"]) == (92, 93)
+    assert record["low_transition"] == pytest.approx(1.13)
+    assert record["high_transition"] == pytest.approx(1.141)
+    assert record["limit"] == LIMIT
+
+
+@pytest.mark.parametrize("low, high", [
+    ((92, 1.13e-9, 1.12e-9), (94, 1.141e-9, 1.13e-9)),
+    ((92, 1.13e-9, 1.12e-9), (92, 1.141e-9, 1.13e-9)),
+    ((93, 1.13e-9, 1.12e-9), (92, 1.141e-9, 1.13e-9)),
+], ids=["two apart", "same", "reversed"])
+def test_search_ends_not_one_apart_fail(low, high):
+    with pytest.raises(MeasureError, match="not one step apart"):
+        measure.search_record(search_results(low, high), LIMIT, "here")
+
+
+@pytest.mark.parametrize("low", [(92, 1.1401e-9, 1.12e-9), (92, 1.12e-9, 1.1401e-9)], ids=["rise", "fall"])
+def test_search_low_end_just_past_the_limit_fails(low):
+    with pytest.raises(MeasureError, match="even 92 fF"):
+        measure.search_record(search_results(low=low), LIMIT, "here")
+
+
+@pytest.mark.parametrize("high", [(93, 1.1399e-9, 1.12e-9), (93, 1.12e-9, 1.1399e-9)], ids=["rise", "fall"])
+def test_search_high_end_still_meeting_the_limit_fails(high):
+    with pytest.raises(MeasureError, match="still meets the limit"):
+        measure.search_record(search_results(high=high), LIMIT, "here")
+
+
+@pytest.mark.parametrize("low, high", [
+    ((92, 1.13e-9, 1.10e-9), (93, 1.141e-9, 1.12e-9)),
+    ((92, 1.10e-9, 1.13e-9), (93, 1.12e-9, 1.141e-9)),
+], ids=["rise worse", "fall worse"])
+def test_search_takes_the_worse_edge(low, high):
+    record = measure.search_record(search_results(low, high), LIMIT, "here")
+    assert record["low_transition"] == pytest.approx(1.13)
+    assert record["high_transition"] == pytest.approx(1.141)
+
+
+@pytest.mark.parametrize("results", [
+    {"high": [[93, 1.141e-9, 1.13e-9]]},
+    {"low": [[92, 1.13e-9, 1.12e-9]] * 2, "high": [[93, 1.141e-9, 1.13e-9]]},
+    {"low": [[92, 1.13e-9]], "high": [[93, 1.141e-9, 1.13e-9]]},
+], ids=["missing", "twice", "short"])
+def test_search_garbled_ends_fail(results):
+    with pytest.raises(MeasureError, match="result low"):
+        measure.search_record(results, LIMIT, "here")
+
+
+def test_search_bisection_closes_to_one_femtofarad():
+    # the deck's bisection, for every threshold load it can meet
+    for largest in range(decks.SEARCH_LOW, decks.SEARCH_HIGH):
+        low, high = decks.SEARCH_LOW, decks.SEARCH_HIGH
+        for _ in range(decks.SEARCH_STEPS):
+            middle = (low + high) // 2
+            low, high = (middle, high) if middle <= largest else (low, middle)
+        assert (low, high) == (largest, largest + 1)
+
+
+# leakage
+def test_leakage_record():
+    record = measure.leakage_record(INVERTER, SLOW, {"state": [[1, -2e-12], [0, -1e-12]]}, "here")
+    assert record["inputs"] == ["A"]
+    assert record["power"] == {"0": pytest.approx(3.0), "1": pytest.approx(6.0)}
+
+
+@pytest.mark.parametrize("rows, message", [
+    ([[0, -1e-12]], "states 0 to 1"),
+    ([[0, -1e-12], [1, -2e-12], [2, -3e-12]], "states 0 to 1"),
+    ([[0, -1e-12], [1, -2e-12, 0.0]], "not 2"),
+    ([[0, -1e-12], [1]], "not 2"),
+    ([], "states 0 to 1"),
+], ids=["missing state", "extra state", "long row", "short row", "none"])
+def test_leakage_garbled_states_fail(rows, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.leakage_record(INVERTER, SLOW, {"state": rows}, "here")
+
+
+def test_leakage_repeated_state_fails():
+    with pytest.raises(MeasureError):
+        measure.leakage_record(INVERTER, SLOW, {"state": [[0, -1e-12], [1, -2e-12], [1, -5e-12]]}, "here")
+
+
+# drive
+def test_drive_record_scales_the_plain_devices_by_the_fingers():
+    record = measure.drive_record(catalogue.BY_NAME["hvinv_4"], SLOW, drive_results(), "here")
+    assert record["fingers"] == 4
+    assert record["sink_current"] == pytest.approx(3.8e-4)
+    assert record["plain_sink_current"] == pytest.approx(4 * 3.8e-4)
+    assert record["plain_source_current"] == pytest.approx(4 * 3.2e-4)
+    assert record["on_current"] == pytest.approx(4.7e-5)
+    assert record["vol"] == 0.64
+
+
+@pytest.mark.parametrize("name, value", [
+    ("sink", 0.0), ("sink", 1e-6), ("plain_sink", 0.0), ("plain_source", 0.0), ("plain_source", -1e-6),
+    ("on", 0.0), ("source", 0.0), ("source", -1e-6), ("sweep", 0.0),
+])
+def test_drive_current_not_positive_fails(name, value):
+    with pytest.raises(MeasureError, match="is not positive"):
+        measure.drive_record(INVERTER, SLOW, drive_results(**{name: value}), "here")
+
+
+def test_drive_missing_figure_fails():
+    results = drive_results()
+    del results["sweep"]
+    with pytest.raises(MeasureError, match="result sweep"):
+        measure.drive_record(INVERTER, SLOW, results, "here")
+
+
+# stored records
+def store(build, record, kind="search", corner=SLOW, recipe=INVERTER):
+    path = measure.record_path(build, kind, corner, recipe)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(record if isinstance(record, str) else json.dumps(record))
+    return path
+
+
+def stored(**changes):
+    return {"cell": "hvinv_1", "corner": SLOW.name, "max_capacitance": 0.092, "loads": [0.005, 0.01], **changes}
+
+
+def test_load_reads_the_record(tmp_path):
+    store(tmp_path, stored())
+    assert measure.load(tmp_path, "search", SLOW, INVERTER)["max_capacitance"] == 0.092
+
+
+def test_load_missing_record_fails(tmp_path):
+    with pytest.raises(MeasureError, match="does not exist"):
+        measure.load(tmp_path, "search", SLOW, INVERTER)
+
+
+@pytest.mark.parametrize("text, message", [
+    ('{"cell": "hvinv_1", ', "not a measurement record"),
+    ("", "not a measurement record"),
+    (json.dumps(stored(cell="hvinv_4")), "holds hvinv_4"),
+    (json.dumps(stored(corner=TYPICAL.name)), "holds hvinv_1 at typ_3p3V_25C"),
+    (json.dumps(stored(max_capacitance=math.nan)), "not finite"),
+    (json.dumps(stored(loads=[0.005, math.inf])), "not finite"),
+], ids=["cut", "empty", "other cell", "other corner", "nan", "infinite in a list"])
+def test_load_bad_record_fails(tmp_path, text, message):
+    store(tmp_path, text)
+    with pytest.raises(MeasureError, match=message):
+        measure.load(tmp_path, "search", SLOW, INVERTER)
+
+
+def test_corner_of_needs_exactly_one():
+    assert measure.corner_of("ss", [TYPICAL, SLOW]) == SLOW
+    with pytest.raises(MeasureError, match="found 0"):
+        measure.corner_of("ff", [TYPICAL, SLOW])
+    with pytest.raises(MeasureError, match="found 2"):
+        measure.corner_of("ss", [SLOW, SLOW])

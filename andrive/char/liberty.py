@@ -121,7 +121,7 @@ def pin_lines(recipe, pin, grid, search, leakage, indent):
 
 def cell_lines(recipe, area, grid, search, leakage):
     body = [attribute("area", number(area), 2)]
-    if recipe.kind == "tap":
+    if recipe.kind in ("tap", "fill"):
         body.append(attribute("is_physical_only", "true", 2))
     body += leakage_lines(recipe, leakage, 2)
     body += group("pg_pin", "VDD", [attribute("pg_type", "primary_power", 3), attribute("voltage_name", "VDD", 3)], 2)

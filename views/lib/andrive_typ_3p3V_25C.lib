@@ -449,6 +449,7 @@ library (andrive_typ_3p3V_25C) {
   }
   cell (hvfill_1) {
     area : 3.2256;
+    is_physical_only : true;
     cell_leakage_power : 0;
     pg_pin (VDD) {
       pg_type : primary_power;

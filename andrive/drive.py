@@ -79,7 +79,7 @@ def within(measured, reference, tolerance):
     return abs(measured - reference) <= tolerance * abs(reference)
 
 
-def _name(group):
+def group_name(group):
     argument = group.args[0] if group.args else None
     return getattr(argument, "value", argument)
 
@@ -93,8 +93,8 @@ def _only(groups, what, where):
 
 
 def _index_2(table, library, where):
-    template_name = _name(table)
-    templates = [group for group in library.get_groups("lu_table_template") if _name(group) == template_name]
+    template_name = group_name(table)
+    templates = [group for group in library.get_groups("lu_table_template") if group_name(group) == template_name]
     template = _only(templates, f"lu_table_template {template_name}", where)
     variable = template.get_attributes("variable_2")
     if variable != [LOAD_VARIABLE]:
@@ -141,9 +141,9 @@ def read_pad_drive(path, cell, pin):
     except (TypeError, ValueError, KeyError) as error:
         raise ValueError(f"Liberty file {path} has no capacitive_load_unit in ff or pf") from error
 
-    cell_group = _only([group for group in library.get_groups("cell") if _name(group) == cell],
+    cell_group = _only([group for group in library.get_groups("cell") if group_name(group) == cell],
                        f"cell {cell}", path)
-    pin_group = _only([group for group in cell_group.get_groups("pin") if _name(group) == pin],
+    pin_group = _only([group for group in cell_group.get_groups("pin") if group_name(group) == pin],
                       f"pin {pin}", f"cell {cell} in {path}")
     where = f"pin {pin} of {cell} in {path}"
     max_capacitance = _only(pin_group.get_attributes("max_capacitance"), "max_capacitance", where)

@@ -3,6 +3,7 @@ from pathlib import Path
 from liberty.parser import LibertyParser, LibertyParserError
 
 from andrive import catalogue
+from andrive.drive import group_name
 from andrive.char import decks, liberty, measure
 
 SPECIFY_SLEW = 0.1
@@ -55,13 +56,8 @@ def parse(path):
         raise ViewError(f"Liberty file {path} cannot be parsed: {error}") from error
 
 
-def name_of(group):
-    argument = group.args[0] if group.args else None
-    return str(getattr(argument, "value", argument))
-
-
 def find(groups, name, what):
-    found = [group for group in groups if name_of(group) == name]
+    found = [group for group in groups if group_name(group) == name]
     if len(found) != 1:
         raise ViewError(f"expected one {what} {name}, found {len(found)}")
     return found[0]

@@ -297,7 +297,8 @@ def test_load_missing_record_fails(tmp_path):
     (json.dumps(stored(corner=TYPICAL.name)), "holds hvinv_1 at typ_3p3V_25C"),
     (json.dumps(stored(max_capacitance=math.nan)), "not finite"),
     (json.dumps(stored(loads=[0.005, math.inf])), "not finite"),
-], ids=["cut", "empty", "other cell", "other corner", "nan", "infinite in a list"])
+    ("[1]", "not a measurement record"),
+], ids=["cut", "empty", "other cell", "other corner", "nan", "infinite in a list", "a list"])
 def test_load_bad_record_fails(tmp_path, text, message):
     store(tmp_path, text)
     with pytest.raises(MeasureError, match=message):

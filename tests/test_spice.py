@@ -90,8 +90,12 @@ def test_corner_file_that_does_not_exist(tmp_path):
     (CORNERS.replace("vdd = 3.3", "vdd = 0.0"), "no usable supply"),
     (CORNERS.replace("vdd = 3.3", "vdd = nan"), "no usable supply"),
     (CORNERS.replace("temp = 25", "temp = inf"), "no usable supply"),
+    (CORNERS.replace("vdd = 3.3", 'vdd = "3.3"'), "lacks"),
+    ('corner = ["typ"]\n', "no table"),
+    (CORNERS + "\n" + CORNERS, "appears twice"),
 ], ids=["not toml", "empty", "no corner", "empty corner list", "no vdd", "no temp", "vdd text", "process sf",
-        "process upper case", "zero vdd", "nan vdd", "infinite temp"])
+        "process upper case", "zero vdd", "nan vdd", "infinite temp", "quoted vdd", "corner not a table",
+        "repeated corner"])
 def test_corner_file_rejected(tmp_path, text, message):
     with pytest.raises(SpiceError, match=message):
         spice.corners(write_corners(tmp_path, text))

@@ -54,11 +54,7 @@ def documents(row, out):
     (out / "doc").mkdir(parents=True, exist_ok=True)
     sizes = {}
     for recipe in catalogue.CELLS:
-        path = out / "lef" / f"{recipe.name}.lef"
-        if not path.is_file():
-            raise FileNotFoundError(f"{path} is needed for the cell table")
-        size = [line.split() for line in path.read_text().splitlines() if line.strip().startswith("SIZE")][0]
-        sizes[recipe.name] = (float(size[1]), float(size[3]))
+        sizes[recipe.name] = lef.size(out / "lef" / f"{recipe.name}.lef")
     text = document.template_rst(row, sizes, document.c4m_sizes(), header("Document"))
     (out / "doc" / "template.rst").write_text(text + "\n")
     paths = {}

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import klayout.db as kdb
 
 from andrive.draw import LAYERS, RAILS
@@ -22,6 +24,17 @@ def labels(layout, cell):
             found.setdefault(shape.text.string, []).append(point)
         iterator.next()
     return found
+
+
+def size(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} does not exist")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["SIZE"] and len(words) >= 4 and words[2] == "BY":
+            return float(words[1]), float(words[3])
+    raise ValueError(f"{path} has no SIZE line")
 
 
 def read(path):

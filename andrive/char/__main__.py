@@ -5,7 +5,7 @@ import tempfile
 from pathlib import Path
 
 from andrive import catalogue, template
-from andrive.char import figures, liberty, measure, spice, views
+from andrive.char import figures, measure, spice, views
 
 COMMITTED = {"lib": "views/lib", "verilog": "views/verilog", "doc/drive.rst": "doc"}
 
@@ -54,8 +54,7 @@ def main(argv=None):
             if args.must_change and all((before / path.name).read_text() == path.read_text() for path in written):
                 print("the change leaves every Liberty file as it was", file=sys.stderr)
                 return 1
-    except (spice.SpiceError, measure.MeasureError, views.ViewError, figures.FigureError, liberty.LibertyError,
-            ValueError) as error:
+    except (spice.SpiceError, measure.MeasureError, ValueError) as error:
         print(f"characterisation failed: {error}", file=sys.stderr)
         return 1
     for path in written:

@@ -40,32 +40,25 @@ def netlist(recipe, build):
 
 
 def jobs(kinds, corners, build, length):
-    build = Path(build)
-    work = build / "char" / "runs"
+    work = Path(build) / "char" / "runs"
     found = []
     for kind in kinds:
-        if kind == "grid":
-            for corner in corners:
-                for recipe in timed_cells():
-                    deck = decks.grid(recipe, corner, netlist(recipe, build))
-                    found.append((kind, recipe, corner, deck, work / kind / corner.name / recipe.name))
-        elif kind == "leakage":
-            for corner in corners:
-                for recipe in leaky_cells():
-                    deck = decks.leakage(recipe, corner, netlist(recipe, build))
-                    found.append((kind, recipe, corner, deck, work / kind / corner.name / recipe.name))
-        elif kind == "search":
-            corner = corner_of(SEARCH_PROCESS, corners)
-            for recipe in timed_cells():
-                deck = decks.search(recipe, corner, netlist(recipe, build))
-                found.append((kind, recipe, corner, deck, work / kind / corner.name / recipe.name))
-        elif kind == "drive":
-            corner = corner_of(DRIVE_PROCESS, corners)
-            for recipe in timed_cells():
-                deck = decks.drive(recipe, corner, netlist(recipe, build), length)
-                found.append((kind, recipe, corner, deck, work / kind / corner.name / recipe.name))
-        else:
+        if kind not in KINDS:
             raise MeasureError(f"no measurement called {kind}")
+        cells = leaky_cells() if kind == "leakage" else timed_cells()
+        if kind == "search":
+            chosen = [corner_of(SEARCH_PROCESS, corners)]
+        elif kind == "drive":
+            chosen = [corner_of(DRIVE_PROCESS, corners)]
+        else:
+            chosen = corners
+        for corner in chosen:
+            for recipe in cells:
+                if kind == "drive":
+                    deck = decks.drive(recipe, corner, netlist(recipe, build), length)
+                else:
+                    deck = getattr(decks, kind)(recipe, corner, netlist(recipe, build))
+                found.append((kind, recipe, corner, deck, work / kind / corner.name / recipe.name))
     return found
 
 

@@ -2,7 +2,7 @@ from pathlib import Path
 
 from liberty.parser import LibertyParser, LibertyParserError
 
-from andrive import catalogue
+from andrive import catalogue, lef
 from andrive.drive import group_name
 from andrive.char import decks, liberty, measure
 
@@ -14,17 +14,6 @@ class ViewError(ValueError):
     pass
 
 
-def lef_area(path):
-    path = Path(path)
-    if not path.is_file():
-        raise ViewError(f"{path} is needed for the cell area")
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words[:1] == ["SIZE"] and len(words) >= 4 and words[2] == "BY":
-            return round(float(words[1]) * float(words[3]), 6)
-    raise ViewError(f"{path} has no SIZE line")
-
-
 def liberty_name(corner):
     return f"andrive_{corner.name}.lib"
 
@@ -32,7 +21,10 @@ def liberty_name(corner):
 def write_liberty(build, corners, header):
     build = Path(build)
     search_corner = measure.corner_of(measure.SEARCH_PROCESS, corners)
-    areas = {recipe.name: lef_area(build / "lef" / f"{recipe.name}.lef") for recipe in catalogue.CELLS}
+    areas = {}
+    for recipe in catalogue.CELLS:
+        width, height = lef.size(build / "lef" / f"{recipe.name}.lef")
+        areas[recipe.name] = round(width * height, 6)
     searches = {recipe.name: measure.load(build, "search", search_corner, recipe) for recipe in measure.timed_cells()}
     written = []
     for corner in corners:

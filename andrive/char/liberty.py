@@ -69,14 +69,18 @@ def input_capacitance(record):
     return rise, fall
 
 
+def mean_leakage(leakage):
+    power = leakage["power"]
+    return sum(power.values()) / len(power)
+
+
 def leakage_lines(recipe, leakage, indent):
     if leakage is None:
         return [attribute("cell_leakage_power", "0", indent)]
-    power = leakage["power"]
-    lines = [attribute("cell_leakage_power", number(sum(power.values()) / len(power)), indent)]
+    lines = [attribute("cell_leakage_power", number(mean_leakage(leakage)), indent)]
     if not recipe.inputs:
         return lines
-    for state, value in power.items():
+    for state, value in leakage["power"].items():
         terms = [port if int(state) >> bit & 1 else f"!{port}" for bit, port in enumerate(recipe.inputs)]
         lines += group("leakage_power", "", [attribute("when", " & ".join(terms), indent + 1, quoted=True),
                                               attribute("value", number(value), indent + 1),
@@ -110,7 +114,7 @@ def pin_lines(recipe, pin, grid, search, leakage, indent):
     for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
         timing += table(name, template, grid, checked(grid, name), indent + 2)
     body += group("timing", "", timing, indent + 1)
-    average = sum(leakage["power"].values()) / len(leakage["power"])
+    average = mean_leakage(leakage)
     power = [attribute("related_pin", recipe.inputs[0], indent + 2, quoted=True)]
     for edge in EDGES:
         power += table(f"{edge}_power", f"energy_{recipe.name}", grid,

@@ -31,8 +31,15 @@ def grid_results(recipe, change=None):
     return {"point": rows}
 
 
+def with_excess(end):
+    """An end of the search as the deck prints it: load, both transitions and the worse one less the limit."""
+    if len(end) == 4:
+        return list(end)
+    return list(end) + [max(end[1:]) - LIMIT * 1e-9]
+
+
 def search_results(low=(92, 1.13e-9, 1.12e-9), high=(93, 1.141e-9, 1.13e-9)):
-    return {"low": [list(low)], "high": [list(high)]}
+    return {"low": [with_excess(low)], "high": [with_excess(high)]}
 
 
 def drive_results(sink=-3.8e-4, loaded=0.64, plain_sink=-3.8e-4, plain_source=3.2e-4, on=-4.7e-5, source=3.2e-4,
@@ -187,6 +194,23 @@ def test_search_high_end_still_meeting_the_limit_fails(high):
         measure.search_record(search_results(high=high), LIMIT, "here")
 
 
+def test_search_high_end_at_the_limit_in_six_digits_passes_by_its_excess():
+    # the deck's own numbers for hvinv_4 at typ_3p3V_25C, where 598 fF prints as 1.14 ns
+    record = measure.search_record(search_results((597, 1.0033e-09, 1.13851e-09),
+                                                  (598, 1.00448e-09, 1.14e-09, 3e-16)), LIMIT, "here")
+    assert record["max_capacitance"] == pytest.approx(0.597)
+
+
+@pytest.mark.parametrize("low, high", [
+    ((92, 1.13e-9, 1.12e-9, 1e-12), (93, 1.141e-9, 1.13e-9)),
+    ((92, 1.13e-9, 1.12e-9), (93, 1.141e-9, 1.13e-9, -1e-12)),
+    ((92, 1.13e-9, 1.12e-9), (93, 1.141e-9, 1.13e-9, 1e-12 + 1.141e-9 - LIMIT * 1e-9)),
+], ids=["low excess of the wrong sign", "high excess of the wrong sign", "high excess 1 ps off"])
+def test_search_excess_that_disagrees_with_the_transitions_fails(low, high):
+    with pytest.raises(MeasureError, match="does not agree"):
+        measure.search_record(search_results(low, high), LIMIT, "here")
+
+
 @pytest.mark.parametrize("low, high", [
     ((92, 1.13e-9, 1.10e-9), (93, 1.141e-9, 1.12e-9)),
     ((92, 1.10e-9, 1.13e-9), (93, 1.12e-9, 1.141e-9)),
@@ -198,9 +222,9 @@ def test_search_takes_the_worse_edge(low, high):
 
 
 @pytest.mark.parametrize("results", [
-    {"high": [[93, 1.141e-9, 1.13e-9]]},
-    {"low": [[92, 1.13e-9, 1.12e-9]] * 2, "high": [[93, 1.141e-9, 1.13e-9]]},
-    {"low": [[92, 1.13e-9]], "high": [[93, 1.141e-9, 1.13e-9]]},
+    {"high": [[93, 1.141e-9, 1.13e-9, 1e-12]]},
+    {"low": [[92, 1.13e-9, 1.12e-9, -1e-11]] * 2, "high": [[93, 1.141e-9, 1.13e-9, 1e-12]]},
+    {"low": [[92, 1.13e-9, 1.12e-9]], "high": [[93, 1.141e-9, 1.13e-9, 1e-12]]},
 ], ids=["missing", "twice", "short"])
 def test_search_garbled_ends_fail(results):
     with pytest.raises(MeasureError, match="result low"):

@@ -129,7 +129,9 @@ def search(recipe, corner, netlist, slew=MAX_TRANSITION, limit=MARGIN * MAX_TRAN
     lines = circuit(recipe, corner, netlist, f"{recipe.name} max_capacitance search at {corner.name}")
     run = transient(recipe, vdd, f"{slew:g}n", "farads")
     run += edge_measures(vdd, first, second)
-    run += ["let worst = t1", "if t2 > t1", "let worst = t2", "end"]
+    # the excess over the limit, since echo prints six digits and a transition at the limit would read as
+    # meeting it
+    run += ["let worst = t1", "if t2 > t1", "let worst = t2", "end", f"let excess = worst - {limit * 1e-9:g}"]
     lines += [
         f"let low = {SEARCH_LOW}",
         f"let high = {SEARCH_HIGH}",
@@ -140,7 +142,7 @@ def search(recipe, corner, netlist, slew=MAX_TRANSITION, limit=MARGIN * MAX_TRAN
     ]
     lines += run
     lines += [
-        f"if worst <= {limit * 1e-9:g}",
+        "if excess <= 0",
         "let low = middle_ff",
         "else",
         "let high = middle_ff",
@@ -152,7 +154,7 @@ def search(recipe, corner, netlist, slew=MAX_TRANSITION, limit=MARGIN * MAX_TRAN
     for name in ("low", "high"):
         lines += [f"let farads = {name}*1f"]
         lines += run
-        lines += [f"echo \"result {name} $&{name} $&t1 $&t2\"", "destroy all"]
+        lines += [f"echo \"result {name} $&{name} $&t1 $&t2 $&excess\"", "destroy all"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -10,6 +10,7 @@ TYPICAL_PROCESS = "tt"
 SEARCH_PROCESS = SLOW_PROCESS
 DRIVE_PROCESS = SLOW_PROCESS
 SETTLED = 0.01
+PRINT_TOLERANCE = 1e-5  # of the limit, for the six digits that echo prints
 KINDS = ("grid", "leakage", "search", "drive")
 
 
@@ -124,14 +125,18 @@ def leakage_record(recipe, corner, results, where):
 
 
 def search_record(results, limit, where):
-    low = single(results, "low", 3, where)
-    high = single(results, "high", 3, where)
-    worst_low, worst_high = max(low[1:]), max(high[1:])
+    low = single(results, "low", 4, where)
+    high = single(results, "high", 4, where)
+    worst_low, worst_high = max(low[1:3]), max(high[1:3])
     if high[0] - low[0] != 1:
         raise MeasureError(f"{where}: the search ended with {low[0]:g} and {high[0]:g} fF, not one step apart")
-    if worst_low > limit * 1e-9:
+    for end, worst in ((low, worst_low), (high, worst_high)):
+        if abs(end[3] - (worst - limit * 1e-9)) > PRINT_TOLERANCE * limit * 1e-9:
+            raise MeasureError(f"{where}: the excess {end[3]:g} s at {end[0]:g} fF does not agree with its "
+                               f"transitions {end[1]:g} and {end[2]:g} s")
+    if low[3] > 0:
         raise MeasureError(f"{where}: even {low[0]:g} fF gives a transition of {worst_low * 1e9:.4g} ns")
-    if worst_high <= limit * 1e-9:
+    if high[3] <= 0:
         raise MeasureError(f"{where}: {high[0]:g} fF still meets the limit; the search range is too small")
     return {"max_capacitance": low[0] / 1000, "low_ff": low[0], "high_ff": high[0],
             "low_transition": worst_low * 1e9, "high_transition": worst_high * 1e9,

@@ -43,7 +43,7 @@ CELLS = (
            loads=(0.005, 0.02, 0.05, 0.1, 0.2, 0.35, 0.55, 0.85)),
     Recipe("hvtap", "tap", ("VDD", "VSS"), sites=2),
     Recipe("hvtie", "tie", ("HI", "LO", "VDD", "VSS"), {"HI": "1", "LO": "0"},
-           (Stage(1, 1.00, 1.00),)),
+           (Stage(1, 1.00, 1.00),), sites=3),
     Recipe("hvfill_1", "fill", ("VDD", "VSS"), sites=1),
 )
 

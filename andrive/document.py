@@ -32,9 +32,14 @@ def number(value):
 
 def template_rst(t, sizes, theirs, header):
     rating = t.rail_width * JMAX_M1
+    r, rail = t.rules, t.values["rail_width"]
+    low, high = t.strap_ends
     lines = [f".. {header}", "", "Row template", "============", "",
              "The row is derived from the kit's rule values by ``andrive/template.py``. "
-             "Each value below names the rules that bound it. "
+             "Each value below names the rule or finger width that binds it now, and after it the other "
+             "rules and widths that it reads. "
+             f"Every value lies on the kit's manufacturing grid of {number(t.grid)} um, the MANUFACTURINGGRID "
+             "of the technology LEF. "
              "The cells sit in rows of their own, which never abut ``sg13g2_stdcell`` rows.", "",
              "Row height", "----------", "",
              f"The row is {t.tracks} Metal1 tracks of {number(t.track)} um high ({number(t.height)} um). "
@@ -44,8 +49,8 @@ def template_rst(t, sizes, theirs, header):
              "between the transistors and the tie implants. "
              "The starting value of the architecture, 16 tracks, is confirmed.", "",
              "Values", "------", ""]
-    rows = [[v.name, number(v.value), v.bound_by, v.meaning] for v in t.values.values()]
-    lines += table(["name", "value (um)", "bound by", "meaning"], rows, [18, 10, 24, 48])
+    rows = [[v.name, number(v.value), v.bound_by, v.also_read or "none", v.meaning] for v in t.values.values()]
+    lines += table(["name", "value (um)", "bound by", "also read", "meaning"], rows, [16, 9, 18, 22, 35])
     lines += ["Edges", "-----", "",
               "The edges follow c4m-flexcell's canvas. "
               "The Metal1 rails lie inside the outline, VSS from the bottom edge up and VDD from the top edge "
@@ -69,6 +74,18 @@ def template_rst(t, sizes, theirs, header):
               "It is placed at both ends of every row and at most 40 um apart, which keeps every active area "
               "within the 20 um of LU.a and LU.b even where a cell has no ties. "
               "Fill cells have no active area.", "",
+              "Rails", "-----", "",
+              f"Each rail is as wide as the Metal1 space allows to the nearest strap end that faces it. "
+              f"The lowest end of an n-side strap lies {number(low)} um above the bottom edge, "
+              "below the lowest contact of the widest n-type finger, which the contacts are centred in. "
+              f"The highest end of a p-side strap or an input pin lies {number(round(t.height - high, 4))} um "
+              "below the top edge. "
+              f"An end faces the rail over the strap's width of {number(t.strap_width)} um only. "
+              f"M1.e ({number(r['M1_e'])} um) applies where the parallel run is longer than M1.e_cr "
+              f"({number(r['M1_e_cr'])} um) and one line is wider than M1.e_w ({number(r['M1_e_w'])} um), "
+              f"so the rail keeps {rail.bound_by} ({number(r[rail.binding[0]])} um) from the nearer end "
+              f"and is {number(t.rail_width)} um wide. "
+              "One grid step more breaks the kit's DRC, which ``tests/test_rail.py`` runs.", "",
               "Rail rating", "-----------", "",
               f"Metal1 is rated for {number(JMAX_M1)} mA per um of width above 0.36 um "
               "(SG13G2 Process Specification, section 2.15, 11 years at 105 °C). "

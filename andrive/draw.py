@@ -1,19 +1,15 @@
 import klayout.db as kdb
 
-LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "Metal1": (8, 0),
-    "Metal1.pin": (8, 2),
-    "Metal1.text": (8, 25),
-    "pSD": (14, 0),
-    "NWell": (31, 0),
-    "ThickGateOx": (44, 0),
-    "prBoundary": (189, 4),
-}
+from andrive import layers as kit_layers
+
+USED = ("Activ.drawing", "GatPoly.drawing", "Cont.drawing", "Metal1.drawing", "Metal1.pin", "Metal1.text",
+        "pSD.drawing", "NWell.drawing", "ThickGateOx.drawing", "prBoundary.boundary")
 DBU = 0.001
 RAILS = ("VDD", "VSS")
+
+
+def layers():
+    return kit_layers.numbers(USED, kit_layers.kit_table())
 
 
 def nm(value):
@@ -28,13 +24,13 @@ class Canvas:
         self.layout = kdb.Layout()
         self.layout.dbu = DBU
         self.cell = self.layout.create_cell(name)
-        self.layers = {key: self.layout.layer(*number) for key, number in LAYERS.items()}
+        self.layers = {key: self.layout.layer(*number) for key, number in layers().items()}
         self.nets = {}
 
     def box(self, layer, left, bottom, right, top, net=None):
         shape = kdb.Box(nm(left), nm(bottom), nm(right), nm(top))
         self.cell.shapes(self.layers[layer]).insert(shape)
-        if layer == "Metal1" and net:
+        if layer == "Metal1.drawing" and net:
             self.nets.setdefault(net, kdb.Region()).insert(shape)
 
     def column_x(self, column):
@@ -43,39 +39,29 @@ class Canvas:
     # row frame
     def frame(self, implants=True):
         t, w, h = self.t, self.width, self.t.height
-        self.box("prBoundary", 0, 0, w, h)
-        self.box("Metal1", 0, 0, w, t.rail_width, "VSS")
-        self.box("Metal1", 0, h - t.rail_width, w, h, "VDD")
-        self.box("NWell", -t.nwell_side, t.well_edge, w + t.nwell_side, t.nwell_top)
+        self.box("prBoundary.boundary", 0, 0, w, h)
+        self.box("Metal1.drawing", 0, 0, w, t.rail_width, "VSS")
+        self.box("Metal1.drawing", 0, h - t.rail_width, w, h, "VDD")
+        self.box("NWell.drawing", -t.nwell_side, t.well_edge, w + t.nwell_side, t.nwell_top)
         margin = t.oxide_margin
-        self.box("ThickGateOx", -margin, -margin, w + margin, h + margin)
+        self.box("ThickGateOx.drawing", -margin, -margin, w + margin, h + margin)
         if implants:
             side = t.implant_side
-            self.box("pSD", -side, 0, w + side, t.implant_tie)
-            self.box("pSD", -side, t.implant_bottom, w + side, t.implant_top)
+            self.box("pSD.drawing", -side, 0, w + side, t.implant_tie)
+            self.box("pSD.drawing", -side, t.implant_bottom, w + side, t.implant_top)
 
     def ties(self):
         t, w, h = self.t, self.width, self.t.height
         low, high = t.tie_low, t.tie_low + t.tie_height
-        self.box("Activ", low, low, w - low, high)
-        self.box("Activ", low, h - high, w - low, h - low)
-        for x in self.contact_row(low, w - low):
+        self.box("Activ.drawing", low, low, w - low, high)
+        self.box("Activ.drawing", low, h - high, w - low, h - low)
+        for x in t.contact_centres(low, w - low):
             self.contact(x, (low + high) / 2)
             self.contact(x, h - (low + high) / 2)
 
-    def contact_row(self, left, right):
-        t = self.t
-        span = right - left - 2 * t.contact_enclosure
-        count = int((span - t.contact + 1e-9) // t.contact_pitch) + 1
-        if count < 1:
-            raise ValueError(f"{self.name}: no room for a contact between {left} and {right}")
-        used = (count - 1) * t.contact_pitch
-        first = (left + right) / 2 - used / 2
-        return [round(first + i * t.contact_pitch, 4) for i in range(count)]
-
     def contact(self, x, y):
         half = self.t.contact / 2
-        self.box("Cont", x - half, y - half, x + half, y + half)
+        self.box("Cont.drawing", x - half, y - half, x + half, y + half)
 
     def label(self, net, x, y):
         text = kdb.Text(net, kdb.Trans(nm(x), nm(y)))
@@ -141,8 +127,8 @@ class Row:
         for members in islands.values():
             left = c.column_x(members[0]) + t.end_nudge - t.contact / 2 - t.contact_enclosure
             right = c.column_x(members[-1]) - t.end_nudge + t.contact / 2 + t.contact_enclosure
-            c.box("Activ", left, self.n_low, right, t.n_top)
-            c.box("Activ", left, t.p_bottom, right, self.p_high)
+            c.box("Activ.drawing", left, self.n_low, right, t.n_top)
+            c.box("Activ.drawing", left, t.p_bottom, right, self.p_high)
         for number, (kind, net_n, net_p, end, start) in enumerate(self.columns):
             if kind == "sd":
                 self.diffusion_column(number, net_n, net_p, end)
@@ -151,11 +137,7 @@ class Row:
 
     def contact_column(self, x, low, high):
         t = self.t
-        span = high - low - 2 * t.contact_enclosure
-        count = int((span - t.contact + 1e-9) // t.contact_pitch) + 1
-        used = (count - 1) * t.contact_pitch
-        first = (low + high) / 2 - used / 2
-        ys = [round(first + i * t.contact_pitch, 4) for i in range(count)]
+        ys = t.contact_centres(low, high)
         for y in ys:
             self.c.contact(x, y)
         return ys[0] - t.contact / 2 - t.metal_endcap, ys[-1] + t.contact / 2 + t.metal_endcap
@@ -168,17 +150,17 @@ class Row:
         p_low, p_high = self.contact_column(contact_x, t.p_bottom, self.p_high)
         half = t.strap_width / 2
         if net_n == "VSS":
-            c.box("Metal1", x - half, t.rail_width / 2, x + half, n_high, "VSS")
+            c.box("Metal1.drawing", x - half, t.rail_width / 2, x + half, n_high, "VSS")
         if net_p == "VDD":
-            c.box("Metal1", x - half, p_low, x + half, t.height - t.rail_width / 2, "VDD")
+            c.box("Metal1.drawing", x - half, p_low, x + half, t.height - t.rail_width / 2, "VDD")
         if net_n == net_p:
-            c.box("Metal1", x - half, n_low, x + half, p_high, net_n)
+            c.box("Metal1.drawing", x - half, n_low, x + half, p_high, net_n)
             return
         run = t.run_width / 2
         if net_n != "VSS":
-            c.box("Metal1", x - half, n_low, x + half, self.band_high + run, net_n)
+            c.box("Metal1.drawing", x - half, n_low, x + half, self.band_high + run, net_n)
         if net_p != "VDD":
-            c.box("Metal1", x - half, self.band_low - run, x + half, p_high, net_p)
+            c.box("Metal1.drawing", x - half, self.band_low - run, x + half, p_high, net_p)
 
     def gate_column(self, number, net_n, net_p):
         t, c = self.t, self.c
@@ -187,11 +169,11 @@ class Row:
         low = self.n_low - t.gate_endcap
         high = self.p_high + t.gate_endcap
         if net_n == net_p:
-            c.box("GatPoly", x - half, low, x + half, high)
+            c.box("GatPoly.drawing", x - half, low, x + half, high)
         else:
             pad = t.poly_pad / 2
-            c.box("GatPoly", x - half, low, x + half, self.band_low + pad)
-            c.box("GatPoly", x - half, self.band_high - pad, x + half, high)
+            c.box("GatPoly.drawing", x - half, low, x + half, self.band_low + pad)
+            c.box("GatPoly.drawing", x - half, self.band_high - pad, x + half, high)
 
     def gate_contact(self, number, band, net):
         t, c = self.t, self.c
@@ -199,27 +181,26 @@ class Row:
         y = self.band_low if band == "low" else self.band_high
         c.contact(x, y)
         pad = t.contact / 2 + t.metal_endcap
-        c.box("Metal1", x - pad, y - pad, x + pad, y + pad, net)
+        c.box("Metal1.drawing", x - pad, y - pad, x + pad, y + pad, net)
 
     def poly_bar(self, first, last, band):
         t, c = self.t, self.c
         y = self.band_low if band == "low" else self.band_high
         half = t.gate_length / 2
-        c.box("GatPoly", c.column_x(first) - half, y - t.poly_pad / 2, c.column_x(last) + half, y + t.poly_pad / 2)
+        c.box("GatPoly.drawing", c.column_x(first) - half, y - t.poly_pad / 2, c.column_x(last) + half, y + t.poly_pad / 2)
 
     def run(self, first, last, band, net, to_contact=False):
         t, c = self.t, self.c
         y = self.band_low if band == "low" else self.band_high
         half = t.run_width / 2
         reach = t.contact / 2 + t.metal_endcap if to_contact else t.strap_width / 2
-        c.box("Metal1", c.column_x(first) - t.strap_width / 2, y - half, c.column_x(last) + reach, y + half, net)
+        c.box("Metal1.drawing", c.column_x(first) - t.strap_width / 2, y - half, c.column_x(last) + reach, y + half, net)
 
     def input_strip(self, number, net):
         t, c = self.t, self.c
         x = c.column_x(number)
         half = t.strap_width / 2
-        top = self.p_high - t.contact_enclosure + t.metal_endcap
-        c.box("Metal1", x - half, self.band_low - t.run_width / 2, x + half, top, net)
+        c.box("Metal1.drawing", x - half, self.band_low - t.run_width / 2, x + half, t.pin_top(self.p_high), net)
 
 
 def chain(template, recipe):
@@ -270,7 +251,9 @@ def chain(template, recipe):
 
 def tie(template, recipe):
     stage = recipe.stages[0]
-    canvas = Canvas(template, recipe.name, 3)
+    if recipe.sites < 3:
+        raise ValueError(f"{recipe.name}: a tie needs three sites, the recipe gives {recipe.sites}")
+    canvas = Canvas(template, recipe.name, recipe.sites)
     canvas.frame()
     canvas.ties()
     row = Row(canvas, stage.n_width, stage.p_width)

@@ -144,7 +144,7 @@ def export(template, recipe, cell, nets):
         raise Failed(f"pdkmaster export has no cell {cell.name}")
     top.name = recipe.name
 
-    layer = {key: layout.layer(*number) for key, number in _draw.LAYERS.items()}
+    layer = {key: layout.layer(*number) for key, number in _draw.layers().items()}
     names = dict(zip(nets, recipe.ports))
     if len(nets) != len(recipe.ports):
         raise Failed(f"c4m cell {cell.name} has nets {nets}, the recipe ports {recipe.ports}")
@@ -160,7 +160,7 @@ def export(template, recipe, cell, nets):
         raise Failed(f"c4m cell {cell.name} has no pin label for {', '.join(missing)}")
 
     # as in draw.py: the pin of a port is all Metal1 of its net, here all Metal1 that touches c4m's pin
-    metal = kdb.Region(top.begin_shapes_rec(layer["Metal1"])).merged()
+    metal = kdb.Region(top.begin_shapes_rec(layer["Metal1.drawing"])).merged()
     for net in nets:
         trans = labels[net]
         spot = kdb.Region(kdb.Box(trans.disp.x - 1, trans.disp.y - 1, trans.disp.x + 1, trans.disp.y + 1))
@@ -174,7 +174,7 @@ def export(template, recipe, cell, nets):
     width, height = cell.width, template.height
     if abs(cell.layout.boundary.top - height) > 1e-6:
         raise Failed(f"c4m cell height {cell.layout.boundary.top} is not the template's {height}")
-    top.shapes(layer["prBoundary"]).insert(
+    top.shapes(layer["prBoundary.boundary"]).insert(
         kdb.Box(_draw.nm(0), _draw.nm(0), _draw.nm(width), _draw.nm(height)))
     return layout, top
 
@@ -192,12 +192,12 @@ def off_grid_pins(template, layout, recipe):
     import klayout.db as kdb
 
     top = layout.top_cells()[0]
-    pins = kdb.Region(top.shapes(layout.layer(*_draw.LAYERS["Metal1.pin"]))).merged()
+    pins = kdb.Region(top.shapes(layout.layer(*_draw.layers()["Metal1.pin"]))).merged()
     found = []
     for port in recipe.ports:
         if port in _draw.RAILS:
             continue
-        for shape in top.shapes(layout.layer(*_draw.LAYERS["Metal1.text"])).each():
+        for shape in top.shapes(layout.layer(*_draw.layers()["Metal1.text"])).each():
             if not shape.is_text() or shape.text_string != port:
                 continue
             spot = kdb.Region(kdb.Box(shape.text_pos, shape.text_pos).enlarged(1))

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from andrive.draw import LAYERS, RAILS
+from andrive.draw import RAILS, layers
 
 
 def um(value):
@@ -11,12 +11,12 @@ def um(value):
 
 
 def region(layout, cell, name):
-    return kdb.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name])))
+    return kdb.Region(cell.begin_shapes_rec(layout.layer(*layers()[name])))
 
 
 def labels(layout, cell):
     found = {}
-    iterator = cell.begin_shapes_rec(layout.layer(*LAYERS["Metal1.text"]))
+    iterator = cell.begin_shapes_rec(layout.layer(*layers()["Metal1.text"]))
     while not iterator.at_end():
         shape = iterator.shape()
         if shape.is_text():
@@ -51,11 +51,11 @@ class Abstract:
         layout, cell = read(path)
         self.name = cell.name
         self.dbu = layout.dbu
-        boundary = region(layout, cell, "prBoundary")
+        boundary = region(layout, cell, "prBoundary.boundary")
         if boundary.count() != 1:
             raise ValueError(f"{path}: the cell needs one prBoundary box")
         self.box = boundary.bbox()
-        metal = region(layout, cell, "Metal1").merged()
+        metal = region(layout, cell, "Metal1.drawing").merged()
         pins = region(layout, cell, "Metal1.pin").merged()
         texts = labels(layout, cell)
         self.pins = {}
@@ -130,10 +130,10 @@ class Abstract:
 def antenna(layout, cell, pins):
     """Gate area under each pin's net and diffusion area on it, in um2, from Cont, GatPoly and Activ."""
     d2 = layout.dbu ** 2
-    poly = region(layout, cell, "GatPoly").merged()
-    activ = region(layout, cell, "Activ").merged()
-    contacts = region(layout, cell, "Cont")
-    metal = region(layout, cell, "Metal1").merged()
+    poly = region(layout, cell, "GatPoly.drawing").merged()
+    activ = region(layout, cell, "Activ.drawing").merged()
+    contacts = region(layout, cell, "Cont.drawing")
+    metal = region(layout, cell, "Metal1.drawing").merged()
     diffusion = activ - poly
     found = {}
     for port, shapes in pins.items():

@@ -18,7 +18,7 @@ READ = (
     "Act_b",
     "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "Cnt_g1", "Cnt_g2",
     "Gat_a3", "Gat_a4", "Gat_c",
-    "M1_a", "M1_b", "M1_c", "M1_c1", "M1_e",
+    "M1_a", "M1_b", "M1_c", "M1_c1", "M1_e", "M1_e_w", "M1_e_cr",
     "NW_c1", "NW_d1", "NW_e1",
     "TGO_a",
     "pSD_c", "pSD_c1", "pSD_d", "pSD_d1", "pSD_i1", "pSD_j1",
@@ -155,6 +155,13 @@ def _space_table(tech, metal, width, length):
     raise LookupError(f"no {metal} space_table row for width {width} and length {length}")
 
 
+def _narrowest_row(tech, metal):
+    rows = _prim(tech, metal).space_table
+    if not rows:
+        raise LookupError(f"{metal} has no space_table")
+    return min(rows)[0]
+
+
 def _mosfet(tech, name, attribute):
     return _single(getattr(_prim(tech, name).computed, attribute))
 
@@ -181,6 +188,9 @@ MAPPING = {
     "M1_c1": ("Cont min_top_enclosure of Metal1, larger side", _cont_endcap),
     "M1_e": ("Metal1 space_table row for width 0.3 and length 1.0",
              lambda tech: _space_table(tech, "Metal1", 0.3, 1.0)),
+    "M1_e_w": ("Metal1 space_table, width of its narrowest row", lambda tech: _narrowest_row(tech, "Metal1")[0]),
+    "M1_e_cr": ("Metal1 space_table, run length of its narrowest row",
+                lambda tech: _narrowest_row(tech, "Metal1")[1]),
     "NW_c1": ("Activ min_well_enclosure4oxide[ThickGateOx] for NWell", _activ_oxide_well),
     "NW_d1": ("Activ min_substrate_enclosure4oxide[ThickGateOx]", _activ_oxide_substrate),
     "NW_e1": ("Activ min_well_enclosure4oxide[ThickGateOx] for NWell (binds every Activ in the oxide, "

@@ -108,14 +108,14 @@ Delays at typ_3p3V_25C with an input transition of 0.1 ns, from ``build/char/run
      - cell_rise (ns)
      - cell_fall (ns)
    * - 5
-     - 0.0579
-     - 0.0503
+     - 0.058
+     - 0.0504
    * - 10
-     - 0.0745
+     - 0.0746
      - 0.0668
    * - 20
      - 0.107
-     - 0.0962
+     - 0.0963
    * - 40
      - 0.171
      - 0.155
@@ -159,11 +159,11 @@ Comparisons with a hand calculation or a second simulation.
      - no
    * - max_capacitance against the slow grid
      - 0.092 pF
-     - 0.09288 pF
+     - 0.09286 pF
      - 5 %
      - yes
    * - simulated rise against C times the integral of dV / I
-     - 2.016 ns
+     - 2.017 ns
      - 1.984 ns
      - 10 %
      - yes
@@ -226,7 +226,7 @@ Delays at typ_3p3V_25C with an input transition of 0.1 ns, from ``build/char/run
      - cell_rise (ns)
      - cell_fall (ns)
    * - 5
-     - 0.0364
+     - 0.0365
      - 0.0292
    * - 20
      - 0.0539
@@ -277,7 +277,7 @@ Comparisons with a hand calculation or a second simulation.
      - yes
    * - max_capacitance against the slow grid
      - 0.375 pF
-     - 0.3741 pF
+     - 0.374 pF
      - 5 %
      - yes
    * - simulated rise against C times the integral of dV / I
@@ -354,13 +354,13 @@ Delays at typ_3p3V_25C with an input transition of 0.1 ns, from ``build/char/run
      - 0.212
    * - 100
      - 0.241
-     - 0.254
+     - 0.255
    * - 200
      - 0.322
      - 0.33
    * - 350
      - 0.441
-     - 0.439
+     - 0.44
    * - 550
      - 0.6
      - 0.584
@@ -395,7 +395,7 @@ Comparisons with a hand calculation or a second simulation.
      - yes
    * - max_capacitance against the slow grid
      - 0.421 pF
-     - 0.4208 pF
+     - 0.4207 pF
      - 5 %
      - yes
    * - simulated rise against C times the integral of dV / I

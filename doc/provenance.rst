@@ -57,19 +57,19 @@ c4m-flexcell puts the rail-side source contacts and the ties under the rails and
      - reason for the fallback
    * - hvinv_1
      - klayout.db
-     - the flexcell cell breaks the kit's DRC alone: Act.c 2, Cnt.b 2, Cnt.f 2, Cnt.g1 1, Cnt.g2 1, Cnt.j 4, LU.a 1, pSD.c 1, pSD.i 1, pSD.i1 1; its pins lie off the Metal2 grid: A at x = 0.255, Y at x = 1.085
+     - the flexcell cell breaks the kit's DRC alone: Act.b 2, Act.c 2, Cnt.f 2, Cnt.g1 1, Cnt.g2 4, Cnt.j 4, Gat.b1 2, LU.a 2, pSD.c 1, pSD.e 1, pSD.i 2, pSD.i1 2; its pins lie off the Metal2 grid: A at x = 0.255, Y at x = 1.085
    * - hvinv_4
      - klayout.db
-     - the flexcell cell breaks the kit's DRC alone: Act.c 8, Cnt.b 12, Cnt.d 4, Cnt.f 4, Cnt.g1 3, Cnt.g2 3, Cnt.j 16, LU.a 1, pSD.c 1, pSD.i 4, pSD.i1 4; its pins lie off the Metal2 grid: A at x = 0.255, Y at x = 1.915
+     - the flexcell cell breaks the kit's DRC alone: Act.b 2, Act.c 8, Cnt.d 4, Cnt.f 4, Cnt.g1 3, Cnt.g2 13, Cnt.j 16, Gat.b1 8, LU.a 2, pSD.c 1, pSD.e 1, pSD.i 8, pSD.i1 8; its pins lie off the Metal2 grid: A at x = 0.255, Y at x = 1.915
    * - hvbuf_4
      - klayout.db
-     - the flexcell cell breaks the kit's DRC alone: Act.c 10, Cnt.b 6, Cnt.d 6, Cnt.f 6, Cnt.g1 3, Cnt.g2 3, Cnt.j 18, LU.a 1, pSD.c 1, pSD.i 5, pSD.i1 5; its pins lie off the Metal2 grid: A at x = 0.645, X at x = 2.745
+     - the flexcell cell breaks the kit's DRC alone: Act.b 2, Act.c 10, Cnt.d 6, Cnt.f 6, Cnt.g1 3, Cnt.g2 16, Cnt.j 18, Gat.b1 10, LU.a 2, pSD.c 1, pSD.e 1, pSD.i 10, pSD.i1 10; its pins lie off the Metal2 grid: A at x = 0.645, X at x = 2.745
    * - hvtap
      - klayout.db
-     - the flexcell cell breaks the kit's DRC alone: LU.a 1, pSD.c 1
+     - the flexcell cell breaks the kit's DRC alone: Cnt.g2 2, LU.a 1, pSD.c 1
    * - hvtie
      - klayout.db
-     - the flexcell cell breaks the kit's DRC alone: Act.c 2, Cnt.b 2, Cnt.f 2, Cnt.g1 1, Cnt.g2 1, Cnt.j 4, LU.a 1, pSD.c 1, pSD.i 1, pSD.i1 1; its pins lie off the Metal2 grid: HI at x = 0.255, LO at x = 1.085
+     - the flexcell cell breaks the kit's DRC alone: Act.b 2, Act.c 2, Cnt.f 2, Cnt.g1 1, Cnt.g2 4, Cnt.j 4, Gat.b1 2, LU.a 2, pSD.c 1, pSD.e 1, pSD.i 2, pSD.i1 2; its pins lie off the Metal2 grid: HI at x = 0.255, LO at x = 1.085
    * - hvfill_1
      - klayout.db
      - the flexcell cell breaks the kit's DRC alone: pSD.k 1

@@ -3,7 +3,7 @@
 Row template
 ============
 
-The row is derived from the kit's rule values by ``andrive/template.py``. Each value below names the rules that bound it. The cells sit in rows of their own, which never abut ``sg13g2_stdcell`` rows.
+The row is derived from the kit's rule values by ``andrive/template.py``. Each value below names the rule or finger width that binds it now, and after it the other rules and widths that it reads. Every value lies on the kit's manufacturing grid of 0.005 um, the MANUFACTURINGGRID of the technology LEF. The cells sit in rows of their own, which never abut ``sg13g2_stdcell`` rows.
 
 Row height
 ----------
@@ -15,143 +15,177 @@ Values
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 10 24 48
+   :widths: 16 9 18 22 35
 
    * - name
      - value (um)
      - bound by
+     - also read
      - meaning
    * - site_width
      - 0.48
      - Metal2 PITCH of the technology LEF
+     - none
      - width of hvsite
    * - track
      - 0.42
      - Metal1 PITCH of the technology LEF
+     - none
      - Metal1 track pitch
    * - gate_length
      - 0.45
-     - Gat.a3, Gat.a4
+     - Gat.a3
+     - Gat.a4
      - drawn L of sg13_hv_nmos and sg13_hv_pmos
    * - contact
      - 0.16
      - Cnt.a
+     - none
      - contact size
    * - contact_pitch
      - 0.34
-     - Cnt.a, Cnt.b
+     - Cnt.b
+     - Cnt.a
      - contact pitch in a column or a tie
    * - contact_enclosure
      - 0.07
      - Cnt.c
+     - none
      - Activ enclosure of a contact
    * - metal_endcap
      - 0.05
      - M1.c1
+     - none
      - Metal1 end enclosure of a contact
    * - gate_endcap
      - 0.18
      - Gat.c
+     - none
      - GatPoly past Activ
    * - column_pitch
      - 0.48
-     - Metal2 pitch
+     - Metal2 PITCH of the technology LEF
+     - none
      - distance between a diffusion column and a gate column
    * - end_nudge
      - 0.015
-     - Act.b, Cnt.c
+     - Act.b
+     - Cnt.a, Cnt.c, Metal2 PITCH of the technology LEF
      - inward shift of the contact column at each end of an Activ island
    * - activ_inset
      - 0.105
      - Act.b
+     - Cnt.a, Cnt.c
      - Activ to the side edge of the cell
    * - strap_width
      - 0.19
-     - M1.a, M1.c
+     - Cnt.a
+     - M1.a, Act.b, M1.c
      - Metal1 strap on the grid over a contact column, which may lie off the grid by the end shift
    * - tie_low
      - 0.105
      - Act.b
+     - none
      - tie Activ above the bottom edge, so flipped rows keep Act.b
    * - tie_height
      - 0.3
-     - Cnt.a, Cnt.c
+     - Cnt.a
+     - Cnt.c
      - height of a tie Activ
    * - implant_tie
      - 0.435
-     - pSD.c1, Cnt.g2
+     - pSD.c1
+     - Cnt.g2
      - top of pSD over the substrate tie
    * - n_bottom
      - 0.835
-     - pSD.j1, pSD.d, Act.b
+     - pSD.j1
+     - Act.b, pSD.d
      - bottom of the n-type Activ
-   * - rail_width
-     - 0.635
-     - M1.e, M1.c1, Cnt.c
-     - Metal1 rail width inside the outline
    * - p_top_margin
      - 0.835
-     - pSD.i1, pSD.d1, Cnt.g1
+     - pSD.i1
+     - pSD.d1, Cnt.g1
      - least distance from the p-type Activ to the top edge
    * - n_top
      - 1.935
-     - the widest n-type finger of the catalogue
+     - the widest n-type finger
+     - pSD.j1
      - top of the n-type Activ, to which every n-type finger is aligned
    * - well_edge
      - 2.555
      - NW.d1
+     - none
      - bottom edge of NWell
    * - p_bottom
      - 3.175
      - NW.c1
+     - none
      - bottom of the p-type Activ, to which every p-type finger is aligned
    * - height
      - 6.72
-     - NW.c1, NW.d1, pSD.i1, pSD.j1, the widest fingers
+     - Metal1 PITCH of the technology LEF
+     - NW.c1, NW.d1, pSD.i1, pSD.j1, the widest n-type finger, the widest p-type finger
      - row height, 16 Metal1 tracks
    * - tracks
      - 16
-     - NW.c1, NW.d1, pSD.i1, pSD.j1, the widest fingers
-     - Metal1 tracks in the row height
+     - Metal1 PITCH of the technology LEF
+     - NW.c1, NW.d1, pSD.i1, pSD.j1, the widest n-type finger, the widest p-type finger
+     - least whole number of Metal1 tracks in the row height
    * - p_top
      - 5.885
-     - pSD.i1, pSD.d1, Cnt.g1
+     - pSD.i1
+     - Metal1 PITCH of the technology LEF
      - highest top of a p-type finger
+   * - rail_width
+     - 0.735
+     - M1.b
+     - M1.e, M1.e_w, M1.e_cr, M1.c1, Cnt.c, the widest n-type finger, the widest p-type finger
+     - Metal1 rail width inside the outline
    * - implant_bottom
      - 2.555
-     - pSD.j1, pSD.d, the well edge
+     - NW.d1
+     - pSD.j1, pSD.d
      - bottom of pSD in the NWell
    * - nwell_top
      - 7.235
      - NW.e1
+     - Act.b
      - top of NWell, past the top edge
    * - nwell_side
      - 0.515
-     - NW.e1, NW.c1
+     - NW.e1 and NW.c1 (equal)
+     - none
      - NWell past each side edge
    * - implant_side
      - 0.075
-     - pSD.c, pSD.c1
+     - pSD.c
+     - pSD.c1
      - pSD past each side edge
    * - implant_top
      - 6.285
-     - pSD.d1, Cnt.g1
+     - pSD.d1
+     - Cnt.g1
      - top of pSD in the NWell
    * - oxide_margin
      - 0.27
      - TGO.a
+     - none
      - ThickGateOx past every edge
    * - run_width
      - 0.16
-     - M1.a, M1.c
+     - M1.a and Cnt.a (equal)
+     - M1.c
      - height of a Metal1 run in the gap
    * - band_offset
      - 0.24
-     - Cnt.e, M1.b, M1.c1
+     - M1.b
+     - Cnt.e
      - from each Activ edge into the gap to the centre of a Metal1 run
    * - poly_pad
      - 0.3
      - Cnt.d
+     - Cnt.a
      - GatPoly around a gate contact
 
 Edges
@@ -166,10 +200,15 @@ Taps
 
 Every logic cell carries a substrate tie under VSS and an NWell tie under VDD, so each cell is correct in LVS on its own. The ``hvtap`` cell holds only ties. It is placed at both ends of every row and at most 40 um apart, which keeps every active area within the 20 um of LU.a and LU.b even where a cell has no ties. Fill cells have no active area.
 
+Rails
+-----
+
+Each rail is as wide as the Metal1 space allows to the nearest strap end that faces it. The lowest end of an n-side strap lies 0.915 um above the bottom edge, below the lowest contact of the widest n-type finger, which the contacts are centred in. The highest end of a p-side strap or an input pin lies 0.965 um below the top edge. An end faces the rail over the strap's width of 0.19 um only. M1.e (0.22 um) applies where the parallel run is longer than M1.e_cr (1 um) and one line is wider than M1.e_w (0.3 um), so the rail keeps M1.b (0.18 um) from the nearer end and is 0.735 um wide. One grid step more breaks the kit's DRC, which ``tests/test_rail.py`` runs.
+
 Rail rating
 -----------
 
-Metal1 is rated for 1 mA per um of width above 0.36 um (SG13G2 Process Specification, section 2.15, 11 years at 105 °C). One rail of a lone row is 0.635 um wide and carries 0.635 mA. The shared rail of two flipped rows carries 1.27 mA. The block's straps must keep every rail segment within this rating with unequal sharing between its two feeds and with neighbouring drivers, which is checked on the placed block.
+Metal1 is rated for 1 mA per um of width above 0.36 um (SG13G2 Process Specification, section 2.15, 11 years at 105 °C). One rail of a lone row is 0.735 um wide and carries 0.735 mA. The shared rail of two flipped rows carries 1.47 mA. The block's straps must keep every rail segment within this rating with unequal sharing between its two feeds and with neighbouring drivers, which is checked on the placed block.
 
 Cells
 -----

@@ -75,7 +75,7 @@ def test_label_off_every_pin_fails(drawn, tmp_path):
     layout = kdb.Layout()
     layout.read(str(drawn["hvinv_1"]))
     cell = layout.top_cells()[0]
-    texts = cell.shapes(layout.layer(*draw.LAYERS["Metal1.text"]))
+    texts = cell.shapes(layout.layer(*draw.layers()["Metal1.text"]))
     for shape in list(texts.each()):
         if shape.text.string == "A":
             texts.erase(shape)
@@ -90,7 +90,7 @@ def test_missing_label_fails(drawn, tmp_path):
     layout = kdb.Layout()
     layout.read(str(drawn["hvinv_1"]))
     cell = layout.top_cells()[0]
-    cell.shapes(layout.layer(*draw.LAYERS["Metal1.text"])).clear()
+    cell.shapes(layout.layer(*draw.layers()["Metal1.text"])).clear()
     path = tmp_path / "bare.gds"
     layout.write(str(path))
     with pytest.raises(ValueError, match="has no label"):

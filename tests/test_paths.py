@@ -17,8 +17,8 @@ MISS_FILL_ALONE = (
     "0.149 um2 < 0.25 um2)"
 )
 MISS_TAP_BESIDE = (
-    "listed miss: flexcell hvtap beside klayout.db hvinv_1 gives pSD.c 28 and pSD.b 2; with the 0.635 um "
-    "rail c4m's pSD covers its NWell tie"
+    "listed miss: flexcell hvtap beside klayout.db hvinv_1 gives Cnt.g2 56, pSD.c 28 and pSD.b 2 with the "
+    "0.735 um rail"
 )
 
 
@@ -28,7 +28,7 @@ def row():
 
 
 def outline(layout, cell):
-    box = kdb.Region(cell.shapes(layout.layer(*draw.LAYERS["prBoundary"]))).bbox()
+    box = kdb.Region(cell.shapes(layout.layer(*draw.layers()["prBoundary.boundary"]))).bbox()
     assert not box.empty(), f"{cell.name} has no prBoundary"
     return box
 
@@ -113,10 +113,10 @@ def test_flexcell_cell_carries_our_conventions(row, tmp_path, name):
     box = outline(layout, cell)
     assert (box.left, box.bottom, box.top) == (0, 0, draw.nm(row.height))
     assert box.width() % draw.nm(row.site_width) == 0
-    pins = kdb.Region(cell.shapes(layout.layer(*draw.LAYERS["Metal1.pin"])))
-    metal = kdb.Region(cell.shapes(layout.layer(*draw.LAYERS["Metal1"])))
+    pins = kdb.Region(cell.shapes(layout.layer(*draw.layers()["Metal1.pin"])))
+    metal = kdb.Region(cell.shapes(layout.layer(*draw.layers()["Metal1.drawing"])))
     assert (pins - metal).is_empty()
-    texts = cell.shapes(layout.layer(*draw.LAYERS["Metal1.text"]))
+    texts = cell.shapes(layout.layer(*draw.layers()["Metal1.text"]))
     labels = {s.text_string: s.text_trans.disp for s in texts.each()}
     assert sorted(labels) == sorted(recipe.ports)
     for port, spot in labels.items():

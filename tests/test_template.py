@@ -27,7 +27,7 @@ def test_row_height_from_the_kit(row):
 
 
 def test_row_height_is_the_least(row, kit, widest):
-    assert template.build(kit, row.site_width, row.track, *widest).tracks == row.tracks
+    assert template.build(kit, row.site_width, row.track, row.grid, *widest).tracks == row.tracks
 
 
 def finger_room(row):
@@ -86,3 +86,117 @@ def test_missing_rule_names_it(kit, widest):
     del values["NW_c1"]
     with pytest.raises(RuleError, match=r"\bNW_c1\b"):
         template.from_kit(*widest, rules=RuleTable(values, source="a table without NW_c1"))
+
+
+# the rule or width that binds each value, as the template names it
+BINDING = {
+    "site_width": ("site_width",),
+    "track": ("track",),
+    "gate_length": ("Gat_a3",),
+    "contact": ("Cnt_a",),
+    "contact_pitch": ("Cnt_b",),
+    "contact_enclosure": ("Cnt_c",),
+    "metal_endcap": ("M1_c1",),
+    "gate_endcap": ("Gat_c",),
+    "column_pitch": ("site_width",),
+    "end_nudge": ("Act_b",),
+    "activ_inset": ("Act_b",),
+    "strap_width": ("Cnt_a",),
+    "tie_low": ("Act_b",),
+    "tie_height": ("Cnt_a",),
+    "implant_tie": ("pSD_c1",),
+    "n_bottom": ("pSD_j1",),
+    "p_top_margin": ("pSD_i1",),
+    "n_top": ("n_width",),
+    "well_edge": ("NW_d1",),
+    "p_bottom": ("NW_c1",),
+    "height": ("track",),
+    "tracks": ("track",),
+    "p_top": ("pSD_i1",),
+    "rail_width": ("M1_b",),
+    "implant_bottom": ("NW_d1",),
+    "nwell_top": ("NW_e1",),
+    "nwell_side": ("NW_e1", "NW_c1"),
+    "implant_side": ("pSD_c",),
+    "implant_top": ("pSD_d1",),
+    "oxide_margin": ("TGO_a",),
+    "run_width": ("M1_a", "Cnt_a"),
+    "band_offset": ("M1_b",),
+    "poly_pad": ("Cnt_d",),
+}
+LOWER = 0.01
+
+
+def lowered(row, kit, keys):
+    """The template built again with each of keys, a rule or a build() argument, 0.01 um lower."""
+    arguments = {name: getattr(row, name) for name in template.PARAMETERS}
+    rules = {}
+    for key in keys:
+        if key in arguments:
+            arguments[key] = round(arguments[key] - LOWER, 4)
+        else:
+            rules[key] = round(kit[key] - LOWER, 4)
+    return template.build(kit.replaced(**rules), arguments["site_width"], arguments["track"], row.grid,
+                          arguments["n_width"], arguments["p_width"])
+
+
+def row_widths(row):
+    return row.n_width, row.p_width
+
+
+def test_every_value_has_a_binding(row):
+    assert sorted(row.values) == sorted(BINDING)
+
+
+@pytest.mark.parametrize("name", sorted(BINDING))
+def test_the_template_names_the_binding(row, name):
+    assert row.values[name].binding == BINDING[name]
+
+
+@pytest.mark.parametrize("name", sorted(BINDING))
+def test_lowering_the_binding_moves_the_value(row, kit, name):
+    moved = lowered(row, kit, BINDING[name])
+    assert getattr(moved, name) != getattr(row, name)
+
+
+@pytest.mark.parametrize("rule", ["M1_e", "M1_e_w", "M1_e_cr"])
+def test_rail_ignores_the_wide_metal_rule_it_does_not_meet(row, kit, rule):
+    assert lowered(row, kit, (rule,)).rail_width == row.rail_width
+
+
+def test_rail_takes_m1_e_where_a_strap_end_runs_longer_than_m1_e_cr(row, kit):
+    short = template.build(kit.replaced(M1_e_cr=0.1), row.site_width, row.track, row.grid, *row_widths(row))
+    assert short.values["rail_width"].binding == ("M1_e",)
+    assert row.rail_width - short.rail_width == pytest.approx(kit["M1_e"] - kit["M1_b"])
+
+
+def test_rail_keeps_m1_b_where_no_line_is_wider_than_m1_e_w(row, kit):
+    wide = kit.replaced(M1_e_cr=0.1, M1_e_w=5.0)
+    assert template.build(wide, row.site_width, row.track, row.grid, *row_widths(row)).rail_width == row.rail_width
+
+
+def test_rail_stops_m1_b_short_of_the_nearer_strap_end(row, kit):
+    lowest, highest = row.strap_ends
+    assert min(lowest, row.height - highest) - row.rail_width == pytest.approx(kit["M1_b"])
+
+
+def test_grid_comes_from_the_technology_lef(row):
+    assert row.grid == pytest.approx(0.005)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("VERSION 5.7 ;\n", "0 MANUFACTURINGGRID"),
+    ("MANUFACTURINGGRID 0.005 ;\nMANUFACTURINGGRID 0.001 ;\n", "2 MANUFACTURINGGRID"),
+    ("MANUFACTURINGGRID five ;\n", "not a number"),
+    ("MANUFACTURINGGRID 0 ;\n", "not a positive length"),
+    ("MANUFACTURINGGRID nan ;\n", "not a positive length"),
+])
+def test_garbled_grid_raises(text, message):
+    with pytest.raises(RuleError, match=message):
+        template.lef_grid(text)
+
+
+def test_missing_technology_lef_raises(tmp_path, widest):
+    (tmp_path / "ihp-sg13g2").mkdir()
+    with pytest.raises(RuleError, match="technology LEF .* does not exist"):
+        template.from_kit(*widest, pdk_root=str(tmp_path), rules=RuleTable.from_kit())

@@ -38,11 +38,11 @@ MACRO hvbuf_4
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.145 3.325 0.335 6.085 ;
-        RECT 1.585 3.325 1.775 6.085 ;
-        RECT 3.505 3.325 3.695 6.085 ;
-        RECT 5.425 3.325 5.615 6.085 ;
-        RECT 0 6.085 5.76 6.72 ;
+        RECT 0.145 3.325 0.335 5.985 ;
+        RECT 1.585 3.325 1.775 5.985 ;
+        RECT 3.505 3.325 3.695 5.985 ;
+        RECT 5.425 3.325 5.615 5.985 ;
+        RECT 0 5.985 5.76 6.72 ;
     END
   END VDD
   PIN VSS
@@ -51,11 +51,11 @@ MACRO hvbuf_4
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 0 5.76 0.635 ;
-        RECT 0.145 0.635 0.335 1.855 ;
-        RECT 1.585 0.635 1.775 1.855 ;
-        RECT 3.505 0.635 3.695 1.855 ;
-        RECT 5.425 0.635 5.615 1.855 ;
+        RECT 0 0 5.76 0.735 ;
+        RECT 0.145 0.735 0.335 1.855 ;
+        RECT 1.585 0.735 1.775 1.855 ;
+        RECT 3.505 0.735 3.695 1.855 ;
+        RECT 5.425 0.735 5.615 1.855 ;
     END
   END VSS
   OBS

@@ -16,7 +16,7 @@ MACRO hvfill_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 6.085 0.48 6.72 ;
+        RECT 0 5.985 0.48 6.72 ;
     END
   END VDD
   PIN VSS
@@ -25,7 +25,7 @@ MACRO hvfill_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 0 0.48 0.635 ;
+        RECT 0 0 0.48 0.735 ;
     END
   END VSS
 END hvfill_1

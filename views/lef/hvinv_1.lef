@@ -35,8 +35,8 @@ MACRO hvinv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.145 3.325 0.335 6.085 ;
-        RECT 0 6.085 1.44 6.72 ;
+        RECT 0.145 3.325 0.335 5.985 ;
+        RECT 0 5.985 1.44 6.72 ;
     END
   END VDD
   PIN VSS
@@ -45,8 +45,8 @@ MACRO hvinv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 0 1.44 0.635 ;
-        RECT 0.145 0.635 0.335 1.855 ;
+        RECT 0 0 1.44 0.735 ;
+        RECT 0.145 0.735 0.335 1.855 ;
     END
   END VSS
 END hvinv_1

@@ -38,10 +38,10 @@ MACRO hvinv_4
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.145 3.325 0.335 6.085 ;
-        RECT 2.065 3.325 2.255 6.085 ;
-        RECT 3.985 3.325 4.175 6.085 ;
-        RECT 0 6.085 4.32 6.72 ;
+        RECT 0.145 3.325 0.335 5.985 ;
+        RECT 2.065 3.325 2.255 5.985 ;
+        RECT 3.985 3.325 4.175 5.985 ;
+        RECT 0 5.985 4.32 6.72 ;
     END
   END VDD
   PIN VSS
@@ -50,10 +50,10 @@ MACRO hvinv_4
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 0 4.32 0.635 ;
-        RECT 0.145 0.635 0.335 1.855 ;
-        RECT 2.065 0.635 2.255 1.855 ;
-        RECT 3.985 0.635 4.175 1.855 ;
+        RECT 0 0 4.32 0.735 ;
+        RECT 0.145 0.735 0.335 1.855 ;
+        RECT 2.065 0.735 2.255 1.855 ;
+        RECT 3.985 0.735 4.175 1.855 ;
     END
   END VSS
 END hvinv_4

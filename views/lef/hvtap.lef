@@ -16,7 +16,7 @@ MACRO hvtap
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 6.085 0.96 6.72 ;
+        RECT 0 5.985 0.96 6.72 ;
     END
   END VDD
   PIN VSS
@@ -25,7 +25,7 @@ MACRO hvtap
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 0 0.96 0.635 ;
+        RECT 0 0 0.96 0.735 ;
     END
   END VSS
 END hvtap

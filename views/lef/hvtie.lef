@@ -41,8 +41,8 @@ MACRO hvtie
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.145 3.205 0.335 6.085 ;
-        RECT 0 6.085 1.44 6.72 ;
+        RECT 0.145 3.205 0.335 5.985 ;
+        RECT 0 5.985 1.44 6.72 ;
     END
   END VDD
   PIN VSS
@@ -51,8 +51,8 @@ MACRO hvtie
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 0 1.44 0.635 ;
-        RECT 1.105 0.635 1.295 1.905 ;
+        RECT 0 0 1.44 0.735 ;
+        RECT 1.105 0.735 1.295 1.905 ;
     END
   END VSS
 END hvtie

@@ -96,9 +96,9 @@ library (andrive_fast_3p6V_m40C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00814328;
-      rise_capacitance : 0.00815058;
-      fall_capacitance : 0.00813597;
+      capacitance : 0.00815967;
+      rise_capacitance : 0.00816697;
+      fall_capacitance : 0.00815236;
       max_transition : 1.2;
     }
     pin (Y) {
@@ -115,46 +115,46 @@ library (andrive_fast_3p6V_m40C) {
         cell_rise (delay_hvinv_1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.01, 0.02, 0.04, 0.07, 0.1, 0.14, 0.19");
-          values ("0.0278709, 0.0394923, 0.0620041, 0.106008, 0.171445, 0.2367, 0.323614, 0.432202", \
-                  "0.0352327, 0.0464063, 0.0686226, 0.112675, 0.178223, 0.243555, 0.330534, 0.439167", \
-                  "0.0462903, 0.0596254, 0.0814329, 0.124874, 0.190163, 0.255405, 0.342338, 0.450947", \
-                  "0.0632031, 0.0800373, 0.107352, 0.151422, 0.215748, 0.280475, 0.367008, 0.475334", \
-                  "0.101473, 0.126223, 0.164734, 0.224566, 0.29761, 0.36128, 0.446159, 0.553014", \
-                  "0.168716, 0.20536, 0.262051, 0.347757, 0.447895, 0.532763, 0.633602, 0.745826", \
-                  "0.270437, 0.321332, 0.400257, 0.519317, 0.65675, 0.770359, 0.901686, 1.04699");
+          values ("0.0279251, 0.0395438, 0.0620554, 0.106058, 0.171495, 0.23675, 0.323664, 0.432252", \
+                  "0.0352859, 0.0464576, 0.0686728, 0.112725, 0.178273, 0.243605, 0.330584, 0.439217", \
+                  "0.046358, 0.0596817, 0.0814831, 0.124924, 0.190213, 0.255456, 0.342388, 0.450997", \
+                  "0.063289, 0.0801078, 0.10741, 0.151471, 0.215798, 0.280524, 0.367057, 0.475384", \
+                  "0.101602, 0.126325, 0.164813, 0.224628, 0.297661, 0.361329, 0.446208, 0.553063", \
+                  "0.168906, 0.205511, 0.262167, 0.347843, 0.447964, 0.532825, 0.633657, 0.745875", \
+                  "0.270701, 0.321542, 0.400417, 0.519438, 0.656845, 0.77044, 0.901757, 1.04705");
         }
         rise_transition (delay_hvinv_1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.01, 0.02, 0.04, 0.07, 0.1, 0.14, 0.19");
-          values ("0.0362195, 0.0588106, 0.104009, 0.194469, 0.330226, 0.466012, 0.647038, 0.873344", \
-                  "0.0408576, 0.0612021, 0.104446, 0.194469, 0.330241, 0.466006, 0.647043, 0.873339", \
-                  "0.0532716, 0.0715464, 0.111571, 0.197025, 0.330219, 0.466009, 0.647039, 0.873341", \
-                  "0.0758063, 0.0971042, 0.133199, 0.212488, 0.339066, 0.469814, 0.647627, 0.873343", \
-                  "0.130705, 0.157658, 0.203433, 0.280859, 0.395254, 0.515423, 0.68151, 0.895027", \
-                  "0.237152, 0.276286, 0.338392, 0.435908, 0.56242, 0.675042, 0.826219, 1.02142", \
-                  "0.416713, 0.463613, 0.548446, 0.679884, 0.83407, 0.968942, 1.13615, 1.32723");
+          values ("0.0363366, 0.0589205, 0.104116, 0.194576, 0.330329, 0.466116, 0.647143, 0.873449", \
+                  "0.0409335, 0.0612894, 0.104541, 0.194571, 0.330345, 0.466111, 0.647146, 0.873444", \
+                  "0.0533429, 0.0716402, 0.11167, 0.197122, 0.330322, 0.466114, 0.647142, 0.873446", \
+                  "0.075893, 0.0971808, 0.133289, 0.212581, 0.339166, 0.469914, 0.64773, 0.873447", \
+                  "0.130838, 0.157763, 0.203535, 0.280947, 0.395346, 0.515517, 0.681607, 0.895126", \
+                  "0.237367, 0.276456, 0.338518, 0.436014, 0.562513, 0.675129, 0.826308, 1.02151", \
+                  "0.416916, 0.463836, 0.548626, 0.680016, 0.834179, 0.969041, 1.13624, 1.32732");
         }
         cell_fall (delay_hvinv_1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.01, 0.02, 0.04, 0.07, 0.1, 0.14, 0.19");
-          values ("0.0290696, 0.0412096, 0.0645455, 0.110233, 0.178204, 0.24601, 0.336339, 0.4492", \
-                  "0.0336742, 0.0453663, 0.0685015, 0.114207, 0.18226, 0.250119, 0.34049, 0.453382", \
-                  "0.0390625, 0.0533732, 0.0767833, 0.121938, 0.189715, 0.257466, 0.347764, 0.460609", \
-                  "0.0442402, 0.0624512, 0.0920809, 0.139589, 0.206351, 0.273552, 0.363418, 0.475941", \
-                  "0.0483611, 0.0739681, 0.114907, 0.179782, 0.259373, 0.327968, 0.415904, 0.526759", \
-                  "0.0379493, 0.0743809, 0.132189, 0.222163, 0.329956, 0.422102, 0.531665, 0.655019", \
-                  "-0.00220285, 0.0469695, 0.124971, 0.245779, 0.389002, 0.509809, 0.651365, 0.809062");
+          values ("0.029126, 0.0412649, 0.0645982, 0.110286, 0.178257, 0.246062, 0.336391, 0.449252", \
+                  "0.0337276, 0.0454203, 0.0685542, 0.11426, 0.182312, 0.250171, 0.340542, 0.453434", \
+                  "0.039138, 0.053434, 0.0768353, 0.12199, 0.189767, 0.257518, 0.347816, 0.460661", \
+                  "0.0443323, 0.0625283, 0.0921432, 0.13964, 0.206402, 0.273604, 0.36347, 0.475993", \
+                  "0.0484946, 0.0740764, 0.114993, 0.17985, 0.259429, 0.328018, 0.415955, 0.52681", \
+                  "0.038135, 0.0745323, 0.132309, 0.222255, 0.330031, 0.422169, 0.531725, 0.655073", \
+                  "-0.00194836, 0.0471742, 0.12513, 0.245902, 0.389102, 0.509897, 0.651442, 0.809131");
         }
         fall_transition (delay_hvinv_1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.01, 0.02, 0.04, 0.07, 0.1, 0.14, 0.19");
-          values ("0.0315634, 0.0522737, 0.0940808, 0.177764, 0.303377, 0.429032, 0.596572, 0.806013", \
-                  "0.0359889, 0.0546988, 0.0946498, 0.177763, 0.303383, 0.429027, 0.59657, 0.806015", \
-                  "0.050629, 0.0669654, 0.103079, 0.181212, 0.303748, 0.429036, 0.596581, 0.806016", \
-                  "0.0749723, 0.0952485, 0.12963, 0.200532, 0.315427, 0.435059, 0.598382, 0.806001", \
-                  "0.137829, 0.165592, 0.210104, 0.284518, 0.38593, 0.493241, 0.643043, 0.837068", \
-                  "0.260731, 0.302493, 0.36609, 0.4629, 0.582451, 0.690023, 0.824411, 0.997105", \
-                  "0.461776, 0.52035, 0.610727, 0.744636, 0.898698, 1.02899, 1.18623, 1.36869");
+          values ("0.0316607, 0.0523791, 0.0941746, 0.177863, 0.303476, 0.429127, 0.596667, 0.80611", \
+                  "0.036058, 0.0547919, 0.0947406, 0.177861, 0.303482, 0.429122, 0.596668, 0.806112", \
+                  "0.0507142, 0.0670335, 0.103174, 0.181303, 0.303844, 0.429134, 0.596678, 0.806113", \
+                  "0.0750994, 0.0953247, 0.12971, 0.200616, 0.31552, 0.43515, 0.598476, 0.806099", \
+                  "0.137968, 0.165716, 0.210193, 0.284597, 0.386009, 0.493326, 0.64313, 0.837158", \
+                  "0.260949, 0.302657, 0.366214, 0.462997, 0.582537, 0.690102, 0.824489, 0.997186", \
+                  "0.462061, 0.520607, 0.610917, 0.744768, 0.898804, 1.02908, 1.18632, 1.36877");
         }
       }
       internal_power () {
@@ -162,24 +162,24 @@ library (andrive_fast_3p6V_m40C) {
         rise_power (energy_hvinv_1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.01, 0.02, 0.04, 0.07, 0.1, 0.14, 0.19");
-          values ("0.083067, 0.08537, 0.087768, 0.089822, 0.090815, 0.09105, 0.09136, 0.09177", \
-                  "0.083983, 0.084866, 0.086502, 0.088375, 0.08974, 0.08825, 0.09105, 0.09141", \
-                  "0.092272, 0.090859, 0.089958, 0.089946, 0.090423, 0.09082, 0.09111, 0.09142", \
-                  "0.113802, 0.109909, 0.105156, 0.100536, 0.09765, 0.09627, 0.09526, 0.09458", \
-                  "0.185963, 0.178268, 0.167179, 0.152987, 0.14023, 0.13218, 0.12505, 0.11917", \
-                  "0.362892, 0.351498, 0.333188, 0.306376, 0.27871, 0.25869, 0.23864, 0.22005", \
-                  "0.697193, 0.682756, 0.65845, 0.61967, 0.57529, 0.54087, 0.50436, 0.46816");
+          values ("0.083489, 0.085781, 0.088175, 0.090229, 0.091222, 0.09146, 0.09177, 0.09217", \
+                  "0.084393, 0.085277, 0.086911, 0.088782, 0.090146, 0.08863, 0.09146, 0.09181", \
+                  "0.092667, 0.091261, 0.090363, 0.090353, 0.09083, 0.09123, 0.09151, 0.09182", \
+                  "0.114186, 0.1103, 0.105554, 0.100938, 0.09805, 0.09668, 0.09567, 0.09499", \
+                  "0.186328, 0.178643, 0.167564, 0.15338, 0.14063, 0.13258, 0.12545, 0.11958", \
+                  "0.36324, 0.351856, 0.333557, 0.306756, 0.27909, 0.25908, 0.23903, 0.22045", \
+                  "0.697527, 0.6831, 0.658805, 0.62004, 0.57567, 0.54125, 0.50474, 0.46855");
         }
         fall_power (energy_hvinv_1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.01, 0.02, 0.04, 0.07, 0.1, 0.14, 0.19");
-          values ("-0.0315094, -0.0292007, -0.0270771, -0.0255674, -0.0247902, -0.0244537, -0.0242208, -0.0240639", \
-                  "-0.0307449, -0.0296573, -0.0279495, -0.0261761, -0.0250656, -0.0245432, -0.0241666, -0.0239058", \
-                  "-0.0238513, -0.0246965, -0.025046, -0.0248456, -0.0244989, -0.0242695, -0.0240714, -0.0239195", \
-                  "-0.00337908, -0.0070219, -0.0112502, -0.0151915, -0.0177465, -0.0190469, -0.0200562, -0.0208077", \
-                  "0.0681225, 0.0604641, 0.0491915, 0.0348764, 0.0224684, 0.0148243, 0.00811297, 0.00258883", \
-                  "0.244737, 0.23333, 0.214806, 0.187102, 0.158097, 0.137398, 0.117126, 0.0987437", \
-                  "0.579029, 0.564534, 0.539972, 0.500461, 0.454479, 0.418168, 0.37947, 0.341464");
+          values ("-0.0316022, -0.0293003, -0.0271814, -0.0256739, -0.0248973, -0.024561, -0.0243282, -0.0241713", \
+                  "-0.0308473, -0.0297601, -0.0280539, -0.0262822, -0.0251725, -0.0246503, -0.0242738, -0.0240132", \
+                  "-0.023965, -0.0248061, -0.0251536, -0.0249527, -0.0246061, -0.0243768, -0.0241787, -0.0240269", \
+                  "-0.00350736, -0.00714282, -0.0113646, -0.0153019, -0.0178552, -0.0191551, -0.0201641, -0.0209154", \
+                  "0.0679751, 0.0603253, 0.0490624, 0.0347563, 0.0223538, 0.0147121, 0.0080024, 0.00247932", \
+                  "0.244572, 0.233174, 0.214661, 0.186967, 0.157971, 0.137277, 0.117008, 0.098629", \
+                  "0.578849, 0.564364, 0.539812, 0.500313, 0.45434, 0.418035, 0.379343, 0.341341");
         }
       }
     }
@@ -209,9 +209,9 @@ library (andrive_fast_3p6V_m40C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0292832;
-      rise_capacitance : 0.0292725;
-      fall_capacitance : 0.0292939;
+      capacitance : 0.0293176;
+      rise_capacitance : 0.0293061;
+      fall_capacitance : 0.0293292;
       max_transition : 1.2;
     }
     pin (Y) {
@@ -228,46 +228,46 @@ library (andrive_fast_3p6V_m40C) {
         cell_rise (delay_hvinv_4) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2, 0.3, 0.5, 0.75");
-          values ("0.0163182, 0.0254194, 0.042707, 0.07048, 0.125202, 0.179644, 0.288322, 0.424052", \
-                  "0.0228269, 0.0330728, 0.0496512, 0.0772539, 0.132015, 0.186518, 0.29527, 0.431052", \
-                  "0.0302186, 0.043495, 0.0630706, 0.0899447, 0.144203, 0.198532, 0.307157, 0.442884", \
-                  "0.042258, 0.0598048, 0.0847055, 0.116876, 0.170478, 0.224129, 0.332054, 0.467363", \
-                  "0.0703405, 0.0966765, 0.133233, 0.178201, 0.248024, 0.306245, 0.411934, 0.545264", \
-                  "0.122891, 0.161832, 0.215977, 0.28195, 0.380545, 0.460016, 0.594624, 0.738227", \
-                  "0.207387, 0.261055, 0.336293, 0.428157, 0.564826, 0.673408, 0.85148, 1.0374");
+          values ("0.0163528, 0.0254493, 0.0427335, 0.0705062, 0.125228, 0.179669, 0.288347, 0.424077", \
+                  "0.0228665, 0.0330988, 0.0496778, 0.0772797, 0.132041, 0.186544, 0.295296, 0.431077", \
+                  "0.0302706, 0.043531, 0.0630957, 0.0899699, 0.144229, 0.198557, 0.307183, 0.442909", \
+                  "0.0423299, 0.0598513, 0.0847398, 0.116904, 0.170503, 0.224154, 0.332079, 0.467389", \
+                  "0.0704421, 0.0967459, 0.133282, 0.178239, 0.248053, 0.306271, 0.411959, 0.545289", \
+                  "0.123042, 0.161937, 0.21605, 0.282005, 0.380586, 0.460051, 0.594654, 0.738252", \
+                  "0.207595, 0.261197, 0.336394, 0.428233, 0.564883, 0.673455, 0.851518, 1.03743");
         }
         rise_transition (delay_hvinv_4) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2, 0.3, 0.5, 0.75");
-          values ("0.0166749, 0.0326986, 0.0665389, 0.123122, 0.236227, 0.349364, 0.575669, 0.858535", \
-                  "0.0245508, 0.0377028, 0.0687619, 0.123237, 0.23623, 0.349378, 0.575658, 0.85854", \
-                  "0.0359376, 0.0508103, 0.0783147, 0.129395, 0.237661, 0.349365, 0.575659, 0.858537", \
-                  "0.0530359, 0.0722326, 0.10296, 0.149502, 0.250875, 0.357397, 0.577213, 0.858539", \
-                  "0.0988449, 0.125839, 0.166022, 0.221166, 0.315369, 0.412, 0.615475, 0.880997", \
-                  "0.197903, 0.230279, 0.288279, 0.360997, 0.476521, 0.578915, 0.766157, 1.00857", \
-                  "0.397299, 0.410164, 0.479458, 0.579577, 0.730921, 0.853812, 1.07183, 1.31506");
+          values ("0.0167287, 0.0327584, 0.0665881, 0.123177, 0.236282, 0.349417, 0.575723, 0.85859", \
+                  "0.0245983, 0.0377576, 0.0688126, 0.123286, 0.236283, 0.349432, 0.575711, 0.858594", \
+                  "0.0359931, 0.0508463, 0.0783566, 0.129446, 0.237712, 0.349418, 0.575713, 0.858591", \
+                  "0.0531051, 0.0722814, 0.103006, 0.14955, 0.250924, 0.357449, 0.577266, 0.858593", \
+                  "0.0989588, 0.125922, 0.166083, 0.221212, 0.315412, 0.412047, 0.615525, 0.881049", \
+                  "0.197973, 0.230393, 0.288362, 0.361057, 0.476571, 0.578961, 0.766202, 1.00862", \
+                  "0.397303, 0.410256, 0.479571, 0.579658, 0.730985, 0.853867, 1.07188, 1.3151");
         }
         cell_fall (delay_hvinv_4) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2, 0.3, 0.5, 0.75");
-          values ("0.0168468, 0.0264005, 0.0443442, 0.0732045, 0.130034, 0.186601, 0.299541, 0.440617", \
-                  "0.019999, 0.031179, 0.0485417, 0.0772538, 0.13411, 0.19072, 0.303712, 0.444822", \
-                  "0.0215127, 0.03586, 0.0569806, 0.0854329, 0.141801, 0.198221, 0.311058, 0.452087", \
-                  "0.0221944, 0.0404541, 0.0673616, 0.102261, 0.159146, 0.214845, 0.326929, 0.467492", \
-                  "0.0169817, 0.0432806, 0.0811664, 0.129292, 0.20511, 0.268734, 0.380212, 0.518513", \
-                  "-0.00657037, 0.0309453, 0.0848861, 0.152662, 0.257077, 0.342969, 0.489091, 0.646463", \
-                  "-0.0617404, -0.0114176, 0.0613759, 0.152769, 0.292627, 0.406436, 0.596922, 0.798505");
+          values ("0.0168794, 0.02643, 0.0443715, 0.0732313, 0.130061, 0.186628, 0.299567, 0.440644", \
+                  "0.020043, 0.0312105, 0.0485686, 0.0772807, 0.134136, 0.190746, 0.303738, 0.444848", \
+                  "0.0215652, 0.0358985, 0.0570098, 0.0854595, 0.141828, 0.198248, 0.311085, 0.452114", \
+                  "0.022269, 0.0405041, 0.0673997, 0.102291, 0.159172, 0.214872, 0.326955, 0.467518", \
+                  "0.0170821, 0.0433523, 0.0812181, 0.129333, 0.205142, 0.268762, 0.380238, 0.518539", \
+                  "-0.00642876, 0.0310476, 0.08496, 0.152719, 0.257121, 0.343007, 0.489123, 0.64649", \
+                  "-0.0615468, -0.01128, 0.0614755, 0.152846, 0.292686, 0.406486, 0.596963, 0.798541");
         }
         fall_transition (delay_hvinv_4) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2, 0.3, 0.5, 0.75");
-          values ("0.0129283, 0.0283518, 0.0595403, 0.111814, 0.216472, 0.321161, 0.530579, 0.792367", \
-                  "0.0217328, 0.0336471, 0.0615583, 0.112145, 0.216468, 0.321155, 0.530585, 0.792371", \
-                  "0.0322221, 0.0480093, 0.0732177, 0.119304, 0.218589, 0.321373, 0.530591, 0.792378", \
-                  "0.0520503, 0.0716895, 0.101842, 0.144125, 0.235265, 0.332249, 0.533745, 0.792382", \
-                  "0.103534, 0.133197, 0.174369, 0.227108, 0.315482, 0.40096, 0.583453, 0.824361", \
-                  "0.209257, 0.253616, 0.315237, 0.389146, 0.501898, 0.598354, 0.771568, 0.985809", \
-                  "0.397229, 0.451745, 0.538517, 0.643205, 0.796333, 0.918381, 1.126, 1.35729");
+          values ("0.0129552, 0.0283986, 0.0595872, 0.111865, 0.216522, 0.32121, 0.53063, 0.792417", \
+                  "0.0217602, 0.033681, 0.0615998, 0.112194, 0.216517, 0.321204, 0.530635, 0.792421", \
+                  "0.0322595, 0.0480567, 0.0732618, 0.119347, 0.218636, 0.321424, 0.530641, 0.792428", \
+                  "0.0521238, 0.0717453, 0.101886, 0.14417, 0.235309, 0.332295, 0.533795, 0.792431", \
+                  "0.10365, 0.133285, 0.174425, 0.227154, 0.31552, 0.401001, 0.583498, 0.824407", \
+                  "0.209452, 0.25374, 0.315314, 0.389204, 0.501946, 0.598397, 0.771607, 0.98585", \
+                  "0.397389, 0.451921, 0.538636, 0.643293, 0.796395, 0.918434, 1.12605, 1.35734");
         }
       }
       internal_power () {
@@ -275,24 +275,24 @@ library (andrive_fast_3p6V_m40C) {
         rise_power (energy_hvinv_4) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2, 0.3, 0.5, 0.75");
-          values ("0.269229, 0.281727, 0.294066, 0.30187, 0.30761, 0.30987, 0.31181, 0.3128", \
-                  "0.289906, 0.288344, 0.292313, 0.29798, 0.30429, 0.30736, 0.3107, 0.3124", \
-                  "0.334179, 0.323774, 0.314709, 0.31073, 0.31026, 0.31096, 0.31217, 0.3131", \
-                  "0.431176, 0.41137, 0.38839, 0.36754, 0.34875, 0.33997, 0.33169, 0.3271", \
-                  "0.734443, 0.702428, 0.65704, 0.60693, 0.54572, 0.50755, 0.46121, 0.4284", \
-                  "1.45574, 1.41242, 1.34492, 1.2595, 1.13964, 1.05482, 0.93576, 0.8363", \
-                  "2.80462, 2.75156, 2.66581, 2.55047, 2.37142, 2.23267, 2.02379, 1.8337");
+          values ("0.270053, 0.282533, 0.294854, 0.30264, 0.30838, 0.31064, 0.31258, 0.3136", \
+                  "0.290664, 0.289126, 0.293096, 0.29875, 0.30506, 0.30813, 0.31147, 0.3131", \
+                  "0.334912, 0.324524, 0.315476, 0.3115, 0.31104, 0.31174, 0.31295, 0.3139", \
+                  "0.431872, 0.412096, 0.38914, 0.3683, 0.34952, 0.34074, 0.33246, 0.3278", \
+                  "0.7351, 0.703116, 0.65775, 0.60767, 0.54647, 0.50832, 0.46197, 0.4291", \
+                  "1.45636, 1.41307, 1.3456, 1.26021, 1.14037, 1.05556, 0.93651, 0.8371", \
+                  "2.8052, 2.75219, 2.66646, 2.55115, 2.37213, 2.23339, 2.02453, 1.8345");
         }
         fall_power (energy_hvinv_4) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2, 0.3, 0.5, 0.75");
-          values ("-0.135752, -0.123017, -0.11141, -0.104197, -0.0994338, -0.0976338, -0.096109, -0.0953181", \
-                  "-0.11881, -0.117528, -0.112431, -0.106341, -0.100606, -0.0980529, -0.0957308, -0.0944691", \
-                  "-0.0798648, -0.0880376, -0.0936924, -0.0955879, -0.0955474, -0.0951305, -0.0944992, -0.0940366", \
-                  "0.0144401, -0.0039882, -0.0256658, -0.044103, -0.060408, -0.0681641, -0.0759637, -0.0807128", \
-                  "0.316037, 0.284757, 0.239405, 0.188213, 0.126858, 0.0899481, 0.0461027, 0.015243", \
-                  "1.03665, 0.993678, 0.92596, 0.839114, 0.714255, 0.625312, 0.503125, 0.404242", \
-                  "2.38551, 2.33286, 2.24668, 2.12987, 1.9466, 1.80205, 1.58094, 1.38075");
+          values ("-0.135859, -0.123149, -0.11156, -0.104355, -0.0995945, -0.0977952, -0.0962709, -0.0954801", \
+                  "-0.118963, -0.11768, -0.112585, -0.106498, -0.100766, -0.0982139, -0.0958924, -0.0946309", \
+                  "-0.0800659, -0.0882145, -0.0938576, -0.0957496, -0.0957087, -0.095292, -0.0946608, -0.0941985", \
+                  "0.0142072, -0.00419581, -0.0258516, -0.0442761, -0.0605741, -0.0683282, -0.0761265, -0.0808751", \
+                  "0.315761, 0.28451, 0.239183, 0.188013, 0.126676, 0.0897729, 0.0459338, 0.0150771", \
+                  "1.03634, 0.993395, 0.925704, 0.838881, 0.714045, 0.625115, 0.50294, 0.404066", \
+                  "2.38516, 2.33255, 2.2464, 2.12961, 1.94637, 1.80183, 1.58073, 1.38055");
         }
       }
     }
@@ -322,9 +322,9 @@ library (andrive_fast_3p6V_m40C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00816061;
-      rise_capacitance : 0.00816506;
-      fall_capacitance : 0.00815617;
+      capacitance : 0.00817664;
+      rise_capacitance : 0.00818117;
+      fall_capacitance : 0.00817211;
       max_transition : 1.2;
     }
     pin (X) {
@@ -341,46 +341,46 @@ library (andrive_fast_3p6V_m40C) {
         cell_rise (delay_hvbuf_4) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2, 0.35, 0.55, 0.85");
-          values ("0.106841, 0.120798, 0.141935, 0.171779, 0.227143, 0.308778, 0.417406, 0.580261", \
-                  "0.110863, 0.124814, 0.145938, 0.175766, 0.231119, 0.312753, 0.421384, 0.584243", \
-                  "0.119185, 0.133129, 0.154236, 0.184019, 0.239331, 0.320961, 0.429596, 0.592469", \
-                  "0.137969, 0.151824, 0.172736, 0.202264, 0.257288, 0.338742, 0.447291, 0.610121", \
-                  "0.174939, 0.19062, 0.213075, 0.243408, 0.298199, 0.379024, 0.487024, 0.649462", \
-                  "0.215216, 0.233791, 0.259613, 0.292751, 0.348971, 0.429381, 0.536699, 0.698496", \
-                  "0.237968, 0.259925, 0.290316, 0.327957, 0.388741, 0.471152, 0.579814, 0.742714");
+          values ("0.107032, 0.120984, 0.142125, 0.171976, 0.227343, 0.308977, 0.417604, 0.580459", \
+                  "0.111054, 0.125, 0.146127, 0.175962, 0.231318, 0.312951, 0.421582, 0.584441", \
+                  "0.119381, 0.133313, 0.154423, 0.184211, 0.239528, 0.321159, 0.429792, 0.592665", \
+                  "0.13816, 0.15201, 0.172924, 0.202457, 0.257486, 0.338942, 0.44749, 0.610319", \
+                  "0.175183, 0.190849, 0.213306, 0.243645, 0.298442, 0.379266, 0.487266, 0.649704", \
+                  "0.215532, 0.23409, 0.259912, 0.293056, 0.349285, 0.429695, 0.537011, 0.698808", \
+                  "0.238377, 0.260312, 0.290699, 0.328351, 0.389145, 0.471561, 0.580218, 0.743112");
         }
         rise_transition (delay_hvbuf_4) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2, 0.35, 0.55, 0.85");
-          values ("0.0419236, 0.0578931, 0.0886278, 0.140164, 0.247518, 0.413457, 0.637835, 0.976413", \
-                  "0.0419677, 0.0578788, 0.0886404, 0.140188, 0.247531, 0.413463, 0.637836, 0.976412", \
-                  "0.0418547, 0.0579453, 0.0887791, 0.140242, 0.247554, 0.413476, 0.637834, 0.976409", \
-                  "0.0433539, 0.0592494, 0.0898111, 0.141023, 0.248019, 0.413681, 0.637913, 0.976429", \
-                  "0.0555815, 0.0716883, 0.101591, 0.150763, 0.254342, 0.417054, 0.639532, 0.977076", \
-                  "0.0776113, 0.0940427, 0.12408, 0.172035, 0.271132, 0.428654, 0.646683, 0.9809", \
-                  "0.109183, 0.125436, 0.156793, 0.205365, 0.302448, 0.456024, 0.669048, 0.997418");
+          values ("0.0420364, 0.0579688, 0.0887223, 0.140266, 0.247606, 0.413531, 0.637897, 0.976468", \
+                  "0.0420707, 0.0579491, 0.0887316, 0.140288, 0.247617, 0.413536, 0.637898, 0.976468", \
+                  "0.0418909, 0.0580407, 0.0888849, 0.140323, 0.247637, 0.413544, 0.637898, 0.976467", \
+                  "0.0434543, 0.0593115, 0.0899014, 0.141096, 0.248099, 0.413748, 0.637978, 0.976487", \
+                  "0.0557025, 0.0717741, 0.101685, 0.150834, 0.254427, 0.417127, 0.639595, 0.977133", \
+                  "0.0777009, 0.094151, 0.124164, 0.172141, 0.271234, 0.428736, 0.646755, 0.980956", \
+                  "0.109219, 0.125548, 0.156905, 0.205494, 0.302544, 0.45611, 0.669126, 0.99748");
         }
         cell_fall (delay_hvbuf_4) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2, 0.35, 0.55, 0.85");
-          values ("0.101848, 0.116839, 0.140118, 0.172369, 0.230523, 0.315288, 0.428001, 0.597116", \
-                  "0.108625, 0.123555, 0.146757, 0.179, 0.237149, 0.321918, 0.434632, 0.603751", \
-                  "0.121279, 0.136215, 0.159386, 0.191566, 0.249686, 0.334457, 0.447183, 0.616311", \
-                  "0.148625, 0.16338, 0.186251, 0.218176, 0.276056, 0.360687, 0.473343, 0.642435", \
-                  "0.216203, 0.232228, 0.256207, 0.288924, 0.34665, 0.430497, 0.542548, 0.711206", \
-                  "0.330105, 0.348596, 0.375476, 0.410965, 0.470679, 0.55415, 0.665219, 0.833016", \
-                  "0.489199, 0.510592, 0.541551, 0.581416, 0.64674, 0.733363, 0.845789, 1.01376");
+          values ("0.102016, 0.117002, 0.140283, 0.172544, 0.230705, 0.315471, 0.428184, 0.597298", \
+                  "0.108802, 0.123725, 0.146923, 0.179175, 0.23733, 0.322102, 0.434815, 0.603933", \
+                  "0.121443, 0.136375, 0.159552, 0.191738, 0.249866, 0.334638, 0.447364, 0.616492", \
+                  "0.148786, 0.163538, 0.186416, 0.218349, 0.276238, 0.360871, 0.473527, 0.642618", \
+                  "0.216404, 0.232424, 0.256404, 0.289129, 0.346864, 0.430713, 0.542764, 0.711421", \
+                  "0.330379, 0.348851, 0.375736, 0.41123, 0.470955, 0.554432, 0.6655, 0.833296", \
+                  "0.489566, 0.510926, 0.541889, 0.581761, 0.647099, 0.733731, 0.846156, 1.01412");
         }
         fall_transition (delay_hvbuf_4) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2, 0.35, 0.55, 0.85");
-          values ("0.0405434, 0.0571873, 0.0861738, 0.133068, 0.230364, 0.381964, 0.588295, 0.900796", \
-                  "0.0399893, 0.0572791, 0.0863412, 0.133121, 0.230446, 0.381956, 0.588302, 0.900785", \
-                  "0.0405031, 0.0571334, 0.0863896, 0.133192, 0.230467, 0.381992, 0.588307, 0.900796", \
-                  "0.0417361, 0.0583712, 0.0876283, 0.134248, 0.231108, 0.382276, 0.588433, 0.900825", \
-                  "0.0550271, 0.072826, 0.101489, 0.145941, 0.238845, 0.386635, 0.590434, 0.901492", \
-                  "0.0796809, 0.0991547, 0.129217, 0.172997, 0.260689, 0.40197, 0.599944, 0.906218", \
-                  "0.113204, 0.1357, 0.168894, 0.21498, 0.301533, 0.437506, 0.628334, 0.926277");
+          values ("0.040639, 0.05731, 0.0862527, 0.133159, 0.230462, 0.382039, 0.588363, 0.900852", \
+                  "0.040192, 0.0573569, 0.0864374, 0.133216, 0.230534, 0.382032, 0.588366, 0.900843", \
+                  "0.0406231, 0.0572633, 0.0864687, 0.13329, 0.230548, 0.382069, 0.58837, 0.900852", \
+                  "0.0418504, 0.058432, 0.0877128, 0.134338, 0.231194, 0.382351, 0.588496, 0.900882", \
+                  "0.0550477, 0.0728888, 0.101565, 0.146036, 0.238934, 0.38671, 0.590497, 0.901551", \
+                  "0.0797848, 0.0992108, 0.129328, 0.173098, 0.260792, 0.40206, 0.600029, 0.906282", \
+                  "0.113309, 0.135809, 0.168992, 0.215078, 0.301654, 0.437613, 0.628423, 0.926348");
         }
       }
       internal_power () {
@@ -388,24 +388,24 @@ library (andrive_fast_3p6V_m40C) {
         rise_power (energy_hvbuf_4) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2, 0.35, 0.55, 0.85");
-          values ("0.333428, 0.307709, 0.291632, 0.28378, 0.28015, 0.27927, 0.27915, 0.2792", \
-                  "0.332664, 0.306939, 0.290789, 0.28281, 0.27911, 0.27826, 0.27818, 0.2783", \
-                  "0.336377, 0.310532, 0.294052, 0.28553, 0.2814, 0.28053, 0.2806, 0.2809", \
-                  "0.365427, 0.338322, 0.319046, 0.30687, 0.29897, 0.29604, 0.2952, 0.295", \
-                  "0.499792, 0.462396, 0.42978, 0.40648, 0.38564, 0.37324, 0.36655, 0.3624", \
-                  "0.80057, 0.75184, 0.6965, 0.65626, 0.61577, 0.58586, 0.56603, 0.5514", \
-                  "1.32198, 1.26481, 1.18557, 1.11874, 1.05433, 1.00165, 0.96218, 0.9296");
+          values ("0.334057, 0.308383, 0.292294, 0.28441, 0.28075, 0.27986, 0.27972, 0.2798", \
+                  "0.333295, 0.307615, 0.291453, 0.28345, 0.27972, 0.27884, 0.27876, 0.2789", \
+                  "0.336994, 0.311195, 0.29471, 0.28616, 0.282, 0.28111, 0.28117, 0.2814", \
+                  "0.365969, 0.338922, 0.319653, 0.30746, 0.29954, 0.2966, 0.29575, 0.2956", \
+                  "0.50028, 0.462959, 0.43038, 0.40707, 0.38622, 0.37379, 0.36709, 0.363", \
+                  "0.801021, 0.75237, 0.6971, 0.65686, 0.61636, 0.58643, 0.56658, 0.552", \
+                  "1.32244, 1.26534, 1.18618, 1.1194, 1.05497, 1.00227, 0.96277, 0.9301");
         }
         fall_power (energy_hvbuf_4) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2, 0.35, 0.55, 0.85");
-          values ("0.421712, 0.401665, 0.386796, 0.378755, 0.37402, 0.371629, 0.370286, 0.369693", \
-                  "0.420701, 0.400337, 0.385187, 0.377265, 0.372586, 0.3667, 0.369191, 0.368284", \
-                  "0.423688, 0.403295, 0.387708, 0.379376, 0.374567, 0.372387, 0.371253, 0.370486", \
-                  "0.450841, 0.429081, 0.41048, 0.398773, 0.391139, 0.387667, 0.386053, 0.385031", \
-                  "0.581229, 0.551138, 0.5203, 0.496392, 0.475728, 0.46349, 0.456607, 0.45206", \
-                  "0.878166, 0.838087, 0.789748, 0.747359, 0.704428, 0.673712, 0.653723, 0.638999", \
-                  "1.396, 1.34731, 1.28126, 1.21595, 1.14559, 1.08925, 1.04835, 1.0153");
+          values ("0.422535, 0.402498, 0.387618, 0.37955, 0.37479, 0.37238, 0.371024, 0.370428", \
+                  "0.421501, 0.401171, 0.386011, 0.378062, 0.373358, 0.367433, 0.369936, 0.369021", \
+                  "0.424495, 0.404114, 0.388521, 0.38017, 0.375334, 0.373134, 0.371988, 0.371213", \
+                  "0.451568, 0.429851, 0.411256, 0.399537, 0.391882, 0.388393, 0.386769, 0.385741", \
+                  "0.581902, 0.551874, 0.521059, 0.497145, 0.476467, 0.464213, 0.457316, 0.452759", \
+                  "0.878815, 0.838802, 0.790507, 0.748124, 0.705178, 0.674443, 0.654434, 0.639691", \
+                  "1.39666, 1.34804, 1.28205, 1.21677, 1.14639, 1.09002, 1.0491, 1.01601");
         }
       }
     }

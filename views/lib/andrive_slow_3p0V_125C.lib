@@ -96,9 +96,9 @@ library (andrive_slow_3p0V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00749273;
-      rise_capacitance : 0.0074966;
-      fall_capacitance : 0.00748887;
+      capacitance : 0.00750918;
+      rise_capacitance : 0.00751307;
+      fall_capacitance : 0.0075053;
       max_transition : 1.2;
     }
     pin (Y) {
@@ -115,46 +115,46 @@ library (andrive_slow_3p0V_125C) {
         cell_rise (delay_hvinv_1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.01, 0.02, 0.04, 0.07, 0.1, 0.14, 0.19");
-          values ("0.0585113, 0.0843865, 0.134494, 0.233356, 0.38101, 0.528494, 0.725057, 0.970713", \
-                  "0.0639538, 0.0900612, 0.140639, 0.239955, 0.38788, 0.535488, 0.732138, 0.977852", \
-                  "0.0756874, 0.101281, 0.151755, 0.25128, 0.399425, 0.547156, 0.743902, 0.989685", \
-                  "0.096704, 0.126465, 0.176056, 0.275126, 0.423191, 0.570942, 0.767726, 1.01355", \
-                  "0.137601, 0.179117, 0.246294, 0.351469, 0.498103, 0.645109, 0.841351, 1.08679", \
-                  "0.203313, 0.261759, 0.35455, 0.500793, 0.677056, 0.826288, 1.02056, 1.26415", \
-                  "0.291071, 0.370791, 0.496132, 0.689743, 0.921123, 1.11855, 1.34989, 1.60418");
+          values ("0.0586327, 0.0845021, 0.134608, 0.233469, 0.381124, 0.528607, 0.72517, 0.970826", \
+                  "0.06408, 0.0901804, 0.140755, 0.240069, 0.387993, 0.535601, 0.732251, 0.977965", \
+                  "0.0758084, 0.101399, 0.151871, 0.251395, 0.399539, 0.547269, 0.744015, 0.989798", \
+                  "0.0968584, 0.126578, 0.17617, 0.27524, 0.423305, 0.571055, 0.76784, 1.01366", \
+                  "0.137814, 0.179292, 0.246434, 0.351581, 0.498216, 0.645223, 0.841464, 1.08691", \
+                  "0.203614, 0.262004, 0.354742, 0.500944, 0.677179, 0.8264, 1.02067, 1.26426", \
+                  "0.291483, 0.371121, 0.496389, 0.689941, 0.921285, 1.11869, 1.35001, 1.6043");
         }
         rise_transition (delay_hvinv_1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.01, 0.02, 0.04, 0.07, 0.1, 0.14, 0.19");
-          values ("0.0847503, 0.136835, 0.241175, 0.449979, 0.76323, 1.0765, 1.4942, 2.01632", \
-                  "0.0845972, 0.136825, 0.241179, 0.449983, 0.763235, 1.0765, 1.49419, 2.01632", \
-                  "0.092311, 0.14044, 0.241194, 0.449983, 0.763233, 1.0765, 1.4942, 2.01631", \
-                  "0.116259, 0.159951, 0.254162, 0.453364, 0.763224, 1.0765, 1.4942, 2.01632", \
-                  "0.180213, 0.233118, 0.319456, 0.501398, 0.790878, 1.09022, 1.4979, 2.01632", \
-                  "0.295602, 0.361991, 0.474907, 0.663561, 0.928931, 1.20563, 1.58716, 2.07708", \
-                  "0.477401, 0.565852, 0.707287, 0.93857, 1.23619, 1.50072, 1.85637, 2.31361");
+          values ("0.0849831, 0.137082, 0.24142, 0.450217, 0.763472, 1.07674, 1.49444, 2.01656", \
+                  "0.0848306, 0.137062, 0.241417, 0.450224, 0.763474, 1.07674, 1.49444, 2.01656", \
+                  "0.0925427, 0.140662, 0.241428, 0.450224, 0.763472, 1.07674, 1.49444, 2.01655", \
+                  "0.116437, 0.16017, 0.254392, 0.453595, 0.763467, 1.07674, 1.49444, 2.01656", \
+                  "0.180465, 0.233336, 0.319664, 0.501615, 0.791104, 1.09045, 1.49813, 2.01656", \
+                  "0.295952, 0.362284, 0.475147, 0.663761, 0.929139, 1.20585, 1.58739, 2.07731", \
+                  "0.477856, 0.566213, 0.707576, 0.938817, 1.2364, 1.50092, 1.85658, 2.31383");
         }
         cell_fall (delay_hvinv_1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.01, 0.02, 0.04, 0.07, 0.1, 0.14, 0.19");
-          values ("0.0524013, 0.074067, 0.116059, 0.198866, 0.322527, 0.446027, 0.610624, 0.816328", \
-                  "0.0574532, 0.0793378, 0.121747, 0.204954, 0.328844, 0.452455, 0.617129, 0.822885", \
-                  "0.0681442, 0.0896895, 0.132056, 0.215438, 0.339506, 0.463214, 0.627964, 0.833774", \
-                  "0.0849065, 0.111651, 0.154565, 0.237547, 0.361511, 0.485205, 0.649959, 0.85578", \
-                  "0.111686, 0.150811, 0.212856, 0.308449, 0.431074, 0.553998, 0.718156, 0.923537", \
-                  "0.141738, 0.198076, 0.286953, 0.424352, 0.586803, 0.722258, 0.884902, 1.0883", \
-                  "0.163068, 0.24028, 0.361657, 0.548072, 0.767384, 0.951177, 1.16471, 1.39868");
+          values ("0.0525036, 0.0741644, 0.116155, 0.198961, 0.322622, 0.446122, 0.610719, 0.816422", \
+                  "0.0575551, 0.079438, 0.121843, 0.20505, 0.328939, 0.45255, 0.617224, 0.822979", \
+                  "0.0682438, 0.0897872, 0.132153, 0.215534, 0.339601, 0.463309, 0.628059, 0.833868", \
+                  "0.0850446, 0.111763, 0.154661, 0.237642, 0.361606, 0.4853, 0.650054, 0.855875", \
+                  "0.111887, 0.150973, 0.212983, 0.308546, 0.431169, 0.554092, 0.718251, 0.923632", \
+                  "0.142032, 0.198309, 0.287137, 0.424493, 0.586916, 0.722354, 0.884995, 1.08839", \
+                  "0.163469, 0.240599, 0.361905, 0.548262, 0.767536, 0.95131, 1.16482, 1.39878");
         }
         fall_transition (delay_hvinv_1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.01, 0.02, 0.04, 0.07, 0.1, 0.14, 0.19");
-          values ("0.0621909, 0.102425, 0.183166, 0.344742, 0.587122, 0.829526, 1.15274, 1.55677", \
-                  "0.0620881, 0.102476, 0.183188, 0.34472, 0.587126, 0.829533, 1.15275, 1.55677", \
-                  "0.0694239, 0.106342, 0.183941, 0.344731, 0.587122, 0.829534, 1.15275, 1.55677", \
-                  "0.0956944, 0.127619, 0.198323, 0.350144, 0.587384, 0.829533, 1.15275, 1.55677", \
-                  "0.162273, 0.20458, 0.273449, 0.40672, 0.623803, 0.850885, 1.16189, 1.55848", \
-                  "0.286312, 0.346311, 0.440886, 0.592377, 0.787004, 0.989932, 1.27381, 1.64231", \
-                  "0.478471, 0.563337, 0.692878, 0.889987, 1.12894, 1.33577, 1.5928, 1.92632");
+          values ("0.0623564, 0.102606, 0.183345, 0.344928, 0.587307, 0.829714, 1.15293, 1.55696", \
+                  "0.0622919, 0.102668, 0.183378, 0.344902, 0.587313, 0.829719, 1.15294, 1.55696", \
+                  "0.069614, 0.106527, 0.18413, 0.344915, 0.58731, 0.82972, 1.15294, 1.55696", \
+                  "0.0958386, 0.12778, 0.198499, 0.35032, 0.587571, 0.82972, 1.15294, 1.55696", \
+                  "0.162489, 0.204759, 0.2736, 0.406882, 0.623974, 0.851061, 1.16207, 1.55866", \
+                  "0.286643, 0.34655, 0.441077, 0.592539, 0.787158, 0.99009, 1.27398, 1.64248", \
+                  "0.478912, 0.563694, 0.693147, 0.890191, 1.1291, 1.33592, 1.59295, 1.92648");
         }
       }
       internal_power () {
@@ -162,24 +162,24 @@ library (andrive_slow_3p0V_125C) {
         rise_power (energy_hvinv_1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.01, 0.02, 0.04, 0.07, 0.1, 0.14, 0.19");
-          values ("0.0568729, 0.0579469, 0.0588218, 0.0595037, 0.0597626, 0.0597344, 0.0598092, 0.059989", \
-                  "0.0550229, 0.0564489, 0.0578228, 0.0587847, 0.0593176, 0.0580044, 0.0597592, 0.059869", \
-                  "0.0546073, 0.0555768, 0.0568498, 0.0580737, 0.0588236, 0.0591784, 0.0594092, 0.059609", \
-                  "0.0572099, 0.0570078, 0.0572748, 0.0579497, 0.0586025, 0.0589614, 0.0592292, 0.0594389", \
-                  "0.0704498, 0.0681628, 0.0655567, 0.0632346, 0.0619375, 0.0613813, 0.0610091, 0.0607689", \
-                  "0.107559, 0.102737, 0.0960716, 0.0880115, 0.0812503, 0.0772342, 0.073849, 0.0711687", \
-                  "0.181129, 0.173953, 0.16298, 0.147944, 0.133402, 0.123489, 0.114109, 0.105888");
+          values ("0.0571629, 0.0582299, 0.0591028, 0.0597867, 0.0600446, 0.0600134, 0.0600892, 0.060269", \
+                  "0.0553139, 0.0567359, 0.0581068, 0.0590667, 0.0595986, 0.0582694, 0.0600392, 0.060149", \
+                  "0.0548935, 0.0558628, 0.0571338, 0.0583567, 0.0591066, 0.0594604, 0.0596892, 0.059889", \
+                  "0.0574899, 0.0572888, 0.0575578, 0.0582327, 0.0588845, 0.0592434, 0.0595092, 0.0597189", \
+                  "0.0707188, 0.0684358, 0.0658347, 0.0635156, 0.0622185, 0.0616633, 0.0612891, 0.0610489", \
+                  "0.107816, 0.103, 0.0963416, 0.0882865, 0.0815283, 0.0775142, 0.074129, 0.0714487", \
+                  "0.181374, 0.174205, 0.16324, 0.148212, 0.133675, 0.123769, 0.114389, 0.106168");
         }
         fall_power (energy_hvinv_1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.01, 0.02, 0.04, 0.07, 0.1, 0.14, 0.19");
-          values ("-0.0166439, -0.0154445, -0.0145364, -0.0140079, -0.013758, -0.0136531, -0.0135811, -0.0135327", \
-                  "-0.0182653, -0.0169031, -0.0155642, -0.0145709, -0.0140527, -0.0138275, -0.0136712, -0.0135655", \
-                  "-0.0190379, -0.017957, -0.0165878, -0.0153174, -0.0145653, -0.0142174, -0.0139678, -0.0137952", \
-                  "-0.0168239, -0.0167223, -0.0161946, -0.0153725, -0.0147234, -0.0143803, -0.0141172, -0.0139272", \
-                  "-0.00363977, -0.00563289, -0.00787043, -0.00981025, -0.0109492, -0.0114908, -0.0118978, -0.0121969", \
-                  "0.0340065, 0.0297196, 0.0235274, 0.0158646, 0.00942922, 0.00556485, 0.00222865, -0.000485386", \
-                  "0.10829, 0.102075, 0.0922179, 0.0780409, 0.0638808, 0.0541603, 0.0449306, 0.0367912");
+          values ("-0.0167104, -0.0155154, -0.0146099, -0.0140822, -0.0138325, -0.0137277, -0.0136557, -0.0136073", \
+                  "-0.0183315, -0.0169729, -0.0156367, -0.0146448, -0.0141271, -0.013902, -0.0137457, -0.0136401", \
+                  "-0.0191067, -0.0180274, -0.0166601, -0.0153911, -0.0146396, -0.0142918, -0.0140423, -0.0138698", \
+                  "-0.016899, -0.0167959, -0.016268, -0.0154464, -0.0147977, -0.0144547, -0.0141917, -0.0140017", \
+                  "-0.00372589, -0.00571481, -0.00794866, -0.00988624, -0.0110244, -0.0115657, -0.0119726, -0.0122717", \
+                  "0.0339094, 0.0296277, 0.023441, 0.0157833, 0.00935092, 0.00548784, 0.00215249, -0.000561011", \
+                  "0.108184, 0.101975, 0.0921234, 0.0779527, 0.0637974, 0.0540794, 0.0448515, 0.0367134");
         }
       }
     }
@@ -209,9 +209,9 @@ library (andrive_slow_3p0V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0266679;
-      rise_capacitance : 0.0266819;
-      fall_capacitance : 0.0266539;
+      capacitance : 0.0267028;
+      rise_capacitance : 0.0267168;
+      fall_capacitance : 0.0266887;
       max_transition : 1.2;
     }
     pin (Y) {
@@ -228,46 +228,46 @@ library (andrive_slow_3p0V_125C) {
         cell_rise (delay_hvinv_4) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2, 0.3, 0.5, 0.75");
-          values ("0.0313796, 0.0522832, 0.0906697, 0.152834, 0.276075, 0.399033, 0.644763, 0.95183", \
-                  "0.0378356, 0.0580145, 0.0966843, 0.159271, 0.282881, 0.405992, 0.651856, 0.958993", \
-                  "0.0472427, 0.0700307, 0.108068, 0.170622, 0.294423, 0.417659, 0.663653, 0.970867", \
-                  "0.0593754, 0.0895641, 0.133174, 0.194975, 0.31841, 0.441582, 0.687574, 0.994812", \
-                  "0.0860944, 0.128499, 0.190037, 0.269028, 0.394481, 0.516644, 0.761618, 1.06827", \
-                  "0.129881, 0.190921, 0.27766, 0.386749, 0.557198, 0.697272, 0.941824, 1.246", \
-                  "0.190999, 0.27455, 0.392872, 0.539724, 0.764245, 0.948676, 1.26029, 1.58635");
+          values ("0.031453, 0.0523456, 0.0907293, 0.152892, 0.276133, 0.399091, 0.644821, 0.951887", \
+                  "0.0378974, 0.0580755, 0.0967439, 0.159329, 0.282939, 0.40605, 0.651914, 0.959051", \
+                  "0.0473332, 0.0700929, 0.108128, 0.170681, 0.294481, 0.417717, 0.663711, 0.970925", \
+                  "0.0594897, 0.0896463, 0.133233, 0.195034, 0.318468, 0.44164, 0.687632, 0.99487", \
+                  "0.0862565, 0.128614, 0.190121, 0.269095, 0.394539, 0.516702, 0.761675, 1.06833", \
+                  "0.130118, 0.191086, 0.277778, 0.386841, 0.55727, 0.697333, 0.941881, 1.24605", \
+                  "0.191321, 0.274776, 0.393034, 0.539847, 0.76434, 0.948757, 1.26036, 1.58641");
         }
         rise_transition (delay_hvinv_4) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2, 0.3, 0.5, 0.75");
-          values ("0.0365672, 0.0755804, 0.153828, 0.284301, 0.545342, 0.806398, 1.32852, 1.98118", \
-                  "0.0394235, 0.0755031, 0.153769, 0.28431, 0.545348, 0.806406, 1.32853, 1.98118", \
-                  "0.0523584, 0.0845752, 0.15691, 0.284277, 0.545346, 0.806404, 1.32853, 1.98118", \
-                  "0.0745412, 0.109276, 0.175211, 0.294841, 0.546879, 0.806397, 1.32852, 1.98118", \
-                  "0.121459, 0.169994, 0.2485, 0.356128, 0.588306, 0.831956, 1.33547, 1.98118", \
-                  "0.216371, 0.282702, 0.381679, 0.517246, 0.74311, 0.966696, 1.43474, 2.04403", \
-                  "0.371107, 0.459745, 0.591424, 0.758783, 1.03393, 1.27373, 1.71442, 2.28269");
+          values ("0.0367069, 0.0757104, 0.153951, 0.284427, 0.545467, 0.806524, 1.32865, 1.9813", \
+                  "0.0395198, 0.075624, 0.153898, 0.284433, 0.545472, 0.806529, 1.32865, 1.9813", \
+                  "0.0524571, 0.0846759, 0.157033, 0.2844, 0.545469, 0.806528, 1.32865, 1.9813", \
+                  "0.0746775, 0.109369, 0.17532, 0.294961, 0.547002, 0.806523, 1.32865, 1.9813", \
+                  "0.12164, 0.170129, 0.248611, 0.356236, 0.588419, 0.832074, 1.33559, 1.9813", \
+                  "0.216604, 0.282886, 0.381824, 0.517364, 0.743213, 0.966805, 1.43485, 2.04415", \
+                  "0.371425, 0.45999, 0.591608, 0.758926, 1.03405, 1.27384, 1.71453, 2.2828");
         }
         cell_fall (delay_hvinv_4) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2, 0.3, 0.5, 0.75");
-          values ("0.0294083, 0.0468194, 0.0790315, 0.131129, 0.23436, 0.337338, 0.54311, 0.800237", \
-                  "0.0349536, 0.0520554, 0.0845495, 0.137051, 0.240614, 0.343722, 0.549618, 0.806811", \
-                  "0.0424534, 0.0630138, 0.0950259, 0.147534, 0.25126, 0.354471, 0.560472, 0.817728", \
-                  "0.0503188, 0.0781517, 0.117739, 0.170065, 0.273452, 0.376583, 0.582543, 0.839791", \
-                  "0.062057, 0.102588, 0.160659, 0.233356, 0.344128, 0.446224, 0.651113, 0.907709", \
-                  "0.0703173, 0.129215, 0.212926, 0.317156, 0.476251, 0.605138, 0.818865, 1.07278", \
-                  "0.0656603, 0.146392, 0.261125, 0.403334, 0.618811, 0.792878, 1.08184, 1.38217");
+          values ("0.0294641, 0.046872, 0.0790807, 0.131177, 0.234408, 0.337387, 0.543158, 0.800285", \
+                  "0.0350118, 0.0521074, 0.0845999, 0.137099, 0.240663, 0.34377, 0.549667, 0.80686", \
+                  "0.0425314, 0.0630642, 0.0950764, 0.147583, 0.251308, 0.354519, 0.56052, 0.817776", \
+                  "0.0504258, 0.0782256, 0.117792, 0.170114, 0.273501, 0.376631, 0.582591, 0.839839", \
+                  "0.0622127, 0.102697, 0.160738, 0.233417, 0.344176, 0.446272, 0.651162, 0.907757", \
+                  "0.0705458, 0.129372, 0.21304, 0.317244, 0.476319, 0.605194, 0.818913, 1.07283", \
+                  "0.0659695, 0.146609, 0.261281, 0.403453, 0.618901, 0.792955, 1.0819, 1.38223");
         }
         fall_transition (delay_hvinv_4) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2, 0.3, 0.5, 0.75");
-          values ("0.0250518, 0.0551343, 0.115714, 0.216632, 0.418631, 0.620633, 1.02466, 1.52969", \
-                  "0.0272852, 0.0554884, 0.115657, 0.216649, 0.418624, 0.620633, 1.02465, 1.52968", \
-                  "0.0400985, 0.0639282, 0.119183, 0.21702, 0.41863, 0.620629, 1.02465, 1.52968", \
-                  "0.060265, 0.0906906, 0.139222, 0.229402, 0.421912, 0.620754, 1.02465, 1.52969", \
-                  "0.111251, 0.154589, 0.217469, 0.300395, 0.471838, 0.655151, 1.03803, 1.53179", \
-                  "0.210253, 0.275185, 0.364246, 0.475713, 0.6532, 0.814994, 1.16037, 1.61766", \
-                  "0.370556, 0.462275, 0.588265, 0.73913, 0.968172, 1.15954, 1.49064, 1.90411");
+          values ("0.0251203, 0.0552173, 0.115809, 0.216726, 0.418728, 0.620729, 1.02475, 1.52979", \
+                  "0.0273833, 0.055587, 0.115747, 0.216746, 0.418719, 0.620729, 1.02475, 1.52978", \
+                  "0.0401556, 0.0640199, 0.11927, 0.217116, 0.418726, 0.620726, 1.02474, 1.52978", \
+                  "0.0603508, 0.0907751, 0.139299, 0.229494, 0.422005, 0.62085, 1.02475, 1.52978", \
+                  "0.111407, 0.154696, 0.217555, 0.300475, 0.471923, 0.65524, 1.03813, 1.53188", \
+                  "0.210517, 0.275354, 0.364368, 0.47581, 0.653272, 0.815074, 1.16046, 1.61774", \
+                  "0.370888, 0.462508, 0.588434, 0.739255, 0.968271, 1.15962, 1.49072, 1.90419");
         }
       }
       internal_power () {
@@ -275,24 +275,24 @@ library (andrive_slow_3p0V_125C) {
         rise_power (energy_hvinv_4) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2, 0.3, 0.5, 0.75");
-          values ("0.180616, 0.190015, 0.195837, 0.198269, 0.199869, 0.200448, 0.200917, 0.201156", \
-                  "0.177089, 0.183767, 0.190759, 0.195179, 0.198279, 0.199458, 0.200587, 0.201116", \
-                  "0.18178, 0.183493, 0.187901, 0.192329, 0.196249, 0.197918, 0.199437, 0.200256", \
-                  "0.199321, 0.195303, 0.193526, 0.194209, 0.196339, 0.197628, 0.199057, 0.199966", \
-                  "0.262538, 0.250077, 0.23637, 0.224989, 0.215538, 0.211528, 0.207987, 0.206126", \
-                  "0.421728, 0.400436, 0.371863, 0.341938, 0.307638, 0.287607, 0.264696, 0.249355", \
-                  "0.725313, 0.696404, 0.653797, 0.603277, 0.537187, 0.493126, 0.435235, 0.390494");
+          values ("0.181205, 0.190571, 0.19638, 0.198799, 0.200409, 0.200978, 0.201447, 0.201686", \
+                  "0.177654, 0.184323, 0.191304, 0.195719, 0.198809, 0.199998, 0.201127, 0.201646", \
+                  "0.182319, 0.184038, 0.188444, 0.192869, 0.196789, 0.198458, 0.199967, 0.200796", \
+                  "0.199839, 0.195834, 0.194064, 0.194749, 0.196879, 0.198168, 0.199597, 0.200506", \
+                  "0.263025, 0.250585, 0.236893, 0.225519, 0.216078, 0.212068, 0.208517, 0.206666", \
+                  "0.422186, 0.400918, 0.372365, 0.342458, 0.308168, 0.288137, 0.265226, 0.249885", \
+                  "0.725745, 0.696863, 0.654277, 0.603777, 0.537707, 0.493646, 0.435765, 0.391024");
         }
         fall_power (energy_hvinv_4) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2, 0.3, 0.5, 0.75");
-          values ("-0.0765786, -0.0680637, -0.06197, -0.0590949, -0.0575058, -0.056925, -0.0564489, -0.0562039", \
-                  "-0.0817164, -0.0738682, -0.066782, -0.0621539, -0.0590245, -0.0578278, -0.0568089, -0.0562777", \
-                  "-0.0789542, -0.0756674, -0.0702427, -0.0653061, -0.0611746, -0.059433, -0.0578781, -0.0570393", \
-                  "-0.0629441, -0.0653004, -0.0653814, -0.0635629, -0.0609571, -0.0595492, -0.0581324, -0.0573067", \
-                  "6.45015e-05, -0.0104387, -0.0225131, -0.0323543, -0.0404597, -0.0440636, -0.0475516, -0.0496428", \
-                  "0.160004, 0.142026, 0.116459, 0.0883033, 0.0555254, 0.0363546, 0.014099, -0.00129216", \
-                  "0.464688, 0.44064, 0.403605, 0.357593, 0.294358, 0.251228, 0.194294, 0.150011");
+          values ("-0.0766499, -0.0681586, -0.0620773, -0.059206, -0.057618, -0.0570374, -0.0565614, -0.0563165", \
+                  "-0.0817921, -0.0739622, -0.0668869, -0.0622635, -0.0591361, -0.0579399, -0.0569213, -0.0563902", \
+                  "-0.0790566, -0.0757684, -0.0703479, -0.065415, -0.0612857, -0.0595448, -0.0579903, -0.0571517", \
+                  "-0.0630694, -0.0654151, -0.0654917, -0.0636731, -0.0610684, -0.0596609, -0.0582446, -0.057419", \
+                  "-8.90581e-05, -0.0105767, -0.0226384, -0.0324723, -0.0405739, -0.0441769, -0.0476644, -0.0497554", \
+                  "0.159825, 0.141865, 0.116314, 0.0881703, 0.0554024, 0.0362356, 0.0139832, -0.00140642", \
+                  "0.46449, 0.440461, 0.403443, 0.357444, 0.294222, 0.251099, 0.194171, 0.149892");
         }
       }
     }
@@ -322,9 +322,9 @@ library (andrive_slow_3p0V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00752067;
-      rise_capacitance : 0.0075242;
-      fall_capacitance : 0.00751713;
+      capacitance : 0.00753675;
+      rise_capacitance : 0.0075403;
+      fall_capacitance : 0.0075332;
       max_transition : 1.2;
     }
     pin (X) {
@@ -341,46 +341,46 @@ library (andrive_slow_3p0V_125C) {
         cell_rise (delay_hvbuf_4) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2, 0.35, 0.55, 0.85");
-          values ("0.184961, 0.215423, 0.2627, 0.330029, 0.455747, 0.64097, 0.887077, 1.25581", \
-                  "0.190641, 0.221094, 0.268359, 0.335698, 0.461417, 0.646642, 0.892749, 1.26148", \
-                  "0.200991, 0.231429, 0.278666, 0.345977, 0.471697, 0.656931, 0.903046, 1.27179", \
-                  "0.223568, 0.253976, 0.301113, 0.368328, 0.494019, 0.679279, 0.925425, 1.29419", \
-                  "0.291039, 0.321982, 0.369032, 0.435776, 0.560911, 0.74589, 0.991939, 1.36068", \
-                  "0.38767, 0.422612, 0.474357, 0.544168, 0.669987, 0.854501, 1.09989, 1.46819", \
-                  "0.491793, 0.53174, 0.58965, 0.665472, 0.794741, 0.97926, 1.22419, 1.59217");
+          values ("0.185323, 0.215774, 0.263059, 0.330403, 0.456128, 0.641352, 0.887459, 1.25619", \
+                  "0.191004, 0.221446, 0.268719, 0.336071, 0.461798, 0.647025, 0.893132, 1.26187", \
+                  "0.201354, 0.231782, 0.279026, 0.346352, 0.472079, 0.657315, 0.90343, 1.27217", \
+                  "0.223928, 0.254327, 0.301472, 0.368701, 0.4944, 0.679662, 0.925808, 1.29458", \
+                  "0.291438, 0.322363, 0.369415, 0.436174, 0.561318, 0.746298, 0.992347, 1.36109", \
+                  "0.38819, 0.423112, 0.47486, 0.544685, 0.670517, 0.855033, 1.10042, 1.46872", \
+                  "0.492463, 0.532383, 0.590294, 0.666131, 0.79542, 0.979942, 1.22487, 1.59285");
         }
         rise_transition (delay_hvbuf_4) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2, 0.35, 0.55, 0.85");
-          values ("0.0770775, 0.116555, 0.189392, 0.311488, 0.563354, 0.94912, 1.46835, 2.25026", \
-                  "0.0769728, 0.116636, 0.189328, 0.311463, 0.563366, 0.94911, 1.46834, 2.25026", \
-                  "0.0770245, 0.116604, 0.18937, 0.311504, 0.563369, 0.94912, 1.46835, 2.25026", \
-                  "0.0770208, 0.116659, 0.189519, 0.311644, 0.563433, 0.949143, 1.46835, 2.25026", \
-                  "0.0855308, 0.124289, 0.195561, 0.315635, 0.565262, 0.949865, 1.4686, 2.25032", \
-                  "0.110714, 0.150971, 0.222521, 0.338131, 0.580059, 0.957827, 1.4725, 2.25193", \
-                  "0.145284, 0.18724, 0.261236, 0.374963, 0.608719, 0.977101, 1.48403, 2.25795");
+          values ("0.0772592, 0.116752, 0.189581, 0.311679, 0.563525, 0.949271, 1.46848, 2.25039", \
+                  "0.0772075, 0.11683, 0.189556, 0.311662, 0.563539, 0.94926, 1.46848, 2.25039", \
+                  "0.0771714, 0.116817, 0.189547, 0.311689, 0.563547, 0.94927, 1.46848, 2.25039", \
+                  "0.0771656, 0.116871, 0.189697, 0.311829, 0.563611, 0.949293, 1.46849, 2.25039", \
+                  "0.0857263, 0.124411, 0.195743, 0.3158, 0.565427, 0.950017, 1.46874, 2.25044", \
+                  "0.110831, 0.151105, 0.2227, 0.338325, 0.580241, 0.95799, 1.47264, 2.25206", \
+                  "0.145436, 0.187422, 0.261458, 0.375155, 0.608915, 0.977289, 1.48419, 2.25809");
         }
         cell_fall (delay_hvbuf_4) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2, 0.35, 0.55, 0.85");
-          values ("0.214467, 0.24526, 0.291735, 0.354181, 0.463741, 0.62004, 0.826221, 1.13493", \
-                  "0.220686, 0.251459, 0.297945, 0.360396, 0.469964, 0.62627, 0.83245, 1.14116", \
-                  "0.231898, 0.262631, 0.309077, 0.371511, 0.48108, 0.637391, 0.843577, 1.15229", \
-                  "0.256168, 0.286865, 0.333213, 0.395583, 0.505143, 0.661473, 0.867681, 1.17641", \
-                  "0.332424, 0.362838, 0.40869, 0.470662, 0.57991, 0.736088, 0.942232, 1.25094", \
-                  "0.461417, 0.495404, 0.545057, 0.610143, 0.721026, 0.877307, 1.08284, 1.39102", \
-                  "0.629315, 0.667652, 0.722717, 0.793294, 0.907989, 1.06474, 1.27014, 1.57851");
+          values ("0.214865, 0.245634, 0.292121, 0.354589, 0.464173, 0.620482, 0.826665, 1.13537", \
+                  "0.221074, 0.251838, 0.298334, 0.360806, 0.470398, 0.626713, 0.832895, 1.1416", \
+                  "0.232286, 0.26301, 0.309466, 0.371921, 0.481514, 0.637834, 0.844023, 1.15274", \
+                  "0.256561, 0.287245, 0.333598, 0.395991, 0.505575, 0.661914, 0.868125, 1.17686", \
+                  "0.332824, 0.363225, 0.409087, 0.47108, 0.580353, 0.736542, 0.942688, 1.2514", \
+                  "0.461942, 0.495902, 0.545557, 0.610663, 0.721573, 0.877864, 1.0834, 1.39158", \
+                  "0.629972, 0.668275, 0.72334, 0.793936, 0.908663, 1.06543, 1.27083, 1.57921");
         }
         fall_transition (delay_hvbuf_4) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2, 0.35, 0.55, 0.85");
-          values ("0.0791565, 0.11417, 0.172704, 0.265337, 0.454119, 0.746137, 1.14308, 1.74454", \
-                  "0.0789755, 0.114086, 0.172708, 0.265269, 0.454094, 0.746143, 1.14308, 1.74454", \
-                  "0.0789674, 0.114105, 0.172733, 0.265297, 0.454104, 0.746148, 1.14308, 1.74454", \
-                  "0.0791819, 0.114169, 0.172872, 0.265491, 0.454205, 0.746166, 1.14309, 1.74454", \
-                  "0.084497, 0.119063, 0.176891, 0.268378, 0.45591, 0.747031, 1.1435, 1.7447", \
-                  "0.110094, 0.146933, 0.205018, 0.293183, 0.473698, 0.758019, 1.14973, 1.74775", \
-                  "0.144935, 0.185076, 0.245693, 0.332248, 0.505045, 0.780597, 1.16455, 1.75629");
+          values ("0.0793313, 0.114382, 0.172926, 0.265542, 0.454309, 0.746307, 1.14322, 1.74466", \
+                  "0.0792636, 0.114252, 0.172915, 0.265499, 0.454298, 0.746305, 1.14322, 1.74466", \
+                  "0.0792576, 0.114262, 0.172942, 0.26552, 0.454309, 0.746312, 1.14322, 1.74466", \
+                  "0.079389, 0.114404, 0.173058, 0.265707, 0.454402, 0.746335, 1.14323, 1.74466", \
+                  "0.0847022, 0.119206, 0.177075, 0.268566, 0.456091, 0.747198, 1.14364, 1.74482", \
+                  "0.110378, 0.147126, 0.20519, 0.293382, 0.473889, 0.75819, 1.14988, 1.74787", \
+                  "0.145205, 0.185276, 0.245869, 0.33245, 0.505263, 0.780788, 1.16472, 1.75643");
         }
       }
       internal_power () {
@@ -388,24 +388,24 @@ library (andrive_slow_3p0V_125C) {
         rise_power (energy_hvbuf_4) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2, 0.35, 0.55, 0.85");
-          values ("0.183203, 0.1761, 0.173855, 0.174619, 0.176538, 0.178017, 0.178946, 0.179594", \
-                  "0.182293, 0.175163, 0.172893, 0.173659, 0.175588, 0.177077, 0.178006, 0.178654", \
-                  "0.181234, 0.174093, 0.171742, 0.172429, 0.174368, 0.175907, 0.176866, 0.177534", \
-                  "0.182, 0.17475, 0.172026, 0.172339, 0.174188, 0.175837, 0.176926, 0.177714", \
-                  "0.204173, 0.193927, 0.187431, 0.184368, 0.183698, 0.184397, 0.185216, 0.185954", \
-                  "0.27205, 0.253949, 0.240287, 0.230858, 0.223927, 0.220796, 0.219615, 0.219183", \
-                  "0.394574, 0.368122, 0.344752, 0.327626, 0.312066, 0.302395, 0.296954, 0.293502");
+          values ("0.183615, 0.176525, 0.174267, 0.175019, 0.176928, 0.178397, 0.179326, 0.179974", \
+                  "0.182706, 0.175589, 0.173307, 0.174059, 0.175978, 0.177467, 0.178396, 0.179034", \
+                  "0.181647, 0.174521, 0.172157, 0.172839, 0.174758, 0.176287, 0.177246, 0.177924", \
+                  "0.182407, 0.175173, 0.172438, 0.172739, 0.174578, 0.176217, 0.177306, 0.178094", \
+                  "0.204531, 0.194318, 0.187823, 0.184748, 0.184078, 0.184767, 0.185586, 0.186324", \
+                  "0.272378, 0.254326, 0.240676, 0.231238, 0.224307, 0.221166, 0.219975, 0.219543", \
+                  "0.394874, 0.368483, 0.345141, 0.328016, 0.312446, 0.302765, 0.297314, 0.293852");
         }
         fall_power (energy_hvbuf_4) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2, 0.35, 0.55, 0.85");
-          values ("0.253545, 0.244395, 0.239204, 0.237589, 0.23767, 0.238032, 0.238282, 0.238689", \
-                  "0.252464, 0.243295, 0.238094, 0.236637, 0.236738, 0.234623, 0.237454, 0.237617", \
-                  "0.251492, 0.242258, 0.23698, 0.235574, 0.235739, 0.236141, 0.236416, 0.236599", \
-                  "0.251917, 0.242516, 0.236935, 0.235277, 0.235421, 0.235953, 0.236346, 0.236629", \
-                  "0.26921, 0.258052, 0.249614, 0.245379, 0.243686, 0.243584, 0.243821, 0.244114", \
-                  "0.333827, 0.317331, 0.301811, 0.291021, 0.282977, 0.279008, 0.277151, 0.276109", \
-                  "0.450487, 0.428693, 0.404999, 0.386144, 0.369178, 0.358547, 0.352373, 0.348246");
+          values ("0.254088, 0.244951, 0.239749, 0.238116, 0.238184, 0.238538, 0.238784, 0.23919", \
+                  "0.253008, 0.243852, 0.238641, 0.237167, 0.237254, 0.235116, 0.23796, 0.238119", \
+                  "0.252036, 0.242815, 0.237527, 0.236106, 0.236257, 0.236652, 0.236922, 0.237102", \
+                  "0.252458, 0.243071, 0.237482, 0.23581, 0.235939, 0.236462, 0.236851, 0.23713", \
+                  "0.269704, 0.258568, 0.250134, 0.245892, 0.24419, 0.244081, 0.244313, 0.244604", \
+                  "0.334301, 0.317838, 0.30233, 0.291535, 0.28348, 0.279501, 0.277637, 0.27659", \
+                  "0.450939, 0.429184, 0.405512, 0.386657, 0.369681, 0.359037, 0.352854, 0.348718");
         }
       }
     }

@@ -96,9 +96,9 @@ library (andrive_typ_3p3V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0077832;
-      rise_capacitance : 0.00778506;
-      fall_capacitance : 0.00778133;
+      capacitance : 0.00779965;
+      rise_capacitance : 0.00780155;
+      fall_capacitance : 0.00779776;
       max_transition : 1.2;
     }
     pin (Y) {
@@ -115,46 +115,46 @@ library (andrive_typ_3p3V_25C) {
         cell_rise (delay_hvinv_1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.01, 0.02, 0.04, 0.07, 0.1, 0.14, 0.19");
-          values ("0.0388251, 0.0557025, 0.0882458, 0.152096, 0.247241, 0.342204, 0.468732, 0.626839", \
-                  "0.0453155, 0.0619776, 0.094628, 0.158778, 0.254157, 0.349237, 0.475852, 0.634018", \
-                  "0.0578958, 0.0745306, 0.106655, 0.170601, 0.265999, 0.361127, 0.487792, 0.646002", \
-                  "0.0757287, 0.0978044, 0.133002, 0.195976, 0.290831, 0.385741, 0.512271, 0.670402", \
-                  "0.116065, 0.146847, 0.196046, 0.274504, 0.370241, 0.463841, 0.589235, 0.746474", \
-                  "0.185242, 0.229888, 0.299684, 0.40742, 0.537419, 0.648747, 0.778482, 0.93328", \
-                  "0.286187, 0.347797, 0.443826, 0.590071, 0.761564, 0.906173, 1.07692, 1.26786");
+          values ("0.0389034, 0.0557803, 0.0883197, 0.15217, 0.247314, 0.342277, 0.468805, 0.626912", \
+                  "0.0453941, 0.0620532, 0.0947032, 0.158852, 0.25423, 0.34931, 0.475925, 0.634091", \
+                  "0.0579849, 0.0746031, 0.106729, 0.170674, 0.266073, 0.3612, 0.487865, 0.646075", \
+                  "0.0758416, 0.0978974, 0.133075, 0.196049, 0.290903, 0.385814, 0.512343, 0.670475", \
+                  "0.116224, 0.146975, 0.196149, 0.274585, 0.370313, 0.463913, 0.589307, 0.746546", \
+                  "0.185475, 0.230073, 0.299827, 0.407531, 0.537511, 0.648827, 0.778553, 0.933352", \
+                  "0.286507, 0.348052, 0.444023, 0.590219, 0.761683, 0.906277, 1.07701, 1.26795");
         }
         rise_transition (delay_hvinv_1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.01, 0.02, 0.04, 0.07, 0.1, 0.14, 0.19");
-          values ("0.0534544, 0.0864776, 0.152872, 0.285649, 0.484874, 0.684102, 0.949754, 1.28182", \
-                  "0.0554993, 0.086873, 0.152855, 0.285658, 0.484862, 0.684108, 0.949756, 1.28182", \
-                  "0.0663439, 0.0950357, 0.156597, 0.2857, 0.484864, 0.684108, 0.949756, 1.28182", \
-                  "0.0921852, 0.117945, 0.174584, 0.29637, 0.487792, 0.684171, 0.949748, 1.28182", \
-                  "0.146311, 0.182955, 0.246333, 0.356078, 0.532122, 0.71599, 0.967945, 1.28944", \
-                  "0.254333, 0.303503, 0.383157, 0.517606, 0.688363, 0.856502, 1.0884, 1.388", \
-                  "0.425118, 0.491985, 0.598765, 0.764762, 0.973377, 1.16035, 1.38539, 1.66444");
+          values ("0.053601, 0.0866424, 0.153021, 0.2858, 0.485028, 0.684254, 0.949906, 1.28197", \
+                  "0.0556539, 0.0870178, 0.153012, 0.285812, 0.485012, 0.684261, 0.949909, 1.28197", \
+                  "0.0664693, 0.0951623, 0.156745, 0.285851, 0.485019, 0.68426, 0.949909, 1.28197", \
+                  "0.092324, 0.118064, 0.174725, 0.296517, 0.487941, 0.684325, 0.949901, 1.28197", \
+                  "0.146504, 0.183123, 0.246468, 0.356206, 0.532258, 0.716134, 0.968091, 1.28959", \
+                  "0.25458, 0.303704, 0.383331, 0.517751, 0.68849, 0.856632, 1.08853, 1.38814", \
+                  "0.425441, 0.492255, 0.598978, 0.764934, 0.973527, 1.16048, 1.38552, 1.66456");
         }
         cell_fall (delay_hvinv_1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.01, 0.02, 0.04, 0.07, 0.1, 0.14, 0.19");
-          values ("0.0371914, 0.0526234, 0.0823384, 0.140691, 0.227685, 0.314519, 0.430226, 0.574816", \
-                  "0.0419305, 0.0572288, 0.0870775, 0.145681, 0.232848, 0.319774, 0.435547, 0.580182", \
-                  "0.0502734, 0.0667759, 0.0962038, 0.15464, 0.241803, 0.328744, 0.444537, 0.589192", \
-                  "0.0591638, 0.081042, 0.116016, 0.174151, 0.260796, 0.347504, 0.463134, 0.607674", \
-                  "0.0708022, 0.101742, 0.151194, 0.229122, 0.32258, 0.40795, 0.52241, 0.666013", \
-                  "0.0733896, 0.117664, 0.187693, 0.296464, 0.426529, 0.537228, 0.667173, 0.811706", \
-                  "0.0521086, 0.112292, 0.207312, 0.353909, 0.527191, 0.673077, 0.843822, 1.0337");
+          values ("0.0372646, 0.052693, 0.0824061, 0.140758, 0.227751, 0.314585, 0.430293, 0.574883", \
+                  "0.0420013, 0.0572981, 0.0871455, 0.145748, 0.232915, 0.319841, 0.435614, 0.580249", \
+                  "0.0503588, 0.0668442, 0.0962717, 0.154707, 0.241869, 0.328811, 0.444604, 0.589259", \
+                  "0.0592753, 0.0811339, 0.116088, 0.174218, 0.260863, 0.34757, 0.4632, 0.60774", \
+                  "0.0709598, 0.10187, 0.151296, 0.229202, 0.322645, 0.408016, 0.522476, 0.66608", \
+                  "0.0736167, 0.117846, 0.187836, 0.296575, 0.42662, 0.537309, 0.667244, 0.811771", \
+                  "0.0524198, 0.112543, 0.207507, 0.354059, 0.527311, 0.673182, 0.843915, 1.03378");
         }
         fall_transition (delay_hvinv_1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.01, 0.02, 0.04, 0.07, 0.1, 0.14, 0.19");
-          values ("0.0417865, 0.0691212, 0.123934, 0.233819, 0.398717, 0.563604, 0.783495, 1.05834", \
-                  "0.0438157, 0.0697007, 0.123875, 0.233837, 0.398706, 0.563615, 0.783492, 1.05835", \
-                  "0.0556407, 0.0787269, 0.128701, 0.234598, 0.398717, 0.563612, 0.783494, 1.05834", \
-                  "0.0814987, 0.105772, 0.150263, 0.248246, 0.404257, 0.565054, 0.783494, 1.05834", \
-                  "0.143455, 0.176447, 0.230669, 0.321447, 0.460398, 0.607819, 0.811814, 1.07375", \
-                  "0.262682, 0.310985, 0.385444, 0.502264, 0.649387, 0.781738, 0.963515, 1.20123", \
-                  "0.451852, 0.520684, 0.625393, 0.781431, 0.965424, 1.12546, 1.31949, 1.54207");
+          values ("0.0419209, 0.0692449, 0.124055, 0.233949, 0.398843, 0.563729, 0.783622, 1.05847", \
+                  "0.0439312, 0.0698154, 0.12401, 0.233964, 0.398831, 0.563742, 0.783618, 1.05847", \
+                  "0.0557552, 0.0788395, 0.128816, 0.234719, 0.398844, 0.563738, 0.783621, 1.05847", \
+                  "0.081629, 0.105858, 0.150377, 0.248363, 0.404378, 0.565181, 0.78362, 1.05847", \
+                  "0.143621, 0.176575, 0.230789, 0.321548, 0.460508, 0.607935, 0.811932, 1.07388", \
+                  "0.262917, 0.311171, 0.385593, 0.502391, 0.649492, 0.781842, 0.963623, 1.20134", \
+                  "0.452197, 0.520972, 0.625609, 0.781588, 0.965556, 1.12558, 1.3196, 1.54217");
         }
       }
       internal_power () {
@@ -162,24 +162,24 @@ library (andrive_typ_3p3V_25C) {
         rise_power (energy_hvinv_1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.01, 0.02, 0.04, 0.07, 0.1, 0.14, 0.19");
-          values ("0.068941, 0.070678, 0.072269, 0.073537, 0.074089, 0.07416, 0.07432, 0.0746", \
-                  "0.06734, 0.068876, 0.070736, 0.072341, 0.073324, 0.07185, 0.07414, 0.07436", \
-                  "0.069455, 0.069662, 0.070472, 0.071746, 0.072756, 0.07329, 0.07367, 0.074", \
-                  "0.078239, 0.076518, 0.074974, 0.074116, 0.074025, 0.07412, 0.07424, 0.07437", \
-                  "0.111013, 0.106375, 0.100274, 0.093339, 0.088061, 0.08517, 0.08288, 0.08116", \
-                  "0.195086, 0.18719, 0.175323, 0.159434, 0.144318, 0.13419, 0.12479, 0.11671", \
-                  "0.35653, 0.345878, 0.328634, 0.302886, 0.27574, 0.25587, 0.23569, 0.21667");
+          values ("0.069295, 0.071023, 0.07261, 0.073879, 0.07443, 0.0745, 0.07466, 0.07494", \
+                  "0.067689, 0.069223, 0.07108, 0.072683, 0.073665, 0.07217, 0.07448, 0.0747", \
+                  "0.069795, 0.070005, 0.070815, 0.072088, 0.073098, 0.07364, 0.07401, 0.07434", \
+                  "0.078569, 0.076854, 0.075313, 0.074456, 0.074367, 0.07446, 0.07458, 0.07471", \
+                  "0.111328, 0.106699, 0.100605, 0.093674, 0.088399, 0.08551, 0.08322, 0.0815", \
+                  "0.195385, 0.187499, 0.175641, 0.15976, 0.14465, 0.13453, 0.12513, 0.11704", \
+                  "0.356818, 0.346174, 0.32894, 0.303202, 0.27607, 0.2562, 0.23602, 0.21701");
         }
         fall_power (energy_hvinv_1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.01, 0.02, 0.04, 0.07, 0.1, 0.14, 0.19");
-          values ("-0.0233969, -0.0216017, -0.0201491, -0.0192249, -0.0187648, -0.018569, -0.0184343, -0.0183438", \
-                  "-0.0250715, -0.0233763, -0.0215321, -0.0200351, -0.0192043, -0.0188314, -0.0185685, -0.018389", \
-                  "-0.023141, -0.0226126, -0.0215966, -0.020396, -0.0195451, -0.0191087, -0.0187816, -0.0185509", \
-                  "-0.0150871, -0.0163919, -0.0174548, -0.0179767, -0.0180842, -0.0180831, -0.0180644, -0.0180445", \
-                  "0.0174958, 0.0131381, 0.00733293, 0.000915366, -0.00392516, -0.00663564, -0.00887303, -0.0106265", \
-                  "0.101819, 0.0944562, 0.0830379, 0.0672735, 0.0523185, 0.0424596, 0.0333676, 0.02555", \
-                  "0.263711, 0.253861, 0.237615, 0.212661, 0.185476, 0.165355, 0.145063, 0.126148");
+          values ("-0.0234753, -0.0216863, -0.0202374, -0.0193146, -0.0188548, -0.0186592, -0.0185245, -0.0184341", \
+                  "-0.0251527, -0.0234605, -0.0216195, -0.0201244, -0.0192942, -0.0189215, -0.0186587, -0.0184792", \
+                  "-0.0232294, -0.0227002, -0.021685, -0.0204854, -0.019635, -0.0191987, -0.0188717, -0.0186411", \
+                  "-0.0151858, -0.0164864, -0.0175464, -0.0180672, -0.0181745, -0.0181734, -0.0181547, -0.0181348", \
+                  "0.0173819, 0.0130307, 0.00723217, 0.000819832, -0.00401809, -0.00672756, -0.00896432, -0.0107175", \
+                  "0.101691, 0.0943352, 0.0829249, 0.0671686, 0.0522192, 0.0423629, 0.033273, 0.0254567", \
+                  "0.263571, 0.253729, 0.237491, 0.212546, 0.185368, 0.165252, 0.144963, 0.126051");
         }
       }
     }
@@ -209,9 +209,9 @@ library (andrive_typ_3p3V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0278682;
-      rise_capacitance : 0.0278863;
-      fall_capacitance : 0.0278502;
+      capacitance : 0.0279034;
+      rise_capacitance : 0.0279221;
+      fall_capacitance : 0.0278847;
       max_transition : 1.2;
     }
     pin (Y) {
@@ -228,46 +228,46 @@ library (andrive_typ_3p3V_25C) {
         cell_rise (delay_hvinv_4) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2, 0.3, 0.5, 0.75");
-          values ("0.0216919, 0.0350283, 0.0600596, 0.100323, 0.179818, 0.259018, 0.41721, 0.614838", \
-                  "0.0289073, 0.0418516, 0.0665546, 0.106958, 0.186705, 0.266032, 0.424346, 0.622049", \
-                  "0.0364266, 0.0538575, 0.0790933, 0.119038, 0.198645, 0.277981, 0.436339, 0.634078", \
-                  "0.0488661, 0.0710246, 0.103611, 0.145233, 0.223938, 0.302906, 0.460971, 0.658568", \
-                  "0.0775441, 0.10978, 0.155355, 0.213313, 0.304488, 0.382296, 0.538518, 0.734861", \
-                  "0.129215, 0.176383, 0.242494, 0.324092, 0.449191, 0.553045, 0.72828, 0.922001", \
-                  "0.209316, 0.274204, 0.365452, 0.477527, 0.646144, 0.782264, 1.01092, 1.25496");
+          values ("0.0217379, 0.0350714, 0.0600988, 0.100361, 0.179856, 0.259056, 0.417247, 0.614876", \
+                  "0.0289594, 0.0418903, 0.066593, 0.106995, 0.186743, 0.266069, 0.424384, 0.622086", \
+                  "0.0364925, 0.053905, 0.0791305, 0.119076, 0.198683, 0.278018, 0.436376, 0.634115", \
+                  "0.0489504, 0.0710849, 0.103657, 0.14527, 0.223975, 0.302944, 0.461008, 0.658605", \
+                  "0.0776699, 0.109867, 0.155417, 0.213362, 0.304526, 0.382332, 0.538555, 0.734898", \
+                  "0.129398, 0.17651, 0.242584, 0.32416, 0.449244, 0.55309, 0.728317, 0.922037", \
+                  "0.20957, 0.274378, 0.365576, 0.477621, 0.646214, 0.782324, 1.01097, 1.25501");
         }
         rise_transition (delay_hvinv_4) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2, 0.3, 0.5, 0.75");
-          values ("0.0232304, 0.0478878, 0.0976726, 0.180651, 0.346644, 0.512668, 0.84474, 1.25982", \
-                  "0.0292954, 0.0507154, 0.0979011, 0.180621, 0.346657, 0.512675, 0.844736, 1.25982", \
-                  "0.0434179, 0.0618885, 0.105245, 0.183379, 0.34665, 0.512669, 0.844739, 1.25981", \
-                  "0.0595411, 0.0864687, 0.127209, 0.199515, 0.354422, 0.515118, 0.844736, 1.25982", \
-                  "0.104797, 0.139821, 0.194271, 0.268474, 0.408976, 0.557583, 0.867801, 1.26808", \
-                  "0.196126, 0.245005, 0.318234, 0.413063, 0.572903, 0.711573, 0.995906, 1.36805", \
-                  "0.359061, 0.412785, 0.512015, 0.637191, 0.831587, 1.00058, 1.29814, 1.64586");
+          values ("0.0233121, 0.0479754, 0.097754, 0.180729, 0.346722, 0.512748, 0.844819, 1.2599", \
+                  "0.029362, 0.0507818, 0.0979735, 0.180702, 0.346736, 0.512754, 0.844816, 1.2599", \
+                  "0.0434813, 0.0619575, 0.105323, 0.183457, 0.346728, 0.512747, 0.844818, 1.25989", \
+                  "0.059616, 0.0865574, 0.12728, 0.19959, 0.354498, 0.515196, 0.844815, 1.2599", \
+                  "0.104941, 0.139922, 0.194357, 0.268536, 0.409044, 0.557654, 0.867875, 1.26816", \
+                  "0.196303, 0.245147, 0.318336, 0.413148, 0.572971, 0.711639, 0.995975, 1.36812", \
+                  "0.35917, 0.412963, 0.512147, 0.637298, 0.831672, 1.00065, 1.2982, 1.64593");
         }
         cell_fall (delay_hvinv_4) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2, 0.3, 0.5, 0.75");
-          values ("0.0212053, 0.0335156, 0.0563865, 0.0931827, 0.165861, 0.23828, 0.382942, 0.563677", \
-                  "0.025806, 0.0384281, 0.0611547, 0.098095, 0.170988, 0.243507, 0.388269, 0.569059", \
-                  "0.0291584, 0.0461832, 0.0706806, 0.107267, 0.18002, 0.252532, 0.3973, 0.578102", \
-                  "0.0321089, 0.0542265, 0.0865372, 0.127499, 0.199429, 0.271578, 0.416023, 0.596646", \
-                  "0.0323, 0.0642243, 0.110091, 0.168221, 0.258828, 0.333294, 0.475842, 0.655157", \
-                  "0.0183835, 0.0643158, 0.129949, 0.212084, 0.338279, 0.441868, 0.616633, 0.801157", \
-                  "-0.0222087, 0.0400925, 0.129328, 0.240651, 0.410257, 0.547901, 0.777837, 1.02068");
+          values ("0.0212477, 0.0335523, 0.0564218, 0.093217, 0.165895, 0.238314, 0.382976, 0.563711", \
+                  "0.0258559, 0.0384637, 0.0611899, 0.0981294, 0.171022, 0.243541, 0.388303, 0.569093", \
+                  "0.0292258, 0.0462284, 0.0707154, 0.107301, 0.180054, 0.252566, 0.397334, 0.578137", \
+                  "0.0321972, 0.0542861, 0.0865818, 0.127533, 0.199463, 0.271612, 0.416057, 0.59668", \
+                  "0.0324228, 0.0643117, 0.110153, 0.168271, 0.258866, 0.333327, 0.475876, 0.65519", \
+                  "0.0185582, 0.0644391, 0.130039, 0.212154, 0.338332, 0.441914, 0.616671, 0.80119", \
+                  "-0.0219686, 0.0402591, 0.129451, 0.240744, 0.410328, 0.547962, 0.777887, 1.02072");
         }
         fall_transition (delay_hvinv_4) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2, 0.3, 0.5, 0.75");
-          values ("0.0170053, 0.0371355, 0.078374, 0.146998, 0.284358, 0.421796, 0.696629, 1.04021", \
-                  "0.0225934, 0.0399187, 0.0789209, 0.146958, 0.284382, 0.421796, 0.696641, 1.0402", \
-                  "0.0342226, 0.0524321, 0.0871212, 0.150733, 0.284553, 0.421792, 0.696635, 1.04021", \
-                  "0.0535277, 0.0774105, 0.113208, 0.170318, 0.295484, 0.426696, 0.696787, 1.0402", \
-                  "0.10308, 0.137744, 0.186772, 0.251343, 0.363125, 0.480888, 0.730678, 1.05641", \
-                  "0.201511, 0.254089, 0.325613, 0.412638, 0.550077, 0.668567, 0.890996, 1.18552", \
-                  "0.367972, 0.439461, 0.541296, 0.66273, 0.842283, 0.989193, 1.24522, 1.52781");
+          values ("0.0170848, 0.0372156, 0.0784407, 0.147062, 0.284425, 0.421862, 0.696694, 1.04027", \
+                  "0.0226335, 0.0399815, 0.078983, 0.14702, 0.284448, 0.421861, 0.696707, 1.04027", \
+                  "0.0342727, 0.0524928, 0.087182, 0.150796, 0.284616, 0.421858, 0.6967, 1.04027", \
+                  "0.0536493, 0.0774673, 0.113253, 0.170378, 0.295547, 0.426759, 0.696852, 1.04027", \
+                  "0.103231, 0.137833, 0.186841, 0.251397, 0.363179, 0.480946, 0.730739, 1.05647", \
+                  "0.201731, 0.254232, 0.325707, 0.412714, 0.550137, 0.66862, 0.89105, 1.18557", \
+                  "0.368237, 0.439661, 0.541434, 0.662833, 0.842358, 0.989258, 1.24528, 1.52786");
         }
       }
       internal_power () {
@@ -275,24 +275,24 @@ library (andrive_typ_3p3V_25C) {
         rise_power (energy_hvinv_4) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2, 0.3, 0.5, 0.75");
-          values ("0.220392, 0.231838, 0.241142, 0.24602, 0.24934, 0.25058, 0.25162, 0.25215", \
-                  "0.223171, 0.227527, 0.234982, 0.24128, 0.24655, 0.24876, 0.25082, 0.25188", \
-                  "0.241389, 0.237812, 0.237935, 0.2408, 0.245, 0.24723, 0.24949, 0.25081", \
-                  "0.285287, 0.274477, 0.264097, 0.25735, 0.2538, 0.25298, 0.25281, 0.25301", \
-                  "0.429258, 0.407696, 0.3803, 0.35318, 0.32422, 0.30865, 0.29212, 0.28185", \
-                  "0.778026, 0.746142, 0.69944, 0.64518, 0.57576, 0.5301, 0.47128, 0.42693", \
-                  "1.43444, 1.39378, 1.33053, 1.24976, 1.13374, 1.05026, 0.93155, 0.83033");
+          values ("0.221098, 0.232514, 0.241802, 0.24667, 0.24998, 0.25122, 0.25226, 0.2528", \
+                  "0.223832, 0.228194, 0.235643, 0.24193, 0.2472, 0.24941, 0.25147, 0.25253", \
+                  "0.24202, 0.238458, 0.238588, 0.24145, 0.24565, 0.24788, 0.25014, 0.25146", \
+                  "0.285885, 0.275104, 0.264739, 0.258, 0.25445, 0.25363, 0.25346, 0.25366", \
+                  "0.429827, 0.408292, 0.380918, 0.35381, 0.32486, 0.3093, 0.29277, 0.28251", \
+                  "0.77856, 0.746706, 0.70003, 0.64579, 0.57638, 0.53073, 0.47192, 0.42758", \
+                  "1.43495, 1.39431, 1.3311, 1.25034, 1.13435, 1.05088, 0.93218, 0.83096");
         }
         fall_power (energy_hvinv_4) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2, 0.3, 0.5, 0.75");
-          values ("-0.104236, -0.0930022, -0.0840748, -0.0793565, -0.0764726, -0.0754118, -0.0745229, -0.0740799", \
-                  "-0.103367, -0.0984355, -0.0900802, -0.0835119, -0.0786663, -0.0767253, -0.0750334, -0.0741372", \
-                  "-0.088009, -0.0889948, -0.0868334, -0.0832106, -0.0793646, -0.0774591, -0.0755785, -0.0745099", \
-                  "-0.0459186, -0.0549338, -0.0630953, -0.0678313, -0.0703869, -0.0711509, -0.0717118, -0.0719904", \
-                  "0.0972969, 0.0778179, 0.0519237, 0.0261007, -0.000725502, -0.015078, -0.0307277, -0.0409735", \
-                  "0.446245, 0.417269, 0.373513, 0.320725, 0.251501, 0.206419, 0.149219, 0.106342", \
-                  "1.10331, 1.06657, 1.00797, 0.931335, 0.817563, 0.733394, 0.613335, 0.51233");
+          values ("-0.104319, -0.0931132, -0.0842026, -0.0794901, -0.076608, -0.0755476, -0.074659, -0.0742161", \
+                  "-0.103494, -0.098555, -0.0902064, -0.0836437, -0.0788009, -0.0768608, -0.0751693, -0.0742732", \
+                  "-0.0881542, -0.0891287, -0.0869646, -0.0833434, -0.0794992, -0.0775943, -0.0757142, -0.0746459", \
+                  "-0.0460931, -0.0550894, -0.0632383, -0.0679691, -0.070523, -0.0712869, -0.0718478, -0.0721264", \
+                  "0.0970878, 0.0776309, 0.0517562, 0.025947, -0.000869574, -0.0152187, -0.0308659, -0.0411106", \
+                  "0.446004, 0.417052, 0.373319, 0.320547, 0.25134, 0.206265, 0.149073, 0.1062", \
+                  "1.10305, 1.06633, 1.00775, 0.931135, 0.817382, 0.733224, 0.613177, 0.512179");
         }
       }
     }
@@ -322,9 +322,9 @@ library (andrive_typ_3p3V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00780915;
-      rise_capacitance : 0.00780958;
-      fall_capacitance : 0.00780873;
+      capacitance : 0.0078252;
+      rise_capacitance : 0.00782567;
+      fall_capacitance : 0.00782473;
       max_transition : 1.2;
     }
     pin (X) {
@@ -341,46 +341,46 @@ library (andrive_typ_3p3V_25C) {
         cell_rise (delay_hvbuf_4) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2, 0.35, 0.55, 0.85");
-          values ("0.133903, 0.15358, 0.184068, 0.227378, 0.308183, 0.427326, 0.585682, 0.822964", \
-                  "0.138698, 0.158349, 0.188817, 0.232117, 0.31292, 0.432067, 0.590427, 0.82771", \
-                  "0.147868, 0.167529, 0.197977, 0.241234, 0.322022, 0.441173, 0.599544, 0.83684", \
-                  "0.168332, 0.187908, 0.218183, 0.261262, 0.341907, 0.461021, 0.619396, 0.856705", \
-                  "0.217663, 0.238683, 0.270115, 0.313583, 0.393757, 0.512277, 0.670321, 0.907442", \
-                  "0.276899, 0.301102, 0.336035, 0.382349, 0.463357, 0.581279, 0.73883, 0.975383", \
-                  "0.32679, 0.354991, 0.394877, 0.446277, 0.531585, 0.650841, 0.808566, 1.04483");
+          values ("0.134158, 0.153826, 0.184317, 0.227635, 0.308446, 0.427589, 0.585945, 0.823226", \
+                  "0.138953, 0.158597, 0.189068, 0.232375, 0.313182, 0.432331, 0.590691, 0.827973", \
+                  "0.148119, 0.167773, 0.198226, 0.241493, 0.322285, 0.441436, 0.599806, 0.837102", \
+                  "0.168579, 0.18815, 0.218431, 0.261517, 0.342168, 0.461283, 0.619658, 0.856967", \
+                  "0.217968, 0.238976, 0.270408, 0.313884, 0.394062, 0.512584, 0.670628, 0.907748", \
+                  "0.277305, 0.301484, 0.336414, 0.382737, 0.463756, 0.581677, 0.73923, 0.97578", \
+                  "0.327296, 0.355473, 0.395362, 0.446771, 0.532095, 0.651354, 0.809073, 1.04533");
         }
         rise_transition (delay_hvbuf_4) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2, 0.35, 0.55, 0.85");
-          values ("0.0530819, 0.0779292, 0.123868, 0.200687, 0.359942, 0.604738, 0.93471, 1.43191", \
-                  "0.053235, 0.0779426, 0.123858, 0.200648, 0.359962, 0.604729, 0.934716, 1.43191", \
-                  "0.0531661, 0.0779642, 0.123853, 0.200748, 0.359941, 0.604747, 0.934711, 1.43191", \
-                  "0.0533289, 0.0781261, 0.124221, 0.201016, 0.360168, 0.604807, 0.934743, 1.43191", \
-                  "0.0654239, 0.0897967, 0.134681, 0.208996, 0.364747, 0.606959, 0.935563, 1.4321", \
-                  "0.0872906, 0.112296, 0.157945, 0.229717, 0.379726, 0.616163, 0.940608, 1.43459", \
-                  "0.118323, 0.14443, 0.191554, 0.263969, 0.409552, 0.639275, 0.956874, 1.44491");
+          values ("0.0532727, 0.078061, 0.124004, 0.200805, 0.360061, 0.604835, 0.9348, 1.43199", \
+                  "0.0533838, 0.0780532, 0.123979, 0.200768, 0.360078, 0.604823, 0.934805, 1.43199", \
+                  "0.0532709, 0.0780785, 0.124004, 0.200875, 0.360051, 0.604847, 0.934796, 1.43199", \
+                  "0.0534424, 0.0782916, 0.124333, 0.201146, 0.360282, 0.604901, 0.934832, 1.432", \
+                  "0.0655219, 0.0899391, 0.13478, 0.209126, 0.364861, 0.607057, 0.935652, 1.43218", \
+                  "0.087413, 0.112427, 0.158066, 0.22987, 0.379864, 0.616274, 0.940707, 1.43467", \
+                  "0.118404, 0.144588, 0.191664, 0.264106, 0.409707, 0.639405, 0.956979, 1.445");
         }
         cell_fall (delay_hvbuf_4) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2, 0.35, 0.55, 0.85");
-          values ("0.141133, 0.161695, 0.193171, 0.235912, 0.311711, 0.420919, 0.565571, 0.782401", \
-                  "0.147632, 0.168175, 0.199621, 0.242349, 0.318151, 0.427366, 0.572018, 0.788849", \
-                  "0.159696, 0.180195, 0.211579, 0.254275, 0.330067, 0.439288, 0.583952, 0.800792", \
-                  "0.185833, 0.206284, 0.237548, 0.280116, 0.355847, 0.46506, 0.609735, 0.82659", \
-                  "0.258891, 0.280247, 0.312136, 0.354956, 0.430265, 0.538985, 0.683331, 0.899967", \
-                  "0.379072, 0.403093, 0.438079, 0.484103, 0.561285, 0.669955, 0.813917, 1.02982", \
-                  "0.545279, 0.572799, 0.612483, 0.663543, 0.746226, 0.856594, 1.00015, 1.21538");
+          values ("0.141374, 0.161932, 0.193414, 0.236167, 0.311981, 0.421193, 0.565845, 0.782674", \
+                  "0.147885, 0.168418, 0.199863, 0.242606, 0.31842, 0.42764, 0.572293, 0.789123", \
+                  "0.159952, 0.180429, 0.211821, 0.254531, 0.330337, 0.439561, 0.584226, 0.801065", \
+                  "0.186079, 0.206522, 0.237787, 0.28037, 0.356115, 0.465333, 0.610008, 0.826861", \
+                  "0.259182, 0.280512, 0.312408, 0.355236, 0.43056, 0.539283, 0.68363, 0.900266", \
+                  "0.379426, 0.403431, 0.43842, 0.484457, 0.56166, 0.670339, 0.8143, 1.03021", \
+                  "0.545726, 0.573241, 0.612923, 0.663993, 0.746696, 0.857077, 1.00064, 1.21586");
         }
         fall_transition (delay_hvbuf_4) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2, 0.35, 0.55, 0.85");
-          values ("0.0535352, 0.0765182, 0.115658, 0.177753, 0.305626, 0.504265, 0.774579, 1.18419", \
-                  "0.0533214, 0.0766444, 0.115519, 0.177747, 0.305649, 0.504242, 0.774597, 1.18419", \
-                  "0.0535059, 0.0766721, 0.115637, 0.177781, 0.305683, 0.504255, 0.774597, 1.18419", \
-                  "0.0533961, 0.0768209, 0.116012, 0.17814, 0.305855, 0.504363, 0.774639, 1.1842", \
-                  "0.0654849, 0.0886812, 0.126854, 0.1865, 0.310986, 0.50685, 0.775722, 1.18458", \
-                  "0.0884879, 0.11387, 0.153238, 0.211397, 0.330266, 0.519923, 0.783373, 1.18844", \
-                  "0.12161, 0.150251, 0.192752, 0.252201, 0.366306, 0.547686, 0.803118, 1.20032");
+          values ("0.053646, 0.0766056, 0.115791, 0.177889, 0.305743, 0.504373, 0.774674, 1.18426", \
+                  "0.0535409, 0.0767785, 0.115666, 0.177874, 0.305778, 0.504347, 0.774687, 1.18427", \
+                  "0.0536815, 0.0767891, 0.115793, 0.177934, 0.305809, 0.504369, 0.774686, 1.18427", \
+                  "0.0534776, 0.0769697, 0.116118, 0.178275, 0.305989, 0.504466, 0.774731, 1.18428", \
+                  "0.0655818, 0.0887839, 0.126962, 0.186632, 0.311101, 0.506958, 0.775813, 1.18466", \
+                  "0.0886336, 0.113989, 0.153344, 0.211536, 0.330393, 0.520035, 0.78348, 1.18853", \
+                  "0.12168, 0.150347, 0.192864, 0.25234, 0.366455, 0.547826, 0.803237, 1.20041");
         }
       }
       internal_power () {
@@ -388,24 +388,24 @@ library (andrive_typ_3p3V_25C) {
         rise_power (energy_hvbuf_4) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2, 0.35, 0.55, 0.85");
-          values ("0.24165, 0.228008, 0.221493, 0.21996, 0.22097, 0.2224, 0.22344, 0.22422", \
-                  "0.240379, 0.226731, 0.220169, 0.21858, 0.21959, 0.22103, 0.22208, 0.22287", \
-                  "0.24045, 0.226757, 0.220025, 0.21821, 0.21912, 0.22062, 0.22177, 0.22266", \
-                  "0.248189, 0.234076, 0.226161, 0.22295, 0.22284, 0.22412, 0.22534, 0.22636", \
-                  "0.309856, 0.288509, 0.27316, 0.26286, 0.25593, 0.2533, 0.2526, 0.25258", \
-                  "0.455841, 0.423388, 0.395536, 0.37511, 0.35652, 0.34513, 0.33887, 0.33503", \
-                  "0.713773, 0.671647, 0.62586, 0.59255, 0.55926, 0.53494, 0.51894, 0.50726");
+          values ("0.242157, 0.228543, 0.222014, 0.22046, 0.22145, 0.22287, 0.22391, 0.22468", \
+                  "0.240887, 0.227268, 0.220692, 0.21908, 0.22007, 0.2215, 0.22255, 0.22333", \
+                  "0.240954, 0.227291, 0.220546, 0.21871, 0.2196, 0.2211, 0.22224, 0.22313", \
+                  "0.248662, 0.234582, 0.226662, 0.22343, 0.22331, 0.22459, 0.2258, 0.22682", \
+                  "0.31027, 0.288982, 0.273643, 0.26334, 0.25639, 0.25375, 0.25305, 0.25302", \
+                  "0.456213, 0.423833, 0.396015, 0.37558, 0.35698, 0.34558, 0.33931, 0.33545", \
+                  "0.714124, 0.672071, 0.62635, 0.59304, 0.55974, 0.5354, 0.51938, 0.50769");
         }
         fall_power (energy_hvbuf_4) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2, 0.35, 0.55, 0.85");
-          values ("0.326714, 0.313016, 0.304196, 0.30034, 0.298845, 0.298332, 0.298078, 0.298187", \
-                  "0.325192, 0.31139, 0.302513, 0.298804, 0.297338, 0.293757, 0.296705, 0.296529", \
-                  "0.32472, 0.310838, 0.301697, 0.297941, 0.296549, 0.296169, 0.29602, 0.295919", \
-                  "0.330762, 0.316396, 0.306307, 0.301603, 0.299743, 0.29941, 0.299418, 0.299479", \
-                  "0.387943, 0.368646, 0.351455, 0.340001, 0.331957, 0.328196, 0.326448, 0.325466", \
-                  "0.528344, 0.501597, 0.47306, 0.45063, 0.430597, 0.41825, 0.411155, 0.406413", \
-                  "0.780564, 0.746809, 0.705331, 0.668933, 0.632732, 0.606758, 0.589701, 0.577045");
+          values ("0.32738, 0.3137, 0.304868, 0.300989, 0.299476, 0.298951, 0.29869, 0.298797", \
+                  "0.325857, 0.312075, 0.303187, 0.299457, 0.297972, 0.294357, 0.297322, 0.29714", \
+                  "0.325384, 0.311521, 0.30237, 0.298596, 0.297184, 0.296793, 0.296637, 0.29653", \
+                  "0.3314, 0.31706, 0.306967, 0.302248, 0.30037, 0.300025, 0.300026, 0.300082", \
+                  "0.388523, 0.369264, 0.352086, 0.340626, 0.332569, 0.328797, 0.327041, 0.326053", \
+                  "0.528898, 0.502198, 0.473686, 0.451255, 0.431211, 0.418848, 0.411741, 0.40699", \
+                  "0.7811, 0.747398, 0.705959, 0.669569, 0.633357, 0.607365, 0.590292, 0.57762");
         }
       }
     }

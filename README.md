@@ -13,7 +13,7 @@ Andrive draws a row of 3.3 V thick-oxide cells for IHP SG13G2 from the kit's own
 | hvtie | HI = 1, LO = 0, no gate on a rail | HI LO VDD VSS | 1.44 × 6.72 |
 | hvfill_1 | rails, wells and ThickGateOx only | VDD VSS | 0.48 × 6.72 |
 
-The row template, with every value and the rules that bound it, is described in `doc/template.rst`. The drive figures of the three drives (max_capacitance, Rout, VOL and rise time, as the sg13g2_io documentation gives them for its pads) are in `doc/drive.rst`. The drawing path of each cell and the known differences between the kit's rule values and PDKMaster's are listed in `doc/provenance.rst`.
+The row template, with every value and the rule that binds it, is described in `doc/template.rst`. The template reads the kit's rule values, the manufacturing grid and the track pitches of its technology LEF, and the drawing takes the GDS layer numbers from the kit's KLayout layer properties by name. The drive figures of the three drives (max_capacitance, Rout, VOL and rise time, as the sg13g2_io documentation gives them for its pads) are in `doc/drive.rst`. The drawing path of each cell and the known differences between the kit's rule values and PDKMaster's are listed in `doc/provenance.rst`.
 
 ## Set-up
 

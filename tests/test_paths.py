@@ -1,3 +1,5 @@
+import dataclasses
+
 import klayout.db as kdb
 import pytest
 
@@ -166,3 +168,12 @@ def test_flexcell_fill_alone_is_clean(row, tmp_path):
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=MISS_TAP_BESIDE)
 def test_flexcell_tap_abuts_klayout_db_inverter_in_every_flip(row, tmp_path):
     assert check_abutment(row, tmp_path, "hvtap", "hvinv_1") == {}
+
+
+def test_tie_width_comes_from_its_recipe(row, tmp_path):
+    tie = catalogue.BY_NAME["hvtie"]
+    assert tie.sites == 3
+    wider = dataclasses.replace(tie, sites=4)
+    assert draw.draw(row, wider, tmp_path / "wide.gds").width == pytest.approx(4 * row.site_width)
+    with pytest.raises(ValueError, match="three sites"):
+        draw.draw(row, dataclasses.replace(tie, sites=2), tmp_path / "narrow.gds")

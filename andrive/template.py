@@ -2,6 +2,7 @@ import math
 import re
 from dataclasses import dataclass, field
 
+from andrive.provenance import dotted
 from andrive.rules import RuleError, RuleTable, kit_root
 
 TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
@@ -47,7 +48,7 @@ def lef_grid(text):
 
 
 def label(key):
-    return PARAMETERS.get(key) or key.replace("_", ".", 1)
+    return PARAMETERS.get(key) or dotted(key)
 
 
 def largest(candidates):

@@ -1,4 +1,5 @@
 import copy
+import subprocess
 
 import pytest
 from liberty.parser import parse_liberty
@@ -130,3 +131,19 @@ def test_capacitance_needs_its_slew():
         grids["hvinv_1"]["slews"] = [0.02, 0.2, 1.2]
     with pytest.raises(liberty.LibertyError, match="0.1 ns"):
         write(change=move)
+
+
+def test_opensta_reports_power_from_the_tables(tmp_path):
+    (tmp_path / "cells.lib").write_text(write())
+    (tmp_path / "one.v").write_text("module one (a, y);\n  input a;\n  output y;\n  hvinv_1 inverter (.A(a), .Y(y));\nendmodule\n")
+    (tmp_path / "power.tcl").write_text(
+        "read_liberty cells.lib\nread_verilog one.v\nlink_design one\ncreate_clock -name clock -period 10\n"
+        "set_input_delay 0 -clock clock [all_inputs]\nset_output_delay 0 -clock clock [all_outputs]\n"
+        "set_load 0.05 [all_outputs]\nreport_power -digits 6\n")
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "power.tcl"], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=60)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "Critical" not in output and "Error" not in output, output
+    total = [line.split() for line in output.splitlines() if line.startswith("Total")]
+    assert total and float(total[0][1]) > 0, output

@@ -137,8 +137,10 @@ def cell_lines(recipe, area, grid, search, leakage):
 
 def templates(recipe, grid):
     lines = []
-    for kind, name in (("lu_table_template", f"delay_{recipe.name}"), ("power_lut_template", f"energy_{recipe.name}")):
-        lines += group(kind, name, [attribute("variable_1", "input_net_transition", 2),
+    # Power templates name the input edge input_transition_time; OpenSTA stops at any other name.
+    for kind, name, edge in (("lu_table_template", f"delay_{recipe.name}", "input_net_transition"),
+                             ("power_lut_template", f"energy_{recipe.name}", "input_transition_time")):
+        lines += group(kind, name, [attribute("variable_1", edge, 2),
                                     attribute("variable_2", "total_output_net_capacitance", 2),
                                     f'    index_1 ("{row(grid["slews"])}");',
                                     f'    index_2 ("{row(grid["loads"])}");'], 1)

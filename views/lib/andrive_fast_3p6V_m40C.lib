@@ -42,7 +42,7 @@ library (andrive_fast_3p6V_m40C) {
     index_2 ("0.005, 0.01, 0.02, 0.04, 0.07, 0.1, 0.14, 0.19");
   }
   power_lut_template (energy_hvinv_1) {
-    variable_1 : input_net_transition;
+    variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
     index_2 ("0.005, 0.01, 0.02, 0.04, 0.07, 0.1, 0.14, 0.19");
@@ -54,7 +54,7 @@ library (andrive_fast_3p6V_m40C) {
     index_2 ("0.005, 0.02, 0.05, 0.1, 0.2, 0.3, 0.5, 0.75");
   }
   power_lut_template (energy_hvinv_4) {
-    variable_1 : input_net_transition;
+    variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
     index_2 ("0.005, 0.02, 0.05, 0.1, 0.2, 0.3, 0.5, 0.75");
@@ -66,7 +66,7 @@ library (andrive_fast_3p6V_m40C) {
     index_2 ("0.005, 0.02, 0.05, 0.1, 0.2, 0.35, 0.55, 0.85");
   }
   power_lut_template (energy_hvbuf_4) {
-    variable_1 : input_net_transition;
+    variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5");
     index_2 ("0.005, 0.02, 0.05, 0.1, 0.2, 0.35, 0.55, 0.85");

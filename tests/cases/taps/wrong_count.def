@@ -1,0 +1,13 @@
+VERSION 5.8 ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+DESIGN wrong_count ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 48000 6720 ) ;
+
+COMPONENTS 3 ;
+    - tap hvtap + FIXED ( 0 0 ) N ;
+    - cell hvinv_1 + PLACED ( 2400 0 ) N ;
+END COMPONENTS
+
+END DESIGN

@@ -1,0 +1,114 @@
+import argparse
+import re
+import sys
+from pathlib import Path
+
+ROOT = "hvclkbuf_4"
+BRANCHES = ("hvbuf_8", "hvbuf_4", "hvbuf_2")
+LEAVES = ("hvinv_1", "hvinv_2", "hvinv_4", "hvinv_8")
+TIE = "hvtie"
+LANES = 3
+PINS = {"hvclkbuf_4": ("A", "X"), "hvbuf_8": ("A", "X"), "hvbuf_4": ("A", "X"), "hvbuf_2": ("A", "X"),
+        "hvinv_1": ("A", "Y"), "hvinv_2": ("A", "Y"), "hvinv_4": ("A", "Y"), "hvinv_8": ("A", "Y")}
+MODULE = "fanout"
+LIBERTY_CELL = re.compile(r"^\s*cell\s*\(\s*\"?([A-Za-z_][\w]*)\"?\s*\)", re.MULTILINE)
+
+
+class FanoutError(ValueError):
+    pass
+
+
+def planned():
+    return (ROOT, *BRANCHES, *LEAVES, TIE)
+
+
+def available(lef_folder, liberty):
+    lef_folder, liberty = Path(lef_folder), Path(liberty)
+    if not lef_folder.is_dir():
+        raise FanoutError(f"LEF folder {lef_folder} does not exist")
+    if not liberty.is_file():
+        raise FanoutError(f"Liberty file {liberty} does not exist")
+    in_liberty = set(LIBERTY_CELL.findall(liberty.read_text()))
+    if not in_liberty:
+        raise FanoutError(f"Liberty file {liberty} holds no cell")
+    return {name for name in planned() if name in in_liberty and (lef_folder / f"{name}.lef").is_file()}
+
+
+def instance(master, name, pins):
+    connections = ", ".join(f".{pin}({net})" for pin, net in pins)
+    return f"  {master} {name} ({connections});"
+
+
+def netlist(cells, header=""):
+    """The fan-out tree over the planned cells in `cells`, and the planned cells left out."""
+    missing = [name for name in planned() if name not in cells]
+    inputs, outputs, wires, body = ["in"], [], [], []
+
+    # root
+    root = "in"
+    if ROOT in cells:
+        root = "root"
+        wires.append(root)
+        body.append(instance(ROOT, "root_buffer", zip(PINS[ROOT], ("in", root))))
+
+    # branch lanes and leaf pairs
+    branches = [name for name in BRANCHES if name in cells]
+    leaves = [name for name in LEAVES if name in cells]
+    for branch in branches or [None]:
+        for lane in range(LANES if branch else 1):
+            lane_net = root
+            prefix = f"{branch}_{lane}" if branch else "direct"
+            if branch:
+                lane_net = f"lane_{prefix}"
+                wires.append(lane_net)
+                body.append(instance(branch, f"lane_buffer_{prefix}", zip(PINS[branch], (root, lane_net))))
+            for leaf in leaves:
+                middle, port = f"middle_{prefix}_{leaf}", f"out_{prefix}_{leaf}"
+                wires.append(middle)
+                outputs.append(port)
+                body.append(instance(leaf, f"first_{prefix}_{leaf}", zip(PINS[leaf], (lane_net, middle))))
+                body.append(instance(leaf, f"second_{prefix}_{leaf}", zip(PINS[leaf], (middle, port))))
+
+    # constant outputs
+    if TIE in cells:
+        outputs += ["high", "low"]
+        body.append(instance(TIE, "constants", (("HI", "high"), ("LO", "low"))))
+
+    if not outputs:
+        raise FanoutError("no planned cell has views, so the block would drive nothing")
+    ports = inputs + outputs
+    lines = [f"// {line}" for line in header.splitlines()]
+    if missing:
+        lines.append(f"// Left out for want of a LEF or a Liberty entry: {', '.join(missing)}.")
+    lines += [f"module {MODULE} ({', '.join(ports)});"]
+    lines += [f"  input {name};" for name in inputs]
+    lines += [f"  output {name};" for name in outputs]
+    lines += [f"  wire {name};" for name in wires]
+    lines += [""] + body + ["endmodule", ""]
+    return "\n".join(lines), missing
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m andrive.fanout")
+    parser.add_argument("--lef", required=True, help="folder of cell LEFs")
+    parser.add_argument("--liberty", required=True)
+    parser.add_argument("--output", required=True)
+    args = parser.parse_args(argv)
+    try:
+        cells = available(args.lef, args.liberty)
+        text, missing = netlist(cells, "Written by `python -m andrive.fanout`; do not edit.")
+    except FanoutError as error:
+        print(f"fanout: {error}", file=sys.stderr)
+        return 1
+    output = Path(args.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(text)
+    used = [name for name in planned() if name in cells]
+    print(f"fanout: {output} uses {', '.join(used)}")
+    if missing:
+        print(f"fanout: left out for want of views: {', '.join(missing)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

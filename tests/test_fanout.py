@@ -1,0 +1,91 @@
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from andrive import fanout
+
+ROOT = Path(__file__).resolve().parent.parent
+LEF = ROOT / "build" / "lef"
+LIBERTY = ROOT / "build" / "lib" / "andrive_typ_3p3V_25C.lib"
+BUILT = {"hvinv_1", "hvinv_4", "hvbuf_4", "hvtie"}
+
+
+def connections(text):
+    """{net: [(instance, pin)]} and {instance: master} of a generated netlist."""
+    nets, masters = {}, {}
+    for master, name, pins in re.findall(r"^\s+(\w+) (\w+) \((.*)\);$", text, re.MULTILINE):
+        masters[name] = master
+        for pin, net in re.findall(r"\.(\w+)\((\w+)\)", pins):
+            nets.setdefault(net, []).append((name, pin))
+    return nets, masters
+
+
+def drivers(nets, net):
+    return [(name, pin) for name, pin in nets.get(net, []) if pin in ("X", "Y", "HI", "LO")]
+
+
+def test_built_cells_are_available():
+    assert fanout.available(LEF, LIBERTY) == BUILT
+
+
+def test_every_available_cell_is_used_and_the_rest_named():
+    text, missing = fanout.netlist(BUILT)
+    _, masters = connections(text)
+    assert set(masters.values()) == BUILT
+    assert missing == ["hvclkbuf_4", "hvbuf_8", "hvbuf_2", "hvinv_2", "hvinv_8"]
+    assert "Left out for want of a LEF or a Liberty entry: hvclkbuf_4, hvbuf_8" in text
+
+
+def test_every_net_has_one_driver_and_every_wire_a_load():
+    text, _ = fanout.netlist(BUILT | {"hvclkbuf_4", "hvbuf_2"})
+    nets, _ = connections(text)
+    outputs = re.findall(r"^\s+output (\w+);", text, re.MULTILINE)
+    wires = re.findall(r"^\s+wire (\w+);", text, re.MULTILINE)
+    for net in outputs + wires:
+        assert len(drivers(nets, net)) == 1, net
+    for net in wires:
+        assert len(nets[net]) > 1, net
+    assert drivers(nets, "in") == []
+
+
+# finding 7: a cell with no views is left out and named, and the block still drives its outputs
+def test_cell_without_views_is_left_out_and_named(tmp_path):
+    lefs = tmp_path / "lef"
+    shutil.copytree(LEF, lefs)
+    (lefs / "hvbuf_4.lef").unlink()
+    cells = fanout.available(lefs, LIBERTY)
+    assert "hvbuf_4" not in cells
+    text, missing = fanout.netlist(cells)
+    nets, masters = connections(text)
+    assert "hvbuf_4" in missing and "hvbuf_4" not in masters.values()
+    assert {name for name, _ in nets["in"]} >= {"first_direct_hvinv_1", "first_direct_hvinv_4"}
+
+
+def test_cell_missing_from_liberty_is_left_out(tmp_path):
+    liberty = tmp_path / "cells.lib"
+    liberty.write_text(LIBERTY.read_text().replace("cell (hvinv_4)", "cell (hvinv_4_renamed)"))
+    assert fanout.available(LEF, liberty) == BUILT - {"hvinv_4"}
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(fanout.FanoutError, match="does not exist"):
+        fanout.available(LEF, tmp_path / "none.lib")
+
+
+def test_missing_lef_folder_fails(tmp_path):
+    with pytest.raises(fanout.FanoutError, match="does not exist"):
+        fanout.available(tmp_path / "none", LIBERTY)
+
+
+def test_liberty_without_cells_fails(tmp_path):
+    liberty = tmp_path / "garbled.lib"
+    liberty.write_text("library (garbled) {\n  time_unit : \"1ns\";\n")
+    with pytest.raises(fanout.FanoutError, match="holds no cell"):
+        fanout.available(LEF, liberty)
+
+
+def test_nothing_to_drive_fails():
+    with pytest.raises(fanout.FanoutError, match="drive nothing"):
+        fanout.netlist({"hvbuf_4"})

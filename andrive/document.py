@@ -1,6 +1,5 @@
 from andrive import catalogue, provenance
-
-JMAX_M1 = 1.0
+from andrive.grid import DESIGN_PERIOD, JMAX_M1
 C4M_NAMES = {"hvinv_1": "inv_x1", "hvinv_4": "inv_x4", "hvbuf_4": "buf_x4"}
 
 
@@ -91,8 +90,11 @@ def template_rst(t, sizes, theirs, header):
               "(SG13G2 Process Specification, section 2.15, 11 years at 105 °C). "
               f"One rail of a lone row is {number(t.rail_width)} um wide and carries {number(rating)} mA. "
               f"The shared rail of two flipped rows carries {number(2 * rating)} mA. "
-              "The block's straps must keep every rail segment within this rating with unequal sharing "
-              "between its two feeds and with neighbouring drivers, which is checked on the placed block.", "",
+              "The platform spaces its straps so that a rail segment fed from one end alone stays within this "
+              "rating while every cell on it drives its max_capacitance once every "
+              f"{number(DESIGN_PERIOD)} ns, which the fan-out block document derives under Power grid. "
+              "The rail current of a placed block, with its real loads and neighbouring drivers, is not "
+              "checked yet.", "",
               "Cells", "-----", "",
               "The table sets each cell's size, as its LEF gives it, beside c4m-flexcell's own 3.3 V cell of "
               "the same function and drive where there is one.", ""]

@@ -3,9 +3,9 @@ PYTHON := $(VENV)/bin/python
 INSTALLED := $(VENV)/installed
 SIGNOFF := signoff/andrive.toml
 
-.PHONY: all library extract characterise views test check signoff clean
+.PHONY: all library extract characterise block views test check signoff clean
 
-all: library extract characterise
+all: library extract characterise block
 
 # a stamp, since the venv's python is a link to an interpreter older than any source
 $(INSTALLED): pyproject.toml
@@ -22,10 +22,14 @@ extract: library
 characterise: extract
 	tools/timed characterisation $(PYTHON) -m andrive.char
 
+block: characterise
+	tools/timed block $(PYTHON) -m andrive.block
+
 views: $(INSTALLED)
 	$(PYTHON) -m andrive.build --commit
 	signoff extract $(SIGNOFF)
 	$(PYTHON) -m andrive.char --commit
+	$(PYTHON) -m andrive.fanout --lef build/lef --liberty build/lib/andrive_typ_3p3V_25C.lib --output block/fanout/fanout.v
 
 check: $(INSTALLED)
 	tools/timed pytest $(PYTHON) -m pytest -q

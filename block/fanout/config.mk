@@ -1,0 +1,19 @@
+export DESIGN_NAME = fanout
+export DESIGN_NICKNAME = fanout
+export PLATFORM = andrive
+
+export BLOCK_HOME := $(abspath $(dir $(DESIGN_CONFIG)))
+
+export VERILOG_FILES ?= $(BLOCK_HOME)/fanout.v
+export SDC_FILE = $(BLOCK_HOME)/constraint.sdc
+
+# Three rows of 180 sites. The core's corner lies on the site and row grid, which the tracks share.
+export DIE_AREA = 0 0 96.00 33.60
+export CORE_AREA = 4.80 6.72 91.20 26.88
+export PLACE_DENSITY = 0.5
+
+# The flow must keep every cell of the netlist as it is.
+export PRE_FLOORPLAN_TCL = $(BLOCK_HOME)/keep.tcl
+export DONT_BUFFER_PORTS = 1
+export SKIP_REPAIR_TIE_FANOUT = 1
+export GPL_TIMING_DRIVEN = 0

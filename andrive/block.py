@@ -9,7 +9,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from andrive import catalogue, fanout, platform, taps
+from andrive import catalogue, fanout, platform, rails, taps
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = "fanout"
@@ -17,6 +17,7 @@ CONFIG = ROOT / "block" / DESIGN / "config.mk"
 RESULTS = Path("flow/results/andrive") / DESIGN / "base"
 LOGS = Path("flow/logs/andrive") / DESIGN / "base"
 CORNERS = {"typical": "andrive_typ_3p3V_25C.lib", "slow": "andrive_slow_3p0V_125C.lib"}
+TIES = tuple(recipe.name for recipe in catalogue.CELLS if recipe.kind == "tie")
 TAPS = tuple(recipe.name for recipe in catalogue.CELLS if recipe.kind == "tap")
 FILLS = tuple(recipe.name for recipe in catalogue.CELLS if recipe.kind == "fill")
 PHYSICAL = TAPS + FILLS
@@ -47,6 +48,28 @@ puts "== worst slack"
 report_worst_slack -max -digits 4
 puts "== limit violations"
 report_check_types -max_slew -max_capacitance -max_fanout -violators -digits 4
+puts "== end"
+"""
+
+
+POWER = """read_liberty {liberty}
+read_verilog {netlist}
+link_design {design}
+read_sdc {sdc}
+read_spef {spef}
+
+# a full cycle of the input every clock period
+set_power_activity -input -activity 2 -duty 0.5
+
+# OpenSTA gives the constant outputs of a tie cell the default activity.
+foreach tie {{{ties}}} {{
+  set cells [get_cells -quiet -filter "ref_name == $tie" *]
+  if {{[llength $cells]}} {{
+    set_power_activity -pins [get_pins -of_objects $cells] -activity 0
+  }}
+}}
+puts "== power"
+report_power -instances [get_cells *] -digits 6
 puts "== end"
 """
 
@@ -220,7 +243,41 @@ def time_corner(build, corner, liberty, results):
     return read_timing(corner, text)
 
 
-def report(figures, usage, tapped, timings, number, seconds):
+def supply_currents(text, vdd):
+    """Each instance's mean supply current in mA from OpenSTA's power report."""
+    found = sections(text)
+    for name in ("power", "end"):
+        if name not in found:
+            raise BlockError(f"the power report has no section {name!r}")
+    for line in text.splitlines():
+        if line.startswith(("Error", "Warning")):
+            raise BlockError(f"OpenSTA power: {line}")
+    try:
+        powers = rails.read_power("\n".join(found["power"]))
+    except rails.RailError as error:
+        raise BlockError(str(error)) from error
+    return {name: power / vdd * 1000 for name, power in powers.items()}
+
+
+def rail_current(build, results, final_def, lefs, liberty):
+    script = build / "power.tcl"
+    script.write_text(POWER.format(liberty=liberty, netlist=results / "6_final.v",
+                                   design=DESIGN, sdc=results / "6_final.sdc", spef=results / "6_final.spef",
+                                   ties=" ".join(TIES)))
+    text = run(["sta", "-no_init", "-no_splash", "-exit", str(script)], build / "power.log", TOOL_LIMIT)
+    currents = supply_currents(text, platform.FAST_VDD)
+    try:
+        return rails.check(final_def, lefs, currents)
+    except rails.RailError as error:
+        raise BlockError(f"rail current not checked: {error}") from error
+
+
+def describe_segment(segment):
+    return (f"{segment.net} rail at y = {segment.y:g} um from x = {segment.left:g} to {segment.right:g} um "
+            f"carries {segment.current:.4f} mA of its {segment.limit:g} mA")
+
+
+def report(figures, usage, tapped, currents, timings, number, seconds):
     slowest = worst(timings)
     lines = [f"block {DESIGN}: {figures['cells']} cells, {figures['taps']} taps, {figures['fills']} fill cells",
              f"core area {figures['core_area']:g} um2, utilisation {figures['utilisation']:.3f}, "
@@ -232,6 +289,9 @@ def report(figures, usage, tapped, timings, number, seconds):
     lines += [f"  added {text}" for text in usage.added]
     lines += [f"tap distance: {taps.describe(tapped.worst)}, limit {tapped.limit:g} um"]
     lines += [f"  beyond {taps.describe(finding)}" for finding in tapped.violations]
+    lines += [f"rail current at {platform.FAST_VDD:g} V, one cycle each clock period, "
+              f"worst of {currents.judged} segments: {describe_segment(currents.worst)}"]
+    lines += [f"  beyond {describe_segment(segment)}" for segment in currents.violations]
     for timing in timings:
         lines.append(f"timing {timing.corner}: worst slack {timing.slack:g} ns, "
                      f"{len(timing.violations)} limit violation lines")
@@ -274,21 +334,23 @@ def main(argv=None):
         usage = compare(netlist_instances(netlist), final)
 
         # tap distance and timing
-        tapped = taps.check(final_def, sorted((build / "lef").glob("*.lef")), sorted((build / "gds").glob("*.gds")))
+        lefs = sorted((build / "lef").glob("*.lef"))
+        tapped = taps.check(final_def, lefs, sorted((build / "gds").glob("*.gds")))
+        currents = rail_current(block, results, final_def, lefs, build / "lib" / platform.FAST_LIBERTY)
         timings = [time_corner(block, corner, build / "lib" / name, results) for corner, name in CORNERS.items()]
 
         figures = metrics(block / LOGS)
         figures["cells"] = sum(1 for master in final.values() if master not in PHYSICAL)
         figures["taps"] = sum(1 for master in final.values() if master in TAPS)
         figures["fills"] = sum(1 for master in final.values() if master in FILLS)
-    except (BlockError, fanout.FanoutError, platform.PlatformError, taps.TapError) as error:
+    except (BlockError, fanout.FanoutError, platform.PlatformError, taps.TapError, rails.RailError) as error:
         print(f"block: {error}", file=sys.stderr)
         return 1
-    text = report(figures, usage, tapped, timings, number, seconds)
+    text = report(figures, usage, tapped, currents, timings, number, seconds)
     (block / "report.txt").write_text(text)
     print(text, end="")
-    failed = [name for name, passed in (("cell usage", usage.passed), ("tap distance", tapped.passed))
-              if not passed] + [f"timing {timing.corner}" for timing in timings if not timing.passed]
+    failed = [name for name, passed in (("cell usage", usage.passed), ("tap distance", tapped.passed),
+                                        ("rail current", currents.passed)) if not passed] + [f"timing {timing.corner}" for timing in timings if not timing.passed]
     if failed:
         print(f"block: failed {', '.join(failed)}", file=sys.stderr)
         return 1

@@ -177,3 +177,51 @@ def test_straps_follow_the_grid_plan():
         assert {found for found, _ in straps[net]} == {round(width * 1000)}
         xs = [x for _, x in straps[net]]
         assert {b - a for a, b in zip(xs, xs[1:])} == {round(plan.pitch * 1000)}
+
+
+# supply current
+FAST = ROOT / "views" / "lib" / "andrive_fast_3p6V_m40C.lib"
+POWER_REPORT = ("     Internal    Switching      Leakage        Total\n"
+                "        Power        Power        Power        Power (Watts)\n"
+                "----------------------------------------------------\n"
+                " 1.800000e-05 5.400000e-05 1.000000e-11 7.200000e-05 second\n")
+
+
+def test_supply_current_is_power_over_vdd():
+    currents = block.supply_currents(f"== power\n{POWER_REPORT}== end\n", 3.6)
+    assert currents == {"second": pytest.approx(0.02, rel=1e-6)}
+
+
+@pytest.mark.parametrize("text, message", [
+    (f"== power\n{POWER_REPORT}", "no section 'end'"),
+    (f"== power\n{POWER_REPORT.replace('7.200000e-05', 'seven')}== end\n", "not understood"),
+    (f"Error: no liberty\n== power\n{POWER_REPORT}== end\n", "no liberty"),
+], ids=["cut short", "garbled", "error"])
+def test_bad_power_report_fails(text, message):
+    with pytest.raises(block.BlockError, match=message):
+        block.supply_currents(text, 3.6)
+
+
+def test_supply_current_by_hand(tmp_path):
+    (tmp_path / "one.v").write_text("module one (in, out, high);\n  input in;\n  output out, high;\n"
+                                    "  hvinv_4 leaf (.A(in), .Y(out));\n  hvtie constants (.HI(high), .LO());\n"
+                                    "endmodule\n")
+    (tmp_path / "one.sdc").write_text("create_clock -name clock -period 10\n"
+                                      "set_input_delay 0 -clock clock [all_inputs]\n"
+                                      "set_output_delay 0 -clock clock [all_outputs]\n"
+                                      "set_input_transition 0.1 [all_inputs]\nset_load 0.05 [all_outputs]\n")
+    script = block.POWER.format(liberty=FAST, netlist="one.v", design="one", sdc="one.sdc", spef="none",
+                                ties=" ".join(block.TIES)).replace("read_spef none\n", "")
+    (tmp_path / "power.tcl").write_text(script)
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "power.tcl"], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=60)
+    currents = block.supply_currents(result.stdout + result.stderr, platform.FAST_VDD)
+
+    # one rise and one fall of the output each 10 ns: the load's C * VDD and both internal energies over VDD
+    library = parse(FAST)
+    pin = find(find(library.get_groups("cell"), "hvinv_4", "cell").get_groups("pin"), "Y", "pin")
+    power = pin.get_groups("internal_power")[0]
+    internal = sum(interpolate(read_table(power, name), 0.1, 0.05) for name in ("rise_power", "fall_power"))
+    charge = 0.05 * platform.FAST_VDD + internal / platform.FAST_VDD
+    assert currents["leaf"] == pytest.approx(charge / 10, rel=0.01)
+    assert abs(currents["constants"]) < 1e-6

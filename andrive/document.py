@@ -93,8 +93,8 @@ def template_rst(t, sizes, theirs, header):
               "The platform spaces its straps so that a rail segment fed from one end alone stays within this "
               "rating while every cell on it drives its max_capacitance once every "
               f"{number(DESIGN_PERIOD)} ns, which the fan-out block document derives under Power grid. "
-              "The rail current of a placed block, with its real loads and neighbouring drivers, is not "
-              "checked yet.", "",
+              "The block driver checks the rail current of the placed block with its real loads and "
+              "neighbouring drivers.", "",
               "Cells", "-----", "",
               "The table sets each cell's size, as its LEF gives it, beside c4m-flexcell's own 3.3 V cell of "
               "the same function and drive where there is one.", ""]

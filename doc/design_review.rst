@@ -86,7 +86,10 @@ shift once we characterise extracted cells.
      - A floorplan hook sets dont_touch on every instance, DONT_BUFFER_PORTS
        is 1, and the block driver fails if ``6_final.odb`` lacks any cell of
        the netlist.
-     - Built with the fan-out block.
+     - The block driver compares the cell usage of ``6_final.odb`` with the
+       netlist. The fault stock_flow_settings runs the block with the flow's
+       own settings, which remove the three lane buffers, split the tie cell
+       and buffer the ports, and the driver fails.
    * - 7
      - One cell that cannot be drawn would take the whole block down.
      - Without views for hvbuf_8, synthesis stops at ``hierarchy -check``. No
@@ -95,7 +98,8 @@ shift once we characterise extracted cells.
      - The fan-out netlist is generated from the cells that have a LEF and a
        Liberty entry. A missing cell stays in the sign-off list with its own
        pending rows.
-     - Built with the fan-out block.
+     - ``tests/test_fanout.py`` removes the LEF of hvbuf_4 and checks that the
+       netlist leaves the cell out, names it and still drives every output.
    * - 8
      - The planned low-voltage spacing fault could change nothing.
      - pSD.j1 never sets the pSD edge between the devices, because NW.c1 plus
@@ -169,8 +173,10 @@ shift once we characterise extracted cells.
      - minor
      - The rail rating and the strap pitch are stated, and each datasheet
        prints the rail current beside the rating.
-     - The template document states the rail rating. The datasheet figure and
-       the block's strap pitch come with the characterisation and the block.
+     - The template document states the rail rating, and the fan-out block
+       document derives the platform's strap pitch from it. The block driver
+       checks the rail current of every segment of the placed block. The
+       datasheet figure comes with the datasheets.
 
 Second review
 =============

@@ -208,7 +208,7 @@ Each rail is as wide as the Metal1 space allows to the nearest strap end that fa
 Rail rating
 -----------
 
-Metal1 is rated for 1 mA per um of width above 0.36 um (SG13G2 Process Specification, section 2.15, 11 years at 105 °C). One rail of a lone row is 0.735 um wide and carries 0.735 mA. The shared rail of two flipped rows carries 1.47 mA. The platform spaces its straps so that a rail segment fed from one end alone stays within this rating while every cell on it drives its max_capacitance once every 10 ns, which the fan-out block document derives under Power grid. The rail current of a placed block, with its real loads and neighbouring drivers, is not checked yet.
+Metal1 is rated for 1 mA per um of width above 0.36 um (SG13G2 Process Specification, section 2.15, 11 years at 105 °C). One rail of a lone row is 0.735 um wide and carries 0.735 mA. The shared rail of two flipped rows carries 1.47 mA. The platform spaces its straps so that a rail segment fed from one end alone stays within this rating while every cell on it drives its max_capacitance once every 10 ns, which the fan-out block document derives under Power grid. The block driver checks the rail current of the placed block with its real loads and neighbouring drivers.
 
 Cells
 -----

@@ -20,11 +20,11 @@ The row template, with every value and the rule that binds it, is described in `
 On a fresh machine two commands are needed.
 
 ```
-make        # builds the library: layouts, LEF, extracted netlists, Liberty and Verilog
+make        # builds the library (layouts, LEF, extracted netlists, Liberty and Verilog) and the fan-out block
 make test   # builds what it needs, runs every test and the sign-off
 ```
 
-Each makes its own virtual environment in `.venv` with a Python 3.12 interpreter, which `tools/find-python` looks for on PATH and under pyenv and prints. `PDK_ROOT` must name the folder that holds `ihp-sg13g2`. The packages are PDKMaster, c4m-flexcell, c4m-pdk-ihpsg13g2 and klayout, all as the architecture names them.
+Each makes its own virtual environment in `.venv` with a Python 3.12 interpreter, which `tools/find-python` looks for on PATH and under pyenv and prints. `PDK_ROOT` must name the folder that holds `ihp-sg13g2`, and `FLOW_HOME` the `flow` folder of OpenROAD-flow-scripts. The packages are PDKMaster, c4m-flexcell, c4m-pdk-ihpsg13g2, klayout and liberty-parser.
 
 `make views` copies the rebuilt LEF, Liberty, Verilog and documents over the committed ones after a change to the generators.
 
@@ -42,11 +42,27 @@ Delays are taken from 50 % to 50 % and transitions from 10 % to 90 %, with a str
 
 Each ngspice run uses the kit's `cornerMOShv.lib` and `.spiceinit`, one thread and a folder of its own under `build/char/runs`. It is started with `PDK=ihp-sg13g2`, since the kit's `.spiceinit` finds its models through `$PDK_ROOT/$PDK`. The runs share the machine's cores. The measurements are kept in `build/char`, so `python -m andrive.char --simulate` with no names rewrites the views from them without simulating again.
 
+## Fan-out block
+
+The cells are placed and routed in a small 3.3 V fan-out block by `python -m andrive.block`, which `make` runs after the characterisation. The block and its platform are described in `doc/block.rst`.
+
+| step | tool | result |
+|---|---|---|
+| netlist | `python -m andrive.fanout` | `build/block/fanout.v`, equal to the committed `block/fanout/fanout.v` |
+| platform | `python -m andrive.platform` | `build/platform`, from `platform/`, the kit's technology files and our views |
+| place and route | OpenROAD-flow-scripts, with `NUM_CORES` set to the cores the process may use | `build/block/flow/results/andrive/fanout/base/6_final.odb` and `6_final.gds` |
+| cell usage | `openroad` on `6_final.odb` | every netlist instance kept with its cell, and nothing added but taps and fill |
+| tap distance | `python -m andrive.taps` | every active area within 20 um of a tap along its row |
+| rail current | OpenSTA's instance power at the fast corner, then `andrive.rails` | every Metal1 rail segment between straps within its rating, fed from one end |
+| timing | OpenSTA with the typical and slow Liberty | worst path, worst slack and limit violations in `build/block/report.txt` |
+
+The driver fails if any of these fails.
+
 ## Sign-off
 
 The project needs the sign-off tool `signoff`, which must be on PATH together with KLayout, Magic, Netgen and ngspice. `make test` ends with `signoff run signoff/andrive.toml`, whose last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which also holds a `plan:` row for each cell, figure and fault of the specification that is not built yet. No release is cut while that list holds a row.
 
-The configuration holds one bench of our own. The characteriser writes `build/bench/max_transition.sp` from the built slow Liberty, and the bench drives each drive cell at its max_capacitance with a 1.2 ns input at the slow corner. Its rows require the worse output transition to stay within 1.2 ns. The faults of the specification are planted by the patches in `tests/faults/`, and each must fail the check or test that its `[[fault]]` entry names.
+The configuration holds one bench of our own. The characteriser writes `build/bench/max_transition.sp` from the built slow Liberty, and the bench drives each drive cell at its max_capacitance with a 1.2 ns input at the slow corner. Its rows require the worse output transition to stay within 1.2 ns. The `routed` check reads the fan-out block's `6_final.odb` and `6_final.gds`, which `make test` builds before the sign-off. The faults of the specification are planted by the patches in `tests/faults/`, and each must fail the check or test that its `[[fault]]` entry names.
 
 ## Repository
 
@@ -54,10 +70,12 @@ The configuration holds one bench of our own. The characteriser writes `build/be
 |---|---|
 | `andrive/` | the Python package: rule table, template, catalogue, the two drawing paths, LEF writer, drive helper |
 | `andrive/char/` | the characteriser: ngspice decks and runs, measurements, Liberty, Verilog, drive figures and the own bench |
+| `platform/` | our part of the flow platform: config.mk, pdn.tcl, tapcell.tcl and make_tracks.tcl |
+| `block/fanout/` | the fan-out block's netlist, constraints, flow configuration and floorplan hook |
 | `cells/` | the CDL schematic of every cell, written apart from the layout |
 | `views/` | committed LEF, Liberty and Verilog, each naming the command that made it |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | template, provenance, drive figures and design review |
+| `doc/` | template, provenance, drive figures, fan-out block and design review |
 | `tests/` | pytest tests, `cases/` for inputs written here, `faults/` for the planted faults |
 | `benches/` | stand-alone ngspice benches of the review cases |
 | `tools/` | the interpreter search and the step timer |

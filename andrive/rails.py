@@ -3,7 +3,6 @@ import re
 from bisect import bisect_right
 from dataclasses import dataclass, field
 from fractions import Fraction
-from pathlib import Path
 
 from andrive import taps
 from andrive.grid import JMAX_M1
@@ -129,49 +128,13 @@ def from_taps(reader, *args):
         raise RailError(str(error)) from error
 
 
-def tokens(path):
-    path = Path(path)
-    if not path.is_file():
-        raise RailError(f"DEF {path} does not exist")
-    return taps.TOKEN.findall(re.sub(r"#[^\n]*", "", path.read_text()))
-
-
 def um(value, units):
     return taps.show(float(Fraction(value, units)))
 
 
-def section(words, name, path):
-    """Statements between 'name n ;' and 'END name', each as a list of words."""
-    starts = [i for i, word in enumerate(words) if word == name and (i == 0 or words[i - 1] != "END")]
-    if not starts:
-        raise RailError(f"{path} has no {name} section")
-    if len(starts) > 1:
-        raise RailError(f"{path} has {len(starts)} {name} sections")
-    start = starts[0]
-    header = words[start:start + 3]
-    if len(header) != 3 or not header[1].isdigit() or header[2] != ";":
-        raise RailError(f"{path}: the {name} header is not '{name} n ;': {' '.join(header)}")
-    ends = [i for i in range(start + 3, len(words) - 1) if words[i:i + 2] == ["END", name]]
-    if not ends:
-        raise RailError(f"{path}: the {name} section has no END {name}")
-
-    statements, statement = [], []
-    for word in words[start + 3:ends[0]]:
-        if word == ";":
-            statements.append(statement)
-            statement = []
-        else:
-            statement.append(word)
-    if statement:
-        raise RailError(f"{path}: the last statement of {name} has no ';': {' '.join(statement)}")
-    if len(statements) != int(header[1]):
-        raise RailError(f"{path}: the {name} header gives {header[1]} statements, the section holds {len(statements)}")
-    return statements
-
-
 def read_rows(def_path):
     """ROW statements of a DEF, in its database units."""
-    words = tokens(def_path)
+    words = from_taps(taps.def_tokens, def_path)
     rows = []
     for start, word in enumerate(words):
         if word != "ROW" or start == 0 or words[start - 1] != ";":
@@ -195,33 +158,7 @@ def read_rows(def_path):
 
 def read_sites(lef_paths):
     """{site: height in um} from the SITE definitions in the LEF files."""
-    heights, source = {}, {}
-    for path in map(Path, lef_paths):
-        if not path.is_file():
-            raise RailError(f"LEF {path} does not exist")
-        site = height = None
-        for line in path.read_text().splitlines():
-            words = line.split("#")[0].replace(";", " ; ").split()
-
-            # a MACRO names its site as 'SITE name ;', which is not a definition
-            if words[:1] == ["SITE"] and len(words) == 2:
-                site, height = words[1], None
-            elif site is None:
-                continue
-            elif words == ["END", site]:
-                if height is None:
-                    raise RailError(f"{path}: site {site} has no SIZE")
-                if site in heights:
-                    raise RailError(f"site {site} is in both {source[site]} and {path}")
-                heights[site], source[site] = height, path
-                site = None
-            elif words[:1] == ["SIZE"]:
-                if len(words) != 5 or words[2] != "BY":
-                    raise RailError(f"{path}: the SIZE of site {site} is not 'SIZE w BY h ;'")
-                height = from_taps(taps.decimal, words[3], f"{path}: the height of site {site}")
-        if site is not None:
-            raise RailError(f"{path}: site {site} has no END")
-    return heights
+    return {site: height for site, (_, height) in from_taps(taps.read_sizes, lef_paths, "SITE").items()}
 
 
 def point(inside, points, net, path):
@@ -300,10 +237,10 @@ def wires(statement, path):
 
 def read_grid(def_path):
     """Metal1 follow-pin rails and Metal4 straps of VDD and VSS from SPECIALNETS, in DEF units."""
-    words = tokens(def_path)
+    words = from_taps(taps.def_tokens, def_path)
     units = from_taps(taps.def_units, words, def_path)
     rails, straps, seen = [], [], set()
-    for statement in section(words, "SPECIALNETS", def_path):
+    for statement in from_taps(taps.def_section, words, "SPECIALNETS", def_path):
         if len(statement) < 2 or statement[0] != "-":
             raise RailError(f"{def_path}: special net statement not understood: {' '.join(statement[:6])}")
         net = statement[1]

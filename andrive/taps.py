@@ -60,42 +60,47 @@ class Result:
         return not self.violations
 
 
-def read_def(path):
-    """Units and placed components of a DEF, in its database units."""
+def def_tokens(path):
     path = Path(path)
     if not path.is_file():
         raise TapError(f"DEF {path} does not exist")
-    tokens = TOKEN.findall(re.sub(r"#[^\n]*", "", path.read_text()))
-    units = def_units(tokens, path)
+    return TOKEN.findall(re.sub(r"#[^\n]*", "", path.read_text()))
 
-    # the section between COMPONENTS n ; and END COMPONENTS
-    starts = [i for i, word in enumerate(tokens) if word == "COMPONENTS" and (i == 0 or tokens[i - 1] != "END")]
+
+def def_section(words, name, path):
+    """Statements between 'name n ;' and 'END name', each as a list of words."""
+    starts = [i for i, word in enumerate(words) if word == name and (i == 0 or words[i - 1] != "END")]
     if not starts:
-        raise TapError(f"{path} has no COMPONENTS section")
+        raise TapError(f"{path} has no {name} section")
     if len(starts) > 1:
-        raise TapError(f"{path} has {len(starts)} COMPONENTS sections")
+        raise TapError(f"{path} has {len(starts)} {name} sections")
     start = starts[0]
-    header = tokens[start:start + 3]
+    header = words[start:start + 3]
     if len(header) != 3 or not header[1].isdigit() or header[2] != ";":
-        raise TapError(f"{path}: the COMPONENTS header is not 'COMPONENTS n ;': {' '.join(header)}")
-    count = int(header[1])
-    ends = [i for i in range(start + 3, len(tokens) - 1) if tokens[i:i + 2] == ["END", "COMPONENTS"]]
+        raise TapError(f"{path}: the {name} header is not '{name} n ;': {' '.join(header)}")
+    ends = [i for i in range(start + 3, len(words) - 1) if words[i:i + 2] == ["END", name]]
     if not ends:
-        raise TapError(f"{path}: the COMPONENTS section has no END COMPONENTS")
-    body = tokens[start + 3:ends[0]]
+        raise TapError(f"{path}: the {name} section has no END {name}")
 
-    statements, words = [], []
-    for word in body:
+    statements, statement = [], []
+    for word in words[start + 3:ends[0]]:
         if word == ";":
-            statements.append(words)
-            words = []
+            statements.append(statement)
+            statement = []
         else:
-            words.append(word)
-    if words:
-        raise TapError(f"{path}: the last component statement has no ';': {' '.join(words)}")
-    components = tuple(component(words, path) for words in statements)
-    if len(components) != count:
-        raise TapError(f"{path}: the COMPONENTS header gives {count} components, the section holds {len(components)}")
+            statement.append(word)
+    if statement:
+        raise TapError(f"{path}: the last statement of {name} has no ';': {' '.join(statement)}")
+    if len(statements) != int(header[1]):
+        raise TapError(f"{path}: the {name} header gives {header[1]} statements, the section holds {len(statements)}")
+    return statements
+
+
+def read_def(path):
+    """Units and placed components of a DEF, in its database units."""
+    tokens = def_tokens(path)
+    units = def_units(tokens, path)
+    components = tuple(component(words, path) for words in def_section(tokens, "COMPONENTS", path))
     return Placement(units, components)
 
 
@@ -149,37 +154,46 @@ def component(words, path):
     return Component(name, master, *place)
 
 
-def read_lef(paths):
-    """{macro: width in um} from the SIZE of each MACRO in the LEF files."""
-    widths, source = {}, {}
+def read_sizes(paths, keyword="MACRO"):
+    """{name: (width, height) in um} of each MACRO or SITE that the LEF files define."""
+    sizes, source = {}, {}
+    what = keyword.lower()
     for path in map(Path, paths):
         if not path.is_file():
             raise TapError(f"LEF {path} does not exist")
-        macro = width = None
+        name = size = None
         for line in path.read_text().splitlines():
             words = line.split("#")[0].replace(";", " ; ").split()
-            if words[:1] == ["MACRO"] and len(words) == 2:
-                macro, width = words[1], None
-            elif macro is None:
+
+            # a MACRO names its site as 'SITE name ;', which is not a definition
+            if words[:1] == [keyword] and len(words) == 2:
+                name, size = words[1], None
+            elif name is None:
                 continue
-            elif words == ["END", macro]:
-                if width is None:
-                    raise TapError(f"{path}: macro {macro} has no SIZE")
-                if macro in widths:
-                    raise TapError(f"macro {macro} is in both {source[macro]} and {path}")
-                widths[macro], source[macro] = width, path
-                macro = None
+            elif words == ["END", name]:
+                if size is None:
+                    raise TapError(f"{path}: {what} {name} has no SIZE")
+                if name in sizes:
+                    raise TapError(f"{what} {name} is in both {source[name]} and {path}")
+                sizes[name], source[name] = size, path
+                name = None
             elif words[:1] == ["SIZE"]:
                 if len(words) != 5 or words[2] != "BY":
-                    raise TapError(f"{path}: the SIZE of {macro} is not 'SIZE w BY h ;'")
-                width = decimal(words[1], f"{path}: the width of {macro}")
-            elif words[:1] == ["ORIGIN"]:
+                    raise TapError(f"{path}: the SIZE of {what} {name} is not 'SIZE w BY h ;'")
+                size = (decimal(words[1], f"{path}: the width of {what} {name}"),
+                        decimal(words[3], f"{path}: the height of {what} {name}"))
+            elif words[:1] == ["ORIGIN"] and keyword == "MACRO":
                 # the GDS origin is taken as the cell's lower-left corner
-                if len(words) != 4 or any(decimal(word, f"{path}: the ORIGIN of {macro}") for word in words[1:3]):
-                    raise TapError(f"{path}: macro {macro} needs ORIGIN 0 0")
-        if macro is not None:
-            raise TapError(f"{path}: macro {macro} has no END")
-    return widths
+                if len(words) != 4 or any(decimal(word, f"{path}: the ORIGIN of {name}") for word in words[1:3]):
+                    raise TapError(f"{path}: macro {name} needs ORIGIN 0 0")
+        if name is not None:
+            raise TapError(f"{path}: {what} {name} has no END")
+    return sizes
+
+
+def read_lef(paths):
+    """{macro: width in um} from the SIZE of each MACRO in the LEF files."""
+    return {macro: width for macro, (width, _) in read_sizes(paths).items()}
 
 
 def decimal(text, what):

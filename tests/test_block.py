@@ -12,6 +12,9 @@ from andrive.char.views import find, interpolate, parse, read_table
 ROOT = Path(__file__).resolve().parent.parent
 SLOW = ROOT / "views" / "lib" / "andrive_slow_3p0V_125C.lib"
 NETLIST = {"lane": "hvbuf_4", "first": "hvinv_1", "second": "hvinv_1"}
+CONSTRAINTS = ("create_clock -name clock -period 10\nset_input_delay 0 -clock clock [all_inputs]\n"
+               "set_output_delay 0 -clock clock [all_outputs]\nset_input_transition 0.1 [all_inputs]\n"
+               "set_load 0.05 [all_outputs]\n")
 
 
 # cell usage
@@ -135,10 +138,7 @@ def test_worst_slack_by_hand(tmp_path):
     (tmp_path / "chain.v").write_text("module chain (in, out);\n  input in;\n  output out;\n  wire middle;\n"
                                       "  hvbuf_4 lane (.A(in), .X(middle));\n"
                                       "  hvinv_1 leaf (.A(middle), .Y(out));\nendmodule\n")
-    (tmp_path / "chain.sdc").write_text("create_clock -name clock -period 10\n"
-                                        "set_input_delay 0 -clock clock [all_inputs]\n"
-                                        "set_output_delay 0 -clock clock [all_outputs]\n"
-                                        "set_input_transition 0.1 [all_inputs]\nset_load 0.05 [all_outputs]\n")
+    (tmp_path / "chain.sdc").write_text(CONSTRAINTS)
     (tmp_path / "empty.spef").write_text("")
     script = block.TIMING.format(liberty=SLOW, netlist="chain.v", design="chain", sdc="chain.sdc", spef="empty.spef")
     script = script.replace("read_spef empty.spef\n", "")
@@ -206,10 +206,7 @@ def test_supply_current_by_hand(tmp_path):
     (tmp_path / "one.v").write_text("module one (in, out, high);\n  input in;\n  output out, high;\n"
                                     "  hvinv_4 leaf (.A(in), .Y(out));\n  hvtie constants (.HI(high), .LO());\n"
                                     "endmodule\n")
-    (tmp_path / "one.sdc").write_text("create_clock -name clock -period 10\n"
-                                      "set_input_delay 0 -clock clock [all_inputs]\n"
-                                      "set_output_delay 0 -clock clock [all_outputs]\n"
-                                      "set_input_transition 0.1 [all_inputs]\nset_load 0.05 [all_outputs]\n")
+    (tmp_path / "one.sdc").write_text(CONSTRAINTS)
     script = block.POWER.format(liberty=FAST, netlist="one.v", design="one", sdc="one.sdc", spef="none",
                                 ties=" ".join(block.TIES)).replace("read_spef none\n", "")
     (tmp_path / "power.tcl").write_text(script)

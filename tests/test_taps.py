@@ -97,7 +97,7 @@ def test_tap_in_another_row_does_not_count():
 @pytest.mark.parametrize("case, message", [
     ("absent", "does not exist"),
     ("garbled", "placement of component cell"),
-    ("wrong_count", "gives 3 components, the section holds 2"),
+    ("wrong_count", "gives 3 statements, the section holds 2"),
     ("unknown_master", "no LEF defines its master hvinv_9"),
 ])
 def test_check_that_cannot_run_fails(case, message):

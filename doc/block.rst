@@ -59,7 +59,7 @@ The rails are Metal1 follow-pins 1.47 um wide on every row boundary, over the tw
 
 The strap pitch follows from the rail rating of the row template. ``python -m andrive.platform`` finds the densest supply current of any drive cell at the fast corner (3.6 V), when the cell drives its max_capacitance through one cycle every 10 ns. The charge per cycle is the load's C · VDD and the rise and fall internal energies over VDD, read from the fast Liberty at a 1.2 ns input and the max_capacitance. The densest cell is ``hvinv_4``, which draws 0.179 mA over its 4.32 um, or 41.5 uA per um of row. A rail of 0.735 um fed from one end alone reaches its 0.735 mA after 17.72 um of row. A shared rail collects two rows and is rated for twice the current, so the same length holds. The straps of each net are therefore placed every 17.28 um, the whole number of sites within that length, with VSS a half pitch from VDD.
 
-A strap may feed the rail segments on both its sides in every row, all from one end. ``platform/pdn.tcl`` therefore makes each strap as wide as that current needs at 1 mA per um, rounded up to 0.01 um, which is 4.31 um for the block's three rows. Metal4 is 0.45 um thick in the kit's technology LEF and Metal1 0.40 um, so Metal1's rating per um is taken for Metal4.
+A strap may feed the rail segments on both its sides in every row, all from one end. ``platform/pdn.tcl`` therefore makes each strap as wide as that current needs at 1 mA per um, rounded up to 0.01 um, which is 4.31 um for the block's three rows. Metal4 is 0.45 um thick in the kit's technology LEF and Metal1 0.40 um, so Metal1's rating per um is taken for Metal4. The width grows with the number of rows. By this arithmetic, a VDD and a VSS strap no longer fit side by side within one pitch past five rows, which has not been tried, so a taller block needs straps that are fed from more points than their two ends.
 
 Flow settings
 -------------
@@ -129,7 +129,7 @@ Hold slack and the fast corner are not timed. Metal density is not checked, so t
 Results
 -------
 
-The figures below come from the CI run of ``.ci/run`` on a clean clone with two cores, on 2026-12-20, as ``python -m andrive.block`` printed them in ``build/block/report.txt``. The same figures were printed on eight cores.
+The figures below come from the CI run of ``.ci/run`` on a clean clone with two cores, on 2026-12-20, as ``python -m andrive.block`` printed them in ``build/block/report.txt``. A run on eight cores printed the same figures but for the flow time.
 
 .. list-table::
    :header-rows: 1
@@ -157,4 +157,4 @@ The figures below come from the CI run of ``.ci/run`` on a clean clone with two 
    * - flow time, synthesis to GDS
      - 51 s on two cores
 
-The ``routed`` check of ``signoff`` passed in the same run: the block uses every row cell as now drawn, the kit's KLayout DRC found no violation, and LVS matched 92 devices.
+The ``routed`` check of ``signoff`` passed in the same run. The block uses every row cell as now drawn, the kit's KLayout DRC found no violation in it, and LVS matched its 92 devices.

@@ -5,8 +5,6 @@ export TECH_LEF = $(PLATFORM_DIR)/sg13g2_tech.lef
 export SC_LEF = $(PLATFORM_DIR)/lef/hvsite.lef
 export ADDITIONAL_LEFS += $(filter-out $(SC_LEF),$(wildcard $(PLATFORM_DIR)/lef/*.lef))
 export LIB_FILES = $(PLATFORM_DIR)/lib/andrive_typ_3p3V_25C.lib
-export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/andrive_slow_3p0V_125C.lib
-export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/andrive_fast_3p6V_m40C.lib
 export GDS_FILES = $(wildcard $(PLATFORM_DIR)/gds/*.gds)
 export KLAYOUT_TECH_FILE = $(PLATFORM_DIR)/sg13g2.lyt
 

@@ -1,4 +1,4 @@
-/* A one-cell library for tests/test_grid.py, with tables chosen to be interpolated by hand. */
+/* Two cells for tests/test_grid.py. The tables of hvinv_4 are small enough to interpolate in the test, and hvinv_1 has no internal power. */
 library (grid_cells) {
   time_unit : "1ns";
   voltage_unit : "1V";

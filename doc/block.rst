@@ -129,7 +129,7 @@ Hold slack and the fast corner are not timed. Metal density is not checked, so t
 Results
 -------
 
-The figures below come from the CI run of ``.ci/run`` on a clean clone with two cores, on 2026-12-20, as ``python -m andrive.block`` printed them in ``build/block/report.txt``. A run on eight cores printed the same figures but for the flow time.
+The figures below come from the CI run of ``.ci/run`` on a clean clone with two cores, on 2026-12-20, as ``python -m andrive.block`` printed them in ``build/block/report.txt``. A run on eight cores printed the same figures. The flow's own time, about a minute from synthesis to GDS on two cores, varies from run to run and is left out.
 
 .. list-table::
    :header-rows: 1
@@ -154,7 +154,5 @@ The figures below come from the CI run of ``.ci/run`` on a clean clone with two 
      - 9.54 ns
    * - worst setup slack at the slow corner
      - 9.34 ns, from ``in`` through a lane buffer and an ``hvinv_1`` pair
-   * - flow time, synthesis to GDS
-     - 51 s on two cores
 
 The ``routed`` check of ``signoff`` passed in the same run. The block uses every row cell as now drawn, the kit's KLayout DRC found no violation in it, and LVS matched its 92 devices.

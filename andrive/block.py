@@ -159,14 +159,20 @@ def sections(text):
     return found
 
 
-def read_timing(corner, text):
+def checked_sections(text, what, required):
+    """Sections of an OpenSTA report that printed no error or warning and reached each required section."""
     for line in text.splitlines():
         if line.startswith(("Error", "Warning")):
-            raise BlockError(f"OpenSTA at the {corner} corner: {line}")
+            raise BlockError(f"OpenSTA, {what}: {line}")
     found = sections(text)
-    for name in ("worst path", "worst slack", "limit violations", "end"):
+    for name in required:
         if name not in found:
-            raise BlockError(f"the {corner} timing report has no section {name!r}")
+            raise BlockError(f"the {what} report has no section {name!r}")
+    return found
+
+
+def read_timing(corner, text):
+    found = checked_sections(text, f"{corner} timing", ("worst path", "worst slack", "limit violations", "end"))
     path = "\n".join(found["worst path"]).strip()
     if not re.search(r"slack \((MET|VIOLATED)\)", path):
         raise BlockError(f"the {corner} timing report gives no worst path")
@@ -245,13 +251,7 @@ def time_corner(build, corner, liberty, results):
 
 def supply_currents(text, vdd):
     """Each instance's mean supply current in mA from OpenSTA's power report."""
-    found = sections(text)
-    for name in ("power", "end"):
-        if name not in found:
-            raise BlockError(f"the power report has no section {name!r}")
-    for line in text.splitlines():
-        if line.startswith(("Error", "Warning")):
-            raise BlockError(f"OpenSTA power: {line}")
+    found = checked_sections(text, "power", ("power", "end"))
     try:
         powers = rails.read_power("\n".join(found["power"]))
     except rails.RailError as error:

@@ -1,7 +1,9 @@
 import argparse
-import re
 import sys
 from pathlib import Path
+
+from andrive.char.views import ViewError, parse
+from andrive.drive import group_name
 
 ROOT = "hvclkbuf_4"
 BRANCHES = ("hvbuf_8", "hvbuf_4", "hvbuf_2")
@@ -11,7 +13,6 @@ LANES = 3
 PINS = {"hvclkbuf_4": ("A", "X"), "hvbuf_8": ("A", "X"), "hvbuf_4": ("A", "X"), "hvbuf_2": ("A", "X"),
         "hvinv_1": ("A", "Y"), "hvinv_2": ("A", "Y"), "hvinv_4": ("A", "Y"), "hvinv_8": ("A", "Y")}
 MODULE = "fanout"
-LIBERTY_CELL = re.compile(r"^\s*cell\s*\(\s*\"?([A-Za-z_][\w]*)\"?\s*\)", re.MULTILINE)
 
 
 class FanoutError(ValueError):
@@ -23,12 +24,14 @@ def planned():
 
 
 def available(lef_folder, liberty):
-    lef_folder, liberty = Path(lef_folder), Path(liberty)
+    lef_folder = Path(lef_folder)
     if not lef_folder.is_dir():
         raise FanoutError(f"LEF folder {lef_folder} does not exist")
-    if not liberty.is_file():
-        raise FanoutError(f"Liberty file {liberty} does not exist")
-    in_liberty = set(LIBERTY_CELL.findall(liberty.read_text()))
+    try:
+        library = parse(liberty)
+    except ViewError as error:
+        raise FanoutError(str(error)) from error
+    in_liberty = {group_name(cell) for cell in library.get_groups("cell")}
     if not in_liberty:
         raise FanoutError(f"Liberty file {liberty} holds no cell")
     return {name for name in planned() if name in in_liberty and (lef_folder / f"{name}.lef").is_file()}

@@ -7,9 +7,7 @@ from decimal import Decimal, InvalidOperation
 from fractions import Fraction
 from pathlib import Path
 
-import klayout.db as kdb
-
-from andrive import layers as kit_layers
+from andrive import lef
 
 LIMIT = 20.0
 TAP = "hvtap"
@@ -206,33 +204,26 @@ def decimal(text, what):
     return value
 
 
-def read_gds(paths, table=None):
+def read_gds(paths):
     """{top cell: (left, right) of its Activ drawing in um, or None where it has none}."""
-    number = kit_layers.numbers([ACTIVE], table or kit_layers.kit_table())[ACTIVE]
     extents, source = {}, {}
     for path in map(Path, paths):
         if not path.is_file():
             raise TapError(f"GDS {path} does not exist")
-        layout = kdb.Layout()
         try:
-            layout.read(str(path))
-        except RuntimeError as error:
+            layout, top = lef.read(path)
+        except (RuntimeError, ValueError) as error:
             raise TapError(f"GDS {path} cannot be read: {error}") from error
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            raise TapError(f"GDS {path} has {len(tops)} top cells, the check needs one")
-        name = tops[0].name
-        if name in extents:
-            raise TapError(f"cell {name} is in both {source[name]} and {path}")
-        index = layout.find_layer(*number)
-        active = kdb.Region() if index is None else kdb.Region(tops[0].begin_shapes_rec(index))
+        if top.name in extents:
+            raise TapError(f"cell {top.name} is in both {source[top.name]} and {path}")
+        active = lef.region(layout, top, ACTIVE)
         if active.is_empty():
-            extents[name] = None
+            extents[top.name] = None
         else:
             box = active.bbox()
             dbu = Decimal(repr(layout.dbu))
-            extents[name] = (box.left * dbu, box.right * dbu)
-        source[name] = path
+            extents[top.name] = (box.left * dbu, box.right * dbu)
+        source[top.name] = path
     return extents
 
 
@@ -278,10 +269,10 @@ def reach(low, high, spans):
     return found
 
 
-def check(def_path, lef_paths, gds_paths, limit=LIMIT, tap=TAP, table=None):
+def check(def_path, lef_paths, gds_paths, limit=LIMIT, tap=TAP):
     placement = read_def(def_path)
     widths = read_lef(lef_paths)
-    extents = read_gds(gds_paths, table)
+    extents = read_gds(gds_paths)
     units = placement.units
     if tap not in widths:
         raise TapError(f"the LEFs have no tap macro {tap}")

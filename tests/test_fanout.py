@@ -80,9 +80,16 @@ def test_missing_lef_folder_fails(tmp_path):
 
 
 def test_liberty_without_cells_fails(tmp_path):
+    liberty = tmp_path / "empty.lib"
+    liberty.write_text("library (empty) {\n  time_unit : \"1ns\";\n}\n")
+    with pytest.raises(fanout.FanoutError, match="holds no cell"):
+        fanout.available(LEF, liberty)
+
+
+def test_garbled_liberty_fails(tmp_path):
     liberty = tmp_path / "garbled.lib"
     liberty.write_text("library (garbled) {\n  time_unit : \"1ns\";\n")
-    with pytest.raises(fanout.FanoutError, match="holds no cell"):
+    with pytest.raises(fanout.FanoutError, match="cannot be parsed"):
         fanout.available(LEF, liberty)
 
 

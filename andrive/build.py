@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from andrive import catalogue, document, flexcell, lef, provenance, template
+from andrive import catalogue, corners, document, flexcell, lef, provenance, template
 
 CLASSES = {"tap": "CORE WELLTAP", "fill": "CORE SPACER", "chain": "CORE", "tie": "CORE"}
 DIRECTIONS = {"A": "INPUT", "Y": "OUTPUT", "X": "OUTPUT", "HI": "OUTPUT", "LO": "OUTPUT",
@@ -50,12 +50,12 @@ def views(row, names, out):
     (out / "lef" / "hvsite.lef").write_text(lef.site_text(row, header("LEF")))
 
 
-def documents(row, out):
+def documents(row, out, array):
     (out / "doc").mkdir(parents=True, exist_ok=True)
     sizes = {}
     for recipe in catalogue.CELLS:
         sizes[recipe.name] = lef.size(out / "lef" / f"{recipe.name}.lef")
-    text = document.template_rst(row, sizes, document.c4m_sizes(), header("Document"))
+    text = document.template_rst(row, sizes, document.c4m_sizes(), header("Document"), array)
     (out / "doc" / "template.rst").write_text(text + "\n")
     paths = {}
     for recipe in catalogue.CELLS:
@@ -102,7 +102,8 @@ def main(argv=None):
     else:
         layouts(row, names, out)
     views(row, names, out)
-    documents(row, out)
+    array = corners.generate(out / "gds", out / "corners")
+    documents(row, out, array)
     if args.commit:
         for kind, folder in COMMITTED.items():
             Path(folder).mkdir(parents=True, exist_ok=True)

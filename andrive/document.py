@@ -29,7 +29,38 @@ def number(value):
     return f"{value:g}"
 
 
-def template_rst(t, sizes, theirs, header):
+def corners_section(t, array):
+    r = t.rules
+    side, site = t.implant_side, t.site_width
+    return ["Corner placement", "----------------", "",
+            "Two rows that share a rail meet along it, and a placer can end a cell in one row exactly where a "
+            "cell in the other row starts. A shape that reaches past a side edge then meets the other row's "
+            "shape at that corner only. "
+            f"The tie-band pSD reaches {number(side)} um past each side edge. If fill on the other "
+            f"diagonal carried no band, the two cells' bands would meet through a neck of {number(round(2 * side, 4))} "
+            f"um, below pSD.a ({number(r['pSD_a'])} um). "
+            "No overhang of a band that stops at fill serves both that corner and a row of an active cell, "
+            f"one fill site and an active cell, where the {number(site)} um site less both overhangs must "
+            f"keep pSD.b ({number(r['pSD_b'])} um). "
+            "The fill cells therefore carry the tie-band pSD as well, and the band runs unbroken along "
+            "every row. "
+            "The pSD in the well still stops at fill, and across one fill site it keeps "
+            f"{number(round(site - 2 * side, 4))} um, which the template checks against pSD.b. "
+            "NWell and ThickGateOx are drawn in every cell, fill included.", "",
+            "The corner array ``hvcorners`` holds every ordered pair of row cells corner to corner across a "
+            "shared VSS rail and across a shared VDD rail, in each flip of either cell, once with fill on the "
+            "other diagonal and once with the same two cells there, so that four cells meet. "
+            "It also holds an active cell, one fill site and an active cell, for every ordered pair of "
+            "active cells in each flip, in one row and across a corner at each rail. "
+            f"It has {array.count} instances in {len(array.rows)} rows and measures {number(array.width)} × "
+            f"{number(array.height)} um. "
+            "``make`` lays it out from the built cells with ``python -m andrive.corners``, and the sign-off "
+            "runs the kit's DRC and LVS on it as on any cell. "
+            "``tests/test_corners.py`` draws the fill cells without the band in a copy of the generators and "
+            "requires the array to fail pSD.a.", ""]
+
+
+def template_rst(t, sizes, theirs, header, array):
     rating = t.rail_width * JMAX_M1
     r, rail = t.rules, t.values["rail_width"]
     low, high = t.strap_ends
@@ -60,6 +91,7 @@ def template_rst(t, sizes, theirs, header):
               "and ThickGateOx covers the outline grown by TGO.a, so abutted and flipped cells form one well and "
               "one oxide band. "
               "pSD runs from the well edge up to the NWell tie and over the substrate tie. "
+              "The substrate-tie band is drawn in fill cells too. "
               "A lone cell is clean as it stands.", "",
               "Transistor columns and gates lie on the Metal2 grid, every 0.24 um plus a multiple of the site "
               "width. "
@@ -73,6 +105,7 @@ def template_rst(t, sizes, theirs, header):
               "It is placed at both ends of every row and at most 40 um apart, which keeps every active area "
               "within the 20 um of LU.a and LU.b even where a cell has no ties. "
               "Fill cells have no active area.", "",
+              *corners_section(t, array),
               "Rails", "-----", "",
               f"Each rail is as wide as the Metal1 space allows to the nearest strap end that faces it. "
               f"The lowest end of an n-side strap lies {number(low)} um above the bottom edge, "

@@ -37,7 +37,7 @@ class Canvas:
         return self.t.site_width / 2 + column * self.t.column_pitch
 
     # row frame
-    def frame(self, implants=True):
+    def frame(self, well_implant=True):
         t, w, h = self.t, self.width, self.t.height
         self.box("prBoundary.boundary", 0, 0, w, h)
         self.box("Metal1.drawing", 0, 0, w, t.rail_width, "VSS")
@@ -45,9 +45,9 @@ class Canvas:
         self.box("NWell.drawing", -t.nwell_side, t.well_edge, w + t.nwell_side, t.nwell_top)
         margin = t.oxide_margin
         self.box("ThickGateOx.drawing", -margin, -margin, w + margin, h + margin)
-        if implants:
-            side = t.implant_side
-            self.box("pSD.drawing", -side, 0, w + side, t.implant_tie)
+        side = t.implant_side
+        self.box("pSD.drawing", -side, 0, w + side, t.implant_tie)
+        if well_implant:
             self.box("pSD.drawing", -side, t.implant_bottom, w + side, t.implant_top)
 
     def ties(self):
@@ -277,7 +277,7 @@ def tap(template, recipe):
 
 def fill(template, recipe):
     canvas = Canvas(template, recipe.name, recipe.sites)
-    canvas.frame(implants=False)
+    canvas.frame(well_implant=False)
     canvas.pins(recipe.ports)
     return canvas
 

@@ -21,7 +21,7 @@ READ = (
     "M1_a", "M1_b", "M1_c", "M1_c1", "M1_e", "M1_e_w", "M1_e_cr",
     "NW_c1", "NW_d1", "NW_e1",
     "TGO_a",
-    "pSD_c", "pSD_c1", "pSD_d", "pSD_d1", "pSD_i1", "pSD_j1",
+    "pSD_a", "pSD_b", "pSD_c", "pSD_c1", "pSD_d", "pSD_d1", "pSD_i1", "pSD_j1",
 )
 
 
@@ -196,6 +196,8 @@ MAPPING = {
     "NW_e1": ("Activ min_well_enclosure4oxide[ThickGateOx] for NWell (binds every Activ in the oxide, "
               "the NWell tie too; shared with NW.c1)", _activ_oxide_well),
     "TGO_a": ("Activ min_oxide_enclosure for ThickGateOx", _activ_oxide),
+    "pSD_a": ("pSD min_width", lambda tech: _prim(tech, "pSD").min_width),
+    "pSD_b": ("pSD min_space", lambda tech: _prim(tech, "pSD").min_space),
     "pSD_c": ("Activ min_implant_enclosure for pSD",
               lambda tech: _activ_implant(tech, "min_implant_enclosure")),
     "pSD_c1": ("Activ min_implant_enclosure_same_type for pSD (Activ in the p substrate)",

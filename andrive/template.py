@@ -225,6 +225,14 @@ def build(rules, site_width, track, grid, n_width, p_width, tracks=None):
                                      (): 0.0})
     t.set("implant_side", side, binding, "pSD past each side edge", others)
     t.set("implant_top", height - implant_tie_top, tie_binding, "top of pSD in the NWell", tie_others)
+
+    # Fill carries the tie-band pSD alone, so the band runs unbroken along a row. The pSD in the
+    # well stops at a fill, and one fill site must keep two cells' shapes pSD.b apart.
+    if implant_tie < r["pSD_a"] - 1e-9:
+        raise RuleError(f"the tie-band pSD of a fill cell, {implant_tie:.3f} um high, breaks pSD.a")
+    if site_width - 2 * t.implant_side < r["pSD_b"] - 1e-9:
+        raise RuleError(f"pSD in the well of two cells one fill site apart lies "
+                        f"{site_width - 2 * t.implant_side:.3f} um apart, below pSD.b")
     t.set("oxide_margin", r["TGO_a"], "TGO_a", "ThickGateOx past every edge")
 
     # Metal1 runs in the gap

@@ -244,3 +244,41 @@ keep their rule in the plan and a ``plan:`` row in ``signoff/pending``.
      - The plan row ``plan:kit-comparison``. In this release the template
        document sets each cell's area beside c4m-flexcell's own 3.3 V cell of
        the same function and drive.
+
+Review of the changed parts
+===========================
+
+A trial block of the first six cells in five rows failed the kit's DRC where
+cells of two rows met corner to corner. The plan's paragraph on corner
+placement was rewritten and reviewed once. The finding that concerns the
+cells is below. The power grid and pad findings of the same review are carried
+by the parts that build them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 26 8 24 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - A tie-band pSD that stops at fill fails pSD.a where two cells meet
+       corner to corner across a shared VSS rail.
+     - In the trial block a cell in one row ended where a cell in the next
+       row started, with hvfill_1 on the other diagonal. Each cell's band
+       reaches 0.075 um past its side edge, so the two bands met through a
+       0.15 um neck, under pSD.a (0.31 um). An overhang of 0.155 um would pass
+       the corner but leave 0.17 um between the bands of two cells one fill
+       site apart in a row, under pSD.b (0.31 um).
+     - serious
+     - Fill cells carry the tie-band pSD, so the band runs unbroken along
+       every row. The template checks that the band alone keeps pSD.a and
+       that the pSD in the well keeps pSD.b across one fill site.
+     - The corner array ``hvcorners``, which the sign-off judges in DRC and
+       LVS as a cell of its own. ``tests/test_corners.py`` requires the array
+       to fail pSD.a with the fill drawn without the band, and
+       ``tests/test_template.py`` puts each template check one grid step past
+       its rule.

@@ -191,7 +191,7 @@ Values
 Edges
 -----
 
-The edges follow c4m-flexcell's canvas. The Metal1 rails lie inside the outline, VSS from the bottom edge up and VDD from the top edge down, so flipped rows form a rail of twice the width on the shared edge. The substrate tie and the NWell tie lie under the rails, inset from every edge by half of Act.b, so that ties of abutted and flipped cells keep their spacing. NWell reaches past the top edge and past the sides far enough to enclose the NWell tie by NW.e1, and ThickGateOx covers the outline grown by TGO.a, so abutted and flipped cells form one well and one oxide band. pSD runs from the well edge up to the NWell tie and over the substrate tie. A lone cell is clean as it stands.
+The edges follow c4m-flexcell's canvas. The Metal1 rails lie inside the outline, VSS from the bottom edge up and VDD from the top edge down, so flipped rows form a rail of twice the width on the shared edge. The substrate tie and the NWell tie lie under the rails, inset from every edge by half of Act.b, so that ties of abutted and flipped cells keep their spacing. NWell reaches past the top edge and past the sides far enough to enclose the NWell tie by NW.e1, and ThickGateOx covers the outline grown by TGO.a, so abutted and flipped cells form one well and one oxide band. pSD runs from the well edge up to the NWell tie and over the substrate tie. The substrate-tie band is drawn in fill cells too. A lone cell is clean as it stands.
 
 Transistor columns and gates lie on the Metal2 grid, every 0.24 um plus a multiple of the site width. The contact column at each end of an Activ island moves inward by the end shift, and the Metal1 strap above it stays on the grid. Each signal pin is a Metal1 strap centred on a Metal2 track and crosses several Metal1 tracks.
 
@@ -199,6 +199,13 @@ Taps
 ----
 
 Every logic cell carries a substrate tie under VSS and an NWell tie under VDD, so each cell is correct in LVS on its own. The ``hvtap`` cell holds only ties. It is placed at both ends of every row and at most 40 um apart, which keeps every active area within the 20 um of LU.a and LU.b even where a cell has no ties. Fill cells have no active area.
+
+Corner placement
+----------------
+
+Two rows that share a rail meet along it, and a placer can end a cell in one row exactly where a cell in the other row starts. A shape that reaches past a side edge then meets the other row's shape at that corner only. The tie-band pSD reaches 0.075 um past each side edge. If fill on the other diagonal carried no band, the two cells' bands would meet through a neck of 0.15 um, below pSD.a (0.31 um). No overhang of a band that stops at fill serves both that corner and a row of an active cell, one fill site and an active cell, where the 0.48 um site less both overhangs must keep pSD.b (0.31 um). The fill cells therefore carry the tie-band pSD as well, and the band runs unbroken along every row. The pSD in the well still stops at fill, and across one fill site it keeps 0.33 um, which the template checks against pSD.b. NWell and ThickGateOx are drawn in every cell, fill included.
+
+The corner array ``hvcorners`` holds every ordered pair of row cells corner to corner across a shared VSS rail and across a shared VDD rail, in each flip of either cell, once with fill on the other diagonal and once with the same two cells there, so that four cells meet. It also holds an active cell, one fill site and an active cell, for every ordered pair of active cells in each flip, in one row and across a corner at each rail. It has 12058 instances in 95 rows and measures 110.4 × 638.4 um. ``make`` lays it out from the built cells with ``python -m andrive.corners``, and the sign-off runs the kit's DRC and LVS on it as on any cell. ``tests/test_corners.py`` draws the fill cells without the band in a copy of the generators and requires the array to fail pSD.a.
 
 Rails
 -----

@@ -76,6 +76,21 @@ def test_nw_d_for_nw_d1_moves_the_well_edge_down(row, kit, widest):
     assert thin.n_top == row.n_top
 
 
+# pSD where the tie band and the pSD in the well meet fill
+def test_fill_band_at_psd_a_passes_and_one_step_past_fails(row, kit, widest):
+    assert template.from_kit(*widest, rules=kit.replaced(pSD_a=row.implant_tie))
+    with pytest.raises(RuleError, match="pSD.a"):
+        template.from_kit(*widest, rules=kit.replaced(pSD_a=round(row.implant_tie + row.grid, 4)))
+
+
+def test_well_psd_across_one_fill_site_at_psd_b_passes_and_one_step_past_fails(row, kit, widest):
+    gap = round(row.site_width - 2 * row.implant_side, 4)
+    assert gap == pytest.approx(0.33)
+    assert template.from_kit(*widest, rules=kit.replaced(pSD_b=gap))
+    with pytest.raises(RuleError, match="pSD.b"):
+        template.from_kit(*widest, rules=kit.replaced(pSD_b=round(gap + row.grid, 4)))
+
+
 def test_unknown_kit(widest):
     with pytest.raises(RuleError, match="nokit"):
         template.from_kit(*widest, kit="nokit")

@@ -1,0 +1,173 @@
+import itertools
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from andrive import catalogue, corners, draw, kitdrc
+
+ROOT = Path(__file__).resolve().parents[1]
+PATCH = ROOT / "tests/cases/corners/unbanded_fill.patch"
+SITE = 0.48
+HEIGHT = 6.72
+SIZES = {"hvinv_1": 1.44, "hvinv_4": 4.32, "hvbuf_4": 5.76, "hvtap": 0.96, "hvtie": 1.44, "hvfill_1": 0.48}
+NAMES = list(SIZES)
+ACTIVE = [name for name in NAMES if name != "hvfill_1"]
+
+
+def spans(row):
+    x, found = 0.0, []
+    for place in row:
+        found.append((round(x, 4), round(x + SIZES[place.cell], 4), place))
+        x += SIZES[place.cell]
+    return found
+
+
+def meetings(array):
+    """Every x at which a cell of the lower row ends and a cell of the upper row starts, as
+    (rail, lower left, upper right, lower right, upper left), the last two None at an array edge."""
+    found = set()
+    for number in range(len(array.rows) - 1):
+        rail = "VDD" if number % 2 == 0 else "VSS"
+        lower, upper = spans(array.rows[number]), spans(array.rows[number + 1])
+        lower_ends = {end: place for start, end, place in lower}
+        lower_starts = {start: place for start, end, place in lower}
+        upper_ends = {end: place for start, end, place in upper}
+        for start, end, place in upper:
+            if start in lower_ends:
+                found.add((rail, lower_ends[start], place, lower_starts.get(start), upper_ends.get(start)))
+    return found
+
+
+def runs_across(array):
+    """(rail, a, b) where b in the upper row starts one site after a in the lower row ends, with fill
+    on both rows over that site."""
+    fill = corners.Place("hvfill_1")
+    found = set()
+    for number in range(len(array.rows) - 1):
+        rail = "VDD" if number % 2 == 0 else "VSS"
+        lower, upper = spans(array.rows[number]), spans(array.rows[number + 1])
+        lower_at = {start: place for start, end, place in lower}
+        upper_at = {start: place for start, end, place in upper}
+        for start, end, place in lower:
+            after = round(end + SITE, 4)
+            if lower_at.get(end) == fill and upper_at.get(end) == fill and after in upper_at:
+                found.add((rail, place, upper_at[after]))
+    return found
+
+
+@pytest.fixture(scope="module")
+def array():
+    return corners.build(NAMES, SIZES, SITE, HEIGHT)
+
+
+def test_every_ordered_pair_meets_corner_to_corner_at_both_rails_in_each_flip(array):
+    fill = corners.Place("hvfill_1")
+    found = meetings(array)
+    for rail, a, b, flip_a, flip_b in itertools.product(("VDD", "VSS"), NAMES, NAMES, corners.FLIPS, corners.FLIPS):
+        lower, upper = corners.Place(a, flip_a), corners.Place(b, flip_b)
+        assert (rail, lower, upper, fill, fill) in found, (rail, lower, upper, "fill")
+        assert (rail, lower, upper, lower, upper) in found, (rail, lower, upper, "cells")
+
+
+def test_active_fill_active_runs_in_a_row_and_across_both_rails(array):
+    fill = corners.Place("hvfill_1")
+    across = runs_across(array)
+    straight = set()
+    for row in array.rows:
+        for first, middle, last in zip(row, row[1:], row[2:]):
+            if middle == fill:
+                straight.add((first, last))
+    for a, b, flip_a, flip_b in itertools.product(ACTIVE, ACTIVE, corners.FLIPS, corners.FLIPS):
+        lower, upper = corners.Place(a, flip_a), corners.Place(b, flip_b)
+        assert (lower, upper) in straight
+        for rail in ("VDD", "VSS"):
+            assert (rail, lower, upper) in across, (rail, lower, upper)
+
+
+def test_rows_are_one_width_and_whole_sites(array):
+    widths = {round(sum(SIZES[p.cell] for p in row), 4) for row in array.rows}
+    assert widths == {array.width}
+    assert len(array.rows) % 2 == 1
+
+
+def test_schematic_names_each_instance_once_with_rails_shared(array):
+    text = corners.cdl(array, SIZES)
+    lines = [line for line in text.splitlines() if line.startswith("X")]
+    assert len(lines) == sum(len(row) for row in array.rows)
+    for line in lines:
+        words = line.split()
+        ports = catalogue.BY_NAME[words[-1]].ports
+        assert [node for port, node in zip(ports, words[1:-1]) if port in ("VDD", "VSS")] == \
+            [port for port in ports if port in ("VDD", "VSS")]
+    signals = [node for line in lines for node in line.split()[1:-1] if node not in ("VDD", "VSS")]
+    assert len(signals) == len(set(signals))
+
+
+def test_gap_of_no_whole_site_fails():
+    with pytest.raises(ValueError, match="no whole number of sites"):
+        corners.padded([], 0.5, SIZES, SITE)
+    with pytest.raises(ValueError, match="no whole number of sites"):
+        corners.padded([corners.Place("hvinv_4")], 1.0, SIZES, SITE)
+
+
+def one_cell(path, name, width, height, boundary=True):
+    layout = kdb.Layout()
+    layout.dbu = draw.DBU
+    cell = layout.create_cell(name)
+    layer = draw.layers()["prBoundary.boundary" if boundary else "Metal1.drawing"]
+    cell.shapes(layout.layer(*layer)).insert(kdb.Box(0, 0, draw.nm(width), draw.nm(height)))
+    layout.write(str(path / f"{name}.gds"))
+
+
+def test_missing_cell_fails(tmp_path):
+    one_cell(tmp_path, "hvinv_1", 1.44, HEIGHT)
+    with pytest.raises(FileNotFoundError, match="hvinv_4"):
+        corners.widths(tmp_path, ["hvinv_1", "hvinv_4"])
+
+
+def test_cells_of_two_heights_fail(tmp_path):
+    one_cell(tmp_path, "hvinv_1", 1.44, HEIGHT)
+    one_cell(tmp_path, "hvinv_4", 4.32, HEIGHT + 0.42)
+    with pytest.raises(ValueError, match="not one row height"):
+        corners.widths(tmp_path, ["hvinv_1", "hvinv_4"])
+
+
+def test_cell_without_boundary_fails(tmp_path):
+    one_cell(tmp_path, "hvinv_1", 1.44, HEIGHT, boundary=False)
+    with pytest.raises(ValueError, match="no prBoundary"):
+        corners.widths(tmp_path, ["hvinv_1"])
+
+
+def test_widths_read_from_built_cells(tmp_path):
+    one_cell(tmp_path, "hvinv_1", 1.44, HEIGHT)
+    one_cell(tmp_path, "hvtap", 0.96, HEIGHT)
+    assert corners.widths(tmp_path, ["hvinv_1", "hvtap"]) == ({"hvinv_1": 1.44, "hvtap": 0.96}, HEIGHT)
+
+
+DRAW_ALL = """
+import sys
+from pathlib import Path
+from andrive import catalogue, corners, draw, template
+row = template.from_kit(*catalogue.widest())
+gds = Path(sys.argv[1])
+gds.mkdir()
+for recipe in catalogue.CELLS:
+    draw.draw(row, recipe, gds / f"{recipe.name}.gds")
+corners.generate(gds, sys.argv[2])
+"""
+
+
+@pytest.mark.slow
+def test_fill_without_tie_band_breaks_psd_a_in_the_array(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "andrive", copy / "andrive", ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-p1", "-s", "-i", str(PATCH)], cwd=copy, check=True)
+    subprocess.run([sys.executable, "-c", DRAW_ALL, str(tmp_path / "gds"), str(tmp_path / "corners")],
+                   cwd=copy, check=True, env=dict(os.environ, PYTHONPATH=str(copy)))
+    counts = kitdrc.run(tmp_path / "corners" / "hvcorners.gds", "hvcorners", tmp_path / "drc")
+    assert counts.get("pSD.a", 0) > 0, counts

@@ -50,6 +50,39 @@ The kit's output pads, as its typical sg13g2_io Liberty gives them, are read bac
      - 4532
      - 2000 to 30000
 
+Leakage
+-------
+
+cell_leakage_power is the mean over the input states of the power that each state draws from VDD in an operating point. ngspice ends an operating point once each branch current moves by less than its abstol, which the leakage deck sets to 1 fA, so a smaller current is not resolved. A state whose current lies within that resolution is written as zero, and one that returns more than it to the supply fails the run.
+
+hvtie draws less than the resolution in every state at every corner, and its leakage is written as zero.
+
+The table gives cell_leakage_power from the runs in ``build/char/runs/leakage``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - typ_3p3V_25C (pW)
+     - slow_3p0V_125C (pW)
+     - fast_3p6V_m40C (pW)
+   * - hvinv_1
+     - 0.6667
+     - 82.21
+     - 2.567
+   * - hvinv_4
+     - 2.649
+     - 326.3
+     - 10.27
+   * - hvbuf_4
+     - 3.316
+     - 408.5
+     - 12.84
+   * - hvtie
+     - 0
+     - 0
+     - 0
+
 hvinv_1
 -------
 

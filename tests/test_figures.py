@@ -2,6 +2,7 @@ import pytest
 
 from andrive.char import figures
 from andrive.char.figures import Comparison, FigureError
+from andrive.char.spice import Corner
 
 LOADS = [0.01, 0.02, 0.04, 0.08]
 LIMIT = 1.14
@@ -95,3 +96,18 @@ def test_comparison_with_negative_reference():
 def test_comparison_that_cannot_run_fails(reference, tolerance):
     with pytest.raises(ValueError):
         Comparison("VOL", 1.0, reference, tolerance, "V").holds
+
+
+# leakage section
+CORNERS = [Corner("typ_3p3V_25C", "tt", 3.3, 25), Corner("slow_3p0V_125C", "ss", 3.0, 125)]
+
+
+def test_leakage_section_gives_the_mean_and_names_cells_written_as_zero():
+    leakages = {"hvinv_1": {"typ_3p3V_25C": {"0": 1.0, "1": 3.0}, "slow_3p0V_125C": {"0": 0.0, "1": 80.0}},
+                "hvtie": {"typ_3p3V_25C": {"0": 0.0}, "slow_3p0V_125C": {"0": 0.0}}}
+    text = "\n".join(figures.leakage_section(leakages, CORNERS))
+    assert "hvtie draws less than the resolution" in text
+    assert "hvinv_1 draws" not in text
+    rows = text.split("   * - ")[1:]
+    assert rows[1].split() == ["hvinv_1", "-", "2", "-", "40"]
+    assert rows[2].split() == ["hvtie", "-", "0", "-", "0"]

@@ -100,6 +100,23 @@ def test_leakage_states_are_named():
     assert float(cell["cell_leakage_power"]) == pytest.approx(15.0)
 
 
+def cell_group(text, name):
+    return [group for group in parse_liberty(text).get_groups("cell") if group.args[0] == name][0]
+
+
+@pytest.mark.parametrize("name, filler", [("hvtap", False), ("hvfill_1", True)])
+def test_tap_and_fill_are_never_picked(name, filler):
+    cell = cell_group(write(), name)
+    assert cell["dont_use"] == "true" and cell["dont_touch"] == "true"
+    assert (cell.get("is_filler_cell") == "true") is filler
+
+
+@pytest.mark.parametrize("name", ["hvinv_1", "hvtie"])
+def test_logic_cells_may_be_picked(name):
+    cell = cell_group(write(), name)
+    assert all(cell.get(key) is None for key in ("dont_use", "dont_touch", "is_filler_cell"))
+
+
 def test_max_capacitance_is_written():
     assert float(pin(write(), "hvinv_4", "Y")["max_capacitance"]) == pytest.approx(0.092)
 

@@ -260,6 +260,32 @@ def test_leakage_garbled_states_fail(rows, message):
         measure.leakage_record(INVERTER, SLOW, {"state": rows}, "here")
 
 
+# The supply's branch current is minus the current that the cell draws.
+RESOLUTION = decks.LEAKAGE_RESOLUTION
+
+
+@pytest.mark.parametrize("drawn", [0.9 * RESOLUTION, -0.9 * RESOLUTION], ids=["drawn", "returned"])
+def test_leakage_within_the_resolution_is_zero(drawn):
+    record = measure.leakage_record(INVERTER, SLOW, {"state": [[0, -drawn], [1, -2e-12]]}, "here")
+    assert record["power"]["0"] == 0.0
+    assert record["power"]["1"] == pytest.approx(2e-12 * SLOW.vdd * 1e12)
+
+
+def test_leakage_drawn_just_past_the_resolution_is_kept():
+    record = measure.leakage_record(INVERTER, SLOW, {"state": [[0, -1.1 * RESOLUTION], [1, -2e-12]]}, "here")
+    assert record["power"]["0"] == pytest.approx(1.1 * RESOLUTION * SLOW.vdd * 1e12)
+
+
+def test_leakage_returned_just_past_the_resolution_fails():
+    with pytest.raises(MeasureError, match="returns .* to the supply"):
+        measure.leakage_record(INVERTER, SLOW, {"state": [[0, 1.1 * RESOLUTION], [1, -2e-12]]}, "here")
+
+
+def test_leakage_deck_sets_the_resolution():
+    deck = decks.leakage(INVERTER, SLOW, "cell.spice")
+    assert f".option abstol={RESOLUTION:g}" in deck.splitlines()
+
+
 def test_leakage_repeated_state_fails():
     with pytest.raises(MeasureError):
         measure.leakage_record(INVERTER, SLOW, {"state": [[0, -1e-12], [1, -2e-12], [1, -5e-12]]}, "here")

@@ -21,6 +21,11 @@ SEARCH_LOW = 1
 SEARCH_HIGH = 4096
 SEARCH_STEPS = 12
 
+# ngspice ends an operating point once each branch current moves by less than abstol plus reltol times
+# the current, so the leakage run resolves no current below abstol. Its deck sets abstol to this value,
+# below the default of 1 pA, because an inverter leaks about 0.1 pA.
+LEAKAGE_RESOLUTION = 1e-15
+
 LOAD_RESISTANCE = 10e3
 SWEEP_STEP = 0.005
 ON_VOLTAGE = 0.1
@@ -168,7 +173,7 @@ def leakage(recipe, corner, netlist):
     nodes = {port: port.lower() for port in recipe.ports}
     nodes["VDD"], nodes["VSS"] = "vdd", "0"
     lines.append(f"X1 {' '.join(nodes[port] for port in recipe.ports)} {recipe.name}")
-    lines += [".control", "set num_threads=1"]
+    lines += [f".option abstol={LEAKAGE_RESOLUTION:g}", ".control", "set num_threads=1"]
     for state in range(2 ** len(inputs)):
         for bit, port in enumerate(inputs):
             level = vdd if state >> bit & 1 else 0

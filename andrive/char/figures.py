@@ -106,7 +106,32 @@ def milli(value):
     return f"{value * 1e3:.3g}"
 
 
-def document(results, pads, header):
+def leakage_section(leakages, corners):
+    """leakages: {cell: {corner name: {state: pW}}}."""
+    resolution = decks.LEAKAGE_RESOLUTION
+    lines = ["Leakage", "-------", "",
+             "cell_leakage_power is the mean over the input states of the power that each state draws from "
+             "VDD in an operating point. ngspice ends an operating point once each branch current moves by "
+             f"less than its abstol, which the leakage deck sets to {resolution * 1e15:g} fA, so a smaller "
+             "current is not resolved. A state whose current lies within that resolution is written as zero, "
+             "and one that returns more than it to the supply fails the run.", ""]
+    zero = [name for name, by_corner in leakages.items()
+            if all(value == 0 for states in by_corner.values() for value in states.values())]
+    if zero:
+        lines += [f"{', '.join(zero)} {'draws' if len(zero) == 1 else 'draw'} less than the resolution in every "
+                  "state at every corner, and its leakage is written as zero.", ""]
+    lines += ["The table gives cell_leakage_power from the runs in ``build/char/runs/leakage``.", "",
+              ".. list-table::", "   :header-rows: 1", "", "   * - cell"]
+    lines += [f"     - {corner.name} (pW)" for corner in corners]
+    for name, by_corner in leakages.items():
+        lines.append(f"   * - {name}")
+        for corner in corners:
+            states = by_corner[corner.name]
+            lines.append(f"     - {sum(states.values()) / len(states):.4g}")
+    return lines + [""]
+
+
+def document(results, pads, header, leakage_lines=()):
     lines = [f".. {header}", "", "Drive figures", "=============", "",
              "The drive figures follow the method of the sg13g2_io documentation (Choosing the Right Drive "
              "Strength, section 1.4.3). Every figure is simulated by our own ngspice decks on the netlist that "
@@ -137,6 +162,7 @@ def document(results, pads, header):
     for pad, (capacitance, (low, high)) in pads.items():
         lines += [f"   * - {pad}", f"     - {capacitance * 1e15:.0f}", f"     - {low * 1e15:g} to {high * 1e15:g}"]
     lines.append("")
+    lines += list(leakage_lines)
     for name, (values, comparisons) in results.items():
         runs = {key: f"``{value}``" for key, value in values["runs"].items()}
         lines += [name, "-" * len(name), "",
@@ -186,7 +212,9 @@ def kit_pads():
 
 def write_document(build, corners, header):
     results = {recipe.name: drive_figures(recipe, corners, build) for recipe in measure.timed_cells()}
+    leakages = {recipe.name: {corner.name: measure.load(build, "leakage", corner, recipe)["power"]
+                              for corner in corners} for recipe in measure.leaky_cells()}
     path = Path(build) / "doc" / "drive.rst"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(document(results, kit_pads(), header))
+    path.write_text(document(results, kit_pads(), header, leakage_section(leakages, corners)))
     return results

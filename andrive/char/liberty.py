@@ -125,9 +125,12 @@ def pin_lines(recipe, pin, grid, search, leakage, indent):
 
 def cell_lines(recipe, area, grid, search, leakage):
     body = [attribute("area", number(area), 2)]
-    if recipe.kind in ("tap", "fill"):
-        body.append(attribute("is_physical_only", "true", 2))
     body += leakage_lines(recipe, leakage, 2)
+    if recipe.kind in ("tap", "fill"):
+        body += [attribute("dont_touch", "true", 2), attribute("dont_use", "true", 2)]
+        if recipe.kind == "fill":
+            body.append(attribute("is_filler_cell", "true", 2))
+        body.append(attribute("is_physical_only", "true", 2))
     body += group("pg_pin", "VDD", [attribute("pg_type", "primary_power", 3), attribute("voltage_name", "VDD", 3)], 2)
     body += group("pg_pin", "VSS", [attribute("pg_type", "primary_ground", 3), attribute("voltage_name", "VSS", 3)], 2)
     for pin in recipe.inputs + recipe.outputs:

@@ -120,8 +120,17 @@ def leakage_record(recipe, corner, results, where):
         states[int(row[0])] = row[1]
     if sorted(states) != list(range(count)):
         raise MeasureError(f"{where}: expected leakage states 0 to {count - 1}, got {sorted(states)}")
-    return {"inputs": list(recipe.inputs),
-            "power": {str(state): -current * corner.vdd * 1e12 for state, current in sorted(states.items())}}
+    power = {}
+    for state, current in sorted(states.items()):
+        # the supply's branch current is negative where the cell draws current
+        drawn = -current
+        if abs(drawn) < decks.LEAKAGE_RESOLUTION:
+            drawn = 0.0
+        elif drawn < 0:
+            raise MeasureError(f"{where}: state {state} returns {-drawn:.3g} A to the supply, more than the "
+                               f"leakage run resolves ({decks.LEAKAGE_RESOLUTION:g} A)")
+        power[str(state)] = drawn * corner.vdd * 1e12
+    return {"inputs": list(recipe.inputs), "power": power}
 
 
 def search_record(results, limit, where):

@@ -412,8 +412,10 @@ library (andrive_typ_3p3V_25C) {
   }
   cell (hvtap) {
     area : 6.4512;
-    is_physical_only : true;
     cell_leakage_power : 0;
+    dont_touch : true;
+    dont_use : true;
+    is_physical_only : true;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
@@ -425,7 +427,7 @@ library (andrive_typ_3p3V_25C) {
   }
   cell (hvtie) {
     area : 9.6768;
-    cell_leakage_power : -5.61726e-05;
+    cell_leakage_power : 0;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
@@ -449,8 +451,11 @@ library (andrive_typ_3p3V_25C) {
   }
   cell (hvfill_1) {
     area : 3.2256;
-    is_physical_only : true;
     cell_leakage_power : 0;
+    dont_touch : true;
+    dont_use : true;
+    is_filler_cell : true;
+    is_physical_only : true;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;

@@ -11,7 +11,9 @@ Andrive draws a row of 3.3 V thick-oxide cells for IHP SG13G2 from the kit's own
 | hvbuf_4 | X = A, two stages | A X VDD VSS | 5.76 × 6.72 |
 | hvtap | ties only | VDD VSS | 0.96 × 6.72 |
 | hvtie | HI = 1, LO = 0, no gate on a rail | HI LO VDD VSS | 1.44 × 6.72 |
-| hvfill_1 | rails, wells and ThickGateOx only | VDD VSS | 0.48 × 6.72 |
+| hvfill_1 | rails, wells, ThickGateOx and the tie-band pSD only | VDD VSS | 0.48 × 6.72 |
+
+A flow reads `views/lef/hvsite.lef`, which defines the site `hvsite`, before the cell LEFs. Without it OpenROAD warns that the macros reference an unknown site. The Liberty marks hvtap and hvfill_1 dont_use and dont_touch, and hvfill_1 is_filler_cell, as the kit's `sg13g2_stdcell` Liberty marks its own fill, so that synthesis never picks them.
 
 The row template, with every value and the rule that binds it, is described in `doc/template.rst`. The template reads the kit's rule values, the manufacturing grid and the track pitches of its technology LEF, and the drawing takes the GDS layer numbers from the kit's KLayout layer properties by name. The drive figures of the three drives (max_capacitance, Rout, VOL and rise time, as the sg13g2_io documentation gives them for its pads) are in `doc/drive.rst`. The drawing path of each cell and the known differences between the kit's rule values and PDKMaster's are listed in `doc/provenance.rst`.
 
@@ -26,6 +28,18 @@ make test   # builds what it needs, runs every test and the sign-off
 
 Each makes its own virtual environment in `.venv` with a Python 3.12 interpreter, which `tools/find-python` looks for on PATH and under pyenv and prints. `PDK_ROOT` must name the folder that holds `ihp-sg13g2`, and `FLOW_HOME` the `flow` folder of OpenROAD-flow-scripts. The packages are PDKMaster, c4m-flexcell, c4m-pdk-ihpsg13g2, klayout and liberty-parser.
 
+The build and the tests use these tools. `.ci/run` looks for each before it starts. It installs make, git, patch and GNU time with apt where they are missing, and stops if any other is missing.
+
+| tool | used for |
+|---|---|
+| make, git | the build, and the copies in which faults are planted |
+| patch | applying the planted faults and test bugs |
+| GNU time (`/usr/bin/time`) | the flow's timing of each step |
+| `signoff` | the sign-off, installed on the machine |
+| KLayout, Magic, Netgen | DRC, extraction and LVS |
+| ngspice | characterisation and the benches |
+| Yosys, OpenROAD, OpenSTA (`sta`) | the fan-out block's flow and its timing and power |
+
 `make views` copies the rebuilt LEF, Liberty, Verilog and documents over the committed ones after a change to the generators.
 
 ## Characterisation
@@ -38,7 +52,7 @@ The cells are characterised by `python -m andrive.char` on the netlists that `si
 | slow_3p0V_125C | ss | 3.0 V | 125 °C | `views/lib/andrive_slow_3p0V_125C.lib` |
 | fast_3p6V_m40C | ff | 3.6 V | −40 °C | `views/lib/andrive_fast_3p6V_m40C.lib` |
 
-Delays are taken from 50 % to 50 % and transitions from 10 % to 90 %, with a straight input ramp. Internal power is the supply energy of each output edge less leakage, and less the load's C·VDD² on the rising edge. The max_capacitance of each output is the largest load at which the worse output transition at the slow corner, driven by a 1.2 ns input, stays within 0.95 × 1.2 ns, rounded down to 1 fF. The same value stands in all three files. The Verilog specify delays are read from the typical Liberty at an input transition of 0.1 ns and a load of 0.02 pF.
+Delays are taken from 50 % to 50 % and transitions from 10 % to 90 %, with a straight input ramp. Internal power is the supply energy of each output edge less leakage, and less the load's C·VDD² on the rising edge. Leakage is the mean over the input states of an operating point each, and `doc/drive.rst` gives its resolution. The max_capacitance of each output is the largest load at which the worse output transition at the slow corner, driven by a 1.2 ns input, stays within 0.95 × 1.2 ns, rounded down to 1 fF. The same value stands in all three files. The Verilog specify delays are read from the typical Liberty at an input transition of 0.1 ns and a load of 0.02 pF.
 
 Each ngspice run uses the kit's `cornerMOShv.lib` and `.spiceinit`, one thread and a folder of its own under `build/char/runs`. It is started with `PDK=ihp-sg13g2`, since the kit's `.spiceinit` finds its models through `$PDK_ROOT/$PDK`. The runs share the machine's cores. The measurements are kept in `build/char`, so `python -m andrive.char --simulate` with no names rewrites the views from them without simulating again.
 
@@ -62,13 +76,15 @@ The driver fails if any of these fails.
 
 The project needs the sign-off tool `signoff`, which must be on PATH together with KLayout, Magic, Netgen and ngspice. `make test` ends with `signoff run signoff/andrive.toml`, whose last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which also holds a `plan:` row for each cell, figure and fault of the specification that is not built yet. No release is cut while that list holds a row.
 
+Besides the cells, the configuration lists the corner array `hvcorners` as a cell of its own, so that the sign-off runs the kit's DRC and LVS on it. The array places every ordered pair of row cells corner to corner across a shared rail, as `doc/template.rst` describes under Corner placement, and `make` builds it in `build/corners` with `python -m andrive.corners`.
+
 The configuration holds one bench of our own. The characteriser writes `build/bench/max_transition.sp` from the built slow Liberty, and the bench drives each drive cell at its max_capacitance with a 1.2 ns input at the slow corner. Its rows require the worse output transition to stay within 1.2 ns. The `routed` check reads the fan-out block's `6_final.odb` and `6_final.gds`, which `make test` builds before the sign-off. The faults of the specification are planted by the patches in `tests/faults/`, and each must fail the check or test that its `[[fault]]` entry names.
 
 ## Repository
 
 | folder | holds |
 |---|---|
-| `andrive/` | the Python package: rule table, template, catalogue, the two drawing paths, LEF writer, drive helper |
+| `andrive/` | the Python package: rule table, template, catalogue, the two drawing paths, corner array, LEF writer, drive arithmetic |
 | `andrive/char/` | the characteriser: ngspice decks and runs, measurements, Liberty, Verilog, drive figures and the own bench |
 | `platform/` | our part of the flow platform: config.mk, pdn.tcl, tapcell.tcl and make_tracks.tcl |
 | `block/fanout/` | the fan-out block's netlist, constraints, flow configuration and floorplan hook |

@@ -27,13 +27,18 @@ def spans(row):
     return found
 
 
+def row_pairs(array):
+    """(rail, lower row, upper row) of every two rows that share a rail, as spans."""
+    for number in range(len(array.rows) - 1):
+        rail = "VDD" if number % 2 == 0 else "VSS"
+        yield rail, spans(array.rows[number]), spans(array.rows[number + 1])
+
+
 def meetings(array):
     """Every x at which a cell of the lower row ends and a cell of the upper row starts, as
     (rail, lower left, upper right, lower right, upper left), the last two None at an array edge."""
     found = set()
-    for number in range(len(array.rows) - 1):
-        rail = "VDD" if number % 2 == 0 else "VSS"
-        lower, upper = spans(array.rows[number]), spans(array.rows[number + 1])
+    for rail, lower, upper in row_pairs(array):
         lower_ends = {end: place for start, end, place in lower}
         lower_starts = {start: place for start, end, place in lower}
         upper_ends = {end: place for start, end, place in upper}
@@ -48,9 +53,7 @@ def runs_across(array):
     on both rows over that site."""
     fill = corners.Place("hvfill_1")
     found = set()
-    for number in range(len(array.rows) - 1):
-        rail = "VDD" if number % 2 == 0 else "VSS"
-        lower, upper = spans(array.rows[number]), spans(array.rows[number + 1])
+    for rail, lower, upper in row_pairs(array):
         lower_at = {start: place for start, end, place in lower}
         upper_at = {start: place for start, end, place in upper}
         for start, end, place in lower:

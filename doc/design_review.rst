@@ -249,10 +249,11 @@ Review of the changed parts
 ===========================
 
 A trial block of the first six cells in five rows failed the kit's DRC where
-cells of two rows met corner to corner. The plan's paragraph on corner
-placement was rewritten and reviewed once. The finding that concerns the
-cells is below. The power grid and pad findings of the same review are carried
-by the parts that build them.
+cells of two rows met corner to corner. The plan's paragraphs on corner
+placement, the power grid and the pads were rewritten, and one reviewer read
+them with the requirements and the plan. The finding that concerns the cells
+is below. The power grid and pad findings are carried by the parts that build
+them.
 
 .. list-table::
    :header-rows: 1

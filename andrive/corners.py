@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from andrive import catalogue, draw
+from andrive import catalogue, draw, lef
 
 NAME = "hvcorners"
 FILL = "hvfill_1"
@@ -29,18 +29,15 @@ def header():
 
 def widths(folder, names):
     """Width of each cell's prBoundary in its built GDS, and the row height, which they share."""
-    boundary = draw.layers()["prBoundary.boundary"]
     found, heights = {}, set()
     for name in names:
         path = Path(folder) / f"{name}.gds"
         if not path.is_file():
             raise FileNotFoundError(f"{path} is needed for the corner array")
-        layout = kdb.Layout()
-        layout.read(str(path))
-        cell = layout.cell(name)
-        if cell is None:
-            raise ValueError(f"{path} has no cell {name}")
-        box = cell.bbox_per_layer(layout.layer(*boundary))
+        layout, cell = lef.read(path)
+        if cell.name != name:
+            raise ValueError(f"{path} holds {cell.name}, not {name}")
+        box = lef.region(layout, cell, "prBoundary.boundary").bbox()
         if box.empty():
             raise ValueError(f"{name} has no prBoundary")
         found[name] = round(box.width() * layout.dbu, 4)

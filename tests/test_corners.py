@@ -146,6 +146,13 @@ def test_cell_without_boundary_fails(tmp_path):
         corners.widths(tmp_path, ["hvinv_1"])
 
 
+def test_file_holding_another_cell_fails(tmp_path):
+    one_cell(tmp_path, "hvinv_4", 4.32, HEIGHT)
+    (tmp_path / "hvinv_4.gds").rename(tmp_path / "hvinv_1.gds")
+    with pytest.raises(ValueError, match="holds hvinv_4, not hvinv_1"):
+        corners.widths(tmp_path, ["hvinv_1"])
+
+
 def test_widths_read_from_built_cells(tmp_path):
     one_cell(tmp_path, "hvinv_1", 1.44, HEIGHT)
     one_cell(tmp_path, "hvtap", 0.96, HEIGHT)

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from andrive import drive
-from andrive.char import decks, measure
+from andrive.char import decks, liberty, measure
 from andrive.rules import kit_root
 
 SWING = decks.HIGH - decks.LOW
@@ -126,8 +126,7 @@ def leakage_section(leakages, corners):
     for name, by_corner in leakages.items():
         lines.append(f"   * - {name}")
         for corner in corners:
-            states = by_corner[corner.name]
-            lines.append(f"     - {sum(states.values()) / len(states):.4g}")
+            lines.append(f"     - {liberty.mean_leakage({'power': by_corner[corner.name]}):.4g}")
     return lines + [""]
 
 

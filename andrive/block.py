@@ -9,7 +9,8 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from andrive import catalogue, fanout, platform, rails, taps
+from andrive import catalogue, fanout, grid, platform, powergrid, rails, ratings, taps, template
+from andrive.char.views import ViewError, parse
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = "fanout"
@@ -17,7 +18,6 @@ CONFIG = ROOT / "block" / DESIGN / "config.mk"
 RESULTS = Path("flow/results/andrive") / DESIGN / "base"
 LOGS = Path("flow/logs/andrive") / DESIGN / "base"
 CORNERS = {"typical": "andrive_typ_3p3V_25C.lib", "slow": "andrive_slow_3p0V_125C.lib"}
-TIES = tuple(recipe.name for recipe in catalogue.CELLS if recipe.kind == "tie")
 TAPS = tuple(recipe.name for recipe in catalogue.CELLS if recipe.kind == "tap")
 FILLS = tuple(recipe.name for recipe in catalogue.CELLS if recipe.kind == "fill")
 PHYSICAL = TAPS + FILLS
@@ -52,26 +52,8 @@ puts "== end"
 """
 
 
-POWER = """read_liberty {liberty}
-read_verilog {netlist}
-link_design {design}
-read_sdc {sdc}
-read_spef {spef}
-
-# a full cycle of the input every clock period
-set_power_activity -input -activity 2 -duty 0.5
-
-# OpenSTA gives the constant outputs of a tie cell the default activity.
-foreach tie {{{ties}}} {{
-  set cells [get_cells -quiet -filter "ref_name == $tie" *]
-  if {{[llength $cells]}} {{
-    set_power_activity -pins [get_pins -of_objects $cells] -activity 0
-  }}
-}}
-puts "== power"
-report_power -instances [get_cells *] -digits 6
-puts "== end"
-"""
+GRID_LIMIT = 600
+COMPARISON_LIMIT = 0.10
 
 
 class BlockError(RuntimeError):
@@ -249,27 +231,92 @@ def time_corner(build, corner, liberty, results):
     return read_timing(corner, text)
 
 
-def supply_currents(text, vdd):
-    """Each instance's mean supply current in mA from OpenSTA's power report."""
-    found = checked_sections(text, "power", ("power", "end"))
+def analyse_grid(block, results, instances, liberty, layers, rail_width):
+    """Instance currents in mA, the grid's branches and their judgement at the design point.
+
+    `instances` maps the final database's instances to their cells, so that the loads follow what the flow
+    kept."""
+    try:
+        library = parse(liberty)
+    except ViewError as error:
+        raise BlockError(str(error)) from error
+    loads = powergrid.design_point(instances, library)
+    files = {net: ((block / f"em_{net}.csv").resolve(), (block / f"sources_{net}.loc").resolve())
+             for net in powergrid.NETS}
+    for paths in files.values():
+        for path in paths:
+            path.unlink(missing_ok=True)
+    script = block / "grid.tcl"
+    script.write_text(powergrid.session(results / "6_final.odb", liberty, loads, platform.FAST_VDD, files,
+                                        grid.DESIGN_PERIOD, grid.CROSS_LAYER, layers))
+    text = run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], block / "grid.log", GRID_LIMIT)
+    found = powergrid.sections(text)
     try:
         powers = rails.read_power("\n".join(found["power"]))
     except rails.RailError as error:
         raise BlockError(str(error)) from error
-    return {name: power / vdd * 1000 for name, power in powers.items()}
+    currents = {name: power / platform.FAST_VDD * 1000 for name, power in powers.items()}
+    layout = powergrid.read_layout(found["grid"])
+    drops = powergrid.read_drops(found["analysis"])
+    powergrid.check_resistances(found["analysis"], layers)
+    branches = [branch for net in powergrid.NETS for branch in powergrid.read_em(files[net][0], net, layers)]
+    judgement = powergrid.judge(branches, layout, layers, drops, (grid.RAIL_LAYER, rail_width))
+    return currents, layout, branches, judgement
 
 
-def rail_current(build, results, final_def, lefs, liberty):
-    script = build / "power.tcl"
-    script.write_text(POWER.format(liberty=liberty, netlist=results / "6_final.v",
-                                   design=DESIGN, sdc=results / "6_final.sdc", spef=results / "6_final.spef",
-                                   ties=" ".join(TIES)))
-    text = run(["sta", "-no_init", "-no_splash", "-exit", str(script)], build / "power.log", TOOL_LIMIT)
-    currents = supply_currents(text, platform.FAST_VDD)
-    try:
-        return rails.check(final_def, lefs, currents)
-    except rails.RailError as error:
-        raise BlockError(f"rail current not checked: {error}") from error
+@dataclass(frozen=True)
+class Comparison:
+    net: str
+    y: float
+    computed: float
+    analysed: float
+    segment: rails.Segment
+    peak: float
+
+    @property
+    def error(self):
+        return abs(self.analysed - self.computed) / self.computed
+
+    @property
+    def passed(self):
+        return self.error <= COMPARISON_LIMIT
+
+
+def compare_rail(currents, branches, layout):
+    """The rail of the worst segment, as the sum of its segments and as the analysis feeds it."""
+    net, y = currents.worst.net, currents.worst.y
+    computed = sum(segment.current for segment in currents.segments if (segment.net, segment.y) == (net, y))
+    segment = currents.worst
+    peak = powergrid.segment_peak(branches, net, y, segment.left, segment.right)
+    return Comparison(net, y, computed, powergrid.rail_current(branches, layout, net, y), segment, peak)
+
+
+def describe_finding(finding):
+    if finding.kind == "via":
+        return (f"{finding.layer} of {finding.net} {finding.where} carries {finding.current:.4f} mA through "
+                f"{finding.size:g} cuts, {finding.density:.4f} mA per cut of {finding.limit / finding.size:g}")
+    return (f"{finding.layer} of {finding.net} from {finding.where} carries {finding.current:.4f} mA in "
+            f"{finding.size:g} um, {finding.density:.4f} mA/um of {finding.limit / finding.size:g}")
+
+
+def grid_lines(judgement, comparison):
+    lines = [f"power grid at the design point, every driver at its max_capacitance and every net rising and "
+             f"falling once each {grid.DESIGN_PERIOD:g} ns at {platform.FAST_VDD:g} V, "
+             f"{len(judgement.findings)} branches and vias judged:"]
+    lines += [f"  worst {layer}: {describe_finding(judgement.worst('metal', layer))}"
+              for layer in judgement.layers("metal")]
+    lines += [f"  worst cell pin: {describe_finding(judgement.worst('pin'))}"] if judgement.layers("pin") else []
+    lines += [f"  worst {layer}: {describe_finding(judgement.worst('via', layer))}"
+              for layer in judgement.layers("via")]
+    lines += [f"  worst via: {describe_finding(judgement.worst('via'))}"]
+    lines += [f"  worst static IR drop of {net}: {drop * 1000:.3f} mV" for net, drop in judgement.drops.items()]
+    lines += [f"  beyond {describe_finding(finding)}" for finding in judgement.violations]
+    lines += [f"rail of the worst segment compared: {comparison.net} rail at y = {comparison.y:g} um draws "
+              f"{comparison.computed:.4f} mA by andrive/rails.py and {comparison.analysed:.4f} mA through its vias "
+              f"in the analysis, {comparison.error * 100:.1f} % apart, limit {COMPARISON_LIMIT * 100:g} %",
+              f"worst segment, fed from one end by andrive/rails.py: {describe_segment(comparison.segment)}, "
+              f"and its largest branch in the analysis carries {comparison.peak:.4f} mA"]
+    return lines
 
 
 def describe_segment(segment):
@@ -277,21 +324,22 @@ def describe_segment(segment):
             f"carries {segment.current:.4f} mA of its {segment.limit:g} mA")
 
 
-def report(figures, usage, tapped, currents, timings, number, seconds):
+def report(figures, usage, tapped, currents, judgement, comparison, timings, number, seconds, analysis):
     slowest = worst(timings)
     lines = [f"block {DESIGN}: {figures['cells']} cells, {figures['taps']} taps, {figures['fills']} fill cells",
              f"core area {figures['core_area']:g} um2, utilisation {figures['utilisation']:.3f}, "
              f"wire length {figures['wire_length']:g} um",
-             f"flow {seconds:.0f} s on {number} cores"]
+             f"flow {seconds:.0f} s and grid analysis {analysis:.0f} s on {number} cores"]
     lines += [f"cell usage: {'the netlist, all kept' if usage.passed else 'differs from the netlist'}"]
     lines += [f"  missing {name}" for name in usage.missing]
     lines += [f"  changed {text}" for text in usage.changed]
     lines += [f"  added {text}" for text in usage.added]
     lines += [f"tap distance: {taps.describe(tapped.worst)}, limit {tapped.limit:g} um"]
     lines += [f"  beyond {taps.describe(finding)}" for finding in tapped.violations]
-    lines += [f"rail current at {platform.FAST_VDD:g} V, one cycle each clock period, "
+    lines += [f"rail current at the design point, each segment fed from one end, "
               f"worst of {currents.judged} segments: {describe_segment(currents.worst)}"]
     lines += [f"  beyond {describe_segment(segment)}" for segment in currents.violations]
+    lines += grid_lines(judgement, comparison)
     for timing in timings:
         lines.append(f"timing {timing.corner}: worst slack {timing.slack:g} ns, "
                      f"{len(timing.violations)} limit violation lines")
@@ -309,8 +357,8 @@ def main(argv=None):
     block.mkdir(parents=True, exist_ok=True)
     try:
         # netlist and platform
-        cells = fanout.available(build / "lef", build / "lib" / CORNERS["typical"])
-        text, missing = fanout.netlist(cells, "Written by `python -m andrive.fanout`; do not edit.")
+        text, missing, _ = fanout.generate(build / "lef", build / "lib" / CORNERS["typical"],
+                                           "Written by `python -m andrive.fanout`; do not edit.")
         netlist = block / f"{DESIGN}.v"
         netlist.write_text(text)
         if missing:
@@ -333,24 +381,38 @@ def main(argv=None):
                                      block / "dump.log", TOOL_LIMIT))
         usage = compare(netlist_instances(netlist), final)
 
-        # tap distance and timing
+        # tap distance
         lefs = sorted((build / "lef").glob("*.lef"))
         tapped = taps.check(final_def, lefs, sorted((build / "gds").glob("*.gds")))
-        currents = rail_current(block, results, final_def, lefs, build / "lib" / platform.FAST_LIBERTY)
+
+        # power grid and rails at the design point
+        layers = ratings.from_kit()
+        rail_width = template.from_kit(*catalogue.widest()).rail_width
+        start = time.monotonic()
+        instance_currents, layout, branches, judgement = analyse_grid(
+            block, results, final, build / "lib" / platform.FAST_LIBERTY, layers, rail_width)
+        analysis = time.monotonic() - start
+        currents = rails.check(final_def, lefs, instance_currents, ratings.rating(layers, grid.RAIL_LAYER))
+        comparison = compare_rail(currents, branches, layout)
+
+        # timing
         timings = [time_corner(block, corner, build / "lib" / name, results) for corner, name in CORNERS.items()]
 
         figures = metrics(block / LOGS)
         figures["cells"] = sum(1 for master in final.values() if master not in PHYSICAL)
         figures["taps"] = sum(1 for master in final.values() if master in TAPS)
         figures["fills"] = sum(1 for master in final.values() if master in FILLS)
-    except (BlockError, fanout.FanoutError, platform.PlatformError, taps.TapError, rails.RailError) as error:
+    except (BlockError, fanout.FanoutError, platform.PlatformError, taps.TapError, rails.RailError,
+            powergrid.GridError, ratings.RatingError) as error:
         print(f"block: {error}", file=sys.stderr)
         return 1
-    text = report(figures, usage, tapped, currents, timings, number, seconds)
+    text = report(figures, usage, tapped, currents, judgement, comparison, timings, number, seconds, analysis)
     (block / "report.txt").write_text(text)
     print(text, end="")
-    failed = [name for name, passed in (("cell usage", usage.passed), ("tap distance", tapped.passed),
-                                        ("rail current", currents.passed)) if not passed] + [f"timing {timing.corner}" for timing in timings if not timing.passed]
+    checks = (("cell usage", usage.passed), ("tap distance", tapped.passed), ("rail current", currents.passed),
+              ("power grid", judgement.passed), ("rail comparison", comparison.passed))
+    failed = [name for name, passed in checks if not passed]
+    failed += [f"timing {timing.corner}" for timing in timings if not timing.passed]
     if failed:
         print(f"block: failed {', '.join(failed)}", file=sys.stderr)
         return 1

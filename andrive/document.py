@@ -1,5 +1,5 @@
-from andrive import catalogue, provenance
-from andrive.grid import DESIGN_PERIOD, JMAX_M1
+from andrive import catalogue, provenance, ratings
+from andrive.grid import DESIGN_PERIOD, RAIL_LAYER
 C4M_NAMES = {"hvinv_1": "inv_x1", "hvinv_4": "inv_x4", "hvbuf_4": "buf_x4"}
 
 
@@ -61,7 +61,8 @@ def corners_section(t, array):
 
 
 def template_rst(t, sizes, theirs, header, array):
-    rating = t.rail_width * JMAX_M1
+    per_um = ratings.rating(ratings.from_kit(), RAIL_LAYER)
+    rating = t.rail_width * per_um
     r, rail = t.rules, t.values["rail_width"]
     low, high = t.strap_ends
     lines = [f".. {header}", "", "Row template", "============", "",
@@ -119,15 +120,17 @@ def template_rst(t, sizes, theirs, header, array):
               f"and is {number(t.rail_width)} um wide. "
               "One grid step more breaks the kit's DRC, which ``tests/test_rail.py`` runs.", "",
               "Rail rating", "-----------", "",
-              f"Metal1 is rated for {number(JMAX_M1)} mA per um of width above 0.36 um "
+              f"Metal1 is rated for {number(per_um)} mA per um of width above 0.36 um, the DCCURRENTDENSITY "
+              "of the kit's technology LEF "
               "(SG13G2 Process Specification, section 2.15, 11 years at 105 °C). "
               f"One rail of a lone row is {number(t.rail_width)} um wide and carries {number(rating)} mA. "
               f"The shared rail of two flipped rows carries {number(2 * rating)} mA. "
               "The platform spaces its straps so that a rail segment fed from one end alone stays within this "
               "rating while every cell on it drives its max_capacitance once every "
               f"{number(DESIGN_PERIOD)} ns, which the fan-out block document derives under Power grid. "
-              "The block driver checks the rail current of the placed block with its real loads and "
-              "neighbouring drivers.", "",
+              "The block driver checks the rail current of the placed block at that design point, with "
+              "each cell's own load and neighbours, and OpenROAD's grid analysis checks every rail, strap and "
+              "via of the block there.", "",
               "Cells", "-----", "",
               "The table sets each cell's size, as its LEF gives it, beside c4m-flexcell's own 3.3 V cell of "
               "the same function and drive where there is one.", ""]

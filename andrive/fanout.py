@@ -1,7 +1,10 @@
 import argparse
+import math
+import re
 import sys
 from pathlib import Path
 
+from andrive import lef
 from andrive.char.views import ViewError, parse
 from andrive.drive import group_name
 
@@ -9,7 +12,10 @@ ROOT = "hvclkbuf_4"
 BRANCHES = ("hvbuf_8", "hvbuf_4", "hvbuf_2")
 LEAVES = ("hvinv_1", "hvinv_2", "hvinv_4", "hvinv_8")
 TIE = "hvtie"
-LANES = 3
+CONFIG = Path(__file__).resolve().parent.parent / "block" / "fanout" / "config.mk"
+SITE = "hvsite"
+# share of the core's rows taken by the tree, which leaves about a twentieth for taps
+UTILISATION = 0.45
 PINS = {"hvclkbuf_4": ("A", "X"), "hvbuf_8": ("A", "X"), "hvbuf_4": ("A", "X"), "hvbuf_2": ("A", "X"),
         "hvinv_1": ("A", "Y"), "hvinv_2": ("A", "Y"), "hvinv_4": ("A", "Y"), "hvinv_8": ("A", "Y")}
 MODULE = "fanout"
@@ -37,12 +43,47 @@ def available(lef_folder, liberty):
     return {name for name in planned() if name in in_liberty and (lef_folder / f"{name}.lef").is_file()}
 
 
+def widths(lef_folder, cells):
+    try:
+        return {name: lef.size(Path(lef_folder) / f"{name}.lef")[0] for name in cells}
+    except (OSError, ValueError) as error:
+        raise FanoutError(f"cell width not read: {error}") from error
+
+
+def core_length(config, row_height):
+    """Total row length in um of the core that the block's config.mk gives."""
+    config = Path(config)
+    if not config.is_file():
+        raise FanoutError(f"block configuration {config} does not exist")
+    found = re.findall(r"^export CORE_AREA = (.*)$", config.read_text(), re.MULTILINE)
+    try:
+        left, bottom, right, top = (float(word) for word in found[0].split())
+    except (IndexError, ValueError):
+        raise FanoutError(f"{config} gives no CORE_AREA of four numbers") from None
+    rows = (top - bottom) / row_height
+    if len(found) != 1 or right <= left or rows < 1 or abs(rows - round(rows)) > 1e-6:
+        raise FanoutError(f"{config}: the core {found} is not a whole number of rows of {row_height} um")
+    return round(rows) * (right - left)
+
+
+def lanes(cells, sizes, length, utilisation=UTILISATION):
+    """Lanes for each branch cell, so that the tree fills about `utilisation` of `length` um of row."""
+    fixed = sum(sizes[name] for name in (ROOT, TIE) if name in cells)
+    pair = 2 * sum(sizes[name] for name in LEAVES if name in cells)
+    branches = [name for name in BRANCHES if name in cells]
+    lane = sum(sizes[name] + pair for name in branches) or pair
+    count = math.floor(round((utilisation * length - fixed) / lane, 6)) if lane else 0
+    if count < 1:
+        raise FanoutError(f"one lane of {lane:g} um does not fit in {utilisation:g} of {length:g} um of row")
+    return count
+
+
 def instance(master, name, pins):
     connections = ", ".join(f".{pin}({net})" for pin, net in pins)
     return f"  {master} {name} ({connections});"
 
 
-def netlist(cells, header=""):
+def netlist(cells, count=1, header=""):
     """The fan-out tree over the planned cells in `cells`, and the planned cells left out."""
     missing = [name for name in planned() if name not in cells]
     inputs, outputs, wires, body = ["in"], [], [], []
@@ -58,7 +99,7 @@ def netlist(cells, header=""):
     branches = [name for name in BRANCHES if name in cells]
     leaves = [name for name in LEAVES if name in cells]
     for branch in branches or [None]:
-        for lane in range(LANES if branch else 1):
+        for lane in range(count if branch else 1):
             lane_net = root
             prefix = f"{branch}_{lane}" if branch else "direct"
             if branch:
@@ -91,6 +132,19 @@ def netlist(cells, header=""):
     return "\n".join(lines), missing
 
 
+def generate(lef_folder, liberty, header, config=CONFIG):
+    """The block's netlist over the cells with views, sized to its core, with the cells left out and the lanes."""
+    cells = available(lef_folder, liberty)
+    sizes = widths(lef_folder, [name for name in planned() if name in cells])
+    try:
+        row_height = lef.size(Path(lef_folder) / f"{SITE}.lef")[1]
+    except ValueError as error:
+        raise FanoutError(str(error)) from error
+    count = lanes(cells, sizes, core_length(config, row_height))
+    text, missing = netlist(cells, count, header)
+    return text, missing, count
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m andrive.fanout")
     parser.add_argument("--lef", required=True, help="folder of cell LEFs")
@@ -98,16 +152,15 @@ def main(argv=None):
     parser.add_argument("--output", required=True)
     args = parser.parse_args(argv)
     try:
-        cells = available(args.lef, args.liberty)
-        text, missing = netlist(cells, "Written by `python -m andrive.fanout`; do not edit.")
+        text, missing, count = generate(args.lef, args.liberty, "Written by `python -m andrive.fanout`; do not edit.")
     except FanoutError as error:
         print(f"fanout: {error}", file=sys.stderr)
         return 1
     output = Path(args.output)
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(text)
-    used = [name for name in planned() if name in cells]
-    print(f"fanout: {output} uses {', '.join(used)}")
+    used = [name for name in planned() if name not in missing]
+    print(f"fanout: {output} uses {', '.join(used)} in {count} lanes")
     if missing:
         print(f"fanout: left out for want of views: {', '.join(missing)}")
     return 0

@@ -1,12 +1,17 @@
 import math
 from dataclasses import dataclass
 
-from andrive import catalogue
+from andrive import catalogue, ratings
 from andrive.char import decks
 from andrive.char.views import ViewError, find, interpolate, max_capacitance, parse, read_table
 
-JMAX_M1 = 1.0
 DESIGN_PERIOD = 10.0
+RAIL_LAYER = "Metal1"
+STRAP_LAYER = "Metal4"
+CROSS_LAYER = "Metal5"
+STACK = ("Via1", "Via2", "Via3")
+CROSS_VIA = "Via4"
+STEP = 0.01
 
 
 @dataclass(frozen=True)
@@ -23,9 +28,26 @@ class Draw:
 @dataclass(frozen=True)
 class Grid:
     rail_width: float
+    rail_rating: float
     worst: Draw
     segment: float
     pitch: float
+    rail_current: float
+    cuts: int
+    cut_width: float
+    rows: int
+    strap_current: float
+    strap_rating: float
+    strap_width: float
+    cross_pitch: float
+    cross_cuts: int
+    cross_minimum: float
+    cross_rating: float
+
+    @property
+    def cross_current_per_um(self):
+        """mA per um of core width that one Metal5 strap collects from the rows it serves."""
+        return self.rows * self.worst.density
 
 
 def supply_draw(library, recipe, vdd, width, period=DESIGN_PERIOD):
@@ -48,18 +70,62 @@ def worst_draw(draws):
     return max(draws, key=lambda draw: draw.density)
 
 
-def plan(rail_width, draws, site):
-    """Strap pitch at which a rail segment fed from one end alone stays within Metal1's rating."""
+def up(value, step=STEP):
+    return round(math.ceil(round(value / step, 6)) * step, 6)
+
+
+def least_width(rule, height, cuts, start=STEP):
+    """Least width on the step grid whose overlap with `height` of metal holds `cuts` cuts."""
+    width = up(start)
+    while rule.array(width, height) < cuts:
+        width = round(width + STEP, 6)
+        if width > 100 * height + 100:
+            raise ViewError(f"no width holds {cuts} cuts of {rule.name} across {height} um")
+    return width
+
+
+def plan(rail_width, draws, site, row_height, layers, rules):
+    """Strap pitch, widths and the rows between Metal5 straps for the densest cell at the design point.
+
+    `layers` maps layer names to their ratings and `rules` cut layer names to their cut rules."""
     worst = worst_draw(draws)
-    segment = rail_width * JMAX_M1 / worst.density
+    rail_rating = ratings.rating(layers, RAIL_LAYER)
+    strap_rating = ratings.rating(layers, STRAP_LAYER)
+    cross_rating = ratings.rating(layers, CROSS_LAYER)
+
+    # Metal4 pitch: a rail segment fed from one end alone
+    segment = rail_width * rail_rating / worst.density
     pitch = math.floor(round(segment / site, 6)) * site
     if pitch <= 0:
         raise ViewError(f"a rail of {rail_width} um carries less than one site of {worst.cell}")
-    return Grid(rail_width, worst, segment, round(pitch, 6))
+    pitch = round(pitch, 6)
+
+    # cuts at a shared rail, where a strap collects one pitch of two rows
+    rail_current = 2 * pitch * worst.density
+    cuts = max(math.ceil(round(rail_current / ratings.rating(layers, via), 6)) for via in STACK)
+    cut_width = max(least_width(rules[via], 2 * rail_width, cuts) for via in STACK)
+
+    # rows between Metal5 straps: as many as the cut width carries, each segment fed from one end
+    rows = max(1, math.floor(round(strap_rating * cut_width / (pitch * worst.density), 6)))
+    strap_current = rows * pitch * worst.density
+    strap_width = max(up(strap_current / strap_rating), cut_width)
+
+    # Metal5 straps: the Via4 cuts that one strap segment's current needs
+    cross_cuts = math.ceil(round(strap_current / ratings.rating(layers, CROSS_VIA), 6))
+    cross_minimum = least_width(rules[CROSS_VIA], strap_width, cross_cuts)
+    return Grid(rail_width, rail_rating, worst, segment, pitch, rail_current, cuts, cut_width, rows,
+                strap_current, strap_rating, strap_width, round(rows * row_height, 6), cross_cuts, cross_minimum,
+                cross_rating)
 
 
-def from_views(liberty, widths, vdd, rail_width, site):
+def kit_rules(pdk_root=None):
+    layers = ratings.from_kit(pdk_root=pdk_root)
+    path = ratings.kit_root(pdk_root=pdk_root) / ratings.TECHNOLOGY_LEF
+    return layers, {via: ratings.cut_rule(path, via) for via in (*STACK, CROSS_VIA)}
+
+
+def from_views(liberty, widths, vdd, rail_width, site, row_height, pdk_root=None):
     library = parse(liberty)
     draws = [supply_draw(library, recipe, vdd, widths[recipe.name])
              for recipe in catalogue.CELLS if recipe.outputs and recipe.kind == "chain"]
-    return plan(rail_width, draws, site)
+    return plan(rail_width, draws, site, row_height, *kit_rules(pdk_root))

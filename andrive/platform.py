@@ -4,7 +4,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from andrive import catalogue, grid, lef, template
+from andrive import catalogue, grid, lef, ratings, template
 from andrive.char.views import ViewError
 from andrive.rules import RuleError, kit_root
 
@@ -53,12 +53,18 @@ def grid_tcl(plan, header):
     lines = [f"# {header}",
              f"# The densest cell is {plan.worst.cell}, at {plan.worst.density * 1000:.2f} uA per um of row "
              f"when it drives its max_capacitance once every {grid.DESIGN_PERIOD:g} ns at {FAST_VDD:g} V.",
-             f"# A rail of {plan.rail_width:g} um fed from one end reaches Metal1's {grid.JMAX_M1:g} mA per um "
-             f"after {plan.segment:.2f} um of row.",
+             f"# A rail of {plan.rail_width:g} um fed from one end reaches {grid.RAIL_LAYER}'s "
+             f"{plan.rail_rating:g} mA per um after {plan.segment:.2f} um of row.",
+             f"# A strap draws {plan.rail_current:.3f} mA from a shared rail, which needs {plan.cuts} cuts a level.",
+             f"# A {grid.STRAP_LAYER} segment between {grid.CROSS_LAYER} straps serves {plan.rows} rows and carries "
+             f"{plan.strap_current:.3f} mA, which needs {plan.cross_cuts} {grid.CROSS_VIA} cuts.",
              f"set rail_width {plan.rail_width:g}",
              f"set strap_pitch {plan.pitch:g}",
-             f"set strap_current_per_row {2 * plan.worst.density * plan.pitch:.6f}",
-             f"set strap_rating {grid.JMAX_M1:g}",
+             f"set strap_width {plan.strap_width:g}",
+             f"set cross_pitch {plan.cross_pitch:g}",
+             f"set cross_minimum {plan.cross_minimum:g}",
+             f"set cross_current_per_um {plan.cross_current_per_um:.6f}",
+             f"set cross_rating {plan.cross_rating:g}",
              ""]
     return "\n".join(lines)
 
@@ -96,8 +102,9 @@ def assemble(build, output, pdk_root=None):
     widths = {recipe.name: lef.size(build / "lef" / f"{recipe.name}.lef")[0] for recipe in catalogue.CELLS}
     row = template.from_kit(*catalogue.widest())
     try:
-        plan = grid.from_views(build / "lib" / FAST_LIBERTY, widths, FAST_VDD, row.rail_width, row.site_width)
-    except ViewError as error:
+        plan = grid.from_views(build / "lib" / FAST_LIBERTY, widths, FAST_VDD, row.rail_width, row.site_width,
+                               row.height, pdk_root)
+    except (ViewError, ratings.RatingError) as error:
         raise PlatformError(str(error)) from error
     (output / "grid.tcl").write_text(grid_tcl(plan, "Written by `python -m andrive.platform`; do not edit."))
     return plan
@@ -113,7 +120,8 @@ def main(argv=None):
     except PlatformError as error:
         print(f"platform: {error}", file=sys.stderr)
         return 1
-    print(f"platform: {args.output}, straps every {plan.pitch:g} um, set by {plan.worst.cell}")
+    print(f"platform: {args.output}, {grid.STRAP_LAYER} straps every {plan.pitch:g} um, {plan.strap_width:g} um wide, "
+          f"{grid.CROSS_LAYER} straps every {plan.rows} rows, set by {plan.worst.cell}")
     return 0
 
 

@@ -5,7 +5,6 @@ from dataclasses import dataclass, field
 from fractions import Fraction
 
 from andrive import taps
-from andrive.grid import JMAX_M1
 
 NETS = ("VDD", "VSS")
 RAIL_LAYER = "Metal1"
@@ -324,7 +323,7 @@ def shares(centre, bounds, straps):
     return [(index, 1.0)]
 
 
-def check(def_path, lef_paths, currents, rating=JMAX_M1, tap=taps.TAP, fill=FILL):
+def check(def_path, lef_paths, currents, rating, tap=taps.TAP, fill=FILL):
     """Current of each Metal1 rail segment between straps against the rail's rating, currents in mA."""
     grid = read_grid(def_path)
     edges = row_edges(read_rows(def_path), read_sites(lef_paths), grid.units, def_path)

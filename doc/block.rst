@@ -6,7 +6,7 @@ The fan-out block shows that the row cells place, route and pass the kit's DRC a
 Design
 ------
 
-The planned tree has ``hvclkbuf_4`` at its root and three lanes of each of ``hvbuf_8``, ``hvbuf_4`` and ``hvbuf_2`` below it. Each lane drives an inverter pair of every drive, ``hvinv_1``, ``hvinv_2``, ``hvinv_4`` and ``hvinv_8``, and each pair drives an output. ``hvtie`` drives two constant outputs. ``python -m andrive.fanout`` writes the tree over the planned cells that have a LEF and a Liberty entry. A planned cell without them is left out and named in the netlist's header, and the tree closes over the gap, so that with no root the input drives the lanes. Five planned cells have no recipe yet, so the netlist holds the instances below.
+The planned tree has ``hvclkbuf_4`` at its root and three lanes of each of ``hvbuf_8``, ``hvbuf_4`` and ``hvbuf_2`` below it. Each lane drives an inverter pair of every drive, ``hvinv_1``, ``hvinv_2``, ``hvinv_4`` and ``hvinv_8``, and each pair drives an output. ``hvtie`` drives two constant outputs. ``python -m andrive.fanout`` writes the tree over the planned cells that have a LEF and a Liberty entry. A planned cell without them is left out and named in the netlist's header, and the tree closes over the gap, so that with no root the input drives the lanes. The number of lanes of each branch cell is the largest at which the tree fills no more than 45 % of the core's rows, which leaves room for the taps and brings the utilisation to about half. The core is ten rows of 180 sites. Five planned cells have no recipe yet, so the netlist holds 22 lanes of the instances below.
 
 .. list-table::
    :header-rows: 1
@@ -15,13 +15,13 @@ The planned tree has ``hvclkbuf_4`` at its root and three lanes of each of ``hvb
      - instances
      - role
    * - hvbuf_4
-     - 3
+     - 22
      - lane buffers, driven by ``in``
    * - hvinv_1
-     - 6
+     - 44
      - one pair in each lane
    * - hvinv_4
-     - 6
+     - 44
      - one pair in each lane
    * - hvtie
      - 1
@@ -38,7 +38,7 @@ The flow adds ``hvtap`` and ``hvfill_1``. The ports and their constraints are gi
    * - in
      - input
      - 0.1 ns transition
-   * - out_hvbuf_4_0_hvinv_1 to out_hvbuf_4_2_hvinv_4 (six)
+   * - out_hvbuf_4_0_hvinv_1 to out_hvbuf_4_21_hvinv_4 (44)
      - output
      - 50 fF load
    * - high, low
@@ -50,16 +50,46 @@ Platform
 
 ``python -m andrive.platform`` assembles the platform in ``build/platform``, outside the committed tree. It holds our ``config.mk``, ``pdn.tcl``, ``tapcell.tcl`` and ``make_tracks.tcl`` from ``platform/``, the kit's technology LEF, layer map, KLayout technology and layer properties, our LEF, GDS and three Liberty files, and the flow's RC tables for the kit. The KLayout technology names the layer map by its full path, because the flow copies the technology file away from the map.
 
-The rows use the site ``hvsite`` of 0.48 × 6.72 um. The vertical tracks lie at x = 0.24 + 0.48 n, so that every pin centre is on a Metal2 track, and the horizontal tracks at y = 0.21 + 0.42 n. Signals are routed on Metal2 to Metal5. ``tapcell`` places ``hvtap`` at both ends of every row and at a distance of 20 um. It spaces the taps of every other row twice as far apart, so the taps of the block lie 19.2 um apart in the first and third rows and 39.36 um apart in the second. Filler placement uses ``hvfill_1``.
+The rows use the site ``hvsite`` of 0.48 × 6.72 um. The vertical tracks lie at x = 0.24 + 0.48 n, so that every pin centre is on a Metal2 track, and the horizontal tracks at y = 0.21 + 0.42 n. Signals are routed on Metal2 to Metal5. ``tapcell`` places ``hvtap`` at both ends of every row and at a distance of 20 um. It spaces the taps of every other row twice as far apart, so the taps of the block lie about 19.2 um apart in half of the rows and about 39.4 um apart in the others. Filler placement uses ``hvfill_1``.
 
 Power grid
 ----------
 
-The rails are Metal1 follow-pins 1.47 um wide on every row boundary, over the two 0.735 um rails of the cells on either side. Vertical Metal4 straps of VDD and VSS cross them, with a pin at each end of each strap. The architecture planned Metal2 straps, but a Metal2 strap across a cell would cover the Metal1 pins, which lie on the Metal2 tracks. Metal2 straps were not tried.
+The grid serves a block of any height with widths that do not grow with the row count. Metal1 follow-pins run on every row boundary, vertical Metal4 straps of VDD and VSS cross them, and horizontal Metal5 straps every two rows join every Metal4 strap of their net that they cross. The block's supply pins are the Metal5 straps. TopMetal1 runs vertically in the kit's technology LEF, so it cannot carry the horizontal straps. A block too wide for Metal5 straps of reasonable width would add TopMetal2, which runs horizontally, over TopMetal1. The ten-row block does not need it, and it is not built.
 
-The strap pitch follows from the rail rating of the row template. ``python -m andrive.platform`` finds the densest supply current of any drive cell at the fast corner (3.6 V), when the cell drives its max_capacitance through one cycle every 10 ns. The charge per cycle is the load's C · VDD and the rise and fall internal energies over VDD, read from the fast Liberty at a 1.2 ns input and the max_capacitance. The densest cell is ``hvinv_4``, which draws 0.179 mA over its 4.32 um, or 41.5 uA per um of row. A rail of 0.735 um fed from one end alone reaches its 0.735 mA after 17.72 um of row. A shared rail collects two rows and is rated for twice the current, so the same length holds. The straps of each net are therefore placed every 17.28 um, the whole number of sites within that length, with VSS a half pitch from VDD.
+Every rating is read by ``andrive/ratings.py`` from the DCCURRENTDENSITY of the kit's technology LEF, by layer name. The table gives the values that the grid uses. The specification takes the value of a cut layer as the current of one cut.
 
-A strap may feed the rail segments on both its sides in every row, all from one end. ``platform/pdn.tcl`` therefore makes each strap as wide as that current needs at 1 mA per um, rounded up to 0.01 um, which is 4.31 um for the block's three rows. Metal4 is 0.45 um thick in the kit's technology LEF and Metal1 0.40 um, so Metal1's rating per um is taken for Metal4. The width grows with the number of rows. By this arithmetic, a VDD and a VSS strap no longer fit side by side within one pitch past five rows, which has not been tried, so a taller block needs straps that are fed from more points than their two ends.
+.. list-table::
+   :header-rows: 1
+
+   * - layer
+     - rating
+   * - Metal1
+     - 1 mA per um of width
+   * - Metal4, Metal5
+     - 2 mA per um of width
+   * - Via1 to Via4
+     - 0.4 mA per cut
+
+The design point is every cell driving its max_capacitance once every 10 ns at the fast corner (3.6 V). ``python -m andrive.platform`` finds the densest supply current of any drive cell there. The charge per cycle is the load's C · VDD and the rise and fall internal energies over VDD, read from the fast Liberty at a 1.2 ns input and the max_capacitance. The densest cell is ``hvinv_4``, which draws 0.179 mA over its 4.32 um, or 41.48 uA per um of row. The widths follow from it in five steps, which ``andrive/grid.py`` computes and ``build/platform/grid.tcl`` records.
+
+1. A rail of 0.735 um fed from one end alone reaches its 0.735 mA after 17.72 um of row. A shared rail collects two rows and is rated for twice the current, so the same length holds. The Metal4 straps of each net are therefore placed every 17.28 um, the whole number of sites within that length, with VSS a half pitch from VDD.
+2. A strap draws one pitch of two rows from a shared rail, 2 × 17.28 um × 41.48 uA/um = 1.434 mA. At 0.4 mA per cut this needs four cuts at each of Via1, Via2 and Via3. The via stack lies in the overlap of the strap and the 1.47 um rail. A corner cut of an array of two rows and two columns has three neighbours, so the cuts keep the 0.29 um spacing of ADJACENTCUTS, and a 0.19 um cut with its 0.05 um enclosure gives one column of three cuts up to 0.76 um and two columns of three from 0.77 um. The cut rules are read from the technology LEF, and the width that holds four cuts is 0.77 um.
+3. A Metal4 segment between two Metal5 straps of its net is taken to be fed from one end. Two rows draw 1.434 mA from it, which 0.77 um carries at 2 mA per um, and three rows would draw 2.15 mA. The Metal5 straps of each net are therefore two rows (13.44 um) apart, VSS a half pitch from VDD.
+4. The Metal4 strap is as wide as the larger of its own rating (0.72 um for 1.434 mA) and the cuts (0.77 um), so it is 0.77 um wide.
+5. A Metal5 strap collects two rows, 2 × 41.48 = 82.95 uA per um of core width, and is fed from both ends of the block. ``platform/pdn.tcl`` makes it as wide as half the core's width needs at 2 mA per um, and at least 0.77 um, which holds the four Via4 cuts of one Metal4 segment. For the core of 86.4 um this is 1.80 um.
+
+None of these widths depends on the row count. The Metal5 width grows with the block's width. pdngen draws the via stacks at the rails as arrays of three rows and two columns, six cuts a level, and the Via4 arrays as four rows and two columns. ``tests/test_block.py`` compares the routed block's straps and arrays with the plan.
+
+A first platform fed each Metal4 strap from its two ends only, so its width grew with the row count. It needed 4.31 um for three rows, and a ten-row block stopped at the grid step with PDN-0108 once a VDD and a VSS strap no longer fitted in one pitch.
+
+The grid is judged at the design point by OpenROAD's ``analyze_power_grid`` with ``-enable_em`` on VDD and VSS, in one OpenROAD session on the routed database that ``python -m andrive.block`` runs. The analysis takes each instance's power from OpenSTA, and with the block's own loads an ``hvbuf_4`` lane buffer draws about a fifth of its design-point current. So the session first gives every net one rise and one fall every 10 ns, holds the tie outputs still, and loads each driver's output net to its max_capacitance in the fast Liberty, the pin loads included. The block's pins span whole Metal5 straps, which the analysis would take as ideal sources, so the session places the sources at both ends of each Metal5 strap instead, as step 5 assumes.
+
+The analysis writes the current of every branch of its resistor network. ``andrive/powergrid.py`` reads it by layer name and judges each branch within a layer against the widest drawn shape of its net that holds both ends, across the branch, at that layer's rating. Each branch between two layers belongs to the one via of the grid whose box holds it, and a via's current, the sum of its branches, is judged against its cuts at the rating per cut. A branch from a cell's pin to the rail is judged against one cell's rail of 0.735 um. A line that cannot be read, a missing file, a missing net or a branch that lies on no drawn shape or in no via fails the block driver.
+
+The database that the flow writes holds the flow's fit of wire and via resistance for signal nets, which sets Metal1 at 1.37 ohm per square and a Via1 cut at 2 ohm. The session sets every metal and via to the kit's own RESISTANCE of the technology LEF instead, 0.135 ohm per square for Metal1, 0.103 for Metal2 to Metal5 and 20 ohm per cut for Via1 to Via4, and the block driver fails unless the analysis prints these values.
+
+``andrive/rails.py`` computes the current of each Metal1 rail segment between straps from the same instance currents, with all of a segment's current taken to come from one strap, and fails a segment beyond its rating. A rail joins the rest of the grid only through its via stacks, so the sum of its segments by ``andrive/rails.py`` and the current of its Via1 stacks in the analysis must agree, within 10 %, for the rail of the worst segment. This shows that both place every cell's current on the same rail. The two cannot be compared segment by segment. The straps feed a segment from both ends, and with the kit's via resistance current also passes along the rail from one segment to the next, so the largest branch of the worst segment in the analysis carries less than half of the segment's current by ``andrive/rails.py``. Both figures are printed.
 
 Flow settings
 -------------
@@ -85,7 +115,7 @@ The stock flow removes and resizes buffers, which would take out the cells that 
      - 0
      - global placement does not call ``remove_buffers``
    * - DIE_AREA, CORE_AREA
-     - 96 × 33.6 um, core of three rows of 180 sites
+     - 96 × 80.64 um, core of ten rows of 180 sites
      - the core's corner lies on the site and row grid, which the tracks share
 
 ``global_connect`` skips an instance that is marked dont_touch, so the hook joins the supply pins before it marks the instances. The fault ``stock_flow_settings`` of the sign-off removes these settings. The flow then removes the three lane buffers, splits the tie cell and buffers every port, and the block driver fails.
@@ -106,8 +136,14 @@ Checks
      - every active area lies within 20 um of a tap's active area along its row (SG13G2 Layout Rules, section 7.2, LU.a and LU.b)
      - ``python -m andrive.taps``
    * - rail current
-     - every Metal1 rail segment between straps, fed from one end alone, carries no more than its drawn width at 1 mA per um
+     - every Metal1 rail segment between straps, fed from one end alone, carries no more than its drawn width at the rating of Metal1, at the design point
      - ``python -m andrive.block`` with ``andrive/rails.py``
+   * - power grid
+     - at the design point, every branch of the grid in ``analyze_power_grid`` carries no more than its drawn width at its layer's rating, and every via no more than its cuts at the rating per cut
+     - ``python -m andrive.block`` with ``andrive/powergrid.py``
+   * - rail comparison
+     - the rail of the worst segment draws the same current, within 10 %, as the sum of its segments by ``andrive/rails.py`` and through its vias in the analysis
+     - ``python -m andrive.block``
    * - timing
      - OpenSTA, with the typical and the slow Liberty and the flow's parasitics, finds no negative setup slack and no max_transition, max_capacitance or max_fanout violation
      - ``python -m andrive.block``
@@ -117,14 +153,14 @@ Checks
 
 The tap distance is measured between the active areas read from each cell's GDS, along the row, and compared in database units.
 
-The rail current takes each instance's mean supply current from OpenSTA's instance power at the fast corner, with the SPEF of the flow and the input making one full cycle each clock period, divided by 3.6 V. Tie cells are given no activity, since OpenSTA would otherwise toggle their constant outputs. A cell joins the rail of each supply net at its row's edges, so a shared rail collects the cells of both rows. The straps of the rail's net cut it into segments, and a cell whose centre lies under a strap is split evenly between the two segments beside it. All of a segment's current is taken to come from one strap.
+The rail current takes each instance's mean supply current from the instance power of the grid session at the design point, divided by 3.6 V. A cell joins the rail of each supply net at its row's edges, so a shared rail collects the cells of both rows. The straps of the rail's net cut it into segments, and a cell whose centre lies under a strap is split evenly between the two segments beside it. All of a segment's current is taken to come from one strap.
 
-``tests/test_block.py`` compares three figures with a second calculation. The worst slack is compared with the sum of the Liberty table delays along a two-stage path, edge by edge. The supply current of an ``hvinv_4`` driving 50 fF is compared with the load's C · VDD and the two internal energies of the fast Liberty, over the period. The strap width and pitch in the routed database are compared with the plan that Python computes.
+``tests/test_block.py`` compares four figures with a second calculation. The worst slack is compared with the sum of the Liberty table delays along a two-stage path, edge by edge. The design-point current of an ``hvinv_4`` in OpenSTA, with the loads and activity of the grid session, is compared with the load's C · VDD and the two internal energies of the fast Liberty at its max_capacitance, over the period. The strap widths and pitches and the cut arrays in the routed database are compared with the plan that Python computes. The worst static IR drop of each net is added up by hand along one path through the worst branch of each part, which is Metal5 from its fed end to its middle, Via4, Metal4 to the rail farthest from a Metal5 strap, the via stack and half a rail segment, and the sum must lie between one and two times the analysis's figure. The rail of the worst segment is compared with ``andrive/rails.py`` in every run of the block driver. ``tests/test_powergrid.py`` runs the judgement on branches from one analysis of the block and on small cases one grid step and one cut short of their current.
 
 Not checked
 -----------
 
-Hold slack and the fast corner are not timed. Metal density is not checked, so the block is not a finished tile. The via stacks between straps and rails, and the current in the straps, are not checked. The router's antenna check runs in the flow, but no net of the block is made long on purpose.
+Hold slack and the fast corner are not timed. Metal density is not checked, so the block is not a finished tile. The analysis takes each via of the grid as one branch through all its cuts, so the current of the worst single cut is not known. The cell's own Metal1 between its pin and the follow-pin rail is judged as one cell's rail. Metal5 is fed at both ends of the block in the analysis, which is the parent's part and is not built here. The router's antenna check runs in the flow, but no net of the block is made long on purpose.
 
 Results
 -------

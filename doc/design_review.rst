@@ -252,8 +252,8 @@ A trial block of the first six cells in five rows failed the kit's DRC where
 cells of two rows met corner to corner. The plan's paragraphs on corner
 placement, the power grid and the pads were rewritten, and one reviewer read
 them with the requirements and the plan. The finding that concerns the cells
-is below. The power grid and pad findings are carried by the parts that build
-them.
+and the power grid findings are below. The pad finding is carried by the part
+that builds it.
 
 .. list-table::
    :header-rows: 1
@@ -283,3 +283,53 @@ them.
        to fail pSD.a with the fill drawn without the band, and
        ``tests/test_template.py`` puts each template check one grid step past
        its rule.
+   * - 15
+     - Horizontal straps cannot be drawn on TopMetal1.
+     - TopMetal1 is DIRECTION VERTICAL in the kit's technology LEF. With
+       TopMetal1 named for the horizontal straps, pdngen drew vertical
+       TopMetal1 straps and, with Metal4 at a 17.28 um pitch, stopped with
+       PDN-0179. With Metal5 the same grid was built.
+     - blocker
+     - The horizontal straps are on Metal5, joined to every Metal4 strap they
+       cross. A block too wide for Metal5 would add TopMetal2 over TopMetal1.
+     - The ten-row block in every CI run: its grid step and ``routed`` pass,
+       and ``tests/test_ratings.py`` reads the directions from the LEF.
+   * - 16
+     - A Metal4 strap at the width of its metal rating has too few via cuts
+       at a shared rail.
+     - A strap draws 2 × 17.28 um × 41.48 uA/um = 1.434 mA from a shared
+       rail. At 0.72 um, the width that its metal rating needs, pdngen places
+       three cuts a level, which carry 1.2 mA at 0.4 mA per cut.
+     - serious
+     - Each strap is as wide as the larger of its metal rating and the cuts
+       that the shared-rail current needs, 0.77 um for four cuts, from the
+       cut rules of the technology LEF.
+     - The grid analysis of the block, which judges every via's current
+       against its cuts, and ``tests/test_block.py``, which compares the cut
+       arrays of the routed block with the plan. ``tests/test_powergrid.py``
+       fails a via one cut short of its current.
+   * - 17
+     - The grid analysis would not see the design point.
+     - OpenSTA's power with the block's own loads gives an hvbuf_4 lane
+       buffer 33 uA, against about 171 uA when it drives its max_capacitance
+       once every 10 ns, so the analysed currents would be about five times
+       low.
+     - serious
+     - The analysis runs in a session where every driver's net carries its
+       max_capacitance and every net rises and falls once every 10 ns. The
+       current of one rail is compared with ``andrive/rails.py``.
+     - The block driver in every CI run, which fails beyond 10 % between the
+       two, and ``tests/test_block.py``, which compares the design-point
+       current of an hvinv_4 with the fast Liberty by hand.
+   * - 21
+     - Straps fed from their two ends only grow with the row count. This is
+       the finding that led to the review of the power grid.
+     - The first platform made each Metal4 strap wide enough to feed every
+       row from one end, 4.31 um for three rows. For ten rows the arithmetic
+       asked for 14.34 um in the 17.28 um pitch, and OpenROAD stopped with
+       PDN-0108 (spacing −5.7 um on Metal4).
+     - blocker
+     - Metal5 straps every two rows feed each Metal4 segment, so no width
+       depends on the row count.
+     - The ten-row block in every CI run, and ``tests/test_block.py``, which
+       requires the block to span more than one Metal5 pitch.

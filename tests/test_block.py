@@ -1,12 +1,12 @@
 import json
-import math
 import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from andrive import block, catalogue, grid, lef, platform, template
+from andrive import block, catalogue, grid, lef, platform, powergrid, rails, ratings, template
+from andrive.char import decks
 from andrive.char.views import find, interpolate, parse, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -158,67 +158,135 @@ def test_worst_slack_by_hand(tmp_path):
     assert abs(arrivals[0] - arrivals[1]) > 0.01, "the two edges must differ for the sense to be checked"
 
 
-# the strap width and pitch that pdn.tcl derived, against the plan computed here
-def test_straps_follow_the_grid_plan():
+# the straps and cuts that pdn.tcl and pdngen made, against the plan computed here
+def special_nets():
     text = (ROOT / "build" / "block" / "final.def").read_text()
-    special = text[text.index("\nSPECIALNETS"):text.index("\nEND SPECIALNETS")]
-    straps = {}
+    return text, text[text.index("\nSPECIALNETS"):text.index("\nEND SPECIALNETS")]
+
+
+def straps(special, layer):
+    found = {}
     for net, body in re.findall(r"^    - (VDD|VSS) (.*?);$", special, re.MULTILINE | re.DOTALL):
-        straps[net] = sorted((int(width), int(x)) for width, x in
-                             re.findall(r"Metal4 (\d+) \+ SHAPE STRIPE \( (\d+) \d+ \)", body))
+        axis = "x" if layer == grid.STRAP_LAYER else "y"
+        pattern = (rf"{layer} (\d+) \+ SHAPE STRIPE \( (\d+) \d+ \) \(" if axis == "x"
+                   else rf"{layer} (\d+) \+ SHAPE STRIPE \( \d+ (\d+) \) \(")
+        found[net] = sorted((int(width), int(at)) for width, at in re.findall(pattern, body))
+    return found
+
+
+@pytest.fixture(scope="module")
+def plan():
     widths = {recipe.name: lef.size(ROOT / "build" / "lef" / f"{recipe.name}.lef")[0] for recipe in catalogue.CELLS}
     row = template.from_kit(*catalogue.widest())
-    plan = grid.from_views(ROOT / "build" / "lib" / platform.FAST_LIBERTY, widths, platform.FAST_VDD,
-                           row.rail_width, row.site_width)
+    return grid.from_views(ROOT / "build" / "lib" / platform.FAST_LIBERTY, widths, platform.FAST_VDD,
+                           row.rail_width, row.site_width, row.height)
+
+
+def test_straps_follow_the_grid_plan(plan):
+    text, special = special_nets()
+    core = sum(int(count) for count in re.findall(r"^ROW \S+ \S+ \d+ \d+ \S+ DO (\d+) BY 1", text, re.MULTILINE))
     rows = len(re.findall(r"^ROW ", text, re.MULTILINE))
-    width = math.ceil(round(rows * 2 * plan.worst.density * plan.pitch / grid.JMAX_M1 / 0.01, 6)) * 0.01
-    for net in ("VDD", "VSS"):
-        assert len(straps[net]) > 1
-        assert {found for found, _ in straps[net]} == {round(width * 1000)}
-        xs = [x for _, x in straps[net]]
-        assert {b - a for a, b in zip(xs, xs[1:])} == {round(plan.pitch * 1000)}
+    core_width = core / rows * 0.48
+    cross = max(plan.cross_minimum, grid.up(core_width / 2 * plan.cross_current_per_um / plan.cross_rating))
+    for layer, width, pitch in ((grid.STRAP_LAYER, plan.strap_width, plan.pitch),
+                                (grid.CROSS_LAYER, cross, plan.cross_pitch)):
+        found = straps(special, layer)
+        for net in ("VDD", "VSS"):
+            assert len(found[net]) > 1, (layer, net)
+            assert {drawn for drawn, _ in found[net]} == {round(width * 1000)}, (layer, net)
+            places = [at for _, at in found[net]]
+            assert {b - a for a, b in zip(places, places[1:])} == {round(pitch * 1000)}, (layer, net)
+    assert plan.rows * 2 < rows, "the block must span more than one Metal5 pitch"
 
 
-# supply current
+def test_cuts_follow_the_grid_plan(plan):
+    text, special = special_nets()
+    used = set(re.findall(r"\b(via\d_\d_\S+)", special))
+    arrays = {name: int(rows) * int(columns) for name, rows, columns in
+              re.findall(r"^ *- (via\d_\d_\S+) .*?\+ ROWCOL (\d+) (\d+)", text, re.MULTILINE | re.DOTALL)}
+    assert used and used <= set(arrays)
+    stack = [name for name in used if not name.startswith("via4")]
+    assert stack and all(arrays[name] >= plan.cuts for name in stack)
+    assert all(arrays[name] >= plan.cross_cuts for name in used if name.startswith("via4"))
+
+    # the cut model of andrive/ratings.py gives the arrays that pdngen drew at the rails
+    layers, rules = grid.kit_rules()
+    assert {arrays[name] for name in stack} == {rules["Via1"].array(plan.strap_width, 2 * plan.rail_width)}
+
+
+# supply current at the design point
 FAST = ROOT / "views" / "lib" / "andrive_fast_3p6V_m40C.lib"
-POWER_REPORT = ("     Internal    Switching      Leakage        Total\n"
-                "        Power        Power        Power        Power (Watts)\n"
-                "----------------------------------------------------\n"
-                " 1.800000e-05 5.400000e-05 1.000000e-11 7.200000e-05 second\n")
 
 
-def test_supply_current_is_power_over_vdd():
-    currents = block.supply_currents(f"== power\n{POWER_REPORT}== end\n", 3.6)
-    assert currents == {"second": pytest.approx(0.02, rel=1e-6)}
-
-
-@pytest.mark.parametrize("text, message", [
-    (f"== power\n{POWER_REPORT}", "no section 'end'"),
-    (f"== power\n{POWER_REPORT.replace('7.200000e-05', 'seven')}== end\n", "not understood"),
-    (f"Error: no liberty\n== power\n{POWER_REPORT}== end\n", "no liberty"),
-], ids=["cut short", "garbled", "error"])
-def test_bad_power_report_fails(text, message):
-    with pytest.raises(block.BlockError, match=message):
-        block.supply_currents(text, 3.6)
-
-
-def test_supply_current_by_hand(tmp_path):
+def test_design_point_current_by_hand(tmp_path):
     (tmp_path / "one.v").write_text("module one (in, out, high);\n  input in;\n  output out, high;\n"
                                     "  hvinv_4 leaf (.A(in), .Y(out));\n  hvtie constants (.HI(high), .LO());\n"
                                     "endmodule\n")
-    (tmp_path / "one.sdc").write_text(CONSTRAINTS)
-    script = block.POWER.format(liberty=FAST, netlist="one.v", design="one", sdc="one.sdc", spef="none",
-                                ties=" ".join(block.TIES)).replace("read_spef none\n", "")
+    library = parse(FAST)
+    loads = powergrid.design_point({"leaf": "hvinv_4", "constants": "hvtie"}, library)
+    script = (f"read_liberty {FAST}\nread_verilog one.v\nlink_design one\n"
+              f"set_input_transition {decks.MAX_TRANSITION} [all_inputs]\n"
+              f"set_power_activity -global -density {2 / grid.DESIGN_PERIOD:g} -duty 0.5\n"
+              f"set_power_activity -input -density {2 / grid.DESIGN_PERIOD:g} -duty 0.5\n{loads}\n"
+              "report_power -instances [get_cells *] -digits 6\n")
     (tmp_path / "power.tcl").write_text(script)
     result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "power.tcl"], cwd=tmp_path,
                             capture_output=True, text=True, timeout=60)
-    currents = block.supply_currents(result.stdout + result.stderr, platform.FAST_VDD)
+    assert "Error" not in result.stdout + result.stderr
+    powers = rails.read_power(result.stdout[result.stdout.index("     Internal"):])
 
-    # one rise and one fall of the output each 10 ns: the load's C * VDD and both internal energies over VDD
-    library = parse(FAST)
-    pin = find(find(library.get_groups("cell"), "hvinv_4", "cell").get_groups("pin"), "Y", "pin")
-    power = pin.get_groups("internal_power")[0]
-    internal = sum(interpolate(read_table(power, name), 0.1, 0.05) for name in ("rise_power", "fall_power"))
-    charge = 0.05 * platform.FAST_VDD + internal / platform.FAST_VDD
-    assert currents["leaf"] == pytest.approx(charge / 10, rel=0.01)
-    assert abs(currents["constants"]) < 1e-6
+    # the load's C * VDD and both internal energies over VDD, each 10 ns, at max_capacitance
+    drawn = grid.supply_draw(library, catalogue.BY_NAME["hvinv_4"], platform.FAST_VDD, 4.32)
+    assert powers["leaf"] / platform.FAST_VDD * 1000 == pytest.approx(drawn.current, rel=0.01)
+    assert abs(powers["constants"]) < 1e-9
+
+
+# rail against the analysis, just inside and just past 10 % in both senses
+@pytest.mark.parametrize("analysed, passed", [(1.0999, True), (1.1001, False), (0.9001, True), (0.8999, False)],
+                         ids=["high inside", "high past", "low inside", "low past"])
+def test_rail_comparison_limit(analysed, passed):
+    segment = rails.Segment("VDD", 13.44, 35.04, 52.32, 0.5, 1.47)
+    assert block.Comparison("VDD", 13.44, 1.0, analysed, segment, 0.2).passed is passed
+
+
+# the worst static IR drop against a path through the worst of each part of the grid
+def test_ir_drop_by_hand(plan):
+    folder = ROOT / "build" / "block"
+    found = powergrid.sections((folder / "grid.log").read_text())
+    layers = ratings.from_kit()
+    layout = powergrid.read_layout(found["grid"])
+    branches = [branch for net in powergrid.NETS
+                for branch in powergrid.read_em(folder / f"em_{net}.csv", net, layers)]
+    judgement = powergrid.judge(branches, layout, layers, powergrid.read_drops(found["analysis"]),
+                                (grid.RAIL_LAYER, plan.rail_width))
+    resistance = {name: ratings.resistance(layers, name) for name in layers if layers[name].resistance}
+
+    for net in powergrid.NETS:
+        def worst(kind, layer):
+            return max((finding for finding in judgement.findings
+                        if (finding.net, finding.kind, finding.layer) == (net, kind, layer)),
+                       key=lambda finding: finding.current)
+
+        # Metal5 from its fed end to the middle, loaded evenly
+        cross = next(shape for shape in layout.shapes if shape.net == net and shape.layer == grid.CROSS_LAYER)
+        metal5 = worst("metal", grid.CROSS_LAYER)
+        drop = resistance["Metal5"] * (cross.right - cross.left) / 2 / metal5.size * metal5.current / 2
+
+        # Via4, then Metal4 from its Metal5 strap to the farthest rail, then the stack to the rail
+        via4 = worst("via", grid.CROSS_VIA)
+        drop += resistance["Via4"] / via4.size * via4.current
+        crossings = [shape.bottom / 2 + shape.top / 2 for shape in layout.shapes
+                     if shape.net == net and shape.layer == grid.CROSS_LAYER]
+        rails_at = [via.box.bottom / 2 + via.box.top / 2 for via in layout.vias if via.net == net and via.cut == "Via1"]
+        farthest = max(min(abs(y - crossing) for crossing in crossings) for y in rails_at)
+        metal4 = worst("metal", grid.STRAP_LAYER)
+        drop += resistance["Metal4"] * farthest / metal4.size * metal4.current
+        via1 = worst("via", "Via1")
+        drop += sum(resistance[name] for name in grid.STACK) / via1.size * via1.current
+
+        # Metal1 from the strap to the middle of the segment, loaded evenly
+        metal1 = worst("metal", grid.RAIL_LAYER)
+        drop += resistance["Metal1"] * plan.pitch / 2 / metal1.size * metal1.current / 2
+
+        analysed = judgement.drops[net] * 1000
+        assert analysed <= drop <= 2 * analysed, (net, analysed, drop)

@@ -96,3 +96,50 @@ def test_garbled_liberty_fails(tmp_path):
 def test_nothing_to_drive_fails():
     with pytest.raises(fanout.FanoutError, match="drive nothing"):
         fanout.netlist({"hvbuf_4"})
+
+
+# lanes sized to the core
+SIZES = {"hvbuf_4": 5.76, "hvinv_1": 1.44, "hvinv_4": 4.32, "hvtie": 1.44}
+
+
+def test_lanes_fill_the_share_of_the_rows():
+    # 0.45 * 864 um less the tie leaves 387.36 um, and a lane of hvbuf_4 and two pairs is 17.28 um
+    assert fanout.lanes(BUILT, SIZES, 864) == 22
+    assert fanout.lanes(BUILT, SIZES, (22 * 17.28 + 1.44) / 0.45) == 22
+    assert fanout.lanes(BUILT, SIZES, (22 * 17.28 + 1.44) / 0.45 - 0.01) == 21
+
+
+def test_lane_that_does_not_fit_fails():
+    with pytest.raises(fanout.FanoutError, match="does not fit"):
+        fanout.lanes(BUILT, SIZES, 17.28 / 0.45)
+
+
+def test_lanes_repeat_in_the_netlist():
+    text, _ = fanout.netlist(BUILT, 4)
+    _, masters = connections(text)
+    assert sum(master == "hvbuf_4" for master in masters.values()) == 4
+    assert sum(master == "hvinv_4" for master in masters.values()) == 8
+
+
+def test_core_length_of_the_block():
+    assert fanout.core_length(fanout.CONFIG, 6.72) == pytest.approx(10 * 86.4)
+
+
+@pytest.mark.parametrize("line, message", [
+    (None, "does not exist"),
+    ("export DIE_AREA = 0 0 10 10\n", "no CORE_AREA"),
+    ("export CORE_AREA = 0 0 10 ten\n", "no CORE_AREA"),
+    ("export CORE_AREA = 0 0 10 10\n", "not a whole number of rows"),
+], ids=["missing", "absent", "garbled", "part of a row"])
+def test_bad_core_fails(tmp_path, line, message):
+    config = tmp_path / "config.mk"
+    if line is not None:
+        config.write_text(line)
+    with pytest.raises(fanout.FanoutError, match=message):
+        fanout.core_length(config, 6.72)
+
+
+def test_generated_block_is_the_committed_one():
+    text, missing, count = fanout.generate(LEF, LIBERTY, "Written by `python -m andrive.fanout`; do not edit.")
+    assert count == 22 and "hvinv_8" in missing
+    assert text == (ROOT / "block" / "fanout" / "fanout.v").read_text()

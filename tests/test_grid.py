@@ -1,3 +1,4 @@
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -8,6 +9,16 @@ from andrive.char.views import ViewError, parse
 CASES = Path(__file__).resolve().parent / "cases"
 RAIL = 0.735
 SITE = 0.48
+HEIGHT = 6.72
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return grid.kit_rules()
+
+
+def plan(draws, kit):
+    return grid.plan(RAIL, draws, SITE, HEIGHT, *kit)
 
 
 @pytest.fixture(scope="module")
@@ -31,7 +42,7 @@ def test_cell_without_internal_power_fails(library):
 
 def test_missing_liberty_fails(tmp_path):
     with pytest.raises(ViewError, match="does not exist"):
-        grid.from_views(tmp_path / "none.lib", {}, 3.6, RAIL, SITE)
+        grid.from_views(tmp_path / "none.lib", {}, 3.6, RAIL, SITE, HEIGHT)
 
 
 def draw(name, density):
@@ -39,25 +50,66 @@ def draw(name, density):
 
 
 @pytest.mark.parametrize("order", [1, -1], ids=["denser first", "denser last"])
-def test_densest_cell_sets_the_pitch(order):
-    plan = grid.plan(RAIL, [draw("dense", 0.04), draw("sparse", 0.02)][::order], SITE)
-    assert plan.worst.cell == "dense"
-    assert plan.segment == pytest.approx(RAIL / 0.04)
-    assert plan.pitch == pytest.approx(18.24)
+def test_densest_cell_sets_the_pitch(order, kit):
+    planned = plan([draw("dense", 0.04), draw("sparse", 0.02)][::order], kit)
+    assert planned.worst.cell == "dense"
+    assert planned.segment == pytest.approx(RAIL / 0.04)
+    assert planned.pitch == pytest.approx(18.24)
 
 
 # a segment of exactly 76 sites keeps them, and a hair less drops to 75
 @pytest.mark.parametrize("density, pitch", [(RAIL / (76 * SITE), 76 * SITE), (RAIL / (76 * SITE - 1e-4), 75 * SITE)],
                          ids=["on a site", "just short"])
-def test_pitch_is_whole_sites_within_the_segment(density, pitch):
-    assert grid.plan(RAIL, [draw("cell", density)], SITE).pitch == pytest.approx(pitch)
+def test_pitch_is_whole_sites_within_the_segment(density, pitch, kit):
+    assert plan([draw("cell", density)], kit).pitch == pytest.approx(pitch)
 
 
-def test_rail_shorter_than_a_site_fails():
+def test_rail_shorter_than_a_site_fails(kit):
     with pytest.raises(ViewError, match="less than one site"):
-        grid.plan(RAIL, [draw("cell", RAIL / SITE * 1.01)], SITE)
+        plan([draw("cell", RAIL / SITE * 1.01)], kit)
 
 
-def test_no_draw_fails():
+def test_no_draw_fails(kit):
     with pytest.raises(ViewError, match="no cell"):
-        grid.plan(RAIL, [], SITE)
+        plan([], kit)
+
+
+# the design point of hvinv_4 at the fast corner, 41.48 uA per um of row
+def test_widths_and_rows_by_hand(kit):
+    planned = plan([draw("hvinv_4", 0.04148)], kit)
+    assert planned.pitch == pytest.approx(17.28)
+    assert planned.rail_current == pytest.approx(2 * 17.28 * 0.04148)
+    assert planned.cuts == 4
+    # one column of three cuts fits 0.76 um, two columns of three need 0.19 + 0.29 + 0.19 + 2 * 0.05 = 0.77 um
+    assert planned.cut_width == pytest.approx(0.77)
+    assert planned.rows == 2
+    assert planned.strap_current == pytest.approx(2 * 17.28 * 0.04148)
+    assert planned.strap_width == pytest.approx(0.77)
+    assert planned.cross_pitch == pytest.approx(2 * HEIGHT)
+    assert planned.cross_cuts == 4
+    assert planned.cross_minimum == pytest.approx(0.77)
+    assert planned.cross_current_per_um == pytest.approx(2 * 0.04148)
+
+
+# a via rating of a quarter of the rail current needs four cuts, and one a hair lower a fifth
+@pytest.mark.parametrize("share, cuts", [(4, 4), (4.001, 5)], ids=["at four cuts", "just past"])
+def test_cuts_at_a_shared_rail(share, cuts, kit):
+    layers, rules = kit
+    rail_current = 2 * 17.28 * 0.04148
+    rated = {name: replace(layer, rating=rail_current / share) if name in grid.STACK else layer
+             for name, layer in layers.items()}
+    planned = grid.plan(RAIL, [draw("hvinv_4", 0.04148)], SITE, HEIGHT, rated, rules)
+    assert planned.cuts == cuts
+    assert planned.cut_width == pytest.approx(0.77)
+
+
+def test_rows_are_the_most_that_the_cut_width_carries(kit):
+    rules = kit[1]
+    assert rules["Via1"].array(0.76, 2 * RAIL) == 3
+    assert rules["Via1"].array(0.77, 2 * RAIL) == 6
+    for density in (0.01, 0.04148, 0.05):
+        planned = plan([draw("cell", density)], kit)
+        capacity = planned.cut_width * planned.strap_rating
+        assert planned.strap_current <= capacity < (planned.rows + 1) * planned.pitch * density
+        assert planned.strap_width == pytest.approx(max(planned.cut_width,
+                                                        grid.up(planned.strap_current / planned.strap_rating)))

@@ -35,6 +35,9 @@ def test_grid_file_gives_the_plan(assembled):
     text = (output / "grid.tcl").read_text()
     assert f"set strap_pitch {plan.pitch:g}\n" in text
     assert f"set rail_width {plan.rail_width:g}\n" in text
+    assert f"set strap_width {plan.strap_width:g}\n" in text
+    assert f"set cross_pitch {plan.cross_pitch:g}\n" in text
+    assert f"set cross_minimum {plan.cross_minimum:g}\n" in text
     assert plan.pitch <= plan.segment < plan.pitch + 0.48
 
 

@@ -3,13 +3,13 @@ from pathlib import Path
 import pytest
 
 from andrive import rails
-from andrive.grid import JMAX_M1
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "rails"
 LEFS = [CASES / "cells.lef"]
 BUILT = ROOT / "build" / "block" / "final.def"
 RAIL = 1.47
+METAL1 = 1.0
 REPORT = """     Internal    Switching      Leakage        Total
         Power        Power        Power        Power (Watts)
 ----------------------------------------------------
@@ -20,7 +20,7 @@ REPORT = """     Internal    Switching      Leakage        Total
 
 
 def run(case, currents):
-    return rails.check(CASES / f"{case}.def", LEFS, currents)
+    return rails.check(CASES / f"{case}.def", LEFS, currents, METAL1)
 
 
 def loads(result):
@@ -49,8 +49,8 @@ def test_garbled_power_report_fails(text, message):
 @pytest.mark.parametrize("current, passed", [(1.469, True), (1.471, False)])
 def test_limit_of_one_segment(current, passed):
     result = run("limit", {"load": current})
-    assert (result.worst.current, result.worst.limit) == (current, RAIL * JMAX_M1)
-    assert result.worst.ratio == current / (RAIL * JMAX_M1)
+    assert (result.worst.current, result.worst.limit) == (current, RAIL * METAL1)
+    assert result.worst.ratio == current / (RAIL * METAL1)
     assert result.passed is passed
     assert {(segment.net, segment.y) for segment in result.violations} == (set() if passed else
                                                                            {("VSS", 0.0), ("VDD", 6.72)})

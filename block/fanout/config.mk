@@ -7,9 +7,9 @@ export BLOCK_HOME := $(abspath $(dir $(DESIGN_CONFIG)))
 export VERILOG_FILES ?= $(BLOCK_HOME)/fanout.v
 export SDC_FILE = $(BLOCK_HOME)/constraint.sdc
 
-# Three rows of 180 sites. The core's corner lies on the site and row grid, which the tracks share.
-export DIE_AREA = 0 0 96.00 33.60
-export CORE_AREA = 4.80 6.72 91.20 26.88
+# Ten rows of 180 sites. The core's corner lies on the site and row grid, which the tracks share.
+export DIE_AREA = 0 0 96.00 80.64
+export CORE_AREA = 4.80 6.72 91.20 73.92
 export PLACE_DENSITY = 0.5
 
 # The flow must keep every cell of the netlist as it is.

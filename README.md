@@ -58,7 +58,7 @@ Each ngspice run uses the kit's `cornerMOShv.lib` and `.spiceinit`, one thread a
 
 ## Fan-out block
 
-The cells are placed and routed in a small 3.3 V fan-out block by `python -m andrive.block`, which `make` runs after the characterisation. The block and its platform are described in `doc/block.rst`.
+The cells are placed and routed in a 3.3 V fan-out block of ten rows by `python -m andrive.block`, which `make` runs after the characterisation. The block, its platform and its power grid are described in `doc/block.rst`.
 
 | step | tool | result |
 |---|---|---|
@@ -67,7 +67,8 @@ The cells are placed and routed in a small 3.3 V fan-out block by `python -m and
 | place and route | OpenROAD-flow-scripts, with `NUM_CORES` set to the cores the process may use | `build/block/flow/results/andrive/fanout/base/6_final.odb` and `6_final.gds` |
 | cell usage | `openroad` on `6_final.odb` | every netlist instance kept with its cell, and nothing added but taps and fill |
 | tap distance | `python -m andrive.taps` | every active area within 20 um of a tap along its row |
-| rail current | OpenSTA's instance power at the fast corner, then `andrive.rails` | every Metal1 rail segment between straps within its rating, fed from one end |
+| power grid | `openroad` with `analyze_power_grid -enable_em` at the design point, then `andrive.powergrid` | every branch and via of VDD and VSS within the rating that the kit's technology LEF gives, and the worst static IR drop |
+| rail current | the same session's instance power, then `andrive.rails` | every Metal1 rail segment between straps within its rating, fed from one end, and the worst segment within 10 % of the analysis |
 | timing | OpenSTA with the typical and slow Liberty | worst path, worst slack and limit violations in `build/block/report.txt` |
 
 The driver fails if any of these fails.
@@ -84,7 +85,7 @@ The configuration holds one bench of our own. The characteriser writes `build/be
 
 | folder | holds |
 |---|---|
-| `andrive/` | the Python package: rule table, template, catalogue, the two drawing paths, corner array, LEF writer, drive arithmetic |
+| `andrive/` | the Python package: rule table, template, catalogue, the two drawing paths, corner array, LEF writer, drive arithmetic, current ratings, power grid plan and analysis, fan-out block |
 | `andrive/char/` | the characteriser: ngspice decks and runs, measurements, Liberty, Verilog, drive figures and the own bench |
 | `platform/` | our part of the flow platform: config.mk, pdn.tcl, tapcell.tcl and make_tracks.tcl |
 | `block/fanout/` | the fan-out block's netlist, constraints, flow configuration and floorplan hook |
@@ -92,6 +93,6 @@ The configuration holds one bench of our own. The characteriser writes `build/be
 | `views/` | committed LEF, Liberty and Verilog, each naming the command that made it |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | template, provenance, drive figures, fan-out block and design review |
-| `tests/` | pytest tests, `cases/` for inputs written here, `faults/` for the planted faults |
+| `tests/` | pytest tests, `cases/` for inputs written here, `fixtures/` for files taken from tool runs, `faults/` for the planted faults |
 | `benches/` | stand-alone ngspice benches of the review cases |
 | `tools/` | the interpreter search and the step timer |

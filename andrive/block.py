@@ -129,16 +129,10 @@ def compare(netlist, final, physical=PHYSICAL):
 
 
 def sections(text):
-    found, name = {}, None
-    for line in text.splitlines():
-        if line.startswith("== "):
-            name = line[3:].strip()
-            if name in found:
-                raise BlockError(f"the timing report has two sections {name!r}")
-            found[name] = []
-        elif name is not None:
-            found[name].append(line)
-    return found
+    try:
+        return powergrid.split(text, "timing report")
+    except powergrid.GridError as error:
+        raise BlockError(str(error)) from error
 
 
 def checked_sections(text, what, required):

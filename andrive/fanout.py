@@ -68,11 +68,13 @@ def core_length(config, row_height):
 
 def lanes(cells, sizes, length, utilisation=UTILISATION):
     """Lanes for each branch cell, so that the tree fills about `utilisation` of `length` um of row."""
+    branches = [name for name in BRANCHES if name in cells]
+    if not branches:
+        return 1
     fixed = sum(sizes[name] for name in (ROOT, TIE) if name in cells)
     pair = 2 * sum(sizes[name] for name in LEAVES if name in cells)
-    branches = [name for name in BRANCHES if name in cells]
-    lane = sum(sizes[name] + pair for name in branches) or pair
-    count = math.floor(round((utilisation * length - fixed) / lane, 6)) if lane else 0
+    lane = sum(sizes[name] + pair for name in branches)
+    count = math.floor(round((utilisation * length - fixed) / lane, 6))
     if count < 1:
         raise FanoutError(f"one lane of {lane:g} um does not fit in {utilisation:g} of {length:g} um of row")
     return count

@@ -4,6 +4,7 @@ from dataclasses import dataclass
 from andrive import catalogue, ratings
 from andrive.char import decks
 from andrive.char.views import ViewError, find, interpolate, max_capacitance, parse, read_table
+from andrive.rules import kit_root
 
 DESIGN_PERIOD = 10.0
 RAIL_LAYER = "Metal1"
@@ -120,7 +121,7 @@ def plan(rail_width, draws, site, row_height, layers, rules):
 
 def kit_rules(pdk_root=None):
     layers = ratings.from_kit(pdk_root=pdk_root)
-    path = ratings.kit_root(pdk_root=pdk_root) / ratings.TECHNOLOGY_LEF
+    path = kit_root(pdk_root=pdk_root) / ratings.TECHNOLOGY_LEF
     return layers, {via: ratings.cut_rule(path, via) for via in (*STACK, CROSS_VIA)}
 
 

@@ -224,16 +224,22 @@ def session(odb, liberty, loads, vdd, files, period, top, layers):
                           resistances=resistances(layers))
 
 
-def sections(text):
+def split(text, what):
+    """Lines under each '== name' heading of a tool's report."""
     found, name = {}, None
     for line in text.splitlines():
         if line.startswith("== "):
             name = line[3:].strip()
             if name in found:
-                raise GridError(f"the grid session prints section {name!r} twice")
+                raise GridError(f"the {what} prints section {name!r} twice")
             found[name] = []
         elif name is not None:
             found[name].append(line)
+    return found
+
+
+def sections(text):
+    found = split(text, "grid session")
     for required in ("power", "grid", "analysis", "end"):
         if required not in found:
             raise GridError(f"the grid session stopped before section {required!r}")

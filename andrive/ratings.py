@@ -109,22 +109,23 @@ def from_kit(kit=KIT, pdk_root=None):
     return read(root / TECHNOLOGY_LEF)
 
 
-def rating(layers, name):
-    """A layer's DC current rating, in mA per um of width for a metal and mA per cut for a via."""
+def given(layers, name, field, statement):
     if name not in layers:
         raise RatingError(f"the technology LEF has no routing or cut layer {name}")
-    if layers[name].rating is None:
-        raise RatingError(f"the technology LEF gives no DCCURRENTDENSITY for {name}")
-    return layers[name].rating
+    found = getattr(layers[name], field)
+    if found is None:
+        raise RatingError(f"the technology LEF gives no {statement} for {name}")
+    return found
+
+
+def rating(layers, name):
+    """A layer's DC current rating, in mA per um of width for a metal and mA per cut for a via."""
+    return given(layers, name, "rating", "DCCURRENTDENSITY")
 
 
 def resistance(layers, name):
     """A layer's resistance, in ohm per square for a metal and ohm per cut for a via."""
-    if name not in layers:
-        raise RatingError(f"the technology LEF has no routing or cut layer {name}")
-    if layers[name].resistance is None:
-        raise RatingError(f"the technology LEF gives no RESISTANCE for {name}")
-    return layers[name].resistance
+    return given(layers, name, "resistance", "RESISTANCE")
 
 
 def cut_between(layers, lower, upper):

@@ -165,30 +165,64 @@ Hold slack and the fast corner are not timed. Metal density is not checked, so t
 Results
 -------
 
-The figures below come from the CI run of ``.ci/run`` on a clean clone with two cores, on 2026-12-20, as ``python -m andrive.block`` printed them in ``build/block/report.txt``. A run on eight cores printed the same figures. The flow's own time, about a minute from synthesis to GDS on two cores, varies from run to run and is left out.
+The figures below come from the CI run of ``.ci/run`` on a clean clone with two cores, on 2026-12-20, as ``python -m andrive.block`` printed them in ``build/block/report.txt``. A run on eight cores printed the same figures. The flow's own time varies from run to run and is given in the report only.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - value
-   * - cells of the netlist
-     - 16
+   * - rows and cells of the netlist
+     - 10 rows, 111 cells
    * - taps and fill cells
-     - 16 and 397
+     - 44 and 917
    * - core area
-     - 1741.82 um²
+     - 5806.08 um²
    * - utilisation of the core by cells and taps
-     - 0.265
+     - 0.491
    * - wire length, as the detailed router gives it
-     - 174 um
+     - 1083 um
    * - worst tap distance
-     - 17.28 um
-   * - worst rail segment
-     - 0.153 mA of 1.47 mA, on the VDD rail between the second and third rows
+     - 19.305 um
    * - worst setup slack at the typical corner
-     - 9.54 ns
+     - 9.53 ns
    * - worst setup slack at the slow corner
-     - 9.34 ns, from ``in`` through a lane buffer and an ``hvinv_1`` pair
+     - 9.32 ns, from ``in`` through a lane buffer and an ``hvinv_1`` pair
 
-The ``routed`` check of ``signoff`` passed in the same run. The block uses every row cell as now drawn, the kit's KLayout DRC found no violation in it, and LVS matched its 92 devices.
+The grid at the design point gave the figures below. Each density is the worst branch of its layer, against the layer's rating.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - worst
+     - rating
+     - where
+   * - Metal1 rail, 1.47 um
+     - 0.453 mA/um (0.666 mA)
+     - 1 mA/um
+     - VSS rail at y = 33.6 um
+   * - Metal4 strap, 0.77 um
+     - 0.913 mA/um (0.703 mA)
+     - 2 mA/um
+     - VDD strap at x = 86.88 um, between the rail at y = 13.44 um and the Metal5 strap above it
+   * - Metal5 strap, 1.80 um
+     - 0.864 mA/um (1.555 mA)
+     - 2 mA/um
+     - VDD strap at y = 16.8 um, at its right end
+   * - Via1, Via2 and Via3, 6 cuts each
+     - 0.117 mA per cut (0.703 mA)
+     - 0.4 mA per cut
+     - the stack of the same VDD strap at y = 13.44 um, the worst via of the grid
+   * - Via4, 8 cuts
+     - 0.078 mA per cut (0.624 mA)
+     - 0.4 mA per cut
+     - the same VDD strap at y = 16.8 um
+   * - static IR drop
+     - 9.94 mV on VDD, 9.04 mV on VSS
+     - none set
+     - the worst node of each net
+
+By hand along one path through the worst branch of each part, the drop is 11.27 mV on VDD and 10.85 mV on VSS. The worst rail segment by ``andrive/rails.py``, fed from one end, is the VDD rail at y = 67.2 um between the straps at 35.04 and 52.32 um, with 0.992 mA of its 1.47 mA, and its largest branch in the analysis carries 0.424 mA. That rail draws 2.774 mA by ``andrive/rails.py`` and through its vias in the analysis alike.
+
+The ``routed`` check of ``signoff`` passed in the same run. The block uses every row cell as now drawn, the kit's KLayout DRC found no violation in it, and LVS matched its 315 devices.

@@ -101,7 +101,8 @@ def test_limit_violation_fails():
     (report(slack="n/a"), "not a number"),
     (report().replace("slack (MET)", ""), "no worst path"),
     ("Error: unknown cell hvinv_9\n" + report(), "unknown cell"),
-], ids=["cut short", "no slack", "garbled slack", "no path", "error"])
+    (report() + "== end\n", "prints section 'end' twice"),
+], ids=["cut short", "no slack", "garbled slack", "no path", "error", "repeated"])
 def test_bad_timing_report_fails(text, message):
     with pytest.raises(block.BlockError, match=message):
         block.read_timing("slow", text)

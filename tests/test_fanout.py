@@ -143,3 +143,7 @@ def test_generated_block_is_the_committed_one():
     text, missing, count = fanout.generate(LEF, LIBERTY, "Written by `python -m andrive.fanout`; do not edit.")
     assert count == 22 and "hvinv_8" in missing
     assert text == (ROOT / "block" / "fanout" / "fanout.v").read_text()
+
+
+def test_tree_without_branches_has_one_lane():
+    assert fanout.lanes({"hvinv_1", "hvtie"}, SIZES, 1.0) == 1

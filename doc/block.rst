@@ -89,7 +89,7 @@ The analysis writes the current of every branch of its resistor network. ``andri
 
 The database that the flow writes holds the flow's fit of wire and via resistance for signal nets, which sets Metal1 at 1.37 ohm per square and a Via1 cut at 2 ohm. The session sets every metal and via to the kit's own RESISTANCE of the technology LEF instead, 0.135 ohm per square for Metal1, 0.103 for Metal2 to Metal5 and 20 ohm per cut for Via1 to Via4, and the block driver fails unless the analysis prints these values.
 
-``andrive/rails.py`` computes the current of each Metal1 rail segment between straps from the same instance currents, with all of a segment's current taken to come from one strap, and fails a segment beyond its rating. A rail joins the rest of the grid only through its via stacks, so the sum of its segments by ``andrive/rails.py`` and the current of its Via1 stacks in the analysis must agree, within 10 %, for the rail of the worst segment. This shows that both place every cell's current on the same rail. The two cannot be compared segment by segment. The straps feed a segment from both ends, and with the kit's via resistance current also passes along the rail from one segment to the next, so the largest branch of the worst segment in the analysis carries less than half of the segment's current by ``andrive/rails.py``. Both figures are printed.
+``andrive/rails.py`` computes the current of each Metal1 rail segment between straps from the same instance currents, with all of a segment's current taken to come from one strap, and fails a segment beyond its rating. A rail joins the rest of the grid only through its via stacks, so the sum of its segments by ``andrive/rails.py`` and the current of its Via1 stacks in the analysis must agree, within 10 %, for the rail of the worst segment. This shows that both place every cell's current on the same rail. The two cannot be compared segment by segment. The straps feed a segment from both ends, and with the kit's via resistance current also passes along the rail from one segment to the next, so the largest branch of the worst segment in the analysis carries less than half of the segment's current by ``andrive/rails.py``. Both figures are printed, and the segment stays a listed miss in ``signoff/pending``.
 
 Flow settings
 -------------

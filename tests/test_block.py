@@ -250,8 +250,9 @@ def test_rail_comparison_limit(analysed, passed):
     assert block.Comparison("VDD", 13.44, 1.0, analysed, segment, 0.2).passed is passed
 
 
-# the worst static IR drop against a path through the worst of each part of the grid
-def test_ir_drop_by_hand(plan):
+# the analysis of the routed block
+@pytest.fixture(scope="module")
+def analysis(plan):
     folder = ROOT / "build" / "block"
     found = powergrid.sections((folder / "grid.log").read_text())
     layers = ratings.from_kit()
@@ -260,6 +261,28 @@ def test_ir_drop_by_hand(plan):
                 for branch in powergrid.read_em(folder / f"em_{net}.csv", net, layers)]
     judgement = powergrid.judge(branches, layout, layers, powergrid.read_drops(found["analysis"]),
                                 (grid.RAIL_LAYER, plan.rail_width))
+    return layers, layout, branches, judgement
+
+
+SEGMENT_MISS = ("the straps feed a rail segment from both ends and current passes along the rail between segments, "
+                "so the largest branch of the worst segment in the analysis carries less than half of the one-end "
+                "current of andrive/rails.py; the comparison within 10 % holds for the whole rail")
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=SEGMENT_MISS)
+def test_worst_segment_within_ten_percent_of_the_analysis(analysis):
+    _, _, branches, _ = analysis
+    text = (ROOT / "build" / "block" / "report.txt").read_text()
+    found = re.search(r"worst segment, fed from one end by andrive/rails.py: (VDD|VSS) rail at y = (\S+) um from "
+                      r"x = (\S+) to (\S+) um carries (\S+) mA", text)
+    net, y, left, right, current = found.group(1), *map(float, found.groups()[1:])
+    peak = powergrid.segment_peak(branches, net, y, left, right)
+    assert abs(peak - current) <= 0.10 * current
+
+
+# the worst static IR drop against a path through the worst of each part of the grid
+def test_ir_drop_by_hand(plan, analysis):
+    layers, layout, branches, judgement = analysis
     resistance = {name: ratings.resistance(layers, name) for name in layers if layers[name].resistance}
 
     for net in powergrid.NETS:

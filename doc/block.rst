@@ -81,7 +81,7 @@ The design point is every cell driving its max_capacitance once every 10 ns at t
 
 None of these widths depends on the row count. The Metal5 width grows with the block's width. pdngen draws the via stacks at the rails as arrays of three rows and two columns, six cuts a level, and the Via4 arrays as four rows and two columns. ``tests/test_block.py`` compares the routed block's straps and arrays with the plan.
 
-A first platform fed each Metal4 strap from its two ends only, so its width grew with the row count. It needed 4.31 um for three rows, and a ten-row block stopped at the grid step with PDN-0108 once a VDD and a VSS strap no longer fitted in one pitch.
+A first platform fed each Metal4 strap from its two ends only, so its width grew with the row count. It needed 4.31 um for three rows, and for ten rows it asks for 14.34 um straps, which leaves a spacing of −5.70 um between a VDD and a VSS strap in the 17.28 um pitch. pdngen stops there with PDN-0108.
 
 The grid is judged at the design point by OpenROAD's ``analyze_power_grid`` with ``-enable_em`` on VDD and VSS, in one OpenROAD session on the routed database that ``python -m andrive.block`` runs. The analysis takes each instance's power from OpenSTA, and with the block's own loads an ``hvbuf_4`` lane buffer draws about a fifth of its design-point current. So the session first gives every net one rise and one fall every 10 ns, holds the tie outputs still, and loads each driver's output net to its max_capacitance in the fast Liberty, the pin loads included. The block's pins span whole Metal5 straps, which the analysis would take as ideal sources, so the session places the sources at both ends of each Metal5 strap instead, as step 5 assumes.
 

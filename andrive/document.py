@@ -128,9 +128,9 @@ def template_rst(t, sizes, theirs, header, array):
               "The platform spaces its straps so that a rail segment fed from one end alone stays within this "
               "rating while every cell on it drives its max_capacitance once every "
               f"{number(DESIGN_PERIOD)} ns, which the fan-out block document derives under Power grid. "
-              "The block driver checks the rail current of the placed block at that design point, with "
-              "each cell's own load and neighbours, and OpenROAD's grid analysis checks every rail, strap and "
-              "via of the block there.", "",
+              "The block driver checks the rail current of the placed block at that design point, with each "
+              "cell where it is placed, and OpenROAD's grid analysis checks every rail, strap and via of the "
+              "block there.", "",
               "Cells", "-----", "",
               "The table sets each cell's size, as its LEF gives it, beside c4m-flexcell's own 3.3 V cell of "
               "the same function and drive where there is one.", ""]

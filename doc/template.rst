@@ -215,7 +215,7 @@ Each rail is as wide as the Metal1 space allows to the nearest strap end that fa
 Rail rating
 -----------
 
-Metal1 is rated for 1 mA per um of width above 0.36 um, the DCCURRENTDENSITY of the kit's technology LEF (SG13G2 Process Specification, section 2.15, 11 years at 105 °C). One rail of a lone row is 0.735 um wide and carries 0.735 mA. The shared rail of two flipped rows carries 1.47 mA. The platform spaces its straps so that a rail segment fed from one end alone stays within this rating while every cell on it drives its max_capacitance once every 10 ns, which the fan-out block document derives under Power grid. The block driver checks the rail current of the placed block at that design point, with each cell's own load and neighbours, and OpenROAD's grid analysis checks every rail, strap and via of the block there.
+Metal1 is rated for 1 mA per um of width above 0.36 um, the DCCURRENTDENSITY of the kit's technology LEF (SG13G2 Process Specification, section 2.15, 11 years at 105 °C). One rail of a lone row is 0.735 um wide and carries 0.735 mA. The shared rail of two flipped rows carries 1.47 mA. The platform spaces its straps so that a rail segment fed from one end alone stays within this rating while every cell on it drives its max_capacitance once every 10 ns, which the fan-out block document derives under Power grid. The block driver checks the rail current of the placed block at that design point, with each cell where it is placed, and OpenROAD's grid analysis checks every rail, strap and via of the block there.
 
 Cells
 -----

@@ -68,7 +68,7 @@ The cells are placed and routed in a 3.3 V fan-out block of ten rows by `python 
 | cell usage | `openroad` on `6_final.odb` | every netlist instance kept with its cell, and nothing added but taps and fill |
 | tap distance | `python -m andrive.taps` | every active area within 20 um of a tap along its row |
 | power grid | `openroad` with `analyze_power_grid -enable_em` at the design point, then `andrive.powergrid` | every branch and via of VDD and VSS within the rating that the kit's technology LEF gives, and the worst static IR drop |
-| rail current | the same session's instance power, then `andrive.rails` | every Metal1 rail segment between straps within its rating, fed from one end, and the worst segment within 10 % of the analysis |
+| rail current | the same session's instance power, then `andrive.rails` | every Metal1 rail segment between straps within its rating, fed from one end, and the rail of the worst segment within 10 % of the current through its vias in the analysis |
 | timing | OpenSTA with the typical and slow Liberty | worst path, worst slack and limit violations in `build/block/report.txt` |
 
 The driver fails if any of these fails.

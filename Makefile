@@ -34,8 +34,10 @@ views: $(INSTALLED)
 check: $(INSTALLED)
 	tools/timed pytest $(PYTHON) -m pytest -q
 
-signoff:
-	tools/timed signoff signoff run $(SIGNOFF)
+# the coverage line is printed whether the sign-off passed or not
+signoff: $(INSTALLED)
+	tools/timed signoff signoff run $(SIGNOFF) || { $(PYTHON) -m andrive.coverage; exit 1; }
+	$(PYTHON) -m andrive.coverage
 
 test: all
 	$(MAKE) check

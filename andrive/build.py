@@ -50,12 +50,12 @@ def views(row, names, out):
     (out / "lef" / "hvsite.lef").write_text(lef.site_text(row, header("LEF")))
 
 
-def documents(row, out, array):
+def documents(row, out, arrays):
     (out / "doc").mkdir(parents=True, exist_ok=True)
     sizes = {}
     for recipe in catalogue.CELLS:
         sizes[recipe.name] = lef.size(out / "lef" / f"{recipe.name}.lef")
-    text = document.template_rst(row, sizes, document.c4m_sizes(), header("Document"), array)
+    text = document.template_rst(row, sizes, document.c4m_sizes(), header("Document"), arrays)
     (out / "doc" / "template.rst").write_text(text + "\n")
     paths = {}
     for recipe in catalogue.CELLS:
@@ -102,8 +102,8 @@ def main(argv=None):
     else:
         layouts(row, names, out)
     views(row, names, out)
-    array = corners.generate(out / "gds", out / "corners")
-    documents(row, out, array)
+    arrays = corners.generate(out / "gds", out / "corners")
+    documents(row, out, arrays)
     if args.commit:
         for kind, folder in COMMITTED.items():
             Path(folder).mkdir(parents=True, exist_ok=True)

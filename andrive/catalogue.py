@@ -20,6 +20,7 @@ class Recipe:
     stages: tuple = ()
     sites: int = 0
     loads: tuple = ()
+    balanced: bool = False
 
     @property
     def inputs(self):
@@ -37,14 +38,26 @@ class Recipe:
 CELLS = (
     Recipe("hvinv_1", "chain", ("A", "Y", "VDD", "VSS"), {"Y": "!A"}, (Stage(1),),
            loads=(0.005, 0.01, 0.02, 0.04, 0.07, 0.1, 0.14, 0.19)),
+    Recipe("hvinv_2", "chain", ("A", "Y", "VDD", "VSS"), {"Y": "!A"}, (Stage(2),),
+           loads=(0.005, 0.01, 0.02, 0.05, 0.1, 0.15, 0.25, 0.38)),
     Recipe("hvinv_4", "chain", ("A", "Y", "VDD", "VSS"), {"Y": "!A"}, (Stage(4),),
            loads=(0.005, 0.02, 0.05, 0.1, 0.2, 0.3, 0.5, 0.75)),
+    Recipe("hvinv_8", "chain", ("A", "Y", "VDD", "VSS"), {"Y": "!A"}, (Stage(8),),
+           loads=(0.01, 0.04, 0.1, 0.2, 0.4, 0.6, 1.0, 1.5)),
+    Recipe("hvbuf_2", "chain", ("A", "X", "VDD", "VSS"), {"X": "A"}, (Stage(1), Stage(2)),
+           loads=(0.005, 0.01, 0.025, 0.05, 0.1, 0.18, 0.28, 0.42)),
     Recipe("hvbuf_4", "chain", ("A", "X", "VDD", "VSS"), {"X": "A"}, (Stage(1), Stage(4)),
            loads=(0.005, 0.02, 0.05, 0.1, 0.2, 0.35, 0.55, 0.85)),
+    Recipe("hvbuf_8", "chain", ("A", "X", "VDD", "VSS"), {"X": "A"}, (Stage(2), Stage(8)),
+           loads=(0.01, 0.04, 0.1, 0.2, 0.4, 0.7, 1.1, 1.7)),
+    # hvbuf_4 with narrower n-type fingers, for equal rise and fall at the typical corner
+    Recipe("hvclkbuf_4", "chain", ("A", "X", "VDD", "VSS"), {"X": "A"}, (Stage(1, 0.95), Stage(4, 1.00)),
+           loads=(0.005, 0.02, 0.05, 0.1, 0.2, 0.35, 0.55, 0.85), balanced=True),
     Recipe("hvtap", "tap", ("VDD", "VSS"), sites=2),
     Recipe("hvtie", "tie", ("HI", "LO", "VDD", "VSS"), {"HI": "1", "LO": "0"},
            (Stage(1, 1.00, 1.00),), sites=3),
     Recipe("hvfill_1", "fill", ("VDD", "VSS"), sites=1),
+    Recipe("hvfill_2", "fill", ("VDD", "VSS"), sites=2),
 )
 
 BY_NAME = {recipe.name: recipe for recipe in CELLS}

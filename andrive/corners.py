@@ -65,11 +65,11 @@ def aligned(left, right, sizes, site):
     return tuple(padded(row, width, sizes, site) for row in rows)
 
 
-def corner_tiles(names, sizes, site):
+def corner_tiles(names, sizes, site, lower_cells=None):
     """Every ordered pair corner to corner: a in the lower row ends where b in the upper row starts,
     with fill on the other diagonal and with the two cells there again."""
     tiles = []
-    for a, b in itertools.product(names, names):
+    for a, b in itertools.product(names if lower_cells is None else lower_cells, names):
         for flip_a, flip_b in itertools.product(FLIPS, FLIPS):
             lower, upper = Place(a, flip_a), Place(b, flip_b)
             tiles.append(aligned(([lower], [Place(FILL)]), ([Place(FILL)], [upper]), sizes, site))
@@ -77,21 +77,22 @@ def corner_tiles(names, sizes, site):
     return tiles
 
 
-def run_tiles(names, sizes, site):
+def run_tiles(names, sizes, site, lower_cells=None):
     """Active cell, one fill, active cell across a corner: b in the upper row starts one site after
     a in the lower row ends."""
     tiles = []
-    for a, b in itertools.product(names, names):
+    for a, b in itertools.product(names if lower_cells is None else lower_cells, names):
         for flip_a, flip_b in itertools.product(FLIPS, FLIPS):
             lower, upper = Place(a, flip_a), Place(b, flip_b)
             tiles.append(aligned(([lower], [Place(FILL)]), ([Place(FILL)], [Place(FILL), upper]), sizes, site))
     return tiles
 
 
-def straight_tiles(names):
+def straight_tiles(names, lower_cells=None):
     """Active cell, one fill, active cell in one row."""
+    firsts = names if lower_cells is None else lower_cells
     return [([Place(a, flip_a), Place(FILL), Place(b, flip_b)],)
-            for a, b in itertools.product(names, names) for flip_a, flip_b in itertools.product(FLIPS, FLIPS)]
+            for a, b in itertools.product(firsts, names) for flip_a, flip_b in itertools.product(FLIPS, FLIPS)]
 
 
 def pack(tiles, sizes):
@@ -127,16 +128,18 @@ class Array:
                 x += sizes[place.cell]
 
 
-def build(names, sizes, site, height):
+def build(names, sizes, site, height, lower_cells=None):
     """Rows 0, 2, 4 ... are upright and rows 1, 3, 5 ... flipped, so an even row shares its VDD rail with
     the row above it and an odd row its VSS rail. Pairs across VDD come first, then single rows,
     then pairs across VSS."""
     active = [name for name in names if catalogue.BY_NAME[name].kind != "fill"]
-    pairs = corner_tiles(names, sizes, site) + run_tiles(active, sizes, site)
+    lower_cells = names if lower_cells is None else lower_cells
+    lower_active = [name for name in lower_cells if name in active]
+    pairs = corner_tiles(names, sizes, site, lower_cells) + run_tiles(active, sizes, site, lower_active)
     rows = []
     for group in pack(pairs, sizes):
         rows += group
-    for group in pack(straight_tiles(active), sizes):
+    for group in pack(straight_tiles(active, lower_active), sizes):
         rows += group
     if len(rows) % 2 == 0:
         rows.append([])
@@ -159,12 +162,12 @@ def transform(row, x, place, width, height):
     return kdb.Trans(kdb.Trans.M0, nm(x), nm(y + height))
 
 
-def write_gds(array, sizes, folder, path):
+def write_gds(array, sizes, folder, path, name=NAME):
     layout = kdb.Layout()
     layout.dbu = draw.DBU
-    for name in sizes:
-        layout.read(str(Path(folder) / f"{name}.gds"))
-    top = layout.create_cell(NAME)
+    for cell_name in sizes:
+        layout.read(str(Path(folder) / f"{cell_name}.gds"))
+    top = layout.create_cell(name)
     height = array.height / len(array.rows)
     for row, x, place in array.placements(sizes):
         cell = layout.cell(place.cell)
@@ -178,8 +181,8 @@ def write_gds(array, sizes, folder, path):
     layout.write(str(path))
 
 
-def cdl(array, sizes):
-    lines = [f"* {NAME} schematic, {header()}", f".SUBCKT {NAME} VDD VSS"]
+def cdl(array, sizes, name=NAME):
+    lines = [f"* {name} schematic, {header()}", f".SUBCKT {name} VDD VSS"]
     for number, (row, x, place) in enumerate(array.placements(sizes)):
         recipe = catalogue.BY_NAME[place.cell]
         nodes = [port if port in draw.RAILS else f"i{number}_{port}" for port in recipe.ports]
@@ -188,17 +191,28 @@ def cdl(array, sizes):
     return "\n".join(lines)
 
 
+def piece_name(cell):
+    return f"{NAME}_{cell}"
+
+
 def generate(gds, out):
-    """Writes the array and its schematic into out from the cells built in gds; returns the array."""
+    """Writes one array and its schematic into out for each row cell as the lower or left cell of its pairs,
+    from the cells built in gds; returns the arrays by name. netgen's time grows about as the square of
+    the devices in one array, and one array of all twelve cells had not ended after eight minutes."""
     names = [recipe.name for recipe in catalogue.CELLS]
     sizes, height = widths(gds, names)
-    array = build(names, sizes, sizes[FILL], height)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    write_gds(array, sizes, gds, out / f"{NAME}.gds")
-    (out / f"{NAME}.cdl").write_text(cdl(array, sizes))
-    print(f"{NAME}: {array.count} instances in {len(array.rows)} rows, {array.width} x {array.height} um")
-    return array
+    arrays = {}
+    for cell in names:
+        name = piece_name(cell)
+        array = build(names, sizes, sizes[FILL], height, [cell])
+        write_gds(array, sizes, gds, out / f"{name}.gds", name)
+        (out / f"{name}.cdl").write_text(cdl(array, sizes, name))
+        arrays[name] = array
+    count = sum(array.count for array in arrays.values())
+    print(f"{NAME}: {len(arrays)} arrays of {count} instances in all")
+    return arrays
 
 
 def main(argv=None):

@@ -1,6 +1,7 @@
-from andrive import catalogue, provenance, ratings
+from andrive import catalogue, flexcell, provenance, ratings
 from andrive.grid import DESIGN_PERIOD, RAIL_LAYER
-C4M_NAMES = {"hvinv_1": "inv_x1", "hvinv_4": "inv_x4", "hvbuf_4": "buf_x4"}
+
+C4M_NAMES = {"hvinv_1": "inv_x1", "hvinv_2": "inv_x2", "hvinv_4": "inv_x4", "hvbuf_2": "buf_x2", "hvbuf_4": "buf_x4"}
 
 
 def c4m_sizes():
@@ -29,9 +30,13 @@ def number(value):
     return f"{value:g}"
 
 
-def corners_section(t, array):
+def corners_section(t, arrays):
     r = t.rules
     side, site = t.implant_side, t.site_width
+    names = list(arrays)
+    count = sum(array.count for array in arrays.values())
+    rows = sum(len(array.rows) for array in arrays.values())
+    largest = max(arrays.values(), key=lambda array: array.width * array.height)
     return ["Corner placement", "----------------", "",
             "Two rows that share a rail meet along it, and a placer can end a cell in one row exactly where a "
             "cell in the other row starts. A shape that reaches past a side edge then meets the other row's "
@@ -47,20 +52,23 @@ def corners_section(t, array):
             "The pSD in the well still stops at fill, and across one fill site it keeps "
             f"{number(round(site - 2 * side, 4))} um, which the template checks against pSD.b. "
             "NWell and ThickGateOx are drawn in every cell, fill included.", "",
-            "The corner array ``hvcorners`` holds every ordered pair of row cells corner to corner across a "
+            "The corner arrays hold every ordered pair of row cells corner to corner across a "
             "shared VSS rail and across a shared VDD rail, in each flip of either cell, once with fill on the "
             "other diagonal and once with the same two cells there, so that four cells meet. "
-            "It also holds an active cell, one fill site and an active cell, for every ordered pair of "
+            "They also hold an active cell, one fill site and an active cell, for every ordered pair of "
             "active cells in each flip, in one row and across a corner at each rail. "
-            f"It has {array.count} instances in {len(array.rows)} rows and measures {number(array.width)} × "
-            f"{number(array.height)} um. "
-            "``make`` lays it out from the built cells with ``python -m andrive.corners``, and the sign-off "
-            "runs the kit's DRC and LVS on it as on any cell. "
+            "The pairs are split by their lower or left cell into one array for each row cell, "
+            f"``{names[0]}`` to ``{names[-1]}``, because netgen's time grows about as the "
+            "square of the devices in one array. "
+            f"The {len(arrays)} arrays have {count} instances in {rows} rows in all, and the largest measures "
+            f"{number(largest.width)} × {number(largest.height)} um. "
+            "``make`` lays them out from the built cells with ``python -m andrive.corners``, and the sign-off "
+            "runs the kit's DRC and LVS on each as on any cell. "
             "``tests/test_corners.py`` draws the fill cells without the band in a copy of the generators and "
-            "requires the array to fail pSD.a.", ""]
+            "requires an array to fail pSD.a.", ""]
 
 
-def template_rst(t, sizes, theirs, header, array):
+def template_rst(t, sizes, theirs, header, arrays):
     per_um = ratings.rating(ratings.from_kit(), RAIL_LAYER)
     rating = t.rail_width * per_um
     r, rail = t.rules, t.values["rail_width"]
@@ -106,7 +114,7 @@ def template_rst(t, sizes, theirs, header, array):
               "It is placed at both ends of every row and at most 40 um apart, which keeps every active area "
               "within the 20 um of LU.a and LU.b even where a cell has no ties. "
               "Fill cells have no active area.", "",
-              *corners_section(t, array),
+              *corners_section(t, arrays),
               "Rails", "-----", "",
               f"Each rail is as wide as the Metal1 space allows to the nearest strap end that faces it. "
               f"The lowest end of an n-side strap lies {number(low)} um above the bottom edge, "
@@ -165,9 +173,13 @@ def provenance_rst(known, paths, header):
               "values are no longer the listed ones, or one that is gone.", "",
               "Drawing paths", "-------------", "",
               "Each cell is drawn first by the c4m-flexcell path on a canvas computed from the template. "
-              "The flexcell cell is kept only where the kit's DRC finds it clean on its own and its signal "
-              "pins lie on the Metal2 grid. Otherwise the klayout.db path draws the cell from the same rule "
-              "table. The build records the path of every cell and the reason for every fallback.", "",
+              "The flexcell cell is kept only where the kit's DRC finds it clean on its own and beside the "
+              f"klayout.db ``{flexcell.NEIGHBOUR}`` in every flip and in rows stacked on either rail, and its "
+              "signal pins lie on the Metal2 grid. Otherwise the klayout.db path draws the cell from the same "
+              "rule table. The build records the path of every cell and the reason for every fallback. "
+              "c4m-flexcell has no cell whose stages differ in finger width, no buffer with more than one finger "
+              "in its first stage, and no two-finger buffer with one finger in its first stage, so those recipes "
+              "fall back without a drawing.", "",
               "c4m-flexcell puts the rail-side source contacts and the ties under the rails and takes the "
               "transistors' Activ edges from the rails' inner edges. Its own 3.3 V canvas has rails of 1.22 um "
               "for this. With the template's narrower rails its gates and contacts run over the substrate tie "

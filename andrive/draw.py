@@ -93,11 +93,17 @@ class Row:
     def __init__(self, canvas, n_width, p_width):
         self.c = canvas
         self.t = canvas.t
-        self.n_low = round(self.t.n_top - n_width, 4)
-        self.p_high = round(self.t.p_bottom + p_width, 4)
-        if self.n_low < self.t.n_bottom - 1e-9 or self.p_high > self.t.p_top + 1e-9:
-            raise ValueError(f"{canvas.name}: a finger does not fit the template")
+        self.n_low, self.p_high = self.edges(n_width, p_width)
         self.columns = []
+        self.spans = []
+
+    def edges(self, n_width, p_width):
+        """Bottom of the n-type and top of the p-type finger; both are aligned to the template's band."""
+        n_low = round(self.t.n_top - n_width, 4)
+        p_high = round(self.t.p_bottom + p_width, 4)
+        if n_low < self.t.n_bottom - 1e-9 or p_high > self.t.p_top + 1e-9:
+            raise ValueError(f"{self.c.name}: a finger does not fit the template")
+        return n_low, p_high
 
     @property
     def band_low(self):
@@ -107,8 +113,12 @@ class Row:
     def band_high(self):
         return self.t.p_bottom - self.t.band_offset
 
-    def add_island(self, columns):
+    def add_island(self, columns, n_width=None, p_width=None):
         start = len(self.columns)
+        span = (self.n_low, self.p_high)
+        if n_width is not None:
+            span = self.edges(n_width, p_width)
+        self.spans += [span] * len(columns)
         for index, column in enumerate(columns):
             kind = column[0]
             end = 0
@@ -127,8 +137,9 @@ class Row:
         for members in islands.values():
             left = c.column_x(members[0]) + t.end_nudge - t.contact / 2 - t.contact_enclosure
             right = c.column_x(members[-1]) - t.end_nudge + t.contact / 2 + t.contact_enclosure
-            c.box("Activ.drawing", left, self.n_low, right, t.n_top)
-            c.box("Activ.drawing", left, t.p_bottom, right, self.p_high)
+            n_low, p_high = self.spans[members[0]]
+            c.box("Activ.drawing", left, n_low, right, t.n_top)
+            c.box("Activ.drawing", left, t.p_bottom, right, p_high)
         for number, (kind, net_n, net_p, end, start) in enumerate(self.columns):
             if kind == "sd":
                 self.diffusion_column(number, net_n, net_p, end)
@@ -146,8 +157,9 @@ class Row:
         t, c = self.t, self.c
         x = c.column_x(number)
         contact_x = x + end * t.end_nudge
-        n_low, n_high = self.contact_column(contact_x, self.n_low, t.n_top)
-        p_low, p_high = self.contact_column(contact_x, t.p_bottom, self.p_high)
+        finger_low, finger_high = self.spans[number]
+        n_low, n_high = self.contact_column(contact_x, finger_low, t.n_top)
+        p_low, p_high = self.contact_column(contact_x, t.p_bottom, finger_high)
         half = t.strap_width / 2
         if net_n == "VSS":
             c.box("Metal1.drawing", x - half, t.rail_width / 2, x + half, n_high, "VSS")
@@ -166,8 +178,9 @@ class Row:
         t, c = self.t, self.c
         x = c.column_x(number)
         half = t.gate_length / 2
-        low = self.n_low - t.gate_endcap
-        high = self.p_high + t.gate_endcap
+        finger_low, finger_high = self.spans[number]
+        low = finger_low - t.gate_endcap
+        high = finger_high + t.gate_endcap
         if net_n == net_p:
             c.box("GatPoly.drawing", x - half, low, x + half, high)
         else:
@@ -200,7 +213,7 @@ class Row:
         t, c = self.t, self.c
         x = c.column_x(number)
         half = t.strap_width / 2
-        c.box("Metal1.drawing", x - half, self.band_low - t.run_width / 2, x + half, t.pin_top(self.p_high), net)
+        c.box("Metal1.drawing", x - half, self.band_low - t.run_width / 2, x + half, t.pin_top(self.spans[number][1]), net)
 
 
 def chain(template, recipe):
@@ -216,17 +229,18 @@ def chain(template, recipe):
         last = ("sd", "VSS", "VDD") if stage.fingers % 2 == 0 else ("sd", nets[index + 1], nets[index + 1])
         columns.append(last)
 
-        # two sources side by side share one diffusion column
-        if islands and islands[-1][-1] == columns[0]:
-            islands[-1] += columns[1:]
+        # two sources side by side share one diffusion column where the fingers are as wide
+        widths = (stage.n_width, stage.p_width)
+        if islands and islands[-1][1] == widths and islands[-1][0][-1] == columns[0]:
+            islands[-1][0].extend(columns[1:])
         else:
-            islands.append(columns)
-    canvas = Canvas(template, recipe.name, sum(len(columns) for columns in islands))
+            islands.append((columns, widths))
+    canvas = Canvas(template, recipe.name, sum(len(columns) for columns, _ in islands))
     canvas.frame()
     canvas.ties()
     row = Row(canvas, max(s.n_width for s in recipe.stages), max(s.p_width for s in recipe.stages))
-    for columns in islands:
-        row.add_island(columns)
+    for columns, widths in islands:
+        row.add_island(columns, *widths)
     row.draw()
 
     # gate bars, contacts and the runs between stages

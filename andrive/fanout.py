@@ -71,7 +71,8 @@ def lanes(cells, sizes, length, utilisation=UTILISATION):
     branches = [name for name in BRANCHES if name in cells]
     if not branches:
         return 1
-    fixed = sum(sizes[name] for name in (ROOT, TIE) if name in cells)
+    fixed = sizes[ROOT] if ROOT in cells else 0.0
+    fixed += len(branches) * sum(sizes[name] for name in (ROOT, TIE) if name in cells)
     pair = 2 * sum(sizes[name] for name in LEAVES if name in cells)
     lane = sum(sizes[name] + pair for name in branches)
     count = math.floor(round((utilisation * length - fixed) / lane, 6))
@@ -97,28 +98,32 @@ def netlist(cells, count=1, header=""):
         wires.append(root)
         body.append(instance(ROOT, "root_buffer", zip(PINS[ROOT], ("in", root))))
 
-    # branch lanes and leaf pairs
+    # a trunk and constants for each kind of branch, then its lanes and their leaf pairs
     branches = [name for name in BRANCHES if name in cells]
     leaves = [name for name in LEAVES if name in cells]
     for branch in branches or [None]:
+        trunk = root
+        if branch and ROOT in cells:
+            trunk = f"trunk_{branch}"
+            wires.append(trunk)
+            body.append(instance(ROOT, f"trunk_buffer_{branch}", zip(PINS[ROOT], (root, trunk))))
+        if TIE in cells:
+            suffix = f"_{branch}" if branch else ""
+            outputs += [f"high{suffix}", f"low{suffix}"]
+            body.append(instance(TIE, f"constants{suffix}", (("HI", f"high{suffix}"), ("LO", f"low{suffix}"))))
         for lane in range(count if branch else 1):
-            lane_net = root
+            lane_net = trunk
             prefix = f"{branch}_{lane}" if branch else "direct"
             if branch:
                 lane_net = f"lane_{prefix}"
                 wires.append(lane_net)
-                body.append(instance(branch, f"lane_buffer_{prefix}", zip(PINS[branch], (root, lane_net))))
+                body.append(instance(branch, f"lane_buffer_{prefix}", zip(PINS[branch], (trunk, lane_net))))
             for leaf in leaves:
                 middle, port = f"middle_{prefix}_{leaf}", f"out_{prefix}_{leaf}"
                 wires.append(middle)
                 outputs.append(port)
                 body.append(instance(leaf, f"first_{prefix}_{leaf}", zip(PINS[leaf], (lane_net, middle))))
                 body.append(instance(leaf, f"second_{prefix}_{leaf}", zip(PINS[leaf], (middle, port))))
-
-    # constant outputs
-    if TIE in cells:
-        outputs += ["high", "low"]
-        body.append(instance(TIE, "constants", (("HI", "high"), ("LO", "low"))))
 
     if not outputs:
         raise FanoutError("no planned cell has views, so the block would drive nothing")

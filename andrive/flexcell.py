@@ -89,8 +89,13 @@ def factory_cell(factory, template, recipe, grid):
         stages = recipe.stages
         if len(stages) == 1:
             return factory.inv(drive=stages[0].fingers), NETS["inv"]
-        if len(stages) == 2 and stages[0].fingers == 1:
+        if len({(stage.n_width, stage.p_width) for stage in stages}) > 1:
+            raise Failed("c4m's cells give every stage the same finger widths, the recipe does not")
+        if len(stages) == 2:
             # c4m's buf_xN has one finger in its first stage for N > 2
+            if stages[0].fingers != 1:
+                raise Failed(f"c4m's buf_x{stages[1].fingers} has one finger in its first stage, "
+                             f"the recipe {stages[0].fingers}")
             if stages[1].fingers <= 2:
                 raise Failed(f"c4m buf_x{stages[1].fingers} has a zero-drive first stage, not one finger")
             return factory.buf(drive=stages[1].fingers), NETS["buf"]
@@ -209,9 +214,98 @@ def off_grid_pins(template, layout, recipe):
     return found
 
 
+FLIPS = {"R0": (0, False), "MY": (2, True), "MX": (0, True), "R180": (2, False)}
+ROWS = {"N": ("R0", "MY"), "FS": ("MX", "R180")}
+GAP = 10.0  # um between arrangements, far past every rule distance
+
+# the klayout.db cell that a flexcell cell must abut
+NEIGHBOUR = "hvinv_1"
+
+
+def outline(layout, cell):
+    import klayout.db as kdb
+
+    box = kdb.Region(cell.shapes(layout.layer(*_draw.layers()["prBoundary.boundary"]))).bbox()
+    if box.empty():
+        raise ValueError(f"{cell.name} has no prBoundary")
+    return box
+
+
+def place(top, cell, flip, x, y, box):
+    """Place cell with its outline's lower left corner at (x, y) after the flip (in dbu)."""
+    import klayout.db as kdb
+
+    rotation, mirror = FLIPS[flip]
+    dx = box.right if flip in ("MY", "R180") else -box.left
+    dy = box.top if flip in ("MX", "R180") else -box.bottom
+    top.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(rotation, mirror, x + dx, y + dy)))
+
+
+def abutment(flex_gds, flex_name, db_gds, db_name, path):
+    """Every flip of a flexcell cell F beside a klayout.db cell D, and stacked rows flipped on the VSS and
+    the VDD edge, in one top cell 'abutment'. Returns the arrangements as (name, left, right) in dbu."""
+    import klayout.db as kdb
+
+    if flex_name == db_name:
+        raise ValueError("a cell is arranged beside another cell, not itself")
+    layout = kdb.Layout()
+    layout.read(str(flex_gds))
+    layout.read(str(db_gds))
+    flex, db = layout.cell(flex_name), layout.cell(db_name)
+    flex_box, db_box = outline(layout, flex), outline(layout, db)
+    if flex_box.height() != db_box.height():
+        raise ValueError("the two paths give different row heights")
+    height = flex_box.height()
+    gap = int(round(GAP / layout.dbu))
+    top = layout.create_cell("abutment")
+    x, arrangements = 0, []
+
+    # side by side, sharing the outline edge, in each row orientation and each order
+    for row_name, flips in ROWS.items():
+        for flex_flip in flips:
+            for db_flip in flips:
+                for order in ("FD", "DF"):
+                    left = x
+                    for key in order:
+                        cell, flip, box = (flex, flex_flip, flex_box) if key == "F" else (db, db_flip, db_box)
+                        place(top, cell, flip, x, 0, box)
+                        x += box.width()
+                    arrangements.append((f"{row_name} {order} F={flex_flip} D={db_flip}", left, x))
+                    x += gap
+
+    # three rows: the middle one upright (R0 or MY), the rows above (on the VDD edge) and below (on the
+    # VSS edge) flipped (MX or R180); the cells of a row either over the same cells or shifted
+    for middle, flipped in (("R0", "MX"), ("MY", "R180")):
+        for name, orders in (("stack", ("FD", "FD", "FD")), ("stack swapped", ("DF", "FD", "DF"))):
+            left, right = x, x
+            for order, (y, flip) in zip(orders, ((-height, flipped), (0, middle), (height, flipped))):
+                xx = left
+                for key in order:
+                    cell, box = (flex, flex_box) if key == "F" else (db, db_box)
+                    place(top, cell, flip, xx, y, box)
+                    xx += box.width()
+                right = max(right, xx)
+            arrangements.append((f"{name} {middle}/{flipped}", left, right))
+            x = right + gap
+    layout.write(str(path))
+    return arrangements
+
+
+def beside(template, recipe, path, workdir):
+    """Kit DRC counts of the flexcell cell in path beside the klayout.db NEIGHBOUR in every flip."""
+    from andrive import catalogue, kitdrc
+
+    neighbour = workdir / f"{NEIGHBOUR}.klayout_db.gds"
+    _draw.draw(template, catalogue.BY_NAME[NEIGHBOUR], neighbour)
+    arrangement = workdir / "abutment.gds"
+    abutment(path, recipe.name, neighbour, NEIGHBOUR, arrangement)
+    return kitdrc.run(arrangement, "abutment", workdir / "abutment")
+
+
 def first(template, recipe, path, workdir, grid_sites=1):
-    """c4m-flexcell first, kept only where the kit's DRC finds the cell clean alone and its pins lie on
-    the Metal2 grid, else the klayout.db path. Returns the path and the reason for a fallback."""
+    """c4m-flexcell first, kept only where the kit's DRC finds the cell clean alone and beside a
+    klayout.db cell in every flip, and its pins lie on the Metal2 grid; else the klayout.db path.
+    Returns the path and the reason for a fallback."""
     from andrive import kitdrc
 
     try:
@@ -221,7 +315,10 @@ def first(template, recipe, path, workdir, grid_sites=1):
         return "klayout.db", f"flexcell failed: {error.reason}"
     counts = kitdrc.run(path, recipe.name, workdir)
     off = off_grid_pins(template, layout, recipe)
-    if not counts and not off:
+    joined = {}
+    if not counts and not off and recipe.name != NEIGHBOUR:
+        joined = beside(template, recipe, path, workdir)
+    if not counts and not off and not joined:
         return "flexcell", None
     _draw.draw(template, recipe, path)
     reasons = []
@@ -230,4 +327,7 @@ def first(template, recipe, path, workdir, grid_sites=1):
                        + ", ".join(f"{rule} {count}" for rule, count in sorted(counts.items())))
     if off:
         reasons.append("its pins lie off the Metal2 grid: " + ", ".join(off))
+    if joined:
+        reasons.append(f"beside the klayout.db {NEIGHBOUR} in every flip it breaks the kit's DRC: "
+                       + ", ".join(f"{rule} {count}" for rule, count in sorted(joined.items())))
     return "klayout.db", "; ".join(reasons)

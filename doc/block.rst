@@ -6,7 +6,7 @@ The fan-out block shows that the row cells place, route and pass the kit's DRC a
 Design
 ------
 
-The planned tree has ``hvclkbuf_4`` at its root and three lanes of each of ``hvbuf_8``, ``hvbuf_4`` and ``hvbuf_2`` below it. Each lane drives an inverter pair of every drive, ``hvinv_1``, ``hvinv_2``, ``hvinv_4`` and ``hvinv_8``, and each pair drives an output. ``hvtie`` drives two constant outputs. ``python -m andrive.fanout`` writes the tree over the planned cells that have a LEF and a Liberty entry. A planned cell without them is left out and named in the netlist's header, and the tree closes over the gap, so that with no root the input drives the lanes. The number of lanes of each branch cell is the largest at which the tree fills no more than 45 % of the core's rows, which leaves room for the taps and brings the utilisation to about half. The core is ten rows of 180 sites. Five planned cells have no recipe yet, so the netlist holds 22 lanes of the instances below.
+The tree has ``hvclkbuf_4`` at its root, which drives one trunk ``hvclkbuf_4`` for each of ``hvbuf_8``, ``hvbuf_4`` and ``hvbuf_2``. Each trunk drives the lanes of its buffer. Each lane drives an inverter pair of every drive, ``hvinv_1``, ``hvinv_2``, ``hvinv_4`` and ``hvinv_8``, and each pair drives an output. An ``hvtie`` beside each trunk drives two constant outputs, so that every row cell is used several times. ``python -m andrive.fanout`` writes the tree over the planned cells that have a LEF and a Liberty entry. A planned cell without them is left out and named in the netlist's header, and the tree closes over the gap, so that with no root the input drives the lanes. The number of lanes of each branch cell is the largest at which the tree fills no more than 45 % of the core's rows, which leaves room for the taps and brings the utilisation to about half. The core is ten rows of 180 sites, and the netlist holds three lanes of each buffer.
 
 .. list-table::
    :header-rows: 1
@@ -14,20 +14,20 @@ The planned tree has ``hvclkbuf_4`` at its root and three lanes of each of ``hvb
    * - cell
      - instances
      - role
-   * - hvbuf_4
-     - 22
-     - lane buffers, driven by ``in``
-   * - hvinv_1
-     - 44
-     - one pair in each lane
-   * - hvinv_4
-     - 44
+   * - hvclkbuf_4
+     - 4
+     - the root, driven by ``in``, and one trunk for each kind of lane buffer
+   * - hvbuf_8, hvbuf_4, hvbuf_2
+     - 3 each
+     - lane buffers, driven by their trunk
+   * - hvinv_1, hvinv_2, hvinv_4, hvinv_8
+     - 18 each
      - one pair in each lane
    * - hvtie
-     - 1
-     - drives ``high`` and ``low``
+     - 3
+     - drives ``high`` and ``low`` beside each trunk
 
-The flow adds ``hvtap`` and ``hvfill_1``. The ports and their constraints are given in the table. The constraints hold a virtual clock of 10 ns with no input or output delay, which is the design point of the power grid.
+The flow adds ``hvtap``, ``hvfill_1`` and ``hvfill_2``. The ports and their constraints are given in the table. The constraints hold a virtual clock of 10 ns with no input or output delay, which is the design point of the power grid.
 
 .. list-table::
    :header-rows: 1
@@ -38,10 +38,10 @@ The flow adds ``hvtap`` and ``hvfill_1``. The ports and their constraints are gi
    * - in
      - input
      - 0.1 ns transition
-   * - out_hvbuf_4_0_hvinv_1 to out_hvbuf_4_21_hvinv_4 (44)
+   * - out_hvbuf_8_0_hvinv_1 to out_hvbuf_2_2_hvinv_8 (36)
      - output
      - 50 fF load
-   * - high, low
+   * - high_hvbuf_8 to low_hvbuf_2 (6)
      - output
      - 50 fF load
 
@@ -50,7 +50,7 @@ Platform
 
 ``python -m andrive.platform`` assembles the platform in ``build/platform``, outside the committed tree. It holds our ``config.mk``, ``pdn.tcl``, ``tapcell.tcl`` and ``make_tracks.tcl`` from ``platform/``, the kit's technology LEF, layer map, KLayout technology and layer properties, our LEF, GDS and three Liberty files, and the flow's RC tables for the kit. The KLayout technology names the layer map by its full path, because the flow copies the technology file away from the map.
 
-The rows use the site ``hvsite`` of 0.48 × 6.72 um. The vertical tracks lie at x = 0.24 + 0.48 n, so that every pin centre is on a Metal2 track, and the horizontal tracks at y = 0.21 + 0.42 n. Signals are routed on Metal2 to Metal5. ``tapcell`` places ``hvtap`` at both ends of every row and at a distance of 20 um. It spaces the taps of every other row twice as far apart, so the taps of the block lie about 19.2 um apart in half of the rows and about 39.4 um apart in the others. Filler placement uses ``hvfill_1``.
+The rows use the site ``hvsite`` of 0.48 × 6.72 um. The vertical tracks lie at x = 0.24 + 0.48 n, so that every pin centre is on a Metal2 track, and the horizontal tracks at y = 0.21 + 0.42 n. Signals are routed on Metal2 to Metal5. ``tapcell`` places ``hvtap`` at both ends of every row and at a distance of 20 um. It spaces the taps of every other row twice as far apart, so the taps of the block lie about 19.2 um apart in half of the rows and about 39.4 um apart in the others. Filler placement uses ``hvfill_2`` and ``hvfill_1``.
 
 Power grid
 ----------

@@ -333,3 +333,28 @@ that builds it.
        depends on the row count.
      - The ten-row block in every CI run, and ``tests/test_block.py``, which
        requires the block to span more than one Metal5 pitch.
+   * - 22
+     - One corner array of all twelve cells is too large for netgen.
+     - The array of every ordered pair of the twelve row cells holds 21,218
+       devices. ``signoff extract`` ran netgen on it for more than eight
+       minutes before it was stopped. An array of the pairs of three lower
+       cells took 2 min 43 s, and one of the pairs of ``hvbuf_8`` alone 21 s.
+     - serious
+     - The pairs are split by their lower or left cell into twelve arrays,
+       ``hvcorners_hvinv_1`` to ``hvcorners_hvfill_2``, each a cell of the
+       sign-off.
+     - The sign-off's DRC and LVS of every array in every CI run, within the
+       CI budget.
+   * - 23
+     - A flexcell cell that is clean alone can still break beside our cells.
+     - The flexcell ``hvfill_1`` beside the klayout.db ``hvinv_1`` gives
+       NBL.b 2 in rows stacked on a shared rail, because c4m's NWell reaches
+       0.62 um past the sides. The flexcell ``hvfill_2`` is the first cell
+       that is clean alone, and the path choice judged only the cell alone.
+     - serious
+     - The flexcell cell is kept only where the kit's DRC also finds it clean
+       beside the klayout.db ``hvinv_1`` in every flip and stacked on either
+       rail. ``hvfill_2`` passes and is kept.
+     - ``tests/test_paths.py``, which keeps ``hvfill_2`` on the flexcell path
+       and makes a cell that breaks beside fall back, and the corner arrays
+       in the sign-off's DRC.

@@ -205,7 +205,7 @@ Corner placement
 
 Two rows that share a rail meet along it, and a placer can end a cell in one row exactly where a cell in the other row starts. A shape that reaches past a side edge then meets the other row's shape at that corner only. The tie-band pSD reaches 0.075 um past each side edge. If fill on the other diagonal carried no band, the two cells' bands would meet through a neck of 0.15 um, below pSD.a (0.31 um). No overhang of a band that stops at fill serves both that corner and a row of an active cell, one fill site and an active cell, where the 0.48 um site less both overhangs must keep pSD.b (0.31 um). The fill cells therefore carry the tie-band pSD as well, and the band runs unbroken along every row. The pSD in the well still stops at fill, and across one fill site it keeps 0.33 um, which the template checks against pSD.b. NWell and ThickGateOx are drawn in every cell, fill included.
 
-The corner array ``hvcorners`` holds every ordered pair of row cells corner to corner across a shared VSS rail and across a shared VDD rail, in each flip of either cell, once with fill on the other diagonal and once with the same two cells there, so that four cells meet. It also holds an active cell, one fill site and an active cell, for every ordered pair of active cells in each flip, in one row and across a corner at each rail. It has 12058 instances in 95 rows and measures 110.4 × 638.4 um. ``make`` lays it out from the built cells with ``python -m andrive.corners``, and the sign-off runs the kit's DRC and LVS on it as on any cell. ``tests/test_corners.py`` draws the fill cells without the band in a copy of the generators and requires the array to fail pSD.a.
+The corner arrays hold every ordered pair of row cells corner to corner across a shared VSS rail and across a shared VDD rail, in each flip of either cell, once with fill on the other diagonal and once with the same two cells there, so that four cells meet. They also hold an active cell, one fill site and an active cell, for every ordered pair of active cells in each flip, in one row and across a corner at each rail. The pairs are split by their lower or left cell into one array for each row cell, ``hvcorners_hvinv_1`` to ``hvcorners_hvfill_2``, because netgen's time grows about as the square of the devices in one array. The 12 arrays have 77415 instances in 606 rows in all, and the largest measures 118.56 × 611.52 um. ``make`` lays them out from the built cells with ``python -m andrive.corners``, and the sign-off runs the kit's DRC and LVS on each as on any cell. ``tests/test_corners.py`` draws the fill cells without the band in a copy of the generators and requires an array to fail pSD.a.
 
 Rails
 -----
@@ -234,14 +234,34 @@ The table sets each cell's size, as its LEF gives it, beside c4m-flexcell's own 
      - 1.44 × 6.72
      - 9.68
      - inv_x1, 2 × 5.53, 11.06
+   * - hvinv_2
+     - 2.4 × 6.72
+     - 16.13
+     - inv_x2, 3 × 5.53, 16.59
    * - hvinv_4
      - 4.32 × 6.72
      - 29.03
      - inv_x4, 4 × 5.53, 22.12
+   * - hvinv_8
+     - 8.16 × 6.72
+     - 54.84
+     - none
+   * - hvbuf_2
+     - 3.84 × 6.72
+     - 25.8
+     - buf_x2, 4 × 5.53, 22.12
    * - hvbuf_4
      - 5.76 × 6.72
      - 38.71
      - buf_x4, 5 × 5.53, 27.65
+   * - hvbuf_8
+     - 10.08 × 6.72
+     - 67.74
+     - none
+   * - hvclkbuf_4
+     - 5.76 × 6.72
+     - 38.71
+     - none
    * - hvtap
      - 0.96 × 6.72
      - 6.45
@@ -253,5 +273,9 @@ The table sets each cell's size, as its LEF gives it, beside c4m-flexcell's own 
    * - hvfill_1
      - 0.48 × 6.72
      - 3.23
+     - none
+   * - hvfill_2
+     - 0.96 × 6.72
+     - 6.45
      - none
 

@@ -14,7 +14,7 @@ export RCX_RULES = $(PLATFORM_DIR)/rcx_patterns.rules
 
 # cells
 export DONT_USE_CELLS =
-export FILL_CELLS = hvfill_1
+export FILL_CELLS = hvfill_1 hvfill_2
 export TIEHI_CELL_AND_PORT = hvtie HI
 export TIELO_CELL_AND_PORT = hvtie LO
 export MIN_BUF_CELL_AND_PORTS = hvbuf_4 A X

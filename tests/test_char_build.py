@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from andrive.char import figures, measure, spice, views
+from andrive.char import decks, figures, measure, spice, views
 
 pytestmark = pytest.mark.slow
 
@@ -86,3 +86,26 @@ def test_verilog_delays_are_the_typical_liberty(cell):
     assert len(found) == 1, f"{path} has {len(found)} specify delays for its arc"
     for written, delay in zip(found[0], views.arc_delays(typical_library(), recipe)):
         assert written == f"{delay:.3f}", f"{path} gives {written} ns where the Liberty gives {delay:g} ns"
+
+
+# the balanced clock buffer
+CLOCKS = [recipe.name for recipe in measure.clock_cells()]
+
+
+@pytest.mark.parametrize("cell", CLOCKS)
+def test_clock_buffer_liberty_is_balanced_at_every_load(cell):
+    # the specification's limit, from the typical Liberty that users read rather than the bench
+    recipe = RECIPES[cell]
+    output = views.find(views.find(typical_library().get_groups("cell"), cell, "cell").get_groups("pin"),
+                        recipe.outputs[0], "pin")
+    timing, = output.get_groups("timing")
+    rises, falls = (views.read_table(timing, name) for name in ("cell_rise", "cell_fall"))
+    for load in recipe.loads:
+        rise, fall = (views.interpolate(table, decks.CLOCK_SLEW, load) for table in (rises, falls))
+        assert abs(rise - fall) / (rise + fall) <= figures.BALANCE_LIMIT, f"{cell} at {load} pF: {rise} and {fall} ns"
+
+
+@pytest.mark.parametrize("cell", CLOCKS)
+def test_clock_duty_change_agrees_with_lone_edges(cell):
+    comparison = figures.clock_figures(RECIPES[cell], CORNERS, BUILD)["comparison"]
+    assert comparison.holds, f"{comparison.measured:.4g} against {comparison.reference:.4g} points"

@@ -179,5 +179,6 @@ def test_fill_without_tie_band_breaks_psd_a_in_the_array(tmp_path):
     subprocess.run(["patch", "-p1", "-s", "-i", str(PATCH)], cwd=copy, check=True)
     subprocess.run([sys.executable, "-c", DRAW_ALL, str(tmp_path / "gds"), str(tmp_path / "corners")],
                    cwd=copy, check=True, env=dict(os.environ, PYTHONPATH=str(copy)))
-    counts = kitdrc.run(tmp_path / "corners" / "hvcorners.gds", "hvcorners", tmp_path / "drc")
+    name = corners.piece_name("hvinv_1")
+    counts = kitdrc.run(tmp_path / "corners" / f"{name}.gds", name, tmp_path / "drc")
     assert counts.get("pSD.a", 0) > 0, counts

@@ -9,7 +9,8 @@ from andrive import fanout
 ROOT = Path(__file__).resolve().parent.parent
 LEF = ROOT / "build" / "lef"
 LIBERTY = ROOT / "build" / "lib" / "andrive_typ_3p3V_25C.lib"
-BUILT = {"hvinv_1", "hvinv_4", "hvbuf_4", "hvtie"}
+BUILT = set(fanout.planned())
+FIRST = {"hvinv_1", "hvinv_4", "hvbuf_4", "hvtie"}
 
 
 def connections(text):
@@ -31,11 +32,29 @@ def test_built_cells_are_available():
 
 
 def test_every_available_cell_is_used_and_the_rest_named():
-    text, missing = fanout.netlist(BUILT)
+    text, missing = fanout.netlist(FIRST)
     _, masters = connections(text)
-    assert set(masters.values()) == BUILT
+    assert set(masters.values()) == FIRST
     assert missing == ["hvclkbuf_4", "hvbuf_8", "hvbuf_2", "hvinv_2", "hvinv_8"]
     assert "Left out for want of a LEF or a Liberty entry: hvclkbuf_4, hvbuf_8" in text
+
+
+def test_every_cell_is_used_several_times():
+    text, missing = fanout.netlist(BUILT, 3)
+    _, masters = connections(text)
+    used = {name: list(masters.values()).count(name) for name in BUILT}
+    assert missing == []
+    assert used == {"hvclkbuf_4": 4, "hvbuf_8": 3, "hvbuf_4": 3, "hvbuf_2": 3, "hvinv_1": 18, "hvinv_2": 18,
+                    "hvinv_4": 18, "hvinv_8": 18, "hvtie": 3}
+
+
+def test_root_drives_one_trunk_for_each_kind_of_branch():
+    text, _ = fanout.netlist(BUILT, 2)
+    nets, masters = connections(text)
+    assert sorted(name for name, pin in nets["root"] if pin == "A") == [
+        "trunk_buffer_hvbuf_2", "trunk_buffer_hvbuf_4", "trunk_buffer_hvbuf_8"]
+    assert sorted(name for name, pin in nets["trunk_hvbuf_8"] if pin == "A") == [
+        "lane_buffer_hvbuf_8_0", "lane_buffer_hvbuf_8_1"]
 
 
 def test_every_net_has_one_driver_and_every_wire_a_load():
@@ -60,7 +79,7 @@ def test_cell_without_views_is_left_out_and_named(tmp_path):
     text, missing = fanout.netlist(cells)
     nets, masters = connections(text)
     assert "hvbuf_4" in missing and "hvbuf_4" not in masters.values()
-    assert {name for name, _ in nets["in"]} >= {"first_direct_hvinv_1", "first_direct_hvinv_4"}
+    assert "trunk_hvbuf_4" not in nets and drivers(nets, "out_hvbuf_8_0_hvinv_1")
 
 
 def test_cell_missing_from_liberty_is_left_out(tmp_path):
@@ -100,22 +119,32 @@ def test_nothing_to_drive_fails():
 
 # lanes sized to the core
 SIZES = {"hvbuf_4": 5.76, "hvinv_1": 1.44, "hvinv_4": 4.32, "hvtie": 1.44}
+ALL_SIZES = {"hvclkbuf_4": 5.76, "hvbuf_8": 10.08, "hvbuf_4": 5.76, "hvbuf_2": 3.84, "hvinv_1": 1.44, "hvinv_2": 2.4,
+             "hvinv_4": 4.32, "hvinv_8": 8.16, "hvtie": 1.44}
 
 
 def test_lanes_fill_the_share_of_the_rows():
     # 0.45 * 864 um less the tie leaves 387.36 um, and a lane of hvbuf_4 and two pairs is 17.28 um
-    assert fanout.lanes(BUILT, SIZES, 864) == 22
-    assert fanout.lanes(BUILT, SIZES, (22 * 17.28 + 1.44) / 0.45) == 22
-    assert fanout.lanes(BUILT, SIZES, (22 * 17.28 + 1.44) / 0.45 - 0.01) == 21
+    assert fanout.lanes(FIRST, SIZES, 864) == 22
+    assert fanout.lanes(FIRST, SIZES, (22 * 17.28 + 1.44) / 0.45) == 22
+    assert fanout.lanes(FIRST, SIZES, (22 * 17.28 + 1.44) / 0.45 - 0.01) == 21
+
+
+def test_lanes_leave_room_for_the_root_and_a_trunk_and_tie_for_each_branch():
+    # the root and three trunks of hvclkbuf_4 and three ties take 27.36 um, and one lane of each branch with
+    # its four inverter pairs 117.6 um
+    assert fanout.lanes(BUILT, ALL_SIZES, 864) == 3
+    assert fanout.lanes(BUILT, ALL_SIZES, (3 * 117.6 + 27.36) / 0.45) == 3
+    assert fanout.lanes(BUILT, ALL_SIZES, (3 * 117.6 + 27.36) / 0.45 - 0.01) == 2
 
 
 def test_lane_that_does_not_fit_fails():
     with pytest.raises(fanout.FanoutError, match="does not fit"):
-        fanout.lanes(BUILT, SIZES, 17.28 / 0.45)
+        fanout.lanes(FIRST, SIZES, 17.28 / 0.45)
 
 
 def test_lanes_repeat_in_the_netlist():
-    text, _ = fanout.netlist(BUILT, 4)
+    text, _ = fanout.netlist(FIRST, 4)
     _, masters = connections(text)
     assert sum(master == "hvbuf_4" for master in masters.values()) == 4
     assert sum(master == "hvinv_4" for master in masters.values()) == 8
@@ -141,7 +170,7 @@ def test_bad_core_fails(tmp_path, line, message):
 
 def test_generated_block_is_the_committed_one():
     text, missing, count = fanout.generate(LEF, LIBERTY, "Written by `python -m andrive.fanout`; do not edit.")
-    assert count == 22 and "hvinv_8" in missing
+    assert count == 3 and missing == []
     assert text == (ROOT / "block" / "fanout" / "fanout.v").read_text()
 
 

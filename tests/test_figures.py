@@ -1,6 +1,7 @@
 import pytest
 
-from andrive.char import figures
+from andrive import catalogue
+from andrive.char import figures, views
 from andrive.char.figures import Comparison, FigureError
 from andrive.char.spice import Corner
 
@@ -111,3 +112,67 @@ def test_leakage_section_gives_the_mean_and_names_cells_written_as_zero():
     rows = text.split("   * - ")[1:]
     assert rows[1].split() == ["hvinv_1", "-", "2", "-", "40"]
     assert rows[2].split() == ["hvtie", "-", "0", "-", "0"]
+
+
+# clock buffer balance
+def grid_record(rises, falls):
+    return {"cell": "hvclkbuf_4", "corner": "typ_3p3V_25C", "slews": [0.02, 0.1], "loads": [0.005, 0.05, 0.5],
+            "cell_rise": [[9.0, 9.0, 9.0], rises], "cell_fall": [[1.0, 1.0, 1.0], falls]}
+
+
+@pytest.mark.parametrize("rises, falls", [([0.10, 0.20, 0.50], [0.11, 0.20, 0.48]),
+                                          ([0.11, 0.20, 0.48], [0.10, 0.20, 0.50])],
+                         ids=["fall slower first", "rise slower first"])
+def test_balance_takes_the_worst_load_of_the_clock_slew(rises, falls):
+    gap, load = figures.balance(grid_record(rises, falls))
+    assert gap == pytest.approx(0.01 / 0.21)
+    assert load == 0.005
+
+
+def test_balance_without_the_clock_slew_fails():
+    record = grid_record([0.1, 0.2, 0.5], [0.1, 0.2, 0.5])
+    record["slews"] = [0.02, 0.2]
+    with pytest.raises(FigureError, match="lacks 0.1 ns"):
+        figures.balance(record)
+
+
+def test_balance_of_mismatched_rows_fails():
+    with pytest.raises(ValueError):
+        figures.balance(grid_record([0.1, 0.2], [0.1, 0.2, 0.5]))
+
+
+# duty cycle by hand from a Liberty
+def small_liberty(tmp_path, rise, fall, transition=0.1, capacitance=0.004):
+    def table(name, value):
+        rows = ", ".join(f'"{value:g}, {value:g}"' for _ in range(2))
+        return (f"        {name} (delay) {{\n          index_1 (\"0.02, 2.5\");\n          index_2 (\"0.001, 1\");\n"
+                f"          values ({rows});\n        }}\n")
+    tables = (table("cell_rise", rise) + table("cell_fall", fall) + table("rise_transition", transition)
+              + table("fall_transition", transition))
+    pin = "" if capacitance is None else f"      capacitance : {capacitance:g};\n"
+    text = ("library (small) {\n  cell (hvclkbuf_4) {\n"
+            f"    pin (A) {{\n      direction : input;\n{pin}    }}\n"
+            "    pin (X) {\n      direction : output;\n      function : \"A\";\n"
+            f"      timing () {{\n        related_pin : \"A\";\n{tables}      }}\n    }}\n  }}\n}}\n")
+    path = tmp_path / "small.lib"
+    path.write_text(text)
+    return views.parse(path)
+
+
+@pytest.mark.parametrize("rise, fall, change", [(0.10, 0.12, 0.8), (0.12, 0.10, -0.8)],
+                         ids=["fall slower widens", "rise slower narrows"])
+def test_chain_change_adds_fall_less_rise_of_each_stage(tmp_path, rise, fall, change):
+    # four stages of 0.02 ns over a 10 ns period
+    library = small_liberty(tmp_path, rise, fall)
+    assert figures.chain_change(library, catalogue.BY_NAME["hvclkbuf_4"]) == pytest.approx(change)
+
+
+def test_chain_change_without_input_capacitance_fails(tmp_path):
+    library = small_liberty(tmp_path, 0.1, 0.1, capacitance=None)
+    with pytest.raises(FigureError, match="no capacitance"):
+        figures.chain_change(library, catalogue.BY_NAME["hvclkbuf_4"])
+
+
+def test_chain_change_of_a_cell_the_liberty_lacks_fails(tmp_path):
+    with pytest.raises(ValueError, match="expected one cell hvbuf_4"):
+        figures.chain_change(small_liberty(tmp_path, 0.1, 0.1), catalogue.BY_NAME["hvbuf_4"])

@@ -4,7 +4,7 @@ import math
 import pytest
 
 from andrive import catalogue
-from andrive.char import decks, measure
+from andrive.char import decks, measure, views
 from andrive.char.measure import MeasureError
 from andrive.char.spice import Corner
 
@@ -318,6 +318,68 @@ def test_drive_missing_figure_fails():
         measure.drive_record(INVERTER, SLOW, results, "here")
 
 
+# duty cycle through the clock chain
+def duty_results(high_in=5.0e-9, high_out=5.02e-9, rising=8.0e-10, falling=8.2e-10):
+    return {"duty": [[high_in, high_out, 1e-8]], "edges": [[rising, falling]]}
+
+
+def test_duty_record_gives_the_change_in_points_of_the_period():
+    record = measure.duty_record(duty_results(), "here")
+    assert record["input_high"] == pytest.approx(5.0)
+    assert record["output_high"] == pytest.approx(5.02)
+    assert record["change"] == pytest.approx(0.2)
+    assert record["edge_change"] == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("changes, change, edge_change", [
+    ({"high_out": 4.97e-9, "rising": 8.2e-10, "falling": 7.9e-10}, -0.3, -0.3),
+    ({"high_out": 5.03e-9, "rising": 7.9e-10, "falling": 8.2e-10}, 0.3, 0.3),
+], ids=["rise slower narrows", "fall slower widens"])
+def test_duty_record_keeps_the_sense_of_each_measurement(changes, change, edge_change):
+    record = measure.duty_record(duty_results(**changes), "here")
+    assert record["change"] == pytest.approx(change)
+    assert record["edge_change"] == pytest.approx(edge_change)
+
+
+@pytest.mark.parametrize("changes", [{"high_out": 0.0}, {"high_out": 1e-8}, {"high_in": -1e-12}],
+                         ids=["output never high", "output high all period", "input negative"])
+def test_duty_phase_outside_the_period_fails(changes):
+    with pytest.raises(MeasureError, match="does not lie within the period"):
+        measure.duty_record(duty_results(**changes), "here")
+
+
+@pytest.mark.parametrize("changes", [{"rising": 0.0}, {"falling": 5e-9}, {"falling": -1e-10}],
+                         ids=["no rising delay", "falling a half period", "falling negative"])
+def test_duty_edge_delay_outside_half_a_period_fails(changes):
+    with pytest.raises(MeasureError, match="not within half a period"):
+        measure.duty_record(duty_results(**changes), "here")
+
+
+@pytest.mark.parametrize("name, rows", [("duty", None), ("duty", [[5e-9, 5e-9]]), ("duty", [[5e-9, 5e-9, 1e-8]] * 2),
+                                        ("edges", None), ("edges", [[8e-10]])],
+                         ids=["duty missing", "duty short", "duty twice", "edges missing", "edges short"])
+def test_duty_garbled_result_fails(name, rows):
+    results = duty_results()
+    if rows is None:
+        del results[name]
+    else:
+        results[name] = rows
+    with pytest.raises(MeasureError, match=f"result {name}"):
+        measure.duty_record(results, "here")
+
+
+def test_duty_deck_chains_the_stages_and_measures_the_chosen_cycle():
+    deck = decks.duty(catalogue.BY_NAME["hvclkbuf_4"], TYPICAL, "cell.spice")
+    assert "X4 s3 s4 vdd 0 hvclkbuf_4" in deck and "X5" not in deck
+    assert deck.count(f"{decks.CLOCK_LOAD:g}p") == decks.CLOCK_STAGES
+    assert f"rise={decks.CLOCK_CYCLE} targ v(s4)" in deck
+
+
+def test_duty_deck_refuses_an_inverter():
+    with pytest.raises(ValueError, match="for buffers"):
+        decks.duty(INVERTER, TYPICAL, "cell.spice")
+
+
 # stored records
 def store(build, record, kind="search", corner=SLOW, recipe=INVERTER):
     path = measure.record_path(build, kind, corner, recipe)
@@ -361,3 +423,20 @@ def test_corner_of_needs_exactly_one():
         measure.corner_of("ff", [TYPICAL, SLOW])
     with pytest.raises(MeasureError, match="found 2"):
         measure.corner_of("ss", [SLOW, SLOW])
+
+
+# the balance bench of the sign-off
+def test_balance_bench_loads_one_instance_at_each_load_of_the_index(tmp_path):
+    text = views.balance_bench(tmp_path, "Bench deck").read_text()
+    recipe = catalogue.BY_NAME["hvclkbuf_4"]
+    loads = [float(line.split()[-1][:-1]) for line in text.splitlines() if line.startswith("C_hvclkbuf_4_")]
+    assert loads == list(recipe.loads)
+    assert text.count("meas tran rise_") == text.count("meas tran fall_") == len(recipe.loads)
+    assert "Va a 0 pulse(0 {vdd} 0.1n 0.125n 0.125n" in text
+    assert 'echo "hvclkbuf_4_gap = $&percent"' in text
+
+
+def test_balance_bench_refuses_an_inverter(tmp_path, monkeypatch):
+    monkeypatch.setattr(measure, "clock_cells", lambda: [INVERTER])
+    with pytest.raises(ValueError, match="for buffers"):
+        views.balance_bench(tmp_path, "Bench deck")

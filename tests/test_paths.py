@@ -3,11 +3,7 @@ import dataclasses
 import klayout.db as kdb
 import pytest
 
-from andrive import catalogue, draw, flexcell, kitdrc, template
-
-FLIPS = {"R0": (0, False), "MY": (2, True), "MX": (0, True), "R180": (2, False)}
-ROWS = {"N": ("R0", "MY"), "FS": ("MX", "R180")}
-GAP = 10.0  # um between arrangements, far past every rule distance
+from andrive import build, catalogue, draw, flexcell, kitdrc, template
 
 # the measured misses
 MISS_FILL_BESIDE = (
@@ -29,66 +25,6 @@ def row():
     return template.from_kit(*catalogue.widest())
 
 
-def outline(layout, cell):
-    box = kdb.Region(cell.shapes(layout.layer(*draw.layers()["prBoundary.boundary"]))).bbox()
-    assert not box.empty(), f"{cell.name} has no prBoundary"
-    return box
-
-
-def place(top, cell, flip, x, y, box):
-    """Place cell with its outline's lower left corner at (x, y) after the flip (in dbu)."""
-    rot, mirror = FLIPS[flip]
-    dx = box.right if flip in ("MY", "R180") else -box.left
-    dy = box.top if flip in ("MX", "R180") else -box.bottom
-    top.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(rot, mirror, x + dx, y + dy)))
-
-
-def abutment(flex_gds, flex_name, db_gds, db_name, path):
-    """Every flip of a flexcell cell F beside a klayout.db cell D, and stacked rows flipped on the VSS and
-    the VDD edge, in one top cell 'abutment'. Returns the arrangements as (name, left, right) in dbu."""
-    assert flex_name != db_name
-    layout = kdb.Layout()
-    layout.read(str(flex_gds))
-    layout.read(str(db_gds))
-    F, D = layout.cell(flex_name), layout.cell(db_name)
-    fbox, dbox = outline(layout, F), outline(layout, D)
-    assert fbox.height() == dbox.height(), "the two paths give different row heights"
-    height = fbox.height()
-    gap = int(round(GAP / layout.dbu))
-    top = layout.create_cell("abutment")
-    x, arrangements = 0, []
-
-    # side by side, sharing the outline edge, in each row orientation and each order
-    for row_name, flips in ROWS.items():
-        for f_flip in flips:
-            for d_flip in flips:
-                for order in ("FD", "DF"):
-                    left = x
-                    for key in order:
-                        cell, flip, box = (F, f_flip, fbox) if key == "F" else (D, d_flip, dbox)
-                        place(top, cell, flip, x, 0, box)
-                        x += box.width()
-                    arrangements.append((f"{row_name} {order} F={f_flip} D={d_flip}", left, x))
-                    x += gap
-
-    # three rows: the middle one upright (R0 or MY), the rows above (on the VDD edge) and below (on the
-    # VSS edge) flipped (MX or R180); the cells of a row either over the same cells or shifted
-    for middle, flipped in (("R0", "MX"), ("MY", "R180")):
-        for name, orders in (("stack", ("FD", "FD", "FD")), ("stack swapped", ("DF", "FD", "DF"))):
-            left, right = x, x
-            for order, (y, flip) in zip(orders, ((-height, flipped), (0, middle), (height, flipped))):
-                xx = left
-                for key in order:
-                    cell, box = (F, fbox) if key == "F" else (D, dbox)
-                    place(top, cell, flip, xx, y, box)
-                    xx += box.width()
-                right = max(right, xx)
-            arrangements.append((f"{name} {middle}/{flipped}", left, right))
-            x = right + gap
-    layout.write(str(path))
-    return arrangements
-
-
 def check_abutment(row, tmp_path, flex_name, db_name, grid_sites=1, flex_path=None):
     """Kit DRC counts of flex_name (drawn by flex_path, flexcell by default) beside the klayout.db
     db_name in every flip."""
@@ -99,20 +35,33 @@ def check_abutment(row, tmp_path, flex_name, db_name, grid_sites=1, flex_path=No
         flex_path(row, catalogue.BY_NAME[flex_name], flex_gds)
     draw.draw(row, catalogue.BY_NAME[db_name], db_gds)
     gds = tmp_path / "abutment.gds"
-    arrangements = abutment(flex_gds, flex_name, db_gds, db_name, gds)
+    arrangements = flexcell.abutment(flex_gds, flex_name, db_gds, db_name, gds)
     assert len(arrangements) == 20
     return kitdrc.run(gds, "abutment", tmp_path / "drc")
 
 
 # quick: what the flexcell path makes
 
-@pytest.mark.parametrize("name", [recipe.name for recipe in catalogue.CELLS])
+REFUSED = {
+    "hvbuf_2": "zero-drive first stage",
+    "hvbuf_8": "one finger in its first stage, the recipe 2",
+    "hvclkbuf_4": "same finger widths",
+}
+
+
+@pytest.mark.parametrize("name", sorted(REFUSED))
+def test_flexcell_refuses_a_recipe_that_c4m_has_no_cell_for(row, tmp_path, name):
+    with pytest.raises(flexcell.Failed, match=REFUSED[name]):
+        flexcell.draw(row, catalogue.BY_NAME[name], tmp_path / f"{name}.gds")
+
+
+@pytest.mark.parametrize("name", [recipe.name for recipe in catalogue.CELLS if recipe.name not in REFUSED])
 def test_flexcell_cell_carries_our_conventions(row, tmp_path, name):
     recipe = catalogue.BY_NAME[name]
     layout = flexcell.draw(row, recipe, tmp_path / f"{name}.gds")
     cell = layout.cell(name)
     assert cell is not None and layout.top_cell().name == name
-    box = outline(layout, cell)
+    box = flexcell.outline(layout, cell)
     assert (box.left, box.bottom, box.top) == (0, 0, draw.nm(row.height))
     assert box.width() % draw.nm(row.site_width) == 0
     pins = kdb.Region(cell.shapes(layout.layer(*draw.layers()["Metal1.pin"])))
@@ -177,3 +126,31 @@ def test_tie_width_comes_from_its_recipe(row, tmp_path):
     assert draw.draw(row, wider, tmp_path / "wide.gds").width == pytest.approx(4 * row.site_width)
     with pytest.raises(ValueError, match="three sites"):
         draw.draw(row, dataclasses.replace(tie, sites=2), tmp_path / "narrow.gds")
+
+
+# the path chosen for a cell
+def test_flexcell_cell_that_breaks_beside_a_klayout_db_cell_falls_back(row, tmp_path, monkeypatch):
+    monkeypatch.setattr(kitdrc, "run", lambda *arguments: {})
+    monkeypatch.setattr(flexcell, "beside", lambda *arguments: {"NBL.b": 2})
+    path, reason = flexcell.first(row, catalogue.BY_NAME["hvfill_2"], tmp_path / "hvfill_2.gds", tmp_path)
+    assert path == "klayout.db"
+    assert reason == "beside the klayout.db hvinv_1 in every flip it breaks the kit's DRC: NBL.b 2"
+    draw.draw(row, catalogue.BY_NAME["hvfill_2"], tmp_path / "klayout_db.gds")
+    assert build.same_layout(tmp_path / "hvfill_2.gds", tmp_path / "klayout_db.gds")
+
+
+def test_neighbour_is_not_set_beside_itself(row, tmp_path, monkeypatch):
+    monkeypatch.setattr(kitdrc, "run", lambda *arguments: {})
+    monkeypatch.setattr(flexcell, "off_grid_pins", lambda *arguments: [])
+
+    def beside(*arguments):
+        raise AssertionError("the neighbour was set beside itself")
+
+    monkeypatch.setattr(flexcell, "beside", beside)
+    assert flexcell.first(row, catalogue.BY_NAME["hvinv_1"], tmp_path / "hvinv_1.gds", tmp_path) == ("flexcell", None)
+
+
+@pytest.mark.slow
+def test_flexcell_two_site_fill_is_kept(row, tmp_path):
+    assert flexcell.first(row, catalogue.BY_NAME["hvfill_2"], tmp_path / "hvfill_2.gds", tmp_path) == ("flexcell", None)
+    assert (tmp_path / "abutment.gds").is_file()

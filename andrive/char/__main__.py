@@ -20,6 +20,7 @@ def write(build, corners):
     written = views.write_liberty(build, corners, header("Liberty"))
     views.write_verilog(build, typical, header("Verilog model"))
     views.bench(build, slow, header("Bench deck"))
+    views.balance_bench(build, header("Bench deck"))
     figures.write_document(build, corners, header("Document"))
     return written
 

@@ -225,3 +225,55 @@ def drive(recipe, corner, netlist, length):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+# a chain of clock buffers at one clock, each stage loaded with the next and a fixed capacitor
+CLOCK_STAGES = 4
+CLOCK_PERIOD = 10e-9
+CLOCK_LOAD = 0.05
+CLOCK_SLEW = 0.1
+CLOCK_CYCLE = 3
+EDGE_WIDTH = 20e-9
+
+
+def duty(recipe, corner, netlist):
+    """Width of the high phase at the input and at the end of the chain, in the cycle CLOCK_CYCLE."""
+    vdd = corner.vdd
+    ramp = CLOCK_SLEW * 1e-9 / (HIGH - LOW)
+    width = CLOCK_PERIOD / 2 - ramp
+    stop = START + (CLOCK_CYCLE + 1) * CLOCK_PERIOD + STEP / 2
+    edges_stop = START + EDGE_WIDTH + 2 * ramp + CLOCK_PERIOD / 2 + STEP / 2
+    lines = [
+        header(f"{recipe.name} duty cycle through {CLOCK_STAGES} stages at {corner.name}", corner, [netlist]),
+        f"Vdd vdd 0 {vdd:g}",
+        f"Va s0 0 pulse(0 {vdd:g} {START:g} {ramp:g} {ramp:g} {width:g} {CLOCK_PERIOD:g})",
+    ]
+    for stage in range(1, CLOCK_STAGES + 1):
+        lines.append(instance(recipe, f"X{stage}", {recipe.inputs[0]: f"s{stage - 1}"}, f"s{stage}"))
+        lines.append(f"C{stage} s{stage} 0 {CLOCK_LOAD:g}p")
+    if recipe.inverting:
+        raise ValueError(f"{recipe.name}: the duty-cycle chain is for buffers")
+    middle = DELAY * vdd
+    last = f"s{CLOCK_STAGES}"
+    lines += [
+        ".control",
+        "set num_threads=1",
+        f"echo \"result until {stop:g}\"",
+        f"tran {STEP:g} {stop:g}",
+        f"meas tran input trig v(s0) val={middle:g} rise={CLOCK_CYCLE} targ v(s0) val={middle:g} fall={CLOCK_CYCLE}",
+        f"meas tran output trig v({last}) val={middle:g} rise={CLOCK_CYCLE} targ v({last}) val={middle:g} fall={CLOCK_CYCLE}",
+        f"echo \"result duty $&input $&output {CLOCK_PERIOD:g}\"",
+        "destroy all",
+
+        # one rising and one falling edge, apart, through the same chain
+        f"alter @va[pulse] = [ 0 {vdd:g} {START:g} {ramp:g} {ramp:g} {EDGE_WIDTH:g} {2 * EDGE_WIDTH + 4 * ramp:g} ]",
+        f"echo \"result until {edges_stop:g}\"",
+        f"tran {STEP:g} {edges_stop:g}",
+        f"meas tran rising trig v(s0) val={middle:g} rise=1 targ v({last}) val={middle:g} rise=1",
+        f"meas tran falling trig v(s0) val={middle:g} fall=1 targ v({last}) val={middle:g} fall=1",
+        "echo \"result edges $&rising $&falling\"",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from andrive import drive
-from andrive.char import decks, liberty, measure
+from andrive.char import decks, liberty, measure, views
 from andrive.rules import kit_root
 
 SWING = decks.HIGH - decks.LOW
@@ -13,6 +13,8 @@ RISE_TOLERANCE = 0.1
 TABLE_SLEW = 0.1
 PAD_LIBERTY = "libs.ref/sg13g2_io/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib"
 PADS = ("sg13g2_IOPadOut4mA", "sg13g2_IOPadOut16mA", "sg13g2_IOPadOut30mA")
+BALANCE_LIMIT = 0.05
+DUTY_TOLERANCE = 0.05
 
 
 class FigureError(ValueError):
@@ -102,6 +104,61 @@ def drive_figures(recipe, corners, build):
     return values, comparisons
 
 
+def balance(record, slew=decks.CLOCK_SLEW):
+    """The worst distance of cell_rise or cell_fall from their mean over the load index, as a fraction."""
+    rises, falls = row_at(record, "cell_rise", slew), row_at(record, "cell_fall", slew)
+    gaps = [abs(rise - fall) / (rise + fall) for rise, fall in zip(rises, falls, strict=True)]
+    worst = max(range(len(gaps)), key=gaps.__getitem__)
+    return gaps[worst], record["loads"][worst]
+
+
+def chain_change(library, recipe, stages=decks.CLOCK_STAGES, load=decks.CLOCK_LOAD, slew=decks.CLOCK_SLEW,
+                 period=decks.CLOCK_PERIOD * 1e9):
+    """Change of the duty cycle in percent through a chain of the cell, from its Liberty. Each stage widens the
+    high phase by its cell_fall less its cell_rise, at its load and at the transition that the stage before it
+    gives."""
+    cell = views.find(library.get_groups("cell"), recipe.name, "cell")
+    capacitance = cell_input_capacitance(cell, recipe)
+    output = views.find(cell.get_groups("pin"), recipe.outputs[0], "pin")
+    timings = output.get_groups("timing")
+    if len(timings) != 1:
+        raise FigureError(f"{recipe.name} has {len(timings)} timing groups, not one")
+    tables = {name: views.read_table(timings[0], name)
+              for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    rise_slew = fall_slew = slew
+    widening = 0.0
+    for stage in range(stages):
+        stage_load = load + (capacitance if stage < stages - 1 else 0.0)
+        widening += (views.interpolate(tables["cell_fall"], fall_slew, stage_load)
+                     - views.interpolate(tables["cell_rise"], rise_slew, stage_load))
+        rise_slew = views.interpolate(tables["rise_transition"], rise_slew, stage_load)
+        fall_slew = views.interpolate(tables["fall_transition"], fall_slew, stage_load)
+    return widening / period * 100
+
+
+def cell_input_capacitance(cell, recipe):
+    pin = views.find(cell.get_groups("pin"), recipe.inputs[0], "pin")
+    value = pin["capacitance"]
+    if value is None:
+        raise FigureError(f"{recipe.name} pin {recipe.inputs[0]} has no capacitance")
+    return float(value)
+
+
+def clock_figures(recipe, corners, build):
+    typical = measure.corner_of(measure.TYPICAL_PROCESS, corners)
+    slow = measure.corner_of(measure.SLOW_PROCESS, corners)
+    gap, at = balance(measure.load(build, "grid", typical, recipe))
+    duties = []
+    for corner in corners:
+        record = measure.load(build, "duty", corner, recipe)
+        library = views.parse(Path(build) / "lib" / views.liberty_name(corner))
+        duties.append((corner.name, record, chain_change(library, recipe)))
+    record = measure.load(build, "duty", slow, recipe)
+    comparison = Comparison(f"duty-cycle change at {slow.name} against the delays of two lone edges",
+                            record["change"], record["edge_change"], DUTY_TOLERANCE, "points")
+    return {"gap": gap, "at": at, "typical": typical.name, "duties": duties, "comparison": comparison}
+
+
 def milli(value):
     return f"{value * 1e3:.3g}"
 
@@ -130,7 +187,42 @@ def leakage_section(leakages, corners):
     return lines + [""]
 
 
-def document(results, pads, header, leakage_lines=()):
+def clock_section(name, clock):
+    limit = BALANCE_LIMIT * 100
+    lines = [f"Clock buffer {name}", "-" * len(f"Clock buffer {name}"), "",
+             f"{name} is sized for equal rise and fall delay at {clock['typical']}. Its cell_rise and cell_fall with "
+             f"an input transition of {decks.CLOCK_SLEW:g} ns lie within {limit:g} % of their mean at every load "
+             "of its index, which the sign-off holds with a bench of our own. In the build's grid at "
+             f"{clock['typical']} the worst distance is {clock['gap'] * 100:.2f} % at {clock['at'] * 1e3:g} fF.", "",
+             f"The duty cycle is measured through a chain of {decks.CLOCK_STAGES} cells at "
+             f"{1e-6 / decks.CLOCK_PERIOD:g} MHz. Each output carries {decks.CLOCK_LOAD * 1e3:g} fF besides the next "
+             f"input, and the chain is driven with {decks.CLOCK_SLEW:g} ns edges. The change is the width of the "
+             f"high phase at the last output less that at the input, in cycle {decks.CLOCK_CYCLE} of the clock, as "
+             "a share of the period in points of duty cycle. The same deck then sends one rising and one falling edge "
+             "through the chain, far apart, and the falling delay less the rising delay over the period is the "
+             "second simulation of the change. The Liberty estimate adds cell_fall less cell_rise of each stage "
+             "from the corner's Liberty, at the stage's load and at the transition that the stage before it "
+             "gives. Each term is the difference of two delays of a few tenths of a nanosecond taken with straight "
+             "input ramps, and one picosecond on either moves the sum by 0.01 points, so the estimate can lie "
+             "several times the change away from the chain.", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - corner", "     - high phase in (ns)", "     - high phase out (ns)",
+             "     - change (points)", "     - lone edges (points)", "     - Liberty estimate (points)",
+             "     - run"]
+    for corner, record, hand in clock["duties"]:
+        lines += [f"   * - {corner}", f"     - {record['input_high']:.4f}", f"     - {record['output_high']:.4f}",
+                  f"     - {record['change']:+.3f}", f"     - {record['edge_change']:+.3f}", f"     - {hand:+.3f}",
+                  f"     - ``{record['run']}``"]
+    comparison = clock["comparison"]
+    lines += ["", ".. list-table::", "   :header-rows: 1", "", "   * - comparison", "     - figure",
+              "     - reference", "     - tolerance", "     - holds",
+              f"   * - {comparison.name}", f"     - {comparison.measured:+.4f} points",
+              f"     - {comparison.reference:+.4f} points", f"     - {comparison.tolerance * 100:g} %",
+              f"     - {'yes' if comparison.holds else 'no'}"]
+    return lines + [""]
+
+
+def document(results, pads, header, leakage_lines=(), clock_lines=()):
     lines = [f".. {header}", "", "Drive figures", "=============", "",
              "The drive figures follow the method of the sg13g2_io documentation (Choosing the Right Drive "
              "Strength, section 1.4.3). Every figure is simulated by our own ngspice decks on the netlist that "
@@ -162,6 +254,7 @@ def document(results, pads, header, leakage_lines=()):
         lines += [f"   * - {pad}", f"     - {capacitance * 1e15:.0f}", f"     - {low * 1e15:g} to {high * 1e15:g}"]
     lines.append("")
     lines += list(leakage_lines)
+    lines += list(clock_lines)
     for name, (values, comparisons) in results.items():
         runs = {key: f"``{value}``" for key, value in values["runs"].items()}
         lines += [name, "-" * len(name), "",
@@ -213,7 +306,10 @@ def write_document(build, corners, header):
     results = {recipe.name: drive_figures(recipe, corners, build) for recipe in measure.timed_cells()}
     leakages = {recipe.name: {corner.name: measure.load(build, "leakage", corner, recipe)["power"]
                               for corner in corners} for recipe in measure.leaky_cells()}
+    clocks = []
+    for recipe in measure.clock_cells():
+        clocks += clock_section(recipe.name, clock_figures(recipe, corners, build))
     path = Path(build) / "doc" / "drive.rst"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(document(results, kit_pads(), header, leakage_section(leakages, corners)))
+    path.write_text(document(results, kit_pads(), header, leakage_section(leakages, corners), clocks))
     return results

@@ -11,7 +11,7 @@ SEARCH_PROCESS = SLOW_PROCESS
 DRIVE_PROCESS = SLOW_PROCESS
 SETTLED = 0.01
 PRINT_TOLERANCE = 1e-5  # of the limit, for the six digits that echo prints
-KINDS = ("grid", "leakage", "search", "drive")
+KINDS = ("grid", "leakage", "search", "drive", "duty")
 
 
 class MeasureError(RuntimeError):
@@ -20,6 +20,10 @@ class MeasureError(RuntimeError):
 
 def timed_cells():
     return [recipe for recipe in catalogue.CELLS if recipe.kind == "chain"]
+
+
+def clock_cells():
+    return [recipe for recipe in catalogue.CELLS if recipe.balanced]
 
 
 def leaky_cells():
@@ -46,7 +50,7 @@ def jobs(kinds, corners, build, length):
     for kind in kinds:
         if kind not in KINDS:
             raise MeasureError(f"no measurement called {kind}")
-        cells = leaky_cells() if kind == "leakage" else timed_cells()
+        cells = {"leakage": leaky_cells, "duty": clock_cells}.get(kind, timed_cells)()
         if kind == "search":
             chosen = [corner_of(SEARCH_PROCESS, corners)]
         elif kind == "drive":
@@ -152,6 +156,22 @@ def search_record(results, limit, where):
             "slew": decks.MAX_TRANSITION, "limit": limit}
 
 
+def duty_record(results, where):
+    high_in, high_out, period = single(results, "duty", 3, where)
+    rising, falling = single(results, "edges", 2, where)
+    for name, value in (("input", high_in), ("output", high_out)):
+        if not 0 < value < period:
+            raise MeasureError(f"{where}: the {name} high phase of {value:g} s does not lie within the period")
+    for name, value in (("rising", rising), ("falling", falling)):
+        if not 0 < value < period / 2:
+            raise MeasureError(f"{where}: the {name} delay of {value:g} s through the chain is not within half "
+                               "a period")
+    return {"input_high": high_in * 1e9, "output_high": high_out * 1e9, "period": period * 1e9,
+            "stages": decks.CLOCK_STAGES, "load": decks.CLOCK_LOAD, "slew": decks.CLOCK_SLEW,
+            "change": (high_out - high_in) / period * 100, "rising_delay": rising * 1e9,
+            "falling_delay": falling * 1e9, "edge_change": (falling - rising) / period * 100}
+
+
 def drive_record(recipe, corner, results, where):
     sink, loaded, plain_sink, plain_source = single(results, "sink", 4, where)
     on = single(results, "on", 1, where)[0]
@@ -187,6 +207,8 @@ def simulate(kinds, build="build", length=0.45, corners=None, workers=None):
             record = leakage_record(recipe, corner, results, where)
         elif kind == "search":
             record = search_record(results, decks.MARGIN * decks.MAX_TRANSITION, where)
+        elif kind == "duty":
+            record = duty_record(results, where)
         else:
             record = drive_record(recipe, corner, results, where)
         record.update({"cell": recipe.name, "corner": corner.name, "vdd": corner.vdd,

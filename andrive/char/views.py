@@ -175,3 +175,41 @@ def bench(build, slow, header):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def balance_bench(build, header):
+    """The own bench of a balanced cell: cell_rise and cell_fall at every load of its index with the
+    clock's input transition, and the worst distance of either from their mean in percent."""
+    build = Path(build)
+    cells = measure.clock_cells()
+    ramp = decks.CLOCK_SLEW / (decks.HIGH - decks.LOW)
+    settle = max(1.0 + decks.settle_ohm(recipe) * max(recipe.loads) * 1e-3 for recipe in cells)
+    width = ramp + settle
+    stop = decks.START * 1e9 + 2 * ramp + 2 * width
+    lines = [f"* {header}",
+             "Vdd vdd 0 {vdd}",
+             f"Va a 0 pulse(0 {{vdd}} {decks.START * 1e9:g}n {ramp:g}n {ramp:g}n {width:g}n {2 * stop:g}n)"]
+    for recipe in cells:
+        if recipe.inverting:
+            raise ValueError(f"{recipe.name}: the balance bench is for buffers")
+        for number, load in enumerate(recipe.loads):
+            output = f"y_{recipe.name}_{number}"
+            lines.append(decks.instance(recipe, f"X_{recipe.name}_{number}", {recipe.inputs[0]: "a"}, output))
+            lines.append(f"C_{recipe.name}_{number} {output} 0 {load:g}p")
+    lines += [".control", f"tran {decks.STEP:g} {stop + 0.5:g}n", "let middle = v(vdd)[0]/2"]
+    for recipe in cells:
+        lines.append("let worst = 0")
+        for number, load in enumerate(recipe.loads):
+            output = f"y_{recipe.name}_{number}"
+            lines += [f"meas tran rise_{number} trig v(a) val=$&middle rise=1 targ v({output}) val=$&middle rise=1",
+                      f"meas tran fall_{number} trig v(a) val=$&middle fall=1 targ v({output}) val=$&middle fall=1",
+                      f"let gap = abs(rise_{number} - fall_{number})/(rise_{number} + fall_{number})",
+                      "if gap > worst",
+                      "let worst = gap",
+                      "end"]
+        lines += ["let percent = worst*100", f"echo \"{recipe.name}_gap = $&percent\""]
+    lines += [".endc", ".end"]
+    path = build / "bench" / "clock_balance.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path

@@ -1,0 +1,3 @@
+.SUBCKT hvfill_2 VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS

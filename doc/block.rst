@@ -71,17 +71,17 @@ Every rating is read by ``andrive/ratings.py`` from the DCCURRENTDENSITY of the 
    * - Via1 to Via4
      - 0.4 mA per cut
 
-The design point is every cell driving its max_capacitance once every 10 ns at the fast corner (3.6 V). ``python -m andrive.platform`` finds the densest supply current of any drive cell there. The charge per cycle is the load's C · VDD and the rise and fall internal energies over VDD, read from the fast Liberty at a 1.2 ns input and the max_capacitance. The densest cell is ``hvinv_4``, which draws 0.179 mA over its 4.32 um, or 41.48 uA per um of row. The widths follow from it in five steps, which ``andrive/grid.py`` computes and ``build/platform/grid.tcl`` records.
+The design point is every cell driving its max_capacitance once every 10 ns at the fast corner (3.6 V). ``python -m andrive.platform`` finds the densest supply current of any drive cell there. The charge per cycle is the load's C · VDD and the rise and fall internal energies over VDD, read from the fast Liberty at a 1.2 ns input and the max_capacitance. The densest cell is ``hvinv_8``, which draws 0.358 mA over its 8.16 um, or 43.91 uA per um of row. The widths follow from it in five steps, which ``andrive/grid.py`` computes and ``build/platform/grid.tcl`` records.
 
-1. A rail of 0.735 um fed from one end alone reaches its 0.735 mA after 17.72 um of row. A shared rail collects two rows and is rated for twice the current, so the same length holds. The Metal4 straps of each net are therefore placed every 17.28 um, the whole number of sites within that length, with VSS a half pitch from VDD.
-2. A strap draws one pitch of two rows from a shared rail, 2 × 17.28 um × 41.48 uA/um = 1.434 mA. At 0.4 mA per cut this needs four cuts at each of Via1, Via2 and Via3. The via stack lies in the overlap of the strap and the 1.47 um rail. A corner cut of an array of two rows and two columns has three neighbours, so the cuts keep the 0.29 um spacing of ADJACENTCUTS, and a 0.19 um cut with its 0.05 um enclosure gives one column of three cuts up to 0.76 um and two columns of three from 0.77 um. The cut rules are read from the technology LEF, and the width that holds four cuts is 0.77 um.
-3. A Metal4 segment between two Metal5 straps of its net is taken to be fed from one end. Two rows draw 1.434 mA from it, which 0.77 um carries at 2 mA per um, and three rows would draw 2.15 mA. The Metal5 straps of each net are therefore two rows (13.44 um) apart, VSS a half pitch from VDD.
-4. The Metal4 strap is as wide as the larger of its own rating (0.72 um for 1.434 mA) and the cuts (0.77 um), so it is 0.77 um wide.
-5. A Metal5 strap collects two rows, 2 × 41.48 = 82.95 uA per um of core width, and is fed from both ends of the block. ``platform/pdn.tcl`` makes it as wide as half the core's width needs at 2 mA per um, and at least 0.77 um, which holds the four Via4 cuts of one Metal4 segment. For the core of 86.4 um this is 1.80 um.
+1. A rail of 0.735 um fed from one end alone reaches its 0.735 mA after 16.74 um of row. A shared rail collects two rows and is rated for twice the current, so the same length holds. The Metal4 straps of each net are therefore placed every 16.32 um, the whole number of sites within that length, with VSS a half pitch from VDD.
+2. A strap draws one pitch of two rows from a shared rail, 2 × 16.32 um × 43.91 uA/um = 1.433 mA. At 0.4 mA per cut this needs four cuts at each of Via1, Via2 and Via3. The via stack lies in the overlap of the strap and the 1.47 um rail. A corner cut of an array of two rows and two columns has three neighbours, so the cuts keep the 0.29 um spacing of ADJACENTCUTS, and a 0.19 um cut with its 0.05 um enclosure gives one column of three cuts up to 0.76 um and two columns of three from 0.77 um. The cut rules are read from the technology LEF, and the width that holds four cuts is 0.77 um.
+3. A Metal4 segment between two Metal5 straps of its net is taken to be fed from one end. Two rows draw 1.433 mA from it, which 0.77 um carries at 2 mA per um, and three rows would draw 2.15 mA. The Metal5 straps of each net are therefore two rows (13.44 um) apart, VSS a half pitch from VDD.
+4. The Metal4 strap is as wide as the larger of its own rating (0.72 um for 1.433 mA) and the cuts (0.77 um), so it is 0.77 um wide.
+5. A Metal5 strap collects two rows, 2 × 43.91 = 87.82 uA per um of core width, and is fed from both ends of the block. ``platform/pdn.tcl`` makes it as wide as half the core's width needs at 2 mA per um, and at least 0.77 um, which holds the four Via4 cuts of one Metal4 segment. For the core of 86.4 um this is 1.90 um.
 
 None of these widths depends on the row count. The Metal5 width grows with the block's width. pdngen draws the via stacks at the rails as arrays of three rows and two columns, six cuts a level, and the Via4 arrays as four rows and two columns. ``tests/test_block.py`` compares the routed block's straps and arrays with the plan.
 
-A first platform fed each Metal4 strap from its two ends only, so its width grew with the row count. It needed 4.31 um for three rows, and for ten rows it asks for 14.34 um straps, which leaves a spacing of −5.70 um between a VDD and a VSS strap in the 17.28 um pitch. pdngen stops there with PDN-0108.
+A first platform fed each Metal4 strap from its two ends only, so its width grew with the row count. With the first six cells it needed 4.31 um for three rows, and for ten rows it asked for 14.34 um straps, which left a spacing of −5.70 um between a VDD and a VSS strap in the 17.28 um pitch of that time. pdngen stopped there with PDN-0108.
 
 The grid is judged at the design point by OpenROAD's ``analyze_power_grid`` with ``-enable_em`` on VDD and VSS, in one OpenROAD session on the routed database that ``python -m andrive.block`` runs. The analysis takes each instance's power from OpenSTA, and with the block's own loads an ``hvbuf_4`` lane buffer draws about a fifth of its design-point current. So the session first gives every net one rise and one fall every 10 ns, holds the tie outputs still, and loads each driver's output net to its max_capacitance in the fast Liberty, the pin loads included. The block's pins span whole Metal5 straps, which the analysis would take as ideal sources, so the session places the sources at both ends of each Metal5 strap instead, as step 5 assumes.
 
@@ -173,21 +173,21 @@ The figures below come from the CI run of ``.ci/run`` on a clean clone with two 
    * - figure
      - value
    * - rows and cells of the netlist
-     - 10 rows, 111 cells
+     - 10 rows, 88 cells
    * - taps and fill cells
-     - 44 and 917
+     - 44 and 477 (443 ``hvfill_2``, 34 ``hvfill_1``)
    * - core area
      - 5806.08 um²
    * - utilisation of the core by cells and taps
-     - 0.491
+     - 0.489
    * - wire length, as the detailed router gives it
-     - 1083 um
+     - 959 um
    * - worst tap distance
      - 19.305 um
    * - worst setup slack at the typical corner
-     - 9.53 ns
+     - 9.04 ns
    * - worst setup slack at the slow corner
-     - 9.32 ns, from ``in`` through a lane buffer and an ``hvinv_1`` pair
+     - 8.58 ns, from ``in`` through the root, a trunk, an ``hvbuf_2`` lane buffer and an ``hvinv_1`` pair
 
 The grid at the design point gave the figures below. Each density is the worst branch of its layer, against the layer's rating.
 
@@ -199,30 +199,30 @@ The grid at the design point gave the figures below. Each density is the worst b
      - rating
      - where
    * - Metal1 rail, 1.47 um
-     - 0.453 mA/um (0.666 mA)
+     - 0.405 mA/um (0.595 mA)
      - 1 mA/um
-     - VSS rail at y = 33.6 um
+     - VDD rail at y = 67.2 um
    * - Metal4 strap, 0.77 um
-     - 0.913 mA/um (0.703 mA)
+     - 0.801 mA/um (0.617 mA)
      - 2 mA/um
-     - VDD strap at x = 86.88 um, between the rail at y = 13.44 um and the Metal5 strap above it
-   * - Metal5 strap, 1.80 um
-     - 0.864 mA/um (1.555 mA)
+     - VDD strap at x = 17.04 um, between the rail at y = 13.44 um and the Metal5 strap above it
+   * - Metal5 strap, 1.90 um
+     - 0.757 mA/um (1.438 mA)
      - 2 mA/um
      - VDD strap at y = 16.8 um, at its right end
    * - Via1, Via2 and Via3, 6 cuts each
-     - 0.117 mA per cut (0.703 mA)
+     - 0.103 mA per cut (0.620 mA)
      - 0.4 mA per cut
-     - the stack of the same VDD strap at y = 13.44 um, the worst via of the grid
+     - the stack of the VDD strap at x = 17.04 um on the rail at y = 67.2 um, the worst via of the grid
    * - Via4, 8 cuts
-     - 0.078 mA per cut (0.624 mA)
+     - 0.075 mA per cut (0.603 mA)
      - 0.4 mA per cut
-     - the same VDD strap at y = 16.8 um
+     - the VDD strap at x = 82.32 um under the Metal5 strap at y = 16.8 um
    * - static IR drop
-     - 9.94 mV on VDD, 9.04 mV on VSS
+     - 9.25 mV on VDD, 7.26 mV on VSS
      - none set
      - the worst node of each net
 
-By hand along one path through the worst branch of each part, the drop is 11.27 mV on VDD and 10.85 mV on VSS. The worst rail segment by ``andrive/rails.py``, fed from one end, is the VDD rail at y = 67.2 um between the straps at 35.04 and 52.32 um, with 0.992 mA of its 1.47 mA, and its largest branch in the analysis carries 0.424 mA. That rail draws 2.774 mA by ``andrive/rails.py`` and through its vias in the analysis alike.
+By hand along one path through the worst branch of each part, the drop is 10.08 mV on VDD and 9.08 mV on VSS. The worst rail segment by ``andrive/rails.py``, fed from one end, is the VDD rail at y = 67.2 um between the straps at 17.04 and 33.36 um, with 1.023 mA of its 1.47 mA, and its largest branch in the analysis carries 0.208 mA. That rail draws 2.945 mA by ``andrive/rails.py`` and through its vias in the analysis alike.
 
-The ``routed`` check of ``signoff`` passed in the same run. The block uses every row cell as now drawn, the kit's KLayout DRC found no violation in it, and LVS matched its 315 devices.
+The ``routed`` check of ``signoff`` passed in the same run. The block uses every row cell as now drawn, the kit's KLayout DRC found no violation in it, and LVS matched its 694 devices.

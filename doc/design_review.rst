@@ -335,9 +335,10 @@ that builds it.
        requires the block to span more than one Metal5 pitch.
    * - 22
      - One corner array of all twelve cells is too large for netgen.
-     - The array of every ordered pair of the twelve row cells holds 21,218
-       devices. ``signoff extract`` ran netgen on it for more than eight
-       minutes before it was stopped. An array of the pairs of three lower
+     - netgen reads 21,218 devices, with parallel fingers merged, in the
+       array of every ordered pair of the twelve row cells. ``signoff
+       extract`` ran netgen on it for more than eight minutes before it was
+       stopped. An array of the pairs of three lower
        cells took 2 min 43 s, and one of the pairs of ``hvbuf_8`` alone 21 s.
      - serious
      - The pairs are split by their lower or left cell into twelve arrays,

@@ -65,11 +65,11 @@ def aligned(left, right, sizes, site):
     return tuple(padded(row, width, sizes, site) for row in rows)
 
 
-def corner_tiles(names, sizes, site, lower_cells=None):
+def corner_tiles(firsts, names, sizes, site):
     """Every ordered pair corner to corner: a in the lower row ends where b in the upper row starts,
     with fill on the other diagonal and with the two cells there again."""
     tiles = []
-    for a, b in itertools.product(names if lower_cells is None else lower_cells, names):
+    for a, b in itertools.product(firsts, names):
         for flip_a, flip_b in itertools.product(FLIPS, FLIPS):
             lower, upper = Place(a, flip_a), Place(b, flip_b)
             tiles.append(aligned(([lower], [Place(FILL)]), ([Place(FILL)], [upper]), sizes, site))
@@ -77,20 +77,19 @@ def corner_tiles(names, sizes, site, lower_cells=None):
     return tiles
 
 
-def run_tiles(names, sizes, site, lower_cells=None):
+def run_tiles(firsts, names, sizes, site):
     """Active cell, one fill, active cell across a corner: b in the upper row starts one site after
     a in the lower row ends."""
     tiles = []
-    for a, b in itertools.product(names if lower_cells is None else lower_cells, names):
+    for a, b in itertools.product(firsts, names):
         for flip_a, flip_b in itertools.product(FLIPS, FLIPS):
             lower, upper = Place(a, flip_a), Place(b, flip_b)
             tiles.append(aligned(([lower], [Place(FILL)]), ([Place(FILL)], [Place(FILL), upper]), sizes, site))
     return tiles
 
 
-def straight_tiles(names, lower_cells=None):
+def straight_tiles(firsts, names):
     """Active cell, one fill, active cell in one row."""
-    firsts = names if lower_cells is None else lower_cells
     return [([Place(a, flip_a), Place(FILL), Place(b, flip_b)],)
             for a, b in itertools.product(firsts, names) for flip_a, flip_b in itertools.product(FLIPS, FLIPS)]
 
@@ -135,11 +134,11 @@ def build(names, sizes, site, height, lower_cells=None):
     active = [name for name in names if catalogue.BY_NAME[name].kind != "fill"]
     lower_cells = names if lower_cells is None else lower_cells
     lower_active = [name for name in lower_cells if name in active]
-    pairs = corner_tiles(names, sizes, site, lower_cells) + run_tiles(active, sizes, site, lower_active)
+    pairs = corner_tiles(lower_cells, names, sizes, site) + run_tiles(lower_active, active, sizes, site)
     rows = []
     for group in pack(pairs, sizes):
         rows += group
-    for group in pack(straight_tiles(active, lower_active), sizes):
+    for group in pack(straight_tiles(lower_active, active), sizes):
         rows += group
     if len(rows) % 2 == 0:
         rows.append([])

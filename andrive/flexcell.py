@@ -316,10 +316,11 @@ def first(template, recipe, path, workdir, grid_sites=1):
     counts = kitdrc.run(path, recipe.name, workdir)
     off = off_grid_pins(template, layout, recipe)
     joined = {}
-    if not counts and not off and recipe.name != NEIGHBOUR:
-        joined = beside(template, recipe, path, workdir)
-    if not counts and not off and not joined:
-        return "flexcell", None
+    if not counts and not off:
+        if recipe.name != NEIGHBOUR:
+            joined = beside(template, recipe, path, workdir)
+        if not joined:
+            return "flexcell", None
     _draw.draw(template, recipe, path)
     reasons = []
     if counts:

@@ -238,6 +238,8 @@ EDGE_WIDTH = 20e-9
 
 def duty(recipe, corner, netlist):
     """Width of the high phase at the input and at the end of the chain, in the cycle CLOCK_CYCLE."""
+    if recipe.inverting:
+        raise ValueError(f"{recipe.name}: the duty-cycle chain is for buffers")
     vdd = corner.vdd
     ramp = CLOCK_SLEW * 1e-9 / (HIGH - LOW)
     width = CLOCK_PERIOD / 2 - ramp
@@ -251,8 +253,6 @@ def duty(recipe, corner, netlist):
     for stage in range(1, CLOCK_STAGES + 1):
         lines.append(instance(recipe, f"X{stage}", {recipe.inputs[0]: f"s{stage - 1}"}, f"s{stage}"))
         lines.append(f"C{stage} s{stage} 0 {CLOCK_LOAD:g}p")
-    if recipe.inverting:
-        raise ValueError(f"{recipe.name}: the duty-cycle chain is for buffers")
     middle = DELAY * vdd
     last = f"s{CLOCK_STAGES}"
     lines += [

@@ -119,11 +119,8 @@ def chain_change(library, recipe, stages=decks.CLOCK_STAGES, load=decks.CLOCK_LO
     gives."""
     cell = views.find(library.get_groups("cell"), recipe.name, "cell")
     capacitance = cell_input_capacitance(cell, recipe)
-    output = views.find(cell.get_groups("pin"), recipe.outputs[0], "pin")
-    timings = output.get_groups("timing")
-    if len(timings) != 1:
-        raise FigureError(f"{recipe.name} has {len(timings)} timing groups, not one")
-    tables = {name: views.read_table(timings[0], name)
+    arc = views.timing(library, recipe)
+    tables = {name: views.read_table(arc, name)
               for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
     rise_slew = fall_slew = slew
     widening = 0.0

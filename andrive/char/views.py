@@ -91,13 +91,19 @@ def interpolate(table, slew, load):
             + (1 - u) * v * rows[i][j + 1] + u * v * rows[i + 1][j + 1])
 
 
-def arc_delays(library, recipe, slew=SPECIFY_SLEW, load=SPECIFY_LOAD):
+def timing(library, recipe):
+    """The one timing group of a cell's output."""
     cell = find(library.get_groups("cell"), recipe.name, "cell")
     pin = find(cell.get_groups("pin"), recipe.outputs[0], "pin")
     timings = pin.get_groups("timing")
     if len(timings) != 1:
         raise ViewError(f"{recipe.name} has {len(timings)} timing groups, not one")
-    return tuple(interpolate(read_table(timings[0], name), slew, load) for name in ("cell_rise", "cell_fall"))
+    return timings[0]
+
+
+def arc_delays(library, recipe, slew=SPECIFY_SLEW, load=SPECIFY_LOAD):
+    arc = timing(library, recipe)
+    return tuple(interpolate(read_table(arc, name), slew, load) for name in ("cell_rise", "cell_fall"))
 
 
 def max_capacitance(library, recipe):
@@ -139,6 +145,15 @@ def write_verilog(build, typical, header):
         (folder / f"{recipe.name}.v").write_text(verilog(recipe, header, delays, typical.name))
 
 
+def input_pulse(slew, settle):
+    """The input source of a bench, one rise and one fall of the given slew in ns, each followed by settle ns,
+    and the time in ns at which both edges have settled."""
+    ramp = slew / (decks.HIGH - decks.LOW)
+    width = ramp + settle
+    stop = decks.START * 1e9 + 2 * ramp + 2 * width
+    return f"Va a 0 pulse(0 {{vdd}} {decks.START * 1e9:g}n {ramp:g}n {ramp:g}n {width:g}n {2 * stop:g}n)", stop
+
+
 def bench(build, slow, header):
     """The own bench: each drive at the max_capacitance of the built slow Liberty, driven by a 1.2 ns input."""
     build = Path(build)
@@ -146,14 +161,9 @@ def bench(build, slow, header):
     library = parse(source)
     cells = measure.timed_cells()
     loads = {recipe.name: max_capacitance(library, recipe) for recipe in cells}
-    ramp = decks.MAX_TRANSITION / (decks.HIGH - decks.LOW)
     settle = max(1.0 + decks.settle_ohm(recipe) * loads[recipe.name] * 1e-3 for recipe in cells)
-    width = ramp + settle
-    stop = decks.START * 1e9 + 2 * ramp + 2 * width
-    lines = [f"* {header}",
-             f"* from {source}",
-             "Vdd vdd 0 {vdd}",
-             f"Va a 0 pulse(0 {{vdd}} {decks.START * 1e9:g}n {ramp:g}n {ramp:g}n {width:g}n {2 * stop:g}n)"]
+    pulse, stop = input_pulse(decks.MAX_TRANSITION, settle)
+    lines = [f"* {header}", f"* from {source}", "Vdd vdd 0 {vdd}", pulse]
     for recipe in cells:
         output = f"y_{recipe.name}"
         lines.append(decks.instance(recipe, f"X_{recipe.name}", {recipe.inputs[0]: "a"}, output))
@@ -182,13 +192,9 @@ def balance_bench(build, header):
     clock's input transition, and the worst distance of either from their mean in percent."""
     build = Path(build)
     cells = measure.clock_cells()
-    ramp = decks.CLOCK_SLEW / (decks.HIGH - decks.LOW)
     settle = max(1.0 + decks.settle_ohm(recipe) * max(recipe.loads) * 1e-3 for recipe in cells)
-    width = ramp + settle
-    stop = decks.START * 1e9 + 2 * ramp + 2 * width
-    lines = [f"* {header}",
-             "Vdd vdd 0 {vdd}",
-             f"Va a 0 pulse(0 {{vdd}} {decks.START * 1e9:g}n {ramp:g}n {ramp:g}n {width:g}n {2 * stop:g}n)"]
+    pulse, stop = input_pulse(decks.CLOCK_SLEW, settle)
+    lines = [f"* {header}", "Vdd vdd 0 {vdd}", pulse]
     for recipe in cells:
         if recipe.inverting:
             raise ValueError(f"{recipe.name}: the balance bench is for buffers")

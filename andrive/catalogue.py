@@ -21,6 +21,8 @@ class Recipe:
     sites: int = 0
     loads: tuple = ()
     balanced: bool = False
+    clock: str = ""
+    clear: str = ""
 
     @property
     def inputs(self):
@@ -53,6 +55,10 @@ CELLS = (
     # hvbuf_4 with narrower n-type fingers, for equal rise and fall at the typical corner
     Recipe("hvclkbuf_4", "chain", ("A", "X", "VDD", "VSS"), {"X": "A"}, (Stage(1, 0.95), Stage(4, 1.00)),
            loads=(0.005, 0.02, 0.05, 0.1, 0.2, 0.35, 0.55, 0.85), balanced=True),
+    # master-slave flip-flop: inner devices of one narrow finger each and an output inverter of hvinv_1's size
+    Recipe("hvdfrtp_1", "flop", ("D", "CLK", "RESET_B", "Q", "VDD", "VSS"), {"Q": "IQ"},
+           (Stage(1, 0.60, 1.20), Stage(1)), sites=31,
+           loads=(0.005, 0.01, 0.02, 0.04, 0.07, 0.1, 0.14, 0.19), clock="CLK", clear="RESET_B"),
     Recipe("hvtap", "tap", ("VDD", "VSS"), sites=2),
     Recipe("hvtie", "tie", ("HI", "LO", "VDD", "VSS"), {"HI": "1", "LO": "0"},
            (Stage(1, 1.00, 1.00),), sites=3),

@@ -9,8 +9,9 @@ import klayout.db as kdb
 
 from andrive import catalogue, corners, document, flexcell, lef, provenance, template
 
-CLASSES = {"tap": "CORE WELLTAP", "fill": "CORE SPACER", "chain": "CORE", "tie": "CORE"}
-DIRECTIONS = {"A": "INPUT", "Y": "OUTPUT", "X": "OUTPUT", "HI": "OUTPUT", "LO": "OUTPUT",
+CLASSES = {"tap": "CORE WELLTAP", "fill": "CORE SPACER", "chain": "CORE", "tie": "CORE", "flop": "CORE"}
+DIRECTIONS = {"A": "INPUT", "Y": "OUTPUT", "X": "OUTPUT", "HI": "OUTPUT", "LO": "OUTPUT", "D": "INPUT", "CLK": "INPUT",
+              "RESET_B": "INPUT", "Q": "OUTPUT",
               "VDD": "INOUT", "VSS": "INOUT"}
 
 

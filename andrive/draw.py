@@ -3,7 +3,8 @@ import klayout.db as kdb
 from andrive import layers as kit_layers
 
 USED = ("Activ.drawing", "GatPoly.drawing", "Cont.drawing", "Metal1.drawing", "Metal1.pin", "Metal1.text",
-        "pSD.drawing", "NWell.drawing", "ThickGateOx.drawing", "prBoundary.boundary")
+        "pSD.drawing", "NWell.drawing", "ThickGateOx.drawing", "prBoundary.boundary", "Via1.drawing",
+        "Metal2.drawing")
 DBU = 0.001
 RAILS = ("VDD", "VSS")
 
@@ -296,7 +297,149 @@ def fill(template, recipe):
     return canvas
 
 
-DRAWERS = {"chain": chain, "tie": tie, "tap": tap, "fill": fill}
+# Columns of the flip-flop, left to right: ("sd", n-side net, p-side net) with None where the diffusion
+# between two series gates has no contact, and ("gate", n-side gate, p-side gate). The islands break
+# before the columns in FLOP_BREAKS; the last island is the output inverter.
+FLOP_COLUMNS = (
+    ("sd", "ckb", "ckb"), ("gate", "CLK", "CLK"), ("sd", "VSS", "VDD"), ("gate", "ckb", "ckb"), ("sd", "ck", "ck"),
+    ("sd", "D", "D"), ("gate", "ckb", "ck"), ("sd", "ma", "ma"), ("gate", "ck", "ckb"), ("sd", "mf", "mf"),
+    ("gate", "mb", "mb"), ("sd", "VSS", "VDD"), ("gate", "ma", "ma"), ("sd", None, "mb"),
+    ("gate", "RESET_B", "RESET_B"), ("sd", "mb", "VDD"),
+    ("sd", "mb", "mb"), ("gate", "ck", "ckb"), ("sd", "sa", "sa"), ("gate", "ckb", "ck"), ("sd", "sf", "sf"),
+    ("gate", "RESET_B", "RESET_B"), ("sd", None, "VDD"), ("gate", "s2", "s2"), ("sd", "VSS", "sf"),
+    ("sd", "s2", "s2"), ("gate", "sa", "sa"), ("sd", "VSS", "VDD"),
+    ("sd", "VSS", "VDD"), ("gate", "sa", "sa"), ("sd", "Q", "Q"),
+)
+FLOP_BREAKS = (5, 16, 25, 28)
+
+# Gate contacts: (column, band, net, reach), where reach names the Metal2 track that the gate's
+# Metal1 runs to, or None
+FLOP_GATES = (
+    (1, "high", "CLK", None), (3, "low", "ckb", None), (6, "low", "ckb", "below2"), (6, "high", "ck", "above0"),
+    (8, "low", "ck", "below1"), (8, "high", "ckb", "above1"), (10, "high", "mb", None), (12, "low", "ma", "below0"),
+    (14, "low", "RESET_B", "below0"), (17, "low", "ck", "below1"), (17, "high", "ckb", "above1"),
+    (19, "low", "ckb", "below2"), (19, "high", "ck", "above0"), (21, "low", "RESET_B", "below0"),
+    (23, "low", "s2", None), (26, "high", "sa", "above2"), (29, "high", "sa", "above2"),
+)
+
+# Metal2 tracks: name, net and the columns whose Metal1 it joins by Via1
+FLOP_WIRES = (
+    ("below2", "ckb", (3, 6, 19)), ("below1", "ck", (4, 8, 17)), ("below0", "ma", (7, 12)),
+    ("below0", "RESET_B", (14, 21)), ("above0", "ck", (4, 6, 19)), ("above1", "ckb", (3, 8, 17)),
+    ("above2", "sa", (18, 26, 29)),
+)
+
+# Metal1 runs in the gap: first and last column, band, net
+FLOP_RUNS = ((0, 3, "low", "ckb"), (10, 16, "high", "mb"), (20, 24, "high", "sf"), (23, 25, "low", "s2"))
+
+
+class ContactRow(Row):
+    """A row that draws the contacts of its diffusion columns and leaves their straps to the cell."""
+
+    def __init__(self, canvas, n_width, p_width):
+        super().__init__(canvas, n_width, p_width)
+        self.reach = {}
+
+    def diffusion_column(self, number, net_n, net_p, end):
+        t = self.t
+        x = self.c.column_x(number) + end * t.end_nudge
+        finger_low, finger_high = self.spans[number]
+        if net_n is not None:
+            self.reach[number, "n"] = self.contact_column(x, finger_low, t.n_top)
+        if net_p is not None:
+            self.reach[number, "p"] = self.contact_column(x, t.p_bottom, finger_high)
+
+
+def flop(template, recipe):
+    t = template
+    inner, output = recipe.stages
+    canvas = Canvas(t, recipe.name, recipe.sites)
+    if len(FLOP_COLUMNS) != recipe.sites:
+        raise ValueError(f"{recipe.name}: {len(FLOP_COLUMNS)} columns do not fill {recipe.sites} sites")
+    canvas.frame()
+    canvas.ties()
+    row = ContactRow(canvas, output.n_width, output.p_width)
+    starts = (0,) + FLOP_BREAKS + (len(FLOP_COLUMNS),)
+    for index, (first, last) in enumerate(zip(starts, starts[1:])):
+        stage = output if index == len(starts) - 2 else inner
+        row.add_island(list(FLOP_COLUMNS[first:last]), stage.n_width, stage.p_width)
+    row.draw()
+    ports = set(recipe.ports)
+
+    def net_of(name):
+        return name if name in ports else None
+
+    def strap(column, low, high, net):
+        x = canvas.column_x(column)
+        canvas.box("Metal1.drawing", x - t.strap_width / 2, low, x + t.strap_width / 2, high, net_of(net))
+
+    # Metal2 tracks above and below the gap, one Metal2 pitch apart
+    tracks = {}
+    for level in range(3):
+        tracks[f"below{level}"] = round(row.band_low - level * t.metal2_pitch, 4)
+        tracks[f"above{level}"] = round(row.band_high + (level + 1) * t.metal2_pitch, 4)
+
+    # diffusion straps to the rails, to the runs and across the gap
+    run = t.run_width / 2
+    for number, column in enumerate(FLOP_COLUMNS):
+        kind, net_n, net_p = column
+        if kind != "sd":
+            continue
+        n_low, n_high = row.reach.get((number, "n"), (None, None))
+        p_low, p_high = row.reach.get((number, "p"), (None, None))
+        if net_n == "VSS":
+            strap(number, t.rail_width / 2, n_high, "VSS")
+        if net_p == "VDD":
+            strap(number, p_low, t.height - t.rail_width / 2, "VDD")
+        if net_n == net_p:
+            strap(number, n_low, p_high, net_n)
+        elif net_n not in (None, "VSS"):
+            strap(number, n_low, row.band_high + run, net_n)
+        elif net_p not in (None, "VDD"):
+            strap(number, row.band_high - run, p_high, net_p)
+
+    # gate contacts and their Metal1 towards a track, as wide as the contact's pad so that no notch
+    # forms between the pad and a via; a pad alone is made tall enough for M1.d
+    pad = t.contact / 2 + t.metal_endcap
+    tall = max(pad, t.up(t.rules["M1_d"] / (2 * pad)) / 2)
+    via_reach = t.via / 2 + t.via_metal1_end
+    for number, band, net, reach in FLOP_GATES:
+        x = canvas.column_x(number)
+        y = row.band_low if band == "low" else row.band_high
+        canvas.contact(x, y)
+        canvas.box("Metal1.drawing", x - pad, y - tall, x + pad, y + tall, net_of(net))
+        if reach is not None and tracks[reach] != y:
+            target = tracks[reach] - via_reach if tracks[reach] < y else tracks[reach] + via_reach
+            canvas.box("Metal1.drawing", x - pad, min(y, target), x + pad, max(y, target), net_of(net))
+
+    # the clock inverter's gate reaches both ckb tracks
+    strap(3, tracks["below2"] - via_reach, tracks["above1"] + via_reach, "ckb")
+
+    # pins that run along their column
+    strap(1, row.band_high, t.pin_top(row.spans[1][1]), "CLK")
+    strap(21, tracks["below2"] - via_reach, row.band_low, "RESET_B")
+
+    for first, last, band, net in FLOP_RUNS:
+        y = row.band_low if band == "low" else row.band_high
+        canvas.box("Metal1.drawing", canvas.column_x(first) - t.strap_width / 2, y - run,
+                   canvas.column_x(last) + t.strap_width / 2, y + run, net_of(net))
+
+    # Metal2 tracks with their vias
+    metal1 = (t.via / 2 + t.via_metal1_side, via_reach)
+    metal2 = (t.via / 2 + t.via_metal2_end, t.metal2_width / 2)
+    for level, net, columns in FLOP_WIRES:
+        y = tracks[level]
+        for number in columns:
+            x = canvas.column_x(number)
+            canvas.box("Via1.drawing", x - t.via / 2, y - t.via / 2, x + t.via / 2, y + t.via / 2)
+            canvas.box("Metal1.drawing", x - metal1[0], y - metal1[1], x + metal1[0], y + metal1[1], net_of(net))
+        canvas.box("Metal2.drawing", canvas.column_x(min(columns)) - metal2[0], y - metal2[1],
+                   canvas.column_x(max(columns)) + metal2[0], y + metal2[1])
+    canvas.pins(recipe.ports)
+    return canvas
+
+
+DRAWERS = {"chain": chain, "tie": tie, "tap": tap, "fill": fill, "flop": flop}
 
 
 def draw(template, recipe, path):

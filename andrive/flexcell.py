@@ -10,6 +10,7 @@ NETS = {
     "zeroone": ("one", "zero", "vdd", "vss"),
     "tie": ("vdd", "vss"),
     "fill": ("vdd", "vss"),
+    "dffnr": ("i", "clk", "nrst", "q", "vdd", "vss"),
 }
 
 
@@ -102,6 +103,8 @@ def factory_cell(factory, template, recipe, grid):
         raise Failed(f"no c4m factory cell for a chain of {len(stages)} stages")
     if kind == "tie":
         return factory.zeroone(), NETS["zeroone"]
+    if kind == "flop":
+        return factory.dffnr(), NETS["dffnr"]
     if kind in ("tap", "fill"):
         ratio = recipe.sites * template.site_width / grid
         if abs(ratio - round(ratio)) > 1e-6 or round(ratio) < 1:

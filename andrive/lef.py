@@ -74,6 +74,7 @@ class Abstract:
         for shapes in self.pins.values():
             covered += shapes
         self.obstruction = (metal - covered).merged()
+        self.upper = region(layout, cell, "Metal2.drawing").merged()
         self.directions = directions
         self.cell_class = cell_class
         self.antenna = antenna(layout, cell, self.pins)
@@ -115,11 +116,14 @@ class Abstract:
                 lines.append("        RECT " + " ".join(um(v * d) for v in (box.left, box.bottom, box.right, box.top)) + " ;")
             lines.append("    END")
             lines.append(f"  END {port}")
-        if not self.obstruction.is_empty():
+        if not self.obstruction.is_empty() or not self.upper.is_empty():
             lines.append("  OBS")
-            lines.append("    LAYER Metal1 ;")
-            for box in self.rectangles(self.obstruction):
-                lines.append("      RECT " + " ".join(um(v * d) for v in (box.left, box.bottom, box.right, box.top)) + " ;")
+            for name, shapes in (("Metal1", self.obstruction), ("Metal2", self.upper)):
+                if shapes.is_empty():
+                    continue
+                lines.append(f"    LAYER {name} ;")
+                for box in self.rectangles(shapes):
+                    lines.append("      RECT " + " ".join(um(v * d) for v in (box.left, box.bottom, box.right, box.top)) + " ;")
             lines.append("  END")
         lines.append(f"END {self.name}")
         lines.append("")
@@ -134,10 +138,20 @@ def antenna(layout, cell, pins):
     activ = region(layout, cell, "Activ.drawing").merged()
     contacts = region(layout, cell, "Cont.drawing")
     metal = region(layout, cell, "Metal1.drawing").merged()
+    vias = region(layout, cell, "Via1.drawing")
+    upper = region(layout, cell, "Metal2.drawing").merged()
     diffusion = activ - poly
     found = {}
     for port, shapes in pins.items():
         net = metal.interacting(shapes)
+
+        # Metal1 joined through Via1 and Metal2
+        while True:
+            wires = upper.interacting(vias.interacting(net))
+            joined = (metal.interacting(vias.interacting(wires)) + net).merged()
+            if joined.count() == net.count():
+                break
+            net = joined
         touching = contacts.interacting(net)
         gates = poly.interacting(touching) & activ
         drains = diffusion.interacting(touching)

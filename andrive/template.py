@@ -13,6 +13,7 @@ PARAMETERS = {
     "track": "Metal1 PITCH of the technology LEF",
     "n_width": "the widest n-type finger",
     "p_width": "the widest p-type finger",
+    "via_end": "Via1 ENCLOSURE ABOVE of the technology LEF",
 }
 
 
@@ -32,6 +33,17 @@ def lef_pitch(text, layer):
     if not pitch:
         raise RuleError(f"layer {layer} of the technology LEF has no PITCH")
     return float(pitch.group(1))
+
+
+def lef_enclosure(text, layer, side):
+    """The larger Metal enclosure of a cut layer, BELOW or ABOVE, in the technology LEF."""
+    match = re.search(rf"LAYER\s+{layer}\s*\n(.*?)END\s+{layer}", text, re.S)
+    if not match:
+        raise RuleError(f"layer {layer} is missing from the technology LEF")
+    found = re.findall(rf"^\s*ENCLOSURE\s+{side}\s+([0-9.]+)\s+([0-9.]+)\s*;", match.group(1), re.M)
+    if len(found) != 1:
+        raise RuleError(f"layer {layer} of the technology LEF has {len(found)} ENCLOSURE {side} statements, not one")
+    return max(float(value) for value in found[0])
 
 
 def lef_grid(text):
@@ -127,7 +139,7 @@ class Template:
         return round(p_high - self.contact_enclosure + self.metal_endcap, 4)
 
 
-def build(rules, site_width, track, grid, n_width, p_width, tracks=None):
+def build(rules, site_width, track, grid, n_width, p_width, tracks=None, via_end=None):
     r = rules
     t = Template(rules, site_width, track, grid, n_width, p_width)
     t.set("site_width", site_width, "site_width", "width of hvsite")
@@ -243,6 +255,17 @@ def build(rules, site_width, track, grid, n_width, p_width, tracks=None):
     t.set("band_offset", t.up(offset), binding,
           "from each Activ edge into the gap to the centre of a Metal1 run", others)
     t.set("poly_pad", contact + 2 * r["Cnt_d"], "Cnt_d", "GatPoly around a gate contact", ["Cnt_a"])
+
+    # Metal2 wires and Via1, for cells whose inner wires cross
+    if via_end is not None:
+        via = t.set("via", r["V1_a"], "V1_a", "Via1 size")
+        t.set("via_metal1_side", r["V1_c"], "V1_c", "Metal1 enclosure of Via1 across a strap")
+        t.set("via_metal1_end", r["V1_c1"], "V1_c1", "Metal1 enclosure of Via1 along a strap")
+        t.set("via_metal2_side", r["Mn_c"], "Mn_c", "Metal2 enclosure of Via1 across a wire")
+        t.set("via_metal2_end", via_end, "via_end", "Metal2 enclosure of Via1 along a wire")
+        width, binding, others = largest({("Mn_a",): r["Mn_a"], ("Mn_c",): via + 2 * r["Mn_c"]})
+        width = t.set("metal2_width", t.up(width), binding, "width of a Metal2 wire", others + ("V1_a",))
+        t.set("metal2_pitch", width + r["Mn_b"], "Mn_b", "distance between parallel Metal2 wires", ["Mn_a"])
     return t
 
 
@@ -254,4 +277,4 @@ def from_kit(n_width, p_width, kit="ihp-sg13g2", pdk_root=None, tracks=None, rul
         raise RuleError(f"technology LEF {lef} does not exist")
     text = lef.read_text()
     return build(rules, lef_pitch(text, "Metal2"), lef_pitch(text, "Metal1"), lef_grid(text), n_width, p_width,
-                 tracks)
+                 tracks, lef_enclosure(text, "Via1", "ABOVE"))

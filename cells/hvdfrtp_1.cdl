@@ -21,8 +21,8 @@ MN7 mb ck sa VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
 MP7 mb ckb sa VDD sg13_hv_pmos w=1.2u l=0.45u ng=1 m=1
 MN8 sa ckb sf VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
 MP8 sa ck sf VDD sg13_hv_pmos w=1.2u l=0.45u ng=1 m=1
-MN9 sf s2 sx VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
-MN10 sx RESET_B VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
+MN9 sf RESET_B sx VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
+MN10 sx s2 VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
 MP9 sf s2 VDD VDD sg13_hv_pmos w=1.2u l=0.45u ng=1 m=1
 MP10 sf RESET_B VDD VDD sg13_hv_pmos w=1.2u l=0.45u ng=1 m=1
 MN11 s2 sa VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1

@@ -12,6 +12,13 @@ NAME = "hvcorners"
 FILL = "hvfill_1"
 FLIPS = (False, True)
 
+# netgen's time grows faster than the square of the devices in one array. The pairs of hvdfrtp_1 in one
+# array of 15,288 transistors took 223 s in netgen, and split over three arrays 30 s in all, so a lower
+# cell's pairs are split over as many arrays as keep each within this many transistors.
+MOST_DEVICES = 6000
+PARTS = "abcdefgh"
+SCHEMATICS = Path(__file__).resolve().parent.parent / "cells"
+
 # Tiles are laid end to end into rows of about this length. Every row is then padded with fill to
 # the longest, so the array is one legal placement throughout.
 ROW_LENGTH = 100.0
@@ -133,7 +140,7 @@ def build(names, sizes, site, height, lower_cells=None):
     then pairs across VSS."""
     active = [name for name in names if catalogue.BY_NAME[name].kind != "fill"]
     lower_cells = names if lower_cells is None else lower_cells
-    lower_active = [name for name in lower_cells if name in active]
+    lower_active = [name for name in lower_cells if catalogue.BY_NAME[name].kind != "fill"]
     pairs = corner_tiles(lower_cells, names, sizes, site) + run_tiles(lower_active, active, sizes, site)
     rows = []
     for group in pack(pairs, sizes):
@@ -164,7 +171,7 @@ def transform(row, x, place, width, height):
 def write_gds(array, sizes, folder, path, name=NAME):
     layout = kdb.Layout()
     layout.dbu = draw.DBU
-    for cell_name in sizes:
+    for cell_name in sorted({place.cell for row in array.rows for place in row}):
         layout.read(str(Path(folder) / f"{cell_name}.gds"))
     top = layout.create_cell(name)
     height = array.height / len(array.rows)
@@ -190,25 +197,57 @@ def cdl(array, sizes, name=NAME):
     return "\n".join(lines)
 
 
-def piece_name(cell):
-    return f"{NAME}_{cell}"
+def piece_name(cell, part=None):
+    return f"{NAME}_{cell}" if part is None else f"{NAME}_{cell}_{PARTS[part]}"
 
 
-def generate(gds, out):
-    """Writes one array and its schematic into out for each row cell as the lower or left cell of its pairs,
-    from the cells built in gds; returns the arrays by name. netgen's time grows about as the square of
-    the devices in one array, and one array of all twelve cells had not ended after eight minutes."""
+def schematic_devices(names, folder=SCHEMATICS):
+    """Transistors in each cell's schematic."""
+    found = {}
+    for name in names:
+        path = Path(folder) / f"{name}.cdl"
+        if not path.is_file():
+            raise FileNotFoundError(f"{path} is needed to size the corner arrays")
+        found[name] = sum(1 for line in path.read_text().splitlines() if line[:1].upper() == "M")
+    return found
+
+
+def devices(array, counts):
+    return sum(counts[place.cell] for row in array.rows for place in row)
+
+
+def groups(cell, names, sizes, height, counts, most=MOST_DEVICES):
+    """The upper or right cells of cell's pairs, in order, split so that each group's array holds at most
+    most transistors; a group of one cell may hold more."""
+    found, current = [], []
+    for name in names:
+        trial = current + [name]
+        if current and devices(build(trial, sizes, sizes[FILL], height, [cell]), counts) > most:
+            found.append(current)
+            trial = [name]
+        current = trial
+    return found + [current]
+
+
+def generate(gds, out, schematics=SCHEMATICS):
+    """Writes the arrays and their schematics into out for each row cell as the lower or left cell of its
+    pairs, from the cells built in gds; returns the arrays by name."""
     names = [recipe.name for recipe in catalogue.CELLS]
     sizes, height = widths(gds, names)
+    counts = schematic_devices(names, schematics)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     arrays = {}
     for cell in names:
-        name = piece_name(cell)
-        array = build(names, sizes, sizes[FILL], height, [cell])
-        write_gds(array, sizes, gds, out / f"{name}.gds", name)
-        (out / f"{name}.cdl").write_text(cdl(array, sizes, name))
-        arrays[name] = array
+        parts = groups(cell, names, sizes, height, counts)
+        if len(parts) > len(PARTS):
+            raise ValueError(f"the pairs of {cell} need {len(parts)} arrays, more than {len(PARTS)}")
+        for part, partners in enumerate(parts):
+            name = piece_name(cell, part if len(parts) > 1 else None)
+            array = build(partners, sizes, sizes[FILL], height, [cell])
+            write_gds(array, sizes, gds, out / f"{name}.gds", name)
+            (out / f"{name}.cdl").write_text(cdl(array, sizes, name))
+            arrays[name] = array
     count = sum(array.count for array in arrays.values())
     print(f"{NAME}: {len(arrays)} arrays of {count} instances in all")
     return arrays

@@ -1,7 +1,8 @@
-from andrive import catalogue, flexcell, provenance, ratings
+from andrive import catalogue, corners, flexcell, provenance, ratings
 from andrive.grid import DESIGN_PERIOD, RAIL_LAYER
 
-C4M_NAMES = {"hvinv_1": "inv_x1", "hvinv_2": "inv_x2", "hvinv_4": "inv_x4", "hvbuf_2": "buf_x2", "hvbuf_4": "buf_x4"}
+C4M_NAMES = {"hvinv_1": "inv_x1", "hvinv_2": "inv_x2", "hvinv_4": "inv_x4", "hvbuf_2": "buf_x2", "hvbuf_4": "buf_x4",
+             "hvdfrtp_1": "dffnr_x1"}
 
 
 def c4m_sizes():
@@ -57,9 +58,11 @@ def corners_section(t, arrays):
             "other diagonal and once with the same two cells there, so that four cells meet. "
             "They also hold an active cell, one fill site and an active cell, for every ordered pair of "
             "active cells in each flip, in one row and across a corner at each rail. "
-            "The pairs are split by their lower or left cell into one array for each row cell, "
-            f"``{names[0]}`` to ``{names[-1]}``, because netgen's time grows about as the "
-            "square of the devices in one array. "
+            "The pairs are split by their lower or left cell, and the pairs of one lower cell are split "
+            f"further by their upper cell so that no array holds more than {corners.MOST_DEVICES} transistors "
+            "of the schematics, because netgen's time grows faster than the square of the devices in one "
+            f"array. The arrays are named ``{names[0]}`` to ``{names[-1]}``, with a letter after the cell "
+            "where its pairs take more than one array. "
             f"The {len(arrays)} arrays have {count} instances in {rows} rows in all, and the largest measures "
             f"{number(largest.width)} × {number(largest.height)} um. "
             "``make`` lays them out from the built cells with ``python -m andrive.corners``, and the sign-off "

@@ -417,7 +417,7 @@ def flop(template, recipe):
 
     # pins that run along their column
     strap(1, row.band_high, t.pin_top(row.spans[1][1]), "CLK")
-    strap(21, tracks["below2"] - via_reach, row.band_low, "RESET_B")
+    strap(21, t.strap_ends[0], row.band_low, "RESET_B")
 
     for first, last, band, net in FLOP_RUNS:
         y = row.band_low if band == "low" else row.band_high

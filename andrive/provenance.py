@@ -18,10 +18,12 @@ READ = (
     "Act_b",
     "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "Cnt_g1", "Cnt_g2",
     "Gat_a3", "Gat_a4", "Gat_c",
-    "M1_a", "M1_b", "M1_c", "M1_c1", "M1_e", "M1_e_w", "M1_e_cr",
+    "M1_a", "M1_b", "M1_c", "M1_c1", "M1_d", "M1_e", "M1_e_w", "M1_e_cr",
+    "Mn_a", "Mn_b", "Mn_c",
     "NW_c1", "NW_d1", "NW_e1",
     "TGO_a",
     "pSD_a", "pSD_b", "pSD_c", "pSD_c1", "pSD_d", "pSD_d1", "pSD_i1", "pSD_j1",
+    "V1_a", "V1_c", "V1_c1",
 )
 
 
@@ -148,6 +150,13 @@ def _cont_side(tech):
     return enclosure.min()
 
 
+def _via_enclosure(tech, layer, bottom, side):
+    via = _prim(tech, "Via1")
+    enclosures = via.min_bottom_enclosure if bottom else via.min_top_enclosure
+    enclosure = enclosures[_by_name(via.bottom if bottom else via.top, layer)]
+    return enclosure.min() if side else enclosure.max()
+
+
 def _space_table(tech, metal, width, length):
     for (w, l), space in _prim(tech, metal).space_table:
         if abs(w - width) <= TOLERANCE and abs(l - length) <= TOLERANCE:
@@ -186,11 +195,16 @@ MAPPING = {
     "M1_b": ("Metal1 min_space", lambda tech: _prim(tech, "Metal1").min_space),
     "M1_c": ("Cont min_top_enclosure of Metal1, smaller side", _cont_side),
     "M1_c1": ("Cont min_top_enclosure of Metal1, larger side", _cont_endcap),
+    "M1_d": ("Metal1 min_area", lambda tech: _prim(tech, "Metal1").min_area),
     "M1_e": ("Metal1 space_table row for width 0.3 and length 1.0",
              lambda tech: _space_table(tech, "Metal1", 0.3, 1.0)),
     "M1_e_w": ("Metal1 space_table, width of its narrowest row", lambda tech: _narrowest_row(tech, "Metal1")[0]),
     "M1_e_cr": ("Metal1 space_table, run length of its narrowest row",
                 lambda tech: _narrowest_row(tech, "Metal1")[1]),
+    "Mn_a": ("Metal2 min_width", lambda tech: _prim(tech, "Metal2").min_width),
+    "Mn_b": ("Metal2 min_space", lambda tech: _prim(tech, "Metal2").min_space),
+    "Mn_c": ("Via1 min_top_enclosure of Metal2, smaller side",
+             lambda tech: _via_enclosure(tech, "Metal2", bottom=False, side=True)),
     "NW_c1": ("Activ min_well_enclosure4oxide[ThickGateOx] for NWell", _activ_oxide_well),
     "NW_d1": ("Activ min_substrate_enclosure4oxide[ThickGateOx]", _activ_oxide_substrate),
     "NW_e1": ("Activ min_well_enclosure4oxide[ThickGateOx] for NWell (binds every Activ in the oxide, "
@@ -208,6 +222,11 @@ MAPPING = {
                lambda tech: _single(_prim(tech, "sg13g2_hv_pmos").min_gateimplant_enclosure)),
     "pSD_j1": ("Spacing(gate of sg13g2_hv_nmos, pSD)",
                lambda tech: _spacing(tech, "gate:mosfet:sg13g2_hv_nmos", "pSD")),
+    "V1_a": ("Via1 width", lambda tech: _prim(tech, "Via1").width),
+    "V1_c": ("Via1 min_bottom_enclosure of Metal1, smaller side",
+             lambda tech: _via_enclosure(tech, "Metal1", bottom=True, side=True)),
+    "V1_c1": ("Via1 min_bottom_enclosure of Metal1, larger side",
+              lambda tech: _via_enclosure(tech, "Metal1", bottom=True, side=False)),
     "TV1_c": ("TopVia1 min_bottom_enclosure",
               lambda tech: _single(_prim(tech, "TopVia1").min_bottom_enclosure)),
 }

@@ -104,6 +104,7 @@ class Template:
     grid: float
     n_width: float
     p_width: float
+    via_end: float
     values: dict = field(default_factory=dict)
     strap_ends: tuple = ()
 
@@ -139,9 +140,9 @@ class Template:
         return round(p_high - self.contact_enclosure + self.metal_endcap, 4)
 
 
-def build(rules, site_width, track, grid, n_width, p_width, tracks=None, via_end=None):
+def build(rules, site_width, track, grid, n_width, p_width, via_end, tracks=None):
     r = rules
-    t = Template(rules, site_width, track, grid, n_width, p_width)
+    t = Template(rules, site_width, track, grid, n_width, p_width, via_end)
     t.set("site_width", site_width, "site_width", "width of hvsite")
     t.set("track", track, "track", "Metal1 track pitch")
 
@@ -257,15 +258,14 @@ def build(rules, site_width, track, grid, n_width, p_width, tracks=None, via_end
     t.set("poly_pad", contact + 2 * r["Cnt_d"], "Cnt_d", "GatPoly around a gate contact", ["Cnt_a"])
 
     # Metal2 wires and Via1, for cells whose inner wires cross
-    if via_end is not None:
-        via = t.set("via", r["V1_a"], "V1_a", "Via1 size")
-        t.set("via_metal1_side", r["V1_c"], "V1_c", "Metal1 enclosure of Via1 across a strap")
-        t.set("via_metal1_end", r["V1_c1"], "V1_c1", "Metal1 enclosure of Via1 along a strap")
-        t.set("via_metal2_side", r["Mn_c"], "Mn_c", "Metal2 enclosure of Via1 across a wire")
-        t.set("via_metal2_end", via_end, "via_end", "Metal2 enclosure of Via1 along a wire")
-        width, binding, others = largest({("Mn_a",): r["Mn_a"], ("Mn_c",): via + 2 * r["Mn_c"]})
-        width = t.set("metal2_width", t.up(width), binding, "width of a Metal2 wire", others + ("V1_a",))
-        t.set("metal2_pitch", width + r["Mn_b"], "Mn_b", "distance between parallel Metal2 wires", ["Mn_a"])
+    via = t.set("via", r["V1_a"], "V1_a", "Via1 size")
+    t.set("via_metal1_side", r["V1_c"], "V1_c", "Metal1 enclosure of Via1 across a strap")
+    t.set("via_metal1_end", r["V1_c1"], "V1_c1", "Metal1 enclosure of Via1 along a strap")
+    t.set("via_metal2_side", r["Mn_c"], "Mn_c", "Metal2 enclosure of Via1 across a wire")
+    t.set("via_metal2_end", via_end, "via_end", "Metal2 enclosure of Via1 along a wire")
+    width, binding, others = largest({("Mn_a",): r["Mn_a"], ("Mn_c",): via + 2 * r["Mn_c"]})
+    width = t.set("metal2_width", t.up(width), binding, "width of a Metal2 wire", others + ("V1_a",))
+    t.set("metal2_pitch", width + r["Mn_b"], "Mn_b", "distance between parallel Metal2 wires", ["Mn_a"])
     return t
 
 
@@ -277,4 +277,4 @@ def from_kit(n_width, p_width, kit="ihp-sg13g2", pdk_root=None, tracks=None, rul
         raise RuleError(f"technology LEF {lef} does not exist")
     text = lef.read_text()
     return build(rules, lef_pitch(text, "Metal2"), lef_pitch(text, "Metal1"), lef_grid(text), n_width, p_width,
-                 tracks, lef_enclosure(text, "Via1", "ABOVE"))
+                 lef_enclosure(text, "Via1", "ABOVE"), tracks)

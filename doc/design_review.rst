@@ -359,3 +359,17 @@ that builds it.
      - ``tests/test_paths.py``, which keeps ``hvfill_2`` on the flexcell path
        and makes a cell that breaks beside fall back, and the corner arrays
        in the sign-off's DRC.
+   * - 24
+     - The flip-flop's constraints on the library's transition index would
+       take CI past its budget.
+     - Setup, hold, recovery and removal on the seven-point transition index
+       by the seven-point clock index, and three pulse widths, are 945
+       bisections of about ten transients each. At 0.33 s a transient of the
+       flip-flop, that is about 26 minutes on two cores, beside the nine
+       minutes that the twelve cells with arcs already take.
+     - serious
+     - The constraint tables have an index of their own, three data or reset
+       transitions by three clock transitions, and each table's bisection
+       runs inside one ngspice control loop, so the models load once a table.
+     - The characterisation of ``hvdfrtp_1`` at three corners on two cores,
+       whose time the README's CI section gives.

@@ -79,6 +79,9 @@ c4m-flexcell puts the rail-side source contacts and the ties under the rails and
    * - hvclkbuf_4
      - klayout.db
      - flexcell failed: c4m's cells give every stage the same finger widths, the recipe does not
+   * - hvdfrtp_1
+     - klayout.db
+     - the flexcell cell breaks the kit's DRC alone: Act.b 5, Act.c 28, Cnt.d 9, Cnt.f 23, Cnt.g1 4, Cnt.g2 44, Cnt.j 46, Gat.b1 28, LU.a 4, LU.c1 6, pSD.c 1, pSD.e 2, pSD.i 28, pSD.i1 28; its pins lie off the Metal2 grid: D at x = 2.445, CLK at x = 0.645, RESET_B at x = 9.665, Q at x = 12.992
    * - hvtap
      - klayout.db
      - the flexcell cell breaks the kit's DRC alone: Cnt.g2 2, LU.a 1, pSD.c 1

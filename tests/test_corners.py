@@ -111,6 +111,61 @@ def test_schematic_names_each_instance_once_with_rails_shared(array):
     assert len(signals) == len(set(signals))
 
 
+# arrays split by their transistors
+COUNTS = {"hvinv_1": 2, "hvinv_4": 8, "hvbuf_4": 10, "hvtap": 0, "hvtie": 2, "hvfill_1": 0}
+
+
+def split_arrays(most):
+    return {cell: [corners.build(group, SIZES, SITE, HEIGHT, [cell])
+                   for group in corners.groups(cell, NAMES, SIZES, HEIGHT, COUNTS, most)] for cell in NAMES}
+
+
+def test_split_arrays_hold_every_pair_corner_to_corner_and_across_a_fill():
+    fill = corners.Place("hvfill_1")
+    pieces = [array for arrays in split_arrays(150).values() for array in arrays]
+    assert len(pieces) > len(NAMES)
+    found = set().union(*(meetings(array) for array in pieces))
+    across = set().union(*(runs_across(array) for array in pieces))
+    for rail, a, b, flip_a, flip_b in itertools.product(("VDD", "VSS"), NAMES, NAMES, corners.FLIPS, corners.FLIPS):
+        lower, upper = corners.Place(a, flip_a), corners.Place(b, flip_b)
+        assert (rail, lower, upper, fill, fill) in found, (rail, lower, upper, "fill")
+        assert (rail, lower, upper, lower, upper) in found, (rail, lower, upper, "cells")
+        if a in ACTIVE and b in ACTIVE:
+            assert (rail, lower, upper) in across, (rail, lower, upper)
+
+
+def test_a_group_at_the_bound_stays_whole_and_one_past_it_splits():
+    cell = "hvbuf_4"
+    whole = corners.devices(corners.build(NAMES, SIZES, SITE, HEIGHT, [cell]), COUNTS)
+    assert corners.groups(cell, NAMES, SIZES, HEIGHT, COUNTS, whole) == [NAMES]
+    assert len(corners.groups(cell, NAMES, SIZES, HEIGHT, COUNTS, whole - 1)) == 2
+
+
+def test_groups_keep_the_order_of_the_upper_cells():
+    for cell in NAMES:
+        groups = corners.groups(cell, NAMES, SIZES, HEIGHT, COUNTS, 150)
+        assert [name for group in groups for name in group] == NAMES
+
+
+def test_each_split_array_is_within_the_bound_unless_it_holds_one_pair():
+    for cell, arrays in split_arrays(150).items():
+        for array in arrays:
+            uppers = {place.cell for row in array.rows for place in row} - {cell, "hvfill_1"}
+            assert corners.devices(array, COUNTS) <= 150 or len(uppers) <= 1, cell
+
+
+def test_devices_are_counted_from_the_schematics(tmp_path):
+    (tmp_path / "hvinv_1.cdl").write_text(".SUBCKT hvinv_1 A Y VDD VSS\nMN0 Y A VSS VSS n\nMP0 Y A VDD VDD p\n.ENDS\n")
+    assert corners.schematic_devices(["hvinv_1"], tmp_path) == {"hvinv_1": 2}
+    with pytest.raises(FileNotFoundError, match="hvtie"):
+        corners.schematic_devices(["hvtie"], tmp_path)
+
+
+def test_piece_names():
+    assert corners.piece_name("hvinv_1") == "hvcorners_hvinv_1"
+    assert corners.piece_name("hvdfrtp_1", 1) == "hvcorners_hvdfrtp_1_b"
+
+
 def test_gap_of_no_whole_site_fails():
     with pytest.raises(ValueError, match="no whole number of sites"):
         corners.padded([], 0.5, SIZES, SITE)
@@ -179,6 +234,6 @@ def test_fill_without_tie_band_breaks_psd_a_in_the_array(tmp_path):
     subprocess.run(["patch", "-p1", "-s", "-i", str(PATCH)], cwd=copy, check=True)
     subprocess.run([sys.executable, "-c", DRAW_ALL, str(tmp_path / "gds"), str(tmp_path / "corners")],
                    cwd=copy, check=True, env=dict(os.environ, PYTHONPATH=str(copy)))
-    name = corners.piece_name("hvinv_1")
+    name = min(path.stem for path in (tmp_path / "corners").glob(f"{corners.piece_name('hvinv_1')}*.gds"))
     counts = kitdrc.run(tmp_path / "corners" / f"{name}.gds", name, tmp_path / "drc")
     assert counts.get("pSD.a", 0) > 0, counts

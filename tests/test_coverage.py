@@ -10,7 +10,8 @@ FIXTURE = Path(__file__).parent / "fixtures" / "coverage" / "report.json"
 TWELVE_FIXTURE = Path(__file__).parent / "fixtures" / "coverage" / "report_twelve.json"
 CASES = Path(__file__).parent / "cases" / "coverage"
 
-TWELVE = [recipe.name for recipe in catalogue.CELLS]
+CELLS = [recipe.name for recipe in catalogue.CELLS]
+TWELVE = [name for name in CELLS if name != "hvdfrtp_1"]
 QUIET = [recipe.name for recipe in catalogue.CELLS if not recipe.outputs]
 SIX = ["hvinv_1", "hvinv_4", "hvbuf_4", "hvtap", "hvtie", "hvfill_1"]
 NO_LOGIC = "no output, so no logic to simulate: "
@@ -53,8 +54,8 @@ def write(tmp_path, report):
 
 
 # the six-cell run
-def test_catalogue_has_twelve_cells():
-    assert len(TWELVE) == 12
+def test_catalogue_has_thirteen_cells():
+    assert len(CELLS) == 13
     assert QUIET == ["hvtap", "hvfill_1", "hvfill_2"]
 
 
@@ -68,34 +69,49 @@ def test_six_cell_run_does_not_count_hvcorners(capsys):
 
 
 def test_twelve_cell_run_is_clean(capsys):
-    assert main([str(TWELVE_FIXTURE)]) == 0
+    assert main([str(TWELVE_FIXTURE)], cells=TWELVE) == 0
     assert capsys.readouterr().out == "coverage: 12 of 12 cells clean\n"
 
 
 # the bar
-def test_nine_of_twelve_fails(tmp_path, capsys):
-    report = clean_report(TWELVE, QUIET)
+def test_twelve_cell_run_misses_the_flop(capsys):
+    assert main([str(TWELVE_FIXTURE)]) == 0
+    assert capsys.readouterr().out.splitlines() == [
+        "coverage: 12 of 13 cells clean",
+        "miss: hvdfrtp_1 drc: not in the report",
+        "miss: hvdfrtp_1 lvs: not in the report",
+        "miss: hvdfrtp_1 lef: not in the report",
+        "miss: hvdfrtp_1 logic: not in the report",
+    ]
+
+
+def test_nine_of_thirteen_fails(tmp_path, capsys):
+    report = clean_report(CELLS, QUIET)
+    fail(report, "lvs", "hvdfrtp_1", "25 devices in the layout, 26 in the schematic")
     fail(report, "drc", "hvinv_2", "KLayout: 1 of 'NW.b' at (0.4, 2.1)")
     for part in ("cover", "pins", "size"):
         drop(report, "lef", f"hvbuf_8/{part}")
     drop(report, "logic", "hvclkbuf_4/typ_3p3V_25C/liberty/Y")
     assert main([str(write(tmp_path, report))]) == 1
     assert capsys.readouterr().out.splitlines() == [
-        "coverage: 9 of 12 cells clean",
+        "coverage: 9 of 13 cells clean",
         "miss: hvinv_2 drc: hvinv_2: KLayout: 1 of 'NW.b' at (0.4, 2.1)",
         "miss: hvbuf_8 lef: not in the report",
         "miss: hvclkbuf_4 logic: not in the report",
+        "miss: hvdfrtp_1 lvs: hvdfrtp_1: 25 devices in the layout, 26 in the schematic",
     ]
 
 
-def test_ten_of_twelve_passes(tmp_path, capsys):
-    report = clean_report(TWELVE, QUIET)
+def test_ten_of_thirteen_passes(tmp_path, capsys):
+    report = clean_report(CELLS, QUIET)
     fail(report, "lvs", "hvbuf_2", "3 nets in the layout, 4 in the schematic")
+    fail(report, "logic", "hvdfrtp_1/typ_3p3V_25C/liberty/Y", "Q stays at 0 after the clock")
     fail(report, "lef", "hvfill_2/pins", "PIN VDD is off its net's Metal1 at (0.24, 6.72)")
     assert main([str(write(tmp_path, report))]) == 0
     assert capsys.readouterr().out.splitlines() == [
-        "coverage: 10 of 12 cells clean",
+        "coverage: 10 of 13 cells clean",
         "miss: hvbuf_2 lvs: hvbuf_2: 3 nets in the layout, 4 in the schematic",
+        "miss: hvdfrtp_1 logic: hvdfrtp_1/typ_3p3V_25C/liberty/Y: Q stays at 0 after the clock",
         "miss: hvfill_2 lef: hvfill_2/pins: PIN VDD is off its net's Metal1 at (0.24, 6.72)",
     ]
 
@@ -205,7 +221,7 @@ def test_garbled_report_is_an_error(capsys):
 
 @pytest.mark.parametrize("check", CHECKS)
 def test_report_without_a_check_is_an_error(tmp_path, capsys, check):
-    report = clean_report(TWELVE, QUIET)
+    report = clean_report(CELLS, QUIET)
     del report["checks"][check]
     assert main([str(write(tmp_path, report))]) == 1
     out, err = capsys.readouterr()
@@ -219,7 +235,7 @@ def test_report_without_checks_is_an_error():
 
 
 def test_item_without_status_is_an_error(tmp_path, capsys):
-    report = clean_report(TWELVE, QUIET)
+    report = clean_report(CELLS, QUIET)
     del find(report, "lef", "hvinv_4/pins")["status"]
     assert main([str(write(tmp_path, report))]) == 1
     out, err = capsys.readouterr()

@@ -113,3 +113,40 @@ def test_layout_comparison(drawn):
     assert build.same_layout(drawn["hvinv_1"], drawn["hvinv_1"])
     assert not build.same_layout(drawn["hvinv_1"], drawn["hvtie"])
     assert not build.same_layout(drawn["hvtie"], drawn["hvinv_1"])
+
+
+# the flip-flop's Metal2
+def test_reset_gate_area_counts_both_latches_through_metal2(drawn, row):
+    inner = catalogue.BY_NAME["hvdfrtp_1"].stages[0]
+    gate, diffusion = abstract(drawn, "hvdfrtp_1").antenna["RESET_B"]
+    assert gate == pytest.approx(2 * row.gate_length * (inner.n_width + inner.p_width), abs=1e-6)
+    assert gate == pytest.approx(1.62, abs=1e-6)
+    assert diffusion == 0
+
+
+def test_clock_gate_area_is_the_first_clock_inverter(drawn, row):
+    inner = catalogue.BY_NAME["hvdfrtp_1"].stages[0]
+    gate, _ = abstract(drawn, "hvdfrtp_1").antenna["CLK"]
+    assert gate == pytest.approx(row.gate_length * (inner.n_width + inner.p_width), abs=1e-6)
+
+
+def test_metal2_is_an_obstruction(drawn):
+    cell = abstract(drawn, "hvdfrtp_1")
+    layout, top = lef.read(drawn["hvdfrtp_1"])
+    metal2 = lef.region(layout, top, "Metal2.drawing").merged()
+    assert not metal2.is_empty()
+    text = cell.text("hvsite", "test")
+    obstruction = text[text.index("  OBS"):]
+    assert "LAYER Metal2 ;" in obstruction
+    area = 0.0
+    for line in obstruction[obstruction.index("LAYER Metal2"):].splitlines()[1:]:
+        if "RECT" not in line:
+            break
+        left, bottom, right, top_edge = (float(word) for word in line.split()[1:5])
+        area += (right - left) * (top_edge - bottom)
+    assert area == pytest.approx(metal2.area() * cell.dbu ** 2, abs=1e-6)
+
+
+def test_cells_without_metal2_have_none_in_their_lef(drawn):
+    for name in ("hvinv_1", "hvbuf_8", "hvtie"):
+        assert "Metal2" not in abstract(drawn, name).text("hvsite", "test")

@@ -27,7 +27,7 @@ def test_row_height_from_the_kit(row):
 
 
 def test_row_height_is_the_least(row, kit, widest):
-    assert template.build(kit, row.site_width, row.track, row.grid, *widest).tracks == row.tracks
+    assert template.build(kit, row.site_width, row.track, row.grid, *widest, row.via_end).tracks == row.tracks
 
 
 def finger_room(row):
@@ -138,6 +138,13 @@ BINDING = {
     "run_width": ("M1_a", "Cnt_a"),
     "band_offset": ("M1_b",),
     "poly_pad": ("Cnt_d",),
+    "via": ("V1_a",),
+    "via_metal1_side": ("V1_c",),
+    "via_metal1_end": ("V1_c1",),
+    "via_metal2_side": ("Mn_c",),
+    "via_metal2_end": ("via_end",),
+    "metal2_width": ("Mn_a", "Mn_c"),
+    "metal2_pitch": ("Mn_b",),
 }
 LOWER = 0.01
 
@@ -150,9 +157,10 @@ def lowered(row, kit, keys):
         if key in arguments:
             arguments[key] = round(arguments[key] - LOWER, 4)
         else:
-            rules[key] = round(kit[key] - LOWER, 4)
+            # a rule smaller than the step goes to zero, its least valid value
+            rules[key] = round(kit[key] - min(LOWER, kit[key]), 4)
     return template.build(kit.replaced(**rules), arguments["site_width"], arguments["track"], row.grid,
-                          arguments["n_width"], arguments["p_width"])
+                          arguments["n_width"], arguments["p_width"], arguments["via_end"])
 
 
 def row_widths(row):
@@ -180,14 +188,14 @@ def test_rail_ignores_the_wide_metal_rule_it_does_not_meet(row, kit, rule):
 
 
 def test_rail_takes_m1_e_where_a_strap_end_runs_longer_than_m1_e_cr(row, kit):
-    short = template.build(kit.replaced(M1_e_cr=0.1), row.site_width, row.track, row.grid, *row_widths(row))
+    short = template.build(kit.replaced(M1_e_cr=0.1), row.site_width, row.track, row.grid, *row_widths(row), row.via_end)
     assert short.values["rail_width"].binding == ("M1_e",)
     assert row.rail_width - short.rail_width == pytest.approx(kit["M1_e"] - kit["M1_b"])
 
 
 def test_rail_keeps_m1_b_where_no_line_is_wider_than_m1_e_w(row, kit):
     wide = kit.replaced(M1_e_cr=0.1, M1_e_w=5.0)
-    assert template.build(wide, row.site_width, row.track, row.grid, *row_widths(row)).rail_width == row.rail_width
+    assert template.build(wide, row.site_width, row.track, row.grid, *row_widths(row), row.via_end).rail_width == row.rail_width
 
 
 def test_rail_stops_m1_b_short_of_the_nearer_strap_end(row, kit):
@@ -215,3 +223,18 @@ def test_missing_technology_lef_raises(tmp_path, widest):
     (tmp_path / "ihp-sg13g2").mkdir()
     with pytest.raises(RuleError, match="technology LEF .* does not exist"):
         template.from_kit(*widest, pdk_root=str(tmp_path), rules=RuleTable.from_kit())
+
+
+def test_via_enclosure_comes_from_the_technology_lef(row):
+    assert row.via_end == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("LAYER Via2\n  ENCLOSURE ABOVE 0.005 0.05 ;\nEND Via2\n", "Via1 is missing"),
+    ("LAYER Via1\n  ENCLOSURE BELOW 0.01 0.05 ;\nEND Via1\n", "0 ENCLOSURE ABOVE"),
+    ("LAYER Via1\n  ENCLOSURE ABOVE 0.005 0.05 ;\n  ENCLOSURE ABOVE 0.01 0.06 ;\nEND Via1\n", "2 ENCLOSURE ABOVE"),
+    ("LAYER Via1\n  ENCLOSURE ABOVE 0.005 wide ;\nEND Via1\n", "0 ENCLOSURE ABOVE"),
+])
+def test_garbled_via_enclosure_raises(text, message):
+    with pytest.raises(RuleError, match=message):
+        template.lef_enclosure(text, "Via1", "ABOVE")

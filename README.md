@@ -14,12 +14,15 @@ Andrive draws a row of 3.3 V thick-oxide cells for IHP SG13G2 from the kit's own
 | hvbuf_4 | X = A, two stages | A X VDD VSS | 5.76 × 6.72 |
 | hvbuf_8 | X = A, two stages | A X VDD VSS | 10.08 × 6.72 |
 | hvclkbuf_4 | X = A, equal rise and fall delay at the typical corner | A X VDD VSS | 5.76 × 6.72 |
+| hvdfrtp_1 | Q = D on the rising edge of CLK, Q = 0 while RESET_B is low | D CLK RESET_B Q VDD VSS | 14.88 × 6.72 |
 | hvtap | ties only | VDD VSS | 0.96 × 6.72 |
 | hvtie | HI = 1, LO = 0, no gate on a rail | HI LO VDD VSS | 1.44 × 6.72 |
 | hvfill_1 | rails, wells, ThickGateOx and the tie-band pSD only | VDD VSS | 0.48 × 6.72 |
 | hvfill_2 | as hvfill_1, two sites | VDD VSS | 0.96 × 6.72 |
 
 An hvinv_N has N fingers of hvinv_1's width, and an hvbuf_N a first stage of about N/4 fingers, at least one, and a second stage of N. hvclkbuf_4 is hvbuf_4 with narrower n-type fingers (0.95 um in its first stage and 1.00 um in its second, against 1.10 um), which makes its rise and fall delays equal at the typical corner.
+
+hvdfrtp_1 is a master-slave flip-flop of transmission gates. The clock is buffered by two inverters inside the cell, the reset clears both latches through a NAND2 in each, and an output inverter of hvinv_1's size drives Q. Its inner devices are one finger of 0.6 um (n-type) and 1.2 um (p-type), and its inner wires that cross run on Metal2, which its LEF gives as obstructions.
 
 A flow reads `views/lef/hvsite.lef`, which defines the site `hvsite`, before the cell LEFs. Without it OpenROAD warns that the macros reference an unknown site. The Liberty marks hvtap and the fill cells dont_use and dont_touch, and the fill cells is_filler_cell, as the kit's `sg13g2_stdcell` Liberty marks its own fill, so that synthesis never picks them.
 
@@ -85,9 +88,9 @@ The driver fails if any of these fails.
 
 The project needs the sign-off tool `signoff`, which must be on PATH together with KLayout, Magic, Netgen and ngspice. `make test` ends with `signoff run signoff/andrive.toml`, whose last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which also holds a `plan:` row for each cell, figure and fault of the specification that is not built yet. No release is cut while that list holds a row.
 
-After the sign-off, `python -m andrive.coverage` prints the coverage line, `coverage: N of 12 cells clean`, counted from the sign-off's `report.json` over its drc, lvs, lef, abutment and logic checks, and names every miss by cell and check. It fails below 10 of 12, and it fails on a report that is missing, garbled or lacks one of the five checks. A cell that the report lacks in a check counts as a miss.
+After the sign-off, `python -m andrive.coverage` prints the coverage line, `coverage: N of 13 cells clean`, counted from the sign-off's `report.json` over its drc, lvs, lef, abutment and logic checks, and names every miss by cell and check. It fails below 10 of 13, and it fails on a report that is missing, garbled or lacks one of the five checks. A cell that the report lacks in a check counts as a miss.
 
-Besides the cells, the configuration lists the corner arrays `hvcorners_CELL` as cells of their own, so that the sign-off runs the kit's DRC and LVS on them. The arrays place every ordered pair of row cells corner to corner across a shared rail, one array for each row cell as the lower or left cell of its pairs, as `doc/template.rst` describes under Corner placement, and `make` builds them in `build/corners` with `python -m andrive.corners`.
+Besides the cells, the configuration lists the corner arrays `hvcorners_CELL` as cells of their own, so that the sign-off runs the kit's DRC and LVS on them. The arrays place every ordered pair of row cells corner to corner across a shared rail. They are split by the lower or left cell of each pair, and where that cell's pairs would hold more transistors than netgen matches in reasonable time, by the upper cell too (`hvcorners_CELL_a`, `_b` and so on), as `doc/template.rst` describes under Corner placement. `make` builds them in `build/corners` with `python -m andrive.corners`.
 
 The configuration holds two benches of our own. The characteriser writes `build/bench/max_transition.sp` from the built slow Liberty, and the bench drives each drive cell at its max_capacitance with a 1.2 ns input at the slow corner. Its rows require the worse output transition to stay within 1.2 ns. The bench `build/bench/clock_balance.sp` drives hvclkbuf_4 at every load of its index with a 0.1 ns input at the typical corner, and its row requires cell_rise and cell_fall to stay within 5 % of their mean. The `routed` check reads the fan-out block's `6_final.odb` and `6_final.gds`, which `make test` builds before the sign-off. The faults of the specification are planted by the patches in `tests/faults/`, and each must fail the check or test that its `[[fault]]` entry names.
 

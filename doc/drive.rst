@@ -176,6 +176,165 @@ The duty cycle is measured through a chain of 4 cells at 100 MHz. Each output ca
      - 5 %
      - yes
 
+Flip-flop hvdfrtp_1
+-------------------
+
+hvdfrtp_1 is a master-slave flip-flop of transmission gates that takes D on the rising edge of CLK, and RESET_B low clears both latches. Each constraint is the least time between the constrained edge and the clock's edge, at their 50 % points, at which the flip-flop still works. It works where Q settles within 10 % of its rail by the end of the run and clock-to-Q is no more than 10 % above its value with a long setup, or with the reset released long before for recovery. Removal works where Q stays within 10 % of VSS, and hold where Q also keeps the captured level within 10 % of the swing once it has settled. Q carries 20 fF. Each table is found by bisection over 9 halvings of a bracket from -0.6 to 1 ns, inside one ngspice control loop, on an index of CLK transitions of 0.05, 0.5, 1.2 ns by D or RESET_B transitions of 0.05, 0.5, 1.2 ns. Both ends of every bracket are simulated first, and a bracket whose ends do not fail and pass is an error. The pulse widths are found in the same way with 0.1 ns edges, each the worse of its two states. ``tests/test_constraints.py`` sets one setup figure at the typical corner against a second simulation that moves the D edge in fixed steps of 5 ps.
+
+Constraints at typ_3p3V_25C, from ``build/char/runs/constraint/typ_3p3V_25C/hvdfrtp_1``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - constraint
+     - at 0.05 ns on both pins (ns)
+     - least over the index (ns)
+     - greatest over the index (ns)
+   * - setup, D rising
+     - -0.0750
+     - -0.2219
+     - 0.0906
+   * - setup, D falling
+     - 0.0031
+     - -0.0781
+     - 0.2562
+   * - hold, D rising
+     - 0.1500
+     - 0.1375
+     - 0.2906
+   * - hold, D falling
+     - 0.0250
+     - -0.0906
+     - 0.1031
+   * - recovery of RESET_B
+     - -0.1281
+     - -0.2906
+     - 0.0813
+   * - removal of RESET_B
+     - 0.1594
+     - -0.0312
+     - 0.3125
+   * - least CLK high pulse
+     - 0.3061
+     -
+     -
+   * - least CLK low pulse
+     - 0.2708
+     -
+     -
+   * - least RESET_B low pulse
+     - 0.2263
+     -
+     -
+
+Constraints at slow_3p0V_125C, from ``build/char/runs/constraint/slow_3p0V_125C/hvdfrtp_1``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - constraint
+     - at 0.05 ns on both pins (ns)
+     - least over the index (ns)
+     - greatest over the index (ns)
+   * - setup, D rising
+     - -0.0844
+     - -0.3094
+     - 0.1187
+   * - setup, D falling
+     - 0.0344
+     - -0.1125
+     - 0.2938
+   * - hold, D rising
+     - 0.2250
+     - 0.1719
+     - 0.4188
+   * - hold, D falling
+     - 0.0250
+     - -0.0906
+     - 0.1531
+   * - recovery of RESET_B
+     - -0.1812
+     - -0.4062
+     - 0.0563
+   * - removal of RESET_B
+     - 0.2344
+     - 0.0000
+     - 0.4469
+   * - least CLK high pulse
+     - 0.4656
+     -
+     -
+   * - least CLK low pulse
+     - 0.4118
+     -
+     -
+   * - least RESET_B low pulse
+     - 0.3265
+     -
+     -
+
+Constraints at fast_3p6V_m40C, from ``build/char/runs/constraint/fast_3p6V_m40C/hvdfrtp_1``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - constraint
+     - at 0.05 ns on both pins (ns)
+     - least over the index (ns)
+     - greatest over the index (ns)
+   * - setup, D rising
+     - -0.0563
+     - -0.1656
+     - 0.0656
+   * - setup, D falling
+     - -0.0063
+     - -0.0531
+     - 0.2250
+   * - hold, D rising
+     - 0.1125
+     - 0.1125
+     - 0.2344
+   * - hold, D falling
+     - 0.0250
+     - -0.1000
+     - 0.0750
+   * - recovery of RESET_B
+     - -0.0906
+     - -0.2125
+     - 0.1031
+   * - removal of RESET_B
+     - 0.1125
+     - -0.0437
+     - 0.2281
+   * - least CLK high pulse
+     - 0.2226
+     -
+     -
+   * - least CLK low pulse
+     - 0.2003
+     -
+     -
+   * - least RESET_B low pulse
+     - 0.1743
+     -
+     -
+
+Delays at typ_3p3V_25C with a CLK or RESET_B transition of 0.1 ns, from ``build/char/runs/clock/typ_3p3V_25C/hvdfrtp_1`` and ``build/char/runs/reset/typ_3p3V_25C/hvdfrtp_1``. max_capacitance comes from the search at slow_3p0V_125C by the library's rule.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - clock-to-Q at 20 fF, Q rising and falling
+     - 0.565 and 0.474 ns
+   * - clock-to-Q at max_capacitance, Q rising and falling (typical Liberty)
+     - 0.844 and 0.732 ns
+   * - reset-to-Q at 20 fF
+     - 0.361 ns
+   * - max_capacitance of Q
+     - 98 fF
+
 hvinv_1
 -------
 

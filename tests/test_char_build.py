@@ -4,7 +4,9 @@ from pathlib import Path
 
 import pytest
 
+from andrive import catalogue
 from andrive.char import decks, figures, measure, spice, views
+from andrive.char.__main__ import header
 
 pytestmark = pytest.mark.slow
 
@@ -109,3 +111,27 @@ def test_clock_buffer_liberty_is_balanced_at_every_load(cell):
 def test_clock_duty_change_agrees_with_lone_edges(cell):
     comparison = figures.clock_figures(RECIPES[cell], CORNERS, BUILD)["comparison"]
     assert comparison.holds, f"{comparison.measured:.4g} against {comparison.reference:.4g} points"
+
+
+# the flip-flop
+FLOPS = [recipe.name for recipe in measure.flop_cells()]
+
+
+@pytest.mark.parametrize("corner", [corner.name for corner in CORNERS])
+@pytest.mark.parametrize("cell", FLOPS)
+def test_flop_max_capacitance_is_the_search_record(cell, corner):
+    recipe = catalogue.BY_NAME[cell]
+    search = measure.load(BUILD, "search", measure.corner_of(measure.SEARCH_PROCESS, CORNERS), recipe)
+    library = views.parse(BUILD / "lib" / f"andrive_{corner}.lib")
+    assert views.max_capacitance(library, recipe) == search["max_capacitance"]
+
+
+@pytest.mark.parametrize("cell", FLOPS)
+def test_flop_verilog_values_are_the_typical_liberty(cell):
+    recipe = catalogue.BY_NAME[cell]
+    path = BUILD / "verilog" / f"{cell}.v"
+    assert path.is_file(), f"{path} does not exist"
+    typical = measure.corner_of(measure.TYPICAL_PROCESS, CORNERS)
+    expected = views.flop_verilog(recipe, header("Verilog model"), views.flop_timing(typical_library(), recipe),
+                                  typical.name)
+    assert path.read_text() == expected

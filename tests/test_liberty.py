@@ -5,7 +5,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from andrive import catalogue
-from andrive.char import liberty, measure
+from andrive.char import constraints, decks, liberty, measure, views
 from andrive.char.spice import Corner
 
 CORNER = Corner("typ_3p3V_25C", "tt", 3.3, 25)
@@ -28,7 +28,43 @@ def grid(recipe, rise=FAST, fall=SLOW):
     }
 
 
-def write(rise=FAST, fall=SLOW, change=None):
+FLOP = catalogue.BY_NAME["hvdfrtp_1"]
+CONSTRAINT_SLEWS = [0.05, 0.5, 1.2]
+EARLY = [[0.30, 0.40, 0.50], [0.25, 0.35, 0.45], [0.20, 0.30, 0.40]]
+LATE = [[0.60, 0.70, 0.80], [0.55, 0.65, 0.75], [0.50, 0.60, 0.70]]
+PULSE = {"table": "pulse", "clock_high": 0.45, "clock_low": 0.40, "reset_low": 0.35, "slew": 0.1}
+
+
+def toggle_entry(pin, levels, number):
+    """Unequal rise and fall energy, the rise the larger for an even number, and charges of 3.3 fC a volt."""
+    big, small = (0.12 + 0.01 * number, 0.05) if number % 2 == 0 else (0.05, 0.12 + 0.01 * number)
+    return {"pin": pin, "levels": levels, "when": decks.toggle_when(FLOP, pin, levels),
+            "rise_energy": [big] * len(SLEWS), "fall_energy": [small] * len(SLEWS),
+            "rise_window": [4.0] * len(SLEWS), "fall_window": [4.0] * len(SLEWS),
+            "rise_charge": [0.0330 + 0.001 * number] * len(SLEWS),
+            "fall_charge": [0.0297 + 0.001 * number] * len(SLEWS)}
+
+
+def flop_records(clock_rise=FAST, clock_fall=SLOW, tables=None):
+    """Records of the flop as measure writes them. tables: constraint values by table name."""
+    tables = {name: EARLY for name in constraints.TABLES} | (tables or {})
+    clock = grid(FLOP, clock_rise, clock_fall)
+    reset = grid(FLOP, SLOW, FAST)
+    reset["input_rise_charge"] = [[0.0495, 0.0495] for _ in SLEWS]
+    reset["input_fall_charge"] = [[0.0462, 0.0462] for _ in SLEWS]
+    toggle = {"cell": FLOP.name, "corner": CORNER.name, "vdd": CORNER.vdd, "slews": SLEWS,
+              "toggles": [toggle_entry(pin, levels, number)
+                          for number, (pin, levels) in enumerate(decks.toggle_states(FLOP))]}
+    leakage = {"power": {decks.when(FLOP, levels): 5.0 + number for number, levels in
+                         enumerate(decks.leakage_states(FLOP))}}
+    records = {name: {"table": name, "index_1": CONSTRAINT_SLEWS, "index_2": CONSTRAINT_SLEWS,
+                      "values": copy.deepcopy(values)} for name, values in tables.items()}
+    records["pulse"] = dict(PULSE)
+    return {"clock": clock, "reset": reset, "toggle": toggle, "leakage": leakage,
+            "search": {"max_capacitance": 0.061}, "constraint": {"records": records}}
+
+
+def write(rise=FAST, fall=SLOW, change=None, flops=None):
     timed = measure.timed_cells()
     grids = {recipe.name: grid(recipe, rise, fall) for recipe in timed}
     if change:
@@ -37,7 +73,8 @@ def write(rise=FAST, fall=SLOW, change=None):
     leakages = {recipe.name: {"power": {str(state): 10.0 * (state + 1) for state in range(2 ** len(recipe.inputs))}}
                 for recipe in measure.leaky_cells()}
     areas = {recipe.name: 9.6768 for recipe in catalogue.CELLS}
-    return liberty.library(CORNER, areas, grids, searches, leakages, "Liberty written by a test")
+    flops = {FLOP.name: flop_records()} if flops is None else flops
+    return liberty.library(CORNER, areas, grids, searches, leakages, "Liberty written by a test", flops)
 
 
 def pin(text, cell, name):
@@ -164,3 +201,318 @@ def test_opensta_reports_power_from_the_tables(tmp_path):
     assert "Critical" not in output and "Error" not in output, output
     total = [line.split() for line in output.splitlines() if line.startswith("Total")]
     assert total and float(total[0][1]) > 0, output
+
+
+# the flip-flop
+def flop_pin(text, name):
+    return pin(text, FLOP.name, name)
+
+
+def timing_of(group, related, timing_type):
+    found = [timing for timing in group.get_groups("timing")
+             if views.text_of(timing["related_pin"]) == related and timing["timing_type"] == timing_type]
+    assert len(found) == 1, f"{len(found)} {timing_type} groups from {related}"
+    return found[0]
+
+
+@pytest.mark.parametrize("rise, fall", [(FAST, SLOW), (SLOW, FAST)], ids=["rise faster", "fall faster"])
+def test_clock_to_q_keeps_each_edge(rise, fall):
+    text = write(flops={FLOP.name: flop_records(rise, fall)})
+    arc = timing_of(flop_pin(text, "Q"), "CLK", "rising_edge")
+    assert values(arc, "cell_rise") == rise
+    assert values(arc, "cell_fall") == fall
+    assert values(arc, "rise_transition") == [[2 * v for v in line] for line in rise]
+    assert values(arc, "fall_transition") == [[2 * v for v in line] for line in fall]
+
+
+def test_clear_arc_gives_the_fall_only():
+    arc = timing_of(flop_pin(write(), "Q"), "RESET_B", "clear")
+    assert arc["timing_sense"] == "positive_unate"
+    assert values(arc, "cell_fall") == FAST
+    assert values(arc, "fall_transition") == [[2 * v for v in line] for line in FAST]
+    assert not arc.get_groups("cell_rise") and not arc.get_groups("rise_transition")
+
+
+@pytest.mark.parametrize("first, second", [(EARLY, LATE), (LATE, EARLY)], ids=["rise earlier", "fall earlier"])
+@pytest.mark.parametrize("kind, timing_type", [("setup", "setup_rising"), ("hold", "hold_rising")])
+def test_data_constraints_keep_each_edge(first, second, kind, timing_type):
+    text = write(flops={FLOP.name: flop_records(tables={f"{kind}_rise": first, f"{kind}_fall": second})})
+    arc = timing_of(flop_pin(text, "D"), "CLK", timing_type)
+    assert values(arc, "rise_constraint") == first
+    assert values(arc, "fall_constraint") == second
+    table = arc.get_groups("rise_constraint")[0]
+    assert table.args[0] == "constraint_hvdfrtp_1"
+    assert views.numbers(table["index_1"]) == CONSTRAINT_SLEWS
+
+
+@pytest.mark.parametrize("name, timing_type", [("recovery_rise", "recovery_rising"),
+                                               ("removal_rise", "removal_rising")])
+def test_clear_constraints_come_from_their_own_tables(name, timing_type):
+    text = write(flops={FLOP.name: flop_records(tables={name: LATE})})
+    arc = timing_of(flop_pin(text, "RESET_B"), "CLK", timing_type)
+    assert values(arc, "rise_constraint") == LATE
+    assert not arc.get_groups("fall_constraint")
+    other = "removal_rising" if timing_type == "recovery_rising" else "recovery_rising"
+    assert values(timing_of(flop_pin(text, "RESET_B"), "CLK", other), "rise_constraint") == EARLY
+
+
+def test_constraint_template_names_the_related_and_constrained_pins():
+    library = parse_liberty(write())
+    template, = [group for group in library.get_groups("lu_table_template") if group.args[0] == "constraint_hvdfrtp_1"]
+    assert template["variable_1"] == "related_pin_transition"
+    assert template["variable_2"] == "constrained_pin_transition"
+
+
+def test_flop_function_and_pins():
+    text = write()
+    cell = cell_group(text, FLOP.name)
+    ff, = cell.get_groups("ff")
+    assert [str(arg) for arg in ff.args] == ["IQ", "IQN"]
+    assert [views.text_of(ff[key]) for key in ("next_state", "clocked_on", "clear")] == ["D", "CLK", "!RESET_B"]
+    assert views.text_of(flop_pin(text, "Q")["function"]) == "IQ"
+    clock = flop_pin(text, "CLK")
+    assert clock["clock"] == "true"
+    library = parse_liberty(text)
+    assert views.pulse_width(library, FLOP, "CLK", "rise_constraint") == 0.45
+    assert views.pulse_width(library, FLOP, "CLK", "fall_constraint") == 0.40
+    assert views.pulse_width(library, FLOP, "RESET_B", "fall_constraint") == 0.35
+    with pytest.raises(views.ViewError, match="expected one rise_constraint table, found 0"):
+        views.pulse_width(library, FLOP, "RESET_B", "rise_constraint")
+    assert float(flop_pin(text, "Q")["max_capacitance"]) == pytest.approx(0.061)
+
+
+def test_flop_input_capacitances():
+    text = write()
+    # CLK from the clock grid at 0.1 ns, RESET_B from the reset grid, D from its lone edges in DATA_CHARGE
+    assert float(flop_pin(text, "CLK")["rise_capacitance"]) == pytest.approx(0.01)
+    assert float(flop_pin(text, "RESET_B")["rise_capacitance"]) == pytest.approx(0.015)
+    assert float(flop_pin(text, "RESET_B")["fall_capacitance"]) == pytest.approx(0.014)
+    number = decks.toggle_states(FLOP).index(("D", decks.pins(FLOP, {"data": 0, "clock": 0, "clear": 1, "state": 0})))
+    data = flop_pin(text, "D")
+    assert float(data["rise_capacitance"]) == pytest.approx((0.0330 + 0.001 * number) / 3.3)
+    assert float(data["fall_capacitance"]) == pytest.approx((0.0297 + 0.001 * number) / 3.3)
+
+
+def test_flop_leakage_states_name_the_pins_and_the_state():
+    cell = cell_group(write(), FLOP.name)
+    states = {views.text_of(group["when"]): float(group["value"]) for group in cell.get_groups("leakage_power")}
+    assert len(states) == 12
+    assert states["!D & !CLK & RESET_B & !IQ"] == 5.0
+    assert states["D & CLK & !RESET_B & !IQ"] == 16.0
+    assert float(cell["cell_leakage_power"]) == pytest.approx(10.5)
+
+
+def test_flop_input_energy_by_state_less_leakage():
+    group = flop_pin(write(), "CLK")
+    powers = {views.text_of(power["when"]): power for power in group.get_groups("internal_power")}
+    assert sorted(powers) == sorted(["!D & RESET_B & !IQ", "D & RESET_B & IQ", "!D & !RESET_B & !IQ",
+                                     "D & !RESET_B & !IQ"])
+    leakage = 10.5 * 4.0 * 1e-9
+    # the clock's second state has its larger energy on the fall, by toggle_entry
+    power = powers["D & RESET_B & IQ"]
+    rise = [float(value) for value in power.get_groups("rise_power")[0].get_array("values")[0]]
+    fall = [float(value) for value in power.get_groups("fall_power")[0].get_array("values")[0]]
+    assert rise == pytest.approx([0.05 - leakage] * len(SLEWS))
+    assert fall == pytest.approx([0.12 + 0.05 - leakage] * len(SLEWS))
+
+
+def test_data_energy_conditions_leave_out_the_state():
+    group = flop_pin(write(), "D")
+    assert sorted(views.text_of(power["when"]) for power in group.get_groups("internal_power")) == \
+        sorted(["!CLK & RESET_B", "CLK & RESET_B", "!CLK & !RESET_B", "CLK & !RESET_B"])
+
+
+def test_flop_output_energy_from_each_arc():
+    output = flop_pin(write(), "Q")
+    powers = {views.text_of(power["related_pin"]): power for power in output.get_groups("internal_power")}
+    leakage = 10.5 * 10.0 * 1e-9
+    clock = values(powers["CLK"], "rise_power")
+    assert clock[0][1] == pytest.approx(2.0 - leakage - 0.05 * 3.3 ** 2, rel=1e-5)
+    assert values(powers["CLK"], "fall_power")[0][1] == pytest.approx(0.2 - leakage, rel=1e-5)
+    assert values(powers["RESET_B"], "fall_power")[0][1] == pytest.approx(0.2 - leakage, rel=1e-5)
+    assert not powers["RESET_B"].get_groups("rise_power")
+
+
+# missing or garbled records of the flop
+def flop_without(change):
+    records = flop_records()
+    change(records)
+    return {FLOP.name: records}
+
+
+@pytest.mark.parametrize("name", liberty.FLOP_RECORDS)
+def test_missing_flop_record_fails(name):
+    with pytest.raises(liberty.LibertyError, match=f"the {name} record is missing"):
+        write(flops=flop_without(lambda records: records.pop(name)))
+
+
+@pytest.mark.parametrize("name", constraints.TABLES + ("pulse",))
+def test_missing_constraint_record_fails(name):
+    with pytest.raises(liberty.LibertyError, match=f"constraint record {name} is missing"):
+        write(flops=flop_without(lambda records: records["constraint"]["records"].pop(name)))
+
+
+@pytest.mark.parametrize("key", ["clock_high", "clock_low", "reset_low"])
+@pytest.mark.parametrize("value", [None, 0.0, -0.1, True], ids=["missing", "zero", "negative", "a flag"])
+def test_pulse_width_not_positive_fails(key, value):
+    def garble(records):
+        pulse = records["constraint"]["records"]["pulse"]
+        if value is None:
+            del pulse[key]
+        else:
+            pulse[key] = value
+    with pytest.raises(liberty.LibertyError, match=f"no positive {key}"):
+        write(flops=flop_without(garble))
+
+
+@pytest.mark.parametrize("garble", [
+    lambda table: table.update(values=table["values"][:2]),
+    lambda table: table["values"].__setitem__(1, [0.1, 0.2]),
+    lambda table: table.pop("index_2"),
+    lambda table: table.update(index_1=[]),
+], ids=["short", "short row", "no index_2", "empty index_1"])
+def test_misshapen_constraint_table_fails(garble):
+    with pytest.raises(liberty.LibertyError, match="constraint table hold_fall is misshapen"):
+        write(flops=flop_without(lambda records: garble(records["constraint"]["records"]["hold_fall"])))
+
+
+def test_flop_without_records_fails():
+    with pytest.raises(liberty.LibertyError, match="hvdfrtp_1 has no timing"):
+        write(flops={})
+
+
+def test_flop_short_clock_table_fails():
+    def cut(records):
+        records["clock"]["cell_fall"][2] = [0.1]
+    with pytest.raises(liberty.LibertyError, match="cell_fall"):
+        write(flops=flop_without(cut))
+
+
+def test_flop_lone_energy_short_fails():
+    def cut(records):
+        records["toggle"]["toggles"][5]["fall_energy"] = [0.1]
+    with pytest.raises(liberty.LibertyError, match="fall energy of CLK"):
+        write(flops=flop_without(cut))
+
+
+def test_flop_data_capacitance_needs_its_state():
+    def drop(records):
+        records["toggle"]["toggles"] = [entry for entry in records["toggle"]["toggles"]
+                                        if not (entry["pin"] == "D" and entry["levels"]["CLK"] == 0
+                                                and entry["levels"]["RESET_B"] == 1)]
+    with pytest.raises(liberty.LibertyError, match="expected one lone edge of D"):
+        write(flops=flop_without(drop))
+
+
+def test_flop_leakage_without_states_fails():
+    with pytest.raises(liberty.LibertyError, match="leakage record has no states"):
+        write(flops=flop_without(lambda records: records["leakage"].update(power={})))
+
+
+# readers
+def run(command, cwd):
+    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=120)
+    return result.returncode, result.stdout + result.stderr
+
+
+def test_opensta_and_yosys_read_the_library_without_warnings(tmp_path):
+    (tmp_path / "cells.lib").write_text(write())
+    (tmp_path / "read.tcl").write_text("read_liberty cells.lib\nreport_lib_cell andrive_typ_3p3V_25C/hvdfrtp_1\n")
+    code, output = run(["sta", "-no_init", "-no_splash", "-exit", "read.tcl"], tmp_path)
+    assert code == 0 and "Warning" not in output and "Error" not in output, output
+    assert "IQ internal" in output and "recovery" in output, output
+    code, output = run(["yosys", "-p", "read_liberty -lib cells.lib"], tmp_path)
+    assert code == 0 and "Warning" not in output and "ERROR" not in output, output
+
+
+# the Verilog model
+def model(tables=None):
+    text = write(flops={FLOP.name: flop_records(tables=tables)})
+    library = parse_liberty(text)
+    return views.flop_verilog(FLOP, "Verilog model written by a test", views.flop_timing(library, FLOP),
+                              CORNER.name)
+
+
+def specify(text):
+    lines = text.splitlines()
+    return lines[lines.index("  specify") + 1:lines.index("  endspecify")]
+
+
+def test_flop_model_text():
+    text = model()
+    assert text.splitlines()[:4] == ["// Verilog model written by a test", "`timescale 1ns/1ps", "",
+                                     "module hvdfrtp_1 (D, CLK, RESET_B, Q);"]
+    assert "  always @(posedge CLK or negedge RESET_B)" in text and "      IQ <= 1'b0;" in text
+    assert "  assign Q = IQ;" in text
+    # delays at 0.1 ns and 0.02 pF: FAST and SLOW at 0.1 ns are 0.15, 0.25 and 0.35, 0.55 at 5 and 50 fF
+    rise, fall, clear = 0.15 + 0.1 * 15 / 45, 0.35 + 0.2 * 15 / 45, 0.15 + 0.1 * 15 / 45
+    # EARLY at 0.1 ns on both pins
+    u = 0.05 / 0.45
+    check = (1 - u) * (1 - u) * 0.30 + u * (1 - u) * 0.25 + (1 - u) * u * 0.40 + u * u * 0.35
+    assert specify(text) == [
+        f"    (posedge CLK => (Q +: D)) = ({rise:.3f}, {fall:.3f});",
+        f"    (negedge RESET_B => (Q +: RESET_B)) = {clear:.3f};",
+        f"    $setup(D, posedge CLK, {check:.3f});",
+        f"    $hold(posedge CLK, D, {check:.3f});",
+        f"    $recovery(posedge RESET_B, posedge CLK, {check:.3f});",
+        f"    $removal(posedge RESET_B, posedge CLK, {check:.3f});",
+        "    $width(posedge CLK, 0.450);",
+        "    $width(negedge CLK, 0.400);",
+        "    $width(negedge RESET_B, 0.350);",
+    ]
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("rise, fall", [(EARLY, LATE), (LATE, EARLY)], ids=["fall later", "rise later"])
+def test_flop_model_takes_the_larger_constraint(kind, rise, fall):
+    text = model({f"{kind}_rise": rise, f"{kind}_fall": fall})
+    u = 0.05 / 0.45
+    later = (1 - u) * (1 - u) * 0.60 + u * (1 - u) * 0.55 + (1 - u) * u * 0.70 + u * u * 0.65
+    found = [line for line in specify(text) if line.startswith(f"    ${kind}(")]
+    assert len(found) == 1 and found[0].endswith(f", {later:.3f});"), found
+
+
+def test_flop_model_reads_in_icarus_and_yosys(tmp_path):
+    # hold and removal may be negative
+    negative = [[-value for value in line] for line in EARLY]
+    text = model({"hold_rise": negative, "hold_fall": negative, "removal_rise": negative})
+    assert "$hold(posedge CLK, D, -" in text and "$removal(posedge RESET_B, posedge CLK, -" in text
+    (tmp_path / "hvdfrtp_1.v").write_text(text)
+    code, output = run(["iverilog", "-o", "model.out", "hvdfrtp_1.v"], tmp_path)
+    assert code == 0 and not output.strip(), output
+    code, output = run(["yosys", "-p", "read_verilog hvdfrtp_1.v"], tmp_path)
+    assert code == 0 and "Warning" not in output and "ERROR" not in output, output
+
+
+# the own bench
+def test_bench_drives_the_flop_clock_at_its_max_capacitance(tmp_path):
+    slow = Corner("slow_3p0V_125C", "ss", 3.0, 125)
+    (tmp_path / "lib").mkdir()
+    (tmp_path / "lib" / views.liberty_name(slow)).write_text(write())
+    text = views.bench(tmp_path, slow, "Bench deck").read_text()
+    lines = text.splitlines()
+    assert "X_hvdfrtp_1 d_hvdfrtp_1 clk_hvdfrtp_1 reset_b_hvdfrtp_1 y_hvdfrtp_1 vdd 0 hvdfrtp_1" in lines
+    assert "C_hvdfrtp_1 y_hvdfrtp_1 0 0.061p" in lines
+    clock, = [line for line in lines if line.startswith("Vclk_hvdfrtp_1 clk_hvdfrtp_1 0 pwl(")]
+    points = clock[clock.index("(") + 1:-1].split()
+    times = [float(time[:-1]) for time in points[::2]]
+    levels = points[1::2]
+    rises = [later - earlier for earlier, later, low, high in zip(times, times[1:], levels, levels[1:])
+             if (low, high) == ("0", "{vdd}")]
+    assert rises == pytest.approx([1.2 / 0.8] * 2)
+    assert 'echo "hvdfrtp_1_transition = $&nanoseconds"' in lines
+    assert text.count("meas tran rise_hvdfrtp_1 trig v(y_hvdfrtp_1)") == 1
+
+
+@pytest.mark.parametrize("cut, message", [
+    ("timing_type : clear;", "0 clear groups from RESET_B"),
+    ("timing_type : removal_rising;", "0 removal_rising groups from CLK"),
+    ('related_pin : "RESET_B";\n        timing_type : min_pulse_width;',
+     "RESET_B has 0 min_pulse_width groups from RESET_B"),
+], ids=["clear arc", "removal", "reset pulse"])
+def test_flop_model_from_a_liberty_without_a_value_fails(cut, message):
+    text = write()
+    assert text.count(cut) == 1
+    library = parse_liberty(text.replace(cut, ""))
+    with pytest.raises(views.ViewError, match=message):
+        views.flop_timing(library, FLOP)

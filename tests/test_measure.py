@@ -4,7 +4,7 @@ import math
 import pytest
 
 from andrive import catalogue
-from andrive.char import decks, measure, views
+from andrive.char import constraints, decks, measure, views
 from andrive.char.measure import MeasureError
 from andrive.char.spice import Corner
 
@@ -440,3 +440,344 @@ def test_balance_bench_refuses_an_inverter(tmp_path, monkeypatch):
     monkeypatch.setattr(measure, "clock_cells", lambda: [INVERTER])
     with pytest.raises(ValueError, match="for buffers"):
         views.balance_bench(tmp_path, "Bench deck")
+
+
+# the flip-flop
+FLOP = catalogue.BY_NAME["hvdfrtp_1"]
+
+
+def clock_point(i, j, vdd=SLOW.vdd):
+    start, middle, fall, second = 2e-9, 6e-9 + i * 1e-9, 7e-9 + i * 1e-9, 10e-9 + 2 * i * 1e-9
+    stop = 15e-9 + (i + j) * 1e-9
+    return [i, j, (1 + i + 10 * j) * 1e-11, (2 + i + 10 * j) * 1e-11, (3 + i + 10 * j) * 1e-11,
+            (4 + i + 10 * j) * 1e-11, (5 + i) * 1e-12, (6 + j) * 1e-12, -(7 + i) * 1e-14, (8 + j) * 1e-14,
+            start, middle, fall, second, stop, 0.0, vdd, vdd, 0.0]
+
+
+def clock_results(change=None):
+    rows = [clock_point(i, j) for i in range(len(decks.SLEWS)) for j in range(len(FLOP.loads))]
+    if change:
+        change(rows)
+    return {"point": rows}
+
+
+def test_clock_record_fills_each_edge():
+    record = measure.clock_record(FLOP, SLOW, clock_results(), "here")
+    i, j = 2, 3
+    d1, t1, d2, t2, e1, e2, q1, q2, start, middle, fall, second, stop = clock_point(i, j)[2:15]
+    assert record["cell_rise"][i][j] == pytest.approx(d1 * 1e9)
+    assert record["rise_transition"][i][j] == pytest.approx(t1 * 1e9)
+    assert record["cell_fall"][i][j] == pytest.approx(d2 * 1e9)
+    assert record["fall_transition"][i][j] == pytest.approx(t2 * 1e9)
+    assert record["rise_supply_energy"][i][j] == pytest.approx(e1 * 1e12)
+    assert record["fall_supply_energy"][i][j] == pytest.approx(e2 * 1e12)
+    assert record["rise_window"][i][j] == pytest.approx((middle - start) * 1e9)
+    assert record["fall_window"][i][j] == pytest.approx((stop - second) * 1e9)
+    assert record["input_rise_charge"][i][j] == pytest.approx(-q1 * 1e12)
+    assert record["input_fall_charge"][i][j] == pytest.approx(q2 * 1e12)
+
+
+@pytest.mark.parametrize("column, miss, message", [
+    (15, 0.031, "before the first clock edge"), (16, -0.031, "after the first clock edge"),
+    (17, -0.031, "before the second clock edge"), (18, 0.031, "after the second clock edge"),
+], ids=["low before", "high after the first", "high before the second", "low after the second"])
+def test_clock_record_q_level(column, miss, message):
+    def shift(rows, by):
+        rows[9][column] += by
+    measure.clock_record(FLOP, SLOW, clock_results(lambda rows: shift(rows, miss * 29 / 31)), "here")
+    with pytest.raises(MeasureError, match=message):
+        measure.clock_record(FLOP, SLOW, clock_results(lambda rows: shift(rows, miss)), "here")
+
+
+@pytest.mark.parametrize("change, message", [
+    (drop, "grid points"), (repeat, "repeated"), (extra, "grid points"), (past_slews, "out of range"),
+    (lambda rows: rows[5].pop(), "not 19"), (lambda rows: rows[5].append(0.0), "not 19"),
+    (lambda rows: rows[5].__setitem__(3, 0.0), "transition is not positive"),
+    (lambda rows: rows[5].__setitem__(5, -1e-12), "transition is not positive"),
+], ids=["missing", "repeated", "extra", "past slews", "short row", "long row", "rise flat", "fall negative"])
+def test_clock_record_garbled_points_fail(change, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.clock_record(FLOP, SLOW, clock_results(change), "here")
+
+
+RESET_STATES = decks.reset_states(FLOP)
+CHARGED = RESET_STATES.index(decks.pins(FLOP, decks.RESET_CHARGE))
+
+
+def reset_point(s, i, j, delay=None, vdd=SLOW.vdd):
+    delay = (3 + i + 10 * j) * 1e-11 if delay is None else delay
+    return [s, i, j, delay, (2 + s) * 1e-11, (5 + s) * 1e-12, (7 + s) * 1e-14, -(8 + s) * 1e-14,
+            4e-9, 8e-9, 10e-9, vdd, 0.0, 0.0]
+
+
+def reset_results(slow=None, change=None):
+    """slow: the state whose delay is the largest at every point, by 1 ps; by default the last."""
+    slow = len(RESET_STATES) - 1 if slow is None else slow
+    rows = [reset_point(s, i, j, (3 + i + 10 * j + 0.1 * (s == slow)) * 1e-11)
+            for s in range(len(RESET_STATES)) for i in range(len(decks.SLEWS)) for j in range(len(FLOP.loads))]
+    if change:
+        change(rows)
+    return {"point": rows}
+
+
+@pytest.mark.parametrize("slow", [0, len(RESET_STATES) - 1], ids=["first state", "last state"])
+def test_reset_record_takes_the_slowest_state(slow):
+    record = measure.reset_record(FLOP, SLOW, reset_results(slow), "here")
+    i, j = 1, 4
+    assert record["cell_fall"][i][j] == pytest.approx((3 + i + 10 * j + 0.1) * 1e-2)
+    assert record["slowest_state"][i][j] == slow
+    assert record["fall_transition"][i][j] == pytest.approx((2 + slow) * 1e-2)
+    assert record["fall_supply_energy"][i][j] == pytest.approx((5 + slow) * 1e-12 * 1e12)
+    assert record["fall_window"][i][j] == pytest.approx(4.0)
+    assert record["input_fall_charge"][i][j] == pytest.approx((7 + CHARGED) * 1e-2)
+    assert record["input_rise_charge"][i][j] == pytest.approx((8 + CHARGED) * 1e-2)
+    assert record["charge_state"] == decks.pins(FLOP, decks.RESET_CHARGE)
+
+
+def test_reset_record_slowest_state_by_point():
+    def slower(rows):
+        for row in rows:
+            if row[:3] == [0, 2, 3]:
+                row[3] = 1e-9
+    record = measure.reset_record(FLOP, SLOW, reset_results(change=slower), "here")
+    assert record["slowest_state"][2][3] == 0 and record["cell_fall"][2][3] == pytest.approx(1.0)
+    assert record["slowest_state"][2][2] == len(RESET_STATES) - 1
+
+
+@pytest.mark.parametrize("column, level, message", [
+    (11, SLOW.vdd - 0.031, "before the clear"), (12, 0.031, "after the clear"), (13, 0.031, "after the release"),
+], ids=["not high before", "not cleared", "not held"])
+def test_reset_record_q_level(column, level, message):
+    def shift(rows):
+        rows[30][column] = level
+    with pytest.raises(MeasureError, match=message):
+        measure.reset_record(FLOP, SLOW, reset_results(change=shift), "here")
+
+
+@pytest.mark.parametrize("change, message", [
+    (drop, "grid points"), (extra, "grid points"),
+    (lambda rows: rows[5].__setitem__(0, len(RESET_STATES)), "out of range"),
+    (lambda rows: rows[5].__setitem__(slice(0, 3), rows[4][:3]), "repeated"),
+    (lambda rows: rows[5].pop(), "not 14"),
+    (lambda rows: rows[5].__setitem__(4, 0.0), "transition is not positive"),
+], ids=["missing", "extra", "past states", "repeated", "short row", "flat"])
+def test_reset_record_garbled_points_fail(change, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.reset_record(FLOP, SLOW, reset_results(change=change), "here")
+
+
+TOGGLES = decks.toggle_states(FLOP)
+
+
+def toggle_results(change=None, vdd=SLOW.vdd):
+    rows = []
+    for k, (pin, levels) in enumerate(TOGGLES):
+        level = levels["IQ"] * vdd
+        for i in range(len(decks.SLEWS)):
+            rows.append([k, i, (1 + k) * 1e-14, -(2 + k) * 1e-15, -(3 + k) * 1e-15, (4 + k) * 1e-15,
+                         2e-9, 5e-9, 8e-9 + i * 1e-9, level, level])
+    if change:
+        change(rows)
+    return {"toggle": rows}
+
+
+@pytest.mark.parametrize("pin, first", [("D", "rise"), ("CLK", "rise"), ("RESET_B", "fall")])
+def test_toggle_record_names_each_edge(pin, first):
+    record = measure.toggle_record(FLOP, SLOW, toggle_results(), "here")
+    k = next(k for k, (name, _) in enumerate(TOGGLES) if name == pin)
+    entry = record["toggles"][k]
+    second = "fall" if first == "rise" else "rise"
+    assert entry["pin"] == pin
+    assert entry[f"{first}_energy"][3] == pytest.approx((1 + k) * 1e-2)
+    assert entry[f"{second}_energy"][3] == pytest.approx(-(2 + k) * 1e-3)
+    assert entry[f"{first}_window"][3] == pytest.approx(3.0)
+    assert entry[f"{second}_window"][3] == pytest.approx(6.0)
+    # charge drawn on the rise and returned on the fall, each positive for a plain gate
+    assert entry["rise_charge"][3] == pytest.approx(((3 + k) if first == "rise" else -(4 + k)) * 1e-3)
+    assert entry["fall_charge"][3] == pytest.approx((-(3 + k) if first == "fall" else (4 + k)) * 1e-3)
+
+
+def test_toggle_record_conditions():
+    record = measure.toggle_record(FLOP, SLOW, toggle_results(), "here")
+    conditions = [(entry["pin"], entry["when"]) for entry in record["toggles"]]
+    assert ("D", "!CLK & RESET_B") in conditions
+    assert ("CLK", "D & RESET_B & IQ") in conditions
+    assert ("RESET_B", "D & CLK & !IQ") in conditions
+
+
+@pytest.mark.parametrize("column", [9, 10], ids=["after the first edge", "after the second edge"])
+def test_toggle_record_q_that_moves_fails(column):
+    def move(rows):
+        k = next(k for k, (_, levels) in enumerate(TOGGLES) if levels["IQ"] == 1)
+        rows[k * len(decks.SLEWS) + 2][column] = SLOW.vdd - 0.031
+    with pytest.raises(MeasureError, match="Q moved"):
+        measure.toggle_record(FLOP, SLOW, toggle_results(move), "here")
+
+
+@pytest.mark.parametrize("change, message", [
+    (drop, "lone edges"), (extra, "lone edges"), (lambda rows: rows[5].pop(), "not 11"),
+    (lambda rows: rows[5].__setitem__(1, len(decks.SLEWS)), "out of range"),
+    (lambda rows: rows[5].__setitem__(slice(0, 2), rows[4][:2]), "repeated"),
+], ids=["missing", "extra", "short row", "past slews", "repeated"])
+def test_toggle_record_garbled_fails(change, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.toggle_record(FLOP, SLOW, toggle_results(change), "here")
+
+
+LEAKAGE_STATES = decks.leakage_states(FLOP)
+HELD = [k for k, levels in enumerate(LEAKAGE_STATES) if not levels["RESET_B"]]
+
+
+def flop_leakage_results(change=None, vdd=SLOW.vdd):
+    rows = [[k, -(1 + k) * 1e-11, -(1 + k) * 1e-11 * 1.001, levels["IQ"] * vdd]
+            for k, levels in enumerate(LEAKAGE_STATES)]
+    operating = [[k, -(1 + k) * 1e-11 * 0.999] for k in HELD]
+    results = {"state": rows, "operating": operating}
+    if change:
+        change(results)
+    return results
+
+
+def test_flop_leakage_record_by_condition():
+    record = measure.flop_leakage_record(FLOP, SLOW, flop_leakage_results(), "here")
+    assert len(record["power"]) == 12
+    assert record["power"]["!D & !CLK & RESET_B & !IQ"] == pytest.approx(1e-11 * SLOW.vdd * 1e12)
+    assert record["power"]["D & CLK & RESET_B & IQ"] == pytest.approx(8e-11 * SLOW.vdd * 1e12)
+    assert record["power"]["D & CLK & !RESET_B & !IQ"] == pytest.approx(12e-11 * SLOW.vdd * 1e12)
+
+
+@pytest.mark.parametrize("state", [0, 7, 10], ids=["low state", "high state", "clear held"])
+@pytest.mark.parametrize("miss, holds", [(0.029, True), (0.031, False)], ids=["just inside", "just outside"])
+def test_flop_leakage_q_at_the_wrong_level(state, miss, holds):
+    def shift(results):
+        row = results["state"][state]
+        row[3] += -miss if row[3] > 0 else miss
+    if holds:
+        measure.flop_leakage_record(FLOP, SLOW, flop_leakage_results(shift), "here")
+    else:
+        with pytest.raises(MeasureError, match=f"state {state} Q is at"):
+            measure.flop_leakage_record(FLOP, SLOW, flop_leakage_results(shift), "here")
+
+
+@pytest.mark.parametrize("factor, settled", [(1.0099, True), (1.0101, False), (0.9901, True), (0.9899, False)],
+                         ids=["early higher inside", "early higher outside", "early lower inside",
+                              "early lower outside"])
+def test_flop_leakage_settling(factor, settled):
+    def early(results):
+        results["state"][3][2] = results["state"][3][1] * factor
+    if settled:
+        measure.flop_leakage_record(FLOP, SLOW, flop_leakage_results(early), "here")
+    else:
+        with pytest.raises(MeasureError, match="had not settled"):
+            measure.flop_leakage_record(FLOP, SLOW, flop_leakage_results(early), "here")
+
+
+@pytest.mark.parametrize("factor, agrees", [(1.0099, True), (1.0101, False), (0.9901, True), (0.9899, False)],
+                         ids=["higher inside", "higher outside", "lower inside", "lower outside"])
+def test_flop_leakage_against_the_operating_point(factor, agrees):
+    def shift(results):
+        current = results["operating"][1][1] * factor
+        results["state"][HELD[1]][1:3] = [current, current]
+    if agrees:
+        measure.flop_leakage_record(FLOP, SLOW, flop_leakage_results(shift), "here")
+    else:
+        with pytest.raises(MeasureError, match="in its operating point"):
+            measure.flop_leakage_record(FLOP, SLOW, flop_leakage_results(shift), "here")
+
+
+def test_flop_leakage_within_the_resolution_is_zero():
+    def tiny(results):
+        results["state"][2][1:3] = [-0.5 * RESOLUTION, -0.4 * RESOLUTION]
+    record = measure.flop_leakage_record(FLOP, SLOW, flop_leakage_results(tiny), "here")
+    assert record["power"]["!D & CLK & RESET_B & !IQ"] == 0.0
+
+
+def test_flop_leakage_returned_past_the_resolution_fails():
+    def returned(results):
+        results["state"][2][1:3] = [1.1e-13, 1.1e-13]
+    with pytest.raises(MeasureError, match="returns .* to the supply"):
+        measure.flop_leakage_record(FLOP, SLOW, flop_leakage_results(returned), "here")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda results: results["state"].pop(4), "states 0 to 11"),
+    (lambda results: results["state"].append(list(results["state"][0])), "appears twice"),
+    (lambda results: results["state"][4].pop(), "not 4"),
+    (lambda results: results.pop("operating"), "operating points"),
+    (lambda results: results["operating"].pop(), "operating points"),
+    (lambda results: results["operating"].append([0, -1e-11]), "operating points"),
+    (lambda results: results["operating"][0].append(0.0), "not 2"),
+    (lambda results: results.pop("state"), "states 0 to 11"),
+], ids=["missing state", "repeated state", "short state", "no operating points", "missing operating point",
+        "operating point of a bistable state", "long operating point", "nothing"])
+def test_flop_leakage_garbled_fails(change, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.flop_leakage_record(FLOP, SLOW, flop_leakage_results(change), "here")
+
+
+def test_flop_leakage_deck_holds_the_state_with_gear():
+    deck = decks.flop_leakage(FLOP, SLOW, "cell.spice")
+    assert f".option abstol={RESOLUTION:g} method=gear" in deck.splitlines()
+    lines = deck.splitlines()
+    assert sum(line.startswith("tran ") for line in lines) == len(LEAKAGE_STATES)
+    assert lines.count("op") == len(HELD)
+
+
+# constraint records
+def test_constraint_record_needs_every_table_and_the_pulse():
+    records = {name: {"table": name} for name in constraints.TABLES + ("pulse",)}
+    assert measure.constraint_record(records, "here") == {"records": records}
+    for name in records:
+        fewer = {key: value for key, value in records.items() if key != name}
+        with pytest.raises(MeasureError, match="expected constraint records"):
+            measure.constraint_record(fewer, "here")
+
+
+# the state a flop run starts from
+def test_preparation_reaches_a_high_state_through_a_clock_edge():
+    edges, ready = decks.preparation(FLOP, decks.pins(FLOP, {"data": 0, "clock": 0, "clear": 1, "state": 1}))
+    assert [(pin, level) for pin, _, _, level in edges] == [("RESET_B", 1), ("D", 1), ("CLK", 1), ("CLK", 0), ("D", 0)]
+    assert "settle" in ready
+
+
+@pytest.mark.parametrize("levels, steps", [
+    ({"data": 1, "clock": 1, "clear": 1, "state": 0}, [("RESET_B", 1), ("CLK", 1), ("D", 1)]),
+    ({"data": 1, "clock": 1, "clear": 0, "state": 0}, [("CLK", 1), ("D", 1)]),
+    ({"data": 0, "clock": 0, "clear": 0, "state": 0}, []),
+], ids=["clock before data", "clear held", "as cleared"])
+def test_preparation_keeps_q_low(levels, steps):
+    edges, _ = decks.preparation(FLOP, decks.pins(FLOP, levels))
+    assert [(pin, level) for pin, _, _, level in edges] == steps
+
+
+def test_preparation_refuses_a_high_state_under_the_clear():
+    with pytest.raises(ValueError, match="needs the clear released"):
+        decks.preparation(FLOP, decks.pins(FLOP, {"data": 1, "clock": 0, "clear": 0, "state": 1}))
+
+
+def test_roles_refuse_a_chain_cell():
+    with pytest.raises(ValueError, match="no flop"):
+        decks.roles(INVERTER)
+
+
+# jobs
+def test_jobs_keep_the_chain_cells_and_add_the_flop(tmp_path):
+    for recipe in catalogue.CELLS:
+        if recipe.stages:
+            path = tmp_path / "extracted" / f"{recipe.name}.spice"
+            path.parent.mkdir(exist_ok=True)
+            path.write_text("")
+    assert [recipe.kind for recipe in measure.timed_cells()] == ["chain"] * 8
+    found = measure.jobs(["grid", "search", "clock", "constraint"], [TYPICAL, SLOW], tmp_path, 0.45)
+    cells = {(kind, recipe.name) for kind, recipe, *_ in found}
+    assert ("grid", "hvdfrtp_1") not in cells and ("clock", "hvinv_1") not in cells
+    assert ("search", "hvdfrtp_1") in cells and ("clock", "hvdfrtp_1") in cells
+    parts = [part for kind, _, corner, part, *_ in found if kind == "constraint" and corner == SLOW]
+    assert parts == list(constraints.TABLES) + ["pulse"]
+    only = measure.jobs(["leakage"], [TYPICAL], tmp_path, 0.45, ["hvdfrtp_1"])
+    assert [(recipe.name, "method=gear" in deck) for _, recipe, _, _, deck, _ in only] == [("hvdfrtp_1", True)]
+
+
+def test_jobs_with_an_unknown_cell_fail(tmp_path):
+    with pytest.raises(MeasureError, match="no cell called nocell"):
+        measure.jobs(["grid"], [TYPICAL], tmp_path, 0.45, ["nocell"])

@@ -29,6 +29,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m andrive.char")
     parser.add_argument("--simulate", nargs="*", choices=measure.KINDS,
                         help="measurements to run again (default: all; none writes from the stored ones)")
+    parser.add_argument("--cells", nargs="+", metavar="CELL",
+                        help="cells whose measurements run again (default: every cell of each measurement)")
     parser.add_argument("--build", default="build")
     parser.add_argument("--must-change", action="store_true",
                         help="fail if every rewritten Liberty file equals the one already built")
@@ -49,7 +51,7 @@ def main(argv=None):
                     shutil.copy(built, before / built.name)
             if kinds:
                 length = template.from_kit(*catalogue.widest()).gate_length
-                count = measure.simulate(kinds, build, length, corners)
+                count = measure.simulate(kinds, build, length, corners, names=args.cells)
                 print(f"ran {count} decks: {', '.join(kinds)}")
             written = write(build, corners)
             if args.must_change and all((before / path.name).read_text() == path.read_text() for path in written):

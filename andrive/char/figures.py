@@ -2,7 +2,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from andrive import drive
-from andrive.char import decks, liberty, measure, views
+from andrive.char import constraints, decks, liberty, measure, views
 from andrive.rules import kit_root
 
 SWING = decks.HIGH - decks.LOW
@@ -219,6 +219,77 @@ def clock_section(name, clock):
     return lines + [""]
 
 
+FLOP_LOAD = 0.02
+CONSTRAINT_NAMES = {"setup_rise": "setup, D rising", "setup_fall": "setup, D falling", "hold_rise": "hold, D rising",
+                    "hold_fall": "hold, D falling", "recovery_rise": "recovery of RESET_B",
+                    "removal_rise": "removal of RESET_B"}
+
+
+def flop_section(recipe, corners, build):
+    """The flip-flop's constraints at every corner and its delays at the typical one."""
+    typical = measure.corner_of(measure.TYPICAL_PROCESS, corners)
+    slow = measure.corner_of(measure.SLOW_PROCESS, corners)
+    title = f"Flip-flop {recipe.name}"
+    lines = [title, "-" * len(title), "",
+             f"{recipe.name} is a master-slave flip-flop of transmission gates that takes D on the rising edge of "
+             "CLK, and RESET_B low clears both latches. Each constraint is the least time between the constrained "
+             "edge and the clock's edge, at their 50 % points, at which the flip-flop still works. It works where Q "
+             f"settles within {constraints.SETTLED * 100:g} % of its rail by the end of the run and clock-to-Q is "
+             f"no more than {(constraints.PUSH_OUT - 1) * 100:g} % above its value with a long setup, or with the "
+             "reset released long before for recovery. Removal works where Q stays within "
+             f"{constraints.SETTLED * 100:g} % of VSS, and hold where Q also keeps the captured level within "
+             f"{constraints.SETTLED * 100:g} % of the swing once it has settled. Q carries {constraints.LOAD * 1e3:g} fF. "
+             f"Each table is found by bisection over {constraints.STEPS} halvings of a bracket from "
+             f"{constraints.BRACKET[0]:g} to {constraints.BRACKET[1]:g} ns, inside one ngspice control loop, on an "
+             f"index of CLK transitions of {', '.join(f'{slew:g}' for slew in constraints.CLOCK_SLEWS)} ns by D or "
+             f"RESET_B transitions of {', '.join(f'{slew:g}' for slew in constraints.PIN_SLEWS)} ns. Both ends of "
+             "every bracket are simulated first, and a bracket whose ends do not fail and pass is an error. The "
+             f"pulse widths are found in the same way with {constraints.PULSE_SLEW:g} ns edges, each the worse of "
+             "its two states. ``tests/test_constraints.py`` sets one setup figure at the typical corner against a "
+             "second simulation that moves the D edge in fixed steps of 5 ps.", ""]
+    for corner in corners:
+        records = measure.load(build, "constraint", corner, recipe)["records"]
+        lines += [f"Constraints at {corner.name}, from ``build/char/runs/constraint/{corner.name}/{recipe.name}``.",
+                  "", ".. list-table::", "   :header-rows: 1", "",
+                  "   * - constraint",
+                  f"     - at {constraints.CLOCK_SLEWS[0]:g} ns on both pins (ns)",
+                  "     - least over the index (ns)", "     - greatest over the index (ns)"]
+        for name in constraints.TABLES:
+            values = [value for row in records[name]["values"] for value in row]
+            lines += [f"   * - {CONSTRAINT_NAMES[name]}", f"     - {records[name]['values'][0][0]:.4f}",
+                      f"     - {min(values):.4f}", f"     - {max(values):.4f}"]
+        pulse = records["pulse"]
+        for key, name in (("clock_high", "CLK high"), ("clock_low", "CLK low"), ("reset_low", "RESET_B low")):
+            lines += [f"   * - least {name} pulse", f"     - {pulse[key]:.4f}", "     -", "     -"]
+        lines.append("")
+
+    grid = measure.load(build, "clock", typical, recipe)
+    reset = measure.load(build, "reset", typical, recipe)
+    search = measure.load(build, "search", slow, recipe)
+    i, j = grid["slews"].index(TABLE_SLEW), grid["loads"].index(FLOP_LOAD)
+    library = views.parse(Path(build) / "lib" / views.liberty_name(typical))
+    edge = views.flop_arc(library, recipe, recipe.outputs[0], recipe.clock, "rising_edge")
+    at_limit = [liberty_value(edge, name, TABLE_SLEW, search["max_capacitance"]) for name in ("cell_rise", "cell_fall")]
+    lines += [f"Delays at {typical.name} with a CLK or RESET_B transition of {TABLE_SLEW:g} ns, from "
+              f"``build/char/runs/clock/{typical.name}/{recipe.name}`` and "
+              f"``build/char/runs/reset/{typical.name}/{recipe.name}``. max_capacitance comes from the search at "
+              f"{slow.name} by the library's rule.", "",
+              ".. list-table::", "   :header-rows: 1", "",
+              "   * - figure", "     - value",
+              f"   * - clock-to-Q at {FLOP_LOAD * 1e3:g} fF, Q rising and falling",
+              f"     - {grid['cell_rise'][i][j]:.3f} and {grid['cell_fall'][i][j]:.3f} ns",
+              f"   * - clock-to-Q at max_capacitance, Q rising and falling (typical Liberty)",
+              f"     - {at_limit[0]:.3f} and {at_limit[1]:.3f} ns",
+              f"   * - reset-to-Q at {FLOP_LOAD * 1e3:g} fF",
+              f"     - {reset['cell_fall'][i][j]:.3f} ns",
+              "   * - max_capacitance of Q", f"     - {search['max_capacitance'] * 1e3:g} fF"]
+    return lines + [""]
+
+
+def liberty_value(timing, name, slew, load):
+    return views.interpolate(views.read_table(timing, name), slew, load)
+
+
 def document(results, pads, header, leakage_lines=(), clock_lines=()):
     lines = [f".. {header}", "", "Drive figures", "=============", "",
              "The drive figures follow the method of the sg13g2_io documentation (Choosing the Right Drive "
@@ -306,6 +377,8 @@ def write_document(build, corners, header):
     clocks = []
     for recipe in measure.clock_cells():
         clocks += clock_section(recipe.name, clock_figures(recipe, corners, build))
+    for recipe in measure.flop_cells():
+        clocks += flop_section(recipe, corners, build)
     path = Path(build) / "doc" / "drive.rst"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(document(results, kit_pads(), header, leakage_section(leakages, corners), clocks))

@@ -3,7 +3,7 @@ import math
 from pathlib import Path
 
 from andrive import catalogue
-from andrive.char import decks, spice
+from andrive.char import constraints, decks, spice
 
 SLOW_PROCESS = "ss"
 TYPICAL_PROCESS = "tt"
@@ -11,7 +11,12 @@ SEARCH_PROCESS = SLOW_PROCESS
 DRIVE_PROCESS = SLOW_PROCESS
 SETTLED = 0.01
 PRINT_TOLERANCE = 1e-5  # of the limit, for the six digits that echo prints
-KINDS = ("grid", "leakage", "search", "drive", "duty")
+KINDS = ("grid", "leakage", "search", "drive", "duty", "clock", "reset", "toggle", "constraint")
+FLOP_KINDS = ("clock", "reset", "toggle", "constraint")
+
+# The flop's leakage at the end of its hold agrees with the current at a tenth of it, and with the operating point
+# where there is one, within this share or the resolution.
+LEAKAGE_AGREEMENT = 0.01
 
 
 class MeasureError(RuntimeError):
@@ -27,7 +32,27 @@ def clock_cells():
 
 
 def leaky_cells():
-    return [recipe for recipe in catalogue.CELLS if recipe.stages]
+    return [recipe for recipe in catalogue.CELLS if recipe.stages and recipe.kind != "flop"]
+
+
+def flop_cells():
+    return [recipe for recipe in catalogue.CELLS if recipe.kind == "flop"]
+
+
+def cells_of(kind):
+    if kind == "leakage":
+        return leaky_cells() + flop_cells()
+    if kind == "search":
+        return timed_cells() + flop_cells()
+    if kind == "duty":
+        return clock_cells()
+    if kind in FLOP_KINDS:
+        return flop_cells()
+    return timed_cells()
+
+
+FLOP_DECKS = {"clock": decks.clock_grid, "reset": decks.reset_grid, "toggle": decks.toggles,
+              "leakage": decks.flop_leakage, "search": decks.flop_search}
 
 
 def corner_of(process, corners):
@@ -44,13 +69,17 @@ def netlist(recipe, build):
     return path
 
 
-def jobs(kinds, corners, build, length):
+def jobs(kinds, corners, build, length, names=None):
+    """(kind, recipe, corner, part, deck, folder) of each run. part names one of the constraint module's decks."""
     work = Path(build) / "char" / "runs"
+    unknown = sorted(set(names or ()) - set(catalogue.BY_NAME))
+    if unknown:
+        raise MeasureError(f"no cell called {unknown[0]}")
     found = []
     for kind in kinds:
         if kind not in KINDS:
             raise MeasureError(f"no measurement called {kind}")
-        cells = {"leakage": leaky_cells, "duty": clock_cells}.get(kind, timed_cells)()
+        cells = [recipe for recipe in cells_of(kind) if names is None or recipe.name in names]
         if kind == "search":
             chosen = [corner_of(SEARCH_PROCESS, corners)]
         elif kind == "drive":
@@ -59,11 +88,18 @@ def jobs(kinds, corners, build, length):
             chosen = corners
         for corner in chosen:
             for recipe in cells:
+                folder = work / kind / corner.name / recipe.name
+                if kind == "constraint":
+                    for part, deck in constraints.decks(recipe, corner, netlist(recipe, build)):
+                        found.append((kind, recipe, corner, part, deck, folder / part))
+                    continue
                 if kind == "drive":
                     deck = decks.drive(recipe, corner, netlist(recipe, build), length)
+                elif recipe.kind == "flop":
+                    deck = FLOP_DECKS[kind](recipe, corner, netlist(recipe, build))
                 else:
                     deck = getattr(decks, kind)(recipe, corner, netlist(recipe, build))
-                found.append((kind, recipe, corner, deck, work / kind / corner.name / recipe.name))
+                found.append((kind, recipe, corner, None, deck, folder))
     return found
 
 
@@ -137,6 +173,180 @@ def leakage_record(recipe, corner, results, where):
     return {"inputs": list(recipe.inputs), "power": power}
 
 
+def clock_record(recipe, corner, results, where):
+    """Clock-to-Q tables in the form of a grid record, Q rising at the first clock edge and falling at the second."""
+    rows = results.get("point", [])
+    slews, loads = decks.SLEWS, recipe.loads
+    if len(rows) != len(slews) * len(loads):
+        raise MeasureError(f"{where}: expected {len(slews) * len(loads)} grid points, got {len(rows)}")
+    tables = {name: [[None] * len(loads) for _ in slews] for name in (
+        "cell_rise", "cell_fall", "rise_transition", "fall_transition",
+        "rise_supply_energy", "fall_supply_energy", "rise_window", "fall_window",
+        "input_rise_charge", "input_fall_charge")}
+    vdd = corner.vdd
+    for row in rows:
+        if len(row) != 19:
+            raise MeasureError(f"{where}: a grid point has {len(row)} values, not 19")
+        i, j = int(row[0]), int(row[1])
+        if not (0 <= i < len(slews) and 0 <= j < len(loads)) or tables["cell_rise"][i][j] is not None:
+            raise MeasureError(f"{where}: grid point {i} {j} is out of range or repeated")
+        d1, t1, d2, t2, e1, e2, q1, q2, start, middle, _, second, stop = row[2:15]
+        for name, level, target in zip(("before the first clock edge", "after the first clock edge",
+                                        "before the second clock edge", "after the second clock edge"),
+                                       row[15:], (0.0, vdd, vdd, 0.0)):
+            if abs(level - target) > SETTLED * vdd:
+                raise MeasureError(f"{where}: at slew {slews[i]} ns and load {loads[j]} pF Q was at {level:.4g} V "
+                                   f"{name}, not {target:g} V")
+        if t1 <= 0 or t2 <= 0:
+            raise MeasureError(f"{where}: a transition is not positive at point {i} {j}")
+        for edge, delay, transition, energy, window in (("rise", d1, t1, e1, middle - start),
+                                                         ("fall", d2, t2, e2, stop - second)):
+            tables[f"cell_{edge}"][i][j] = delay * 1e9
+            tables[f"{edge}_transition"][i][j] = transition * 1e9
+            tables[f"{edge}_supply_energy"][i][j] = energy * 1e12
+            tables[f"{edge}_window"][i][j] = window * 1e9
+        tables["input_rise_charge"][i][j] = -q1 * 1e12
+        tables["input_fall_charge"][i][j] = q2 * 1e12
+    return {"slews": list(slews), "loads": list(loads), **tables}
+
+
+def reset_record(recipe, corner, results, where):
+    """Reset-to-Q tables, each point from the state of clock and data in which Q falls last, and the clear's charge
+    in the state decks.RESET_CHARGE."""
+    rows = results.get("point", [])
+    slews, loads, states = decks.SLEWS, recipe.loads, decks.reset_states(recipe)
+    if len(rows) != len(states) * len(slews) * len(loads):
+        raise MeasureError(f"{where}: expected {len(states) * len(slews) * len(loads)} grid points, got {len(rows)}")
+    charged = states.index(decks.pins(recipe, decks.RESET_CHARGE))
+    found = [[[None] * len(loads) for _ in slews] for _ in states]
+    vdd = corner.vdd
+    for row in rows:
+        if len(row) != 14:
+            raise MeasureError(f"{where}: a grid point has {len(row)} values, not 14")
+        s, i, j = (int(value) for value in row[:3])
+        if not (0 <= s < len(states) and 0 <= i < len(slews) and 0 <= j < len(loads)) or found[s][i][j] is not None:
+            raise MeasureError(f"{where}: grid point {s} {i} {j} is out of range or repeated")
+        delay, transition, energy, fall_charge, rise_charge, start, middle, stop, *levels = row[3:]
+        for name, level, target in zip(("before the clear", "after the clear", "after the release"), levels,
+                                       (vdd, 0.0, 0.0)):
+            if abs(level - target) > SETTLED * vdd:
+                raise MeasureError(f"{where}: in state {states[s]} at slew {slews[i]} ns and load {loads[j]} pF Q was "
+                                   f"at {level:.4g} V {name}, not {target:g} V")
+        if transition <= 0:
+            raise MeasureError(f"{where}: a transition is not positive at point {s} {i} {j}")
+        found[s][i][j] = {"delay": delay * 1e9, "transition": transition * 1e9, "energy": energy * 1e12,
+                          "window": (middle - start) * 1e9, "fall_charge": fall_charge * 1e12,
+                          "rise_charge": -rise_charge * 1e12}
+    tables = {name: [[None] * len(loads) for _ in slews] for name in (
+        "cell_fall", "fall_transition", "fall_supply_energy", "fall_window", "slowest_state",
+        "input_rise_charge", "input_fall_charge")}
+    for i in range(len(slews)):
+        for j in range(len(loads)):
+            slowest = max(range(len(states)), key=lambda s: found[s][i][j]["delay"])
+            point = found[slowest][i][j]
+            tables["cell_fall"][i][j] = point["delay"]
+            tables["fall_transition"][i][j] = point["transition"]
+            tables["fall_supply_energy"][i][j] = point["energy"]
+            tables["fall_window"][i][j] = point["window"]
+            tables["slowest_state"][i][j] = slowest
+            tables["input_rise_charge"][i][j] = found[charged][i][j]["rise_charge"]
+            tables["input_fall_charge"][i][j] = found[charged][i][j]["fall_charge"]
+    delays = [[[point["delay"] for point in line] for line in state] for state in found]
+    return {"slews": list(slews), "loads": list(loads), "states": states, "charge_state": states[charged],
+            **tables, "cell_fall_by_state": delays}
+
+
+def toggle_record(recipe, corner, results, where):
+    """Supply energy, window and charge of each input's lone rise and fall over the slew index, by state."""
+    rows = results.get("toggle", [])
+    slews, states = decks.SLEWS, decks.toggle_states(recipe)
+    if len(rows) != len(states) * len(slews):
+        raise MeasureError(f"{where}: expected {len(states) * len(slews)} lone edges, got {len(rows)}")
+    state = decks.roles(recipe)["state"]
+    names = ("rise_energy", "fall_energy", "rise_window", "fall_window", "rise_charge", "fall_charge")
+    toggles = [{"pin": pin, "levels": levels,
+                "when": decks.toggle_when(recipe, pin, levels),
+                **{name: [None] * len(slews) for name in names}} for pin, levels in states]
+    vdd = corner.vdd
+    for row in rows:
+        if len(row) != 11:
+            raise MeasureError(f"{where}: a lone edge has {len(row)} values, not 11")
+        k, i = int(row[0]), int(row[1])
+        if not (0 <= k < len(states) and 0 <= i < len(slews)) or toggles[k]["rise_energy"][i] is not None:
+            raise MeasureError(f"{where}: lone edge {k} {i} is out of range or repeated")
+        e1, e2, q1, q2, start, middle, stop, v1, v2 = row[2:]
+        pin, levels = states[k]
+        target = levels[state] * vdd
+        for level in (v1, v2):
+            if abs(level - target) > SETTLED * vdd:
+                raise MeasureError(f"{where}: Q moved to {level:.4g} V when {pin} toggled alone in state {levels}")
+        # the first edge leaves the pin's starting level
+        first, second = ("rise", "fall") if levels[pin] == 0 else ("fall", "rise")
+        entry = toggles[k]
+        for edge, energy, window, charge in ((first, e1, middle - start, q1), (second, e2, stop - middle, q2)):
+            entry[f"{edge}_energy"][i] = energy * 1e12
+            entry[f"{edge}_window"][i] = window * 1e9
+            entry[f"{edge}_charge"][i] = (-charge if edge == "rise" else charge) * 1e12
+    return {"slews": list(slews), "toggles": toggles}
+
+
+def flop_leakage_record(recipe, corner, results, where):
+    """Leakage power of each state by its Liberty condition, from the current at the end of the hold."""
+    states = decks.leakage_states(recipe)
+    names = decks.roles(recipe)
+    ends, operating = {}, {}
+    for row in results.get("state", []):
+        if len(row) != 4:
+            raise MeasureError(f"{where}: a leakage state has {len(row)} values, not 4")
+        if int(row[0]) in ends:
+            raise MeasureError(f"{where}: leakage state {int(row[0])} appears twice")
+        ends[int(row[0])] = row[1:]
+    for row in results.get("operating", []):
+        if len(row) != 2:
+            raise MeasureError(f"{where}: an operating point has {len(row)} values, not 2")
+        if int(row[0]) in operating:
+            raise MeasureError(f"{where}: the operating point of state {int(row[0])} appears twice")
+        operating[int(row[0])] = row[1]
+    if sorted(ends) != list(range(len(states))):
+        raise MeasureError(f"{where}: expected leakage states 0 to {len(states) - 1}, got {sorted(ends)}")
+    held = [number for number, levels in enumerate(states) if not levels[names["clear"]]]
+    if sorted(operating) != held:
+        raise MeasureError(f"{where}: expected operating points of states {held}, got {sorted(operating)}")
+
+    def agree(first, second):
+        return abs(first - second) <= max(decks.LEAKAGE_RESOLUTION, LEAKAGE_AGREEMENT * abs(second))
+
+    power = {}
+    for number, levels in enumerate(states):
+        current, early, level = ends[number]
+        target = levels[names["state"]] * corner.vdd
+        if abs(level - target) > SETTLED * corner.vdd:
+            raise MeasureError(f"{where}: in leakage state {number} Q is at {level:.4g} V, not {target:g} V")
+        if not agree(early, current):
+            raise MeasureError(f"{where}: leakage state {number} had not settled ({-early:.4g} A at a tenth of the "
+                               f"hold, {-current:.4g} A at its end)")
+        if number in operating and not agree(current, operating[number]):
+            raise MeasureError(f"{where}: leakage state {number} draws {-current:.4g} A at the end of its hold and "
+                               f"{-operating[number]:.4g} A in its operating point")
+        drawn = -current
+        if abs(drawn) < decks.LEAKAGE_RESOLUTION:
+            drawn = 0.0
+        elif drawn < 0:
+            raise MeasureError(f"{where}: state {number} returns {-drawn:.3g} A to the supply, more than the "
+                               f"leakage run resolves ({decks.LEAKAGE_RESOLUTION:g} A)")
+        power[decks.when(recipe, levels)] = drawn * corner.vdd * 1e12
+    return {"states": states, "power": power}
+
+
+def constraint_record(records, where):
+    """The constraint module's records of one cell and corner, each table and the pulse widths once."""
+    expected = sorted(constraints.TABLES + ("pulse",))
+    if sorted(records) != expected:
+        raise MeasureError(f"{where}: expected constraint records {', '.join(expected)}, "
+                           f"got {', '.join(sorted(records))}")
+    return {"records": records}
+
+
 def search_record(results, limit, where):
     low = single(results, "low", 4, where)
     high = single(results, "high", 4, where)
@@ -195,28 +405,47 @@ def record_path(build, kind, corner, recipe):
     return Path(build) / "char" / kind / corner.name / f"{recipe.name}.json"
 
 
-def simulate(kinds, build="build", length=0.45, corners=None, workers=None):
+def simulate(kinds, build="build", length=0.45, corners=None, workers=None, names=None):
     corners = corners or spice.corners()
-    found = jobs(kinds, corners, build, length)
-    outcomes = spice.run_all([(deck, folder) for _, _, _, deck, folder in found], workers)
-    for (kind, recipe, corner, _, folder), results in zip(found, outcomes):
+    found = jobs(kinds, corners, build, length, names)
+    outcomes = spice.run_all([(deck, folder) for *_, deck, folder in found], workers)
+    parts = {}
+    for (kind, recipe, corner, part, _, folder), results in zip(found, outcomes):
         where = str(folder)
+        if part is not None:
+            records = parts.setdefault((kind, recipe.name, corner.name), (recipe, corner, folder.parent, {}))[3]
+            records[part] = constraints.record(part, results, where)
+            continue
         if kind == "grid":
             record = grid_record(recipe, corner, results, where)
+        elif kind == "leakage" and recipe.kind == "flop":
+            record = flop_leakage_record(recipe, corner, results, where)
         elif kind == "leakage":
             record = leakage_record(recipe, corner, results, where)
         elif kind == "search":
             record = search_record(results, decks.MARGIN * decks.MAX_TRANSITION, where)
         elif kind == "duty":
             record = duty_record(results, where)
+        elif kind == "clock":
+            record = clock_record(recipe, corner, results, where)
+        elif kind == "reset":
+            record = reset_record(recipe, corner, results, where)
+        elif kind == "toggle":
+            record = toggle_record(recipe, corner, results, where)
         else:
             record = drive_record(recipe, corner, results, where)
-        record.update({"cell": recipe.name, "corner": corner.name, "vdd": corner.vdd,
-                       "temp": corner.temp, "process": corner.process, "run": str(folder)})
-        path = record_path(build, kind, corner, recipe)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(record, indent=1) + "\n")
+        store(build, kind, recipe, corner, record, folder)
+    for (kind, _, _), (recipe, corner, folder, records) in parts.items():
+        store(build, kind, recipe, corner, constraint_record(records, str(folder)), folder)
     return len(found)
+
+
+def store(build, kind, recipe, corner, record, folder):
+    record.update({"cell": recipe.name, "corner": corner.name, "vdd": corner.vdd,
+                   "temp": corner.temp, "process": corner.process, "run": str(folder)})
+    path = record_path(build, kind, corner, recipe)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(record, indent=1) + "\n")
 
 
 def load(build, kind, corner, recipe):

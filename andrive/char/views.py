@@ -30,12 +30,19 @@ def write_liberty(build, corners, header):
     for corner in corners:
         grids = {recipe.name: measure.load(build, "grid", corner, recipe) for recipe in measure.timed_cells()}
         leakages = {recipe.name: measure.load(build, "leakage", corner, recipe) for recipe in measure.leaky_cells()}
-        text = liberty.library(corner, areas, grids, searches, leakages, header)
+        flops = {recipe.name: flop_records(build, corner, search_corner, recipe) for recipe in measure.flop_cells()}
+        text = liberty.library(corner, areas, grids, searches, leakages, header, flops)
         path = build / "lib" / liberty_name(corner)
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
         written.append(path)
     return written
+
+
+def flop_records(build, corner, search_corner, recipe):
+    records = {kind: measure.load(build, kind, corner, recipe) for kind in liberty.FLOP_RECORDS if kind != "search"}
+    records["search"] = measure.load(build, "search", search_corner, recipe)
+    return records
 
 
 def parse(path):
@@ -72,6 +79,18 @@ def read_table(timing, name):
     if len(rows) != len(index_1) or any(len(line) != len(index_2) for line in rows):
         raise ViewError(f"table {name} does not match its indices")
     return index_1, index_2, rows
+
+
+def table_values(timing, name):
+    """The index and values of a table of one index."""
+    tables = timing.get_groups(name)
+    if len(tables) != 1:
+        raise ViewError(f"expected one {name} table, found {len(tables)}")
+    index = numbers(tables[0]["index_1"])
+    values = numbers(tables[0]["values"])
+    if len(values) != len(index):
+        raise ViewError(f"table {name} does not match its index")
+    return index, values
 
 
 def between(index, value):
@@ -135,14 +154,99 @@ def verilog(recipe, header, delays=None, corner=None):
     return "\n".join(lines) + "\n"
 
 
+def text_of(value):
+    return str(getattr(value, "value", value))
+
+
+def flop_arc(library, recipe, pin, related, timing_type):
+    cell = find(library.get_groups("cell"), recipe.name, "cell")
+    found = [timing for timing in find(cell.get_groups("pin"), pin, "pin").get_groups("timing")
+             if text_of(timing["related_pin"]) == related and text_of(timing["timing_type"]) == timing_type]
+    if len(found) != 1:
+        raise ViewError(f"{recipe.name} pin {pin} has {len(found)} {timing_type} groups from {related}, not one")
+    return found[0]
+
+
+def pulse_width(library, recipe, pin, name):
+    """The one value of a min_pulse_width table of pin: rise_constraint for a high pulse, fall_constraint for a low."""
+    arc = flop_arc(library, recipe, pin, pin, "min_pulse_width")
+    index, rows = table_values(arc, name)
+    if len(index) != 1 or len(rows) != 1:
+        raise ViewError(f"{recipe.name} pin {pin} has a {name} of {len(rows)} values, not one")
+    return rows[0]
+
+
+def flop_timing(library, recipe, slew=SPECIFY_SLEW, load=SPECIFY_LOAD):
+    """The specify values of a flop: delays at slew and load, each check at slew on both pins and the larger of its
+    rise and fall constraint, and the pulse widths."""
+    names = decks.roles(recipe)
+    clock, data, clear, output = names["clock"], names["data"], names["clear"], recipe.outputs[0]
+    edge = flop_arc(library, recipe, output, clock, "rising_edge")
+    cleared = flop_arc(library, recipe, output, clear, "clear")
+
+    def check(pin, timing_type, kinds):
+        arc = flop_arc(library, recipe, pin, clock, timing_type)
+        return max(interpolate(read_table(arc, kind), slew, slew) for kind in kinds)
+
+    return {
+        "rise": interpolate(read_table(edge, "cell_rise"), slew, load),
+        "fall": interpolate(read_table(edge, "cell_fall"), slew, load),
+        "clear": interpolate(read_table(cleared, "cell_fall"), slew, load),
+        "setup": check(data, "setup_rising", ("rise_constraint", "fall_constraint")),
+        "hold": check(data, "hold_rising", ("rise_constraint", "fall_constraint")),
+        "recovery": check(clear, "recovery_rising", ("rise_constraint",)),
+        "removal": check(clear, "removal_rising", ("rise_constraint",)),
+        "high": pulse_width(library, recipe, clock, "rise_constraint"),
+        "low": pulse_width(library, recipe, clock, "fall_constraint"),
+        "clear_low": pulse_width(library, recipe, clear, "fall_constraint"),
+    }
+
+
+def flop_verilog(recipe, header, timing, corner):
+    names = decks.roles(recipe)
+    clock, data, clear, state, output = (names["clock"], names["data"], names["clear"], names["state"],
+                                         recipe.outputs[0])
+    signals = [port for port in recipe.ports if port not in ("VDD", "VSS")]
+    lines = [f"// {header}", "`timescale 1ns/1ps", "", f"module {recipe.name} ({', '.join(signals)});"]
+    lines += [f"  input {port};" for port in recipe.inputs]
+    lines += [f"  output {output};", f"  reg {state};", "",
+              f"  always @(posedge {clock} or negedge {clear})",
+              f"    if (!{clear})",
+              f"      {state} <= 1'b0;",
+              "    else",
+              f"      {state} <= {data};", "",
+              f"  assign {output} = {state};", "",
+              f"  // clock-to-Q and reset-to-Q of the {corner} Liberty at {SPECIFY_SLEW:g} ns and {SPECIFY_LOAD:g} pF",
+              f"  // setup, hold, recovery and removal of its tables at {SPECIFY_SLEW:g} ns on both pins, the larger of "
+              "rise and fall",
+              "  // pulse widths from its min_pulse_width groups",
+              "  specify",
+              f"    (posedge {clock} => ({output} +: {data})) = ({timing['rise']:.3f}, {timing['fall']:.3f});",
+              f"    (negedge {clear} => ({output} +: {clear})) = {timing['clear']:.3f};",
+              f"    $setup({data}, posedge {clock}, {timing['setup']:.3f});",
+              f"    $hold(posedge {clock}, {data}, {timing['hold']:.3f});",
+              f"    $recovery(posedge {clear}, posedge {clock}, {timing['recovery']:.3f});",
+              f"    $removal(posedge {clear}, posedge {clock}, {timing['removal']:.3f});",
+              f"    $width(posedge {clock}, {timing['high']:.3f});",
+              f"    $width(negedge {clock}, {timing['low']:.3f});",
+              f"    $width(negedge {clear}, {timing['clear_low']:.3f});",
+              "  endspecify",
+              "endmodule"]
+    return "\n".join(lines) + "\n"
+
+
 def write_verilog(build, typical, header):
     build = Path(build)
     library = parse(build / "lib" / liberty_name(typical))
     folder = build / "verilog"
     folder.mkdir(parents=True, exist_ok=True)
     for recipe in catalogue.CELLS:
-        delays = arc_delays(library, recipe) if recipe.kind == "chain" else None
-        (folder / f"{recipe.name}.v").write_text(verilog(recipe, header, delays, typical.name))
+        if recipe.kind == "flop":
+            text = flop_verilog(recipe, header, flop_timing(library, recipe), typical.name)
+        else:
+            delays = arc_delays(library, recipe) if recipe.kind == "chain" else None
+            text = verilog(recipe, header, delays, typical.name)
+        (folder / f"{recipe.name}.v").write_text(text)
 
 
 def input_pulse(slew, settle):
@@ -154,13 +258,33 @@ def input_pulse(slew, settle):
     return f"Va a 0 pulse(0 {{vdd}} {decks.START * 1e9:g}n {ramp:g}n {ramp:g}n {width:g}n {2 * stop:g}n)", stop
 
 
+def flop_stimulus(recipe, load, slew=decks.MAX_TRANSITION):
+    """Sources of a flop's inputs in the bench, named after the cell, whose clock rises twice with slew in ns, Q
+    rising at the first edge and falling at the second, and the time in ns at which Q has settled."""
+    edges, times = decks.clock_sequence(recipe)
+    values = {"ramp": slew * 1e-9 / (decks.HIGH - decks.LOW), "settle": 1e-9 + decks.settle_ohm(recipe) * load * 1e-12}
+    for name, terms in times.items():
+        values[name] = decks.evaluate(terms, values)
+    points = {port: [(0.0, 0)] for port in recipe.inputs}
+    for port, start, ramp, level in edges:
+        begin = decks.evaluate(start, values)
+        points[port] += [(begin, points[port][-1][1]), (begin + decks.evaluate(ramp, values), level)]
+    lines = []
+    for port in recipe.inputs:
+        wave = " ".join(f"{time * 1e9:g}n {'{vdd}' if level else 0}" for time, level in points[port])
+        lines.append(f"V{port.lower()}_{recipe.name} {port.lower()}_{recipe.name} 0 pwl({wave})")
+    return lines, values["stop"] * 1e9
+
+
 def bench(build, slow, header):
-    """The own bench: each drive at the max_capacitance of the built slow Liberty, driven by a 1.2 ns input."""
+    """The own bench: each drive at the max_capacitance of the built slow Liberty, driven by a 1.2 ns input, and each
+    flop at its max_capacitance, its clock driven by 1.2 ns edges."""
     build = Path(build)
     source = build / "lib" / liberty_name(slow)
     library = parse(source)
     cells = measure.timed_cells()
-    loads = {recipe.name: max_capacitance(library, recipe) for recipe in cells}
+    flops = measure.flop_cells()
+    loads = {recipe.name: max_capacitance(library, recipe) for recipe in cells + flops}
     settle = max(1.0 + decks.settle_ohm(recipe) * loads[recipe.name] * 1e-3 for recipe in cells)
     pulse, stop = input_pulse(decks.MAX_TRANSITION, settle)
     lines = [f"* {header}", f"* from {source}", "Vdd vdd 0 {vdd}", pulse]
@@ -168,9 +292,18 @@ def bench(build, slow, header):
         output = f"y_{recipe.name}"
         lines.append(decks.instance(recipe, f"X_{recipe.name}", {recipe.inputs[0]: "a"}, output))
         lines.append(f"C_{recipe.name} {output} 0 {loads[recipe.name]:g}p")
-    lines += [".control", f"tran {decks.STEP:g} {stop + 0.5:g}n", "let supply = v(vdd)[0]",
+    end = stop
+    for recipe in flops:
+        sources, settled = flop_stimulus(recipe, loads[recipe.name])
+        output = f"y_{recipe.name}"
+        lines += sources
+        lines.append(decks.instance(recipe, f"X_{recipe.name}",
+                                    {port: f"{port.lower()}_{recipe.name}" for port in recipe.inputs}, output))
+        lines.append(f"C_{recipe.name} {output} 0 {loads[recipe.name]:g}p")
+        end = max(end, settled)
+    lines += [".control", f"tran {decks.STEP:g} {end + 0.5:g}n", "let supply = v(vdd)[0]",
               f"let low = {decks.LOW:g}*supply", f"let high = {decks.HIGH:g}*supply"]
-    for recipe in cells:
+    for recipe in cells + flops:
         output = f"y_{recipe.name}"
         lines += [f"meas tran rise_{recipe.name} trig v({output}) val=$&low rise=1 targ v({output}) val=$&high rise=1",
                   f"meas tran fall_{recipe.name} trig v({output}) val=$&high fall=1 targ v({output}) val=$&low fall=1",

@@ -1,5 +1,6 @@
 import argparse
 import json
+import math
 import os
 import re
 import shutil
@@ -37,15 +38,30 @@ write_def {def_path}
 puts "dump end"
 """
 
+CHECKS = ("setup", "hold", "recovery", "removal")
 TIMING = """read_liberty {liberty}
 read_verilog {netlist}
 link_design {design}
 read_sdc {sdc}
 read_spef {spef}
-puts "== worst path"
-report_checks -path_delay max -digits 4 -fields {{slew cap}}
-puts "== worst slack"
-report_worst_slack -max -digits 4
+# the delay of the netlist's own clock tree, which a virtual clock lacks
+foreach clock [all_clocks] {{
+  if {{[llength [$clock sources]]}} {{
+    set_propagated_clock $clock
+  }}
+}}
+puts "== setup path"
+report_check_types -max_delay -verbose -digits 4
+puts "== hold path"
+report_check_types -min_delay -verbose -digits 4
+puts "== setup"
+report_check_types -max_delay -format slack_only -digits 4
+puts "== hold"
+report_check_types -min_delay -format slack_only -digits 4
+puts "== recovery"
+report_check_types -recovery -format slack_only -digits 4
+puts "== removal"
+report_check_types -removal -format slack_only -digits 4
 puts "== limit violations"
 report_check_types -max_slew -max_capacitance -max_fanout -violators -digits 4
 puts "== end"
@@ -74,13 +90,17 @@ class Usage:
 @dataclass(frozen=True)
 class Timing:
     corner: str
-    slack: float
-    path: str
+    slacks: dict
+    paths: dict
     violations: tuple
 
     @property
+    def failed(self):
+        return tuple(check for check, slack in self.slacks.items() if slack < 0)
+
+    @property
     def passed(self):
-        return self.slack >= 0 and not self.violations
+        return not self.failed and not self.violations
 
 
 def netlist_instances(path):
@@ -147,26 +167,54 @@ def checked_sections(text, what, required):
     return found
 
 
-def read_timing(corner, text):
-    found = checked_sections(text, f"{corner} timing", ("worst path", "worst slack", "limit violations", "end"))
-    path = "\n".join(found["worst path"]).strip()
-    if not re.search(r"slack \((MET|VIOLATED)\)", path):
-        raise BlockError(f"the {corner} timing report gives no worst path")
-    slacks = [line.split() for line in found["worst slack"] if line.strip()]
-    if len(slacks) != 1 or slacks[0][:3] != ["worst", "slack", "max"] or len(slacks[0]) != 4:
-        raise BlockError(f"the {corner} timing report gives no worst slack: {found['worst slack']!r}")
-    try:
-        slack = float(slacks[0][3])
-    except ValueError as error:
-        raise BlockError(f"the {corner} worst slack is not a number: {slacks[0][3]!r}") from error
+def read_slacks(corner, check, lines):
+    """{path group: worst slack in ns} of a report_check_types -format slack_only section."""
+    rows = [line.split() for line in lines if line.strip()]
+    if rows[:1] != [["Group", "Slack"]] or len(rows) < 2 or set("".join(rows[1])) != {"-"}:
+        raise BlockError(f"the {corner} {check} section does not begin with OpenSTA's group and slack header")
+    if rows[2:] == [["No", "paths", "found."]]:
+        return {}
+    slacks = {}
+    for row in rows[2:]:
+        try:
+            if len(row) != 2 or row[0] in slacks:
+                raise ValueError
+            slacks[row[0]] = float(row[1])
+            if not math.isfinite(slacks[row[0]]):
+                raise ValueError
+        except ValueError:
+            raise BlockError(f"the {corner} {check} section has a line not understood: {' '.join(row)}") from None
+    return slacks
+
+
+def read_timing(corner, text, checks=CHECKS):
+    """Worst slack of each check over its path groups, the worst setup and hold paths and the limit violations.
+
+    Every check in `checks` must be timed on at least one path."""
+    found = checked_sections(text, f"{corner} timing", ("setup path", "hold path", *CHECKS, "limit violations",
+                                                        "end"))
+    paths = {}
+    for check in ("setup", "hold"):
+        paths[check] = "\n".join(found[f"{check} path"]).strip()
+        if not re.search(r"slack \((MET|VIOLATED)\)", paths[check]):
+            raise BlockError(f"the {corner} timing report gives no worst {check} path")
+    slacks = {}
+    for check in CHECKS:
+        groups = read_slacks(corner, check, found[check])
+        if groups:
+            slacks[check] = min(groups.values())
+        elif check in checks:
+            raise BlockError(f"the {corner} timing report times no {check} check")
     violations = tuple(line for line in found["limit violations"] if line.strip())
-    return Timing(corner, slack, path, violations)
+    return Timing(corner, slacks, paths, violations)
 
 
-def worst(timings):
-    if not timings:
-        raise BlockError("no corner was timed")
-    return min(timings, key=lambda timing: timing.slack)
+def worst(timings, check="setup"):
+    """The corner with the least slack of `check`."""
+    timed = [timing for timing in timings if check in timing.slacks]
+    if not timed:
+        raise BlockError(f"no corner was timed for {check}")
+    return min(timed, key=lambda timing: timing.slacks[check])
 
 
 def metrics(logs):
@@ -217,12 +265,12 @@ def flow(build, netlist, platform_dir, number):
     run(command, build / "flow.log", FLOW_LIMIT, env=env)
 
 
-def time_corner(build, corner, liberty, results):
+def time_corner(build, corner, liberty, results, checks=CHECKS):
     script = build / f"timing_{corner}.tcl"
     script.write_text(TIMING.format(liberty=liberty, netlist=results / "6_final.v", design=DESIGN,
                                     sdc=results / "6_final.sdc", spef=results / "6_final.spef"))
     text = run(["sta", "-no_init", "-no_splash", "-exit", str(script)], build / f"timing_{corner}.log", TOOL_LIMIT)
-    return read_timing(corner, text)
+    return read_timing(corner, text, checks)
 
 
 def analyse_grid(block, results, instances, liberty, layers, rail_width):
@@ -319,7 +367,6 @@ def describe_segment(segment):
 
 
 def report(figures, usage, tapped, currents, judgement, comparison, timings, number, seconds, analysis):
-    slowest = worst(timings)
     lines = [f"block {DESIGN}: {figures['cells']} cells, {figures['taps']} taps, {figures['fills']} fill cells",
              f"core area {figures['core_area']:g} um2, utilisation {figures['utilisation']:.3f}, "
              f"wire length {figures['wire_length']:g} um",
@@ -335,10 +382,13 @@ def report(figures, usage, tapped, currents, judgement, comparison, timings, num
     lines += [f"  beyond {describe_segment(segment)}" for segment in currents.violations]
     lines += grid_lines(judgement, comparison)
     for timing in timings:
-        lines.append(f"timing {timing.corner}: worst slack {timing.slack:g} ns, "
+        slacks = ", ".join(f"{check} {timing.slacks[check]:g} ns" for check in CHECKS if check in timing.slacks)
+        lines.append(f"timing {timing.corner}: worst slack of {slacks}, "
                      f"{len(timing.violations)} limit violation lines")
         lines += [f"  {line}" for line in timing.violations]
-    lines += [f"worst path at the {slowest.corner} corner:", slowest.path]
+    for check in ("setup", "hold"):
+        chosen = worst(timings, check)
+        lines += [f"worst {check} path at the {chosen.corner} corner:", chosen.paths[check]]
     return "\n".join(lines) + "\n"
 
 
@@ -373,7 +423,8 @@ def main(argv=None):
         dump.write_text(DUMP.format(odb=results / "6_final.odb", def_path=final_def))
         final = dumped_instances(run(["openroad", "-no_init", "-no_splash", "-exit", str(dump)],
                                      block / "dump.log", TOOL_LIMIT))
-        usage = compare(netlist_instances(netlist), final)
+        instances = netlist_instances(netlist)
+        usage = compare(instances, final)
 
         # tap distance
         lefs = sorted((build / "lef").glob("*.lef"))
@@ -389,8 +440,10 @@ def main(argv=None):
         currents = rails.check(final_def, lefs, instance_currents, ratings.rating(layers, grid.RAIL_LAYER))
         comparison = compare_rail(currents, branches, layout)
 
-        # timing
-        timings = [time_corner(block, corner, build / "lib" / name, results) for corner, name in CORNERS.items()]
+        # timing, with recovery and removal wherever the netlist holds a flop
+        required = CHECKS if fanout.FLOP in instances.values() else ("setup", "hold")
+        timings = [time_corner(block, corner, build / "lib" / name, results, required)
+                   for corner, name in CORNERS.items()]
 
         figures = metrics(block / LOGS)
         figures["cells"] = sum(1 for master in final.values() if master not in PHYSICAL)
@@ -406,7 +459,9 @@ def main(argv=None):
     checks = (("cell usage", usage.passed), ("tap distance", tapped.passed), ("rail current", currents.passed),
               ("power grid", judgement.passed), ("rail comparison", comparison.passed))
     failed = [name for name, passed in checks if not passed]
-    failed += [f"timing {timing.corner}" for timing in timings if not timing.passed]
+    for timing in timings:
+        failed += [f"{check} at the {timing.corner} corner" for check in timing.failed]
+        failed += [f"limits at the {timing.corner} corner"] if timing.violations else []
     if failed:
         print(f"block: failed {', '.join(failed)}", file=sys.stderr)
         return 1

@@ -12,12 +12,19 @@ ROOT = "hvclkbuf_4"
 BRANCHES = ("hvbuf_8", "hvbuf_4", "hvbuf_2")
 LEAVES = ("hvinv_1", "hvinv_2", "hvinv_4", "hvinv_8")
 TIE = "hvtie"
+FLOP = "hvdfrtp_1"
+CLOCK_BUFFER = "hvclkbuf_4"
+RESET_BUFFER = "hvbuf_4"
+# No net of the clock or the reset tree drives more than this many flops or buffers. The bound is set low, so that
+# the block's few flops need a tree of more than one buffer.
+FANOUT = 4
 CONFIG = Path(__file__).resolve().parent.parent / "block" / "fanout" / "config.mk"
 SITE = "hvsite"
 # share of the core's rows taken by the tree, which leaves about a twentieth for taps
 UTILISATION = 0.45
 PINS = {"hvclkbuf_4": ("A", "X"), "hvbuf_8": ("A", "X"), "hvbuf_4": ("A", "X"), "hvbuf_2": ("A", "X"),
-        "hvinv_1": ("A", "Y"), "hvinv_2": ("A", "Y"), "hvinv_4": ("A", "Y"), "hvinv_8": ("A", "Y")}
+        "hvinv_1": ("A", "Y"), "hvinv_2": ("A", "Y"), "hvinv_4": ("A", "Y"), "hvinv_8": ("A", "Y"),
+        "hvdfrtp_1": ("D", "CLK", "RESET_B", "Q")}
 MODULE = "fanout"
 
 
@@ -26,7 +33,7 @@ class FanoutError(ValueError):
 
 
 def planned():
-    return (ROOT, *BRANCHES, *LEAVES, TIE)
+    return (ROOT, *BRANCHES, *LEAVES, TIE, FLOP)
 
 
 def available(lef_folder, liberty):
@@ -66,18 +73,64 @@ def core_length(config, row_height):
     return round(rows) * (right - left)
 
 
-def lanes(cells, sizes, length, utilisation=UTILISATION):
-    """Lanes for each branch cell, so that the tree fills about `utilisation` of `length` um of row."""
+def registered(cells):
+    """The leaf whose pair output is registered in every lane, the weakest with views, or None."""
+    leaves = [name for name in LEAVES if name in cells]
+    return leaves[0] if FLOP in cells and leaves else None
+
+
+def flops(cells, count):
+    """Flops of the register stage, one for each lane."""
+    if registered(cells) is None:
+        return 0
+    return count * sum(1 for name in BRANCHES if name in cells) or 1
+
+
+def levels(count, root):
+    """Buffers at each level of a tree to `count` flops, from the top, so that no net drives more than FANOUT.
+
+    With `root` the tree has one buffer at its top, otherwise the port drives the top level."""
+    found = []
+    while count > FANOUT:
+        count = math.ceil(count / FANOUT)
+        found.insert(0, count)
+    if root and count and found[:1] != [1]:
+        found.insert(0, 1)
+    return found
+
+
+def buffers(cells, count):
+    """{cell: number} of the clock and reset buffers for `count` flops."""
+    return {cell: sum(levels(count, root)) for cell, root in ((CLOCK_BUFFER, True), (RESET_BUFFER, False))
+            if cell in cells}
+
+
+def length_used(cells, sizes, count):
+    """Row length in um of the tree with `count` lanes of each branch cell and its register stage."""
     branches = [name for name in BRANCHES if name in cells]
-    if not branches:
-        return 1
-    fixed = sizes[ROOT] if ROOT in cells else 0.0
-    fixed += len(branches) * sum(sizes[name] for name in (ROOT, TIE) if name in cells)
+    used = sizes[ROOT] if ROOT in cells else 0.0
+    used += len(branches) * sum(sizes[name] for name in (ROOT, TIE) if name in cells)
     pair = 2 * sum(sizes[name] for name in LEAVES if name in cells)
-    lane = sum(sizes[name] + pair for name in branches)
-    count = math.floor(round((utilisation * length - fixed) / lane, 6))
-    if count < 1:
-        raise FanoutError(f"one lane of {lane:g} um does not fit in {utilisation:g} of {length:g} um of row")
+    used += count * sum(sizes[name] + pair for name in branches)
+    number = flops(cells, count)
+    if number:
+        used += number * sizes[FLOP]
+    used += sum(sizes[cell] * amount for cell, amount in buffers(cells, number).items())
+    return used
+
+
+def lanes(cells, sizes, length, utilisation=UTILISATION):
+    """Lanes for each branch cell, so that the tree and its register stage fill about `utilisation` of `length` um
+    of row."""
+    if not any(name in cells for name in BRANCHES):
+        return 1
+    budget = round(utilisation * length, 6)
+    if round(length_used(cells, sizes, 1), 6) > budget:
+        raise FanoutError(f"the tree with one lane, {length_used(cells, sizes, 1):g} um, does not fit in "
+                          f"{utilisation:g} of {length:g} um of row")
+    count = 1
+    while round(length_used(cells, sizes, count + 1), 6) <= budget:
+        count += 1
     return count
 
 
@@ -86,10 +139,38 @@ def instance(master, name, pins):
     return f"  {master} {name} ({connections});"
 
 
+def split(items, parts):
+    """`items` in `parts` consecutive groups whose sizes differ by one at most."""
+    size, extra = divmod(len(items), parts)
+    groups, start = [], 0
+    for part in range(parts):
+        end = start + size + (part < extra)
+        groups.append(items[start:end])
+        start = end
+    return groups
+
+
+def tree(port, sinks, cell, name, root):
+    """Wires, instances and {sink: net} of a tree of `cell` buffers from `port` to `sinks`; no cell, no buffers."""
+    wires, body, nets = [], [], [port]
+    for level, number in enumerate(levels(len(sinks), root) if cell else []):
+        driven = []
+        for net, group in zip(nets, split(range(number), len(nets))):
+            for index in group:
+                output = f"{name}_{level}_{index}"
+                wires.append(output)
+                driven.append(output)
+                body.append(instance(cell, f"{name}_buffer_{level}_{index}", zip(PINS[cell], (net, output))))
+        nets = driven
+    return wires, body, {sink: net for net, group in zip(nets, split(list(sinks), len(nets))) for sink in group}
+
+
 def netlist(cells, count=1, header=""):
     """The fan-out tree over the planned cells in `cells`, and the planned cells left out."""
     missing = [name for name in planned() if name not in cells]
     inputs, outputs, wires, body = ["in"], [], [], []
+    flop = registered(cells)
+    registers = []
 
     # root
     root = "in"
@@ -123,7 +204,25 @@ def netlist(cells, count=1, header=""):
                 wires.append(middle)
                 outputs.append(port)
                 body.append(instance(leaf, f"first_{prefix}_{leaf}", zip(PINS[leaf], (lane_net, middle))))
-                body.append(instance(leaf, f"second_{prefix}_{leaf}", zip(PINS[leaf], (middle, port))))
+                second = port
+                if leaf == flop:
+                    second = f"data_{prefix}_{leaf}"
+                    wires.append(second)
+                    registers.append((f"register_{prefix}_{leaf}", second, port))
+                body.append(instance(leaf, f"second_{prefix}_{leaf}", zip(PINS[leaf], (middle, second))))
+
+    # register stage, with its own clock and reset trees
+    if registers:
+        inputs += ["clock", "reset_n"]
+        names = [name for name, _, _ in registers]
+        trees = [tree("clock", names, CLOCK_BUFFER if CLOCK_BUFFER in cells else None, "clock", True),
+                 tree("reset_n", names, RESET_BUFFER if RESET_BUFFER in cells else None, "reset", False)]
+        for tree_wires, tree_body, _ in trees:
+            wires += tree_wires
+            body += tree_body
+        clocks, resets = (driving for _, _, driving in trees)
+        for name, data, port in registers:
+            body.append(instance(FLOP, name, zip(PINS[FLOP], (data, clocks[name], resets[name], port))))
 
     if not outputs:
         raise FanoutError("no planned cell has views, so the block would drive nothing")

@@ -127,6 +127,8 @@ def kit_rules(pdk_root=None):
 
 def from_views(liberty, widths, vdd, rail_width, site, row_height, pdk_root=None):
     library = parse(liberty)
+    # A flop has several internal energy tables, which supply_draw does not add up. Its draw per um of row is
+    # bounded below that of the densest chain cell by tests/test_grid.py.
     draws = [supply_draw(library, recipe, vdd, widths[recipe.name])
              for recipe in catalogue.CELLS if recipe.outputs and recipe.kind == "chain"]
     return plan(rail_width, draws, site, row_height, *kit_rules(pdk_root))

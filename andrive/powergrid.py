@@ -176,7 +176,7 @@ class Judgement:
         return sorted({finding.layer for finding in self.findings if finding.kind == kind})
 
 
-def design_point(instances, library, tie_kinds=("tie",)):
+def design_point(instances, library, tie_kinds=("tie",), driver_kinds=("chain", "flop")):
     """Tcl that loads each driver's output net with its max_capacitance and holds tie outputs still."""
     lines = []
     for name, master in sorted(instances.items()):
@@ -186,7 +186,7 @@ def design_point(instances, library, tie_kinds=("tie",)):
         if recipe.kind in tie_kinds:
             lines.append(f"set_power_activity -pins [get_pins {{{name}/*}}] -density 0")
             continue
-        if not recipe.outputs or recipe.kind != "chain":
+        if not recipe.outputs or recipe.kind not in driver_kinds:
             continue
         try:
             load = max_capacitance(library, recipe)

@@ -6,7 +6,7 @@ The fan-out block shows that the row cells place, route and pass the kit's DRC a
 Design
 ------
 
-The tree has ``hvclkbuf_4`` at its root, which drives one trunk ``hvclkbuf_4`` for each of ``hvbuf_8``, ``hvbuf_4`` and ``hvbuf_2``. Each trunk drives the lanes of its buffer. Each lane drives an inverter pair of every drive, ``hvinv_1``, ``hvinv_2``, ``hvinv_4`` and ``hvinv_8``, and each pair drives an output. An ``hvtie`` beside each trunk drives two constant outputs, so that every row cell is used several times. ``python -m andrive.fanout`` writes the tree over the planned cells that have a LEF and a Liberty entry. A planned cell without them is left out and named in the netlist's header, and the tree closes over the gap, so that with no root the input drives the lanes. The number of lanes of each branch cell is the largest at which the tree fills no more than 45 % of the core's rows, which leaves room for the taps and brings the utilisation to about half. The core is ten rows of 180 sites, and the netlist holds three lanes of each buffer.
+The tree has ``hvclkbuf_4`` at its root, which drives one trunk ``hvclkbuf_4`` for each of ``hvbuf_8``, ``hvbuf_4`` and ``hvbuf_2``. Each trunk drives the lanes of its buffer. Each lane drives an inverter pair of every drive, ``hvinv_1``, ``hvinv_2``, ``hvinv_4`` and ``hvinv_8``, and each pair drives an output. The ``hvinv_1`` pair of each lane drives a register of ``hvdfrtp_1`` instead, whose Q drives the output. An ``hvtie`` beside each trunk drives two constant outputs, so that every row cell is used several times. ``python -m andrive.fanout`` writes the tree over the planned cells that have a LEF and a Liberty entry. A planned cell without them is left out and named in the netlist's header, and the tree closes over the gap, so that with no root the input drives the lanes and with no flop the outputs are not registered. The number of lanes of each branch cell is the largest at which the tree, its registers and their clock and reset buffers fill no more than 45 % of the core's rows, which leaves room for the taps and brings the utilisation to about half. The core is ten rows of 180 sites, 864 um of row, and the netlist holds two lanes of each buffer in 380.64 um. A third lane would need 554.4 um.
 
 .. list-table::
    :header-rows: 1
@@ -15,19 +15,31 @@ The tree has ``hvclkbuf_4`` at its root, which drives one trunk ``hvclkbuf_4`` f
      - instances
      - role
    * - hvclkbuf_4
-     - 4
-     - the root, driven by ``in``, and one trunk for each kind of lane buffer
-   * - hvbuf_8, hvbuf_4, hvbuf_2
-     - 3 each
+     - 7
+     - the root, driven by ``in``, one trunk for each kind of lane buffer, and the root and two buffers of the clock tree
+   * - hvbuf_8, hvbuf_2
+     - 2 each
      - lane buffers, driven by their trunk
+   * - hvbuf_4
+     - 4
+     - two lane buffers and two reset buffers
    * - hvinv_1, hvinv_2, hvinv_4, hvinv_8
-     - 18 each
+     - 12 each
      - one pair in each lane
+   * - hvdfrtp_1
+     - 6
+     - one register in each lane, on the ``hvinv_1`` pair
    * - hvtie
      - 3
      - drives ``high`` and ``low`` beside each trunk
 
-The flow adds ``hvtap``, ``hvfill_1`` and ``hvfill_2``. The ports and their constraints are given in the table. The constraints hold a virtual clock of 10 ns with no input or output delay, which is the design point of the power grid.
+Each lane registers one output, that of its ``hvinv_1`` pair. It is the weakest pair, whose path from ``in`` was the slowest of the block before the register stage, and a register in every lane times setup and hold through each kind of lane buffer. With one flop a lane the block keeps two lanes of each buffer, so every row cell is still used more than once. A register on every output would leave room for one lane only, 363.84 um of row with its twelve flops and seven clock and reset buffers, and each lane buffer would be used once.
+
+The registers are clocked from the port ``clock`` through a tree of ``hvclkbuf_4``. The port drives the tree's root alone, and no net of the tree drives more than four flops or buffers, so the tree has as many levels below the root as that bound needs. The six flops take the root and two buffers, each of which drives three flops. The bound is set low on purpose, so that the block's few flops need a tree of more than one buffer. Electrically a buffer could drive many more, as four CLK pins of about 4 fF are far below the 420 fF max_capacitance of ``hvclkbuf_4``.
+
+The registers are reset from the port ``reset_n``. The same bound of four holds for the reset. Up to four flops the port drives their RESET_B pins, and beyond four it drives a tree of ``hvbuf_4`` without a root, so the six flops take two reset buffers of three flops each.
+
+The flow adds ``hvtap``, ``hvfill_1`` and ``hvfill_2``. The ports and their constraints are given in the table. The clock has a period of 10 ns, which is the design point of the power grid. Every check is timed with the delay of the clock tree, since ``python -m andrive.block`` propagates the clock before it times the block. The parent is taken to release ``reset_n`` on the falling edge of the clock, so that recovery and removal each have about half a period. ``in`` and the outputs are given no delay against the rising edge, as the parent's budget is not known.
 
 .. list-table::
    :header-rows: 1
@@ -35,12 +47,18 @@ The flow adds ``hvtap``, ``hvfill_1`` and ``hvfill_2``. The ports and their cons
    * - port
      - direction
      - constraint
+   * - clock
+     - input
+     - clock of 10 ns, 0.1 ns transition
    * - in
      - input
-     - 0.1 ns transition
-   * - out_hvbuf_8_0_hvinv_1 to out_hvbuf_2_2_hvinv_8 (36)
+     - 0.1 ns transition, no delay after the rising clock edge
+   * - reset_n
+     - input
+     - 0.1 ns transition, no delay after the falling clock edge
+   * - out_hvbuf_8_0_hvinv_1 to out_hvbuf_2_1_hvinv_8 (24)
      - output
-     - 50 fF load
+     - 50 fF load, no delay before the rising clock edge, six of them driven by registers
    * - high_hvbuf_8 to low_hvbuf_2 (6)
      - output
      - 50 fF load
@@ -71,7 +89,7 @@ Every rating is read by ``andrive/ratings.py`` from the DCCURRENTDENSITY of the 
    * - Via1 to Via4
      - 0.4 mA per cut
 
-The design point is every cell driving its max_capacitance once every 10 ns at the fast corner (3.6 V). ``python -m andrive.platform`` finds the densest supply current of any drive cell there. The charge per cycle is the load's C · VDD and the rise and fall internal energies over VDD, read from the fast Liberty at a 1.2 ns input and the max_capacitance. The densest cell is ``hvinv_8``, which draws 0.358 mA over its 8.16 um, or 43.91 uA per um of row. The widths follow from it in five steps, which ``andrive/grid.py`` computes and ``build/platform/grid.tcl`` records.
+The design point is every cell driving its max_capacitance once every 10 ns at the fast corner (3.6 V). ``python -m andrive.platform`` finds the densest supply current of any drive cell there. The charge per cycle is the load's C · VDD and the rise and fall internal energies over VDD, read from the fast Liberty at a 1.2 ns input and the max_capacitance. The densest cell is ``hvinv_8``, which draws 0.358 mA over its 8.16 um, or 43.91 uA per um of row. The flop is left out of this search, since its energy is spread over several tables of its clock, data, reset and output pins. Taken with every one of these tables at its largest value and its max_capacitance of 98 fF switched once each way, it draws no more than 18.70 uA per um, and ``tests/test_grid.py`` holds it below the densest cell. The widths follow from the densest cell in five steps, which ``andrive/grid.py`` computes and ``build/platform/grid.tcl`` records.
 
 1. A rail of 0.735 um fed from one end alone reaches its 0.735 mA after 16.74 um of row. A shared rail collects two rows and is rated for twice the current, so the same length holds. The Metal4 straps of each net are therefore placed every 16.32 um, the whole number of sites within that length, with VSS a half pitch from VDD.
 2. A strap draws one pitch of two rows from a shared rail, 2 × 16.32 um × 43.91 uA/um = 1.433 mA. At 0.4 mA per cut this needs four cuts at each of Via1, Via2 and Via3. The via stack lies in the overlap of the strap and the 1.47 um rail. A corner cut of an array of two rows and two columns has three neighbours, so the cuts keep the 0.29 um spacing of ADJACENTCUTS, and a 0.19 um cut with its 0.05 um enclosure gives one column of three cuts up to 0.76 um and two columns of three from 0.77 um. The cut rules are read from the technology LEF, and the width that holds four cuts is 0.77 um.
@@ -83,13 +101,13 @@ None of these widths depends on the row count. The Metal5 width grows with the b
 
 A first platform fed each Metal4 strap from its two ends only, so its width grew with the row count. With the first six cells it needed 4.31 um for three rows, and for ten rows it asked for 14.34 um straps, which left a spacing of −5.70 um between a VDD and a VSS strap in the 17.28 um pitch of that time. pdngen stopped there with PDN-0108.
 
-The grid is judged at the design point by OpenROAD's ``analyze_power_grid`` with ``-enable_em`` on VDD and VSS, in one OpenROAD session on the routed database that ``python -m andrive.block`` runs. The analysis takes each instance's power from OpenSTA, and with the block's own loads an ``hvbuf_4`` lane buffer draws about a fifth of its design-point current. So the session first gives every net one rise and one fall every 10 ns, holds the tie outputs still, and loads each driver's output net to its max_capacitance in the fast Liberty, the pin loads included. The block's pins span whole Metal5 straps, which the analysis would take as ideal sources, so the session places the sources at both ends of each Metal5 strap instead, as step 5 assumes.
+The grid is judged at the design point by OpenROAD's ``analyze_power_grid`` with ``-enable_em`` on VDD and VSS, in one OpenROAD session on the routed database that ``python -m andrive.block`` runs. The analysis takes each instance's power from OpenSTA, and with the block's own loads an ``hvbuf_4`` lane buffer draws about a fifth of its design-point current. So the session first gives every net one rise and one fall every 10 ns, holds the tie outputs still, and loads each driver's output net to its max_capacitance in the fast Liberty, the pin loads included. The flops count as drivers, so each Q carries its max_capacitance. The block's pins span whole Metal5 straps, which the analysis would take as ideal sources, so the session places the sources at both ends of each Metal5 strap instead, as step 5 assumes.
 
 The analysis writes the current of every branch of its resistor network. ``andrive/powergrid.py`` reads it by layer name and judges each branch within a layer against the widest drawn shape of its net that holds both ends, across the branch, at that layer's rating. Each branch between two layers belongs to the one via of the grid whose box holds it, and a via's current, the sum of its branches, is judged against its cuts at the rating per cut. A branch from a cell's pin to the rail is judged against one cell's rail of 0.735 um. A line that cannot be read, a missing file, a missing net or a branch that lies on no drawn shape or in no via fails the block driver.
 
 The database that the flow writes holds the flow's fit of wire and via resistance for signal nets, which sets Metal1 at 1.37 ohm per square and a Via1 cut at 2 ohm. The session sets every metal and via to the kit's own RESISTANCE of the technology LEF instead, 0.135 ohm per square for Metal1, 0.103 for Metal2 to Metal5 and 20 ohm per cut for Via1 to Via4, and the block driver fails unless the analysis prints these values.
 
-``andrive/rails.py`` computes the current of each Metal1 rail segment between straps from the same instance currents, with all of a segment's current taken to come from one strap, and fails a segment beyond its rating. A rail joins the rest of the grid only through its via stacks, so the sum of its segments by ``andrive/rails.py`` and the current of its Via1 stacks in the analysis must agree, within 10 %, for the rail of the worst segment. This shows that both place every cell's current on the same rail. The two cannot be compared segment by segment. The straps feed a segment from both ends, and with the kit's via resistance current also passes along the rail from one segment to the next, so the largest branch of the worst segment in the analysis carries less than half of the segment's current by ``andrive/rails.py``. Both figures are printed, and the segment stays a listed miss in ``signoff/pending``.
+``andrive/rails.py`` computes the current of each Metal1 rail segment between straps from the same instance currents, with all of a segment's current taken to come from one strap, and fails a segment beyond its rating. A rail joins the rest of the grid only through its via stacks, so the sum of its segments by ``andrive/rails.py`` and the current of its Via1 stacks in the analysis must agree, within 10 %, for the rail of the worst segment. This shows that both place every cell's current on the same rail. The two cannot be compared segment by segment. The straps feed a segment from both ends, and with the kit's via resistance current also passes along the rail from one segment to the next, so the largest branch of the worst segment in the analysis carries less than the segment's current by ``andrive/rails.py``. Both figures are printed, and the segment stays a listed miss in ``signoff/pending``.
 
 Flow settings
 -------------
@@ -114,11 +132,18 @@ The stock flow removes and resizes buffers, which would take out the cells that 
    * - GPL_TIMING_DRIVEN
      - 0
      - global placement does not call ``remove_buffers``
+   * - PRE_CTS_TCL
+     - ``block/fanout/clock.tcl``
+     - clock tree synthesis skips every net, and the clock is propagated through the netlist's own tree
    * - DIE_AREA, CORE_AREA
      - 96 × 80.64 um, core of ten rows of 180 sites
      - the core's corner lies on the site and row grid, which the tracks share
 
-``global_connect`` skips an instance that is marked dont_touch, so the hook joins the supply pins before it marks the instances. The fault ``stock_flow_settings`` of the sign-off removes these settings. The flow then removes the three lane buffers, splits the tie cell and buffers every port, and the block driver fails.
+``global_connect`` skips an instance that is marked dont_touch, so the hook joins the supply pins before it marks the instances.
+
+The clock tree is the netlist's own, so the flow must neither build nor repair one. Without ``clock.tcl``, ``clock_tree_synthesis`` follows the clock from the port through our buffers, finds the three nets ``clock_0_0``, ``clock_1_0`` and ``clock_1_1``, and generates an H-tree for each of them. It then stops with ODB-0370, as it tries to disconnect the input of the dont_touch buffer ``clock_buffer_1_1``, and the flow ends at the CTS step. Setting dont_touch on every signal net as well did not change this. With ``set_cts_config -skip_nets`` on every net, the step skips the root net ``clock``, finds no clock net and inserts nothing, and the flow's repair after it finds no setup or hold violation.
+
+The fault ``stock_flow_settings`` of the sign-off removes these settings. The flow then removes every buffer of the netlist, those of the clock and reset trees included, splits the tie cells, buffers every port and builds a clock tree of three ``hvclkbuf_4`` of its own, and the block driver fails.
 
 Checks
 ------
@@ -145,7 +170,7 @@ Checks
      - the rail of the worst segment draws the same current, within 10 %, as the sum of its segments by ``andrive/rails.py`` and through its vias in the analysis
      - ``python -m andrive.block``
    * - timing
-     - OpenSTA, with the typical and the slow Liberty and the flow's parasitics, finds no negative setup slack and no max_transition, max_capacitance or max_fanout violation
+     - OpenSTA, with the typical and the slow Liberty, the flow's parasitics and the clock propagated through the netlist's own tree, finds no negative setup, hold, recovery or removal slack and no max_transition, max_capacitance or max_fanout violation
      - ``python -m andrive.block``
    * - routed
      - the block uses every row cell as now drawn, and its GDS passes the kit's DRC and LVS
@@ -155,17 +180,17 @@ The tap distance is measured between the active areas read from each cell's GDS,
 
 The rail current takes each instance's mean supply current from the instance power of the grid session at the design point, divided by 3.6 V. A cell joins the rail of each supply net at its row's edges, so a shared rail collects the cells of both rows. The straps of the rail's net cut it into segments, and a cell whose centre lies under a strap is split evenly between the two segments beside it. All of a segment's current is taken to come from one strap.
 
-``tests/test_block.py`` compares four figures with a second calculation. The worst slack is compared with the sum of the Liberty table delays along a two-stage path, edge by edge. The design-point current of an ``hvinv_4`` in OpenSTA, with the loads and activity of the grid session, is compared with the load's C · VDD and the two internal energies of the fast Liberty at its max_capacitance, over the period. The strap widths and pitches and the cut arrays in the routed database are compared with the plan that Python computes. The worst static IR drop of each net is added up by hand along one path through the worst branch of each part, which is Metal5 from its fed end to its middle, Via4, Metal4 to the rail farthest from a Metal5 strap, the via stack and half a rail segment, and the sum must lie between one and two times the analysis's figure. The rail of the worst segment is compared with ``andrive/rails.py`` in every run of the block driver. ``tests/test_powergrid.py`` runs the judgement on branches from one analysis of the block and on small cases one grid step and one cut short of their current.
+``tests/test_block.py`` compares five figures with a second calculation. The worst slack is compared with the sum of the Liberty table delays along a two-stage path, edge by edge. The setup, hold, recovery and removal slack of one flop, clocked through one ``hvclkbuf_4``, are compared with the flop's constraint tables at the transitions of its pins and the buffer's delay. The design-point current of an ``hvinv_4`` in OpenSTA, with the loads and activity of the grid session, is compared with the load's C · VDD and the two internal energies of the fast Liberty at its max_capacitance, over the period. The strap widths and pitches and the cut arrays in the routed database are compared with the plan that Python computes. The worst static IR drop of each net is added up by hand along one path through the worst branch of each part, which is Metal5 from its fed end to its middle, Via4, Metal4 to the rail farthest from a Metal5 strap, the via stack and half a rail segment, and the sum must lie between one and two times the analysis's figure. The rail of the worst segment is compared with ``andrive/rails.py`` in every run of the block driver. ``tests/test_powergrid.py`` runs the judgement on branches from one analysis of the block and on small cases one grid step and one cut short of their current.
 
 Not checked
 -----------
 
-Hold slack and the fast corner are not timed. Metal density is not checked, so the block is not a finished tile. The analysis takes each via of the grid as one branch through all its cuts, so the current of the worst single cut is not known. The cell's own Metal1 between its pin and the follow-pin rail is judged as one cell's rail. Metal5 is fed at both ends of the block in the analysis, which is the parent's part and is not built here. The router's antenna check runs in the flow, but no net of the block is made long on purpose.
+The fast corner is not timed. OpenSTA does not follow the flop's clear arc unless told to, so the path from ``reset_n`` through RESET_B and Q to an output is not timed. The minimum pulse widths of CLK and RESET_B are not checked. Metal density is not checked, so the block is not a finished tile. The analysis takes each via of the grid as one branch through all its cuts, so the current of the worst single cut is not known. The cell's own Metal1 between its pin and the follow-pin rail is judged as one cell's rail. Metal5 is fed at both ends of the block in the analysis, which is the parent's part and is not built here. The router's antenna check runs in the flow, but no net of the block is made long on purpose.
 
 Results
 -------
 
-The figures below come from the CI run of ``.ci/run`` on a clean clone with two cores, on 2026-12-20, as ``python -m andrive.block`` printed them in ``build/block/report.txt``. A run on eight cores printed the same figures. The flow's own time varies from run to run and is given in the report only.
+The figures below come from one run of ``python -m andrive.block`` on four cores, on the views of the main build with ``hvdfrtp_1``, as it printed them in ``build/block/report.txt``. The flow's own time varies from run to run and is given in the report only.
 
 .. list-table::
    :header-rows: 1
@@ -173,21 +198,45 @@ The figures below come from the CI run of ``.ci/run`` on a clean clone with two 
    * - figure
      - value
    * - rows and cells of the netlist
-     - 10 rows, 88 cells
+     - 10 rows, 72 cells
    * - taps and fill cells
-     - 44 and 477 (443 ``hvfill_2``, 34 ``hvfill_1``)
+     - 44 and 479 (440 ``hvfill_2``, 39 ``hvfill_1``)
    * - core area
      - 5806.08 um²
    * - utilisation of the core by cells and taps
      - 0.489
    * - wire length, as the detailed router gives it
-     - 959 um
+     - 994 um
    * - worst tap distance
      - 19.305 um
-   * - worst setup slack at the typical corner
-     - 9.04 ns
-   * - worst setup slack at the slow corner
-     - 8.58 ns, from ``in`` through the root, a trunk, an ``hvbuf_2`` lane buffer and an ``hvinv_1`` pair
+
+The worst slack of each check is given in the table. No max_transition, max_capacitance or max_fanout violation was reported at either corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - typical
+     - slow
+     - worst path
+   * - setup
+     - 8.96 ns
+     - 8.46 ns
+     - at the slow corner, from the register of the second ``hvbuf_2`` lane to its output, 0.49 ns through the clock tree and 1.05 ns from CLK to Q
+   * - hold
+     - 0.21 ns
+     - 0.31 ns
+     - at the typical corner, from ``in`` through the root, the ``hvbuf_8`` trunk and lane buffer and an ``hvinv_1`` pair to the register of that lane
+   * - recovery
+     - 5.30 ns
+     - 5.42 ns
+     - from ``reset_n`` through a reset buffer
+   * - removal
+     - 4.67 ns
+     - 4.52 ns
+     - from ``reset_n`` through a reset buffer
+
+The clock tree reaches the six CLK pins in 0.346 to 0.349 ns at the typical corner and in 0.483 to 0.487 ns at the slow corner, as ``report_clock_latency`` gives it for rising edges in the same timing session. The block has no path from one register to another, so this skew of less than 5 ps enters no check.
 
 The grid at the design point gave the figures below. Each density is the worst branch of its layer, against the layer's rating.
 
@@ -199,30 +248,30 @@ The grid at the design point gave the figures below. Each density is the worst b
      - rating
      - where
    * - Metal1 rail, 1.47 um
-     - 0.405 mA/um (0.595 mA)
+     - 0.479 mA/um (0.704 mA)
      - 1 mA/um
-     - VDD rail at y = 67.2 um
+     - VDD rail at y = 13.44 um
    * - Metal4 strap, 0.77 um
-     - 0.801 mA/um (0.617 mA)
+     - 0.714 mA/um (0.550 mA)
      - 2 mA/um
-     - VDD strap at x = 17.04 um, between the rail at y = 13.44 um and the Metal5 strap above it
+     - VDD strap at x = 82.32 um, between the rail at y = 13.44 um and the Metal5 strap above it
    * - Metal5 strap, 1.90 um
-     - 0.757 mA/um (1.438 mA)
+     - 0.628 mA/um (1.193 mA)
      - 2 mA/um
      - VDD strap at y = 16.8 um, at its right end
    * - Via1, Via2 and Via3, 6 cuts each
-     - 0.103 mA per cut (0.620 mA)
+     - 0.092 mA per cut (0.550 mA)
      - 0.4 mA per cut
-     - the stack of the VDD strap at x = 17.04 um on the rail at y = 67.2 um, the worst via of the grid
+     - the stack of the VDD strap at x = 82.32 um on the rail at y = 13.44 um, the worst via of the grid
    * - Via4, 8 cuts
-     - 0.075 mA per cut (0.603 mA)
+     - 0.064 mA per cut (0.511 mA)
      - 0.4 mA per cut
-     - the VDD strap at x = 82.32 um under the Metal5 strap at y = 16.8 um
+     - the VDD strap at x = 17.04 um under the Metal5 strap at y = 16.8 um
    * - static IR drop
-     - 9.25 mV on VDD, 7.26 mV on VSS
+     - 8.10 mV on VDD, 5.55 mV on VSS
      - none set
      - the worst node of each net
 
-By hand along one path through the worst branch of each part, the drop is 10.08 mV on VDD and 9.08 mV on VSS. The worst rail segment by ``andrive/rails.py``, fed from one end, is the VDD rail at y = 67.2 um between the straps at 17.04 and 33.36 um, with 1.023 mA of its 1.47 mA, and its largest branch in the analysis carries 0.208 mA. That rail draws 2.945 mA by ``andrive/rails.py`` and through its vias in the analysis alike.
+By hand along one path through the worst branch of each part, the drop is 8.84 mV on VDD and 7.01 mV on VSS. The worst rail segment by ``andrive/rails.py``, fed from one end, is the VDD rail at y = 13.44 um between the straps at 49.68 and 66 um, with 0.824 mA of its 1.47 mA, and its largest branch in the analysis carries 0.704 mA. That rail draws 2.630 mA by ``andrive/rails.py`` and through its vias in the analysis alike.
 
-The ``routed`` check of ``signoff`` passed in the same run. The block uses every row cell as now drawn, the kit's KLayout DRC found no violation in it, and LVS matched its 694 devices.
+The ``routed`` check of ``signoff`` has not been run on this block.

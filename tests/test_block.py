@@ -8,6 +8,7 @@ import pytest
 from andrive import block, catalogue, grid, lef, platform, powergrid, rails, ratings, template
 from andrive.char import decks
 from andrive.char.views import find, interpolate, parse, read_table
+from andrive.drive import group_name
 
 ROOT = Path(__file__).resolve().parent.parent
 SLOW = ROOT / "views" / "lib" / "andrive_slow_3p0V_125C.lib"
@@ -36,6 +37,20 @@ def test_resized_cell_fails():
 def test_added_buffer_fails():
     usage = block.compare(NETLIST, dict(NETLIST, port_buffer="hvbuf_4"))
     assert not usage.passed and usage.added == ("port_buffer (hvbuf_4)",)
+
+
+REGISTERED = dict(NETLIST, clock_buffer_0_0="hvclkbuf_4", register="hvdfrtp_1")
+
+
+def test_clock_buffer_added_by_the_flow_fails():
+    usage = block.compare(REGISTERED, dict(REGISTERED, clkbuf_0_clock="hvclkbuf_4"))
+    assert not usage.passed and usage.added == ("clkbuf_0_clock (hvclkbuf_4)",)
+
+
+def test_missing_flop_and_clock_buffer_fail():
+    final = {name: master for name, master in REGISTERED.items() if master not in ("hvdfrtp_1", "hvclkbuf_4")}
+    usage = block.compare(REGISTERED, final)
+    assert not usage.passed and usage.missing == ("clock_buffer_0_0", "register")
 
 
 def test_netlist_instances(tmp_path):
@@ -74,44 +89,97 @@ def test_bad_dump_fails(text, message):
 
 
 # timing reports
-def report(slack="9.3359", violations="", state="MET", drop=None):
-    sections = {
-        "worst path": f"Startpoint: in (input port clocked by clock)\n          {slack}   slack ({state})\n",
-        "worst slack": f"worst slack max {slack}\n",
-        "limit violations": violations,
-        "end": "",
-    }
-    return "".join(f"== {name}\n{body}" for name, body in sections.items() if name != drop)
+TIMING_CASES = ROOT / "tests" / "cases" / "timing"
+MET = (TIMING_CASES / "met.txt").read_text()
 
 
+def with_slack(text, check, group, slack):
+    """The report with the slack line of `group` in the section of `check` set to `slack`."""
+    head, tail = text.split(f"== {check}\n", 1)
+    body, rest = tail.split("\n== ", 1)
+    lines = [f"{group:<36}{slack:>10}" if line.split()[:1] == [group] else line for line in body.splitlines()]
+    return f"{head}== {check}\n" + "\n".join(lines) + "\n== " + rest
+
+
+def test_report_without_violation_passes():
+    timing = block.read_timing("slow", MET)
+    assert timing.passed
+    assert timing.slacks == {"setup": 8.8975, "hold": 0.3366, "recovery": 4.812, "removal": 4.3391}
+    assert "register_hvbuf_8_0_hvinv_1/D" in timing.paths["hold"]
+
+
+def test_report_with_a_hold_violation_fails():
+    timing = block.read_timing("slow", (TIMING_CASES / "hold_violated.txt").read_text())
+    assert not timing.passed and timing.failed == ("hold",)
+    assert timing.slacks["hold"] == -0.4023
+
+
+def test_report_without_a_removal_section_fails():
+    with pytest.raises(block.BlockError, match="no section 'removal'"):
+        block.read_timing("slow", (TIMING_CASES / "no_removal.txt").read_text())
+
+
+@pytest.mark.parametrize("check, group", [("setup", "clock"), ("hold", "clock"), ("recovery", "asynchronous"),
+                                          ("removal", "asynchronous")])
 @pytest.mark.parametrize("slack, passed", [("0.0000", True), ("-0.0001", False)], ids=["zero", "just negative"])
-def test_slack_limit(slack, passed):
-    assert block.read_timing("slow", report(slack, state="MET" if passed else "VIOLATED")).passed is passed
+def test_slack_limit_of_each_check(check, group, slack, passed):
+    timing = block.read_timing("slow", with_slack(MET, check, group, slack))
+    assert timing.passed is passed
+    assert timing.failed == (() if passed else (check,))
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["violated group first", "violated group last"])
+def test_worst_group_of_a_check(order):
+    groups = ["clock                                   0.2500", "asynchronous                           -0.0100"]
+    text = MET.replace("asynchronous                            4.8120", "\n".join(groups[::order]))
+    timing = block.read_timing("slow", text)
+    assert timing.slacks["recovery"] == -0.01 and timing.failed == ("recovery",)
 
 
 def test_limit_violation_fails():
-    text = report(violations="max slew\n\nPin  Limit  Slew  Slack\nsecond/Y  1.2000  1.3000  -0.1000 (VIOLATED)\n")
+    text = MET.replace("== limit violations\n", "== limit violations\nmax slew\n\nPin  Limit  Slew  Slack\n"
+                                                 "second/Y  1.2000  1.3000  -0.1000 (VIOLATED)\n")
     timing = block.read_timing("slow", text)
     assert not timing.passed and len(timing.violations) == 3
 
 
+def test_check_without_paths_fails_only_where_required():
+    text = MET.replace("asynchronous                            4.8120", "No paths found.")
+    with pytest.raises(block.BlockError, match="times no recovery check"):
+        block.read_timing("slow", text)
+    assert "recovery" not in block.read_timing("slow", text, ("setup", "hold")).slacks
+
+
 @pytest.mark.parametrize("text, message", [
-    (report(drop="end"), "no section 'end'"),
-    (report(drop="worst slack"), "no section 'worst slack'"),
-    (report(slack="n/a"), "not a number"),
-    (report().replace("slack (MET)", ""), "no worst path"),
-    ("Error: unknown cell hvinv_9\n" + report(), "unknown cell"),
-    (report() + "== end\n", "prints section 'end' twice"),
-], ids=["cut short", "no slack", "garbled slack", "no path", "error", "repeated"])
+    (MET.replace("== end\n", ""), "no section 'end'"),
+    (MET.replace("== hold path", "== hold route"), "no section 'hold path'"),
+    (with_slack(MET, "setup", "clock", "n/a"), "not understood: clock n/a"),
+    (with_slack(MET, "hold", "clock", "inf"), "not understood: clock inf"),
+    (MET.replace("clock                                   0.3366", "clock 0.3366 extra"), "not understood"),
+    (MET.replace("Group                                    Slack\n", "", 1), "header"),
+    (MET.replace("slack (MET)", "slack"), "no worst setup path"),
+    ("Error: unknown cell hvinv_9\n" + MET, "unknown cell"),
+    ("Warning: clock has no sources\n" + MET, "no sources"),
+    (MET + "== end\n", "prints section 'end' twice"),
+], ids=["cut short", "no hold path", "garbled slack", "infinite slack", "extra word", "no header", "no path",
+        "error", "warning", "repeated"])
 def test_bad_timing_report_fails(text, message):
     with pytest.raises(block.BlockError, match=message):
         block.read_timing("slow", text)
 
 
 @pytest.mark.parametrize("order", [1, -1], ids=["slow first", "slow last"])
-def test_worst_corner_of_two(order):
-    timings = [block.read_timing("typical", report("9.5")), block.read_timing("slow", report("9.3"))][::order]
-    assert block.worst(timings).corner == "slow"
+@pytest.mark.parametrize("check, group", [("setup", "clock"), ("hold", "clock"), ("removal", "asynchronous")])
+def test_worst_corner_of_two(order, check, group):
+    timings = [block.read_timing("typical", with_slack(MET, check, group, "0.5000")),
+               block.read_timing("slow", with_slack(MET, check, group, "0.3000"))][::order]
+    assert block.worst(timings, check).corner == "slow"
+
+
+def test_worst_corner_of_an_untimed_check_fails():
+    text = MET.replace("asynchronous                            4.8120", "No paths found.")
+    with pytest.raises(block.BlockError, match="no corner was timed for recovery"):
+        block.worst([block.read_timing("slow", text, ("setup", "hold"))], "recovery")
 
 
 def test_metrics_need_every_figure(tmp_path):
@@ -146,7 +214,7 @@ def test_worst_slack_by_hand(tmp_path):
     (tmp_path / "chain.tcl").write_text(script)
     result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "chain.tcl"], cwd=tmp_path,
                             capture_output=True, text=True, timeout=60)
-    timing = block.read_timing("slow", result.stdout + result.stderr)
+    timing = block.read_timing("slow", result.stdout + result.stderr, ("setup", "hold"))
 
     library = parse(SLOW)
     arrivals = []
@@ -155,8 +223,56 @@ def test_worst_slack_by_hand(tmp_path):
         first, slew = edge_delays(library, "hvbuf_4", "X", 0.1, load, rising)
         second, _ = edge_delays(library, "hvinv_1", "Y", slew, 0.05, not rising)
         arrivals.append(first + second)
-    assert timing.slack == pytest.approx(10 - max(arrivals), abs=2e-4)
+    assert timing.slacks["setup"] == pytest.approx(10 - max(arrivals), abs=2e-4)
     assert abs(arrivals[0] - arrivals[1]) > 0.01, "the two edges must differ for the sense to be checked"
+
+
+# setup, hold, recovery and removal of one flop against the Liberty tables
+BUILT_SLOW = ROOT / "build" / "lib" / "andrive_slow_3p0V_125C.lib"
+FLOP = ("module one (clock, in, reset_n, out);\n  input clock, in, reset_n;\n  output out;\n  wire clock_0;\n"
+        "  hvclkbuf_4 clock_buffer (.A(clock), .X(clock_0));\n"
+        "  hvdfrtp_1 register (.D(in), .CLK(clock_0), .RESET_B(reset_n), .Q(out));\nendmodule\n")
+FLOP_CONSTRAINTS = ("create_clock -name clock -period 10 [get_ports clock]\n"
+                    "set_input_delay 0 -clock clock [get_ports in]\n"
+                    "set_input_delay 0 -clock clock -clock_fall [get_ports reset_n]\n"
+                    "set_input_transition 0.1 [all_inputs]\n"
+                    "set_load 0.01 [get_nets clock_0]\n")
+
+
+def constraint(library, pin, timing_type, edge, related, constrained):
+    """A constraint of the flop at the given related and constrained pin transitions."""
+    cell = find(library.get_groups("cell"), "hvdfrtp_1", "cell")
+    timings = [timing for timing in find(cell.get_groups("pin"), pin, "pin").get_groups("timing")
+               if str(timing["timing_type"]) == timing_type]
+    assert len(timings) == 1, (pin, timing_type)
+    name = f"{edge}_constraint"
+    template = find(library.get_groups("lu_table_template"), group_name(timings[0].get_groups(name)[0]), "template")
+    values = {"related_pin_transition": related, "constrained_pin_transition": constrained}
+    return interpolate(read_table(timings[0], name), *(values[str(template[f"variable_{n}"])] for n in (1, 2)))
+
+
+def test_flop_checks_by_hand(tmp_path):
+    (tmp_path / "one.v").write_text(FLOP)
+    (tmp_path / "one.sdc").write_text(FLOP_CONSTRAINTS)
+    script = block.TIMING.format(liberty=BUILT_SLOW, netlist="one.v", design="one", sdc="one.sdc", spef="none")
+    (tmp_path / "one.tcl").write_text(script.replace("read_spef none\n", ""))
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "one.tcl"], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=60)
+    timing = block.read_timing("slow", result.stdout + result.stderr)
+
+    # the clock reaches CLK through one buffer and 10 fF of wire, the data and the reset come straight from their
+    # ports
+    library = parse(BUILT_SLOW)
+    clock_pin = find(find(library.get_groups("cell"), "hvdfrtp_1", "cell").get_groups("pin"), "CLK", "pin")
+    load = 0.01 + float(clock_pin["rise_capacitance"])
+    latency, slew = edge_delays(library, "hvclkbuf_4", "X", 0.1, load, True)
+    setup = max(constraint(library, "D", "setup_rising", edge, slew, 0.1) for edge in ("rise", "fall"))
+    hold = max(constraint(library, "D", "hold_rising", edge, slew, 0.1) for edge in ("rise", "fall"))
+    recovery = constraint(library, "RESET_B", "recovery_rising", "rise", slew, 0.1)
+    removal = constraint(library, "RESET_B", "removal_rising", "rise", slew, 0.1)
+    expected = {"setup": 10 + latency - setup, "hold": 0 - latency - hold,
+                "recovery": 10 + latency - recovery - 5, "removal": 5 - latency - removal}
+    assert timing.slacks == pytest.approx(expected, abs=2e-4)
 
 
 # the straps and cuts that pdn.tcl and pdngen made, against the plan computed here
@@ -265,8 +381,8 @@ def analysis(plan):
 
 
 SEGMENT_MISS = ("the straps feed a rail segment from both ends and current passes along the rail between segments, "
-                "so the largest branch of the worst segment in the analysis carries less than half of the one-end "
-                "current of andrive/rails.py; the comparison within 10 % holds for the whole rail")
+                "so the largest branch of the worst segment in the analysis carries less than the one-end current of "
+                "andrive/rails.py; the comparison within 10 % holds for the whole rail")
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=SEGMENT_MISS)

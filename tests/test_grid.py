@@ -3,8 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from andrive import catalogue, grid
-from andrive.char.views import ViewError, parse
+from andrive import catalogue, grid, lef, platform
+from andrive.char.views import ViewError, find, max_capacitance, parse
 
 CASES = Path(__file__).resolve().parent / "cases"
 RAIL = 0.735
@@ -113,3 +113,24 @@ def test_rows_are_the_most_that_the_cut_width_carries(kit):
         assert planned.strap_current <= capacity < (planned.rows + 1) * planned.pitch * density
         assert planned.strap_width == pytest.approx(max(planned.cut_width,
                                                         grid.up(planned.strap_current / planned.strap_rating)))
+
+
+# The strap plan takes its densest cell from the chain cells. The flop at the design point, bounded by every one of
+# its internal energy tables at its largest value and its max_capacitance switched once each way, draws less per um
+# of row than the densest of them.
+def test_flop_draws_less_than_the_densest_chain_cell():
+    root = Path(__file__).resolve().parent.parent
+    library = parse(root / "build" / "lib" / platform.FAST_LIBERTY)
+    widths = {recipe.name: lef.size(root / "build" / "lef" / f"{recipe.name}.lef")[0] for recipe in catalogue.CELLS}
+    densest = grid.worst_draw([grid.supply_draw(library, recipe, platform.FAST_VDD, widths[recipe.name])
+                               for recipe in catalogue.CELLS if recipe.kind == "chain"])
+
+    recipe = catalogue.BY_NAME["hvdfrtp_1"]
+    cell = find(library.get_groups("cell"), recipe.name, "cell")
+    tables = [table for pin in cell.get_groups("pin") for power in pin.get_groups("internal_power")
+              for table in (*power.get_groups("rise_power"), *power.get_groups("fall_power"))]
+    assert len(tables) > 4
+    internal = sum(max(float(value) for row in table.get_array("values") for value in row) for table in tables)
+    load = max_capacitance(library, recipe)
+    flop = (load * platform.FAST_VDD + internal / platform.FAST_VDD) / grid.DESIGN_PERIOD / widths[recipe.name]
+    assert flop < densest.density

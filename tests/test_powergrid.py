@@ -275,6 +275,13 @@ def test_design_point_loads_chain_cells(library):
     assert float(lines[1].split()[2]) == pytest.approx(load, rel=1e-6)
 
 
+def test_design_point_loads_the_flop_output():
+    library = views.parse(BUILT_FAST)
+    load = views.max_capacitance(library, catalogue.BY_NAME["hvdfrtp_1"])
+    lines = powergrid.design_point({"register": "hvdfrtp_1"}, library).splitlines()
+    assert lines == [f"set_load -subtract_pin_load {load:.6g} [get_nets -of_objects [get_pins {{register/Q}}]]"]
+
+
 def test_design_point_of_unknown_master_fails(library):
     with pytest.raises(GridError, match="leaf is a hvinv_9, which the catalogue lacks"):
         powergrid.design_point({"leaf": "hvinv_9"}, library)

@@ -17,3 +17,4 @@ export PRE_FLOORPLAN_TCL = $(BLOCK_HOME)/keep.tcl
 export DONT_BUFFER_PORTS = 1
 export SKIP_REPAIR_TIE_FANOUT = 1
 export GPL_TIMING_DRIVEN = 0
+export PRE_CTS_TCL = $(BLOCK_HOME)/clock.tcl

@@ -231,6 +231,7 @@ corners.generate(gds, sys.argv[2])
 def test_fill_without_tie_band_breaks_psd_a_in_the_array(tmp_path):
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "andrive", copy / "andrive", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "cells", copy / "cells")
     subprocess.run(["patch", "-p1", "-s", "-i", str(PATCH)], cwd=copy, check=True)
     subprocess.run([sys.executable, "-c", DRAW_ALL, str(tmp_path / "gds"), str(tmp_path / "corners")],
                    cwd=copy, check=True, env=dict(os.environ, PYTHONPATH=str(copy)))

@@ -501,7 +501,9 @@ def test_clock_record_garbled_points_fail(change, message):
 
 
 RESET_STATES = decks.reset_states(FLOP)
+RESET_POINTS = decks.reset_points(FLOP)
 CHARGED = RESET_STATES.index(decks.pins(FLOP, decks.RESET_CHARGE))
+CHARGE_POINT = (decks.SLEWS.index(decks.CAPACITANCE_SLEW), 0)
 
 
 def reset_point(s, i, j, delay=None, vdd=SLOW.vdd):
@@ -510,38 +512,48 @@ def reset_point(s, i, j, delay=None, vdd=SLOW.vdd):
             4e-9, 8e-9, 10e-9, vdd, 0.0, 0.0]
 
 
-def reset_results(slow=None, change=None):
-    """slow: the state whose delay is the largest at every point, by 1 ps; by default the last."""
-    slow = len(RESET_STATES) - 1 if slow is None else slow
-    rows = [reset_point(s, i, j, (3 + i + 10 * j + 0.1 * (s == slow)) * 1e-11)
-            for s in range(len(RESET_STATES)) for i in range(len(decks.SLEWS)) for j in range(len(FLOP.loads))]
+def reset_results(change=None):
+    """The first state 1 ps slower than the others at every point where they are measured."""
+    rows = [reset_point(s, i, j, (3 + i + 10 * j + 0.1 * (s == 0)) * 1e-11)
+            for s, points in enumerate(RESET_POINTS) for i, j in points]
     if change:
         change(rows)
     return {"point": rows}
 
 
-@pytest.mark.parametrize("slow", [0, len(RESET_STATES) - 1], ids=["first state", "last state"])
-def test_reset_record_takes_the_slowest_state(slow):
-    record = measure.reset_record(FLOP, SLOW, reset_results(slow), "here")
+def test_reset_states_measure_the_clock_high_over_the_whole_index():
+    assert RESET_STATES[0] == decks.pins(FLOP, {"clock": 1, "data": 1})
+    assert len(RESET_POINTS[0]) == len(decks.SLEWS) * len(FLOP.loads)
+    assert CHARGE_POINT in RESET_POINTS[CHARGED] and CHARGED != 0
+    assert len(RESET_POINTS[CHARGED]) == 5
+
+
+def test_reset_record_takes_the_first_state():
+    record = measure.reset_record(FLOP, SLOW, reset_results(), "here")
     i, j = 1, 4
     assert record["cell_fall"][i][j] == pytest.approx((3 + i + 10 * j + 0.1) * 1e-2)
-    assert record["slowest_state"][i][j] == slow
-    assert record["fall_transition"][i][j] == pytest.approx((2 + slow) * 1e-2)
-    assert record["fall_supply_energy"][i][j] == pytest.approx((5 + slow) * 1e-12 * 1e12)
+    assert record["fall_transition"][i][j] == pytest.approx(2e-2)
+    assert record["fall_supply_energy"][i][j] == pytest.approx(5e-12 * 1e12)
     assert record["fall_window"][i][j] == pytest.approx(4.0)
+    i, j = CHARGE_POINT
     assert record["input_fall_charge"][i][j] == pytest.approx((7 + CHARGED) * 1e-2)
     assert record["input_rise_charge"][i][j] == pytest.approx((8 + CHARGED) * 1e-2)
     assert record["charge_state"] == decks.pins(FLOP, decks.RESET_CHARGE)
 
 
-def test_reset_record_slowest_state_by_point():
-    def slower(rows):
+@pytest.mark.parametrize("slower, passes", [(0, True), (1, False)], ids=["clock high slower", "clock low slower"])
+def test_reset_record_refuses_a_faster_first_state(slower, passes):
+    i, j = RESET_POINTS[1][-1]
+
+    def swap(rows):
         for row in rows:
-            if row[:3] == [0, 2, 3]:
-                row[3] = 1e-9
-    record = measure.reset_record(FLOP, SLOW, reset_results(change=slower), "here")
-    assert record["slowest_state"][2][3] == 0 and record["cell_fall"][2][3] == pytest.approx(1.0)
-    assert record["slowest_state"][2][2] == len(RESET_STATES) - 1
+            if row[1:3] == [i, j]:
+                row[3] = (1e-9 if row[0] == slower else 0.9e-9)
+    if passes:
+        assert measure.reset_record(FLOP, SLOW, reset_results(swap), "here")["cell_fall"][i][j] == pytest.approx(1.0)
+    else:
+        with pytest.raises(MeasureError, match="needs the whole index"):
+            measure.reset_record(FLOP, SLOW, reset_results(swap), "here")
 
 
 @pytest.mark.parametrize("column, level, message", [
@@ -554,13 +566,19 @@ def test_reset_record_q_level(column, level, message):
         measure.reset_record(FLOP, SLOW, reset_results(change=shift), "here")
 
 
+def outside_the_spots(rows):
+    i, j = next((i, j) for i, j in RESET_POINTS[0] if (i, j) not in RESET_POINTS[1])
+    rows[-1][1:3] = [i, j]
+
+
 @pytest.mark.parametrize("change, message", [
     (drop, "grid points"), (extra, "grid points"),
     (lambda rows: rows[5].__setitem__(0, len(RESET_STATES)), "out of range"),
     (lambda rows: rows[5].__setitem__(slice(0, 3), rows[4][:3]), "repeated"),
+    (outside_the_spots, "out of range"),
     (lambda rows: rows[5].pop(), "not 14"),
     (lambda rows: rows[5].__setitem__(4, 0.0), "transition is not positive"),
-], ids=["missing", "extra", "past states", "repeated", "short row", "flat"])
+], ids=["missing", "extra", "past states", "repeated", "off the spots", "short row", "flat"])
 def test_reset_record_garbled_points_fail(change, message):
     with pytest.raises(MeasureError, match=message):
         measure.reset_record(FLOP, SLOW, reset_results(change=change), "here")
@@ -573,7 +591,7 @@ def toggle_results(change=None, vdd=SLOW.vdd):
     rows = []
     for k, (pin, levels) in enumerate(TOGGLES):
         level = levels["IQ"] * vdd
-        for i in range(len(decks.SLEWS)):
+        for i in range(len(decks.TOGGLE_SLEWS)):
             rows.append([k, i, (1 + k) * 1e-14, -(2 + k) * 1e-15, -(3 + k) * 1e-15, (4 + k) * 1e-15,
                          2e-9, 5e-9, 8e-9 + i * 1e-9, level, level])
     if change:
@@ -588,13 +606,13 @@ def test_toggle_record_names_each_edge(pin, first):
     entry = record["toggles"][k]
     second = "fall" if first == "rise" else "rise"
     assert entry["pin"] == pin
-    assert entry[f"{first}_energy"][3] == pytest.approx((1 + k) * 1e-2)
-    assert entry[f"{second}_energy"][3] == pytest.approx(-(2 + k) * 1e-3)
-    assert entry[f"{first}_window"][3] == pytest.approx(3.0)
-    assert entry[f"{second}_window"][3] == pytest.approx(6.0)
+    assert entry[f"{first}_energy"][2] == pytest.approx((1 + k) * 1e-2)
+    assert entry[f"{second}_energy"][2] == pytest.approx(-(2 + k) * 1e-3)
+    assert entry[f"{first}_window"][2] == pytest.approx(3.0)
+    assert entry[f"{second}_window"][2] == pytest.approx(5.0)
     # charge drawn on the rise and returned on the fall, each positive for a plain gate
-    assert entry["rise_charge"][3] == pytest.approx(((3 + k) if first == "rise" else -(4 + k)) * 1e-3)
-    assert entry["fall_charge"][3] == pytest.approx((-(3 + k) if first == "fall" else (4 + k)) * 1e-3)
+    assert entry["rise_charge"][2] == pytest.approx(((3 + k) if first == "rise" else -(4 + k)) * 1e-3)
+    assert entry["fall_charge"][2] == pytest.approx((-(3 + k) if first == "fall" else (4 + k)) * 1e-3)
 
 
 def test_toggle_record_conditions():
@@ -609,14 +627,14 @@ def test_toggle_record_conditions():
 def test_toggle_record_q_that_moves_fails(column):
     def move(rows):
         k = next(k for k, (_, levels) in enumerate(TOGGLES) if levels["IQ"] == 1)
-        rows[k * len(decks.SLEWS) + 2][column] = SLOW.vdd - 0.031
+        rows[k * len(decks.TOGGLE_SLEWS) + 2][column] = SLOW.vdd - 0.031
     with pytest.raises(MeasureError, match="Q moved"):
         measure.toggle_record(FLOP, SLOW, toggle_results(move), "here")
 
 
 @pytest.mark.parametrize("change, message", [
     (drop, "lone edges"), (extra, "lone edges"), (lambda rows: rows[5].pop(), "not 11"),
-    (lambda rows: rows[5].__setitem__(1, len(decks.SLEWS)), "out of range"),
+    (lambda rows: rows[5].__setitem__(1, len(decks.TOGGLE_SLEWS)), "out of range"),
     (lambda rows: rows[5].__setitem__(slice(0, 2), rows[4][:2]), "repeated"),
 ], ids=["missing", "extra", "short row", "past slews", "repeated"])
 def test_toggle_record_garbled_fails(change, message):

@@ -5,6 +5,7 @@ DELAY = 0.5
 LOW = 0.1
 HIGH = 0.9
 MAX_TRANSITION = 1.2
+CAPACITANCE_SLEW = 0.1
 MARGIN = 0.95
 START = 0.1e-9
 STEP = 5e-12
@@ -490,9 +491,20 @@ def clock_grid(recipe, corner, netlist):
 # The clear reaches Q through the slave, from the master's NAND while the clock is high and from the slave's own
 # NAND while it is low, so the clock's level is a side state of the clear arc. D is not: in a typical grid of all
 # four states, run on the schematic's netlist, the two levels of D moved no delay by more than 0.1 ps.
+# The clock high is the slower state at every point of every corner, in a grid of both states at every point.
+# It is measured over the whole index, and the clock low only at the index's corners and at the point where the
+# clear's charge is taken, each run checking that the clock high is still the slower there.
 def reset_states(recipe):
-    """The levels of clock and data, by pin, under which the clear is measured."""
-    return [pins(recipe, {"clock": clock, "data": 1}) for clock in (0, 1)]
+    """The levels of clock and data, by pin, under which the clear is measured, the slower state first."""
+    return [pins(recipe, {"clock": clock, "data": 1}) for clock in (1, 0)]
+
+
+def reset_points(recipe):
+    """(slew, load) index pairs of each state of reset_states: the whole index for the first, a few for the rest."""
+    whole = [(i, j) for i in range(len(SLEWS)) for j in range(len(recipe.loads))]
+    last_slew, last_load = len(SLEWS) - 1, len(recipe.loads) - 1
+    spots = {(0, 0), (0, last_load), (last_slew, 0), (last_slew, last_load), (SLEWS.index(CAPACITANCE_SLEW), 0)}
+    return [whole] + [sorted(spots)] * (len(reset_states(recipe)) - 1)
 
 
 def reset_grid(recipe, corner, netlist):
@@ -505,14 +517,16 @@ def reset_grid(recipe, corner, netlist):
     threshold, low, high = DELAY * vdd, LOW * vdd, HIGH * vdd
     lines = flop_circuit(recipe, corner, netlist, f"{recipe.name} reset-to-Q grid at {corner.name}")
     lines += index_vectors(recipe, ("slews", "loads"))
-    for number, levels in enumerate(reset_states(recipe)):
+    for number, (levels, points) in enumerate(zip(reset_states(recipe), reset_points(recipe))):
         edges, ready = preparation(recipe, {**levels, clear: 1, names["state"]: 1})
         edges += [(clear, ("start",), ("ramp",), 0), (clear, ("middle",), ("ramp",), 1)]
         lines += [
-            "let i = 0",
-            "while i < length(slews)",
-            "let j = 0",
-            "while j < length(loads)",
+            "compose point_slews values " + " ".join(str(i) for i, _ in points),
+            "compose point_loads values " + " ".join(str(j) for _, j in points),
+            "let k = 0",
+            "while k < length(point_slews)",
+            "let i = point_slews[k]",
+            "let j = point_loads[k]",
             f"let ramp = slews[i]/{HIGH - LOW:g}",
             "let load = loads[j]",
             f"let settle = 1n + {flop_settle_ohm(recipe):g}*load",
@@ -537,13 +551,16 @@ def reset_grid(recipe, corner, netlist):
             f"meas tran v2 find v({output}) at=$&stop",
             f"echo \"result point {number} $&i $&j $&d1 $&t1 $&e1 $&q1 $&q2 $&start $&middle $&stop $&v0 $&v1 $&v2\"",
             "destroy all",
-            "let j = j + 1",
-            "end",
-            "let i = i + 1",
+            "let k = k + 1",
             "end",
         ]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+# Lone input edges are measured at three input transitions, the sharpest of the library's index, the one at which
+# input capacitance is taken and the inputs' max_transition.
+TOGGLE_SLEWS = (SLEWS[0], CAPACITANCE_SLEW, MAX_TRANSITION)
 
 
 def toggle_states(recipe):
@@ -572,7 +589,7 @@ def toggles(recipe, corner, netlist):
     vdd = corner.vdd
     output = recipe.outputs[0].lower()
     lines = flop_circuit(recipe, corner, netlist, f"{recipe.name} lone input edges at {corner.name}")
-    lines += index_vectors(recipe, ("slews",))
+    lines.append("compose slews values " + " ".join(f"{slew:g}n" for slew in TOGGLE_SLEWS))
     lines += [f"let load = {recipe.loads[0]:g}p", f"let settle = 1n + {flop_settle_ohm(recipe):g}*load", "alter cl = $&load"]
     for number, (pin, levels) in enumerate(toggle_states(recipe)):
         edges, ready = preparation(recipe, levels)

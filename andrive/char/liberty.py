@@ -1,7 +1,7 @@
 from andrive import catalogue
 from andrive.char import constraints, decks
 
-CAPACITANCE_SLEW = 0.1
+CAPACITANCE_SLEW = decks.CAPACITANCE_SLEW
 EDGES = ("rise", "fall")
 
 

@@ -211,12 +211,14 @@ def clock_record(recipe, corner, results, where):
 
 
 def reset_record(recipe, corner, results, where):
-    """Reset-to-Q tables, each point from the state of clock and data in which Q falls last, and the clear's charge
-    in the state decks.RESET_CHARGE."""
+    """Reset-to-Q tables from the first state of decks.reset_states, which must be the slower wherever another
+    state is measured, and the clear's charge in the state decks.RESET_CHARGE."""
     rows = results.get("point", [])
     slews, loads, states = decks.SLEWS, recipe.loads, decks.reset_states(recipe)
-    if len(rows) != len(states) * len(slews) * len(loads):
-        raise MeasureError(f"{where}: expected {len(states) * len(slews) * len(loads)} grid points, got {len(rows)}")
+    points = decks.reset_points(recipe)
+    expected = sum(len(spots) for spots in points)
+    if len(rows) != expected:
+        raise MeasureError(f"{where}: expected {expected} grid points, got {len(rows)}")
     charged = states.index(decks.pins(recipe, decks.RESET_CHARGE))
     found = [[[None] * len(loads) for _ in slews] for _ in states]
     vdd = corner.vdd
@@ -224,7 +226,7 @@ def reset_record(recipe, corner, results, where):
         if len(row) != 14:
             raise MeasureError(f"{where}: a grid point has {len(row)} values, not 14")
         s, i, j = (int(value) for value in row[:3])
-        if not (0 <= s < len(states) and 0 <= i < len(slews) and 0 <= j < len(loads)) or found[s][i][j] is not None:
+        if not (0 <= s < len(states) and (i, j) in points[s]) or found[s][i][j] is not None:
             raise MeasureError(f"{where}: grid point {s} {i} {j} is out of range or repeated")
         delay, transition, energy, fall_charge, rise_charge, start, middle, stop, *levels = row[3:]
         for name, level, target in zip(("before the clear", "after the clear", "after the release"), levels,
@@ -237,21 +239,25 @@ def reset_record(recipe, corner, results, where):
         found[s][i][j] = {"delay": delay * 1e9, "transition": transition * 1e9, "energy": energy * 1e12,
                           "window": (middle - start) * 1e9, "fall_charge": fall_charge * 1e12,
                           "rise_charge": -rise_charge * 1e12}
+    for s in range(1, len(states)):
+        for i, j in points[s]:
+            if found[s][i][j]["delay"] > found[0][i][j]["delay"]:
+                raise MeasureError(f"{where}: the clear is slower in state {states[s]} than in {states[0]} at slew "
+                                   f"{slews[i]} ns and load {loads[j]} pF, so that state needs the whole index")
     tables = {name: [[None] * len(loads) for _ in slews] for name in (
-        "cell_fall", "fall_transition", "fall_supply_energy", "fall_window", "slowest_state",
-        "input_rise_charge", "input_fall_charge")}
+        "cell_fall", "fall_transition", "fall_supply_energy", "fall_window", "input_rise_charge",
+        "input_fall_charge")}
     for i in range(len(slews)):
         for j in range(len(loads)):
-            slowest = max(range(len(states)), key=lambda s: found[s][i][j]["delay"])
-            point = found[slowest][i][j]
+            point = found[0][i][j]
             tables["cell_fall"][i][j] = point["delay"]
             tables["fall_transition"][i][j] = point["transition"]
             tables["fall_supply_energy"][i][j] = point["energy"]
             tables["fall_window"][i][j] = point["window"]
-            tables["slowest_state"][i][j] = slowest
-            tables["input_rise_charge"][i][j] = found[charged][i][j]["rise_charge"]
-            tables["input_fall_charge"][i][j] = found[charged][i][j]["fall_charge"]
-    delays = [[[point["delay"] for point in line] for line in state] for state in found]
+    for i, j in points[charged]:
+        tables["input_rise_charge"][i][j] = found[charged][i][j]["rise_charge"]
+        tables["input_fall_charge"][i][j] = found[charged][i][j]["fall_charge"]
+    delays = [[[point and point["delay"] for point in line] for line in state] for state in found]
     return {"slews": list(slews), "loads": list(loads), "states": states, "charge_state": states[charged],
             **tables, "cell_fall_by_state": delays}
 
@@ -259,7 +265,7 @@ def reset_record(recipe, corner, results, where):
 def toggle_record(recipe, corner, results, where):
     """Supply energy, window and charge of each input's lone rise and fall over the slew index, by state."""
     rows = results.get("toggle", [])
-    slews, states = decks.SLEWS, decks.toggle_states(recipe)
+    slews, states = decks.TOGGLE_SLEWS, decks.toggle_states(recipe)
     if len(rows) != len(states) * len(slews):
         raise MeasureError(f"{where}: expected {len(states) * len(slews)} lone edges, got {len(rows)}")
     state = decks.roles(recipe)["state"]

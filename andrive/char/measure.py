@@ -110,15 +110,21 @@ def single(results, name, count, where):
     return rows[0]
 
 
-def grid_record(recipe, corner, results, where):
+GRID_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_supply_energy",
+               "fall_supply_energy", "rise_window", "fall_window", "input_rise_charge", "input_fall_charge")
+
+
+def grid_rows(recipe, results, where):
+    """The grid points of a run over the slew and load index, and empty tables for them."""
     rows = results.get("point", [])
     slews, loads = decks.SLEWS, recipe.loads
     if len(rows) != len(slews) * len(loads):
         raise MeasureError(f"{where}: expected {len(slews) * len(loads)} grid points, got {len(rows)}")
-    tables = {name: [[None] * len(loads) for _ in slews] for name in (
-        "cell_rise", "cell_fall", "rise_transition", "fall_transition",
-        "rise_supply_energy", "fall_supply_energy", "rise_window", "fall_window",
-        "input_rise_charge", "input_fall_charge")}
+    return rows, slews, loads, {name: [[None] * len(loads) for _ in slews] for name in GRID_TABLES}
+
+
+def grid_record(recipe, corner, results, where):
+    rows, slews, loads, tables = grid_rows(recipe, results, where)
     first, second = decks.output_edges(recipe)
     vdd = corner.vdd
     for row in rows:
@@ -175,14 +181,7 @@ def leakage_record(recipe, corner, results, where):
 
 def clock_record(recipe, corner, results, where):
     """Clock-to-Q tables in the form of a grid record, Q rising at the first clock edge and falling at the second."""
-    rows = results.get("point", [])
-    slews, loads = decks.SLEWS, recipe.loads
-    if len(rows) != len(slews) * len(loads):
-        raise MeasureError(f"{where}: expected {len(slews) * len(loads)} grid points, got {len(rows)}")
-    tables = {name: [[None] * len(loads) for _ in slews] for name in (
-        "cell_rise", "cell_fall", "rise_transition", "fall_transition",
-        "rise_supply_energy", "fall_supply_energy", "rise_window", "fall_window",
-        "input_rise_charge", "input_fall_charge")}
+    rows, slews, loads, tables = grid_rows(recipe, results, where)
     vdd = corner.vdd
     for row in rows:
         if len(row) != 19:

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from andrive import catalogue, corners, document, flexcell, lef, provenance, template
+from andrive import catalogue, corners, document, draw, flexcell, lef, provenance, template
 
 CLASSES = {"tap": "CORE WELLTAP", "fill": "CORE SPACER", "chain": "CORE", "tie": "CORE", "flop": "CORE"}
 DIRECTIONS = {"A": "INPUT", "Y": "OUTPUT", "X": "OUTPUT", "HI": "OUTPUT", "LO": "OUTPUT", "D": "INPUT", "CLK": "INPUT",
@@ -29,6 +29,24 @@ def layouts(row, names, out):
         path, reason = flexcell.first(row, recipe, (out / "gds" / f"{name}.gds").resolve(), workdir.resolve())
         (out / "paths" / f"{name}.json").write_text(json.dumps({"path": path, "reason": reason}) + "\n")
         print(f"{name}: {path}" + (f" ({reason})" if reason else ""))
+
+
+def recorded_layouts(row, names, out):
+    """Each cell drawn again by the path that the last build chose for it, without trying c4m-flexcell first."""
+    for name in names:
+        record = out / "paths" / f"{name}.json"
+        if not record.is_file():
+            raise FileNotFoundError(f"{record} is needed to draw {name} by its recorded path")
+        path = json.loads(record.read_text()).get("path")
+        target = out / "gds" / f"{name}.gds"
+        recipe = catalogue.BY_NAME[name]
+        if path == "flexcell":
+            flexcell.draw(row, recipe, target.resolve())
+        elif path == "klayout.db":
+            draw.draw(row, recipe, target)
+        else:
+            raise ValueError(f"{record} records no drawing path: {path!r}")
+        print(f"{name}: {path}, as the last build chose")
 
 
 def same_layout(first, second):
@@ -77,7 +95,8 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cells to build (default: the whole catalogue)")
     parser.add_argument("--out", default="build")
     parser.add_argument("--must-change", action="store_true",
-                        help="fail if a named cell's new layout equals the one already built")
+                        help="draw the named cells by the paths that the last build chose, and fail if a new "
+                             "layout equals the one already built")
     parser.add_argument("--commit", action="store_true",
                         help="copy the built LEF and documents over the committed ones")
     args = parser.parse_args(argv)
@@ -95,7 +114,7 @@ def main(argv=None):
                 if not built.is_file():
                     parser.error(f"{built} must be built before it can be compared")
                 shutil.copy(built, Path(folder) / built.name)
-            layouts(row, names, out)
+            recorded_layouts(row, names, out)
             unchanged = [name for name in names if same_layout(Path(folder) / f"{name}.gds", out / "gds" / f"{name}.gds")]
         if unchanged:
             print(f"the change leaves these layouts as they were: {', '.join(unchanged)}", file=sys.stderr)

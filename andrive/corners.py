@@ -10,6 +10,9 @@ from andrive import catalogue, draw, lef
 
 NAME = "hvcorners"
 FILL = "hvfill_1"
+# Padding that only aligns and evens out rows takes the two-site fill, which has as many shapes as the one-site
+# fill and so halves the shapes that the arrays' DRC and extraction read there.
+WIDE_FILL = "hvfill_2"
 FLIPS = (False, True)
 
 # netgen's time grows faster than the square of the devices in one array. The pairs of hvdfrtp_1 in one
@@ -55,12 +58,12 @@ def widths(folder, names):
 
 
 def padded(sequence, width, sizes, site):
-    """The sequence with fill after it up to width."""
+    """The sequence with fill after it up to width, two sites to a fill cell where it can."""
     gap = width - sum(sizes[place.cell] for place in sequence)
     count = round(gap / site)
     if count < 0 or abs(count * site - gap) > 1e-6:
         raise ValueError(f"a gap of {gap:.4f} um is no whole number of sites")
-    return list(sequence) + [Place(FILL)] * count
+    return list(sequence) + [Place(WIDE_FILL)] * (count // 2) + [Place(FILL)] * (count % 2)
 
 
 def aligned(left, right, sizes, site):

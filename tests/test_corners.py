@@ -14,9 +14,10 @@ ROOT = Path(__file__).resolve().parents[1]
 PATCH = ROOT / "tests/cases/corners/unbanded_fill.patch"
 SITE = 0.48
 HEIGHT = 6.72
-SIZES = {"hvinv_1": 1.44, "hvinv_4": 4.32, "hvbuf_4": 5.76, "hvtap": 0.96, "hvtie": 1.44, "hvfill_1": 0.48}
+SIZES = {"hvinv_1": 1.44, "hvinv_4": 4.32, "hvbuf_4": 5.76, "hvtap": 0.96, "hvtie": 1.44, "hvfill_1": 0.48,
+         "hvfill_2": 0.96}
 NAMES = list(SIZES)
-ACTIVE = [name for name in NAMES if name != "hvfill_1"]
+ACTIVE = [name for name in NAMES if not name.startswith("hvfill")]
 
 
 def spans(row):
@@ -112,7 +113,7 @@ def test_schematic_names_each_instance_once_with_rails_shared(array):
 
 
 # arrays split by their transistors
-COUNTS = {"hvinv_1": 2, "hvinv_4": 8, "hvbuf_4": 10, "hvtap": 0, "hvtie": 2, "hvfill_1": 0}
+COUNTS = {"hvinv_1": 2, "hvinv_4": 8, "hvbuf_4": 10, "hvtap": 0, "hvtie": 2, "hvfill_1": 0, "hvfill_2": 0}
 
 
 def split_arrays(most):
@@ -150,7 +151,7 @@ def test_groups_keep_the_order_of_the_upper_cells():
 def test_each_split_array_is_within_the_bound_unless_it_holds_one_pair():
     for cell, arrays in split_arrays(150).items():
         for array in arrays:
-            uppers = {place.cell for row in array.rows for place in row} - {cell, "hvfill_1"}
+            uppers = {place.cell for row in array.rows for place in row} - {cell, "hvfill_1", "hvfill_2"}
             assert corners.devices(array, COUNTS) <= 150 or len(uppers) <= 1, cell
 
 
@@ -164,6 +165,13 @@ def test_devices_are_counted_from_the_schematics(tmp_path):
 def test_piece_names():
     assert corners.piece_name("hvinv_1") == "hvcorners_hvinv_1"
     assert corners.piece_name("hvdfrtp_1", 1) == "hvcorners_hvdfrtp_1_b"
+
+
+def test_padding_takes_two_sites_to_a_fill_cell():
+    assert corners.padded([], 5 * SITE, SIZES, SITE) == [corners.Place("hvfill_2")] * 2 + [corners.Place("hvfill_1")]
+    assert corners.padded([corners.Place("hvinv_1")], 1.44 + 4 * SITE, SIZES, SITE)[1:] == [
+        corners.Place("hvfill_2")] * 2
+    assert corners.padded([], SITE, SIZES, SITE) == [corners.Place("hvfill_1")]
 
 
 def test_gap_of_no_whole_site_fails():

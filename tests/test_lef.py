@@ -102,11 +102,34 @@ def test_missing_layout_fails(tmp_path):
         lef.Abstract(tmp_path / "none.gds", ("VDD", "VSS"), {"VDD": "INOUT", "VSS": "INOUT"})
 
 
-def test_unchanged_layout_is_reported(row, drawn, tmp_path):
+def built(tmp_path, drawn, path="klayout.db"):
     (tmp_path / "gds").mkdir()
+    (tmp_path / "paths").mkdir()
     for name in ("hvinv_1", "hvbuf_4"):
         (tmp_path / "gds" / f"{name}.gds").write_bytes(drawn[name].read_bytes())
+    (tmp_path / "paths" / "hvinv_1.json").write_text(f'{{"path": "{path}", "reason": null}}\n')
+
+
+def test_unchanged_layout_is_reported(row, drawn, tmp_path, monkeypatch):
+    built(tmp_path, drawn)
+
+    def refuse(*arguments):
+        raise AssertionError("a build that must change tried c4m-flexcell again")
+    monkeypatch.setattr(build.flexcell, "first", refuse)
     assert build.main(["hvinv_1", "--out", str(tmp_path), "--must-change"]) == 1
+
+
+def test_must_change_needs_the_recorded_path(drawn, tmp_path):
+    built(tmp_path, drawn)
+    (tmp_path / "paths" / "hvinv_1.json").unlink()
+    with pytest.raises(FileNotFoundError, match="recorded path"):
+        build.main(["hvinv_1", "--out", str(tmp_path), "--must-change"])
+
+
+def test_must_change_refuses_an_unknown_path(drawn, tmp_path):
+    built(tmp_path, drawn, "none")
+    with pytest.raises(ValueError, match="records no drawing path"):
+        build.main(["hvinv_1", "--out", str(tmp_path), "--must-change"])
 
 
 def test_layout_comparison(drawn):

@@ -94,7 +94,7 @@ After the sign-off, `python -m andrive.coverage` prints the coverage line, `cove
 
 Besides the cells, the configuration lists the corner arrays `hvcorners_CELL` as cells of their own, so that the sign-off runs the kit's DRC and LVS on them. The arrays place every ordered pair of row cells corner to corner across a shared rail. They are split by the lower or left cell of each pair, and where that cell's pairs would hold more transistors than netgen matches in reasonable time, by the upper cell too (`hvcorners_CELL_a`, `_b` and so on), as `doc/template.rst` describes under Corner placement. `make` builds them in `build/corners` with `python -m andrive.corners`.
 
-The configuration holds two benches of our own. The characteriser writes `build/bench/max_transition.sp` from the built slow Liberty, and the bench drives each drive cell at its max_capacitance with a 1.2 ns input at the slow corner. Its rows require the worse output transition to stay within 1.2 ns. The bench `build/bench/clock_balance.sp` drives hvclkbuf_4 at every load of its index with a 0.1 ns input at the typical corner, and its row requires cell_rise and cell_fall to stay within 5 % of their mean. The `routed` check reads the fan-out block's `6_final.odb` and `6_final.gds`, which `make test` builds before the sign-off. The faults of the specification are planted by the patches in `tests/faults/`, and each must fail the check or test that its `[[fault]]` entry names.
+The configuration holds two benches of our own. The characteriser writes `build/bench/max_transition.sp` from the built slow Liberty, and the bench drives each drive cell at its max_capacitance with a 1.2 ns input at the slow corner. Its rows require the worse output transition to stay within 1.2 ns. The bench `build/bench/clock_balance.sp` drives hvclkbuf_4 at every load of its index with a 0.1 ns input at the typical corner, and its row requires cell_rise and cell_fall to stay within 5 % of their mean. The `routed` check reads the fan-out block's `6_final.odb` and `6_final.gds`, which `make test` builds before the sign-off. The faults of the specification are planted by the patches in `tests/faults/`, and each must fail the check or test that its `[[fault]]` entry names. A fault's build draws each cell that its patch touches again by the path that the clean build chose for it, so it does not try c4m-flexcell again.
 
 ## Repository
 

@@ -96,6 +96,25 @@ Besides the cells, the configuration lists the corner arrays `hvcorners_CELL` as
 
 The configuration holds two benches of our own. The characteriser writes `build/bench/max_transition.sp` from the built slow Liberty, and the bench drives each drive cell at its max_capacitance with a 1.2 ns input at the slow corner. Its rows require the worse output transition to stay within 1.2 ns. The bench `build/bench/clock_balance.sp` drives hvclkbuf_4 at every load of its index with a 0.1 ns input at the typical corner, and its row requires cell_rise and cell_fall to stay within 5 % of their mean. The `routed` check reads the fan-out block's `6_final.odb` and `6_final.gds`, which `make test` builds before the sign-off. The faults of the specification are planted by the patches in `tests/faults/`, and each must fail the check or test that its `[[fault]]` entry names. A fault's build draws each cell that its patch touches again by the path that the clean build chose for it, so it does not try c4m-flexcell again.
 
+## CI
+
+`.ci/run` installs what the build uses, runs `make test` and prints `signoff/pending`. Its budget is 60 minutes on a machine of two cores. The table gives the time of each step, as `tools/timed` printed it, in one run on a clean clone of commit f1d3efa with two cores (`taskset -c 0,1`) and an empty HOME. That run passed the sign-off and took 72 minutes, beyond the budget, which `signoff/pending` lists.
+
+| step | time (s) |
+|---|---|
+| venv | 85 |
+| library | 158 |
+| extract | 214 |
+| characterisation | 931 |
+| block | 75 |
+| pytest | 278 |
+| signoff | 2583 |
+| total | 4325 |
+
+In that sign-off the checks ran side by side and the last of them, drc, ended after 950 s. The six faults then ran for 1629 s, three of which draw the cells again and run drc or lvs over every cell and corner array. arcs, which simulates the flip-flop's delays and constraints again, ended after 726 s. The previous release, with twelve cells and one corner array for each, took 1809 s in all, with a characterisation of 342 s and a sign-off of 1026 s.
+
+The characterisation of `hvdfrtp_1` alone, at three corners on two cores (`taskset -c 0,1`), took 488 s at commit 7fdc2e1, of which the constraint tables and pulse widths are about a third. After the timed run the corner arrays were padded with the two-site fill, which brought them from 122,033 instances to 71,386, and a fault's build stopped trying c4m-flexcell again.
+
 ## Repository
 
 | folder | holds |

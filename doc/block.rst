@@ -190,7 +190,7 @@ The fast corner is not timed. OpenSTA does not follow the flop's clear arc unles
 Results
 -------
 
-The figures below come from one run of ``python -m andrive.block`` on four cores, on the views of the main build with ``hvdfrtp_1``, as it printed them in ``build/block/report.txt``. The flow's own time varies from run to run and is given in the report only.
+The figures below come from the run of ``.ci/run`` on a clean clone of commit f1d3efa with two cores, as ``python -m andrive.block`` printed them in ``build/block/report.txt``. An earlier run on four cores printed the same figures. The flow's own time varies from run to run and is given in the report only.
 
 .. list-table::
    :header-rows: 1

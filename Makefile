@@ -29,15 +29,15 @@ views: $(INSTALLED)
 	$(PYTHON) -m andrive.build --commit
 	signoff extract $(SIGNOFF)
 	$(PYTHON) -m andrive.char --commit
-	$(PYTHON) -m andrive.fanout --lef build/lef --liberty build/lib/andrive_typ_3p3V_25C.lib --output block/fanout/fanout.v
+	$(PYTHON) -m andrive.block.fanout --lef build/lef --liberty build/lib/andrive_typ_3p3V_25C.lib --output block/fanout/fanout.v
 
 check: $(INSTALLED)
 	tools/timed pytest $(PYTHON) -m pytest -q
 
 # the coverage line is printed whether the sign-off passed or not
 signoff: $(INSTALLED)
-	tools/timed signoff signoff run $(SIGNOFF) || { $(PYTHON) -m andrive.coverage; exit 1; }
-	$(PYTHON) -m andrive.coverage
+	tools/timed signoff signoff run $(SIGNOFF) || { $(PYTHON) -m andrive.char.coverage; exit 1; }
+	$(PYTHON) -m andrive.char.coverage
 
 test: all
 	$(MAKE) check

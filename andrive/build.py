@@ -7,7 +7,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from andrive import catalogue, corners, document, draw, flexcell, lef, provenance, template
+from andrive import document
+from andrive.layout import catalogue, corners, draw, flexcell, lef, provenance, template
 
 CLASSES = {"tap": "CORE WELLTAP", "fill": "CORE SPACER", "chain": "CORE", "tie": "CORE", "flop": "CORE"}
 DIRECTIONS = {"A": "INPUT", "Y": "OUTPUT", "X": "OUTPUT", "HI": "OUTPUT", "LO": "OUTPUT", "D": "INPUT", "CLK": "INPUT",

@@ -1,5 +1,6 @@
-from andrive import catalogue, corners, flexcell, provenance, ratings
-from andrive.grid import DESIGN_PERIOD, RAIL_LAYER
+from andrive.block import ratings
+from andrive.block.grid import DESIGN_PERIOD, RAIL_LAYER
+from andrive.layout import catalogue, corners, flexcell, provenance
 
 C4M_NAMES = {"hvinv_1": "inv_x1", "hvinv_2": "inv_x2", "hvinv_4": "inv_x4", "hvbuf_2": "buf_x2", "hvbuf_4": "buf_x4",
              "hvdfrtp_1": "dffnr_x1"}
@@ -65,7 +66,7 @@ def corners_section(t, arrays):
             "where its pairs take more than one array. "
             f"The {len(arrays)} arrays have {count} instances in {rows} rows in all, and the largest measures "
             f"{number(largest.width)} × {number(largest.height)} um. "
-            "``make`` lays them out from the built cells with ``python -m andrive.corners``, and the sign-off "
+            "``make`` lays them out from the built cells with ``python -m andrive.layout.corners``, and the sign-off "
             "runs the kit's DRC and LVS on each as on any cell. "
             "``tests/test_corners.py`` draws the fill cells without the band in a copy of the generators and "
             "requires an array to fail pSD.a.", ""]
@@ -77,7 +78,7 @@ def template_rst(t, sizes, theirs, header, arrays):
     r, rail = t.rules, t.values["rail_width"]
     low, high = t.strap_ends
     lines = [f".. {header}", "", "Row template", "============", "",
-             "The row is derived from the kit's rule values by ``andrive/template.py``. "
+             "The row is derived from the kit's rule values by ``andrive/layout/template.py``. "
              "Each value below names the rule or finger width that binds it now, and after it the other "
              "rules and widths that it reads. "
              f"Every value lies on the kit's manufacturing grid of {number(t.grid)} um, the MANUFACTURINGGRID "
@@ -161,7 +162,7 @@ def provenance_rst(known, paths, header):
              "Rule values", "-----------", "",
              "The rule table comes from the kit's KLayout rule-value file, "
              "``libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json`` of ``ihp-sg13g2``. "
-             "Every rule value that the generators read comes from there, and ``andrive.provenance.READ`` "
+             "Every rule value that the generators read comes from there, and ``andrive.layout.provenance.READ`` "
              "lists each of them. The site width and the track pitch come from the kit's technology LEF.", "",
              "The build compares those rules with PDKMaster's technology for the kit "
              "(``c4m-pdk-ihpsg13g2`` 0.1.3) to within 1e-6 um. "

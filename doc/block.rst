@@ -6,7 +6,7 @@ The fan-out block shows that the row cells place, route and pass the kit's DRC a
 Design
 ------
 
-The tree has ``hvclkbuf_4`` at its root, which drives one trunk ``hvclkbuf_4`` for each of ``hvbuf_8``, ``hvbuf_4`` and ``hvbuf_2``. Each trunk drives the lanes of its buffer. Each lane drives an inverter pair of every drive, ``hvinv_1``, ``hvinv_2``, ``hvinv_4`` and ``hvinv_8``, and each pair drives an output. The ``hvinv_1`` pair of each lane drives a register of ``hvdfrtp_1`` instead, whose Q drives the output. An ``hvtie`` beside each trunk drives two constant outputs, so that every row cell is used several times. ``python -m andrive.fanout`` writes the tree over the planned cells that have a LEF and a Liberty entry. A planned cell without them is left out and named in the netlist's header, and the tree closes over the gap, so that with no root the input drives the lanes and with no flop the outputs are not registered. The number of lanes of each branch cell is the largest at which the tree, its registers and their clock and reset buffers fill no more than 45 % of the core's rows, which leaves room for the taps and brings the utilisation to about half. The core is ten rows of 180 sites, 864 um of row, and the netlist holds two lanes of each buffer in 380.64 um. A third lane would need 554.4 um.
+The tree has ``hvclkbuf_4`` at its root, which drives one trunk ``hvclkbuf_4`` for each of ``hvbuf_8``, ``hvbuf_4`` and ``hvbuf_2``. Each trunk drives the lanes of its buffer. Each lane drives an inverter pair of every drive, ``hvinv_1``, ``hvinv_2``, ``hvinv_4`` and ``hvinv_8``, and each pair drives an output. The ``hvinv_1`` pair of each lane drives a register of ``hvdfrtp_1`` instead, whose Q drives the output. An ``hvtie`` beside each trunk drives two constant outputs, so that every row cell is used several times. ``python -m andrive.block.fanout`` writes the tree over the planned cells that have a LEF and a Liberty entry. A planned cell without them is left out and named in the netlist's header, and the tree closes over the gap, so that with no root the input drives the lanes and with no flop the outputs are not registered. The number of lanes of each branch cell is the largest at which the tree, its registers and their clock and reset buffers fill no more than 45 % of the core's rows, which leaves room for the taps and brings the utilisation to about half. The core is ten rows of 180 sites, 864 um of row, and the netlist holds two lanes of each buffer in 380.64 um. A third lane would need 554.4 um.
 
 .. list-table::
    :header-rows: 1
@@ -66,7 +66,7 @@ The flow adds ``hvtap``, ``hvfill_1`` and ``hvfill_2``. The ports and their cons
 Platform
 --------
 
-``python -m andrive.platform`` assembles the platform in ``build/platform``, outside the committed tree. It holds our ``config.mk``, ``pdn.tcl``, ``tapcell.tcl`` and ``make_tracks.tcl`` from ``platform/``, the kit's technology LEF, layer map, KLayout technology and layer properties, our LEF, GDS and three Liberty files, and the flow's RC tables for the kit. The KLayout technology names the layer map by its full path, because the flow copies the technology file away from the map.
+``python -m andrive.block.platform`` assembles the platform in ``build/platform``, outside the committed tree. It holds our ``config.mk``, ``pdn.tcl``, ``tapcell.tcl`` and ``make_tracks.tcl`` from ``platform/``, the kit's technology LEF, layer map, KLayout technology and layer properties, our LEF, GDS and three Liberty files, and the flow's RC tables for the kit. The KLayout technology names the layer map by its full path, because the flow copies the technology file away from the map.
 
 The rows use the site ``hvsite`` of 0.48 × 6.72 um. The vertical tracks lie at x = 0.24 + 0.48 n, so that every pin centre is on a Metal2 track, and the horizontal tracks at y = 0.21 + 0.42 n. Signals are routed on Metal2 to Metal5. ``tapcell`` places ``hvtap`` at both ends of every row and at a distance of 20 um. It spaces the taps of every other row twice as far apart, so the taps of the block lie about 19.2 um apart in half of the rows and about 39.4 um apart in the others. Filler placement uses ``hvfill_2`` and ``hvfill_1``.
 
@@ -75,7 +75,7 @@ Power grid
 
 The grid serves a block of any height with widths that do not grow with the row count. Metal1 follow-pins run on every row boundary, vertical Metal4 straps of VDD and VSS cross them, and horizontal Metal5 straps every two rows join every Metal4 strap of their net that they cross. The block's supply pins are the Metal5 straps. TopMetal1 runs vertically in the kit's technology LEF, so it cannot carry the horizontal straps. A block too wide for Metal5 straps of reasonable width would add TopMetal2, which runs horizontally, over TopMetal1. The ten-row block does not need it, and it is not built.
 
-Every rating is read by ``andrive/ratings.py`` from the DCCURRENTDENSITY of the kit's technology LEF, by layer name. The table gives the values that the grid uses. The specification takes the value of a cut layer as the current of one cut.
+Every rating is read by ``andrive/block/ratings.py`` from the DCCURRENTDENSITY of the kit's technology LEF, by layer name. The table gives the values that the grid uses. The specification takes the value of a cut layer as the current of one cut.
 
 .. list-table::
    :header-rows: 1
@@ -89,7 +89,7 @@ Every rating is read by ``andrive/ratings.py`` from the DCCURRENTDENSITY of the 
    * - Via1 to Via4
      - 0.4 mA per cut
 
-The design point is every cell driving its max_capacitance once every 10 ns at the fast corner (3.6 V). ``python -m andrive.platform`` finds the densest supply current of any drive cell there. The charge per cycle is the load's C · VDD and the rise and fall internal energies over VDD, read from the fast Liberty at a 1.2 ns input and the max_capacitance. The densest cell is ``hvinv_8``, which draws 0.358 mA over its 8.16 um, or 43.91 uA per um of row. The flop is left out of this search, since its energy is spread over several tables of its clock, data, reset and output pins. Taken with every one of these tables at its largest value and its max_capacitance of 98 fF switched once each way, it draws no more than 18.70 uA per um, and ``tests/test_grid.py`` holds it below the densest cell. The widths follow from the densest cell in five steps, which ``andrive/grid.py`` computes and ``build/platform/grid.tcl`` records.
+The design point is every cell driving its max_capacitance once every 10 ns at the fast corner (3.6 V). ``python -m andrive.block.platform`` finds the densest supply current of any drive cell there. The charge per cycle is the load's C · VDD and the rise and fall internal energies over VDD, read from the fast Liberty at a 1.2 ns input and the max_capacitance. The densest cell is ``hvinv_8``, which draws 0.358 mA over its 8.16 um, or 43.91 uA per um of row. The flop is left out of this search, since its energy is spread over several tables of its clock, data, reset and output pins. Taken with every one of these tables at its largest value and its max_capacitance of 98 fF switched once each way, it draws no more than 18.70 uA per um, and ``tests/test_grid.py`` holds it below the densest cell. The widths follow from the densest cell in five steps, which ``andrive/block/grid.py`` computes and ``build/platform/grid.tcl`` records.
 
 1. A rail of 0.735 um fed from one end alone reaches its 0.735 mA after 16.74 um of row. A shared rail collects two rows and is rated for twice the current, so the same length holds. The Metal4 straps of each net are therefore placed every 16.32 um, the whole number of sites within that length, with VSS a half pitch from VDD.
 2. A strap draws one pitch of two rows from a shared rail, 2 × 16.32 um × 43.91 uA/um = 1.433 mA. At 0.4 mA per cut this needs four cuts at each of Via1, Via2 and Via3. The via stack lies in the overlap of the strap and the 1.47 um rail. A corner cut of an array of two rows and two columns has three neighbours, so the cuts keep the 0.29 um spacing of ADJACENTCUTS, and a 0.19 um cut with its 0.05 um enclosure gives one column of three cuts up to 0.76 um and two columns of three from 0.77 um. The cut rules are read from the technology LEF, and the width that holds four cuts is 0.77 um.
@@ -103,11 +103,11 @@ A first platform fed each Metal4 strap from its two ends only, so its width grew
 
 The grid is judged at the design point by OpenROAD's ``analyze_power_grid`` with ``-enable_em`` on VDD and VSS, in one OpenROAD session on the routed database that ``python -m andrive.block`` runs. The analysis takes each instance's power from OpenSTA, and with the block's own loads an ``hvbuf_4`` lane buffer draws about a fifth of its design-point current. So the session first gives every net one rise and one fall every 10 ns, holds the tie outputs still, and loads each driver's output net to its max_capacitance in the fast Liberty, the pin loads included. The flops count as drivers, so each Q carries its max_capacitance. The block's pins span whole Metal5 straps, which the analysis would take as ideal sources, so the session places the sources at both ends of each Metal5 strap instead, as step 5 assumes.
 
-The analysis writes the current of every branch of its resistor network. ``andrive/powergrid.py`` reads it by layer name and judges each branch within a layer against the widest drawn shape of its net that holds both ends, across the branch, at that layer's rating. Each branch between two layers belongs to the one via of the grid whose box holds it, and a via's current, the sum of its branches, is judged against its cuts at the rating per cut. A branch from a cell's pin to the rail is judged against one cell's rail of 0.735 um. A line that cannot be read, a missing file, a missing net or a branch that lies on no drawn shape or in no via fails the block driver.
+The analysis writes the current of every branch of its resistor network. ``andrive/block/powergrid.py`` reads it by layer name and judges each branch within a layer against the widest drawn shape of its net that holds both ends, across the branch, at that layer's rating. Each branch between two layers belongs to the one via of the grid whose box holds it, and a via's current, the sum of its branches, is judged against its cuts at the rating per cut. A branch from a cell's pin to the rail is judged against one cell's rail of 0.735 um. A line that cannot be read, a missing file, a missing net or a branch that lies on no drawn shape or in no via fails the block driver.
 
 The database that the flow writes holds the flow's fit of wire and via resistance for signal nets, which sets Metal1 at 1.37 ohm per square and a Via1 cut at 2 ohm. The session sets every metal and via to the kit's own RESISTANCE of the technology LEF instead, 0.135 ohm per square for Metal1, 0.103 for Metal2 to Metal5 and 20 ohm per cut for Via1 to Via4, and the block driver fails unless the analysis prints these values.
 
-``andrive/rails.py`` computes the current of each Metal1 rail segment between straps from the same instance currents, with all of a segment's current taken to come from one strap, and fails a segment beyond its rating. A rail joins the rest of the grid only through its via stacks, so the sum of its segments by ``andrive/rails.py`` and the current of its Via1 stacks in the analysis must agree, within 10 %, for the rail of the worst segment. This shows that both place every cell's current on the same rail. The two cannot be compared segment by segment. The straps feed a segment from both ends, and with the kit's via resistance current also passes along the rail from one segment to the next, so the largest branch of the worst segment in the analysis carries less than the segment's current by ``andrive/rails.py``. Both figures are printed, and the segment stays a listed miss in ``signoff/pending``.
+``andrive/block/rails.py`` computes the current of each Metal1 rail segment between straps from the same instance currents, with all of a segment's current taken to come from one strap, and fails a segment beyond its rating. A rail joins the rest of the grid only through its via stacks, so the sum of its segments by ``andrive/block/rails.py`` and the current of its Via1 stacks in the analysis must agree, within 10 %, for the rail of the worst segment. This shows that both place every cell's current on the same rail. The two cannot be compared segment by segment. The straps feed a segment from both ends, and with the kit's via resistance current also passes along the rail from one segment to the next, so the largest branch of the worst segment in the analysis carries less than the segment's current by ``andrive/block/rails.py``. Both figures are printed, and the segment stays a listed miss in ``signoff/pending``.
 
 Flow settings
 -------------
@@ -159,15 +159,15 @@ Checks
      - ``python -m andrive.block``
    * - tap distance
      - every active area lies within 20 um of a tap's active area along its row (SG13G2 Layout Rules, section 7.2, LU.a and LU.b)
-     - ``python -m andrive.taps``
+     - ``python -m andrive.block.taps``
    * - rail current
      - every Metal1 rail segment between straps, fed from one end alone, carries no more than its drawn width at the rating of Metal1, at the design point
-     - ``python -m andrive.block`` with ``andrive/rails.py``
+     - ``python -m andrive.block`` with ``andrive/block/rails.py``
    * - power grid
      - at the design point, every branch of the grid in ``analyze_power_grid`` carries no more than its drawn width at its layer's rating, and every via no more than its cuts at the rating per cut
-     - ``python -m andrive.block`` with ``andrive/powergrid.py``
+     - ``python -m andrive.block`` with ``andrive/block/powergrid.py``
    * - rail comparison
-     - the rail of the worst segment draws the same current, within 10 %, as the sum of its segments by ``andrive/rails.py`` and through its vias in the analysis
+     - the rail of the worst segment draws the same current, within 10 %, as the sum of its segments by ``andrive/block/rails.py`` and through its vias in the analysis
      - ``python -m andrive.block``
    * - timing
      - OpenSTA, with the typical and the slow Liberty, the flow's parasitics and the clock propagated through the netlist's own tree, finds no negative setup, hold, recovery or removal slack and no max_transition, max_capacitance or max_fanout violation
@@ -180,7 +180,7 @@ The tap distance is measured between the active areas read from each cell's GDS,
 
 The rail current takes each instance's mean supply current from the instance power of the grid session at the design point, divided by 3.6 V. A cell joins the rail of each supply net at its row's edges, so a shared rail collects the cells of both rows. The straps of the rail's net cut it into segments, and a cell whose centre lies under a strap is split evenly between the two segments beside it. All of a segment's current is taken to come from one strap.
 
-``tests/test_block.py`` compares five figures with a second calculation. The worst slack is compared with the sum of the Liberty table delays along a two-stage path, edge by edge. The setup, hold, recovery and removal slack of one flop, clocked through one ``hvclkbuf_4``, are compared with the flop's constraint tables at the transitions of its pins and the buffer's delay. The design-point current of an ``hvinv_4`` in OpenSTA, with the loads and activity of the grid session, is compared with the load's C · VDD and the two internal energies of the fast Liberty at its max_capacitance, over the period. The strap widths and pitches and the cut arrays in the routed database are compared with the plan that Python computes. The worst static IR drop of each net is added up by hand along one path through the worst branch of each part, which is Metal5 from its fed end to its middle, Via4, Metal4 to the rail farthest from a Metal5 strap, the via stack and half a rail segment, and the sum must lie between one and two times the analysis's figure. The rail of the worst segment is compared with ``andrive/rails.py`` in every run of the block driver. ``tests/test_powergrid.py`` runs the judgement on branches from one analysis of the block and on small cases one grid step and one cut short of their current.
+``tests/test_block.py`` compares five figures with a second calculation. The worst slack is compared with the sum of the Liberty table delays along a two-stage path, edge by edge. The setup, hold, recovery and removal slack of one flop, clocked through one ``hvclkbuf_4``, are compared with the flop's constraint tables at the transitions of its pins and the buffer's delay. The design-point current of an ``hvinv_4`` in OpenSTA, with the loads and activity of the grid session, is compared with the load's C · VDD and the two internal energies of the fast Liberty at its max_capacitance, over the period. The strap widths and pitches and the cut arrays in the routed database are compared with the plan that Python computes. The worst static IR drop of each net is added up by hand along one path through the worst branch of each part, which is Metal5 from its fed end to its middle, Via4, Metal4 to the rail farthest from a Metal5 strap, the via stack and half a rail segment, and the sum must lie between one and two times the analysis's figure. The rail of the worst segment is compared with ``andrive/block/rails.py`` in every run of the block driver. ``tests/test_powergrid.py`` runs the judgement on branches from one analysis of the block and on small cases one grid step and one cut short of their current.
 
 Not checked
 -----------
@@ -272,6 +272,6 @@ The grid at the design point gave the figures below. Each density is the worst b
      - none set
      - the worst node of each net
 
-By hand along one path through the worst branch of each part, the drop is 8.84 mV on VDD and 7.01 mV on VSS. The worst rail segment by ``andrive/rails.py``, fed from one end, is the VDD rail at y = 13.44 um between the straps at 49.68 and 66 um, with 0.824 mA of its 1.47 mA, and its largest branch in the analysis carries 0.704 mA. That rail draws 2.630 mA by ``andrive/rails.py`` and through its vias in the analysis alike.
+By hand along one path through the worst branch of each part, the drop is 8.84 mV on VDD and 7.01 mV on VSS. The worst rail segment by ``andrive/block/rails.py``, fed from one end, is the VDD rail at y = 13.44 um between the straps at 49.68 and 66 um, with 0.824 mA of its 1.47 mA, and its largest branch in the analysis carries 0.704 mA. That rail draws 2.630 mA by ``andrive/block/rails.py`` and through its vias in the analysis alike.
 
 The ``routed`` check of ``signoff`` has not been run on this block.

@@ -317,7 +317,7 @@ that builds it.
      - serious
      - The analysis runs in a session where every driver's net carries its
        max_capacitance and every net rises and falls once every 10 ns. The
-       current of one rail is compared with ``andrive/rails.py``.
+       current of one rail is compared with ``andrive/block/rails.py``.
      - The block driver in every CI run, which fails beyond 10 % between the
        two, and ``tests/test_block.py``, which compares the design-point
        current of an hvinv_4 with the fast Liberty by hand.

@@ -6,7 +6,7 @@ Provenance
 Rule values
 -----------
 
-The rule table comes from the kit's KLayout rule-value file, ``libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json`` of ``ihp-sg13g2``. Every rule value that the generators read comes from there, and ``andrive.provenance.READ`` lists each of them. The site width and the track pitch come from the kit's technology LEF.
+The rule table comes from the kit's KLayout rule-value file, ``libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json`` of ``ihp-sg13g2``. Every rule value that the generators read comes from there, and ``andrive.layout.provenance.READ`` lists each of them. The site width and the track pitch come from the kit's technology LEF.
 
 The build compares those rules with PDKMaster's technology for the kit (``c4m-pdk-ihpsg13g2`` 0.1.3) to within 1e-6 um. Where the two differ, the kit's value is the one used. The known differences are these.
 

@@ -3,7 +3,7 @@
 Row template
 ============
 
-The row is derived from the kit's rule values by ``andrive/template.py``. Each value below names the rule or finger width that binds it now, and after it the other rules and widths that it reads. Every value lies on the kit's manufacturing grid of 0.005 um, the MANUFACTURINGGRID of the technology LEF. The cells sit in rows of their own, which never abut ``sg13g2_stdcell`` rows.
+The row is derived from the kit's rule values by ``andrive/layout/template.py``. Each value below names the rule or finger width that binds it now, and after it the other rules and widths that it reads. Every value lies on the kit's manufacturing grid of 0.005 um, the MANUFACTURINGGRID of the technology LEF. The cells sit in rows of their own, which never abut ``sg13g2_stdcell`` rows.
 
 Row height
 ----------
@@ -240,7 +240,7 @@ Corner placement
 
 Two rows that share a rail meet along it, and a placer can end a cell in one row exactly where a cell in the other row starts. A shape that reaches past a side edge then meets the other row's shape at that corner only. The tie-band pSD reaches 0.075 um past each side edge. If fill on the other diagonal carried no band, the two cells' bands would meet through a neck of 0.15 um, below pSD.a (0.31 um). No overhang of a band that stops at fill serves both that corner and a row of an active cell, one fill site and an active cell, where the 0.48 um site less both overhangs must keep pSD.b (0.31 um). The fill cells therefore carry the tie-band pSD as well, and the band runs unbroken along every row. The pSD in the well still stops at fill, and across one fill site it keeps 0.33 um, which the template checks against pSD.b. NWell and ThickGateOx are drawn in every cell, fill included.
 
-The corner arrays hold every ordered pair of row cells corner to corner across a shared VSS rail and across a shared VDD rail, in each flip of either cell, once with fill on the other diagonal and once with the same two cells there, so that four cells meet. They also hold an active cell, one fill site and an active cell, for every ordered pair of active cells in each flip, in one row and across a corner at each rail. The pairs are split by their lower or left cell, and the pairs of one lower cell are split further by their upper cell so that no array holds more than 6000 transistors of the schematics, because netgen's time grows faster than the square of the devices in one array. The arrays are named ``hvcorners_hvinv_1`` to ``hvcorners_hvfill_2``, with a letter after the cell where its pairs take more than one array. The 22 arrays have 71386 instances in 902 rows in all, and the largest measures 127.68 × 356.16 um. ``make`` lays them out from the built cells with ``python -m andrive.corners``, and the sign-off runs the kit's DRC and LVS on each as on any cell. ``tests/test_corners.py`` draws the fill cells without the band in a copy of the generators and requires an array to fail pSD.a.
+The corner arrays hold every ordered pair of row cells corner to corner across a shared VSS rail and across a shared VDD rail, in each flip of either cell, once with fill on the other diagonal and once with the same two cells there, so that four cells meet. They also hold an active cell, one fill site and an active cell, for every ordered pair of active cells in each flip, in one row and across a corner at each rail. The pairs are split by their lower or left cell, and the pairs of one lower cell are split further by their upper cell so that no array holds more than 6000 transistors of the schematics, because netgen's time grows faster than the square of the devices in one array. The arrays are named ``hvcorners_hvinv_1`` to ``hvcorners_hvfill_2``, with a letter after the cell where its pairs take more than one array. The 22 arrays have 71386 instances in 902 rows in all, and the largest measures 127.68 × 356.16 um. ``make`` lays them out from the built cells with ``python -m andrive.layout.corners``, and the sign-off runs the kit's DRC and LVS on each as on any cell. ``tests/test_corners.py`` draws the fill cells without the band in a copy of the generators and requires an array to fail pSD.a.
 
 Rails
 -----

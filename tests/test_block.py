@@ -5,10 +5,11 @@ from pathlib import Path
 
 import pytest
 
-from andrive import block, catalogue, grid, lef, platform, powergrid, rails, ratings, template
+from andrive.block import flow as block, grid, platform, powergrid, rails, ratings
 from andrive.char import decks
+from andrive.char.drive import group_name
 from andrive.char.views import find, interpolate, parse, read_table
-from andrive.drive import group_name
+from andrive.layout import catalogue, lef, template
 
 ROOT = Path(__file__).resolve().parent.parent
 SLOW = ROOT / "views" / "lib" / "andrive_slow_3p0V_125C.lib"
@@ -326,7 +327,7 @@ def test_cuts_follow_the_grid_plan(plan):
     assert stack and all(arrays[name] >= plan.cuts for name in stack)
     assert all(arrays[name] >= plan.cross_cuts for name in used if name.startswith("via4"))
 
-    # the cut model of andrive/ratings.py gives the arrays that pdngen drew at the rails
+    # the cut model of andrive/block/ratings.py gives the arrays that pdngen drew at the rails
     layers, rules = grid.kit_rules()
     assert {arrays[name] for name in stack} == {rules["Via1"].array(plan.strap_width, 2 * plan.rail_width)}
 
@@ -382,14 +383,14 @@ def analysis(plan):
 
 SEGMENT_MISS = ("the straps feed a rail segment from both ends and current passes along the rail between segments, "
                 "so the largest branch of the worst segment in the analysis carries less than the one-end current of "
-                "andrive/rails.py; the comparison within 10 % holds for the whole rail")
+                "andrive/block/rails.py; the comparison within 10 % holds for the whole rail")
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=SEGMENT_MISS)
 def test_worst_segment_within_ten_percent_of_the_analysis(analysis):
     _, _, branches, _ = analysis
     text = (ROOT / "build" / "block" / "report.txt").read_text()
-    found = re.search(r"worst segment, fed from one end by andrive/rails.py: (VDD|VSS) rail at y = (\S+) um from "
+    found = re.search(r"worst segment, fed from one end by andrive/block/rails.py: (VDD|VSS) rail at y = (\S+) um from "
                       r"x = (\S+) to (\S+) um carries (\S+) mA", text)
     net, y, left, right, current = found.group(1), *map(float, found.groups()[1:])
     peak = powergrid.segment_peak(branches, net, y, left, right)

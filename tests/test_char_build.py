@@ -4,9 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from andrive import catalogue
 from andrive.char import decks, figures, measure, spice, views
 from andrive.char.__main__ import header
+from andrive.layout import catalogue
 
 pytestmark = pytest.mark.slow
 

@@ -3,10 +3,10 @@ from pathlib import Path
 
 import pytest
 
-from andrive import catalogue
 from andrive.char import constraints, decks, spice
 from andrive.char.constraints import PULSES, SEARCHES, ConstraintError
 from andrive.char.spice import Corner, SpiceError
+from andrive.layout import catalogue
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURES = ROOT / "tests" / "fixtures" / "constraints"

@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from andrive import catalogue, corners, draw, kitdrc
+from andrive.layout import catalogue, corners, draw, kitdrc
 
 ROOT = Path(__file__).resolve().parents[1]
 PATCH = ROOT / "tests/cases/corners/unbanded_fill.patch"
@@ -225,7 +225,7 @@ def test_widths_read_from_built_cells(tmp_path):
 DRAW_ALL = """
 import sys
 from pathlib import Path
-from andrive import catalogue, corners, draw, template
+from andrive.layout import catalogue, corners, draw, template
 row = template.from_kit(*catalogue.widest())
 gds = Path(sys.argv[1])
 gds.mkdir()

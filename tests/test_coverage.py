@@ -3,8 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from andrive import catalogue
-from andrive.coverage import CHECKS, Miss, ReportError, judge, main
+from andrive.char.coverage import CHECKS, Miss, ReportError, judge, main
+from andrive.layout import catalogue
 
 FIXTURE = Path(__file__).parent / "fixtures" / "coverage" / "report.json"
 TWELVE_FIXTURE = Path(__file__).parent / "fixtures" / "coverage" / "report_twelve.json"

@@ -2,8 +2,8 @@ import math
 
 import pytest
 
-from andrive import drive
-from andrive.rules import kit_root
+from andrive.char import drive
+from andrive.layout.rules import kit_root
 
 IO_LIBERTY = "libs.ref/sg13g2_io/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib"
 PAD_PIN = "pad"

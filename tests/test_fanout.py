@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from andrive import fanout
+from andrive.block import fanout
 
 ROOT = Path(__file__).resolve().parent.parent
 LEF = ROOT / "build" / "lef"
@@ -172,7 +172,7 @@ def test_bad_core_fails(tmp_path, line, message):
 
 
 def test_generated_block_is_the_committed_one():
-    text, missing, count = fanout.generate(LEF, LIBERTY, "Written by `python -m andrive.fanout`; do not edit.")
+    text, missing, count = fanout.generate(LEF, LIBERTY, "Written by `python -m andrive.block.fanout`; do not edit.")
     assert count == 2 and missing == []
     assert text == (ROOT / "block" / "fanout" / "fanout.v").read_text()
 

@@ -1,9 +1,9 @@
 import pytest
 
-from andrive import catalogue
 from andrive.char import figures, views
 from andrive.char.figures import Comparison, FigureError
 from andrive.char.spice import Corner
+from andrive.layout import catalogue
 
 LOADS = [0.01, 0.02, 0.04, 0.08]
 LIMIT = 1.14

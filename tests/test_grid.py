@@ -3,8 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from andrive import catalogue, grid, lef, platform
+from andrive.block import grid, platform
 from andrive.char.views import ViewError, find, max_capacitance, parse
+from andrive.layout import catalogue, lef
 
 CASES = Path(__file__).resolve().parent / "cases"
 RAIL = 0.735

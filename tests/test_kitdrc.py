@@ -8,8 +8,8 @@ import textwrap
 import klayout.db as kdb
 import pytest
 
-from andrive import kitdrc
-from andrive.rules import kit_root
+from andrive.layout import kitdrc
+from andrive.layout.rules import kit_root
 
 RUN_DRC = kit_root() / kitdrc.DRC_DIR / "run_drc.py"
 

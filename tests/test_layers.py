@@ -1,7 +1,7 @@
 import pytest
 
-from andrive import draw, layers
-from andrive.rules import RuleError
+from andrive.layout import draw, layers
+from andrive.layout.rules import RuleError
 
 ENTRY = "<properties><name>{name}</name><source>{source}</source></properties>"
 

@@ -1,7 +1,8 @@
 import klayout.db as kdb
 import pytest
 
-from andrive import build, catalogue, draw, lef, template
+from andrive import build
+from andrive.layout import catalogue, draw, lef, template
 
 
 @pytest.fixture(scope="module")

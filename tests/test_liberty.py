@@ -4,9 +4,9 @@ import subprocess
 import pytest
 from liberty.parser import parse_liberty
 
-from andrive import catalogue
 from andrive.char import constraints, decks, liberty, measure, views
 from andrive.char.spice import Corner
+from andrive.layout import catalogue
 
 CORNER = Corner("typ_3p3V_25C", "tt", 3.3, 25)
 SLEWS = [0.02, 0.1, 1.2]

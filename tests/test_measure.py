@@ -3,10 +3,10 @@ import math
 
 import pytest
 
-from andrive import catalogue
 from andrive.char import constraints, decks, measure, views
 from andrive.char.measure import MeasureError
 from andrive.char.spice import Corner
+from andrive.layout import catalogue
 
 SLOW = Corner("slow_3p0V_125C", "ss", 3.0, 125)
 TYPICAL = Corner("typ_3p3V_25C", "tt", 3.3, 25)

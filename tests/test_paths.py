@@ -3,7 +3,8 @@ import dataclasses
 import klayout.db as kdb
 import pytest
 
-from andrive import build, catalogue, draw, flexcell, kitdrc, template
+from andrive import build
+from andrive.layout import catalogue, draw, flexcell, kitdrc, template
 
 # the measured misses
 MISS_FILL_BESIDE = (

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from andrive import platform
+from andrive.block import platform
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"

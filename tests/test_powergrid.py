@@ -3,10 +3,11 @@ from pathlib import Path
 
 import pytest
 
-from andrive import catalogue, powergrid, ratings
+from andrive.block import powergrid, ratings
+from andrive.block.powergrid import Branch, Finding, GridError, Judgement, Layout, Shape, Via
+from andrive.block.rails import Segment
 from andrive.char import views
-from andrive.powergrid import Branch, Finding, GridError, Judgement, Layout, Shape, Via
-from andrive.rails import Segment
+from andrive.layout import catalogue
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURES = ROOT / "tests" / "fixtures" / "powergrid"

@@ -3,9 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from andrive import provenance
-from andrive.provenance import KNOWN, MAPPING, NOT_MODELLED, READ, Mismatch, check
-from andrive.rules import RuleError, RuleTable
+from andrive.layout import provenance
+from andrive.layout.provenance import KNOWN, MAPPING, NOT_MODELLED, READ, Mismatch, check
+from andrive.layout.rules import RuleError, RuleTable
 
 PACKAGE = Path(provenance.__file__).parent
 READERS = ("template.py", "draw.py")
@@ -262,7 +262,7 @@ def test_pdkmaster_value_not_a_number(kit, tech):
 
 
 def test_doc_lists_every_known_difference():
-    text = (PACKAGE.parent / "doc" / "provenance.rst").read_text().split("Drawing paths")[0]
+    text = (PACKAGE.parents[1] / "doc" / "provenance.rst").read_text().split("Drawing paths")[0]
     rows = dict((rule, (kit, pdk)) for rule, kit, pdk in re.findall(
         r"\* - (\S+)\s*\n\s*- ([^\n]+?)\s*\n\s*- ([^\n]+?)\s*\n", text))
     rows.pop("Rule")

@@ -4,7 +4,7 @@ import dataclasses
 import klayout.db as kdb
 import pytest
 
-from andrive import catalogue, draw, kitdrc, template
+from andrive.layout import catalogue, draw, kitdrc, template
 
 
 @pytest.fixture(scope="module")

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from andrive import rails
+from andrive.block import rails
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "rails"

@@ -1,7 +1,7 @@
 import pytest
 
-from andrive import ratings
-from andrive.rules import kit_root
+from andrive.block import ratings
+from andrive.layout.rules import kit_root
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from andrive.rules import KIT, RULE_FILE, RuleError, RuleTable
+from andrive.layout.rules import KIT, RULE_FILE, RuleError, RuleTable
 
 CASES = Path(__file__).parent / "cases"
 

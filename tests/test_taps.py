@@ -6,7 +6,8 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from andrive import draw, lef, taps
+from andrive.block import taps
+from andrive.layout import draw, lef
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "taps"

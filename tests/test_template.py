@@ -1,7 +1,7 @@
 import pytest
 
-from andrive import catalogue, template
-from andrive.rules import RuleError, RuleTable
+from andrive.layout import catalogue, template
+from andrive.layout.rules import RuleError, RuleTable
 
 
 @pytest.fixture(scope="module")

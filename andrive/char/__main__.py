@@ -4,8 +4,8 @@ import sys
 import tempfile
 from pathlib import Path
 
-from andrive import catalogue, template
 from andrive.char import figures, measure, spice, views
+from andrive.layout import catalogue, template
 
 COMMITTED = {"lib": "views/lib", "verilog": "views/verilog", "doc/drive.rst": "doc"}
 

@@ -1,9 +1,9 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from andrive import drive
 from andrive.char import constraints, decks, liberty, measure, views
-from andrive.rules import kit_root
+from andrive.char import drive
+from andrive.layout.rules import kit_root
 
 SWING = decks.HIGH - decks.LOW
 PLAIN_TOLERANCE = 0.05

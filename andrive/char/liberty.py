@@ -1,5 +1,5 @@
-from andrive import catalogue
 from andrive.char import constraints, decks
+from andrive.layout import catalogue
 
 CAPACITANCE_SLEW = decks.CAPACITANCE_SLEW
 EDGES = ("rise", "fall")

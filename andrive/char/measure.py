@@ -2,8 +2,8 @@ import json
 import math
 from pathlib import Path
 
-from andrive import catalogue
 from andrive.char import constraints, decks, spice
+from andrive.layout import catalogue
 
 SLOW_PROCESS = "ss"
 TYPICAL_PROCESS = "tt"

@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from andrive.rules import KIT, RuleError, kit_root
+from andrive.layout.rules import KIT, RuleError, kit_root
 
 SPICEINIT = "libs.tech/ngspice/.spiceinit"
 MODELS = "cornerMOShv.lib"

@@ -2,9 +2,9 @@ from pathlib import Path
 
 from liberty.parser import LibertyParser, LibertyParserError
 
-from andrive import catalogue, lef
-from andrive.drive import group_name
 from andrive.char import decks, liberty, measure
+from andrive.char.drive import group_name
+from andrive.layout import catalogue, lef
 
 SPECIFY_SLEW = 0.1
 SPECIFY_LOAD = 0.02

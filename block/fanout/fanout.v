@@ -1,4 +1,4 @@
-// Written by `python -m andrive.fanout`; do not edit.
+// Written by `python -m andrive.block.fanout`; do not edit.
 module fanout (in, clock, reset_n, high_hvbuf_8, low_hvbuf_8, out_hvbuf_8_0_hvinv_1, out_hvbuf_8_0_hvinv_2, out_hvbuf_8_0_hvinv_4, out_hvbuf_8_0_hvinv_8, out_hvbuf_8_1_hvinv_1, out_hvbuf_8_1_hvinv_2, out_hvbuf_8_1_hvinv_4, out_hvbuf_8_1_hvinv_8, high_hvbuf_4, low_hvbuf_4, out_hvbuf_4_0_hvinv_1, out_hvbuf_4_0_hvinv_2, out_hvbuf_4_0_hvinv_4, out_hvbuf_4_0_hvinv_8, out_hvbuf_4_1_hvinv_1, out_hvbuf_4_1_hvinv_2, out_hvbuf_4_1_hvinv_4, out_hvbuf_4_1_hvinv_8, high_hvbuf_2, low_hvbuf_2, out_hvbuf_2_0_hvinv_1, out_hvbuf_2_0_hvinv_2, out_hvbuf_2_0_hvinv_4, out_hvbuf_2_0_hvinv_8, out_hvbuf_2_1_hvinv_1, out_hvbuf_2_1_hvinv_2, out_hvbuf_2_1_hvinv_4, out_hvbuf_2_1_hvinv_8);
   input in;
   input clock;

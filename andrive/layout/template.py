@@ -2,8 +2,8 @@ import math
 import re
 from dataclasses import dataclass, field
 
-from andrive.provenance import dotted
-from andrive.rules import RuleError, RuleTable, kit_root
+from andrive.layout.provenance import dotted
+from andrive.layout.rules import RuleError, RuleTable, kit_root
 
 TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 

@@ -1,6 +1,6 @@
 """Where the rule values come from, and how they compare with PDKMaster's technology for the kit.
 
-The generators take every rule value from the kit's KLayout rule-value file (andrive.rules). PDKMaster's
+The generators take every rule value from the kit's KLayout rule-value file (andrive.layout.rules). PDKMaster's
 technology for the kit (package c4m-pdk-ihpsg13g2, ``c4m.pdk.ihpsg13g2.pdkmaster.tech``) is an independent
 reading of the same rules; check() compares the two for every rule the generators read (READ), from the
 front end to Metal1/Metal2, and for any rule KNOWN lists beyond those. The differences known and accepted
@@ -12,7 +12,7 @@ from dataclasses import dataclass
 TOLERANCE = 1e-6
 NOT_MODELLED = "not modelled"
 
-# Every rule that andrive/template.py and andrive/draw.py read as r["..."]; tests/test_provenance.py fails
+# Every rule that andrive/layout/template.py and andrive/layout/draw.py read as r["..."]; tests/test_provenance.py fails
 # when the two disagree. draw.py reads none: it takes its values from the template.
 READ = (
     "Act_b",
@@ -311,7 +311,7 @@ def pdkmaster_tech():
 
 def check_kit(kit=None, pdk_root=None, tech=None):
     """check() for the installed kit and PDKMaster's technology."""
-    from andrive.rules import KIT, RuleTable
+    from andrive.layout.rules import KIT, RuleTable
     rules = RuleTable.from_kit(kit or KIT, pdk_root)
     return check(rules, tech if tech is not None else pdkmaster_tech())
 

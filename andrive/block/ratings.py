@@ -3,7 +3,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from andrive.rules import KIT, RuleError, kit_root
+from andrive.layout.rules import KIT, RuleError, kit_root
 
 TECHNOLOGY_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 KINDS = ("ROUTING", "CUT")

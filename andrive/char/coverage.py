@@ -4,7 +4,7 @@ import re
 import sys
 from typing import NamedTuple
 
-from andrive import catalogue
+from andrive.layout import catalogue
 
 REPORT = "build/signoff/andrive/report.json"
 CHECKS = ("drc", "lvs", "lef", "abutment", "logic")
@@ -119,7 +119,7 @@ def judge(report, cells):
 
 
 def main(argv=None, cells=None, bar=BAR):
-    parser = argparse.ArgumentParser(prog="python -m andrive.coverage")
+    parser = argparse.ArgumentParser(prog="python -m andrive.char.coverage")
     parser.add_argument("report", nargs="?", default=REPORT)
     args = parser.parse_args(argv)
     cells = [recipe.name for recipe in catalogue.CELLS] if cells is None else list(cells)

@@ -4,11 +4,12 @@ import shutil
 import sys
 from pathlib import Path
 
-from andrive import catalogue, grid, lef, ratings, template
+from andrive.block import grid, ratings
 from andrive.char.views import ViewError
-from andrive.rules import RuleError, kit_root
+from andrive.layout import catalogue, lef, template
+from andrive.layout.rules import RuleError, kit_root
 
-SOURCE = Path(__file__).resolve().parent.parent / "platform"
+SOURCE = Path(__file__).resolve().parents[2] / "platform"
 OWN_FILES = ("config.mk", "pdn.tcl", "tapcell.tcl", "make_tracks.tcl")
 KIT_FILES = {"sg13g2_tech.lef": "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef",
              "sg13g2.lyp": "libs.tech/klayout/tech/sg13g2.lyp",
@@ -106,12 +107,12 @@ def assemble(build, output, pdk_root=None):
                                row.height, pdk_root)
     except (ViewError, ratings.RatingError) as error:
         raise PlatformError(str(error)) from error
-    (output / "grid.tcl").write_text(grid_tcl(plan, "Written by `python -m andrive.platform`; do not edit."))
+    (output / "grid.tcl").write_text(grid_tcl(plan, "Written by `python -m andrive.block.platform`; do not edit."))
     return plan
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m andrive.platform")
+    parser = argparse.ArgumentParser(prog="python -m andrive.block.platform")
     parser.add_argument("output", help="folder to assemble the platform in")
     parser.add_argument("--build", default="build")
     args = parser.parse_args(argv)

@@ -7,7 +7,7 @@ import time
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
-from andrive.rules import RuleError, kit_root
+from andrive.layout.rules import RuleError, kit_root
 
 DRC_DIR = "libs.tech/klayout/tech/drc"
 MAIN = "ihp-sg13g2.drc"

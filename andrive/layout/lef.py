@@ -2,7 +2,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from andrive.draw import RAILS, layers
+from andrive.layout.draw import RAILS, layers
 
 
 def um(value):

@@ -1,10 +1,11 @@
 import math
 from dataclasses import dataclass
 
-from andrive import catalogue, ratings
+from andrive.block import ratings
 from andrive.char import decks
 from andrive.char.views import ViewError, find, interpolate, max_capacitance, parse, read_table
-from andrive.rules import kit_root
+from andrive.layout import catalogue
+from andrive.layout.rules import kit_root
 
 DESIGN_PERIOD = 10.0
 RAIL_LAYER = "Metal1"

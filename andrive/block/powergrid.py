@@ -4,8 +4,9 @@ import re
 from collections import defaultdict
 from dataclasses import dataclass
 
-from andrive import catalogue, ratings
+from andrive.block import ratings
 from andrive.char.views import ViewError, max_capacitance
+from andrive.layout import catalogue
 
 NETS = ("VDD", "VSS")
 EM_HEADER = ["Node0 Layer", "Node0 X location", "Node0 Y location", "Node1 Layer", "Node1 X location",

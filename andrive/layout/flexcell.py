@@ -1,7 +1,7 @@
 import contextlib
 import warnings
 
-from andrive import draw as _draw
+from andrive.layout import draw as _draw
 
 # c4m net names of each factory cell, mapped to the ports of a recipe by position
 NETS = {
@@ -296,7 +296,7 @@ def abutment(flex_gds, flex_name, db_gds, db_name, path):
 
 def beside(template, recipe, path, workdir):
     """Kit DRC counts of the flexcell cell in path beside the klayout.db NEIGHBOUR in every flip."""
-    from andrive import catalogue, kitdrc
+    from andrive.layout import catalogue, kitdrc
 
     neighbour = workdir / f"{NEIGHBOUR}.klayout_db.gds"
     _draw.draw(template, catalogue.BY_NAME[NEIGHBOUR], neighbour)
@@ -309,7 +309,7 @@ def first(template, recipe, path, workdir, grid_sites=1):
     """c4m-flexcell first, kept only where the kit's DRC finds the cell clean alone and beside a
     klayout.db cell in every flip, and its pins lie on the Metal2 grid; else the klayout.db path.
     Returns the path and the reason for a fallback."""
-    from andrive import kitdrc
+    from andrive.layout import kitdrc
 
     try:
         layout = draw(template, recipe, path, grid_sites)

@@ -7,7 +7,7 @@ from decimal import Decimal, InvalidOperation
 from fractions import Fraction
 from pathlib import Path
 
-from andrive import lef
+from andrive.layout import lef
 
 LIMIT = 20.0
 TAP = "hvtap"
@@ -322,7 +322,7 @@ def describe(finding):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m andrive.taps",
+    parser = argparse.ArgumentParser(prog="python -m andrive.block.taps",
                                      description="distance from active area to a tap along each row (LU.a, LU.b)")
     parser.add_argument("def_path", metavar="DEF", help="placed DEF")
     parser.add_argument("--lef", nargs="+", required=True, help="LEF files of the placed masters")

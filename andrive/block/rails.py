@@ -4,7 +4,7 @@ from bisect import bisect_right
 from dataclasses import dataclass, field
 from fractions import Fraction
 
-from andrive import taps
+from andrive.block import taps
 
 NETS = ("VDD", "VSS")
 RAIL_LAYER = "Metal1"

@@ -4,9 +4,9 @@ import re
 import sys
 from pathlib import Path
 
-from andrive import lef
+from andrive.char.drive import group_name
 from andrive.char.views import ViewError, parse
-from andrive.drive import group_name
+from andrive.layout import lef
 
 ROOT = "hvclkbuf_4"
 BRANCHES = ("hvbuf_8", "hvbuf_4", "hvbuf_2")
@@ -18,7 +18,7 @@ RESET_BUFFER = "hvbuf_4"
 # No net of the clock or the reset tree drives more than this many flops or buffers. The bound is set low, so that
 # the block's few flops need a tree of more than one buffer.
 FANOUT = 4
-CONFIG = Path(__file__).resolve().parent.parent / "block" / "fanout" / "config.mk"
+CONFIG = Path(__file__).resolve().parents[2] / "block" / "fanout" / "config.mk"
 SITE = "hvsite"
 # share of the core's rows taken by the tree, which leaves about a twentieth for taps
 UTILISATION = 0.45
@@ -252,13 +252,13 @@ def generate(lef_folder, liberty, header, config=CONFIG):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m andrive.fanout")
+    parser = argparse.ArgumentParser(prog="python -m andrive.block.fanout")
     parser.add_argument("--lef", required=True, help="folder of cell LEFs")
     parser.add_argument("--liberty", required=True)
     parser.add_argument("--output", required=True)
     args = parser.parse_args(argv)
     try:
-        text, missing, count = generate(args.lef, args.liberty, "Written by `python -m andrive.fanout`; do not edit.")
+        text, missing, count = generate(args.lef, args.liberty, "Written by `python -m andrive.block.fanout`; do not edit.")
     except FanoutError as error:
         print(f"fanout: {error}", file=sys.stderr)
         return 1

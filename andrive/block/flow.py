@@ -10,10 +10,11 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from andrive import catalogue, fanout, grid, platform, powergrid, rails, ratings, taps, template
+from andrive.block import fanout, grid, platform, powergrid, rails, ratings, taps
 from andrive.char.views import ViewError, parse
+from andrive.layout import catalogue, template
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 DESIGN = "fanout"
 CONFIG = ROOT / "block" / DESIGN / "config.mk"
 RESULTS = Path("flow/results/andrive") / DESIGN / "base"
@@ -354,9 +355,9 @@ def grid_lines(judgement, comparison):
     lines += [f"  worst static IR drop of {net}: {drop * 1000:.3f} mV" for net, drop in judgement.drops.items()]
     lines += [f"  beyond {describe_finding(finding)}" for finding in judgement.violations]
     lines += [f"rail of the worst segment compared: {comparison.net} rail at y = {comparison.y:g} um draws "
-              f"{comparison.computed:.4f} mA by andrive/rails.py and {comparison.analysed:.4f} mA through its vias "
+              f"{comparison.computed:.4f} mA by andrive/block/rails.py and {comparison.analysed:.4f} mA through its vias "
               f"in the analysis, {comparison.error * 100:.1f} % apart, limit {COMPARISON_LIMIT * 100:g} %",
-              f"worst segment, fed from one end by andrive/rails.py: {describe_segment(comparison.segment)}, "
+              f"worst segment, fed from one end by andrive/block/rails.py: {describe_segment(comparison.segment)}, "
               f"and its largest branch in the analysis carries {comparison.peak:.4f} mA"]
     return lines
 
@@ -402,7 +403,7 @@ def main(argv=None):
     try:
         # netlist and platform
         text, missing, _ = fanout.generate(build / "lef", build / "lib" / CORNERS["typical"],
-                                           "Written by `python -m andrive.fanout`; do not edit.")
+                                           "Written by `python -m andrive.block.fanout`; do not edit.")
         netlist = block / f"{DESIGN}.v"
         netlist.write_text(text)
         if missing:

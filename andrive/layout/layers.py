@@ -3,7 +3,7 @@ import xml.etree.ElementTree as ET
 from functools import lru_cache
 from pathlib import Path
 
-from andrive.rules import KIT, RuleError, kit_root
+from andrive.layout.rules import KIT, RuleError, kit_root
 
 LAYER_FILE = "libs.tech/klayout/tech/sg13g2.lyp"
 SOURCE = re.compile(r"^\s*(\d+)\s*/\s*(\d+)\s*(@\d+)?\s*$")

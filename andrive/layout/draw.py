@@ -1,6 +1,6 @@
 import klayout.db as kdb
 
-from andrive import layers as kit_layers
+from andrive.layout import layers as kit_layers
 
 USED = ("Activ.drawing", "GatPoly.drawing", "Cont.drawing", "Metal1.drawing", "Metal1.pin", "Metal1.text",
         "pSD.drawing", "NWell.drawing", "ThickGateOx.drawing", "prBoundary.boundary", "Via1.drawing",

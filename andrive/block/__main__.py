@@ -1,0 +1,5 @@
+import sys
+
+from andrive.block.flow import main
+
+sys.exit(main())

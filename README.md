@@ -75,13 +75,13 @@ The cells are placed and routed in a 3.3 V fan-out block of ten rows by `python 
 
 | step | tool | result |
 |---|---|---|
-| netlist | `python -m andrive.fanout` | `build/block/fanout.v`, equal to the committed `block/fanout/fanout.v` |
-| platform | `python -m andrive.platform` | `build/platform`, from `platform/`, the kit's technology files and our views |
+| netlist | `python -m andrive.block.fanout` | `build/block/fanout.v`, equal to the committed `block/fanout/fanout.v` |
+| platform | `python -m andrive.block.platform` | `build/platform`, from `platform/`, the kit's technology files and our views |
 | place and route | OpenROAD-flow-scripts, with `NUM_CORES` set to the cores the process may use | `build/block/flow/results/andrive/fanout/base/6_final.odb` and `6_final.gds` |
 | cell usage | `openroad` on `6_final.odb` | every netlist instance kept with its cell, and nothing added but taps and fill |
-| tap distance | `python -m andrive.taps` | every active area within 20 um of a tap along its row |
-| power grid | `openroad` with `analyze_power_grid -enable_em` at the design point, then `andrive.powergrid` | every branch and via of VDD and VSS within the rating that the kit's technology LEF gives, and the worst static IR drop |
-| rail current | the same session's instance power, then `andrive.rails` | every Metal1 rail segment between straps within its rating, fed from one end, and the rail of the worst segment within 10 % of the current through its vias in the analysis |
+| tap distance | `python -m andrive.block.taps` | every active area within 20 um of a tap along its row |
+| power grid | `openroad` with `analyze_power_grid -enable_em` at the design point, then `andrive.block.powergrid` | every branch and via of VDD and VSS within the rating that the kit's technology LEF gives, and the worst static IR drop |
+| rail current | the same session's instance power, then `andrive.block.rails` | every Metal1 rail segment between straps within its rating, fed from one end, and the rail of the worst segment within 10 % of the current through its vias in the analysis |
 | timing | OpenSTA with the typical and slow Liberty | worst setup, hold, recovery and removal slack, the worst setup and hold paths and limit violations in `build/block/report.txt` |
 
 The driver fails if any of these fails.
@@ -90,9 +90,9 @@ The driver fails if any of these fails.
 
 The project needs the sign-off tool `signoff`, which must be on PATH together with KLayout, Magic, Netgen and ngspice. `make test` ends with `signoff run signoff/andrive.toml`, whose last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which also holds a `plan:` row for each cell, figure and fault of the specification that is not built yet. No release is cut while that list holds a row.
 
-After the sign-off, `python -m andrive.coverage` prints the coverage line, `coverage: N of 13 cells clean`, counted from the sign-off's `report.json` over its drc, lvs, lef, abutment and logic checks, and names every miss by cell and check. It fails below 10 of 13, and it fails on a report that is missing, garbled or lacks one of the five checks. A cell that the report lacks in a check counts as a miss.
+After the sign-off, `python -m andrive.char.coverage` prints the coverage line, `coverage: N of 13 cells clean`, counted from the sign-off's `report.json` over its drc, lvs, lef, abutment and logic checks, and names every miss by cell and check. It fails below 10 of 13, and it fails on a report that is missing, garbled or lacks one of the five checks. A cell that the report lacks in a check counts as a miss.
 
-Besides the cells, the configuration lists the corner arrays `hvcorners_CELL` as cells of their own, so that the sign-off runs the kit's DRC and LVS on them. The arrays place every ordered pair of row cells corner to corner across a shared rail. They are split by the lower or left cell of each pair, and where that cell's pairs would hold more transistors than netgen matches in reasonable time, by the upper cell too (`hvcorners_CELL_a`, `_b` and so on), as `doc/template.rst` describes under Corner placement. `make` builds them in `build/corners` with `python -m andrive.corners`.
+Besides the cells, the configuration lists the corner arrays `hvcorners_CELL` as cells of their own, so that the sign-off runs the kit's DRC and LVS on them. The arrays place every ordered pair of row cells corner to corner across a shared rail. They are split by the lower or left cell of each pair, and where that cell's pairs would hold more transistors than netgen matches in reasonable time, by the upper cell too (`hvcorners_CELL_a`, `_b` and so on), as `doc/template.rst` describes under Corner placement. `make` builds them in `build/corners` with `python -m andrive.layout.corners`.
 
 The configuration holds two benches of our own. The characteriser writes `build/bench/max_transition.sp` from the built slow Liberty, and the bench drives each drive cell at its max_capacitance with a 1.2 ns input at the slow corner. Its rows require the worse output transition to stay within 1.2 ns. The bench `build/bench/clock_balance.sp` drives hvclkbuf_4 at every load of its index with a 0.1 ns input at the typical corner, and its row requires cell_rise and cell_fall to stay within 5 % of their mean. The `routed` check reads the fan-out block's `6_final.odb` and `6_final.gds`, which `make test` builds before the sign-off. The faults of the specification are planted by the patches in `tests/faults/`, and each must fail the check or test that its `[[fault]]` entry names. A fault's build draws each cell that its patch touches again by the path that the clean build chose for it, so it does not try c4m-flexcell again.
 

@@ -119,8 +119,10 @@ The characterisation of `hvdfrtp_1` alone, at three corners on two cores (`tasks
 
 | folder | holds |
 |---|---|
-| `andrive/` | the Python package: rule table, template, catalogue, the two drawing paths, corner arrays, LEF writer, drive arithmetic, current ratings, power grid plan and analysis, fan-out block, coverage line |
-| `andrive/char/` | the characteriser: ngspice decks and runs, measurements, Liberty, Verilog, drive figures and the own benches |
+| `andrive/` | the library build and the documents it writes, over three packages by stage |
+| `andrive/layout/` | rule table, template, catalogue, the two drawing paths, kit DRC runner, provenance, corner arrays and LEF writer |
+| `andrive/char/` | the characteriser: ngspice decks and runs, measurements, Liberty, Verilog, drive figures, the own benches, drive arithmetic and the coverage line |
+| `andrive/block/` | the fan-out block: netlist, platform, flow driver, tap distance, current ratings, power grid plan and analysis, rail currents |
 | `platform/` | our part of the flow platform: config.mk, pdn.tcl, tapcell.tcl and make_tracks.tcl |
 | `block/fanout/` | the fan-out block's netlist, constraints, flow configuration and floorplan hook |
 | `cells/` | the CDL schematic of every cell, written apart from the layout |
@@ -130,3 +132,5 @@ The characterisation of `hvdfrtp_1` alone, at three corners on two cores (`tasks
 | `tests/` | pytest tests, `cases/` for inputs written here, `fixtures/` for files taken from tool runs, `faults/` for the planted faults |
 | `benches/` | stand-alone ngspice benches of the review cases |
 | `tools/` | the interpreter search and the step timer |
+
+A module imports only from its own package and the ones below it, layout below char below block, and `tests/test_packages.py` holds to that.

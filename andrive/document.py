@@ -101,8 +101,9 @@ def template_rst(t, sizes, theirs, header, arrays):
               "The substrate tie and the NWell tie lie under the rails, inset from every edge by half of Act.b, "
               "so that ties of abutted and flipped cells keep their spacing. "
               "NWell reaches past the top edge and past the sides far enough to enclose the NWell tie by NW.e1, "
-              "and ThickGateOx covers the outline grown by TGO.a, so abutted and flipped cells form one well and "
-              "one oxide band. "
+              "and ThickGateOx covers the outline grown by half of TGO.f less one site, so that a one-site fill "
+              "alone is TGO.f wide. This also reaches TGO.a past the tie and finger Activ nearest each edge, "
+              "and abutted and flipped cells form one well and one oxide band. "
               "pSD runs from the well edge up to the NWell tie and over the substrate tie. "
               "The substrate-tie band is drawn in fill cells too. "
               "A lone cell is clean as it stands.", "",

@@ -373,3 +373,17 @@ that builds it.
        runs inside one ngspice control loop, so the models load once a table.
      - The characterisation of ``hvdfrtp_1`` at three corners on two cores,
        whose time the README's CI section gives.
+   * - 25
+     - The oxide margin was named as bound by TGO.a, which does not bind it.
+     - ThickGateOx reached 0.27 um, the value of TGO.a, past every edge.
+       TGO.a is measured from Activ, and the Activ of the ties and fingers
+       lies 0.105 um, half of Act.b, inside the edge, so 0.165 um meets it.
+       At 0.165 um the one-site ``hvfill_1`` alone breaks TGO.f, since its
+       oxide is then 0.81 um wide.
+     - minor
+     - The margin is the larger of the two bounds, 0.19 um by TGO.f, so that
+       a lone ``hvfill_1`` is 0.86 um wide in ThickGateOx and every cell
+       meets TGO.a. Abutted and flipped cells still form one oxide band.
+     - ``tests/test_template.py``, in which ``hvfill_1`` drawn one grid step
+       inside the TGO.f bound fails TGO.f and ``hvtap`` one step inside the
+       TGO.a bound fails TGO.a in the kit's DRC.

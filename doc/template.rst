@@ -168,9 +168,9 @@ Values
      - Cnt.g1
      - top of pSD in the NWell
    * - oxide_margin
-     - 0.27
-     - TGO.a
-     - none
+     - 0.19
+     - TGO.f
+     - TGO.a, TGO.c, Act.b, Metal2 PITCH of the technology LEF
      - ThickGateOx past every edge
    * - run_width
      - 0.16
@@ -226,7 +226,7 @@ Values
 Edges
 -----
 
-The edges follow c4m-flexcell's canvas. The Metal1 rails lie inside the outline, VSS from the bottom edge up and VDD from the top edge down, so flipped rows form a rail of twice the width on the shared edge. The substrate tie and the NWell tie lie under the rails, inset from every edge by half of Act.b, so that ties of abutted and flipped cells keep their spacing. NWell reaches past the top edge and past the sides far enough to enclose the NWell tie by NW.e1, and ThickGateOx covers the outline grown by TGO.a, so abutted and flipped cells form one well and one oxide band. pSD runs from the well edge up to the NWell tie and over the substrate tie. The substrate-tie band is drawn in fill cells too. A lone cell is clean as it stands.
+The edges follow c4m-flexcell's canvas. The Metal1 rails lie inside the outline, VSS from the bottom edge up and VDD from the top edge down, so flipped rows form a rail of twice the width on the shared edge. The substrate tie and the NWell tie lie under the rails, inset from every edge by half of Act.b, so that ties of abutted and flipped cells keep their spacing. NWell reaches past the top edge and past the sides far enough to enclose the NWell tie by NW.e1, and ThickGateOx covers the outline grown by half of TGO.f less one site, so that a one-site fill alone is TGO.f wide. This also reaches TGO.a past the tie and finger Activ nearest each edge, and abutted and flipped cells form one well and one oxide band. pSD runs from the well edge up to the NWell tie and over the substrate tie. The substrate-tie band is drawn in fill cells too. A lone cell is clean as it stands.
 
 Transistor columns and gates lie on the Metal2 grid, every 0.24 um plus a multiple of the site width. The contact column at each end of an Activ island moves inward by the end shift, and the Metal1 strap above it stays on the grid. Each signal pin is a Metal1 strap centred on a Metal2 track and crosses several Metal1 tracks.
 

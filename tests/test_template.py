@@ -1,3 +1,5 @@
+import copy
+
 import pytest
 
 from andrive.layout import catalogue, template
@@ -134,7 +136,7 @@ BINDING = {
     "nwell_side": ("NW_e1", "NW_c1"),
     "implant_side": ("pSD_c",),
     "implant_top": ("pSD_d1",),
-    "oxide_margin": ("TGO_a",),
+    "oxide_margin": ("TGO_f",),
     "run_width": ("M1_a", "Cnt_a"),
     "band_offset": ("M1_b",),
     "poly_pad": ("Cnt_d",),
@@ -238,3 +240,40 @@ def test_via_enclosure_comes_from_the_technology_lef(row):
 def test_garbled_via_enclosure_raises(text, message):
     with pytest.raises(RuleError, match=message):
         template.lef_enclosure(text, "Via1", "ABOVE")
+
+
+# ThickGateOx reaches TGO.a past the Activ nearest an edge, and a one-site fill alone is TGO.f wide
+
+def tgo_a_margin(row, kit):
+    return kit["TGO_a"] - min(row.tie_low, row.activ_inset)
+
+
+def tgo_f_margin(row, kit):
+    return (kit["TGO_f"] - row.site_width) / 2
+
+
+def test_oxide_margin_is_the_larger_of_its_two_bounds(row, kit):
+    assert row.oxide_margin == pytest.approx(max(tgo_a_margin(row, kit), tgo_f_margin(row, kit)), abs=1e-9)
+    assert row.oxide_margin < kit["TGO_a"]
+
+
+def drawn_with_margin(row, name, margin, folder):
+    """The kit's DRC on a cell drawn with ThickGateOx margin um past its edges."""
+    from andrive.layout import draw, kitdrc
+
+    moved = copy.deepcopy(row)
+    moved.values["oxide_margin"].value = round(margin, 4)
+    draw.draw(moved, catalogue.BY_NAME[name], folder / f"{name}.gds")
+    return kitdrc.run(folder / f"{name}.gds", name, folder / "work")
+
+
+@pytest.mark.slow
+def test_one_site_fill_one_step_inside_tgo_f_fails_it(row, kit, tmp_path):
+    found = drawn_with_margin(row, "hvfill_1", row.up(tgo_f_margin(row, kit)) - row.grid, tmp_path)
+    assert "TGO.f" in found
+
+
+@pytest.mark.slow
+def test_tap_one_step_inside_tgo_a_fails_it(row, kit, tmp_path):
+    found = drawn_with_margin(row, "hvtap", row.up(tgo_a_margin(row, kit)) - row.grid, tmp_path)
+    assert "TGO.a" in found

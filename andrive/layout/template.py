@@ -246,7 +246,13 @@ def build(rules, site_width, track, grid, n_width, p_width, via_end, tracks=None
     if site_width - 2 * t.implant_side < r["pSD_b"] - 1e-9:
         raise RuleError(f"pSD in the well of two cells one fill site apart lies "
                         f"{site_width - 2 * t.implant_side:.3f} um apart, below pSD.b")
-    t.set("oxide_margin", r["TGO_a"], "TGO_a", "ThickGateOx past every edge")
+    # TGO.a is measured from Activ, so the oxide need only reach TGO.a past the tie and finger Activ
+    # nearest the edge; a one-site fill alone must still be TGO.f wide
+    inset = min(tie_low, t.activ_inset)
+    gate_inset = site_width / 2 + pitch - length / 2
+    margin, binding, others = largest({("TGO_a",): r["TGO_a"] - inset, ("TGO_c",): r["TGO_c"] - gate_inset,
+                                       ("TGO_f",): (r["TGO_f"] - site_width) / 2, (): 0.0})
+    t.set("oxide_margin", t.up(margin), binding, "ThickGateOx past every edge", others + ("Act_b", "site_width"))
 
     # Metal1 runs in the gap
     run, binding, others = largest({("M1_a",): r["M1_a"], ("Cnt_a",): contact + 2 * r["M1_c"]})

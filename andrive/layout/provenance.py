@@ -21,7 +21,7 @@ READ = (
     "M1_a", "M1_b", "M1_c", "M1_c1", "M1_d", "M1_e", "M1_e_w", "M1_e_cr",
     "Mn_a", "Mn_b", "Mn_c",
     "NW_c1", "NW_d1", "NW_e1",
-    "TGO_a",
+    "TGO_a", "TGO_c", "TGO_f",
     "pSD_a", "pSD_b", "pSD_c", "pSD_c1", "pSD_d", "pSD_d1", "pSD_i1", "pSD_j1",
     "V1_a", "V1_c", "V1_c1",
 )
@@ -123,6 +123,10 @@ def _activ_oxide(tech):
     return _single(activ.min_oxide_enclosure[_by_name(activ.oxide, "ThickGateOx")])
 
 
+def _gate_oxide(tech):
+    return _prim(tech, "sg13g2_hv_nmos").gate.min_gateoxide_enclosure.max()
+
+
 def _activ_oxide_well(tech):
     activ = _prim(tech, "Activ")
     encs = _keyed(activ.min_well_enclosure4oxide, "ThickGateOx")
@@ -210,6 +214,8 @@ MAPPING = {
     "NW_e1": ("Activ min_well_enclosure4oxide[ThickGateOx] for NWell (binds every Activ in the oxide, "
               "the NWell tie too; shared with NW.c1)", _activ_oxide_well),
     "TGO_a": ("Activ min_oxide_enclosure for ThickGateOx", _activ_oxide),
+    "TGO_c": ("gate of sg13g2_hv_nmos min_gateoxide_enclosure, larger side", _gate_oxide),
+    "TGO_f": ("ThickGateOx min_width", lambda tech: _prim(tech, "ThickGateOx").min_width),
     "pSD_a": ("pSD min_width", lambda tech: _prim(tech, "pSD").min_width),
     "pSD_b": ("pSD min_space", lambda tech: _prim(tech, "pSD").min_space),
     "pSD_c": ("Activ min_implant_enclosure for pSD",

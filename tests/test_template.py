@@ -2,7 +2,7 @@ import copy
 
 import pytest
 
-from andrive.layout import catalogue, template
+from andrive.layout import catalogue, corners, template
 from andrive.layout.rules import RuleError, RuleTable
 
 
@@ -277,3 +277,39 @@ def test_one_site_fill_one_step_inside_tgo_f_fails_it(row, kit, tmp_path):
 def test_tap_one_step_inside_tgo_a_fails_it(row, kit, tmp_path):
     found = drawn_with_margin(row, "hvtap", row.up(tgo_a_margin(row, kit)) - row.grid, tmp_path)
     assert "TGO.a" in found
+
+
+# tie contacts from each end inward
+WIDTHS = (0.96, 1.44, 2.40, 3.84, 4.32, 5.76, 8.16, 10.08, 14.88)
+
+
+def test_tie_contacts_start_at_cnt_c_from_each_end_and_keep_the_pitch(row):
+    low = row.tie_low
+    for width in WIDTHS:
+        centres = row.tie_centres(low, width - low)
+        half = row.contact / 2
+        assert centres[0] - half == pytest.approx(low + row.contact_enclosure)
+        assert width - low - centres[-1] - half == pytest.approx(row.contact_enclosure)
+        assert min(b - a for a, b in zip(centres, centres[1:])) >= row.contact_pitch - 1e-9
+        assert len(centres) == len(row.contact_centres(low, width - low))
+
+
+def test_tie_contacts_near_each_edge_lie_alike_in_every_width(row):
+    low, reach = row.tie_low, corners.halo(row)[0] + row.contact / 2
+    lefts = {tuple(x for x in row.tie_centres(low, width - low) if x < reach) for width in WIDTHS[2:]}
+    rights = {tuple(sorted(round(width - x, 4) for x in row.tie_centres(low, width - low) if width - x < reach))
+              for width in WIDTHS[2:]}
+    assert lefts == {(0.255, 0.595)}
+    assert rights == {(0.255, 0.595)}
+
+
+def test_tie_runs_closer_than_the_pitch_meet_in_one_contact(row):
+    low = row.tie_low
+    assert row.tie_centres(low, 1.44 - low) == [0.255, 0.72, 1.185]
+    assert row.tie_centres(low, 0.96 - low) == [0.255, 0.705]
+
+
+def test_tie_without_room_for_a_contact_raises(row):
+    with pytest.raises(RuleError, match="no room for a tie contact"):
+        row.tie_centres(0.0, row.contact + 2 * row.contact_enclosure - row.grid)
+    assert row.tie_centres(0.0, row.contact + 2 * row.contact_enclosure) == [round(row.contact / 2 + row.contact_enclosure, 4)]

@@ -56,7 +56,7 @@ class Canvas:
         low, high = t.tie_low, t.tie_low + t.tie_height
         self.box("Activ.drawing", low, low, w - low, high)
         self.box("Activ.drawing", low, h - high, w - low, h - low)
-        for x in t.contact_centres(low, w - low):
+        for x in t.tie_centres(low, w - low):
             self.contact(x, (low + high) / 2)
             self.contact(x, h - (low + high) / 2)
 

@@ -135,6 +135,24 @@ class Template:
         first = (low + high) / 2 - used / 2
         return [round(first + i * self.contact_pitch, 4) for i in range(count)]
 
+    def tie_centres(self, low, high):
+        """Centres of the contacts in a tie from low to high, laid from each end inward at the contact pitch.
+        The contacts near an end then lie as far from it in every cell, so that cells of different widths
+        can share an edge class. The two runs meet in the middle, and where they come closer than the pitch
+        one contact at their midpoint takes the place of both."""
+        pitch = self.contact_pitch
+        first = low + self.contact_enclosure + self.contact / 2
+        last = high - self.contact_enclosure - self.contact / 2
+        middle = (low + high) / 2
+        if last < first - 1e-9:
+            raise RuleError(f"no room for a tie contact between {low} and {high}")
+        count = int((middle - first + 1e-9) // pitch) + 1
+        left = [first + i * pitch for i in range(count)]
+        right = [last - i * pitch for i in reversed(range(count))]
+        if right[0] - left[-1] < pitch - 1e-9:
+            left, right = left[:-1] + [middle], right[1:]
+        return [round(x, 4) for x in left + right]
+
     def pin_top(self, p_high):
         """Top of an input pin strap, which runs over its gate into the p-type finger of height p_high."""
         return round(p_high - self.contact_enclosure + self.metal_endcap, 4)

@@ -70,12 +70,12 @@ def views(row, names, out):
     (out / "lef" / "hvsite.lef").write_text(lef.site_text(row, header("LEF")))
 
 
-def documents(row, out, arrays):
+def documents(row, out, generated):
     (out / "doc").mkdir(parents=True, exist_ok=True)
     sizes = {}
     for recipe in catalogue.CELLS:
         sizes[recipe.name] = lef.size(out / "lef" / f"{recipe.name}.lef")
-    text = document.template_rst(row, sizes, document.c4m_sizes(), header("Document"), arrays)
+    text = document.template_rst(row, sizes, document.c4m_sizes(), header("Document"), generated)
     (out / "doc" / "template.rst").write_text(text + "\n")
     paths = {}
     for recipe in catalogue.CELLS:
@@ -123,8 +123,8 @@ def main(argv=None):
     else:
         layouts(row, names, out)
     views(row, names, out)
-    arrays = corners.generate(out / "gds", out / "corners")
-    documents(row, out, arrays)
+    generated = corners.generate(out / "gds", out / "corners", row=row)
+    documents(row, out, generated)
     if args.commit:
         for kind, folder in COMMITTED.items():
             Path(folder).mkdir(parents=True, exist_ok=True)

@@ -32,13 +32,16 @@ def number(value):
     return f"{value:g}"
 
 
-def corners_section(t, arrays):
+def corners_section(t, generated):
     r = t.rules
+    arrays = generated.arrays
     side, site = t.implant_side, t.site_width
     names = list(arrays)
     count = sum(array.count for array in arrays.values())
     rows = sum(len(array.rows) for array in arrays.values())
     largest = max(arrays.values(), key=lambda array: array.width * array.height)
+    rules = corners.rule_names(generated.rules)
+    source = f"which {rules} give alike" if len(generated.rules) > 1 else f"from {rules}"
     return ["Corner placement", "----------------", "",
             "Two rows that share a rail meet along it, and a placer can end a cell in one row exactly where a "
             "cell in the other row starts. A shape that reaches past a side edge then meets the other row's "
@@ -54,11 +57,27 @@ def corners_section(t, arrays):
             "The pSD in the well still stops at fill, and across one fill site it keeps "
             f"{number(round(site - 2 * side, 4))} um, which the template checks against pSD.b. "
             "NWell and ThickGateOx are drawn in every cell, fill included.", "",
-            "The corner arrays hold every ordered pair of row cells corner to corner across a "
+            "Two row cells are of one edge class when their shapes on every layer within a halo of each side "
+            "edge are equal. "
+            "The halo is the largest distance among the rules that the template reads. "
+            f"It is {number(generated.halo)} um, {source}. "
+            "M1.d, an area, and M1.e_cr, the length of a parallel run, are not taken as distances. "
+            "The contacts of each tie are laid from each end inward at the contact pitch, the first at Cnt.c "
+            "from the end of the tie's Activ, and where the two runs meet closer than the pitch one contact "
+            "at their midpoint takes the place of both. "
+            "The contacts near a side edge therefore lie as far from it in every cell, whatever its width. "
+            "``python -m andrive.layout.corners`` finds the classes on the built cells, comparing the shapes "
+            "within the halo of the left edge and those within the halo of the right edge, each taken from its "
+            "edge, exactly. "
+            "A cell whose edges equal those of no earlier cell starts a class of its own. "
+            f"The {len(generated.classes)} classes are these, each named by its first cell in catalogue order.", "",
+            *table(["class", "cells"], [[members[0], ", ".join(members)] for members in generated.classes], [20, 80]),
+            "The corner arrays are built from the first cell of each class. "
+            "They hold every ordered pair of these cells corner to corner across a "
             "shared VSS rail and across a shared VDD rail, in each flip of either cell, once with fill on the "
             "other diagonal and once with the same two cells there, so that four cells meet. "
             "They also hold an active cell, one fill site and an active cell, for every ordered pair of "
-            "active cells in each flip, in one row and across a corner at each rail. "
+            "active cells among them in each flip, in one row and across a corner at each rail. "
             "The pairs are split by their lower or left cell, and the pairs of one lower cell are split "
             f"further by their upper cell so that no array holds more than {corners.MOST_DEVICES} transistors "
             "of the schematics, because netgen's time grows faster than the square of the devices in one "
@@ -68,11 +87,13 @@ def corners_section(t, arrays):
             f"{number(largest.width)} × {number(largest.height)} um. "
             "``make`` lays them out from the built cells with ``python -m andrive.layout.corners``, and the sign-off "
             "runs the kit's DRC and LVS on each as on any cell. "
-            "``tests/test_corners.py`` draws the fill cells without the band in a copy of the generators and "
+            "``tests/test_corners.py`` requires every built cell to equal the first cell of its class within "
+            "the halo, reading the built GDS. "
+            "It also draws the fill cells without the band in a copy of the generators and "
             "requires an array to fail pSD.a.", ""]
 
 
-def template_rst(t, sizes, theirs, header, arrays):
+def template_rst(t, sizes, theirs, header, generated):
     per_um = ratings.rating(ratings.from_kit(), RAIL_LAYER)
     rating = t.rail_width * per_um
     r, rail = t.rules, t.values["rail_width"]
@@ -119,7 +140,7 @@ def template_rst(t, sizes, theirs, header, arrays):
               "It is placed at both ends of every row and at most 40 um apart, which keeps every active area "
               "within the 20 um of LU.a and LU.b even where a cell has no ties. "
               "Fill cells have no active area.", "",
-              *corners_section(t, arrays),
+              *corners_section(t, generated),
               "Rails", "-----", "",
               f"Each rail is as wide as the Metal1 space allows to the nearest strap end that faces it. "
               f"The lowest end of an n-side strap lies {number(low)} um above the bottom edge, "

@@ -1,5 +1,6 @@
 import itertools
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -8,7 +9,8 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from andrive.layout import catalogue, corners, draw, kitdrc
+from andrive.layout import catalogue, corners, draw, kitdrc, provenance, template
+from andrive.layout.rules import RuleTable
 
 ROOT = Path(__file__).resolve().parents[1]
 PATCH = ROOT / "tests/cases/corners/unbanded_fill.patch"
@@ -220,6 +222,196 @@ def test_widths_read_from_built_cells(tmp_path):
     one_cell(tmp_path, "hvinv_1", 1.44, HEIGHT)
     one_cell(tmp_path, "hvtap", 0.96, HEIGHT)
     assert corners.widths(tmp_path, ["hvinv_1", "hvtap"]) == ({"hvinv_1": 1.44, "hvtap": 0.96}, HEIGHT)
+
+
+# edge classes
+@pytest.fixture(scope="module")
+def row():
+    return template.from_kit(*catalogue.widest())
+
+
+@pytest.fixture(scope="module")
+def halo(row):
+    return corners.halo(row)[0]
+
+
+def test_halo_is_the_largest_rule_distance_that_the_template_reads(row):
+    distance, rules = corners.halo(row)
+    assert (distance, rules) == (0.62, ("NW_c1", "NW_d1", "NW_e1"))
+    read = set(provenance.READ) - set(corners.NOT_DISTANCES)
+    assert distance == max(row.rules[key] for key in read)
+    assert row.rules["M1_e_cr"] > distance
+
+
+def test_halo_follows_a_larger_rule():
+    wider = template.from_kit(*catalogue.widest(), rules=RuleTable.from_kit().replaced(TGO_a=0.8))
+    assert corners.halo(wider) == (0.8, ("TGO_a",))
+
+
+def clipped_window(path, side, distance):
+    """The shapes of one cell within distance of its left or right edge, cut out by Layout.clip and moved to
+    that edge: {(layer, datatype): (region, texts)} without empty layers."""
+    layout = kdb.Layout()
+    layout.read(str(path))
+    cell = layout.top_cell()
+    edge = kdb.Region(cell.begin_shapes_rec(layout.layer(*draw.layers()["prBoundary.boundary"]))).bbox()
+    x = edge.left if side == "left" else edge.right
+    reach = draw.nm(distance)
+    whole = cell.bbox()
+    cut = layout.cell(layout.clip(cell.cell_index(), kdb.Box(x - reach, whole.bottom, x + reach, whole.top)))
+    found = {}
+    for index in layout.layer_indexes():
+        region = kdb.Region(cut.begin_shapes_rec(index)).merged().moved(-x, 0)
+        texts = sorted((text.string, text.x - x, text.y) for text in kdb.Texts(cut.begin_shapes_rec(index)).each())
+        if not region.is_empty() or texts:
+            info = layout.get_info(index)
+            found[info.layer, info.datatype] = (region, texts)
+    return found
+
+
+def same_windows(first, second):
+    return first.keys() == second.keys() and all(
+        first[key][1] == second[key][1] and (first[key][0] ^ second[key][0]).is_empty() for key in first)
+
+
+def test_every_built_cell_equals_the_first_of_its_class_within_the_halo(halo):
+    gds = ROOT / "build" / "gds"
+    names = [recipe.name for recipe in catalogue.CELLS]
+    classes = corners.classes(gds, names, halo)
+    assert sorted(name for members in classes for name in members) == sorted(names)
+    for members in classes:
+        for name in members[1:]:
+            for side in ("left", "right"):
+                assert same_windows(clipped_window(gds / f"{members[0]}.gds", side, halo),
+                                    clipped_window(gds / f"{name}.gds", side, halo)), (name, members[0], side)
+    firsts = [members[0] for members in classes]
+    for number, first in enumerate(firsts):
+        for other in firsts[number + 1:]:
+            assert not all(same_windows(clipped_window(gds / f"{first}.gds", side, halo),
+                                        clipped_window(gds / f"{other}.gds", side, halo))
+                           for side in ("left", "right")), (first, other)
+
+
+def test_built_arrays_hold_only_the_first_cells_and_are_the_ones_signed_off(halo):
+    names = [recipe.name for recipe in catalogue.CELLS]
+    firsts = {members[0] for members in corners.classes(ROOT / "build" / "gds", names, halo)}
+    built = sorted((ROOT / "build" / "corners").glob(f"{corners.NAME}_*.gds"))
+    placed = set()
+    for path in built:
+        layout = kdb.Layout()
+        layout.read(str(path))
+        placed |= {instance.cell.name for instance in layout.top_cell().each_inst()}
+    assert placed == firsts
+    listed = re.findall(rf'^name = "({corners.NAME}_\w+)"', (ROOT / "signoff/andrive.toml").read_text(), re.M)
+    assert sorted(listed) == [path.stem for path in built]
+
+
+WIDTH = 3.84
+
+
+def edge_cell(folder, name, width=WIDTH, extra=()):
+    """A cell with a rail, an Activ and a label at the same distances from each side edge, whatever its
+    width, and extra Metal1 boxes (left, right) in um."""
+    layout = kdb.Layout()
+    layout.dbu = draw.DBU
+    cell = layout.create_cell(name)
+    numbers = draw.layers()
+
+    def box(layer, left, right, bottom, top):
+        cell.shapes(layout.layer(*numbers[layer])).insert(
+            kdb.Box(draw.nm(left), draw.nm(bottom), draw.nm(right), draw.nm(top)))
+
+    box("prBoundary.boundary", 0, width, 0, HEIGHT)
+    box("Metal1.drawing", 0, width, 0, 0.5)
+    box("NWell.drawing", -0.5, width + 0.5, 3.5, HEIGHT + 0.5)
+    box("Activ.drawing", 0.3, 1.0, 1.0, 2.0)
+    box("Activ.drawing", width - 1.0, width - 0.3, 1.0, 2.0)
+    cell.shapes(layout.layer(*numbers["Metal1.text"])).insert(kdb.Text("VSS", kdb.Trans(draw.nm(0.2), draw.nm(0.25))))
+    for left, right in extra:
+        box("Metal1.drawing", left, right, 3.0, 3.5)
+    layout.write(str(folder / f"{name}.gds"))
+
+
+def test_cells_of_two_widths_with_equal_edges_form_one_class(tmp_path, halo):
+    edge_cell(tmp_path, "narrow", 2.40)
+    edge_cell(tmp_path, "wide", 8.16, extra=[(halo + 1.0, 8.16 - halo - 1.0)])
+    assert corners.classes(tmp_path, ["narrow", "wide"], halo) == [["narrow", "wide"]]
+
+
+def test_a_shape_just_inside_the_halo_of_the_left_edge_splits_a_class(tmp_path, halo):
+    edge_cell(tmp_path, "plain")
+    edge_cell(tmp_path, "inside", extra=[(halo - 0.005, halo + 0.5)])
+    assert corners.classes(tmp_path, ["plain", "inside"], halo) == [["plain"], ["inside"]]
+
+
+def test_a_shape_just_outside_the_halo_keeps_the_class(tmp_path, halo):
+    edge_cell(tmp_path, "plain")
+    edge_cell(tmp_path, "outside", extra=[(halo, halo + 0.5), (WIDTH - halo - 0.5, WIDTH - halo)])
+    assert corners.classes(tmp_path, ["plain", "outside"], halo) == [["plain", "outside"]]
+
+
+def test_a_shape_just_inside_the_halo_of_the_right_edge_splits_a_class(tmp_path, halo):
+    edge_cell(tmp_path, "plain")
+    edge_cell(tmp_path, "inside", extra=[(WIDTH - halo - 0.5, WIDTH - halo + 0.005)])
+    assert corners.classes(tmp_path, ["plain", "inside"], halo) == [["plain"], ["inside"]]
+
+
+def test_a_label_within_the_halo_splits_a_class(tmp_path, halo):
+    edge_cell(tmp_path, "plain")
+    edge_cell(tmp_path, "labelled")
+    layout = kdb.Layout()
+    layout.read(str(tmp_path / "labelled.gds"))
+    text = kdb.Text("VDD", kdb.Trans(draw.nm(WIDTH - halo + 0.005), draw.nm(HEIGHT - 0.25)))
+    layout.top_cell().shapes(layout.layer(*draw.layers()["Metal1.text"])).insert(text)
+    layout.write(str(tmp_path / "labelled.gds"))
+    assert corners.classes(tmp_path, ["plain", "labelled"], halo) == [["plain"], ["labelled"]]
+
+
+def test_a_cell_that_matches_no_class_forms_its_own_and_later_cells_join_theirs(tmp_path, halo):
+    edge_cell(tmp_path, "first")
+    edge_cell(tmp_path, "odd", extra=[(0.1, 0.3)])
+    edge_cell(tmp_path, "second", 5.76)
+    edge_cell(tmp_path, "also_odd", 2.40, extra=[(0.1, 0.3)])
+    edge_cell(tmp_path, "right_odd", extra=[(WIDTH - 0.3, WIDTH - 0.1)])
+    names = ["first", "odd", "second", "also_odd", "right_odd"]
+    assert corners.classes(tmp_path, names, halo) == [["first", "second"], ["odd", "also_odd"], ["right_odd"]]
+
+
+def test_missing_gds_fails_the_classes(tmp_path, halo):
+    edge_cell(tmp_path, "first")
+    with pytest.raises(FileNotFoundError, match="second.gds"):
+        corners.classes(tmp_path, ["first", "second"], halo)
+
+
+def test_unreadable_gds_fails_the_classes(tmp_path, halo):
+    edge_cell(tmp_path, "first")
+    (tmp_path / "second.gds").write_bytes(b"not a layout\n")
+    with pytest.raises(ValueError, match="second.gds cannot be read"):
+        corners.classes(tmp_path, ["first", "second"], halo)
+
+
+def test_gds_holding_another_cell_fails_the_classes(tmp_path, halo):
+    edge_cell(tmp_path, "other")
+    (tmp_path / "other.gds").rename(tmp_path / "first.gds")
+    with pytest.raises(ValueError, match="holds other, not first"):
+        corners.classes(tmp_path, ["first"], halo)
+
+
+def test_generate_prints_the_classes_and_removes_arrays_of_an_earlier_build(tmp_path, row, capsys):
+    gds, out = tmp_path / "gds", tmp_path / "corners"
+    gds.mkdir()
+    out.mkdir()
+    for recipe in catalogue.CELLS:
+        draw.draw(row, recipe, gds / f"{recipe.name}.gds")
+    (out / "hvcorners_hvbuf_8_c.gds").write_bytes(b"")
+    (out / "hvcorners_hvbuf_8_c.cdl").write_text("")
+    generated = corners.generate(gds, out, row=row)
+    assert sorted(path.stem for path in out.glob("*.gds")) == sorted(generated.arrays)
+    assert sorted(path.stem for path in out.glob("*.cdl")) == sorted(generated.arrays)
+    printed = capsys.readouterr().out
+    assert "hvcorners: halo 0.62 um, from NW.c1, NW.d1 and NW.e1" in printed
+    for members in generated.classes:
+        assert f"hvcorners: class {members[0]}: {' '.join(members)}" in printed
 
 
 DRAW_ALL = """

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from andrive.layout import catalogue, draw, lef
+from andrive.layout import catalogue, draw, lef, provenance, template
 
 NAME = "hvcorners"
 FILL = "hvfill_1"
@@ -21,6 +21,10 @@ FLIPS = (False, True)
 MOST_DEVICES = 6000
 PARTS = "abcdefgh"
 SCHEMATICS = Path(__file__).resolve().parents[2] / "cells"
+
+# Rules that the template reads whose value is no distance between shapes. M1.d is an area, and M1.e_cr the
+# length of a parallel run, which across a side edge runs along that edge inside the halo.
+NOT_DISTANCES = ("M1_d", "M1_e_cr")
 
 # Tiles are laid end to end into rows of about this length. Every row is then padded with fill to
 # the longest, so the array is one legal placement throughout.
@@ -41,12 +45,7 @@ def widths(folder, names):
     """Width of each cell's prBoundary in its built GDS, and the row height, which they share."""
     found, heights = {}, set()
     for name in names:
-        path = Path(folder) / f"{name}.gds"
-        if not path.is_file():
-            raise FileNotFoundError(f"{path} is needed for the corner array")
-        layout, cell = lef.read(path)
-        if cell.name != name:
-            raise ValueError(f"{path} holds {cell.name}, not {name}")
+        layout, cell = read_cell(Path(folder) / f"{name}.gds", name)
         box = lef.region(layout, cell, "prBoundary.boundary").bbox()
         if box.empty():
             raise ValueError(f"{name} has no prBoundary")
@@ -116,6 +115,14 @@ def pack(tiles, sizes):
             row.extend(part)
         length += sum(sizes[p.cell] for p in tile[0])
     return groups
+
+
+@dataclass
+class Generated:
+    arrays: dict
+    halo: float
+    rules: tuple
+    classes: list
 
 
 @dataclass
@@ -232,17 +239,115 @@ def groups(cell, names, sizes, height, counts, most=MOST_DEVICES):
     return found + [current]
 
 
-def generate(gds, out, schematics=SCHEMATICS):
-    """Writes the arrays and their schematics into out for each row cell as the lower or left cell of its
-    pairs, from the cells built in gds; returns the arrays by name."""
+def halo(row):
+    """The largest distance among the rules that the template reads, and the rules that give it."""
+    keys = {key for value in row.values.values() for key in value.binding + value.others}
+    keys = (keys | set(provenance.READ)) - set(template.PARAMETERS) - set(NOT_DISTANCES)
+    distance, binding, _ = template.largest({(key,): row.rules[key] for key in sorted(keys)})
+    return distance, binding
+
+
+def rule_names(rules):
+    dotted = [provenance.dotted(rule) for rule in rules]
+    return ", ".join(dotted[:-1]) + " and " + dotted[-1] if len(dotted) > 1 else dotted[0]
+
+
+def read_cell(path, name):
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is needed for the corner arrays")
+    try:
+        layout, cell = lef.read(path)
+    except RuntimeError as error:
+        raise ValueError(f"{path} cannot be read: {error}") from None
+    if cell.name != name:
+        raise ValueError(f"{path} holds {cell.name}, not {name}")
+    return layout, cell
+
+
+def texts(cell, index, trans):
+    """(string, point) of every text on one layer, with trans applied."""
+    iterator = cell.begin_shapes_rec(index)
+    while not iterator.at_end():
+        shape = iterator.shape()
+        if shape.is_text():
+            yield shape.text.string, trans * iterator.trans() * kdb.Point(shape.text.x, shape.text.y)
+        iterator.next()
+
+
+def edge_shapes(folder, name, distance):
+    """The shapes of every layer within distance of the left and of the right side edge, each moved so that
+    its edge lies at x = 0, as {(layer, datatype): (region, texts)} for the left and the right edge."""
+    layout, cell = read_cell(Path(folder) / f"{name}.gds", name)
+    box = lef.region(layout, cell, "prBoundary.boundary").bbox()
+    if box.empty():
+        raise ValueError(f"{name} has no prBoundary")
+    scale = kdb.ICplxTrans(layout.dbu / draw.DBU)
+    box, extent = box.transformed(scale), cell.bbox().transformed(scale)
+    reach = draw.nm(distance)
+    found = []
+    for x in (box.left, box.right):
+        window = kdb.Box(x - reach, extent.bottom, x + reach, extent.top)
+        moved = kdb.ICplxTrans(1.0, 0, False, -x, -box.bottom)
+        shapes = {}
+        for index in layout.layer_indexes():
+            region = kdb.Region(cell.begin_shapes_rec(index)).transformed(scale) & kdb.Region(window)
+            inside = sorted((string, point.x - x, point.y - box.bottom)
+                            for string, point in texts(cell, index, scale) if window.contains(point))
+            if not region.is_empty() or inside:
+                info = layout.get_info(index)
+                shapes[info.layer, info.datatype] = (region.transformed(moved), inside)
+        found.append(shapes)
+    return tuple(found)
+
+
+def same_shapes(first, second):
+    if first.keys() != second.keys():
+        return False
+    for key, (region, labels) in first.items():
+        other, other_labels = second[key]
+        if labels != other_labels or not (region ^ other).is_empty():
+            return False
+    return True
+
+
+def classes(folder, names, distance):
+    """The cells grouped by their shapes within distance of each side edge, in the order of names. A cell
+    whose edges equal no earlier cell's starts a class of its own."""
+    found = []
+    for name in names:
+        left, right = edge_shapes(folder, name, distance)
+        for members in found:
+            first_left, first_right = members[0][1]
+            if same_shapes(left, first_left) and same_shapes(right, first_right):
+                members.append((name, (left, right)))
+                break
+        else:
+            found.append([(name, (left, right))])
+    return [[name for name, _ in members] for members in found]
+
+
+def generate(gds, out, schematics=SCHEMATICS, row=None):
+    """Writes the arrays and their schematics into out for the first cell of each edge class as the lower or
+    left cell of its pairs, from the cells built in gds."""
+    row = row or template.from_kit(*catalogue.widest())
+    distance, rules = halo(row)
     names = [recipe.name for recipe in catalogue.CELLS]
     sizes, height = widths(gds, names)
+    found = classes(gds, names, distance)
+    firsts = [members[0] for members in found]
     counts = schematic_devices(names, schematics)
+    print(f"{NAME}: halo {distance:g} um, from {rule_names(rules)}")
+    for members in found:
+        print(f"{NAME}: class {members[0]}: {' '.join(members)}")
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
+
+    # arrays of an earlier build may be named after cells that no longer start a class
+    for path in [*out.glob(f"{NAME}_*.gds"), *out.glob(f"{NAME}_*.cdl")]:
+        path.unlink()
     arrays = {}
-    for cell in names:
-        parts = groups(cell, names, sizes, height, counts)
+    for cell in firsts:
+        parts = groups(cell, firsts, sizes, height, counts)
         if len(parts) > len(PARTS):
             raise ValueError(f"the pairs of {cell} need {len(parts)} arrays, more than {len(PARTS)}")
         for part, partners in enumerate(parts):
@@ -253,7 +358,7 @@ def generate(gds, out, schematics=SCHEMATICS):
             arrays[name] = array
     count = sum(array.count for array in arrays.values())
     print(f"{NAME}: {len(arrays)} arrays of {count} instances in all")
-    return arrays
+    return Generated(arrays, distance, rules, found)
 
 
 def main(argv=None):

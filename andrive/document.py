@@ -89,6 +89,10 @@ def corners_section(t, generated):
             "runs the kit's DRC and LVS on each as on any cell. "
             "``tests/test_corners.py`` requires every built cell to equal the first cell of its class within "
             "the halo, reading the built GDS. "
+            "A neighbour's NWell, pSD and ThickGateOx reach past the shared edge into a cell, and the test also "
+            "requires every such overhang, within the row, to fall on the same layer of each cell that the "
+            "arrays leave out, so that such a cell meets its neighbours only through the halo. "
+            "It leaves out what reaches past the top and bottom edges into the row above or below. "
             "It also draws the fill cells without the band in a copy of the generators and "
             "requires an array to fail pSD.a.", ""]
 

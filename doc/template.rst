@@ -240,7 +240,7 @@ Corner placement
 
 Two rows that share a rail meet along it, and a placer can end a cell in one row exactly where a cell in the other row starts. A shape that reaches past a side edge then meets the other row's shape at that corner only. The tie-band pSD reaches 0.075 um past each side edge. If fill on the other diagonal carried no band, the two cells' bands would meet through a neck of 0.15 um, below pSD.a (0.31 um). No overhang of a band that stops at fill serves both that corner and a row of an active cell, one fill site and an active cell, where the 0.48 um site less both overhangs must keep pSD.b (0.31 um). The fill cells therefore carry the tie-band pSD as well, and the band runs unbroken along every row. The pSD in the well still stops at fill, and across one fill site it keeps 0.33 um, which the template checks against pSD.b. NWell and ThickGateOx are drawn in every cell, fill included.
 
-Two row cells are of one edge class when their shapes on every layer within a halo of each side edge are equal. The halo is the largest distance among the rules that the template reads. It is 0.62 um, which NW.c1, NW.d1 and NW.e1 give alike. M1.d, an area, and M1.e_cr, the length of a parallel run, are not taken as distances. The contacts of each tie are laid from each end inward at the contact pitch, the first at Cnt.c from the end of the tie's Activ, and where the two runs meet closer than the pitch one contact at their midpoint takes the place of both. The contacts near a side edge therefore lie as far from it in every cell, whatever its width. ``python -m andrive.layout.corners`` finds the classes on the built cells, comparing the shapes within the halo of the left edge and those within the halo of the right edge, each taken from its edge, exactly. A cell whose edges equal those of no earlier cell starts a class of its own. The 8 classes are these, each named by its first cell in catalogue order.
+Two row cells are of one edge class when their shapes on every layer within a halo of each side edge are equal. The halo is the largest distance among the rules that the template reads. It is 0.86 um, from TGO.f. M1.d, an area, and M1.e_cr, the length of a parallel run, are not taken as distances. The contacts of each tie are laid from each end inward at the contact pitch, the first at Cnt.c from the end of the tie's Activ, and where the two runs meet closer than the pitch one contact at their midpoint takes the place of both. The contacts near a side edge therefore lie as far from it in every cell, whatever its width. ``python -m andrive.layout.corners`` finds the classes on the built cells, comparing the shapes within the halo of the left edge and those within the halo of the right edge, each taken from its edge, exactly. A cell whose edges equal those of no earlier cell starts a class of its own. The 8 classes are these, each named by its first cell in catalogue order.
 
 .. list-table::
    :header-rows: 1
@@ -265,7 +265,7 @@ Two row cells are of one edge class when their shapes on every layer within a ha
    * - hvfill_2
      - hvfill_2
 
-The corner arrays are built from the first cell of each class. They hold every ordered pair of these cells corner to corner across a shared VSS rail and across a shared VDD rail, in each flip of either cell, once with fill on the other diagonal and once with the same two cells there, so that four cells meet. They also hold an active cell, one fill site and an active cell, for every ordered pair of active cells among them in each flip, in one row and across a corner at each rail. The pairs are split by their lower or left cell, and the pairs of one lower cell are split further by their upper cell so that no array holds more than 6000 transistors of the schematics, because netgen's time grows faster than the square of the devices in one array. The arrays are named ``hvcorners_hvinv_1`` to ``hvcorners_hvfill_2``, with a letter after the cell where its pairs take more than one array. The 9 arrays have 22436 instances in 263 rows in all, and the largest measures 122.88 × 315.84 um. ``make`` lays them out from the built cells with ``python -m andrive.layout.corners``, and the sign-off runs the kit's DRC and LVS on each as on any cell. ``tests/test_corners.py`` requires every built cell to equal the first cell of its class within the halo, reading the built GDS. It also draws the fill cells without the band in a copy of the generators and requires an array to fail pSD.a.
+The corner arrays are built from the first cell of each class. They hold every ordered pair of these cells corner to corner across a shared VSS rail and across a shared VDD rail, in each flip of either cell, once with fill on the other diagonal and once with the same two cells there, so that four cells meet. They also hold an active cell, one fill site and an active cell, for every ordered pair of active cells among them in each flip, in one row and across a corner at each rail. The pairs are split by their lower or left cell, and the pairs of one lower cell are split further by their upper cell so that no array holds more than 6000 transistors of the schematics, because netgen's time grows faster than the square of the devices in one array. The arrays are named ``hvcorners_hvinv_1`` to ``hvcorners_hvfill_2``, with a letter after the cell where its pairs take more than one array. The 9 arrays have 22436 instances in 263 rows in all, and the largest measures 122.88 × 315.84 um. ``make`` lays them out from the built cells with ``python -m andrive.layout.corners``, and the sign-off runs the kit's DRC and LVS on each as on any cell. ``tests/test_corners.py`` requires every built cell to equal the first cell of its class within the halo, reading the built GDS. A neighbour's NWell, pSD and ThickGateOx reach past the shared edge into a cell, and the test also requires every such overhang, within the row, to fall on the same layer of each cell that the arrays leave out, so that such a cell meets its neighbours only through the halo. It leaves out what reaches past the top and bottom edges into the row above or below. It also draws the fill cells without the band in a copy of the generators and requires an array to fail pSD.a.
 
 Rails
 -----

@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from andrive.layout import catalogue, corners, draw, kitdrc, provenance, template
+from andrive.layout import catalogue, corners, draw, kitdrc, lef, provenance, template
 from andrive.layout.rules import RuleTable
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -237,15 +237,15 @@ def halo(row):
 
 def test_halo_is_the_largest_rule_distance_that_the_template_reads(row):
     distance, rules = corners.halo(row)
-    assert (distance, rules) == (0.62, ("NW_c1", "NW_d1", "NW_e1"))
+    assert (distance, rules) == (0.86, ("TGO_f",))
     read = set(provenance.READ) - set(corners.NOT_DISTANCES)
     assert distance == max(row.rules[key] for key in read)
     assert row.rules["M1_e_cr"] > distance
 
 
 def test_halo_follows_a_larger_rule():
-    wider = template.from_kit(*catalogue.widest(), rules=RuleTable.from_kit().replaced(TGO_a=0.8))
-    assert corners.halo(wider) == (0.8, ("TGO_a",))
+    wider = template.from_kit(*catalogue.widest(), rules=RuleTable.from_kit().replaced(TGO_a=0.95))
+    assert corners.halo(wider) == (0.95, ("TGO_a",))
 
 
 def clipped_window(path, side, distance):
@@ -290,6 +290,61 @@ def test_every_built_cell_equals_the_first_of_its_class_within_the_halo(halo):
             assert not all(same_windows(clipped_window(gds / f"{first}.gds", side, halo),
                                         clipped_window(gds / f"{other}.gds", side, halo))
                            for side in ("left", "right")), (first, other)
+
+
+def depth_bands(path, name):
+    """Per layer, the shapes within the row's height past each side edge (outside) and inside it (inside),
+    with x taken as the distance from that edge, so that a neighbour's overhang and a cell's own band can
+    be compared whichever way either is flipped."""
+    layout, cell = corners.read_cell(path, name)
+    box = lef.region(layout, cell, "prBoundary.boundary").bbox()
+    far = 10 * cell.bbox().width()
+    outside, inside = {}, {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        region = kdb.Region(cell.begin_shapes_rec(index))
+        mirrored = region.transformed(kdb.Trans(kdb.Trans.M90, 0, 0))
+        past = (region & kdb.Region(kdb.Box(box.right, box.bottom, box.right + far, box.top))).moved(-box.right, 0)
+        past += (mirrored & kdb.Region(kdb.Box(-box.left, box.bottom, -box.left + far, box.top))).moved(box.left, 0)
+        within = [(region & kdb.Region(box)).moved(-box.left, 0),
+                  (mirrored & kdb.Region(box.transformed(kdb.Trans(kdb.Trans.M90, 0, 0)))).moved(box.right, 0)]
+        outside[info.layer, info.datatype] = past.merged()
+        inside[info.layer, info.datatype] = within
+    return outside, inside
+
+
+def uncovered(bands, later):
+    found = []
+    for name in later:
+        _, inside = bands[name]
+        for neighbour, (outside, _) in bands.items():
+            for key, overhang in outside.items():
+                for side, own in zip(("left", "right"), inside.get(key, [kdb.Region(), kdb.Region()])):
+                    if not (overhang - own).is_empty():
+                        found.append(f"{neighbour} on {key[0]}/{key[1]} at the {side} edge of {name}")
+    return found
+
+
+@pytest.fixture(scope="module")
+def built_bands():
+    gds = ROOT / "build" / "gds"
+    return {recipe.name: depth_bands(gds / f"{recipe.name}.gds", recipe.name) for recipe in catalogue.CELLS}
+
+
+def test_every_overhang_lies_inside_the_cells_not_placed_in_the_arrays(halo, built_bands):
+    """A class's later cells meet their neighbours only through the halo if every shape that a neighbour
+    draws past its side edge, within the row, falls on the same layer of the later cell."""
+    names = list(built_bands)
+    later = [name for members in corners.classes(ROOT / "build" / "gds", names, halo) for name in members[1:]]
+    assert later
+    assert uncovered(built_bands, later) == []
+
+
+def test_an_overhang_past_a_cell_without_that_band_is_found(built_bands):
+    # the one-site fill stops the pSD of the well, which its neighbours carry 0.075 um past their edges
+    found = uncovered(built_bands, ["hvfill_1"])
+    assert "hvinv_1 on 14/0 at the left edge of hvfill_1" in found
+    assert "hvinv_1 on 14/0 at the right edge of hvfill_1" in found
 
 
 def test_built_arrays_hold_only_the_first_cells_and_are_the_ones_signed_off(halo):
@@ -409,7 +464,7 @@ def test_generate_prints_the_classes_and_removes_arrays_of_an_earlier_build(tmp_
     assert sorted(path.stem for path in out.glob("*.gds")) == sorted(generated.arrays)
     assert sorted(path.stem for path in out.glob("*.cdl")) == sorted(generated.arrays)
     printed = capsys.readouterr().out
-    assert "hvcorners: halo 0.62 um, from NW.c1, NW.d1 and NW.e1" in printed
+    assert "hvcorners: halo 0.86 um, from TGO.f" in printed
     for members in generated.classes:
         assert f"hvcorners: class {members[0]}: {' '.join(members)}" in printed
 

@@ -299,8 +299,8 @@ def test_tie_contacts_near_each_edge_lie_alike_in_every_width(row):
     lefts = {tuple(x for x in row.tie_centres(low, width - low) if x < reach) for width in WIDTHS[2:]}
     rights = {tuple(sorted(round(width - x, 4) for x in row.tie_centres(low, width - low) if width - x < reach))
               for width in WIDTHS[2:]}
-    assert lefts == {(0.255, 0.595)}
-    assert rights == {(0.255, 0.595)}
+    assert lefts == {(0.255, 0.595, 0.935)}
+    assert rights == {(0.255, 0.595, 0.935)}
 
 
 def test_tie_runs_closer_than_the_pitch_meet_in_one_contact(row):

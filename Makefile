@@ -3,9 +3,9 @@ PYTHON := $(VENV)/bin/python
 INSTALLED := $(VENV)/installed
 SIGNOFF := signoff/andrive.toml
 
-.PHONY: all library extract characterise block views test check signoff clean
+.PHONY: all library extract characterise midpoint block views test check signoff clean
 
-all: library extract characterise block
+all: library extract characterise midpoint block
 
 # a stamp, since the venv's python is a link to an interpreter older than any source
 $(INSTALLED): pyproject.toml
@@ -21,6 +21,9 @@ extract: library
 
 characterise: extract
 	tools/timed characterisation $(PYTHON) -m andrive.char
+
+midpoint: characterise
+	tools/timed midpoint $(PYTHON) -m andrive.char.midpoint
 
 block: characterise
 	tools/timed block $(PYTHON) -m andrive.block

@@ -1,6 +1,8 @@
 from andrive.char.spice import header
 
-SLEWS = (0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 2.5)
+# 0.8 and 1.8 ns keep the tables' interpolation above 0.5 ns close to our own simulation, which
+# python -m andrive.char.midpoint checks between the points.
+SLEWS = (0.02, 0.05, 0.1, 0.2, 0.5, 0.8, 1.2, 1.8, 2.5)
 DELAY = 0.5
 LOW = 0.1
 HIGH = 0.9
@@ -120,6 +122,33 @@ def grid(recipe, corner, netlist):
         "let j = j + 1",
         "end",
         "let i = i + 1",
+        "end",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def points(recipe, corner, netlist, pairs):
+    """Delay and transition of both output edges at each (slew, load) pair, in ns and pF, with the grid's runs."""
+    vdd = corner.vdd
+    first, second = output_edges(recipe)
+    lines = circuit(recipe, corner, netlist, f"{recipe.name} delay and transition at chosen points at {corner.name}")
+    lines += [
+        "compose point_slews values " + " ".join(f"{slew:g}n" for slew, _ in pairs),
+        "compose point_loads values " + " ".join(f"{load:g}p" for _, load in pairs),
+        "let k = 0",
+        "while k < length(point_slews)",
+    ]
+    lines += transient(recipe, vdd, "point_slews[k]", "point_loads[k]")
+    lines += edge_measures(vdd, first, second)
+    lines += [
+        "meas tran v1 find v(y) at=$&middle",
+        "meas tran v2 find v(y) at=$&stop",
+        "echo \"result point $&k $&d1 $&t1 $&d2 $&t2 $&v1 $&v2\"",
+        "destroy all",
+        "let k = k + 1",
         "end",
         "quit",
         ".endc",
@@ -480,6 +509,33 @@ def clock_grid(recipe, corner, netlist):
         "let j = j + 1",
         "end",
         "let i = i + 1",
+        "end",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def clock_points(recipe, corner, netlist, pairs):
+    """Clock-to-Q delay and transition of both edges at each (slew, load) pair, with the clock grid's runs."""
+    output = recipe.outputs[0].lower()
+    lines = flop_circuit(recipe, corner, netlist, f"{recipe.name} clock-to-Q at chosen points at {corner.name}")
+    lines += [
+        "compose point_slews values " + " ".join(f"{slew:g}n" for slew, _ in pairs),
+        "compose point_loads values " + " ".join(f"{load:g}p" for _, load in pairs),
+        "let k = 0",
+        "while k < length(point_slews)",
+    ]
+    lines += clock_run(recipe, corner.vdd, "point_slews[k]", "point_loads[k]")
+    lines += [
+        f"meas tran v0 find v({output}) at=$&start",
+        f"meas tran v1 find v({output}) at=$&middle",
+        f"meas tran v2 find v({output}) at=$&second",
+        f"meas tran v3 find v({output}) at=$&stop",
+        "echo \"result point $&k $&d1 $&t1 $&d2 $&t2 $&v0 $&v1 $&v2 $&v3\"",
+        "destroy all",
+        "let k = k + 1",
         "end",
         "quit",
         ".endc",

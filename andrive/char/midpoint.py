@@ -1,0 +1,258 @@
+import argparse
+import json
+import math
+import sys
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+from andrive.char import decks, measure, spice, views
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+# A figure holds where the table is within either bound of our own simulation.
+DELAY_BOUND = 0.002
+SHARE_BOUND = 0.05
+
+# Midpoints are rounded to four digits, so that the deck and the interpolation use the same transition.
+DIGITS = 4
+
+RECORD = Path("char") / "midpoint.json"
+RUNS = Path("char") / "midpoint"
+PENDING = Path("signoff/pending")
+MISS = "miss:midpoint-"
+
+
+class MidpointError(RuntimeError):
+    pass
+
+
+def midpoints(index):
+    """The geometric midpoint of each pair of neighbouring index points."""
+    if len(index) < 2 or any(first >= second for first, second in zip(index, index[1:])):
+        raise MidpointError(f"the index {index} is not increasing")
+    return [float(f"{math.sqrt(first * second):.{DIGITS}g}") for first, second in zip(index, index[1:])]
+
+
+def check_loads(recipe):
+    """The lightest load of the cell's index and its fifth."""
+    # At the lightest load the output follows the input ramp and the delay bends most with the input transition.
+    # The fifth is the heaviest place of the index whose load lies within max_capacitance in every cell.
+    return recipe.loads[0], recipe.loads[4]
+
+
+@dataclass(frozen=True)
+class Figure:
+    cell: str
+    arc: str
+    corner: str
+    table: str
+    slew: float
+    load: float
+    simulated: float
+    interpolated: float
+
+    @property
+    def error(self):
+        return self.interpolated - self.simulated
+
+    @property
+    def holds(self):
+        return abs(self.error) <= DELAY_BOUND or abs(self.error) <= SHARE_BOUND * abs(self.simulated)
+
+    @property
+    def excess(self):
+        """The error over the looser of the two bounds at this figure."""
+        share = SHARE_BOUND * abs(self.simulated)
+        if share == 0:
+            return abs(self.error) / DELAY_BOUND
+        return min(abs(self.error) / DELAY_BOUND, abs(self.error) / share)
+
+    @property
+    def key(self):
+        return f"{self.cell}-{self.corner}-{self.table}-{self.slew:g}-{self.load:g}"
+
+    def describe(self):
+        share = self.error / self.simulated * 100 if self.simulated else math.inf
+        return (f"{self.cell} {self.arc} at {self.corner}, {self.table} at {self.slew:g} ns and {self.load:g} pF: table "
+                f"{self.interpolated:.5g} ns, simulated {self.simulated:.5g} ns, {self.error * 1e3:+.2f} ps "
+                f"({share:+.2f} %)")
+
+
+def worst(figures):
+    if not figures:
+        raise MidpointError("there are no figures to judge")
+    return max(figures, key=lambda figure: figure.excess)
+
+
+def cells():
+    """The eight drives and the flop, whose clock-to-Q tables share the drives' transition index."""
+    return measure.timed_cells() + measure.flop_cells()
+
+
+def related(recipe):
+    """The input of the checked arc."""
+    return decks.roles(recipe)["clock"] if recipe.kind == "flop" else recipe.inputs[0]
+
+
+def deck(recipe, corner, netlist, pairs):
+    if recipe.kind == "flop":
+        return decks.clock_points(recipe, corner, netlist, pairs)
+    return decks.points(recipe, corner, netlist, pairs)
+
+
+def levels(recipe, vdd):
+    """The output edges of a run in order, and the output levels that the run prints with their targets."""
+    if recipe.kind == "flop":
+        return ("rise", "fall"), (0.0, vdd, vdd, 0.0)
+    first, second = decks.output_edges(recipe)
+    return (first, second), tuple(vdd if edge == "rise" else 0.0 for edge in (first, second))
+
+
+def simulated(recipe, pairs, results, where, vdd):
+    """Delay and transition of each edge at each pair from a run of the points deck, in ns, by table name."""
+    rows = results.get("point", [])
+    if len(rows) != len(pairs):
+        raise MidpointError(f"{where}: expected {len(pairs)} points, got {len(rows)}")
+    (first, second), targets = levels(recipe, vdd)
+    found = [None] * len(pairs)
+    for row in rows:
+        if len(row) != 5 + len(targets):
+            raise MidpointError(f"{where}: a point has {len(row)} values, not {5 + len(targets)}")
+        k = int(row[0])
+        if k != row[0] or not 0 <= k < len(pairs) or found[k] is not None:
+            raise MidpointError(f"{where}: point {row[0]:g} is out of range or repeated")
+        d1, t1, d2, t2 = row[1:5]
+        slew, load = pairs[k]
+        for level, target in zip(row[5:], targets):
+            if abs(level - target) > measure.SETTLED * vdd:
+                raise MidpointError(f"{where}: at slew {slew:g} ns and load {load:g} pF the output was at "
+                                    f"{level:.4g} V where it should have settled at {target:g} V")
+        if t1 <= 0 or t2 <= 0:
+            raise MidpointError(f"{where}: a transition is not positive at slew {slew:g} ns and load {load:g} pF")
+        found[k] = {f"cell_{first}": d1 * 1e9, f"{first}_transition": t1 * 1e9,
+                    f"cell_{second}": d2 * 1e9, f"{second}_transition": t2 * 1e9}
+    return found
+
+
+def tables(library, recipe):
+    if recipe.kind == "flop":
+        arc = views.flop_arc(library, recipe, recipe.outputs[0], related(recipe), "rising_edge")
+    else:
+        arc = views.timing(library, recipe)
+    return {name: views.read_table(arc, name) for name in TABLES}
+
+
+def plan(recipe, found):
+    """The (slew, load) pairs of a cell: each midpoint of its transition index at each load of the check."""
+    slews = {tuple(table[0]) for table in found.values()}
+    loads = {tuple(table[1]) for table in found.values()}
+    if len(slews) != 1 or len(loads) != 1:
+        raise MidpointError(f"{recipe.name}: its tables have different indices")
+    index_2 = loads.pop()
+    chosen = check_loads(recipe)
+    missing = [load for load in chosen if load not in index_2]
+    if missing:
+        raise MidpointError(f"{recipe.name}: the load index {list(index_2)} lacks {missing[0]:g} pF")
+    return [(slew, load) for slew in midpoints(list(slews.pop())) for load in chosen]
+
+
+def judge(recipe, corner, pairs, found, results, where):
+    figures = []
+    for (slew, load), values in zip(pairs, simulated(recipe, pairs, results, where, corner.vdd)):
+        for name in TABLES:
+            figures.append(Figure(recipe.name, f"{related(recipe)} to {recipe.outputs[0]}", corner.name, name, slew,
+                                  load, values[name], views.interpolate(found[name], slew, load)))
+    return figures
+
+
+def check(build, corners, workers=None):
+    build = Path(build)
+    work = []
+    for corner in corners:
+        library = views.parse(build / "lib" / views.liberty_name(corner))
+        for recipe in cells():
+            found = tables(library, recipe)
+            pairs = plan(recipe, found)
+            text = deck(recipe, corner, measure.netlist(recipe, build), pairs)
+            work.append((recipe, corner, pairs, found, text, build / RUNS / corner.name / recipe.name))
+    outcomes = spice.run_all([(text, folder) for *_, text, folder in work], workers)
+    figures = []
+    for (recipe, corner, pairs, found, _, folder), results in zip(work, outcomes):
+        figures += judge(recipe, corner, pairs, found, results, str(folder))
+    return figures
+
+
+def listed(path=PENDING):
+    """The keys of the figures that signoff/pending lists as misses of this check."""
+    path = Path(path)
+    if not path.is_file():
+        raise MidpointError(f"the pending list {path} does not exist")
+    keys = []
+    for line in path.read_text().splitlines():
+        if line.startswith(MISS):
+            name = line.split()[0][len(MISS):]
+            if len(name.split("-")) != 5 or len(line.split()) < 2:
+                raise MidpointError(f"{path}: the row {line.split()[0]} names no figure or gives no reason")
+            keys.append(name)
+    return keys
+
+
+def verdict(figures, keys):
+    """Figures beyond the bound that are not listed, listed figures within it, and listed keys that name no
+    figure."""
+    found = {figure.key for figure in figures}
+    beyond = [figure for figure in figures if not figure.holds and figure.key not in keys]
+    healed = [figure for figure in figures if figure.holds and figure.key in keys]
+    unknown = [key for key in keys if key not in found]
+    return beyond, healed, unknown
+
+
+def record(figures, keys):
+    return {
+        "delay_bound": DELAY_BOUND,
+        "share_bound": SHARE_BOUND,
+        "count": len(figures),
+        "beyond": sum(not figure.holds for figure in figures),
+        "listed": keys,
+        "worst": asdict(worst(figures)),
+        "figures": [asdict(figure) | {"holds": figure.holds} for figure in figures],
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m andrive.char.midpoint")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--pending", default=str(PENDING))
+    args = parser.parse_args(argv)
+    build = Path(args.build)
+    path = build / RECORD
+    # a record of an earlier build must not stand for this one
+    path.unlink(missing_ok=True)
+    try:
+        keys = listed(args.pending)
+        figures = check(build, spice.corners())
+        found = worst(figures)
+    except (spice.SpiceError, measure.MeasureError, MidpointError, ValueError) as error:
+        print(f"midpoint check failed: {error}", file=sys.stderr)
+        return 1
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(record(figures, keys), indent=1) + "\n")
+    beyond, healed, unknown = verdict(figures, keys)
+    misses = [figure for figure in figures if not figure.holds and figure.key in keys]
+    print(f"{len(figures)} figures at the midpoints of the transition index, {len(beyond) + len(misses)} beyond "
+          f"{DELAY_BOUND * 1e3:g} ps and {SHARE_BOUND * 100:g} %, of which {len(misses)} listed in {args.pending}")
+    print(f"worst: {found.describe()}")
+    for figure in misses:
+        print(f"listed miss: {figure.describe()}")
+    for figure in beyond:
+        print(f"beyond the bound: {figure.describe()}", file=sys.stderr)
+    for figure in healed:
+        print(f"listed as a miss but within the bound, so its row must go: {figure.describe()}", file=sys.stderr)
+    for key in unknown:
+        print(f"listed as a miss but no figure of the check: {key}", file=sys.stderr)
+    print(f"wrote {path}")
+    return 1 if beyond or healed or unknown else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

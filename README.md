@@ -63,11 +63,13 @@ The cells are characterised by `python -m andrive.char` on the netlists that `si
 | slow_3p0V_125C | ss | 3.0 V | 125 °C | `views/lib/andrive_slow_3p0V_125C.lib` |
 | fast_3p6V_m40C | ff | 3.6 V | −40 °C | `views/lib/andrive_fast_3p6V_m40C.lib` |
 
-Delays are taken from 50 % to 50 % and transitions from 10 % to 90 %, with a straight input ramp. Internal power is the supply energy of each output edge less leakage, and less the load's C·VDD² on the rising edge. Leakage is the mean over the input states of an operating point each, and `doc/drive.rst` gives its resolution. The max_capacitance of each output is the largest load at which the worse output transition at the slow corner, driven by a 1.2 ns input, stays within 0.95 × 1.2 ns, rounded down to 1 fF. The same value stands in all three files. The Verilog specify delays are read from the typical Liberty at an input transition of 0.1 ns and a load of 0.02 pF.
+The delay, transition and energy tables have an input transition index of 0.02, 0.05, 0.1, 0.2, 0.5, 0.8, 1.2, 1.8 and 2.5 ns and a load index of eight points for each cell. Delays are taken from 50 % to 50 % and transitions from 10 % to 90 %, with a straight input ramp. Internal power is the supply energy of each output edge less leakage, and less the load's C·VDD² on the rising edge. Leakage is the mean over the input states of an operating point each, and `doc/drive.rst` gives its resolution. The max_capacitance of each output is the largest load at which the worse output transition at the slow corner, driven by a 1.2 ns input, stays within 0.95 × 1.2 ns, rounded down to 1 fF. The same value stands in all three files. The Verilog specify delays are read from the typical Liberty at an input transition of 0.1 ns and a load of 0.02 pF.
 
 The flip-flop hvdfrtp_1 is characterised in the same way from CLK to Q and from RESET_B to Q. Its reset-to-Q tables give, at each point, the slower of the two clock levels, which is CLK high at every point of every corner in the build. Its setup, hold, recovery and removal tables have an index of their own, three clock transitions by three data or reset transitions, and are found by bisection inside ngspice, with the pass criterion that `doc/drive.rst` states. The pulse widths of CLK high, CLK low and RESET_B low are min_pulse_width groups of one point at a 0.1 ns transition. An operating point of a flip-flop can settle in either state, so its leakage is the supply current at the end of a transient that sets each state and holds it for 0.1 s, with a check that Q is at the intended level. The input capacitance of D is taken with CLK low, where D drives the open master.
 
 Each ngspice run uses the kit's `cornerMOShv.lib` and `.spiceinit`, one thread and a folder of its own under `build/char/runs`. It is started with `PDK=ihp-sg13g2`, since the kit's `.spiceinit` finds its models through `$PDK_ROOT/$PDK`. The runs share the machine's cores. The measurements are kept in `build/char`, so `python -m andrive.char --simulate` with no names rewrites the views from them without simulating again.
+
+The tables are checked between the points of the transition index by `python -m andrive.char.midpoint`, which `make` runs after the characterisation. It simulates each drive, and the flip-flop's clock-to-Q arc, at the geometric midpoint of every pair of neighbouring transition points, at the lightest and the fifth load of the cell's index. It fails where a delay or transition that the built Liberty interpolates there lies more than both 2 ps and 5 % from the simulation, unless `signoff/pending` lists that figure as a miss, and it fails on a simulation output or a table that it cannot read. It prints the worst figure and writes every figure to `build/char/midpoint.json`.
 
 ## Fan-out block
 
@@ -115,13 +117,15 @@ In that sign-off the checks ran side by side and the last of them, drc, ended af
 
 The characterisation of `hvdfrtp_1` alone, at three corners on two cores (`taskset -c 0,1`), took 488 s at commit 7fdc2e1, of which the constraint tables and pulse widths are about a third. After the timed run the corner arrays were padded with the two-site fill, which brought them from 122,033 instances to 71,386, and a fault's build stopped trying c4m-flexcell again. The arrays were then built from the first cell of each edge class, which brought them from 22 arrays to 9 and from 71,386 instances to 22,436. The sign-off's drc check over the cells and arrays, run alone with `--only drc` on two cores (`taskset -c 6,7`), took 693 s at commit c65ec3f and 206 s with the arrays by edge class.
 
+After the transition index gained 0.8 and 1.8 ns, `python -m andrive.char` took 1232 s on two cores (`taskset -c 2,3`) outside CI, and `python -m andrive.char.midpoint` took 122 s on the same two cores.
+
 ## Repository
 
 | folder | holds |
 |---|---|
 | `andrive/` | the library build and the documents it writes, over three packages by stage |
 | `andrive/layout/` | rule table, template, catalogue, the two drawing paths, kit DRC runner, provenance, corner arrays and LEF writer |
-| `andrive/char/` | the characteriser: ngspice decks and runs, measurements, Liberty, Verilog, drive figures, the own benches, drive arithmetic and the coverage line |
+| `andrive/char/` | the characteriser: ngspice decks and runs, measurements, Liberty, Verilog, drive figures, the own benches, drive arithmetic, the coverage line and the midpoint check |
 | `andrive/block/` | the fan-out block: netlist, platform, flow driver, tap distance, current ratings, power grid plan and analysis, rail currents |
 | `platform/` | our part of the flow platform: config.mk, pdn.tcl, tapcell.tcl and make_tracks.tcl |
 | `block/fanout/` | the fan-out block's netlist, constraints, flow configuration and floorplan hook |

@@ -19,7 +19,7 @@ COEFFICIENTS = {"cell_rise": (0.03, 0.2, 2.0, 0.5), "cell_fall": (0.02, 0.15, 1.
 
 
 def figure(simulated, error, table="cell_fall"):
-    return Figure(INVERTER.name, "A to Y", TYPICAL.name, table, 0.7746, 0.005, simulated, simulated + error)
+    return Figure(INVERTER.name, "A", TYPICAL.name, table, 0.7746, 0.005, simulated, simulated + error)
 
 
 # bounds
@@ -141,14 +141,14 @@ def test_check_passes_within_the_bound(build, monkeypatch, capsys):
     record = json.loads((build / midpoint.RECORD).read_text())
     assert record["count"] == len(pairs()) * len(midpoint.TABLES) and record["beyond"] == 0
     assert record["worst"]["interpolated"] - record["worst"]["simulated"] == pytest.approx(-0.0015, abs=1e-6)
-    assert "worst: hvinv_1 A to Y at typ_3p3V_25C" in capsys.readouterr().out
+    assert "worst: hvinv_1 from A at typ_3p3V_25C" in capsys.readouterr().out
 
 
 def test_check_fails_beyond_the_bound_and_names_the_worst(build, monkeypatch, capsys):
     simulate(monkeypatch, log(rows=shifted_last_transition))
     assert check(build) == 1
     slew, load = pairs()[-1]
-    assert f"hvinv_1 A to Y at typ_3p3V_25C, fall_transition at {slew:g} ns and {load:g} pF" in capsys.readouterr().out
+    assert f"hvinv_1 from A at typ_3p3V_25C, fall_transition at {slew:g} ns and {load:g} pF" in capsys.readouterr().out
     assert json.loads((build / midpoint.RECORD).read_text())["beyond"] == 1
 
 
@@ -211,7 +211,7 @@ def test_check_fails_without_a_netlist(build, monkeypatch):
 
 def test_check_reads_the_tables_of_the_case():
     library = views.parse(CASES / "andrive_typ_3p3V_25C.lib")
-    found = midpoint.tables(library, INVERTER)
+    found = midpoint.tables(library, INVERTER, "A")
     for name, table in found.items():
         assert views.interpolate(table, 0.7746, 0.02) == pytest.approx(exact(name, 0.7746, 0.02))
 
@@ -225,7 +225,7 @@ def shifted_last_transition(lines):
 
 def last_key():
     slew, load = pairs()[-1]
-    return f"hvinv_1-typ_3p3V_25C-fall_transition-{slew:g}-{load:g}"
+    return f"hvinv_1-A-typ_3p3V_25C-fall_transition-{slew:g}-{load:g}"
 
 
 def test_listed_miss_is_excused_and_printed(build, monkeypatch, capsys):
@@ -233,7 +233,7 @@ def test_listed_miss_is_excused_and_printed(build, monkeypatch, capsys):
     with open(build / "pending", "a") as file:
         file.write(f"miss:midpoint-{last_key()} far beyond in this case\n")
     assert check(build) == 0
-    assert f"listed miss: hvinv_1 A to Y at typ_3p3V_25C, fall_transition" in capsys.readouterr().out
+    assert f"listed miss: hvinv_1 from A at typ_3p3V_25C, fall_transition" in capsys.readouterr().out
     record = json.loads((build / midpoint.RECORD).read_text())
     assert record["beyond"] == 1 and record["listed"] == [last_key()]
 
@@ -249,13 +249,13 @@ def test_listed_miss_within_the_bound_fails(build, monkeypatch, capsys):
 def test_listed_miss_of_no_figure_fails(build, monkeypatch, capsys):
     simulate(monkeypatch, log())
     with open(build / "pending", "a") as file:
-        file.write("miss:midpoint-hvinv_1-typ_3p3V_25C-fall_transition-0.3-0.005 no such point\n")
+        file.write("miss:midpoint-hvinv_1-A-typ_3p3V_25C-fall_transition-0.3-0.005 no such point\n")
     assert check(build) == 1
     assert "no figure of the check" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("row", ["miss:midpoint-hvinv_1-typ_3p3V_25C-fall_transition-0.1 a short name",
-                                 f"miss:midpoint-hvinv_1-typ_3p3V_25C-fall_transition-0.1-0.005"],
+@pytest.mark.parametrize("row", ["miss:midpoint-hvinv_1-A-typ_3p3V_25C-fall_transition-0.1 a short name",
+                                 "miss:midpoint-hvinv_1-A-typ_3p3V_25C-fall_transition-0.1-0.005"],
                          ids=["short name", "no reason"])
 def test_garbled_miss_row_fails(build, monkeypatch, capsys, row):
     simulate(monkeypatch, log())
@@ -278,7 +278,8 @@ FLOP = catalogue.BY_NAME["hvdfrtp_1"]
 
 @pytest.mark.parametrize("recipe", [INVERTER, FLOP], ids=["hvinv_1", "hvdfrtp_1"])
 def test_deck_runs_each_pair_once(recipe):
-    deck = midpoint.deck(recipe, TYPICAL, "cell.spice", [(0.7746, 0.005), (2.121, 0.07)])
+    deck = midpoint.deck(recipe, recipe.inputs[0] if recipe is INVERTER else "CLK", TYPICAL, "cell.spice",
+                         [(0.7746, 0.005), (2.121, 0.07)])
     assert "compose point_slews values 0.7746n 2.121n" in deck
     assert "compose point_loads values 0.005p 0.07p" in deck
     assert deck.count("echo \"result point $&k ") == 1
@@ -290,7 +291,7 @@ def flop_row(levels=(0.0, 3.3, 3.3, 0.0)):
 
 
 def test_flop_output_rises_at_the_first_clock_edge():
-    values, = midpoint.simulated(FLOP, [(0.7746, 0.005)], {"point": [flop_row()]}, "here", TYPICAL.vdd)
+    values, = midpoint.simulated(FLOP, "CLK", [(0.7746, 0.005)], {"point": [flop_row()]}, "here", TYPICAL.vdd)
     assert values == pytest.approx({"cell_rise": 0.5, "rise_transition": 0.12, "cell_fall": 0.45,
                                     "fall_transition": 0.11})
 
@@ -300,9 +301,38 @@ def test_flop_output_off_its_level_fails(place):
     levels = [0.0, 3.3, 3.3, 0.0]
     levels[place] = 1.65
     with pytest.raises(MidpointError, match="should have settled"):
-        midpoint.simulated(FLOP, [(0.7746, 0.005)], {"point": [flop_row(levels)]}, "here", TYPICAL.vdd)
+        midpoint.simulated(FLOP, "CLK", [(0.7746, 0.005)], {"point": [flop_row(levels)]}, "here", TYPICAL.vdd)
 
 
 def test_flop_point_of_the_inverter_length_fails():
     with pytest.raises(MidpointError, match="not 9"):
-        midpoint.simulated(FLOP, [(0.7746, 0.005)], {"point": [flop_row()[:7]]}, "here", TYPICAL.vdd)
+        midpoint.simulated(FLOP, "CLK", [(0.7746, 0.005)], {"point": [flop_row()[:7]]}, "here", TYPICAL.vdd)
+
+
+def clear_row(state=0, places=(0, 0), levels=(3.3, 0.0, 0.0)):
+    return [state, *places, 6.0e-10, 1.3e-10, 1e-13, 1e-14, 1e-14, 1e-9, 3e-9, 5e-9, *levels]
+
+
+def test_clear_deck_runs_the_pairs_in_the_first_state_only():
+    deck = midpoint.deck(FLOP, "RESET_B", TYPICAL, "cell.spice", [(0.7746, 0.005), (2.121, 0.07)])
+    assert "compose slews values 0.7746n 2.121n" in deck and "compose loads values 0.005p 0.07p" in deck
+    assert "compose point_slews values 0 1" in deck and "compose point_loads values 0 1" in deck
+    assert deck.count("echo \"result point 0 $&i $&j ") == 1 and "result point 1 " not in deck
+    assert sum(line.startswith("tran ") for line in deck.splitlines()) == 1
+
+
+def test_clear_gives_the_fall_only():
+    values, = midpoint.simulated(FLOP, "RESET_B", [(0.7746, 0.005)], {"point": [clear_row()]}, "here", TYPICAL.vdd)
+    assert values == pytest.approx({"cell_fall": 0.6, "fall_transition": 0.13})
+    assert midpoint.arc_tables(FLOP, "RESET_B") == ("cell_fall", "fall_transition")
+
+
+@pytest.mark.parametrize("row", [clear_row(state=1), clear_row(places=(0, 1)), clear_row(levels=(3.3, 1.65, 0.0))],
+                         ids=["second state", "places apart", "Q not low"])
+def test_clear_point_that_is_not_the_deck_s_fails(row):
+    with pytest.raises(MidpointError):
+        midpoint.simulated(FLOP, "RESET_B", [(0.7746, 0.005)], {"point": [row]}, "here", TYPICAL.vdd)
+
+
+def test_flop_arcs_are_the_clock_and_the_clear():
+    assert midpoint.arcs(FLOP) == ["CLK", "RESET_B"] and midpoint.arcs(INVERTER) == ["A"]

@@ -16,9 +16,9 @@ CELLS = {recipe.name: recipe for recipe in midpoint.cells()}
 
 # the figures that signoff/pending lists, each with its reason
 MISSES = {
-    "hvinv_8-slow_3p0V_125C-rise_transition-0.1414-0.01":
+    "hvinv_8-A-slow_3p0V_125C-rise_transition-0.1414-0.01":
         "the interpolation between 0.1 and 0.2 ns, where the index gains no point, is 3.8 ps and 5.9 % faster",
-    "hvinv_4-slow_3p0V_125C-rise_transition-0.1414-0.005":
+    "hvinv_4-A-slow_3p0V_125C-rise_transition-0.1414-0.005":
         "the interpolation between 0.1 and 0.2 ns, where the index gains no point, is 3.7 ps and 5.7 % faster",
 }
 
@@ -45,9 +45,10 @@ def test_index_keeps_the_max_capacitance_and_capacitance_slews():
 
 
 def test_record_covers_every_midpoint_at_both_loads():
-    expected = {f"{cell}-{corner.name}-{table}-{slew:g}-{load:g}"
-                for cell, recipe in CELLS.items() for corner in CORNERS for table in midpoint.TABLES
-                for slew in midpoint.midpoints(decks.SLEWS) for load in midpoint.check_loads(recipe)}
+    expected = {f"{cell}-{pin}-{corner.name}-{table}-{slew:g}-{load:g}"
+                for cell, recipe in CELLS.items() for pin in midpoint.arcs(recipe) for corner in CORNERS
+                for table in midpoint.arc_tables(recipe, pin) for slew in midpoint.midpoints(decks.SLEWS)
+                for load in midpoint.check_loads(recipe)}
     found = [figure.key for figure in figures()]
     assert len(found) == len(set(found)) == record()["count"]
     assert set(found) == expected
@@ -56,11 +57,12 @@ def test_record_covers_every_midpoint_at_both_loads():
 def test_record_is_the_built_liberty():
     for corner in CORNERS:
         for cell, recipe in CELLS.items():
-            tables = midpoint.tables(library(corner), recipe)
-            for figure in figures():
-                if (figure.cell, figure.corner) == (cell, corner.name):
-                    table = tables[figure.table]
-                    assert figure.interpolated == views.interpolate(table, figure.slew, figure.load), figure.key
+            for pin in midpoint.arcs(recipe):
+                tables = midpoint.tables(library(corner), recipe, pin)
+                for figure in figures():
+                    if (figure.cell, figure.pin, figure.corner) == (cell, pin, corner.name):
+                        table = tables[figure.table]
+                        assert figure.interpolated == views.interpolate(table, figure.slew, figure.load), figure.key
 
 
 def test_record_lists_the_pending_misses():

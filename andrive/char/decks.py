@@ -566,14 +566,31 @@ def reset_points(recipe):
 def reset_grid(recipe, corner, netlist):
     """Reset-to-Q delay, transition, supply energy and clear charge over the slew and load index, from Q high, in
     each state of reset_states."""
+    return reset_deck(recipe, corner, netlist, f"{recipe.name} reset-to-Q grid at {corner.name}",
+                      index_vectors(recipe, ("slews", "loads")), list(zip(reset_states(recipe), reset_points(recipe))))
+
+
+def clear_points(recipe, corner, netlist, pairs):
+    """Reset-to-Q delay and transition at each (slew, load) pair in the first state of reset_states, with the reset
+    grid's runs."""
+    vectors = ["compose slews values " + " ".join(f"{slew:g}n" for slew, _ in pairs),
+               "compose loads values " + " ".join(f"{load:g}p" for _, load in pairs)]
+    points = [(k, k) for k in range(len(pairs))]
+    return reset_deck(recipe, corner, netlist, f"{recipe.name} reset-to-Q at chosen points at {corner.name}",
+                      vectors, [(reset_states(recipe)[0], points)])
+
+
+def reset_deck(recipe, corner, netlist, title, vectors, states):
+    """Reset-to-Q runs at (i, j) pairs of places in the vectors slews and loads, for each (levels, pairs) of
+    states."""
     vdd = corner.vdd
     names = roles(recipe)
     clear = names["clear"]
     output = recipe.outputs[0].lower()
     threshold, low, high = DELAY * vdd, LOW * vdd, HIGH * vdd
-    lines = flop_circuit(recipe, corner, netlist, f"{recipe.name} reset-to-Q grid at {corner.name}")
-    lines += index_vectors(recipe, ("slews", "loads"))
-    for number, (levels, points) in enumerate(zip(reset_states(recipe), reset_points(recipe))):
+    lines = flop_circuit(recipe, corner, netlist, title)
+    lines += vectors
+    for number, (levels, points) in enumerate(states):
         edges, ready = preparation(recipe, {**levels, clear: 1, names["state"]: 1})
         edges += [(clear, ("start",), ("ramp",), 0), (clear, ("middle",), ("ramp",), 1)]
         lines += [

@@ -43,7 +43,7 @@ def check_loads(recipe):
 @dataclass(frozen=True)
 class Figure:
     cell: str
-    arc: str
+    pin: str
     corner: str
     table: str
     slew: float
@@ -69,11 +69,11 @@ class Figure:
 
     @property
     def key(self):
-        return f"{self.cell}-{self.corner}-{self.table}-{self.slew:g}-{self.load:g}"
+        return f"{self.cell}-{self.pin}-{self.corner}-{self.table}-{self.slew:g}-{self.load:g}"
 
     def describe(self):
         share = self.error / self.simulated * 100 if self.simulated else math.inf
-        return (f"{self.cell} {self.arc} at {self.corner}, {self.table} at {self.slew:g} ns and {self.load:g} pF: table "
+        return (f"{self.cell} from {self.pin} at {self.corner}, {self.table} at {self.slew:g} ns and {self.load:g} pF: table "
                 f"{self.interpolated:.5g} ns, simulated {self.simulated:.5g} ns, {self.error * 1e3:+.2f} ps "
                 f"({share:+.2f} %)")
 
@@ -85,61 +85,85 @@ def worst(figures):
 
 
 def cells():
-    """The eight drives and the flop, whose clock-to-Q tables share the drives' transition index."""
+    """The eight drives and the flop, whose clock-to-Q and reset-to-Q tables share the drives' transition index."""
     return measure.timed_cells() + measure.flop_cells()
 
 
-def related(recipe):
-    """The input of the checked arc."""
-    return decks.roles(recipe)["clock"] if recipe.kind == "flop" else recipe.inputs[0]
+def arcs(recipe):
+    """The input pin of each arc of the cell that the check covers."""
+    if recipe.kind == "flop":
+        names = decks.roles(recipe)
+        return [names["clock"], names["clear"]]
+    return [recipe.inputs[0]]
 
 
-def deck(recipe, corner, netlist, pairs):
+def clears(recipe, pin):
+    return recipe.kind == "flop" and pin == decks.roles(recipe)["clear"]
+
+
+def arc_tables(recipe, pin):
+    # the clear only lets Q fall
+    return ("cell_fall", "fall_transition") if clears(recipe, pin) else TABLES
+
+
+def deck(recipe, pin, corner, netlist, pairs):
+    if clears(recipe, pin):
+        return decks.clear_points(recipe, corner, netlist, pairs)
     if recipe.kind == "flop":
         return decks.clock_points(recipe, corner, netlist, pairs)
     return decks.points(recipe, corner, netlist, pairs)
 
 
-def levels(recipe, vdd):
-    """The output edges of a run in order, and the output levels that the run prints with their targets."""
+def layout(recipe, pin, vdd):
+    """How a printed point reads: its count of values, the places that give its number, values that are fixed by
+    place, its delays and transitions by table name and place, and its output levels by place with their targets."""
+    if clears(recipe, pin):
+        # the state, the point's places in both of the deck's vectors, then d1 t1 e1 q1 q2 start middle stop v0 v1 v2
+        return 14, (1, 2), {0: 0}, {"cell_fall": 3, "fall_transition": 4}, {11: vdd, 12: 0.0, 13: 0.0}
     if recipe.kind == "flop":
-        return ("rise", "fall"), (0.0, vdd, vdd, 0.0)
-    first, second = decks.output_edges(recipe)
-    return (first, second), tuple(vdd if edge == "rise" else 0.0 for edge in (first, second))
+        first, second = "rise", "fall"
+        levels = {5: 0.0, 6: vdd, 7: vdd, 8: 0.0}
+    else:
+        first, second = decks.output_edges(recipe)
+        levels = {5: vdd if first == "rise" else 0.0, 6: vdd if second == "rise" else 0.0}
+    values = {f"cell_{first}": 1, f"{first}_transition": 2, f"cell_{second}": 3, f"{second}_transition": 4}
+    return 5 + len(levels), (0,), {}, values, levels
 
 
-def simulated(recipe, pairs, results, where, vdd):
-    """Delay and transition of each edge at each pair from a run of the points deck, in ns, by table name."""
+def simulated(recipe, pin, pairs, results, where, vdd):
+    """Delay and transition of each edge at each pair from a run of the arc's deck, in ns, by table name."""
     rows = results.get("point", [])
     if len(rows) != len(pairs):
         raise MidpointError(f"{where}: expected {len(pairs)} points, got {len(rows)}")
-    (first, second), targets = levels(recipe, vdd)
+    count, places, fixed, values, levels = layout(recipe, pin, vdd)
     found = [None] * len(pairs)
     for row in rows:
-        if len(row) != 5 + len(targets):
-            raise MidpointError(f"{where}: a point has {len(row)} values, not {5 + len(targets)}")
-        k = int(row[0])
-        if k != row[0] or not 0 <= k < len(pairs) or found[k] is not None:
-            raise MidpointError(f"{where}: point {row[0]:g} is out of range or repeated")
-        d1, t1, d2, t2 = row[1:5]
+        if len(row) != count:
+            raise MidpointError(f"{where}: a point has {len(row)} values, not {count}")
+        k = int(row[places[0]])
+        if any(row[place] != k for place in places) or any(row[place] != value for place, value in fixed.items()):
+            raise MidpointError(f"{where}: a point is numbered {' '.join(f'{value:g}' for value in row[:3])}")
+        if not 0 <= k < len(pairs) or found[k] is not None:
+            raise MidpointError(f"{where}: point {k} is out of range or repeated")
         slew, load = pairs[k]
-        for level, target in zip(row[5:], targets):
-            if abs(level - target) > measure.SETTLED * vdd:
+        for column, target in levels.items():
+            if abs(row[column] - target) > measure.SETTLED * vdd:
                 raise MidpointError(f"{where}: at slew {slew:g} ns and load {load:g} pF the output was at "
-                                    f"{level:.4g} V where it should have settled at {target:g} V")
-        if t1 <= 0 or t2 <= 0:
+                                    f"{row[column]:.4g} V where it should have settled at {target:g} V")
+        if any(row[column] <= 0 for name, column in values.items() if name.endswith("transition")):
             raise MidpointError(f"{where}: a transition is not positive at slew {slew:g} ns and load {load:g} pF")
-        found[k] = {f"cell_{first}": d1 * 1e9, f"{first}_transition": t1 * 1e9,
-                    f"cell_{second}": d2 * 1e9, f"{second}_transition": t2 * 1e9}
+        found[k] = {name: row[column] * 1e9 for name, column in values.items()}
     return found
 
 
-def tables(library, recipe):
-    if recipe.kind == "flop":
-        arc = views.flop_arc(library, recipe, recipe.outputs[0], related(recipe), "rising_edge")
+def tables(library, recipe, pin):
+    if clears(recipe, pin):
+        arc = views.flop_arc(library, recipe, recipe.outputs[0], pin, "clear")
+    elif recipe.kind == "flop":
+        arc = views.flop_arc(library, recipe, recipe.outputs[0], pin, "rising_edge")
     else:
         arc = views.timing(library, recipe)
-    return {name: views.read_table(arc, name) for name in TABLES}
+    return {name: views.read_table(arc, name) for name in arc_tables(recipe, pin)}
 
 
 def plan(recipe, found):
@@ -156,12 +180,12 @@ def plan(recipe, found):
     return [(slew, load) for slew in midpoints(list(slews.pop())) for load in chosen]
 
 
-def judge(recipe, corner, pairs, found, results, where):
+def judge(recipe, pin, corner, pairs, found, results, where):
     figures = []
-    for (slew, load), values in zip(pairs, simulated(recipe, pairs, results, where, corner.vdd)):
-        for name in TABLES:
-            figures.append(Figure(recipe.name, f"{related(recipe)} to {recipe.outputs[0]}", corner.name, name, slew,
-                                  load, values[name], views.interpolate(found[name], slew, load)))
+    for (slew, load), values in zip(pairs, simulated(recipe, pin, pairs, results, where, corner.vdd)):
+        for name in arc_tables(recipe, pin):
+            figures.append(Figure(recipe.name, pin, corner.name, name, slew, load, values[name],
+                                  views.interpolate(found[name], slew, load)))
     return figures
 
 
@@ -171,14 +195,15 @@ def check(build, corners, workers=None):
     for corner in corners:
         library = views.parse(build / "lib" / views.liberty_name(corner))
         for recipe in cells():
-            found = tables(library, recipe)
-            pairs = plan(recipe, found)
-            text = deck(recipe, corner, measure.netlist(recipe, build), pairs)
-            work.append((recipe, corner, pairs, found, text, build / RUNS / corner.name / recipe.name))
+            for pin in arcs(recipe):
+                found = tables(library, recipe, pin)
+                pairs = plan(recipe, found)
+                text = deck(recipe, pin, corner, measure.netlist(recipe, build), pairs)
+                work.append((recipe, pin, corner, pairs, found, text, build / RUNS / corner.name / recipe.name / pin))
     outcomes = spice.run_all([(text, folder) for *_, text, folder in work], workers)
     figures = []
-    for (recipe, corner, pairs, found, _, folder), results in zip(work, outcomes):
-        figures += judge(recipe, corner, pairs, found, results, str(folder))
+    for (recipe, pin, corner, pairs, found, _, folder), results in zip(work, outcomes):
+        figures += judge(recipe, pin, corner, pairs, found, results, str(folder))
     return figures
 
 
@@ -191,7 +216,7 @@ def listed(path=PENDING):
     for line in path.read_text().splitlines():
         if line.startswith(MISS):
             name = line.split()[0][len(MISS):]
-            if len(name.split("-")) != 5 or len(line.split()) < 2:
+            if len(name.split("-")) != 6 or len(line.split()) < 2:
                 raise MidpointError(f"{path}: the row {line.split()[0]} names no figure or gives no reason")
             keys.append(name)
     return keys

@@ -69,7 +69,7 @@ The flip-flop hvdfrtp_1 is characterised in the same way from CLK to Q and from 
 
 Each ngspice run uses the kit's `cornerMOShv.lib` and `.spiceinit`, one thread and a folder of its own under `build/char/runs`. It is started with `PDK=ihp-sg13g2`, since the kit's `.spiceinit` finds its models through `$PDK_ROOT/$PDK`. The runs share the machine's cores. The measurements are kept in `build/char`, so `python -m andrive.char --simulate` with no names rewrites the views from them without simulating again.
 
-The tables are checked between the points of the transition index by `python -m andrive.char.midpoint`, which `make` runs after the characterisation. It simulates each drive, and the flip-flop's clock-to-Q arc, at the geometric midpoint of every pair of neighbouring transition points, at the lightest and the fifth load of the cell's index. It fails where a delay or transition that the built Liberty interpolates there lies more than both 2 ps and 5 % from the simulation, unless `signoff/pending` lists that figure as a miss, and it fails on a simulation output or a table that it cannot read. It prints the worst figure and writes every figure to `build/char/midpoint.json`.
+The tables are checked between the points of the transition index by `python -m andrive.char.midpoint`, which `make` runs after the characterisation. It simulates each drive, the flip-flop's clock-to-Q arc and its reset-to-Q arc with CLK high, at the geometric midpoint of every pair of neighbouring transition points, at the lightest and the fifth load of the cell's index. It fails where a delay or transition that the built Liberty interpolates there lies more than both 2 ps and 5 % from the simulation, unless `signoff/pending` lists that figure as a miss, and it fails on a simulation output or a table that it cannot read. It prints the worst figure and writes every figure to `build/char/midpoint.json`.
 
 ## Fan-out block
 
@@ -117,7 +117,7 @@ In that sign-off the checks ran side by side and the last of them, drc, ended af
 
 The characterisation of `hvdfrtp_1` alone, at three corners on two cores (`taskset -c 0,1`), took 488 s at commit 7fdc2e1, of which the constraint tables and pulse widths are about a third. After the timed run the corner arrays were padded with the two-site fill, which brought them from 122,033 instances to 71,386, and a fault's build stopped trying c4m-flexcell again. The arrays were then built from the first cell of each edge class, which brought them from 22 arrays to 9 and from 71,386 instances to 22,436. The sign-off's drc check over the cells and arrays, run alone with `--only drc` on two cores (`taskset -c 6,7`), took 693 s at commit c65ec3f and 206 s with the arrays by edge class.
 
-After the transition index gained 0.8 and 1.8 ns, `python -m andrive.char` took 1232 s on two cores (`taskset -c 2,3`) outside CI, and `python -m andrive.char.midpoint` took 122 s on the same two cores.
+After the transition index gained 0.8 and 1.8 ns, `python -m andrive.char` took 1232 s on two cores (`taskset -c 2,3`) outside CI, and `python -m andrive.char.midpoint` took 137 s on the same two cores.
 
 ## Repository
 

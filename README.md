@@ -100,24 +100,23 @@ The configuration holds two benches of our own. The characteriser writes `build/
 
 ## CI
 
-`.ci/run` installs what the build uses, runs `make test` and prints `signoff/pending`. Its budget is 60 minutes on a machine of two cores. The table gives the time of each step, as `tools/timed` printed it, in one run on a clean clone of commit f1d3efa with two cores (`taskset -c 0,1`) and an empty HOME. That run passed the sign-off and took 72 minutes, beyond the budget, which `signoff/pending` lists.
+`.ci/run` installs what the build uses, runs `make test` and prints `signoff/pending`. Its budget is 60 minutes on a machine of two cores. The table gives the time of each step, as `tools/timed` printed it, in three runs on clean clones with two cores (`taskset -c`) and an empty HOME. Commit 06d6cce has the packages by stage, commit bb16ce3 adds the corner arrays by edge class, and commit 5351ba3 adds the transition index of nine points and the midpoint check. Each run passed the sign-off.
 
-| step | time (s) |
-|---|---|
-| venv | 85 |
-| library | 158 |
-| extract | 214 |
-| characterisation | 931 |
-| block | 75 |
-| pytest | 278 |
-| signoff | 2583 |
-| total | 4325 |
+| step | 06d6cce (s) | bb16ce3 (s) | 5351ba3 (s) |
+|---|---|---|---|
+| venv | 89 | 109 | 102 |
+| library | 174 | 175 | 129 |
+| extract | 215 | 69 | 58 |
+| characterisation | 984 | 943 | 1117 |
+| midpoint | | | 154 |
+| block | 80 | 69 | 79 |
+| pytest | 300 | 252 | 300 |
+| signoff | 1970 | 982 | 974 |
+| total | 3813 | 2601 | 2913 |
 
-In that sign-off the checks ran side by side and the last of them, drc, ended after 950 s. The six faults then ran for 1629 s, three of which draw the cells again and run drc or lvs over every cell and corner array. arcs, which simulates the flip-flop's delays and constraints again, ended after 726 s. The previous release, with twelve cells and one corner array for each, took 1809 s in all, with a characterisation of 342 s and a sign-off of 1026 s.
+The sign-off's checks run side by side. With one corner array or more for each row cell, 22 arrays of 71,386 instances, drc ended after 852 s and the six faults after a further 1115 s, three of which draw the cells again and run drc or lvs over every cell and array. With the arrays by edge class, 9 arrays of 22,436 instances, drc ended after 277 s and the faults took 574 s in the run of 5351ba3.
 
-The characterisation of `hvdfrtp_1` alone, at three corners on two cores (`taskset -c 0,1`), took 488 s at commit 7fdc2e1, of which the constraint tables and pulse widths are about a third. After the timed run the corner arrays were padded with the two-site fill, which brought them from 122,033 instances to 71,386, and a fault's build stopped trying c4m-flexcell again. The arrays were then built from the first cell of each edge class, which brought them from 22 arrays to 9 and from 71,386 instances to 22,436. The sign-off's drc check over the cells and arrays, run alone with `--only drc` on two cores (`taskset -c 6,7`), took 693 s at commit c65ec3f and 206 s with the arrays by edge class.
-
-After the transition index gained 0.8 and 1.8 ns, `python -m andrive.char` took 1232 s on two cores (`taskset -c 2,3`) outside CI, and `python -m andrive.char.midpoint` took 137 s on the same two cores.
+The characterisation of `hvdfrtp_1` alone, at three corners on two cores (`taskset -c 0,1`), took 488 s at commit 7fdc2e1, on the transition index of seven points, of which the constraint tables and pulse widths are about a third.
 
 ## Repository
 

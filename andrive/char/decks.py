@@ -130,30 +130,32 @@ def grid(recipe, corner, netlist):
     return "\n".join(lines) + "\n"
 
 
-def points(recipe, corner, netlist, pairs):
-    """Delay and transition of both output edges at each (slew, load) pair, in ns and pF, with the grid's runs."""
-    vdd = corner.vdd
-    first, second = output_edges(recipe)
-    lines = circuit(recipe, corner, netlist, f"{recipe.name} delay and transition at chosen points at {corner.name}")
-    lines += [
+POINT_LOOP_END = ["destroy all", "let k = k + 1", "end", "quit", ".endc", ".end"]
+
+
+def point_loop(pairs):
+    """A control loop over (slew, load) pairs, in ns and pF, that ends with POINT_LOOP_END."""
+    return [
         "compose point_slews values " + " ".join(f"{slew:g}n" for slew, _ in pairs),
         "compose point_loads values " + " ".join(f"{load:g}p" for _, load in pairs),
         "let k = 0",
         "while k < length(point_slews)",
     ]
+
+
+def points(recipe, corner, netlist, pairs):
+    """Delay and transition of both output edges at each (slew, load) pair, in ns and pF, with the grid's runs."""
+    vdd = corner.vdd
+    first, second = output_edges(recipe)
+    lines = circuit(recipe, corner, netlist, f"{recipe.name} delay and transition at chosen points at {corner.name}")
+    lines += point_loop(pairs)
     lines += transient(recipe, vdd, "point_slews[k]", "point_loads[k]")
     lines += edge_measures(vdd, first, second)
     lines += [
         "meas tran v1 find v(y) at=$&middle",
         "meas tran v2 find v(y) at=$&stop",
         "echo \"result point $&k $&d1 $&t1 $&d2 $&t2 $&v1 $&v2\"",
-        "destroy all",
-        "let k = k + 1",
-        "end",
-        "quit",
-        ".endc",
-        ".end",
-    ]
+    ] + POINT_LOOP_END
     return "\n".join(lines) + "\n"
 
 
@@ -521,12 +523,7 @@ def clock_points(recipe, corner, netlist, pairs):
     """Clock-to-Q delay and transition of both edges at each (slew, load) pair, with the clock grid's runs."""
     output = recipe.outputs[0].lower()
     lines = flop_circuit(recipe, corner, netlist, f"{recipe.name} clock-to-Q at chosen points at {corner.name}")
-    lines += [
-        "compose point_slews values " + " ".join(f"{slew:g}n" for slew, _ in pairs),
-        "compose point_loads values " + " ".join(f"{load:g}p" for _, load in pairs),
-        "let k = 0",
-        "while k < length(point_slews)",
-    ]
+    lines += point_loop(pairs)
     lines += clock_run(recipe, corner.vdd, "point_slews[k]", "point_loads[k]")
     lines += [
         f"meas tran v0 find v({output}) at=$&start",
@@ -534,13 +531,7 @@ def clock_points(recipe, corner, netlist, pairs):
         f"meas tran v2 find v({output}) at=$&second",
         f"meas tran v3 find v({output}) at=$&stop",
         "echo \"result point $&k $&d1 $&t1 $&d2 $&t2 $&v0 $&v1 $&v2 $&v3\"",
-        "destroy all",
-        "let k = k + 1",
-        "end",
-        "quit",
-        ".endc",
-        ".end",
-    ]
+    ] + POINT_LOOP_END
     return "\n".join(lines) + "\n"
 
 

@@ -6,7 +6,7 @@ The fan-out block shows that the row cells place, route and pass the kit's DRC a
 Design
 ------
 
-The tree has ``hvclkbuf_4`` at its root, which drives one trunk ``hvclkbuf_4`` for each of ``hvbuf_8``, ``hvbuf_4`` and ``hvbuf_2``. Each trunk drives the lanes of its buffer. Each lane drives an inverter pair of every drive, ``hvinv_1``, ``hvinv_2``, ``hvinv_4`` and ``hvinv_8``, and each pair drives an output. The ``hvinv_1`` pair of each lane drives a register of ``hvdfrtp_1`` instead, whose Q drives the output. An ``hvtie`` beside each trunk drives two constant outputs, so that every row cell is used several times. ``python -m andrive.block.fanout`` writes the tree over the planned cells that have a LEF and a Liberty entry. A planned cell without them is left out and named in the netlist's header, and the tree closes over the gap, so that with no root the input drives the lanes and with no flop the outputs are not registered. The number of lanes of each branch cell is the largest at which the tree, its registers and their clock and reset buffers fill no more than 45 % of the core's rows, which leaves room for the taps and brings the utilisation to about half. The core is ten rows of 180 sites, 864 um of row, and the netlist holds two lanes of each buffer in 380.64 um. A third lane would need 554.4 um.
+The tree has ``hvclkbuf_4`` at its root, which drives one trunk ``hvclkbuf_4`` for each of ``hvbuf_8``, ``hvbuf_4`` and ``hvbuf_2``. Each trunk drives the lanes of its buffer. Each lane drives an inverter pair of every drive, ``hvinv_1``, ``hvinv_2``, ``hvinv_4`` and ``hvinv_8``, and each pair drives an output. The ``hvinv_1`` pair of each lane drives a register of ``hvdfrtp_1`` instead, whose Q drives the output. An ``hvtie`` beside each trunk drives two constant outputs, so that every row cell is used several times. ``python -m andrive.block.fanout`` writes the tree over the planned cells that have a LEF and a Liberty entry. A planned cell without them is left out and named in the netlist's header, and the tree closes over the gap, so that with no root the input drives the lanes and with no flop the outputs are not registered. The number of lanes of each branch cell is the largest at which the tree, its registers and their clock and reset buffers fill no more than 45 % of the core's rows, which leaves room for the taps and brings the utilisation to about half. The core is ten rows of 640 sites, 307.2 um wide and 3072 um of row, so that one block shows the power grid both tall and wide. The netlist holds seven lanes of each buffer in 1260.96 um of row, and an eighth lane would need 1423.2 um, more than 45 % of the rows.
 
 .. list-table::
    :header-rows: 1
@@ -15,29 +15,29 @@ The tree has ``hvclkbuf_4`` at its root, which drives one trunk ``hvclkbuf_4`` f
      - instances
      - role
    * - hvclkbuf_4
-     - 7
-     - the root, driven by ``in``, one trunk for each kind of lane buffer, and the root and two buffers of the clock tree
+     - 13
+     - the root, driven by ``in``, one trunk for each kind of lane buffer, and the root and eight buffers of the clock tree
    * - hvbuf_8, hvbuf_2
-     - 2 each
+     - 7 each
      - lane buffers, driven by their trunk
    * - hvbuf_4
-     - 4
-     - two lane buffers and two reset buffers
+     - 15
+     - seven lane buffers and eight reset buffers
    * - hvinv_1, hvinv_2, hvinv_4, hvinv_8
-     - 12 each
+     - 42 each
      - one pair in each lane
    * - hvdfrtp_1
-     - 6
+     - 21
      - one register in each lane, on the ``hvinv_1`` pair
    * - hvtie
      - 3
      - drives ``high`` and ``low`` beside each trunk
 
-Each lane registers one output, that of its ``hvinv_1`` pair. It is the weakest pair, whose path from ``in`` was the slowest of the block before the register stage, and a register in every lane times setup and hold through each kind of lane buffer. With one flop a lane the block keeps two lanes of each buffer, so every row cell is still used more than once. A register on every output would leave room for one lane only, 363.84 um of row with its twelve flops and seven clock and reset buffers, and each lane buffer would be used once.
+Each lane registers one output, that of its ``hvinv_1`` pair. It is the weakest pair, whose path from ``in`` was the slowest of the block before the register stage, and a register in every lane times setup and hold through each kind of lane buffer. With one flop a lane the block keeps seven lanes of each buffer, so every row cell is used several times.
 
-The registers are clocked from the port ``clock`` through a tree of ``hvclkbuf_4``. The port drives the tree's root alone, and no net of the tree drives more than four flops or buffers, so the tree has as many levels below the root as that bound needs. The six flops take the root and two buffers, each of which drives three flops. The bound is set low on purpose, so that the block's few flops need a tree of more than one buffer. Electrically a buffer could drive many more, as four CLK pins of about 4 fF are far below the 420 fF max_capacitance of ``hvclkbuf_4``.
+The registers are clocked from the port ``clock`` through a tree of ``hvclkbuf_4``. The port drives the tree's root alone, and no net of the tree drives more than four flops or buffers, so the tree has as many levels below the root as that bound needs. The 21 flops take six buffers of three or four flops each, which two buffers under the root drive. The bound is set low on purpose, so that the block's few flops need a tree of more than one buffer. Electrically a buffer could drive many more, as four CLK pins of about 4 fF are far below the 420 fF max_capacitance of ``hvclkbuf_4``.
 
-The registers are reset from the port ``reset_n``. The same bound of four holds for the reset. Up to four flops the port drives their RESET_B pins, and beyond four it drives a tree of ``hvbuf_4`` without a root, so the six flops take two reset buffers of three flops each.
+The registers are reset from the port ``reset_n``. The same bound of four holds for the reset. Up to four flops the port drives their RESET_B pins, and beyond four it drives a tree of ``hvbuf_4`` without a root, so the 21 flops take six reset buffers of three or four flops each, under two that the port drives.
 
 The flow adds ``hvtap``, ``hvfill_1`` and ``hvfill_2``. The ports and their constraints are given in the table. The clock has a period of 10 ns, which is the design point of the power grid. Every check is timed with the delay of the clock tree, since ``python -m andrive.block`` propagates the clock before it times the block. The parent is taken to release ``reset_n`` on the falling edge of the clock, so that recovery and removal each have about half a period. ``in`` and the outputs are given no delay against the rising edge, as the parent's budget is not known.
 
@@ -56,9 +56,9 @@ The flow adds ``hvtap``, ``hvfill_1`` and ``hvfill_2``. The ports and their cons
    * - reset_n
      - input
      - 0.1 ns transition, no delay after the falling clock edge
-   * - out_hvbuf_8_0_hvinv_1 to out_hvbuf_2_1_hvinv_8 (24)
+   * - out_hvbuf_8_0_hvinv_1 to out_hvbuf_2_6_hvinv_8 (84)
      - output
-     - 50 fF load, no delay before the rising clock edge, six of them driven by registers
+     - 50 fF load, no delay before the rising clock edge, 21 of them driven by registers
    * - high_hvbuf_8 to low_hvbuf_2 (6)
      - output
      - 50 fF load
@@ -73,7 +73,7 @@ The rows use the site ``hvsite`` of 0.48 × 6.72 um. The vertical tracks lie at 
 Power grid
 ----------
 
-The grid serves a block of any height with widths that do not grow with the row count. Metal1 follow-pins run on every row boundary, vertical Metal4 straps of VDD and VSS cross them, and horizontal Metal5 straps every two rows join every Metal4 strap of their net that they cross. The block's supply pins are the Metal5 straps. TopMetal1 runs vertically in the kit's technology LEF, so it cannot carry the horizontal straps. A block too wide for Metal5 straps of reasonable width would add TopMetal2, which runs horizontally, over TopMetal1. The ten-row block does not need it, and it is not built.
+The grid serves a block of any height and any width with widths that grow with neither. Metal1 follow-pins run on every row boundary, vertical Metal4 straps of VDD and VSS cross them, horizontal Metal5 straps every two rows join every Metal4 strap of their net that they cross, and vertical TopMetal1 straps join every Metal5 strap of their net. The block's supply pins are the TopMetal1 straps, which the parent feeds from its own TopMetal2 straps or ring. TopMetal1 runs vertically and TopMetal2 horizontally in the kit's technology LEF.
 
 Every rating is read by ``andrive/block/ratings.py`` from the DCCURRENTDENSITY of the kit's technology LEF, by layer name. The table gives the values that the grid uses. The specification takes the value of a cut layer as the current of one cut.
 
@@ -86,28 +86,37 @@ Every rating is read by ``andrive/block/ratings.py`` from the DCCURRENTDENSITY o
      - 1 mA per um of width
    * - Metal4, Metal5
      - 2 mA per um of width
+   * - TopMetal1
+     - 15 mA per um of width
    * - Via1 to Via4
      - 0.4 mA per cut
+   * - TopVia1
+     - 1.4 mA per cut
 
-The design point is every cell driving its max_capacitance once every 10 ns at the fast corner (3.6 V). ``python -m andrive.block.platform`` finds the densest supply current of any drive cell there. The charge per cycle is the load's C · VDD and the rise and fall internal energies over VDD, read from the fast Liberty at a 1.2 ns input and the max_capacitance. The densest cell is ``hvinv_8``, which draws 0.358 mA over its 8.16 um, or 43.91 uA per um of row. The flop is left out of this search, since its energy is spread over several tables of its clock, data, reset and output pins. Taken with every one of these tables at its largest value and its max_capacitance of 98 fF switched once each way, it draws no more than 18.70 uA per um, and ``tests/test_grid.py`` holds it below the densest cell. The widths follow from the densest cell in five steps, which ``andrive/block/grid.py`` computes and ``build/platform/grid.tcl`` records.
+The design point is every cell driving its max_capacitance once every 10 ns at the fast corner (3.6 V). ``python -m andrive.block.platform`` finds the densest supply current of any drive cell there. The charge per cycle is the load's C · VDD and the rise and fall internal energies over VDD, read from the fast Liberty at a 1.2 ns input and the max_capacitance. The densest cell is ``hvinv_8``, which draws 0.358 mA over its 8.16 um, or 43.91 uA per um of row. The flop is left out of this search, since its energy is spread over several tables of its clock, data, reset and output pins. Taken with every one of these tables at its largest value and its max_capacitance of 98 fF switched once each way, it draws no more than 18.70 uA per um, and ``tests/test_grid.py`` holds it below the densest cell. The widths follow from the densest cell in six steps, which ``andrive/block/grid.py`` computes and ``build/platform/grid.tcl`` records.
 
 1. A rail of 0.735 um fed from one end alone reaches its 0.735 mA after 16.74 um of row. A shared rail collects two rows and is rated for twice the current, so the same length holds. The Metal4 straps of each net are therefore placed every 16.32 um, the whole number of sites within that length, with VSS a half pitch from VDD.
 2. A strap draws one pitch of two rows from a shared rail, 2 × 16.32 um × 43.91 uA/um = 1.433 mA. At 0.4 mA per cut this needs four cuts at each of Via1, Via2 and Via3. The via stack lies in the overlap of the strap and the 1.47 um rail. A corner cut of an array of two rows and two columns has three neighbours, so the cuts keep the 0.29 um spacing of ADJACENTCUTS, and a 0.19 um cut with its 0.05 um enclosure gives one column of three cuts up to 0.76 um and two columns of three from 0.77 um. The cut rules are read from the technology LEF, and the width that holds four cuts is 0.77 um.
 3. A Metal4 segment between two Metal5 straps of its net is taken to be fed from one end. Two rows draw 1.433 mA from it, which 0.77 um carries at 2 mA per um, and three rows would draw 2.15 mA. The Metal5 straps of each net are therefore two rows (13.44 um) apart, VSS a half pitch from VDD.
 4. The Metal4 strap is as wide as the larger of its own rating (0.72 um for 1.433 mA) and the cuts (0.77 um), so it is 0.77 um wide.
-5. A Metal5 strap collects two rows, 2 × 43.91 = 87.82 uA per um of core width, and is fed from both ends of the block. ``platform/pdn.tcl`` makes it as wide as half the core's width needs at 2 mA per um, and at least 0.77 um, which holds the four Via4 cuts of one Metal4 segment. For the core of 86.4 um this is 1.90 um.
+5. A Metal5 strap collects two rows, 2 × 43.91 = 87.82 uA per um of its length, and the TopMetal1 straps of its net feed it. pdngen starts the straps of a net a quarter or three quarters of a pitch inside the core and places the last one that fits, so the outermost strap of a net draws up to one and a half pitches of Metal5, half a pitch on its inner side and up to a whole pitch beyond it, which it feeds alone. A TopVia1 cut of 0.42 um, spaced 0.42 um from the next, needs 0.1 um of Metal5 around it across the Metal5 strap and 0.42 um of TopMetal1 across the TopMetal1 strap. A TopMetal1 strap of its least width, 1.64 um, holds one column of cuts, and the 0.77 um of Metal5 that the Via4 cuts need holds one row, so a crossing has one cut. The TopMetal1 pitch is the whole number of sites within the length at which the outermost strap draws that cut's 1.4 mA, 1.4 mA / (1.5 × 87.82 uA/um) = 10.63 um, which gives 10.56 um, with VSS a half pitch from VDD. The outermost strap then draws 1.391 mA, and a Metal5 piece of one pitch fed from one end draws 0.927 mA, within the 1.54 mA of 0.77 um, so the Metal5 strap stays 0.77 um wide.
+6. A TopMetal1 strap carries its column of the block to the block's top and bottom edges, where the parent feeds it. The outermost strap collects 1.5 × 10.56 um of every row, 43.91 uA/um × 15.84 um / 6.72 um = 0.1035 mA per um of the block's height. At 15 mA per um, 1.64 um carries 24.6 mA from each end, so the least width serves a block up to 475 um high, which is 70 rows or 470.4 um. A taller block needs the parent's TopMetal2 straps of each net across it at most every 470.4 um, where they feed each TopMetal1 strap, and the grid analysis then places its sources at those crossings too.
 
-None of these widths depends on the row count. The Metal5 width grows with the block's width. pdngen draws the via stacks at the rails as arrays of three rows and two columns, six cuts a level, and the Via4 arrays as four rows and two columns. ``tests/test_block.py`` compares the routed block's straps and arrays with the plan.
+No width depends on the row count or on the core's width, and ``platform/pdn.tcl`` takes every width and pitch from ``grid.tcl``. pdngen draws the via stacks at the rails as arrays of three rows and two columns, six cuts a level, the Via4 arrays as two rows and two columns and one TopVia1 cut at each crossing. ``tests/test_block.py`` compares the routed block's straps and arrays with the plan, and ``tests/test_grid_step.py`` runs the platform's grid step on empty floorplans and fails on any error of pdngen. It gives the strip of six rows of 640 sites the planned widths, and cores of ten rows 86.4 um and 600 um wide the same widths.
 
-A first platform fed each Metal4 strap from its two ends only, so its width grew with the row count. With the first six cells it needed 4.31 um for three rows, and for ten rows it asked for 14.34 um straps, which left a spacing of −5.70 um between a VDD and a VSS strap in the 17.28 um pitch of that time. pdngen stopped there with PDN-0108.
+A first platform fed each Metal4 strap from its two ends only, so its width grew with the row count. With the first six cells it needed 4.31 um for three rows, and for ten rows it asked for 14.34 um straps, which left a spacing of −5.70 um between a VDD and a VSS strap in the 17.28 um pitch of that time. pdngen stopped there with PDN-0108. The next platform fed the Metal5 straps only from the block's two side edges, so their width grew by 0.022 um for each um of core width, and on the strip of 640 sites it stopped with PDN-0108 at a Metal5 spacing of −0.03 um. Both findings are rows of the design review.
 
-The grid is judged at the design point by OpenROAD's ``analyze_power_grid`` with ``-enable_em`` on VDD and VSS, in one OpenROAD session on the routed database that ``python -m andrive.block`` runs. The analysis takes each instance's power from OpenSTA, and with the block's own loads an ``hvbuf_4`` lane buffer draws about a fifth of its design-point current. So the session first gives every net one rise and one fall every 10 ns, holds the tie outputs still, and loads each driver's output net to its max_capacitance in the fast Liberty, the pin loads included. The flops count as drivers, so each Q carries its max_capacitance. The block's pins span whole Metal5 straps, which the analysis would take as ideal sources, so the session places the sources at both ends of each Metal5 strap instead, as step 5 assumes.
+The grid is judged at the design point by OpenROAD's ``analyze_power_grid`` with ``-enable_em`` on VDD and VSS, in one OpenROAD session on the routed database that ``python -m andrive.block`` runs. The analysis takes each instance's power from OpenSTA, and with the block's own loads an ``hvbuf_4`` lane buffer draws about a fifth of its design-point current. So the session first gives every net one rise and one fall every 10 ns, holds the tie outputs still, and loads each driver's output net to its max_capacitance in the fast Liberty, the pin loads included. The flops count as drivers, so each Q carries its max_capacitance. The block's pins span whole TopMetal1 straps, which the analysis would take as ideal sources, so the session places the sources at both ends of each TopMetal1 strap instead, as step 6 assumes, and every 470.4 um between them in a taller block.
 
-The analysis writes the current of every branch of its resistor network. ``andrive/block/powergrid.py`` reads it by layer name and judges each branch within a layer against the widest drawn shape of its net that holds both ends, across the branch, at that layer's rating. Each branch between two layers belongs to the one via of the grid whose box holds it, and a via's current, the sum of its branches, is judged against its cuts at the rating per cut. A branch from a cell's pin to the rail is judged against one cell's rail of 0.735 um. A line that cannot be read, a missing file, a missing net or a branch that lies on no drawn shape or in no via fails the block driver.
+The analysis writes the current of every branch of its resistor network. ``andrive/block/powergrid.py`` reads it by layer name and judges each branch within a layer against the widest drawn shape of its net that holds both ends, across the branch, at that layer's rating. Each branch between two layers belongs to the one via of the grid whose box meets the rectangle between the branch's two ends, and a via's current, the sum of its branches, is judged against its cuts at the rating per cut. A branch from a cell's pin to the rail is judged against one cell's rail of 0.735 um. The analysis joins a via's two layers at the nodes nearest to it, which may lie beside its box. At a TopVia1 crossing 1.44 um from a Metal4 strap, the Metal5 node of the branch is the one at the Metal4 strap, and its TopMetal1 node lies below the Metal5 strap. A line that cannot be read, a missing file, a missing net, or a branch that lies on no drawn shape or meets no via or two fails the block driver.
 
-The database that the flow writes holds the flow's fit of wire and via resistance for signal nets, which sets Metal1 at 1.37 ohm per square and a Via1 cut at 2 ohm. The session sets every metal and via to the kit's own RESISTANCE of the technology LEF instead, 0.135 ohm per square for Metal1, 0.103 for Metal2 to Metal5 and 20 ohm per cut for Via1 to Via4, and the block driver fails unless the analysis prints these values.
+The database that the flow writes holds the flow's fit of wire and via resistance for signal nets, which sets Metal1 at 1.37 ohm per square and a Via1 cut at 2 ohm. The session sets every metal and via to the kit's own RESISTANCE of the technology LEF instead, 0.135 ohm per square for Metal1, 0.103 for Metal2 to Metal5, 0.021 for TopMetal1, 20 ohm per cut for Via1 to Via4 and 4 ohm for TopVia1, and the block driver fails unless the analysis prints these values.
 
-``andrive/block/rails.py`` computes the current of each Metal1 rail segment between straps from the same instance currents, with all of a segment's current taken to come from one strap, and fails a segment beyond its rating. A rail joins the rest of the grid only through its via stacks, so the sum of its segments by ``andrive/block/rails.py`` and the current of its Via1 stacks in the analysis must agree, within 10 %, for the rail of the worst segment. This shows that both place every cell's current on the same rail. The two cannot be compared segment by segment. The straps feed a segment from both ends, and with the kit's via resistance current also passes along the rail from one segment to the next, so the largest branch of the worst segment in the analysis carries less than the segment's current by ``andrive/block/rails.py``. Both figures are printed, and the segment stays a listed miss in ``signoff/pending``.
+``andrive/block/rails.py`` computes the current of each Metal1 rail segment between straps from the same instance currents, with all of a segment's current taken to come from one strap, and fails a segment beyond its rating. A rail joins the rest of the grid only through its via stacks, so the sum of its segments by ``andrive/block/rails.py`` and the current of its Via1 stacks in the analysis must agree, within 10 %, for the rail of the worst segment. This shows that both place every cell's current on the same rail.
+
+A second calculation splits each cell's current between the two straps of its segment by the cell's position, a current divider on the rail's own uniform resistance. A segment between the rail's end and its last strap is fed from that strap alone, and a cell whose centre lies under a strap goes to that strap. The divided figure of a segment is the larger of the two currents that its straps feed into it. At the worst segment between two straps by this figure the block driver prints it beside the largest branch of that segment in the analysis, and ``tests/test_block.py`` requires them within 10 %. ``tests/test_rails.py`` compares the divider with a nodal solve of a rail held at 0 V at its straps.
+
+Segment by segment the analysis follows neither figure. A strap's via stack, three levels of six cuts at 20 ohm, has about 10 ohm, and a rail segment of 16.32 um has 1.5 ohm, so current passes along the rail from one segment to the next and the stacks share it more evenly than the straps' positions would. Over the segments between two straps that the divider loads to a quarter of their rating the two lie far apart, and some branches of the analysis carry more than the one-end figure of their segment. These are listed in ``signoff/pending`` with two strict xfails. The analysis judges every branch of the rail against its rating, and none is beyond it.
 
 Flow settings
 -------------
@@ -136,7 +145,7 @@ The stock flow removes and resizes buffers, which would take out the cells that 
      - ``block/fanout/clock.tcl``
      - clock tree synthesis skips every net, and the clock is propagated through the netlist's own tree
    * - DIE_AREA, CORE_AREA
-     - 96 × 80.64 um, core of ten rows of 180 sites
+     - 316.8 × 80.64 um, core of ten rows of 640 sites
      - the core's corner lies on the site and row grid, which the tracks share
 
 ``global_connect`` skips an instance that is marked dont_touch, so the hook joins the supply pins before it marks the instances.
@@ -180,12 +189,12 @@ The tap distance is measured between the active areas read from each cell's GDS,
 
 The rail current takes each instance's mean supply current from the instance power of the grid session at the design point, divided by 3.6 V. A cell joins the rail of each supply net at its row's edges, so a shared rail collects the cells of both rows. The straps of the rail's net cut it into segments, and a cell whose centre lies under a strap is split evenly between the two segments beside it. All of a segment's current is taken to come from one strap.
 
-``tests/test_block.py`` compares five figures with a second calculation. The worst slack is compared with the sum of the Liberty table delays along a two-stage path, edge by edge. The setup, hold, recovery and removal slack of one flop, clocked through one ``hvclkbuf_4``, are compared with the flop's constraint tables at the transitions of its pins and the buffer's delay. The design-point current of an ``hvinv_4`` in OpenSTA, with the loads and activity of the grid session, is compared with the load's C · VDD and the two internal energies of the fast Liberty at its max_capacitance, over the period. The strap widths and pitches and the cut arrays in the routed database are compared with the plan that Python computes. The worst static IR drop of each net is added up by hand along one path through the worst branch of each part, which is Metal5 from its fed end to its middle, Via4, Metal4 to the rail farthest from a Metal5 strap, the via stack and half a rail segment, and the sum must lie between one and two times the analysis's figure. The rail of the worst segment is compared with ``andrive/block/rails.py`` in every run of the block driver. ``tests/test_powergrid.py`` runs the judgement on branches from one analysis of the block and on small cases one grid step and one cut short of their current.
+``tests/test_block.py`` compares five figures with a second calculation. The worst slack is compared with the sum of the Liberty table delays along a two-stage path, edge by edge. The setup, hold, recovery and removal slack of one flop, clocked through one ``hvclkbuf_4``, are compared with the flop's constraint tables at the transitions of its pins and the buffer's delay. The design-point current of an ``hvinv_4`` in OpenSTA, with the loads and activity of the grid session, is compared with the load's C · VDD and the two internal energies of the fast Liberty at its max_capacitance, over the period. The strap widths and pitches and the cut arrays in the routed database are compared with the plan that Python computes. The worst static IR drop of each net is compared with a hand calculation along one path through the worst branch of each part, which is TopMetal1 from the block's edge to its middle, TopVia1, Metal5 from a TopMetal1 strap to the farthest point that it feeds, Via4, Metal4 to the rail farthest from a Metal5 strap, the via stack and half a rail segment, and the sum must lie between one and two times the analysis's figure. The rail of the worst segment and the divided worst segment between two straps are compared with the analysis in every run of the block driver. ``tests/test_powergrid.py`` runs the judgement on branches from one analysis of the block and on small cases one grid step and one cut short of their current.
 
 Not checked
 -----------
 
-The fast corner is not timed. OpenSTA does not follow the flop's clear arc unless told to, so the path from ``reset_n`` through RESET_B and Q to an output is not timed. The minimum pulse widths of CLK and RESET_B are not checked. Metal density is not checked, so the block is not a finished tile. The analysis takes each via of the grid as one branch through all its cuts, so the current of the worst single cut is not known. The cell's own Metal1 between its pin and the follow-pin rail is judged as one cell's rail. Metal5 is fed at both ends of the block in the analysis, which is the parent's part and is not built here. The router's antenna check runs in the flow, but no net of the block is made long on purpose.
+The fast corner is not timed. OpenSTA does not follow the flop's clear arc unless told to, so the path from ``reset_n`` through RESET_B and Q to an output is not timed. The minimum pulse widths of CLK and RESET_B are not checked. Metal density is not checked, so the block is not a finished tile. The analysis takes each via of the grid as one branch through all its cuts, so the current of the worst single cut is not known. The cell's own Metal1 between its pin and the follow-pin rail is judged as one cell's rail. The TopMetal1 straps are fed at the block's top and bottom edges in the analysis, which is the parent's part and is not built here. The router's antenna check runs in the flow, but no net of the block is made long on purpose.
 
 Results
 -------

@@ -387,3 +387,19 @@ that builds it.
      - ``tests/test_template.py``, in which ``hvfill_1`` drawn one grid step
        inside the TGO.f bound fails TGO.f and ``hvtap`` one step inside the
        TGO.a bound fails TGO.a in the kit's DRC.
+   * - 26
+     - The power grid did not serve a wide block.
+     - The Metal5 straps were fed only from the block's two side edges, so
+       their width grew by 0.022 um for each um of core width. On a strip of
+       six rows of 640 sites (307.2 um), the shape of a driver bank beside a
+       pad ring, pdngen stopped with PDN-0108, a Metal5 spacing of -0.03 um.
+       Any core wider than about 280 um failed the same way.
+     - serious
+     - Vertical TopMetal1 straps of least width at a pitch that the grid plan
+       computes from the ratings feed every Metal5 strap of their net through
+       TopVia1, and they are the block's supply pins. No width depends on the
+       core's size. The CI block is ten rows of 640 sites.
+     - ``tests/test_grid_step.py``, which runs the platform's grid step on the
+       strip and fails on any error of pdngen, gives the same widths to cores
+       86.4 um and 600 um wide, and fails when the Metal5 width leaves no
+       spacing. The block of ten rows of 640 sites in every CI run.

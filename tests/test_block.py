@@ -285,11 +285,13 @@ def special_nets():
 def straps(special, layer):
     found = {}
     for net, body in re.findall(r"^    - (VDD|VSS) (.*?);$", special, re.MULTILINE | re.DOTALL):
-        axis = "x" if layer == grid.STRAP_LAYER else "y"
-        pattern = (rf"{layer} (\d+) \+ SHAPE STRIPE \( (\d+) \d+ \) \(" if axis == "x"
+        pattern = (rf"{layer} (\d+) \+ SHAPE STRIPE \( (\d+) \d+ \) \(" if layer in VERTICAL
                    else rf"{layer} (\d+) \+ SHAPE STRIPE \( \d+ (\d+) \) \(")
         found[net] = sorted((int(width), int(at)) for width, at in re.findall(pattern, body))
     return found
+
+
+VERTICAL = (grid.STRAP_LAYER, grid.TOP_LAYER)
 
 
 @pytest.fixture(scope="module")
@@ -302,12 +304,10 @@ def plan():
 
 def test_straps_follow_the_grid_plan(plan):
     text, special = special_nets()
-    core = sum(int(count) for count in re.findall(r"^ROW \S+ \S+ \d+ \d+ \S+ DO (\d+) BY 1", text, re.MULTILINE))
     rows = len(re.findall(r"^ROW ", text, re.MULTILINE))
-    core_width = core / rows * 0.48
-    cross = max(plan.cross_minimum, grid.up(core_width / 2 * plan.cross_current_per_um / plan.cross_rating))
     for layer, width, pitch in ((grid.STRAP_LAYER, plan.strap_width, plan.pitch),
-                                (grid.CROSS_LAYER, cross, plan.cross_pitch)):
+                                (grid.CROSS_LAYER, plan.cross_width, plan.cross_pitch),
+                                (grid.TOP_LAYER, plan.top_width, plan.top_pitch)):
         found = straps(special, layer)
         for net in ("VDD", "VSS"):
             assert len(found[net]) > 1, (layer, net)
@@ -320,16 +320,23 @@ def test_straps_follow_the_grid_plan(plan):
 def test_cuts_follow_the_grid_plan(plan):
     text, special = special_nets()
     used = set(re.findall(r"\b(via\d_\d_\S+)", special))
-    arrays = {name: int(rows) * int(columns) for name, rows, columns in
-              re.findall(r"^ *- (via\d_\d_\S+) .*?\+ ROWCOL (\d+) (\d+)", text, re.MULTILINE | re.DOTALL)}
+    arrays = {}
+    for name, body in re.findall(r"^ *- (via\d_\d_\S+) (.*?);$", text, re.MULTILINE):
+        found = re.search(r"\+ ROWCOL (\d+) (\d+)", body)
+        arrays[name] = int(found.group(1)) * int(found.group(2)) if found else 1
     assert used and used <= set(arrays)
-    stack = [name for name in used if not name.startswith("via4")]
-    assert stack and all(arrays[name] >= plan.cuts for name in stack)
-    assert all(arrays[name] >= plan.cross_cuts for name in used if name.startswith("via4"))
+    stack = [name for name in used if name.startswith(("via1", "via2", "via3"))]
+    cross = [name for name in used if name.startswith("via4")]
+    top = [name for name in used if name.startswith("via5")]
+    assert stack and cross and top and len(stack) + len(cross) + len(top) == len(used)
+    assert all(arrays[name] >= plan.cuts for name in stack)
+    assert all(arrays[name] >= plan.cross_cuts for name in cross)
+    assert all(arrays[name] >= plan.top_cuts for name in top)
 
-    # the cut model of andrive/block/ratings.py gives the arrays that pdngen drew at the rails
+    # the cut model of andrive/block/ratings.py gives the arrays that pdngen drew at the rails and under TopMetal1
     layers, rules = grid.kit_rules()
     assert {arrays[name] for name in stack} == {rules["Via1"].array(plan.strap_width, 2 * plan.rail_width)}
+    assert {arrays[name] for name in top} == {rules[grid.TOP_VIA].crossing(plan.cross_width, plan.top_width)}
 
 
 # supply current at the design point
@@ -364,7 +371,8 @@ def test_design_point_current_by_hand(tmp_path):
                          ids=["high inside", "high past", "low inside", "low past"])
 def test_rail_comparison_limit(analysed, passed):
     segment = rails.Segment("VDD", 13.44, 35.04, 52.32, 0.5, 1.47)
-    assert block.Comparison("VDD", 13.44, 1.0, analysed, segment, 0.2).passed is passed
+    division = rails.Division("VDD", 13.44, 35.04, 52.32, ((35.04, 0.3), (52.32, 0.2)), 1.47)
+    assert block.Comparison("VDD", 13.44, 1.0, analysed, segment, 0.2, division, 0.3).passed is passed
 
 
 # the analysis of the routed block
@@ -381,20 +389,47 @@ def analysis(plan):
     return layers, layout, branches, judgement
 
 
-SEGMENT_MISS = ("the straps feed a rail segment from both ends and current passes along the rail between segments, "
-                "so the largest branch of the worst segment in the analysis carries less than the one-end current of "
-                "andrive/block/rails.py; the comparison within 10 % holds for the whole rail")
+@pytest.fixture(scope="module")
+def segments(analysis):
+    layers, _, branches, _ = analysis
+    folder = ROOT / "build" / "block"
+    powers = rails.read_power("\n".join(powergrid.sections((folder / "grid.log").read_text())["power"]))
+    currents = {name: power / platform.FAST_VDD * 1000 for name, power in powers.items()}
+    return rails.check(folder / "final.def", sorted((ROOT / "build" / "lef").glob("*.lef")), currents,
+                       ratings.rating(layers, grid.RAIL_LAYER))
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=SEGMENT_MISS)
-def test_worst_segment_within_ten_percent_of_the_analysis(analysis):
+def test_worst_segment_within_ten_percent_of_the_analysis(analysis, segments):
     _, _, branches, _ = analysis
-    text = (ROOT / "build" / "block" / "report.txt").read_text()
-    found = re.search(r"worst segment, fed from one end by andrive/block/rails.py: (VDD|VSS) rail at y = (\S+) um from "
-                      r"x = (\S+) to (\S+) um carries (\S+) mA", text)
-    net, y, left, right, current = found.group(1), *map(float, found.groups()[1:])
-    peak = powergrid.segment_peak(branches, net, y, left, right)
-    assert abs(peak - current) <= 0.10 * current
+    worst = segments.worst_division
+    peak = powergrid.segment_peak(branches, worst.net, worst.y, worst.left, worst.right)
+    assert abs(peak - worst.current) <= 0.10 * worst.current
+
+
+SPREAD_MISS = ("a strap's via stack, three levels of six cuts at 20 ohm, has about 10 ohm, more than the 1.5 ohm of a "
+               "rail segment between straps, so current passes along a rail from one segment to the next, which "
+               "neither the one-end figure nor the divider on the rail alone follows")
+
+
+# every segment between two straps that the divider loads to a quarter of its rating
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=SPREAD_MISS)
+def test_every_loaded_segment_divided_within_ten_percent(analysis, segments):
+    _, _, branches, _ = analysis
+    loaded = [division for division in segments.divisions
+              if len(division.ends) == 2 and division.current >= division.limit / 4]
+    assert loaded
+    apart = [abs(powergrid.segment_peak(branches, division.net, division.y, division.left, division.right)
+                 - division.current) / division.current for division in loaded]
+    assert max(apart) <= 0.10
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=SPREAD_MISS)
+def test_one_end_figure_bounds_every_rail_branch(analysis, segments):
+    _, _, branches, _ = analysis
+    beyond = [segment for segment in segments.segments if segment.current > 0
+              and powergrid.segment_peak(branches, segment.net, segment.y, segment.left, segment.right)
+              > segment.current * 1.001]
+    assert not beyond
 
 
 # the worst static IR drop against a path through the worst of each part of the grid
@@ -408,10 +443,21 @@ def test_ir_drop_by_hand(plan, analysis):
                         if (finding.net, finding.kind, finding.layer) == (net, kind, layer)),
                        key=lambda finding: finding.current)
 
-        # Metal5 from its fed end to the middle, loaded evenly
+        # TopMetal1 from the block's edge, where the parent feeds it, to its middle, loaded evenly
+        top = next(shape for shape in layout.shapes if shape.net == net and shape.layer == grid.TOP_LAYER)
+        metal = worst("metal", grid.TOP_LAYER)
+        drop = resistance[grid.TOP_LAYER] * (top.top - top.bottom) / 2 / metal.size * metal.current / 2
+        via = worst("via", grid.TOP_VIA)
+        drop += resistance[grid.TOP_VIA] / via.size * via.current
+
+        # Metal5 from a TopMetal1 strap to the farthest point that it feeds, loaded evenly
         cross = next(shape for shape in layout.shapes if shape.net == net and shape.layer == grid.CROSS_LAYER)
+        feeds = sorted(shape.left / 2 + shape.right / 2 for shape in layout.shapes
+                       if shape.net == net and shape.layer == grid.TOP_LAYER)
+        farthest = max(feeds[0] - cross.left, cross.right - feeds[-1],
+                       *((right - left) / 2 for left, right in zip(feeds, feeds[1:])))
         metal5 = worst("metal", grid.CROSS_LAYER)
-        drop = resistance["Metal5"] * (cross.right - cross.left) / 2 / metal5.size * metal5.current / 2
+        drop += resistance["Metal5"] * farthest / metal5.size * metal5.current / 2
 
         # Via4, then Metal4 from its Metal5 strap to the farthest rail, then the stack to the rail
         via4 = worst("via", grid.CROSS_VIA)

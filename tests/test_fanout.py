@@ -154,7 +154,7 @@ def test_lanes_repeat_in_the_netlist():
 
 
 def test_core_length_of_the_block():
-    assert fanout.core_length(fanout.CONFIG, 6.72) == pytest.approx(10 * 86.4)
+    assert fanout.core_length(fanout.CONFIG, 6.72) == pytest.approx(10 * 307.2)
 
 
 @pytest.mark.parametrize("line, message", [
@@ -173,7 +173,7 @@ def test_bad_core_fails(tmp_path, line, message):
 
 def test_generated_block_is_the_committed_one():
     text, missing, count = fanout.generate(LEF, LIBERTY, "Written by `python -m andrive.block.fanout`; do not edit.")
-    assert count == 2 and missing == []
+    assert count == 7 and missing == []
     assert text == (ROOT / "block" / "fanout" / "fanout.v").read_text()
 
 
@@ -192,7 +192,8 @@ def without_flop(tmp_path):
 
 
 def test_library_without_the_flop_gives_the_netlist_before_the_register_stage(tmp_path):
-    text, missing, count = fanout.generate(LEF, without_flop(tmp_path), "")
+    narrow = ROOT / "tests" / "cases" / "fanout" / "narrow.mk"
+    text, missing, count = fanout.generate(LEF, without_flop(tmp_path), "", narrow)
     assert missing == ["hvdfrtp_1"] and count == 3
     assert text == (ROOT / "tests" / "cases" / "fanout" / "without_flop.v").read_text()
 

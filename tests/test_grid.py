@@ -1,3 +1,4 @@
+import math
 from dataclasses import replace
 from pathlib import Path
 
@@ -90,6 +91,59 @@ def test_widths_and_rows_by_hand(kit):
     assert planned.cross_cuts == 4
     assert planned.cross_minimum == pytest.approx(0.77)
     assert planned.cross_current_per_um == pytest.approx(2 * 0.04148)
+
+    # one TopVia1 cut under 1.64 um of TopMetal1 fits 0.77 um of Metal5, and the outermost strap draws one and a
+    # half pitches of two rows: 1.4 / (1.5 * 2 * 0.04148) = 11.25 um, so 23 sites
+    assert planned.cross_width == pytest.approx(0.77)
+    assert planned.top_cuts == 1
+    assert planned.top_pitch == pytest.approx(23 * SITE)
+    assert planned.top_current == pytest.approx(1.5 * 2 * 0.04148 * 11.04)
+    assert planned.top_width == pytest.approx(1.64)
+
+    # 1.64 um at 15 mA/um from each end over 1.5 * 11.04 um of row every 6.72 um: 481.3 um, 71 rows
+    assert planned.top_height == pytest.approx(71 * HEIGHT)
+
+
+# the TopVia1 cut bound at exactly 23 sites, and a hair denser
+@pytest.mark.parametrize("density, sites", [(1.4 / (3 * 23 * SITE), 23), (1.4 / (3 * 23 * SITE) * 1.0001, 22)],
+                         ids=["at 23 sites", "just past"])
+def test_top_pitch_from_the_cut(density, sites, kit):
+    planned = plan([draw("cell", density)], kit)
+    assert planned.top_pitch == pytest.approx(sites * SITE)
+    assert planned.top_current <= planned.top_cuts * 1.4 + 1e-9
+
+
+# With a TopVia1 rating ten times the kit's, the Metal5 segment beyond the outermost strap sets the pitch instead.
+def test_top_pitch_from_the_end_segment(kit):
+    layers, rules = kit
+    rated = {name: replace(layer, rating=layer.rating * 10) if name == grid.TOP_VIA else layer
+             for name, layer in layers.items()}
+    planned = grid.plan(RAIL, [draw("cell", 0.04148)], SITE, HEIGHT, rated, rules)
+    assert planned.top_pitch == pytest.approx(math.floor(0.77 * 2 / (2 * 0.04148) / SITE) * SITE)
+    assert planned.cross_width == pytest.approx(0.77)
+
+
+# a TopVia1 cut of 0.05 mA carries 0.40 um of two rows of hvinv_4
+def test_top_crossing_shorter_than_a_site_fails(kit):
+    layers, rules = kit
+    rated = {name: replace(layer, rating=0.05) if name == grid.TOP_VIA else layer for name, layer in layers.items()}
+    with pytest.raises(ViewError, match="TopVia1 crossing carries less than one site"):
+        grid.plan(RAIL, [draw("cell", 0.04148)], SITE, HEIGHT, rated, rules)
+
+
+def test_top_strap_that_holds_no_cut_fails(kit):
+    layers, rules = kit
+    enclosed = {name: replace(rule, above=1.0) if name == grid.TOP_VIA else rule for name, rule in rules.items()}
+    with pytest.raises(ViewError, match="no Metal5 width holds a TopVia1 cut"):
+        grid.plan(RAIL, [draw("cell", 0.04148)], SITE, HEIGHT, layers, enclosed)
+
+
+def test_metal5_that_holds_no_top_cut_widens(kit):
+    layers, rules = kit
+    narrow = {name: replace(rule, below=0.5) if name == grid.TOP_VIA else rule for name, rule in rules.items()}
+    planned = grid.plan(RAIL, [draw("cell", 0.04148)], SITE, HEIGHT, layers, narrow)
+    assert planned.cross_width == pytest.approx(1.42)
+    assert narrow[grid.TOP_VIA].crossing(1.41, 1.64) == 0
 
 
 # a via rating of a quarter of the rail current needs four cuts, and one a hair lower a fifth

@@ -37,7 +37,9 @@ def test_grid_file_gives_the_plan(assembled):
     assert f"set rail_width {plan.rail_width:g}\n" in text
     assert f"set strap_width {plan.strap_width:g}\n" in text
     assert f"set cross_pitch {plan.cross_pitch:g}\n" in text
-    assert f"set cross_minimum {plan.cross_minimum:g}\n" in text
+    assert f"set cross_width {plan.cross_width:g}\n" in text
+    assert f"set top_pitch {plan.top_pitch:g}\n" in text
+    assert f"set top_width {plan.top_width:g}\n" in text
     assert plan.pitch <= plan.segment < plan.pitch + 0.48
 
 

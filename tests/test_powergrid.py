@@ -70,13 +70,13 @@ def judge(kit, branches, shapes=(), vias=(), pin_width=None):
     return powergrid.judge(branches, Layout(tuple(shapes), tuple(vias)), kit, {"VDD": 0.0, "VSS": 0.0}, pin_width)
 
 
-# fixtures of one run of the ten-row block
+# fixtures of one run of the block of ten rows of 640 sites
 def test_fixtures_read_and_pass(fixtures):
-    assert len(fixtures.findings) == 94
-    assert fixtures.layers("metal") == ["Metal1", "Metal4", "Metal5"]
-    assert fixtures.layers("via") == ["Via1", "Via2", "Via3", "Via4"]
+    assert len(fixtures.findings) == 79
+    assert fixtures.layers("metal") == ["Metal1", "Metal4", "Metal5", "TopMetal1"]
+    assert fixtures.layers("via") == ["TopVia1", "Via1", "Via2", "Via3", "Via4"]
     assert fixtures.layers("pin") == []
-    assert fixtures.drops == {"VDD": 0.00994, "VSS": 0.00904}
+    assert fixtures.drops == {"VDD": 0.00865, "VSS": 0.0081}
     assert fixtures.passed
 
 
@@ -125,6 +125,26 @@ def test_strap_at_its_limit_passes_anywhere(kit, tmp_path):
     assert powergrid.judge(branches, layout, kit, {}).passed
 
 
+# TopMetal1 strap of least width at 15 mA/um, and one grid step narrower
+TOP = 1.64
+
+
+def top_strap(left, right):
+    return Shape("VDD", "TopMetal1", left, 0.0, right, 80.64)
+
+
+def top_branch(x, current):
+    return Branch("VDD", ("TopMetal1", "TopMetal1"), ((x, 15.0), (x, 30.24)), current)
+
+
+@pytest.mark.parametrize("width, passed", [(TOP, True), (TOP - 0.01, False)], ids=["at_limit", "one_step_narrow"])
+def test_top_strap_width(kit, width, passed):
+    judgement = judge(kit, [top_branch(TOP / 2, 15 * TOP)], [top_strap(0.0, width)])
+    assert judgement.passed is passed
+    assert [(finding.layer, finding.size) for finding in judgement.findings] == [("TopMetal1", pytest.approx(width))]
+    assert judgement.findings[0].limit == pytest.approx(15 * width)
+
+
 # via cuts
 VIA_CURRENT = 1.434
 
@@ -135,6 +155,30 @@ def test_via_cuts(kit, short, passed):
     judgement = judge(kit, [through(0.0, VIA_CURRENT)], vias=[via1(0.0, cuts)])
     assert judgement.passed == passed
     assert [(finding.kind, finding.layer, finding.size) for finding in judgement.findings] == [("via", "Via1", cuts)]
+
+
+# one TopVia1 cut at 1.4 mA, and two cuts; the analysis joins the Metal5 node beside the via's box, at a
+# Metal4 strap 1.44 um away, to a TopMetal1 node below it
+def top_via(cuts):
+    return Via("VDD", "TopVia1", cuts, "Metal5", "TopMetal1", Shape("VDD", "TopMetal1", 180.86, 16.17, 182.5, 17.43))
+
+
+def top_through(current):
+    return Branch("VDD", ("Metal5", "TopMetal1"), ((180.24, 16.8), (181.68, 15.0)), current)
+
+
+@pytest.mark.parametrize("current, cuts, passed", [(1.4, 1, True), (1.401, 1, False), (1.401, 2, True)],
+                         ids=["at_one_cut", "past_one_cut", "two_cuts"])
+def test_top_via_cuts(kit, current, cuts, passed):
+    judgement = judge(kit, [top_through(current)], vias=[top_via(cuts)])
+    assert judgement.passed is passed
+    assert [(finding.kind, finding.layer, finding.size) for finding in judgement.findings] == [("via", "TopVia1", cuts)]
+
+
+def test_branch_beside_every_via_fails(kit):
+    far = Branch("VDD", ("Metal5", "TopMetal1"), ((170.0, 16.8), (170.0, 15.0)), 0.1)
+    with pytest.raises(GridError, match="meets 0 vias"):
+        judge(kit, [far], vias=[top_via(1)])
 
 
 def test_branches_of_one_via_are_summed(kit):
@@ -257,7 +301,7 @@ def test_rail_branch_off_every_shape_without_pin_width_fails(kit):
     ([via1(0.0, 4), via1(0.2, 4)], 2),
 ], ids=["no_via", "two_vias"])
 def test_via_branch_in_other_than_one_via_fails(kit, vias, count):
-    with pytest.raises(GridError, match=f"lies in {count} vias of the grid dump"):
+    with pytest.raises(GridError, match=f"meets {count} vias of the grid dump"):
         judge(kit, [through(0.0, 0.1)], vias=vias)
 
 
@@ -333,17 +377,19 @@ def test_resistance_lines_give_the_kit_values(kit):
 PRINTED = ["Layer resistance:", "  Metal1: 0.135 Ohm per square", "  Via1: 20 Ohm per cut",
            "  Metal2: 0.103 Ohm per square", "  Via2: 20 Ohm per cut", "  Metal3: 0.103 Ohm per square",
            "  Via3: 20 Ohm per cut", "  Metal4: 0.103 Ohm per square", "  Via4: 20 Ohm per cut",
-           "  Metal5: 0.103 Ohm per square"]
+           "  Metal5: 0.103 Ohm per square", "  TopVia1: 4 Ohm per cut", "  TopMetal1: 0.021 Ohm per square"]
 
 
 def test_printed_resistances_are_the_kits(kit):
-    assert powergrid.check_resistances(PRINTED, kit)["Via4"] == {20.0}
+    found = powergrid.check_resistances(PRINTED, kit)
+    assert (found["Via4"], found["TopVia1"], found["TopMetal1"]) == ({20.0}, {4.0}, {0.021})
 
 
 @pytest.mark.parametrize("lines, message", [
     ([line for line in PRINTED if "Via4" not in line], "no resistance for Via4"),
+    ([line for line in PRINTED if "TopMetal1" not in line], "no resistance for TopMetal1"),
     (PRINTED + ["  Via1: 2 Ohm per cut"], r"takes Via1 as \[2.0, 20.0\] ohm"),
-], ids=["missing", "flow_value"])
+], ids=["missing", "missing_top", "flow_value"])
 def test_other_resistances_fail(kit, lines, message):
     with pytest.raises(GridError, match=message):
         powergrid.check_resistances(lines, kit)

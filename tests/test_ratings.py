@@ -49,6 +49,23 @@ def test_cut_between_neighbours(kit):
         ratings.cut_between(kit, "Via1", "Metal2")
 
 
+# TopVia1: 0.42 um cuts 0.42 um apart, enclosed by 0.1 um of Metal5 and 0.42 um of TopMetal1
+def test_crossing_takes_each_metal_enclosure():
+    rule = ratings.cut_rule(kit_root() / ratings.TECHNOLOGY_LEF, "TopVia1")
+    assert (rule.width, rule.spacing, rule.below, rule.above) == (0.42, 0.42, 0.1, 0.42)
+    assert rule.crossing(0.62, 1.64) == 1
+    assert rule.crossing(0.61, 1.64) == 0
+    assert rule.crossing(1.46, 1.64) == 2
+    assert rule.crossing(1.45, 1.64) == 1
+    assert rule.crossing(1.46, 2.1) == 4
+    assert rule.crossing(1.46, 2.09) == 2
+
+
+def test_plain_enclosure_holds_on_both_sides():
+    rule = ratings.cut_rule(kit_root() / ratings.TECHNOLOGY_LEF, "Via4")
+    assert rule.below == rule.above == rule.enclosure == 0.05
+
+
 def test_unrated_layer_fails(kit):
     with pytest.raises(ratings.RatingError, match="no DCCURRENTDENSITY for Cont"):
         ratings.rating(kit, "Cont")

@@ -12,7 +12,7 @@ from pathlib import Path
 
 from andrive.block import fanout, grid, platform, powergrid, rails, ratings, taps
 from andrive.char.views import ViewError, parse
-from andrive.layout import catalogue, template
+from andrive.layout import catalogue
 
 ROOT = Path(__file__).resolve().parents[2]
 DESIGN = "fanout"
@@ -274,7 +274,7 @@ def time_corner(build, corner, liberty, results, checks=CHECKS):
     return read_timing(corner, text, checks)
 
 
-def analyse_grid(block, results, instances, liberty, layers, rail_width):
+def analyse_grid(block, results, instances, liberty, layers, rail_width, crossing):
     """Instance currents in mA, the grid's branches and their judgement at the design point.
 
     `instances` maps the final database's instances to their cells, so that the loads follow what the flow
@@ -291,7 +291,7 @@ def analyse_grid(block, results, instances, liberty, layers, rail_width):
             path.unlink(missing_ok=True)
     script = block / "grid.tcl"
     script.write_text(powergrid.session(results / "6_final.odb", liberty, loads, platform.FAST_VDD, files,
-                                        grid.DESIGN_PERIOD, grid.CROSS_LAYER, layers))
+                                        grid.DESIGN_PERIOD, grid.TOP_LAYER, crossing, layers))
     text = run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], block / "grid.log", GRID_LIMIT)
     found = powergrid.sections(text)
     try:
@@ -315,6 +315,8 @@ class Comparison:
     analysed: float
     segment: rails.Segment
     peak: float
+    division: rails.Division
+    divided_peak: float
 
     @property
     def error(self):
@@ -324,14 +326,30 @@ class Comparison:
     def passed(self):
         return self.error <= COMPARISON_LIMIT
 
+    @property
+    def segment_error(self):
+        return abs(self.divided_peak - self.division.current) / self.division.current
+
+    @property
+    def segment_passed(self):
+        return self.segment_error <= COMPARISON_LIMIT
+
 
 def compare_rail(currents, branches, layout):
-    """The rail of the worst segment, as the sum of its segments and as the analysis feeds it."""
+    """The rail of the worst segment, as the sum of its segments and as the analysis feeds it, and the worst
+    segment between two straps, divided between them, against its largest branch in the analysis."""
+    division = currents.worst_division
+    if division is None:
+        raise BlockError("no rail segment lies between two straps, so none can be compared with the analysis")
+    if division.current <= 0:
+        raise BlockError("no rail segment draws current, so none can be compared with the analysis")
     net, y = currents.worst.net, currents.worst.y
     computed = sum(segment.current for segment in currents.segments if (segment.net, segment.y) == (net, y))
     segment = currents.worst
     peak = powergrid.segment_peak(branches, net, y, segment.left, segment.right)
-    return Comparison(net, y, computed, powergrid.rail_current(branches, layout, net, y), segment, peak)
+    divided_peak = powergrid.segment_peak(branches, division.net, division.y, division.left, division.right)
+    return Comparison(net, y, computed, powergrid.rail_current(branches, layout, net, y), segment, peak, division,
+                      divided_peak)
 
 
 def describe_finding(finding):
@@ -358,13 +376,20 @@ def grid_lines(judgement, comparison):
               f"{comparison.computed:.4f} mA by andrive/block/rails.py and {comparison.analysed:.4f} mA through its vias "
               f"in the analysis, {comparison.error * 100:.1f} % apart, limit {COMPARISON_LIMIT * 100:g} %",
               f"worst segment, fed from one end by andrive/block/rails.py: {describe_segment(comparison.segment)}, "
-              f"and its largest branch in the analysis carries {comparison.peak:.4f} mA"]
+              f"and its largest branch in the analysis carries {comparison.peak:.4f} mA",
+              f"worst segment between two straps, divided between them by andrive/block/rails.py: "
+              f"{describe_segment(comparison.division)}, and its largest branch in the analysis carries "
+              f"{comparison.divided_peak:.4f} mA, {comparison.segment_error * 100:.1f} % apart"]
     return lines
 
 
 def describe_segment(segment):
-    return (f"{segment.net} rail at y = {segment.y:g} um from x = {segment.left:g} to {segment.right:g} um "
+    text = (f"{segment.net} rail at y = {segment.y:g} um from x = {segment.left:g} to {segment.right:g} um "
             f"carries {segment.current:.4f} mA of its {segment.limit:g} mA")
+    if isinstance(segment, rails.Division):
+        text += ", fed " + " and ".join(f"{current:.4f} mA from the strap at x = {x:g} um"
+                                        for x, current in segment.ends)
+    return text
 
 
 def report(figures, usage, tapped, currents, judgement, comparison, timings, number, seconds, analysis):
@@ -409,7 +434,7 @@ def main(argv=None):
         if missing:
             print(f"block: left out for want of views: {', '.join(missing)}")
         platform_dir = build / "platform"
-        platform.assemble(build, platform_dir)
+        plan = platform.assemble(build, platform_dir)
 
         # place and route
         number = cores()
@@ -433,10 +458,9 @@ def main(argv=None):
 
         # power grid and rails at the design point
         layers = ratings.from_kit()
-        rail_width = template.from_kit(*catalogue.widest()).rail_width
         start = time.monotonic()
         instance_currents, layout, branches, judgement = analyse_grid(
-            block, results, final, build / "lib" / platform.FAST_LIBERTY, layers, rail_width)
+            block, results, final, build / "lib" / platform.FAST_LIBERTY, layers, plan.rail_width, plan.top_height)
         analysis = time.monotonic() - start
         currents = rails.check(final_def, lefs, instance_currents, ratings.rating(layers, grid.RAIL_LAYER))
         comparison = compare_rail(currents, branches, layout)

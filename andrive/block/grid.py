@@ -13,7 +13,14 @@ STRAP_LAYER = "Metal4"
 CROSS_LAYER = "Metal5"
 STACK = ("Via1", "Via2", "Via3")
 CROSS_VIA = "Via4"
+TOP_LAYER = "TopMetal1"
+TOP_VIA = "TopVia1"
 STEP = 0.01
+
+# pdngen starts each net's straps a quarter or three quarters of a pitch inside the core and stops at the last
+# one that fits, so the outermost strap of a net draws half a pitch on one side and up to a whole pitch on the
+# other.
+OUTER_REACH = 1.5
 
 
 @dataclass(frozen=True)
@@ -45,6 +52,13 @@ class Grid:
     cross_cuts: int
     cross_minimum: float
     cross_rating: float
+    cross_width: float
+    top_pitch: float
+    top_width: float
+    top_rating: float
+    top_cuts: int
+    top_current: float
+    top_height: float
 
     @property
     def cross_current_per_um(self):
@@ -86,8 +100,12 @@ def least_width(rule, height, cuts, start=STEP):
     return width
 
 
+def floor_sites(length, site):
+    return round(math.floor(round(length / site, 6)) * site, 6)
+
+
 def plan(rail_width, draws, site, row_height, layers, rules):
-    """Strap pitch, widths and the rows between Metal5 straps for the densest cell at the design point.
+    """Strap pitches and widths of every layer of the grid for the densest cell at the design point.
 
     `layers` maps layer names to their ratings and `rules` cut layer names to their cut rules."""
     worst = worst_draw(draws)
@@ -97,10 +115,9 @@ def plan(rail_width, draws, site, row_height, layers, rules):
 
     # Metal4 pitch: a rail segment fed from one end alone
     segment = rail_width * rail_rating / worst.density
-    pitch = math.floor(round(segment / site, 6)) * site
+    pitch = floor_sites(segment, site)
     if pitch <= 0:
         raise ViewError(f"a rail of {rail_width} um carries less than one site of {worst.cell}")
-    pitch = round(pitch, 6)
 
     # cuts at a shared rail, where a strap collects one pitch of two rows
     rail_current = 2 * pitch * worst.density
@@ -115,15 +132,37 @@ def plan(rail_width, draws, site, row_height, layers, rules):
     # Metal5 straps: the Via4 cuts that one strap segment's current needs
     cross_cuts = math.ceil(round(strap_current / ratings.rating(layers, CROSS_VIA), 6))
     cross_minimum = least_width(rules[CROSS_VIA], strap_width, cross_cuts)
+
+    # TopMetal1 pitch: the outermost strap draws through the cuts of one crossing of least widths, and a Metal5
+    # segment beyond it to the core's edge is fed from that strap alone
+    top_rule = rules[TOP_VIA]
+    top_width = ratings.given(layers, TOP_LAYER, "width", "WIDTH")
+    top_rating = ratings.rating(layers, TOP_LAYER)
+    per_um = rows * worst.density
+    cross_width = cross_minimum
+    while top_rule.crossing(cross_width, top_width) < 1:
+        cross_width = round(cross_width + STEP, 6)
+        if cross_width > 100 * top_width:
+            raise ViewError(f"no {CROSS_LAYER} width holds a {TOP_VIA} cut under {top_width} um of {TOP_LAYER}")
+    top_cuts = top_rule.crossing(cross_width, top_width)
+    top_pitch = floor_sites(min(top_cuts * ratings.rating(layers, TOP_VIA) / (OUTER_REACH * per_um),
+                                cross_width * cross_rating / per_um), site)
+    if top_pitch <= 0:
+        raise ViewError(f"a {TOP_VIA} crossing carries less than one site of {rows} rows of {worst.cell}")
+    top_current = OUTER_REACH * per_um * top_pitch
+
+    # block height that least-width TopMetal1 serves when fed at its two ends, in whole rows
+    column = OUTER_REACH * top_pitch * worst.density / row_height
+    top_height = round(math.floor(round(2 * top_width * top_rating / column / row_height, 6)) * row_height, 6)
     return Grid(rail_width, rail_rating, worst, segment, pitch, rail_current, cuts, cut_width, rows,
                 strap_current, strap_rating, strap_width, round(rows * row_height, 6), cross_cuts, cross_minimum,
-                cross_rating)
+                cross_rating, cross_width, top_pitch, top_width, top_rating, top_cuts, top_current, top_height)
 
 
 def kit_rules(pdk_root=None):
     layers = ratings.from_kit(pdk_root=pdk_root)
     path = kit_root(pdk_root=pdk_root) / ratings.TECHNOLOGY_LEF
-    return layers, {via: ratings.cut_rule(path, via) for via in (*STACK, CROSS_VIA)}
+    return layers, {via: ratings.cut_rule(path, via) for via in (*STACK, CROSS_VIA, TOP_VIA)}
 
 
 def from_views(liberty, widths, vdd, rail_width, site, row_height, pdk_root=None):

@@ -59,13 +59,16 @@ def grid_tcl(plan, header):
              f"# A strap draws {plan.rail_current:.3f} mA from a shared rail, which needs {plan.cuts} cuts a level.",
              f"# A {grid.STRAP_LAYER} segment between {grid.CROSS_LAYER} straps serves {plan.rows} rows and carries "
              f"{plan.strap_current:.3f} mA, which needs {plan.cross_cuts} {grid.CROSS_VIA} cuts.",
+             f"# The outermost {grid.TOP_LAYER} strap of a net draws {plan.top_current:.3f} mA from a "
+             f"{grid.CROSS_LAYER} strap through {plan.top_cuts} {grid.TOP_VIA} cuts, and least-width "
+             f"{grid.TOP_LAYER} fed at both ends serves a block up to {plan.top_height:g} um high.",
              f"set rail_width {plan.rail_width:g}",
              f"set strap_pitch {plan.pitch:g}",
              f"set strap_width {plan.strap_width:g}",
              f"set cross_pitch {plan.cross_pitch:g}",
-             f"set cross_minimum {plan.cross_minimum:g}",
-             f"set cross_current_per_um {plan.cross_current_per_um:.6f}",
-             f"set cross_rating {plan.cross_rating:g}",
+             f"set cross_width {plan.cross_width:g}",
+             f"set top_pitch {plan.top_pitch:g}",
+             f"set top_width {plan.top_width:g}",
              ""]
     return "\n".join(lines)
 
@@ -122,7 +125,8 @@ def main(argv=None):
         print(f"platform: {error}", file=sys.stderr)
         return 1
     print(f"platform: {args.output}, {grid.STRAP_LAYER} straps every {plan.pitch:g} um, {plan.strap_width:g} um wide, "
-          f"{grid.CROSS_LAYER} straps every {plan.rows} rows, set by {plan.worst.cell}")
+          f"{grid.CROSS_LAYER} straps every {plan.rows} rows, {plan.cross_width:g} um wide, {grid.TOP_LAYER} straps "
+          f"every {plan.top_pitch:g} um, {plan.top_width:g} um wide, set by {plan.worst.cell}")
     return 0
 
 

@@ -14,7 +14,8 @@ EM_HEADER = ["Node0 Layer", "Node0 X location", "Node0 Y location", "Node1 Layer
 IR_DROP = re.compile(r"^Worstcase IR drop\s*:\s*(\S+) V$")
 IR_NET = re.compile(r"^Net\s*:\s*(\S+)$")
 RESISTANCE = re.compile(r"^\s+(\w+): (\S+) Ohm per (?:square|cut)$")
-GRID_LAYERS = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5")
+GRID_LAYERS = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1",
+               "TopMetal1")
 TOLERANCE = 1e-4
 
 SESSION = """read_db {odb}
@@ -58,8 +59,8 @@ foreach name {{{nets}}} {{
   }}
 }}
 
-# The block's pins span whole straps, which the analysis would take as ideal sources. The parent grid is
-# taken to feed each strap at both ends of the block instead, as the widths assume.
+# The block's pins span whole straps, which the analysis would take as ideal sources. The parent is taken to feed
+# each TopMetal1 strap at the block's two edges, and between them wherever its TopMetal2 crosses, every {crossing} um.
 foreach {{name voltage file}} {{{sources}}} {{
   set out [open $file w]
   foreach swire [[$block findNet $name] getSWires] {{
@@ -68,10 +69,14 @@ foreach {{name voltage file}} {{{sources}}} {{
         continue
       }}
       set units [$block getDbUnitsPerMicron]
-      set width [$box getDY]
-      set y [expr {{([$box yMin] + [$box yMax]) / 2.0 / $units}}]
-      foreach x [list [expr {{[$box xMin] + $width / 2}}] [expr {{[$box xMax] - $width / 2}}]] {{
-        puts $out "[expr {{$x / double($units)}}],$y,[expr {{$width / double($units)}}],$voltage"
+      set width [$box getDX]
+      set x [expr {{([$box xMin] + [$box xMax]) / 2.0 / $units}}]
+      set bottom [expr {{[$box yMin] + $width / 2.0}}]
+      set length [expr {{[$box yMax] - $width / 2.0 - $bottom}}]
+      set count [expr {{max(1, int(ceil($length / ({crossing} * $units))))}}]
+      for {{set index 0}} {{$index <= $count}} {{incr index}} {{
+        set y [expr {{($bottom + $length * $index / $count) / double($units)}}]
+        puts $out "$x,$y,[expr {{$width / double($units)}}],$voltage"
       }}
     }}
   }}
@@ -107,6 +112,13 @@ class Shape:
         x, y = point
         return (self.left - TOLERANCE <= x <= self.right + TOLERANCE
                 and self.bottom - TOLERANCE <= y <= self.top + TOLERANCE)
+
+    def meets(self, first, second):
+        """Whether the box overlaps the rectangle spanned by two points. The analysis joins a via's two layers at
+        the nodes nearest to it, which may lie beside its box, as at a TopVia1 crossing near a Metal4 strap."""
+        (x0, y0), (x1, y1) = first, second
+        return (self.left - TOLERANCE <= max(x0, x1) and min(x0, x1) <= self.right + TOLERANCE
+                and self.bottom - TOLERANCE <= max(y0, y1) and min(y0, y1) <= self.top + TOLERANCE)
 
 
 @dataclass(frozen=True)
@@ -215,13 +227,15 @@ def resistances(layers):
     return "\n".join(lines)
 
 
-def session(odb, liberty, loads, vdd, files, period, top, layers):
-    """Tcl of the analysis. `files` maps each net to the paths of its EM output and its source locations."""
+def session(odb, liberty, loads, vdd, files, period, top, crossing, layers):
+    """Tcl of the analysis. `files` maps each net to the paths of its EM output and its source locations, and the
+    parent feeds each strap of layer `top` at its ends and at most every `crossing` um between them."""
     analyses = "\n".join(f"analyze_power_grid -net {net} -vsrc {files[net][1]} -enable_em -em_outfile {files[net][0]}"
                          for net in NETS)
     sources = " ".join(f"{net} {vdd if net == 'VDD' else 0:g} {files[net][1]}" for net in NETS)
     return SESSION.format(odb=odb, liberty=liberty, loads=loads, density=f"{2 / period:g}",
                           nets=" ".join(NETS), vdd=f"{vdd:g}", analyses=analyses, sources=sources, top=top,
+                          crossing=f"{crossing:g}",
                           resistances=resistances(layers))
 
 
@@ -389,11 +403,10 @@ def judge(branches, layout, layers, drops, pin_width=None):
             findings.append(metal(branch, layout, layers, pin_width))
             continue
         cut = ratings.cut_between(layers, lower, upper)
-        held = [via for via in layout.vias if via.net == branch.net and via.cut == cut
-                and any(map(via.box.holds, branch.points))]
+        held = [via for via in layout.vias if via.net == branch.net and via.cut == cut and via.box.meets(*branch.points)]
         if len(held) != 1:
-            raise GridError(f"{branch.net} branch through {cut} at {show(branch.points[0])} lies in "
-                            f"{len(held)} vias of the grid dump, not one")
+            raise GridError(f"{branch.net} branch through {cut} from {show(branch.points[0])} to "
+                            f"{show(branch.points[1])} meets {len(held)} vias of the grid dump, not one")
         through[held[0]] += branch.current
     for via, current in through.items():
         rating = ratings.rating(layers, via.cut)

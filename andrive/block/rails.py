@@ -79,11 +79,40 @@ class Segment:
 
 
 @dataclass(frozen=True)
+class Division:
+    net: str
+    y: float
+    left: float
+    right: float
+    ends: tuple
+    limit: float
+
+    @property
+    def current(self):
+        return max(current for _, current in self.ends)
+
+    @property
+    def ratio(self):
+        return self.current / self.limit
+
+
+@dataclass(frozen=True)
+class Stack:
+    net: str
+    y: float
+    x: float
+    current: float
+
+
+@dataclass(frozen=True)
 class Result:
     rating: float
     segments: tuple
     worst: Segment
     violations: tuple
+    divisions: tuple
+    worst_division: Division
+    stacks: tuple
 
     @property
     def judged(self):
@@ -323,8 +352,39 @@ def shares(centre, bounds, straps):
     return [(index, 1.0)]
 
 
+def divide(bounds, straps, cells):
+    """((x, current), ...) that the straps at the ends of each segment feed into it, and {x: current} that each strap
+    takes from the rail, for cells given as (centre, current) on a rail cut at bounds."""
+    ends = [{x: 0.0 for x in pair if x in straps} for pair in zip(bounds, bounds[1:])]
+    under = dict.fromkeys(straps, 0.0)
+    for centre, current in cells:
+        # a cell whose centre lies under a strap's drawn width draws through the strap's vias and loads neither
+        # segment beside it
+        strap = next((x for x, half in straps.items() if abs(centre - x) <= half), None)
+        if strap is not None:
+            under[strap] += current
+            continue
+        index = min(max(bisect_right(bounds, centre) - 1, 0), len(bounds) - 2)
+        left, right = bounds[index], bounds[index + 1]
+        fed = ends[index]
+
+        # a divider on the rail's uniform resistance, or the one strap of a segment at the rail's end
+        if len(fed) == 1:
+            fed[next(iter(fed))] += current
+        else:
+            fed[left] += current * float(Fraction(right - centre, right - left))
+            fed[right] += current * float(Fraction(centre - left, right - left))
+
+    taken = dict(under)
+    for fed in ends:
+        for x, current in fed.items():
+            taken[x] += current
+    return [tuple(fed.items()) for fed in ends], taken
+
+
 def check(def_path, lef_paths, currents, rating, tap=taps.TAP, fill=FILL):
-    """Current of each Metal1 rail segment between straps against the rail's rating, currents in mA."""
+    """Current of each Metal1 rail segment between straps against the rail's rating, fed from one end, and the same
+    segments fed from both ends, currents in mA."""
     grid = read_grid(def_path)
     edges = row_edges(read_rows(def_path), read_sites(lef_paths), grid.units, def_path)
     placement = from_taps(taps.read_def, def_path)
@@ -345,11 +405,12 @@ def check(def_path, lef_paths, currents, rating, tap=taps.TAP, fill=FILL):
             raise RailError(f"the current of {name} is {current}")
 
     # segments of each rail
-    cuts, loads = {}, {}
+    cuts, loads, cells = {}, {}, {}
     for rail in grid.rails:
         straps = feeds(rail, grid.straps, units)
         cuts[rail] = (sorted({rail.left, rail.right, *straps}), straps)
         loads[rail] = [0.0] * (len(cuts[rail][0]) - 1)
+        cells[rail] = []
 
     # each cell on the rails at its row's edges
     for name, current in currents.items():
@@ -373,18 +434,34 @@ def check(def_path, lef_paths, currents, rating, tap=taps.TAP, fill=FILL):
 
             # OpenSTA reports a slightly negative total for a tie that does not switch, as its leakage model
             # is negative. Such a cell is counted as drawing nothing so that it never relieves its segment.
+            drawn = max(current, 0.0)
             for index, share in shares(centre, *cuts[rail]):
-                loads[rail][index] += share * max(current, 0.0)
+                loads[rail][index] += share * drawn
+            cells[rail].append((centre, drawn))
 
     # segments against the rating
-    segments = []
+    segments, divisions, stacks = [], [], []
     for rail in grid.rails:
-        bounds = cuts[rail][0]
+        bounds, straps = cuts[rail]
+        y = float(Fraction(rail.y, units))
         limit = float(Fraction(rail.width, units)) * rating
-        segments += [Segment(rail.net, float(Fraction(rail.y, units)), float(Fraction(left, units)),
-                             float(Fraction(right, units)), load, limit)
+        segments += [Segment(rail.net, y, float(Fraction(left, units)), float(Fraction(right, units)), load, limit)
                      for left, right, load in zip(bounds, bounds[1:], loads[rail])]
+
+        # the same segments fed from both ends
+        ends, taken = divide(bounds, straps, cells[rail])
+        divisions += [Division(rail.net, y, float(Fraction(left, units)), float(Fraction(right, units)),
+                               tuple((float(Fraction(x, units)), current) for x, current in fed), limit)
+                      for left, right, fed in zip(bounds, bounds[1:], ends)]
+        stacks += [Stack(rail.net, y, float(Fraction(x, units)), current) for x, current in sorted(taken.items())]
+
     worst = max(segments, key=lambda segment: segment.ratio)
     violations = sorted((segment for segment in segments if segment.current > segment.limit),
                         key=lambda segment: -segment.ratio)
-    return Result(rating, tuple(segments), worst, tuple(violations))
+
+    # A segment between the rail's end and its last strap is fed from that strap alone, whatever the grid's
+    # resistances, so only segments between two straps test the divider.
+    between = [division for division in divisions if len(division.ends) == 2]
+    worst_division = max(between, key=lambda division: division.ratio) if between else None
+    return Result(rating, tuple(segments), worst, tuple(violations), tuple(divisions), worst_division,
+                  tuple(stacks))

@@ -148,19 +148,27 @@ class CutRule:
     spacing: float
     adjacent_spacing: float
     enclosure: float
+    below: float = None
+    above: float = None
 
-    def across(self, length, dense):
+    def across(self, length, dense, enclosure=None):
         """Cuts in a line across `length` of metal, at the spacing of a dense array or a single line."""
         spacing = self.adjacent_spacing if dense else self.spacing
-        return max(0, math.floor(round((length - 2 * self.enclosure + spacing) / (self.width + spacing), 6)))
+        enclosure = self.enclosure if enclosure is None else enclosure
+        return max(0, math.floor(round((length - 2 * enclosure + spacing) / (self.width + spacing), 6)))
 
-    def array(self, width, height):
+    def array(self, width, height, enclosures=(None, None)):
         """Cuts in a width x height overlap, with the adjacent-cut spacing wherever the array has two rows and
         two columns, since a corner cut then has three neighbours."""
-        columns, rows = self.across(width, False), self.across(height, False)
+        columns, rows = self.across(width, False, enclosures[0]), self.across(height, False, enclosures[1])
         if columns >= 2 and rows >= 2:
-            columns, rows = self.across(width, True), self.across(height, True)
+            columns, rows = self.across(width, True, enclosures[0]), self.across(height, True, enclosures[1])
         return columns * rows
+
+    def crossing(self, lower_width, upper_width):
+        """Cuts where a strap of the lower metal crosses one of the upper metal at right angles. Each metal
+        encloses the cuts by its own enclosure across its width and runs on past them along its length."""
+        return self.array(upper_width, lower_width, (self.above, self.below))
 
 
 def cut_rule(path, name):
@@ -173,7 +181,7 @@ def cut_rule(path, name):
     if len(bodies) != 1:
         raise RatingError(f"{path} defines cut layer {name} {len(bodies)} times")
     width = spacing = adjacent = None
-    enclosures = []
+    enclosures, sides = [], {"BELOW": [], "ABOVE": []}
     for number, line in bodies[0]:
         words = line.rstrip(";").split()
         try:
@@ -184,7 +192,11 @@ def cut_rule(path, name):
             elif words[0] == "SPACING" and "ADJACENTCUTS" in words:
                 adjacent = float(words[1])
             elif words[0] == "ENCLOSURE":
-                enclosures += [float(word) for word in words[1:] if word not in ("BELOW", "ABOVE")]
+                values = [float(word) for word in words[1:] if word not in ("BELOW", "ABOVE")]
+                enclosures += values
+                for side in sides:
+                    if side in words or not {"BELOW", "ABOVE"} & set(words):
+                        sides[side] += values
         except (IndexError, ValueError):
             raise RatingError(f"{path}:{number}: {name} rule not understood: {line}") from None
 
@@ -201,4 +213,6 @@ def cut_rule(path, name):
         width = next(iter(sizes))[0]
     if spacing is None or not enclosures:
         raise RatingError(f"{path} gives {name} no SPACING or no ENCLOSURE")
-    return CutRule(name, width, spacing, adjacent if adjacent is not None else spacing, max(enclosures))
+    return CutRule(name, width, spacing, adjacent if adjacent is not None else spacing, max(enclosures),
+                   max(sides["BELOW"]) if sides["BELOW"] else max(enclosures),
+                   max(sides["ABOVE"]) if sides["ABOVE"] else max(enclosures))

@@ -1,0 +1,3 @@
+module empty (a);
+  input a;
+endmodule

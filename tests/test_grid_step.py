@@ -1,0 +1,80 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from andrive.block import grid, platform
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "grid_step"
+SITE = 0.48
+ROW = 6.72
+MARGIN = (4.80, 6.72)
+LAYERS = (grid.STRAP_LAYER, grid.CROSS_LAYER, grid.TOP_LAYER)
+
+
+@pytest.fixture(scope="module")
+def assembled(tmp_path_factory):
+    output = tmp_path_factory.mktemp("platform") / "andrive"
+    return output, platform.assemble(ROOT / "build", output)
+
+
+def grid_step(platform_dir, sites, rows, folder):
+    """Straps of the floorplan's grid as {(net, layer): {widths}} in um, from the platform's own pdn.tcl.
+
+    Any error of pdngen, or a run that stops before its end, fails."""
+    width, height = round(sites * SITE, 6), round(rows * ROW, 6)
+    core = (MARGIN[0], MARGIN[1], MARGIN[0] + width, MARGIN[1] + height)
+    die = (0, 0, width + 2 * MARGIN[0], height + 2 * MARGIN[1])
+    output = folder / "grid.def"
+    environment = {"PATH": os.environ["PATH"], "PLATFORM_DIR": str(platform_dir),
+                   "NETLIST": str(CASES / "empty.v"), "OUTPUT": str(output),
+                   "DIE_AREA": " ".join(f"{value:g}" for value in die),
+                   "CORE_AREA": " ".join(f"{value:g}" for value in core)}
+    result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(CASES / "floorplan.tcl")],
+                            capture_output=True, text=True, timeout=120, env=environment, cwd=folder)
+    text = result.stdout + result.stderr
+    errors = [line for line in text.splitlines() if "[ERROR" in line or line.startswith("Error")]
+    if result.returncode != 0 or errors or "grid step end" not in text:
+        raise AssertionError(f"the grid step failed: {errors or text.splitlines()[-5:]}")
+    special = output.read_text()
+    special = special[special.index("\nSPECIALNETS"):special.index("\nEND SPECIALNETS")]
+    found = {}
+    for net, body in re.findall(r"^    - (VDD|VSS) (.*?);$", special, re.MULTILINE | re.DOTALL):
+        for layer, drawn in re.findall(r"(\w+) (\d+) \+ SHAPE STRIPE \( \S+ \S+ \) \(", body):
+            found.setdefault((net, layer), set()).add(int(drawn) / 1000)
+    return found
+
+
+def test_strip_floorplan_takes_the_grid(assembled, tmp_path):
+    output, plan = assembled
+    found = grid_step(output, 640, 6, tmp_path)
+    expected = {grid.STRAP_LAYER: plan.strap_width, grid.CROSS_LAYER: plan.cross_width, grid.TOP_LAYER: plan.top_width}
+    for net in ("VDD", "VSS"):
+        for layer in LAYERS:
+            assert found[(net, layer)] == {expected[layer]}, (net, layer)
+
+
+def test_narrow_and_wide_cores_get_the_same_widths(assembled, tmp_path):
+    output, _ = assembled
+    (tmp_path / "narrow").mkdir()
+    (tmp_path / "wide").mkdir()
+    narrow = grid_step(output, 180, 10, tmp_path / "narrow")
+    wide = grid_step(output, 1250, 10, tmp_path / "wide")
+    assert narrow == wide
+    assert all((net, layer) in wide for net in ("VDD", "VSS") for layer in LAYERS)
+
+
+# a Metal5 width that leaves no spacing in its pitch, as the grid fed from the side edges did for a wide core
+def test_grid_step_error_fails(assembled, tmp_path):
+    output, plan = assembled
+    text = (output / "grid.tcl").read_text()
+    (output / "grid.tcl").write_text(text.replace(f"set cross_width {plan.cross_width:g}\n",
+                                                  f"set cross_width {plan.cross_pitch / 2:g}\n"))
+    try:
+        with pytest.raises(AssertionError, match="PDN-0108"):
+            grid_step(output, 640, 6, tmp_path)
+    finally:
+        (output / "grid.tcl").write_text(text)

@@ -73,7 +73,7 @@ The tables are checked between the points of the transition index by `python -m 
 
 ## Fan-out block
 
-The cells are placed and routed in a 3.3 V fan-out block of ten rows by `python -m andrive.block`, which `make` runs after the characterisation. The block, its platform and its power grid are described in `doc/block.rst`.
+The cells are placed and routed in a 3.3 V fan-out block of ten rows of 640 sites, 307.2 um wide, by `python -m andrive.block`, which `make` runs after the characterisation. The block, its platform and its power grid are described in `doc/block.rst`.
 
 | step | tool | result |
 |---|---|---|

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from andrive.block import grid, platform
+from andrive.block import grid, platform, powergrid
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "grid_step"
@@ -78,3 +78,29 @@ def test_grid_step_error_fails(assembled, tmp_path):
             grid_step(output, 640, 6, tmp_path)
     finally:
         (output / "grid.tcl").write_text(text)
+
+
+# sources at both ends of each TopMetal1 strap, and in a core of 80 rows, taller than least-width TopMetal1
+# serves, at its middle too
+@pytest.mark.parametrize("rows, points", [(10, 2), (80, 3)])
+def test_sources_where_the_parent_feeds(assembled, tmp_path, rows, points):
+    output, plan = assembled
+    grid_step(output, 180, rows, tmp_path)
+    paths = {net: tmp_path / f"sources_{net}.loc" for net in powergrid.NETS}
+    script = tmp_path / "sources.tcl"
+    script.write_text(f"read_db {tmp_path / 'grid.odb'}\n"
+                      + powergrid.sources(paths, platform.FAST_VDD, grid.TOP_LAYER, plan.top_height))
+    result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
+                            text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    height = rows * ROW + 2 * MARGIN[1]
+    for net, voltage in (("VDD", platform.FAST_VDD), ("VSS", 0.0)):
+        found = [tuple(map(float, line.split(","))) for line in paths[net].read_text().splitlines()]
+        straps = sorted({x for x, _, _, _ in found})
+        assert len(straps) > 1 and len(found) == points * len(straps)
+        for x in straps:
+            places = sorted(y for at, y, _, _ in found if at == x)
+            half = plan.top_width / 2
+            assert places[0] == pytest.approx(half) and places[-1] == pytest.approx(height - half)
+            assert max(b - a for a, b in zip(places, places[1:])) <= plan.top_height
+        assert {(width, level) for _, _, width, level in found} == {(plan.top_width, voltage)}

@@ -18,6 +18,32 @@ GRID_LAYERS = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "
                "TopMetal1")
 TOLERANCE = 1e-4
 
+SOURCES = """# The block's pins span whole straps, which the analysis would take as ideal sources. The parent is taken to feed
+# each TopMetal1 strap at the block's two edges, and between them wherever its TopMetal2 crosses, every {crossing} um.
+set block [ord::get_db_block]
+foreach {{name voltage file}} {{{feeds}}} {{
+  set out [open $file w]
+  foreach swire [[$block findNet $name] getSWires] {{
+    foreach box [$swire getWires] {{
+      if {{[$box isVia] || [[$box getTechLayer] getName] ne "{top}"}} {{
+        continue
+      }}
+      set units [$block getDbUnitsPerMicron]
+      set width [$box getDX]
+      set x [expr {{([$box xMin] + [$box xMax]) / 2.0 / $units}}]
+      set bottom [expr {{[$box yMin] + $width / 2.0}}]
+      set length [expr {{[$box yMax] - $width / 2.0 - $bottom}}]
+      set count [expr {{max(1, int(ceil($length / ({crossing} * $units))))}}]
+      for {{set index 0}} {{$index <= $count}} {{incr index}} {{
+        set y [expr {{($bottom + $length * $index / $count) / double($units)}}]
+        puts $out "$x,$y,[expr {{$width / double($units)}}],$voltage"
+      }}
+    }}
+  }}
+  close $out
+}}
+"""
+
 SESSION = """read_db {odb}
 read_liberty {liberty}
 
@@ -59,30 +85,7 @@ foreach name {{{nets}}} {{
   }}
 }}
 
-# The block's pins span whole straps, which the analysis would take as ideal sources. The parent is taken to feed
-# each TopMetal1 strap at the block's two edges, and between them wherever its TopMetal2 crosses, every {crossing} um.
-foreach {{name voltage file}} {{{sources}}} {{
-  set out [open $file w]
-  foreach swire [[$block findNet $name] getSWires] {{
-    foreach box [$swire getWires] {{
-      if {{[$box isVia] || [[$box getTechLayer] getName] ne "{top}"}} {{
-        continue
-      }}
-      set units [$block getDbUnitsPerMicron]
-      set width [$box getDX]
-      set x [expr {{([$box xMin] + [$box xMax]) / 2.0 / $units}}]
-      set bottom [expr {{[$box yMin] + $width / 2.0}}]
-      set length [expr {{[$box yMax] - $width / 2.0 - $bottom}}]
-      set count [expr {{max(1, int(ceil($length / ({crossing} * $units))))}}]
-      for {{set index 0}} {{$index <= $count}} {{incr index}} {{
-        set y [expr {{($bottom + $length * $index / $count) / double($units)}}]
-        puts $out "$x,$y,[expr {{$width / double($units)}}],$voltage"
-      }}
-    }}
-  }}
-  close $out
-}}
-
+{sources}
 # the kit's own sheet and cut resistances, where the database holds the flow's fit for signal wires
 {resistances}
 set_debug_level PSM resistance 1
@@ -232,11 +235,16 @@ def session(odb, liberty, loads, vdd, files, period, top, crossing, layers):
     parent feeds each strap of layer `top` at its ends and at most every `crossing` um between them."""
     analyses = "\n".join(f"analyze_power_grid -net {net} -vsrc {files[net][1]} -enable_em -em_outfile {files[net][0]}"
                          for net in NETS)
-    sources = " ".join(f"{net} {vdd if net == 'VDD' else 0:g} {files[net][1]}" for net in NETS)
     return SESSION.format(odb=odb, liberty=liberty, loads=loads, density=f"{2 / period:g}",
-                          nets=" ".join(NETS), vdd=f"{vdd:g}", analyses=analyses, sources=sources, top=top,
-                          crossing=f"{crossing:g}",
+                          nets=" ".join(NETS), vdd=f"{vdd:g}", analyses=analyses,
+                          sources=sources({net: files[net][1] for net in NETS}, vdd, top, crossing),
                           resistances=resistances(layers))
+
+
+def sources(paths, vdd, top, crossing):
+    """Tcl that writes the source locations of each net to its path in `paths`."""
+    feeds = " ".join(f"{net} {vdd if net == 'VDD' else 0:g} {paths[net]}" for net in NETS)
+    return SOURCES.format(feeds=feeds, top=top, crossing=f"{crossing:g}")
 
 
 def split(text, what):

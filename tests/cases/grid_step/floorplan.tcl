@@ -14,4 +14,5 @@ source $platform/tapcell.tcl
 source $platform/pdn.tcl
 pdngen
 write_def $::env(OUTPUT)
+write_db [file rootname $::env(OUTPUT)].odb
 puts "grid step end"

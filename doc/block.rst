@@ -6,7 +6,7 @@ The fan-out block shows that the row cells place, route and pass the kit's DRC a
 Design
 ------
 
-The tree has ``hvclkbuf_4`` at its root, which drives one trunk ``hvclkbuf_4`` for each of ``hvbuf_8``, ``hvbuf_4`` and ``hvbuf_2``. Each trunk drives the lanes of its buffer. Each lane drives an inverter pair of every drive, ``hvinv_1``, ``hvinv_2``, ``hvinv_4`` and ``hvinv_8``, and each pair drives an output. The ``hvinv_1`` pair of each lane drives a register of ``hvdfrtp_1`` instead, whose Q drives the output. An ``hvtie`` beside each trunk drives two constant outputs, so that every row cell is used several times. ``python -m andrive.block.fanout`` writes the tree over the planned cells that have a LEF and a Liberty entry. A planned cell without them is left out and named in the netlist's header, and the tree closes over the gap, so that with no root the input drives the lanes and with no flop the outputs are not registered. The number of lanes of each branch cell is the largest at which the tree, its registers and their clock and reset buffers fill no more than 45 % of the core's rows, which leaves room for the taps and brings the utilisation to about half. The core is ten rows of 640 sites, 307.2 um wide and 3072 um of row, so that one block shows the power grid both tall and wide. The netlist holds seven lanes of each buffer in 1260.96 um of row, and an eighth lane would need 1423.2 um, more than 45 % of the rows.
+The tree has ``hvclkbuf_4`` at its root, which drives one trunk ``hvclkbuf_4`` for each of ``hvbuf_8``, ``hvbuf_4`` and ``hvbuf_2``. Each trunk drives the lanes of its buffer. Each lane drives an inverter pair of every drive, ``hvinv_1``, ``hvinv_2``, ``hvinv_4`` and ``hvinv_8``, and each pair drives an output. The ``hvinv_1`` pair of each lane drives a register of ``hvdfrtp_1`` instead, whose Q drives the output. An ``hvtie`` beside each trunk drives two constant outputs, so that every row cell is used several times. ``python -m andrive.block.fanout`` writes the tree over the planned cells that have a LEF and a Liberty entry. A planned cell without them is left out and named in the netlist's header, and the tree closes over the gap, so that with no root the input drives the lanes and with no flop the outputs are not registered. The number of lanes of each branch cell is the largest at which the tree, its registers and their clock and reset buffers fill no more than 45 % of the core's rows, which leaves room for the taps and brings the utilisation to about half. The core is ten rows of 640 sites, 307.2 um wide and 3072 um of row, so that one block shows the power grid both tall and wide. A ten-row block beside a strip of six rows would cost CI a second flow, grid analysis and ``routed`` check for the same two limits. The netlist holds seven lanes of each buffer in 1260.96 um of row, and an eighth lane would need 1423.2 um, more than 45 % of the rows.
 
 .. list-table::
    :header-rows: 1
@@ -152,7 +152,7 @@ The stock flow removes and resizes buffers, which would take out the cells that 
 
 The clock tree is the netlist's own, so the flow must neither build nor repair one. Without ``clock.tcl``, ``clock_tree_synthesis`` follows the clock from the port through our buffers, finds the three nets ``clock_0_0``, ``clock_1_0`` and ``clock_1_1``, and generates an H-tree for each of them. It then stops with ODB-0370, as it tries to disconnect the input of the dont_touch buffer ``clock_buffer_1_1``, and the flow ends at the CTS step. Setting dont_touch on every signal net as well did not change this. With ``set_cts_config -skip_nets`` on every net, the step skips the root net ``clock``, finds no clock net and inserts nothing, and the flow's repair after it finds no setup or hold violation.
 
-The fault ``stock_flow_settings`` of the sign-off removes these settings. The flow then removes every buffer of the netlist, those of the clock and reset trees included, splits the tie cells, buffers every port and builds a clock tree of three ``hvclkbuf_4`` of its own, and the block driver fails.
+The fault ``stock_flow_settings`` of the sign-off removes these settings. The flow then removes every buffer of the netlist, those of the clock and reset trees included, splits the tie cells, buffers the ports and builds a clock tree of four ``hvclkbuf_4`` of its own. The block driver prints the 45 missing and 104 added instances and fails at the cell usage, before the later checks, which load and time the netlist's own cells. A first run of the fault on the wide block went on past a failed cell usage, and its grid session stopped at a driver whose output net the flow had taken away, so the driver never printed the cell usage.
 
 Checks
 ------
@@ -199,7 +199,7 @@ The fast corner is not timed. OpenSTA does not follow the flop's clear arc unles
 Results
 -------
 
-The figures below come from the run of ``.ci/run`` on a clean clone of commit f1d3efa with two cores, as ``python -m andrive.block`` printed them in ``build/block/report.txt``. An earlier run on four cores printed the same figures. The flow's own time varies from run to run and is given in the report only.
+The figures below come from the run of ``.ci/run`` on a clean clone of commit 2da1f17 with two cores, as ``python -m andrive.block`` printed them in ``build/block/report.txt``. An earlier run on four cores printed the same figures. The flow's own time varies from run to run and is given in the report only.
 
 .. list-table::
    :header-rows: 1
@@ -207,15 +207,15 @@ The figures below come from the run of ``.ci/run`` on a clean clone of commit f1
    * - figure
      - value
    * - rows and cells of the netlist
-     - 10 rows, 72 cells
+     - 10 rows, 234 cells
    * - taps and fill cells
-     - 44 and 479 (440 ``hvfill_2``, 39 ``hvfill_1``)
+     - 110 and 1835 (1718 ``hvfill_2``, 117 ``hvfill_1``)
    * - core area
-     - 5806.08 um²
+     - 20643.84 um²
    * - utilisation of the core by cells and taps
-     - 0.489
+     - 0.445
    * - wire length, as the detailed router gives it
-     - 994 um
+     - 3920 um
    * - worst tap distance
      - 19.305 um
 
@@ -229,23 +229,23 @@ The worst slack of each check is given in the table. No max_transition, max_capa
      - slow
      - worst path
    * - setup
-     - 8.96 ns
-     - 8.46 ns
-     - at the slow corner, from the register of the second ``hvbuf_2`` lane to its output, 0.49 ns through the clock tree and 1.05 ns from CLK to Q
+     - 8.76 ns
+     - 8.16 ns
+     - at the slow corner, from the register of the second ``hvbuf_4`` lane to its output, 0.77 ns through the clock tree and 1.07 ns from CLK to Q
    * - hold
+     - 0.13 ns
      - 0.21 ns
-     - 0.31 ns
-     - at the typical corner, from ``in`` through the root, the ``hvbuf_8`` trunk and lane buffer and an ``hvinv_1`` pair to the register of that lane
+     - at the typical corner, from ``in`` through the root, the ``hvbuf_8`` trunk and the seventh ``hvbuf_8`` lane buffer and its ``hvinv_1`` pair to the register of that lane
    * - recovery
      - 5.30 ns
-     - 5.42 ns
-     - from ``reset_n`` through a reset buffer
+     - 5.43 ns
+     - from ``reset_n`` through two reset buffers
    * - removal
-     - 4.67 ns
-     - 4.52 ns
-     - from ``reset_n`` through a reset buffer
+     - 4.66 ns
+     - 4.51 ns
+     - from ``reset_n`` through two reset buffers
 
-The clock tree reaches the six CLK pins in 0.346 to 0.349 ns at the typical corner and in 0.483 to 0.487 ns at the slow corner, as ``report_clock_latency`` gives it for rising edges in the same timing session. The block has no path from one register to another, so this skew of less than 5 ps enters no check.
+The clock tree reaches the 21 CLK pins in 0.541 to 0.547 ns at the typical corner and in 0.763 to 0.772 ns at the slow corner, as ``report_clock_latency`` gives it for rising edges in the same timing session. The block has no path from one register to another, so this skew of less than 10 ps enters no check.
 
 The grid at the design point gave the figures below. Each density is the worst branch of its layer, against the layer's rating.
 
@@ -257,30 +257,40 @@ The grid at the design point gave the figures below. Each density is the worst b
      - rating
      - where
    * - Metal1 rail, 1.47 um
-     - 0.479 mA/um (0.704 mA)
+     - 0.678 mA/um (0.996 mA)
      - 1 mA/um
-     - VDD rail at y = 13.44 um
+     - VDD rail at y = 13.44 um, x = 272.8 um
    * - Metal4 strap, 0.77 um
-     - 0.714 mA/um (0.550 mA)
+     - 0.607 mA/um (0.467 mA)
      - 2 mA/um
-     - VDD strap at x = 82.32 um, between the rail at y = 13.44 um and the Metal5 strap above it
-   * - Metal5 strap, 1.90 um
-     - 0.628 mA/um (1.193 mA)
+     - VDD strap at x = 147.6 um, between the rail at y = 13.44 um and the Metal5 strap above it
+   * - Metal5 strap, 0.77 um
+     - 0.421 mA/um (0.324 mA)
      - 2 mA/um
-     - VDD strap at y = 16.8 um, at its right end
+     - VDD strap at y = 16.8 um, beyond the outermost TopMetal1 strap at x = 308.4 um
+   * - TopMetal1 strap, 1.64 um
+     - 0.396 mA/um (0.649 mA)
+     - 15 mA/um
+     - the outermost VDD strap at x = 308.4 um, at the block's top edge
    * - Via1, Via2 and Via3, 6 cuts each
-     - 0.092 mA per cut (0.550 mA)
+     - 0.093 mA per cut (0.559 mA)
      - 0.4 mA per cut
-     - the stack of the VDD strap at x = 82.32 um on the rail at y = 13.44 um, the worst via of the grid
-   * - Via4, 8 cuts
-     - 0.064 mA per cut (0.511 mA)
+     - the stack of the VDD strap at x = 98.64 um on the rail at y = 67.2 um
+   * - Via4, 4 cuts
+     - 0.108 mA per cut (0.433 mA)
      - 0.4 mA per cut
-     - the VDD strap at x = 17.04 um under the Metal5 strap at y = 16.8 um
+     - the VSS strap at x = 188.4 um under the Metal5 strap at y = 63.84 um, the worst via of the grid
+   * - TopVia1, 1 cut
+     - 0.290 mA per cut
+     - 1.4 mA per cut
+     - the VSS strap at x = 186.96 um over the Metal5 strap at y = 63.84 um
    * - static IR drop
-     - 8.10 mV on VDD, 5.55 mV on VSS
+     - 8.65 mV on VDD, 8.10 mV on VSS
      - none set
      - the worst node of each net
 
-By hand along one path through the worst branch of each part, the drop is 8.84 mV on VDD and 7.01 mV on VSS. The worst rail segment by ``andrive/block/rails.py``, fed from one end, is the VDD rail at y = 13.44 um between the straps at 49.68 and 66 um, with 0.824 mA of its 1.47 mA, and its largest branch in the analysis carries 0.704 mA. That rail draws 2.630 mA by ``andrive/block/rails.py`` and through its vias in the analysis alike.
+The hand calculation along one path through the worst branch of each part gives 9.75 mV on VDD and 9.13 mV on VSS. The via stack takes 5.59 mV of the VDD sum and Via4 2.04 mV, and TopMetal1 and TopVia1 together 1.26 mV. The worst rail segment by ``andrive/block/rails.py``, fed from one end, is the VDD rail at y = 67.2 um between the straps at 180.24 and 196.56 um, with 1.050 mA of its 1.47 mA, and its largest branch in the analysis carries 0.187 mA. That rail draws 9.745 mA by ``andrive/block/rails.py`` and through its vias in the analysis alike. The worst segment between two straps by the divider is the VDD rail at y = 13.44 um between 49.68 and 66 um, which its strap at 49.68 um feeds with 0.569 mA, and its largest branch in the analysis carries 0.534 mA, 6.2 % apart.
 
-The ``routed`` check of ``signoff`` has not been run on this block.
+The ``routed`` check of ``signoff`` passed on this block in the same CI run.
+
+A strip of six rows of the same 640 sites, the shape of the finding, was placed, routed and analysed once outside CI by ``python -m andrive.block`` with its ``CORE_AREA`` set to six rows, and passed every check of the block driver and the ``routed`` check of ``signoff``. Its grid gave a static IR drop of 7.94 mV on VDD and 7.79 mV on VSS. Its worst segment between two straps, divided, carries 0.712 mA against 0.350 mA in the analysis, 51 % apart.

@@ -392,15 +392,20 @@ def describe_segment(segment):
     return text
 
 
+def usage_lines(usage):
+    lines = [f"cell usage: {'the netlist, all kept' if usage.passed else 'differs from the netlist'}"]
+    lines += [f"  missing {name}" for name in usage.missing]
+    lines += [f"  changed {text}" for text in usage.changed]
+    lines += [f"  added {text}" for text in usage.added]
+    return lines
+
+
 def report(figures, usage, tapped, currents, judgement, comparison, timings, number, seconds, analysis):
     lines = [f"block {DESIGN}: {figures['cells']} cells, {figures['taps']} taps, {figures['fills']} fill cells",
              f"core area {figures['core_area']:g} um2, utilisation {figures['utilisation']:.3f}, "
              f"wire length {figures['wire_length']:g} um",
              f"flow {seconds:.0f} s and grid analysis {analysis:.0f} s on {number} cores"]
-    lines += [f"cell usage: {'the netlist, all kept' if usage.passed else 'differs from the netlist'}"]
-    lines += [f"  missing {name}" for name in usage.missing]
-    lines += [f"  changed {text}" for text in usage.changed]
-    lines += [f"  added {text}" for text in usage.added]
+    lines += usage_lines(usage)
     lines += [f"tap distance: {taps.describe(tapped.worst)}, limit {tapped.limit:g} um"]
     lines += [f"  beyond {taps.describe(finding)}" for finding in tapped.violations]
     lines += [f"rail current at the design point, each segment fed from one end, "
@@ -451,6 +456,13 @@ def main(argv=None):
                                      block / "dump.log", TOOL_LIMIT))
         instances = netlist_instances(netlist)
         usage = compare(instances, final)
+
+        # The later checks load and time the netlist's own cells, so a block that lost or changed any of them
+        # goes no further.
+        if not usage.passed:
+            print("\n".join(usage_lines(usage)))
+            print("block: failed cell usage", file=sys.stderr)
+            return 1
 
         # tap distance
         lefs = sorted((build / "lef").glob("*.lef"))

@@ -152,7 +152,7 @@ The stock flow removes and resizes buffers, which would take out the cells that 
 
 The clock tree is the netlist's own, so the flow must neither build nor repair one. Without ``clock.tcl``, ``clock_tree_synthesis`` follows the clock from the port through our buffers, finds the three nets ``clock_0_0``, ``clock_1_0`` and ``clock_1_1``, and generates an H-tree for each of them. It then stops with ODB-0370, as it tries to disconnect the input of the dont_touch buffer ``clock_buffer_1_1``, and the flow ends at the CTS step. Setting dont_touch on every signal net as well did not change this. With ``set_cts_config -skip_nets`` on every net, the step skips the root net ``clock``, finds no clock net and inserts nothing, and the flow's repair after it finds no setup or hold violation.
 
-The fault ``stock_flow_settings`` of the sign-off removes these settings. The flow then removes every buffer of the netlist, those of the clock and reset trees included, splits the tie cells, buffers the ports and builds a clock tree of four ``hvclkbuf_4`` of its own. The block driver prints the 45 missing and 104 added instances and fails at the cell usage, before the later checks, which load and time the netlist's own cells. A first run of the fault on the wide block went on past a failed cell usage, and its grid session stopped at a driver whose output net the flow had taken away, so the driver never printed the cell usage.
+The fault ``stock_flow_settings`` of the sign-off removes these settings. The flow then removes every buffer of the netlist, those of the clock and reset trees included, splits the tie cells, buffers the ports and builds a clock tree of four ``hvclkbuf_4`` of its own. The block driver prints the 45 missing and 104 added instances and fails at the cell usage, before the later checks, which load and time the netlist's own cells. A first run of the fault on the wide block went on past a failed cell usage, and its grid session stopped at OpenSTA's warning STA-0101 that an object was not found, so the driver never printed the cell usage.
 
 Checks
 ------

@@ -199,7 +199,7 @@ The fast corner is not timed. OpenSTA does not follow the flop's clear arc unles
 Results
 -------
 
-The figures below come from the run of ``.ci/run`` on a clean clone of commit 2da1f17 with two cores, as ``python -m andrive.block`` printed them in ``build/block/report.txt``. An earlier run on four cores printed the same figures. The flow's own time varies from run to run and is given in the report only.
+The figures below come from the run of ``.ci/run`` on a clean clone of commit a22f12e with two cores, as ``python -m andrive.block`` printed them in ``build/block/report.txt``. Runs of commit 2da1f17 on two cores and on four cores printed the same figures. The flow's own time varies from run to run and is given in the report only.
 
 .. list-table::
    :header-rows: 1

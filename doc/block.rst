@@ -199,7 +199,7 @@ The fast corner is not timed. OpenSTA does not follow the flop's clear arc unles
 Results
 -------
 
-The figures below come from the run of ``.ci/run`` on a clean clone of commit a22f12e with two cores, as ``python -m andrive.block`` printed them in ``build/block/report.txt``. Runs of commit 2da1f17 on two cores and on four cores printed the same figures. The flow's own time varies from run to run and is given in the report only.
+The figures below come from the run of ``.ci/run`` on a clean clone of commit a22f12e with two cores, as ``python -m andrive.block`` printed them in ``build/block/report.txt``. A run of commit 2da1f17 on two cores printed the same figures. The flow's own time varies from run to run and is given in the report only.
 
 .. list-table::
    :header-rows: 1
@@ -245,7 +245,7 @@ The worst slack of each check is given in the table. No max_transition, max_capa
      - 4.51 ns
      - from ``reset_n`` through two reset buffers
 
-The clock tree reaches the 21 CLK pins in 0.541 to 0.547 ns at the typical corner and in 0.763 to 0.772 ns at the slow corner, as ``report_clock_latency`` gives it for rising edges in the same timing session. The block has no path from one register to another, so this skew of less than 10 ps enters no check.
+The clock tree reaches the 21 CLK pins in 0.541 to 0.547 ns at the typical corner and in 0.763 to 0.772 ns at the slow corner, as ``report_clock_latency`` gives it for rising edges. It was run once on the block driver's timing scripts, with that command added, on a build of four cores whose report equals this one but for the divided segment, which that build did not print yet. The block has no path from one register to another, so this skew of less than 10 ps enters no check.
 
 The grid at the design point gave the figures below. Each density is the worst branch of its layer, against the layer's rating.
 

@@ -134,7 +134,7 @@ def test_top_crossing_shorter_than_a_site_fails(kit):
 def test_top_strap_that_holds_no_cut_fails(kit):
     layers, rules = kit
     enclosed = {name: replace(rule, above=1.0) if name == grid.TOP_VIA else rule for name, rule in rules.items()}
-    with pytest.raises(ViewError, match="no Metal5 width holds a TopVia1 cut"):
+    with pytest.raises(ViewError, match="no width holds 1 cuts of TopVia1 across 1.64 um"):
         grid.plan(RAIL, [draw("cell", 0.04148)], SITE, HEIGHT, layers, enclosed)
 
 

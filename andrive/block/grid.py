@@ -90,10 +90,12 @@ def up(value, step=STEP):
     return round(math.ceil(round(value / step, 6)) * step, 6)
 
 
-def least_width(rule, height, cuts, start=STEP):
-    """Least width on the step grid whose overlap with `height` of metal holds `cuts` cuts."""
+def least_width(rule, height, cuts, start=STEP, crossing=False):
+    """Least width on the step grid whose overlap with `height` of metal holds `cuts` cuts, or with `crossing`, whose
+    crossing with a strap `height` wide on the metal above holds them."""
+    count = rule.crossing if crossing else rule.array
     width = up(start)
-    while rule.array(width, height) < cuts:
+    while count(width, height) < cuts:
         width = round(width + STEP, 6)
         if width > 100 * height + 100:
             raise ViewError(f"no width holds {cuts} cuts of {rule.name} across {height} um")
@@ -139,11 +141,7 @@ def plan(rail_width, draws, site, row_height, layers, rules):
     top_width = ratings.given(layers, TOP_LAYER, "width", "WIDTH")
     top_rating = ratings.rating(layers, TOP_LAYER)
     per_um = rows * worst.density
-    cross_width = cross_minimum
-    while top_rule.crossing(cross_width, top_width) < 1:
-        cross_width = round(cross_width + STEP, 6)
-        if cross_width > 100 * top_width:
-            raise ViewError(f"no {CROSS_LAYER} width holds a {TOP_VIA} cut under {top_width} um of {TOP_LAYER}")
+    cross_width = least_width(top_rule, top_width, 1, start=cross_minimum, crossing=True)
     top_cuts = top_rule.crossing(cross_width, top_width)
     top_pitch = floor_sites(min(top_cuts * ratings.rating(layers, TOP_VIA) / (OUTER_REACH * per_um),
                                 cross_width * cross_rating / per_um), site)

@@ -84,7 +84,7 @@ def documents(row, out, generated):
             raise FileNotFoundError(f"{record} is needed for the path table")
         found = json.loads(record.read_text())
         paths[recipe.name] = (found["path"], found["reason"])
-    text = document.provenance_rst(provenance.KNOWN, paths, header("Document"))
+    text = document.provenance_rst(row, provenance.KNOWN, paths, header("Document"))
     (out / "doc" / "provenance.rst").write_text(text + "\n")
 
 

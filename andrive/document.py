@@ -78,6 +78,12 @@ def corners_section(t, generated):
             "other diagonal and once with the same two cells there, so that four cells meet. "
             "They also hold an active cell, one fill site and an active cell, for every ordered pair of "
             "active cells among them in each flip, in one row and across a corner at each rail. "
+            "Rows alternate from a VSS edge at the bottom, so a block with an odd number of rows has a VDD edge "
+            "at its top that meets no row. "
+            "The bottom row of each array, whose VSS edge meets no row, and its top row, an upright row whose "
+            "VDD edge meets no row, each hold every ordered pair side by side in each flip and the runs of an "
+            "active cell, one fill site and an active cell. "
+            "The rows between them are packed to the same length. "
             "The pairs are split by their lower or left cell, and the pairs of one lower cell are split "
             f"further by their upper cell so that no array holds more than {corners.MOST_DEVICES} transistors "
             "of the schematics, because netgen's time grows faster than the square of the devices in one "
@@ -92,9 +98,12 @@ def corners_section(t, generated):
             "A neighbour's NWell, pSD and ThickGateOx reach past the shared edge into a cell, and the test also "
             "requires every such overhang, within the row, to fall on the same layer of each cell that the "
             "arrays leave out, so that such a cell meets its neighbours only through the halo. "
-            "It leaves out what reaches past the top and bottom edges into the row above or below. "
-            "It also draws the fill cells without the band in a copy of the generators and "
-            "requires an array to fail pSD.a.", ""]
+            "It requires every built cell's shapes above its top edge and below its bottom edge to equal those "
+            "of the row frame of its width and kind, so that the cells of a class also meet a free row edge "
+            "alike. "
+            "It draws the fill cells without the band in a copy of the generators and requires an array to fail "
+            "pSD.a, and it draws ``hvfill_2`` by c4m-flexcell with c4m's own NWell and pSD and requires the "
+            "free VDD edge of its array to fail NW.b.", ""]
 
 
 def template_rst(t, sizes, theirs, header, generated):
@@ -183,7 +192,8 @@ def template_rst(t, sizes, theirs, header, generated):
     return "\n".join(lines)
 
 
-def provenance_rst(known, paths, header):
+def provenance_rst(t, known, paths, header):
+    r = t.rules
     lines = [f".. {header}", "", "Provenance", "==========", "",
              "Rule values", "-----------", "",
              "The rule table comes from the kit's KLayout rule-value file, "
@@ -210,6 +220,14 @@ def provenance_rst(known, paths, header):
               "c4m-flexcell has no cell whose stages differ in finger width, no buffer with more than one finger "
               "in its first stage, and no two-finger buffer with one finger in its first stage, so those recipes "
               "fall back without a drawing.", "",
+              "c4m-flexcell sizes NWell, pSD and ThickGateOx by its own rules. Its NWell reached "
+              f"{number(r['NW_c1'])} um (NW.c1) past the top and side edges of a fill cell, where the template's "
+              "reaches "
+              f"{number(round(t.nwell_top - t.height, 4))} um, and at a row edge that meets no row two such "
+              "fills around a short run of other cells left an NWell notch that broke NW.b. "
+              "The flexcell path therefore replaces these three layers past the outline and within the "
+              "corner arrays' halo of each side edge by the template's row frame, and keeps c4m's own between "
+              "the halos.", "",
               "c4m-flexcell puts the rail-side source contacts and the ties under the rails and takes the "
               "transistors' Activ edges from the rails' inner edges. Its own 3.3 V canvas has rails of 1.22 um "
               "for this. With the template's narrower rails its gates and contacts run over the substrate tie "

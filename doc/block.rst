@@ -6,7 +6,7 @@ The fan-out block shows that the row cells place, route and pass the kit's DRC a
 Design
 ------
 
-The tree has ``hvclkbuf_4`` at its root, which drives one trunk ``hvclkbuf_4`` for each of ``hvbuf_8``, ``hvbuf_4`` and ``hvbuf_2``. Each trunk drives the lanes of its buffer. Each lane drives an inverter pair of every drive, ``hvinv_1``, ``hvinv_2``, ``hvinv_4`` and ``hvinv_8``, and each pair drives an output. The ``hvinv_1`` pair of each lane drives a register of ``hvdfrtp_1`` instead, whose Q drives the output. An ``hvtie`` beside each trunk drives two constant outputs, so that every row cell is used several times. ``python -m andrive.block.fanout`` writes the tree over the planned cells that have a LEF and a Liberty entry. A planned cell without them is left out and named in the netlist's header, and the tree closes over the gap, so that with no root the input drives the lanes and with no flop the outputs are not registered. The number of lanes of each branch cell is the largest at which the tree, its registers and their clock and reset buffers fill no more than 45 % of the core's rows, which leaves room for the taps and brings the utilisation to about half. The core is ten rows of 640 sites, 307.2 um wide and 3072 um of row, so that one block shows the power grid both tall and wide. A ten-row block beside a strip of six rows would cost CI a second flow, grid analysis and ``routed`` check for the same two limits. The netlist holds seven lanes of each buffer in 1260.96 um of row, and an eighth lane would need 1423.2 um, more than 45 % of the rows.
+The tree has ``hvclkbuf_4`` at its root, which drives one trunk ``hvclkbuf_4`` for each of ``hvbuf_8``, ``hvbuf_4`` and ``hvbuf_2``. Each trunk drives the lanes of its buffer. Each lane drives an inverter pair of every drive, ``hvinv_1``, ``hvinv_2``, ``hvinv_4`` and ``hvinv_8``, and each pair drives an output. The ``hvinv_1`` pair of each lane drives a register of ``hvdfrtp_1`` instead, whose Q drives the output. An ``hvtie`` beside each trunk drives two constant outputs, so that every row cell is used several times. ``python -m andrive.block.fanout`` writes the tree over the planned cells that have a LEF and a Liberty entry. A planned cell without them is left out and named in the netlist's header, and the tree closes over the gap, so that with no root the input drives the lanes and with no flop the outputs are not registered. The number of lanes of each branch cell is the largest at which the tree, its registers and their clock and reset buffers fill no more than 45 % of the core's rows, which leaves room for the taps and brings the utilisation to about half. The core is eleven rows of 640 sites, 307.2 um wide and 3379.2 um of row, so that one block shows the power grid both tall and wide. The rows alternate N and FS from a VSS edge at the bottom, so an odd number of rows leaves a free VDD edge at the top, with no row above it, and the ``routed`` check judges the cells along that edge too. An eleven-row block beside a strip of six rows would cost CI a second flow, grid analysis and ``routed`` check for the same two limits. The netlist holds eight lanes of each buffer in 1423.2 um of row, and a ninth lane would need 1596.96 um, more than 45 % of the rows.
 
 .. list-table::
    :header-rows: 1
@@ -18,26 +18,26 @@ The tree has ``hvclkbuf_4`` at its root, which drives one trunk ``hvclkbuf_4`` f
      - 13
      - the root, driven by ``in``, one trunk for each kind of lane buffer, and the root and eight buffers of the clock tree
    * - hvbuf_8, hvbuf_2
-     - 7 each
+     - 8 each
      - lane buffers, driven by their trunk
    * - hvbuf_4
-     - 15
-     - seven lane buffers and eight reset buffers
+     - 16
+     - eight lane buffers and eight reset buffers
    * - hvinv_1, hvinv_2, hvinv_4, hvinv_8
-     - 42 each
+     - 48 each
      - one pair in each lane
    * - hvdfrtp_1
-     - 21
+     - 24
      - one register in each lane, on the ``hvinv_1`` pair
    * - hvtie
      - 3
      - drives ``high`` and ``low`` beside each trunk
 
-Each lane registers one output, that of its ``hvinv_1`` pair. It is the weakest pair, whose path from ``in`` was the slowest of the block before the register stage, and a register in every lane times setup and hold through each kind of lane buffer. With one flop a lane the block keeps seven lanes of each buffer, so every row cell is used several times.
+Each lane registers one output, that of its ``hvinv_1`` pair. It is the weakest pair, whose path from ``in`` was the slowest of the block before the register stage, and a register in every lane times setup and hold through each kind of lane buffer. With one flop a lane the block keeps eight lanes of each buffer, so every row cell is used several times.
 
-The registers are clocked from the port ``clock`` through a tree of ``hvclkbuf_4``. The port drives the tree's root alone, and no net of the tree drives more than four flops or buffers, so the tree has as many levels below the root as that bound needs. The 21 flops take six buffers of three or four flops each, which two buffers under the root drive. The bound is set low on purpose, so that the block's few flops need a tree of more than one buffer. Electrically a buffer could drive many more, as four CLK pins of about 4 fF are far below the 420 fF max_capacitance of ``hvclkbuf_4``.
+The registers are clocked from the port ``clock`` through a tree of ``hvclkbuf_4``. The port drives the tree's root alone, and no net of the tree drives more than four flops or buffers, so the tree has as many levels below the root as that bound needs. The 24 flops take six buffers of four flops each, which two buffers under the root drive. The bound is set low on purpose, so that the block's few flops need a tree of more than one buffer. Electrically a buffer could drive many more, as four CLK pins of about 4 fF are far below the 420 fF max_capacitance of ``hvclkbuf_4``.
 
-The registers are reset from the port ``reset_n``. The same bound of four holds for the reset. Up to four flops the port drives their RESET_B pins, and beyond four it drives a tree of ``hvbuf_4`` without a root, so the 21 flops take six reset buffers of three or four flops each, under two that the port drives.
+The registers are reset from the port ``reset_n``. The same bound of four holds for the reset. Up to four flops the port drives their RESET_B pins, and beyond four it drives a tree of ``hvbuf_4`` without a root, so the 24 flops take six reset buffers of four flops each, under two that the port drives.
 
 The flow adds ``hvtap``, ``hvfill_1`` and ``hvfill_2``. The ports and their constraints are given in the table. The clock has a period of 10 ns, which is the design point of the power grid. Every check is timed with the delay of the clock tree, since ``python -m andrive.block`` propagates the clock before it times the block. The parent is taken to release ``reset_n`` on the falling edge of the clock, so that recovery and removal each have about half a period. ``in`` and the outputs are given no delay against the rising edge, as the parent's budget is not known.
 
@@ -56,9 +56,9 @@ The flow adds ``hvtap``, ``hvfill_1`` and ``hvfill_2``. The ports and their cons
    * - reset_n
      - input
      - 0.1 ns transition, no delay after the falling clock edge
-   * - out_hvbuf_8_0_hvinv_1 to out_hvbuf_2_6_hvinv_8 (84)
+   * - out_hvbuf_8_0_hvinv_1 to out_hvbuf_2_7_hvinv_8 (96)
      - output
-     - 50 fF load, no delay before the rising clock edge, 21 of them driven by registers
+     - 50 fF load, no delay before the rising clock edge, 24 of them driven by registers
    * - high_hvbuf_8 to low_hvbuf_2 (6)
      - output
      - 50 fF load
@@ -145,14 +145,14 @@ The stock flow removes and resizes buffers, which would take out the cells that 
      - ``block/fanout/clock.tcl``
      - clock tree synthesis skips every net, and the clock is propagated through the netlist's own tree
    * - DIE_AREA, CORE_AREA
-     - 316.8 × 80.64 um, core of ten rows of 640 sites
+     - 316.8 × 87.36 um, core of eleven rows of 640 sites
      - the core's corner lies on the site and row grid, which the tracks share
 
 ``global_connect`` skips an instance that is marked dont_touch, so the hook joins the supply pins before it marks the instances.
 
 The clock tree is the netlist's own, so the flow must neither build nor repair one. Without ``clock.tcl``, ``clock_tree_synthesis`` follows the clock from the port through our buffers, finds the three nets ``clock_0_0``, ``clock_1_0`` and ``clock_1_1``, and generates an H-tree for each of them. It then stops with ODB-0370, as it tries to disconnect the input of the dont_touch buffer ``clock_buffer_1_1``, and the flow ends at the CTS step. Setting dont_touch on every signal net as well did not change this. With ``set_cts_config -skip_nets`` on every net, the step skips the root net ``clock``, finds no clock net and inserts nothing, and the flow's repair after it finds no setup or hold violation.
 
-The fault ``stock_flow_settings`` of the sign-off removes these settings. The flow then removes every buffer of the netlist, those of the clock and reset trees included, splits the tie cells, buffers the ports and builds a clock tree of four ``hvclkbuf_4`` of its own. The block driver prints the 45 missing and 104 added instances and fails at the cell usage, before the later checks, which load and time the netlist's own cells. A first run of the fault on the wide block went on past a failed cell usage, and its grid session stopped at OpenSTA's warning STA-0101 that an object was not found, so the driver never printed the cell usage.
+The fault ``stock_flow_settings`` of the sign-off removes these settings. The flow then removes every buffer of the netlist, those of the clock and reset trees included, splits the tie cells, buffers the ports and builds a clock tree of three ``hvclkbuf_4`` of its own. The block driver prints the 48 missing and 114 added instances and fails at the cell usage, before the later checks, which load and time the netlist's own cells. A first run of the fault on the wide block went on past a failed cell usage, and its grid session stopped at OpenSTA's warning STA-0101 that an object was not found, so the driver never printed the cell usage.
 
 Checks
 ------
@@ -199,7 +199,7 @@ The fast corner is not timed. OpenSTA does not follow the flop's clear arc unles
 Results
 -------
 
-The figures below come from the run of ``.ci/run`` on a clean clone of commit a22f12e with two cores, as ``python -m andrive.block`` printed them in ``build/block/report.txt``. A run of commit 2da1f17 on two cores printed the same figures. The flow's own time varies from run to run and is given in the report only.
+The figures below come from a run of ``python -m andrive.block`` on commit 042d6f8 with the core of eleven rows, outside CI, as ``python -m andrive.block`` printed them in ``build/block/report.txt``. The flow's own time varies from run to run and is given in the report only.
 
 .. list-table::
    :header-rows: 1
@@ -207,15 +207,15 @@ The figures below come from the run of ``.ci/run`` on a clean clone of commit a2
    * - figure
      - value
    * - rows and cells of the netlist
-     - 10 rows, 234 cells
+     - 11 rows, 264 cells
    * - taps and fill cells
-     - 110 and 1835 (1718 ``hvfill_2``, 117 ``hvfill_1``)
+     - 119 and 1973 (1864 ``hvfill_2``, 109 ``hvfill_1``)
    * - core area
-     - 20643.84 um²
+     - 22708.22 um²
    * - utilisation of the core by cells and taps
-     - 0.445
+     - 0.455
    * - wire length, as the detailed router gives it
-     - 3920 um
+     - 4473 um
    * - worst tap distance
      - 19.305 um
 
@@ -229,23 +229,23 @@ The worst slack of each check is given in the table. No max_transition, max_capa
      - slow
      - worst path
    * - setup
-     - 8.76 ns
-     - 8.16 ns
-     - at the slow corner, from the register of the second ``hvbuf_4`` lane to its output, 0.77 ns through the clock tree and 1.07 ns from CLK to Q
+     - 8.74 ns
+     - 8.14 ns
+     - at the slow corner, from the register of the seventh ``hvbuf_2`` lane to its output, 0.78 ns through the clock tree and 1.07 ns from CLK to Q
    * - hold
-     - 0.13 ns
-     - 0.21 ns
-     - at the typical corner, from ``in`` through the root, the ``hvbuf_8`` trunk and the seventh ``hvbuf_8`` lane buffer and its ``hvinv_1`` pair to the register of that lane
+     - 0.14 ns
+     - 0.23 ns
+     - at the typical corner, from ``in`` through the root, the ``hvbuf_4`` trunk and the sixth ``hvbuf_4`` lane buffer and its ``hvinv_1`` pair to the register of that lane
    * - recovery
      - 5.30 ns
-     - 5.43 ns
+     - 5.42 ns
      - from ``reset_n`` through two reset buffers
    * - removal
      - 4.66 ns
-     - 4.51 ns
+     - 4.50 ns
      - from ``reset_n`` through two reset buffers
 
-The clock tree reaches the 21 CLK pins in 0.541 to 0.547 ns at the typical corner and in 0.763 to 0.772 ns at the slow corner, as ``report_clock_latency`` gives it for rising edges. It was run once on the block driver's timing scripts, with that command added, on a build of four cores whose report equals this one but for the divided segment, which that build did not print yet. The block has no path from one register to another, so this skew of less than 10 ps enters no check.
+The clock tree reaches the 24 CLK pins in 0.545 to 0.556 ns at the typical corner and in 0.769 to 0.786 ns at the slow corner, as ``report_clock_latency`` gives it for rising edges. It was run once on the block driver's timing scripts of the same run, with that command added. The block has no path from one register to another, so this skew of less than 20 ps enters no check.
 
 The grid at the design point gave the figures below. Each density is the worst branch of its layer, against the layer's rating.
 
@@ -257,40 +257,40 @@ The grid at the design point gave the figures below. Each density is the worst b
      - rating
      - where
    * - Metal1 rail, 1.47 um
-     - 0.678 mA/um (0.996 mA)
+     - 0.676 mA/um (0.993 mA)
      - 1 mA/um
-     - VDD rail at y = 13.44 um, x = 272.8 um
+     - VDD rail at y = 13.44 um, x = 33.36 to 36 um
    * - Metal4 strap, 0.77 um
-     - 0.607 mA/um (0.467 mA)
+     - 0.797 mA/um (0.614 mA)
      - 2 mA/um
      - VDD strap at x = 147.6 um, between the rail at y = 13.44 um and the Metal5 strap above it
    * - Metal5 strap, 0.77 um
-     - 0.421 mA/um (0.324 mA)
+     - 0.475 mA/um (0.366 mA)
      - 2 mA/um
-     - VDD strap at y = 16.8 um, beyond the outermost TopMetal1 strap at x = 308.4 um
+     - VDD strap at y = 70.56 um, beyond the outermost TopMetal1 strap at x = 308.4 um
    * - TopMetal1 strap, 1.64 um
-     - 0.396 mA/um (0.649 mA)
+     - 0.438 mA/um (0.718 mA)
      - 15 mA/um
-     - the outermost VDD strap at x = 308.4 um, at the block's top edge
+     - the outermost VSS strap at x = 303.12 um, at the block's top edge
    * - Via1, Via2 and Via3, 6 cuts each
-     - 0.093 mA per cut (0.559 mA)
+     - 0.102 mA per cut (0.614 mA)
      - 0.4 mA per cut
-     - the stack of the VDD strap at x = 98.64 um on the rail at y = 67.2 um
+     - the stack of the VDD strap at x = 147.6 um on the rail at y = 13.44 um
    * - Via4, 4 cuts
-     - 0.108 mA per cut (0.433 mA)
+     - 0.111 mA per cut (0.445 mA)
      - 0.4 mA per cut
-     - the VSS strap at x = 188.4 um under the Metal5 strap at y = 63.84 um, the worst via of the grid
+     - the VDD strap at x = 163.92 um under the Metal5 strap at y = 16.8 um, the worst via of the grid
    * - TopVia1, 1 cut
-     - 0.290 mA per cut
+     - 0.299 mA per cut
      - 1.4 mA per cut
-     - the VSS strap at x = 186.96 um over the Metal5 strap at y = 63.84 um
+     - the VDD strap at x = 97.2 um over the Metal5 strap at y = 16.8 um
    * - static IR drop
-     - 8.65 mV on VDD, 8.10 mV on VSS
+     - 10.00 mV on VDD, 9.18 mV on VSS
      - none set
      - the worst node of each net
 
-The hand calculation along one path through the worst branch of each part gives 9.75 mV on VDD and 9.13 mV on VSS. The via stack takes 5.59 mV of the VDD sum and Via4 2.04 mV, and TopMetal1 and TopVia1 together 1.26 mV. The worst rail segment by ``andrive/block/rails.py``, fed from one end, is the VDD rail at y = 67.2 um between the straps at 180.24 and 196.56 um, with 1.050 mA of its 1.47 mA, and its largest branch in the analysis carries 0.187 mA. That rail draws 9.745 mA by ``andrive/block/rails.py`` and through its vias in the analysis alike. The worst segment between two straps by the divider is the VDD rail at y = 13.44 um between 49.68 and 66 um, which its strap at 49.68 um feeds with 0.569 mA, and its largest branch in the analysis carries 0.534 mA, 6.2 % apart.
+The hand calculation along one path through the worst branch of each part gives 11.26 mV on VDD and 9.90 mV on VSS. The via stack takes 6.14 mV of the VDD sum and Via4 2.22 mV, and TopMetal1 and TopVia1 together 1.39 mV. The worst rail segment by ``andrive/block/rails.py``, fed from one end, is the VDD rail at y = 13.44 um between the straps at 180.24 and 196.56 um, with 1.050 mA of its 1.47 mA, and its largest branch in the analysis carries 0.579 mA. That rail draws 10.35 mA by ``andrive/block/rails.py`` and through its vias in the analysis alike. The worst segment between two straps by the divider is the VDD rail at y = 13.44 um between 196.56 and 212.88 um, which its strap at 212.88 um feeds with 0.745 mA, and its largest branch in the analysis carries 0.511 mA, 31.5 % apart. This is beyond the 10 % that ``tests/test_block.py`` requires, and that test is kept as a strict xfail under the pending row ``miss:rail-segment-spread``, whose cause it shares. The analysis shares the rail's current almost evenly between the via stacks at 180.24, 196.56, 212.88 and 229.2 um, with 0.598, 0.595, 0.584 and 0.535 mA, where the divider gives them 0.695, 0.800, 0.772 and 0.423 mA. In two runs outside CI with the number of lanes forced, the same core with seven lanes gave 17.2 % at its worst segment between two straps, and the core of ten rows with eight lanes 3.1 %.
 
-The ``routed`` check of ``signoff`` passed on this block in the same CI run.
+The ``routed`` check of ``signoff`` passed on this block in the same run. With the earlier ``hvfill_2``, whose NWell reached 0.62 um past its VDD edge and its sides where that of every other cell reaches 0.515 um, the same block failed it with five NW.b errors along the free VDD edge at the top of the core, at y = 81.21 um and x = 101.04, 120.24, 152.88, 177.84 and 273.84 um. Each was a notch of 0.2 um in the NWell between two ``hvfill_2`` that lay 1.44 um apart. At a shared VDD rail the NWell of the other row covers such a notch.
 
 A strip of six rows of the same 640 sites, the shape of the finding, was placed, routed and analysed once outside CI by ``python -m andrive.block`` with its ``CORE_AREA`` set to six rows, and passed every check of the block driver and the ``routed`` check of ``signoff``. Its grid gave a static IR drop of 7.94 mV on VDD and 7.79 mV on VSS. Its worst segment between two straps, divided, carries 0.712 mA against 0.350 mA in the analysis, 51 % apart.

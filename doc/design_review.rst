@@ -398,11 +398,11 @@ that builds it.
      - Vertical TopMetal1 straps of least width at a pitch that the grid plan
        computes from the ratings feed every Metal5 strap of their net through
        TopVia1, and they are the block's supply pins. No width depends on the
-       core's size. The CI block is ten rows of 640 sites.
+       core's size. The CI block is eleven rows of 640 sites.
      - ``tests/test_grid_step.py``, which runs the platform's grid step on the
        strip and fails on any error of pdngen, gives the same widths to cores
        86.4 um and 600 um wide, and fails when the Metal5 width leaves no
-       spacing. The block of ten rows of 640 sites in every CI run.
+       spacing. The block of eleven rows of 640 sites in every CI run.
    * - 27
      - IOPadAnalog was classed by the wrong pin.
      - Its pad pin is related to vdd, the 1.2 V core supply, and carries no
@@ -417,3 +417,22 @@ that builds it.
      - The pad table in ``doc/drive.rst`` and ``tests/test_pads.py``, which
        reads the pins from the kit's slow sg13g2_io Liberty and fails on a pin
        with no capacitance or no related power pin.
+   * - 28
+     - A free VDD edge was never checked.
+     - A block of three rows of 1200 sites, placed and routed at 40 %
+       utilisation, failed the routed check with four NW.b errors (NWell
+       notch of 0.2 um) just above the core's top edge, where two
+       ``hvfill_2`` flanked a short run of other cells. The NWell of the
+       flexcell ``hvfill_2`` reached 0.620 um past its top and side edges,
+       that of every other cell 0.515 um. The same block in six rows passed,
+       because the row above filled the notch.
+     - serious
+     - The flexcell path takes NWell, pSD and ThickGateOx past the outline
+       and within the halo of each side edge from the template's row frame.
+       The bottom and top rows of every corner array have free VSS and VDD
+       edges and hold every ordered pair and every run of an active cell, a
+       fill and an active cell. The CI block has eleven rows.
+     - ``tests/test_corners.py``, which compares every built cell past its
+       top and bottom edges with its row frame and requires the old
+       ``hvfill_2`` to fail NW.b at the free VDD edge of its array, the
+       sign-off of the corner arrays, and the routed check of the CI block.

@@ -46,6 +46,8 @@ Drawing paths
 
 Each cell is drawn first by the c4m-flexcell path on a canvas computed from the template. The flexcell cell is kept only where the kit's DRC finds it clean on its own and beside the klayout.db ``hvinv_1`` in every flip and in rows stacked on either rail, and its signal pins lie on the Metal2 grid. Otherwise the klayout.db path draws the cell from the same rule table. The build records the path of every cell and the reason for every fallback. c4m-flexcell has no cell whose stages differ in finger width, no buffer with more than one finger in its first stage, and no two-finger buffer with one finger in its first stage, so those recipes fall back without a drawing.
 
+c4m-flexcell sizes NWell, pSD and ThickGateOx by its own rules. Its NWell reached 0.62 um (NW.c1) past the top and side edges of a fill cell, where the template's reaches 0.515 um, and at a row edge that meets no row two such fills around a short run of other cells left an NWell notch that broke NW.b. The flexcell path therefore replaces these three layers past the outline and within the corner arrays' halo of each side edge by the template's row frame, and keeps c4m's own between the halos.
+
 c4m-flexcell puts the rail-side source contacts and the ties under the rails and takes the transistors' Activ edges from the rails' inner edges. Its own 3.3 V canvas has rails of 1.22 um for this. With the template's narrower rails its gates and contacts run over the substrate tie and its p-type pSD covers the NWell tie, which the DRC counts below show.
 
 .. list-table::
@@ -57,22 +59,22 @@ c4m-flexcell puts the rail-side source contacts and the ties under the rails and
      - reason for the fallback
    * - hvinv_1
      - klayout.db
-     - the flexcell cell breaks the kit's DRC alone: Act.b 2, Act.c 2, Cnt.f 2, Cnt.g1 1, Cnt.g2 4, Cnt.j 4, Gat.b1 2, LU.a 2, pSD.c 1, pSD.e 1, pSD.i 2, pSD.i1 2; its pins lie off the Metal2 grid: A at x = 0.255, Y at x = 1.085
+     - the flexcell cell breaks the kit's DRC alone: Act.b 2, Act.c 2, Cnt.f 2, Cnt.j 4, Gat.b1 2, pSD.c 1, pSD.d 1, pSD.i 2, pSD.i1 3, pSD.j 2, pSD.j1 2; its pins lie off the Metal2 grid: A at x = 0.255, Y at x = 1.085
    * - hvinv_2
      - klayout.db
-     - the flexcell cell breaks the kit's DRC alone: Act.b 2, Act.c 4, Cnt.d 2, Cnt.f 4, Cnt.g1 2, Cnt.g2 8, Cnt.j 6, Gat.b1 4, LU.a 2, pSD.c 1, pSD.e 1, pSD.i 4, pSD.i1 4; its pins lie off the Metal2 grid: A at x = 0.255, Y at x = 1.085
+     - the flexcell cell breaks the kit's DRC alone: Act.b 2, Act.c 4, Cnt.d 2, Cnt.f 4, Cnt.g2 2, Cnt.j 6, Gat.b1 4, LU.c1 2, pSD.c 3, pSD.d 2, pSD.e 1, pSD.i 6, pSD.i1 8, pSD.j 4, pSD.j1 4; its pins lie off the Metal2 grid: A at x = 0.255, Y at x = 1.085
    * - hvinv_4
      - klayout.db
-     - the flexcell cell breaks the kit's DRC alone: Act.b 2, Act.c 8, Cnt.d 4, Cnt.f 4, Cnt.g1 3, Cnt.g2 13, Cnt.j 16, Gat.b1 8, LU.a 2, pSD.c 1, pSD.e 1, pSD.i 8, pSD.i1 8; its pins lie off the Metal2 grid: A at x = 0.255, Y at x = 1.915
+     - the flexcell cell breaks the kit's DRC alone: Act.b 2, Act.c 8, Cnt.d 4, Cnt.f 4, Cnt.g1 3, Cnt.g2 7, Cnt.j 16, Gat.b1 8, LU.c1 2, pSD.c 3, pSD.d 2, pSD.e 1, pSD.i 10, pSD.i1 14, pSD.j 4, pSD.j1 4; its pins lie off the Metal2 grid: A at x = 0.255, Y at x = 1.915
    * - hvinv_8
      - klayout.db
-     - the flexcell cell breaks the kit's DRC alone: Act.b 2, Act.c 16, Cnt.d 6, Cnt.f 12, Cnt.g1 5, Cnt.g2 25, Cnt.j 28, Gat.b1 16, LU.a 2, pSD.c 1, pSD.e 1, pSD.i 16, pSD.i1 16; its pins lie off the Metal2 grid: A at x = 0.255, Y at x = 3.575
+     - the flexcell cell breaks the kit's DRC alone: Act.b 2, Act.c 16, Cnt.d 6, Cnt.f 12, Cnt.g1 5, Cnt.g2 19, Cnt.j 28, Gat.b1 16, LU.c1 2, pSD.c 3, pSD.d 2, pSD.e 1, pSD.i 18, pSD.i1 26, pSD.j 4, pSD.j1 4; its pins lie off the Metal2 grid: A at x = 0.255, Y at x = 3.575
    * - hvbuf_2
      - klayout.db
      - flexcell failed: c4m buf_x2 has a zero-drive first stage, not one finger
    * - hvbuf_4
      - klayout.db
-     - the flexcell cell breaks the kit's DRC alone: Act.b 2, Act.c 10, Cnt.d 6, Cnt.f 6, Cnt.g1 3, Cnt.g2 16, Cnt.j 18, Gat.b1 10, LU.a 2, pSD.c 1, pSD.e 1, pSD.i 10, pSD.i1 10; its pins lie off the Metal2 grid: A at x = 0.645, X at x = 2.745
+     - the flexcell cell breaks the kit's DRC alone: Act.b 2, Act.c 10, Cnt.d 6, Cnt.f 6, Cnt.g1 4, Cnt.g2 11, Cnt.j 18, Gat.b1 10, LU.c1 1, pSD.c 3, pSD.d 2, pSD.e 1, pSD.i 12, pSD.i1 17, pSD.j 4, pSD.j1 4; its pins lie off the Metal2 grid: A at x = 0.645, X at x = 2.745
    * - hvbuf_8
      - klayout.db
      - flexcell failed: c4m's buf_x8 has one finger in its first stage, the recipe 2
@@ -81,16 +83,16 @@ c4m-flexcell puts the rail-side source contacts and the ties under the rails and
      - flexcell failed: c4m's cells give every stage the same finger widths, the recipe does not
    * - hvdfrtp_1
      - klayout.db
-     - the flexcell cell breaks the kit's DRC alone: Act.b 5, Act.c 28, Cnt.d 9, Cnt.f 23, Cnt.g1 4, Cnt.g2 44, Cnt.j 46, Gat.b1 28, LU.a 4, LU.c1 6, pSD.c 1, pSD.e 2, pSD.i 28, pSD.i1 28; its pins lie off the Metal2 grid: D at x = 2.445, CLK at x = 0.645, RESET_B at x = 9.665, Q at x = 12.992
+     - the flexcell cell breaks the kit's DRC alone: Act.b 5, Act.c 28, Cnt.d 9, Cnt.f 23, Cnt.g1 4, Cnt.g2 42, Cnt.j 46, Gat.b1 28, LU.c1 6, pSD.c 3, pSD.d 2, pSD.e 2, pSD.i 30, pSD.i1 44, pSD.j 4, pSD.j1 4; its pins lie off the Metal2 grid: D at x = 2.445, CLK at x = 0.645, RESET_B at x = 9.665, Q at x = 12.992
    * - hvtap
-     - klayout.db
-     - the flexcell cell breaks the kit's DRC alone: Cnt.g2 2, LU.a 1, pSD.c 1
+     - flexcell
+     - kept
    * - hvtie
      - klayout.db
-     - the flexcell cell breaks the kit's DRC alone: Act.b 2, Act.c 2, Cnt.f 2, Cnt.g1 1, Cnt.g2 4, Cnt.j 4, Gat.b1 2, LU.a 2, pSD.c 1, pSD.e 1, pSD.i 2, pSD.i1 2; its pins lie off the Metal2 grid: HI at x = 0.255, LO at x = 1.085
+     - the flexcell cell breaks the kit's DRC alone: Act.b 2, Act.c 2, Cnt.f 2, Cnt.j 4, Gat.b1 2, pSD.c 1, pSD.d 1, pSD.i 2, pSD.i1 3, pSD.j 2, pSD.j1 2; its pins lie off the Metal2 grid: HI at x = 0.255, LO at x = 1.085
    * - hvfill_1
-     - klayout.db
-     - the flexcell cell breaks the kit's DRC alone: pSD.k 1
+     - flexcell
+     - kept
    * - hvfill_2
      - flexcell
      - kept

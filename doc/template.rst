@@ -265,7 +265,7 @@ Two row cells are of one edge class when their shapes on every layer within a ha
    * - hvfill_2
      - hvfill_2
 
-The corner arrays are built from the first cell of each class. They hold every ordered pair of these cells corner to corner across a shared VSS rail and across a shared VDD rail, in each flip of either cell, once with fill on the other diagonal and once with the same two cells there, so that four cells meet. They also hold an active cell, one fill site and an active cell, for every ordered pair of active cells among them in each flip, in one row and across a corner at each rail. The pairs are split by their lower or left cell, and the pairs of one lower cell are split further by their upper cell so that no array holds more than 6000 transistors of the schematics, because netgen's time grows faster than the square of the devices in one array. The arrays are named ``hvcorners_hvinv_1`` to ``hvcorners_hvfill_2``, with a letter after the cell where its pairs take more than one array. The 9 arrays have 22436 instances in 263 rows in all, and the largest measures 122.88 × 315.84 um. ``make`` lays them out from the built cells with ``python -m andrive.layout.corners``, and the sign-off runs the kit's DRC and LVS on each as on any cell. ``tests/test_corners.py`` requires every built cell to equal the first cell of its class within the halo, reading the built GDS. A neighbour's NWell, pSD and ThickGateOx reach past the shared edge into a cell, and the test also requires every such overhang, within the row, to fall on the same layer of each cell that the arrays leave out, so that such a cell meets its neighbours only through the halo. It leaves out what reaches past the top and bottom edges into the row above or below. It also draws the fill cells without the band in a copy of the generators and requires an array to fail pSD.a.
+The corner arrays are built from the first cell of each class. They hold every ordered pair of these cells corner to corner across a shared VSS rail and across a shared VDD rail, in each flip of either cell, once with fill on the other diagonal and once with the same two cells there, so that four cells meet. They also hold an active cell, one fill site and an active cell, for every ordered pair of active cells among them in each flip, in one row and across a corner at each rail. Rows alternate from a VSS edge at the bottom, so a block with an odd number of rows has a VDD edge at its top that meets no row. The bottom row of each array, whose VSS edge meets no row, and its top row, an upright row whose VDD edge meets no row, each hold every ordered pair side by side in each flip and the runs of an active cell, one fill site and an active cell. The rows between them are packed to the same length. The pairs are split by their lower or left cell, and the pairs of one lower cell are split further by their upper cell so that no array holds more than 6000 transistors of the schematics, because netgen's time grows faster than the square of the devices in one array. The arrays are named ``hvcorners_hvinv_1`` to ``hvcorners_hvfill_2``, with a letter after the cell where its pairs take more than one array. The 11 arrays have 25085 instances in 129 rows in all, and the largest measures 539.04 × 73.92 um. ``make`` lays them out from the built cells with ``python -m andrive.layout.corners``, and the sign-off runs the kit's DRC and LVS on each as on any cell. ``tests/test_corners.py`` requires every built cell to equal the first cell of its class within the halo, reading the built GDS. A neighbour's NWell, pSD and ThickGateOx reach past the shared edge into a cell, and the test also requires every such overhang, within the row, to fall on the same layer of each cell that the arrays leave out, so that such a cell meets its neighbours only through the halo. It requires every built cell's shapes above its top edge and below its bottom edge to equal those of the row frame of its width and kind, so that the cells of a class also meet a free row edge alike. It draws the fill cells without the band in a copy of the generators and requires an array to fail pSD.a, and it draws ``hvfill_2`` by c4m-flexcell with c4m's own NWell and pSD and requires the free VDD edge of its array to fail NW.b.
 
 Rails
 -----

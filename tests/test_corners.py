@@ -1,4 +1,5 @@
 import itertools
+import json
 import os
 import re
 import shutil
@@ -7,6 +8,7 @@ import sys
 from pathlib import Path
 
 import klayout.db as kdb
+import klayout.rdb as rdb
 import pytest
 
 from andrive.layout import catalogue, corners, draw, kitdrc, lef, provenance, template
@@ -14,6 +16,7 @@ from andrive.layout.rules import RuleTable
 
 ROOT = Path(__file__).resolve().parents[1]
 PATCH = ROOT / "tests/cases/corners/unbanded_fill.patch"
+C4M_EDGES = ROOT / "tests/cases/corners/c4m_edges.patch"
 SITE = 0.48
 HEIGHT = 6.72
 SIZES = {"hvinv_1": 1.44, "hvinv_4": 4.32, "hvbuf_4": 5.76, "hvtap": 0.96, "hvtie": 1.44, "hvfill_1": 0.48,
@@ -95,6 +98,37 @@ def test_active_fill_active_runs_in_a_row_and_across_both_rails(array):
             assert (rail, lower, upper) in across, (rail, lower, upper)
 
 
+def side_by_side(row):
+    """(a, b) of every two neighbours in a row, and (a, b) of every active cell, one fill, active cell."""
+    fill = corners.Place("hvfill_1")
+    pairs = set(zip(row, row[1:]))
+    runs = {(first, last) for first, middle, last in zip(row, row[1:], row[2:]) if middle == fill}
+    return pairs, runs
+
+
+def free_edges(array):
+    """The bottom row, upright with its VSS edge free, and the top row, which must be upright too so that its
+    free edge is VDD."""
+    assert len(array.rows) % 2 == 1
+    return {"VSS": array.rows[0], "VDD": array.rows[-1]}
+
+
+def test_both_free_edges_hold_every_ordered_pair_and_every_run_in_each_flip(array):
+    for rail, row in free_edges(array).items():
+        pairs, runs = side_by_side(row)
+        for a, b, flip_a, flip_b in itertools.product(NAMES, NAMES, corners.FLIPS, corners.FLIPS):
+            left, right = corners.Place(a, flip_a), corners.Place(b, flip_b)
+            assert (left, right) in pairs, (rail, left, right)
+            if a in ACTIVE and b in ACTIVE:
+                assert (left, right) in runs, (rail, left, right)
+
+
+def test_every_row_is_as_long_as_the_free_edge_rows(array):
+    free = round(sum(SIZES[p.cell] for p in corners.free_edge_row(NAMES, NAMES)), 4)
+    assert free > corners.ROW_LENGTH
+    assert array.width == pytest.approx(free)
+
+
 def test_rows_are_one_width_and_whole_sites(array):
     widths = {round(sum(SIZES[p.cell] for p in row), 4) for row in array.rows}
     assert widths == {array.width}
@@ -135,6 +169,21 @@ def test_split_arrays_hold_every_pair_corner_to_corner_and_across_a_fill():
         assert (rail, lower, upper, lower, upper) in found, (rail, lower, upper, "cells")
         if a in ACTIVE and b in ACTIVE:
             assert (rail, lower, upper) in across, (rail, lower, upper)
+
+
+def test_split_arrays_hold_every_pair_and_run_at_both_free_edges():
+    pieces = [array for arrays in split_arrays(150).values() for array in arrays]
+    for rail in ("VDD", "VSS"):
+        pairs, runs = set(), set()
+        for array in pieces:
+            found = side_by_side(free_edges(array)[rail])
+            pairs |= found[0]
+            runs |= found[1]
+        for a, b, flip_a, flip_b in itertools.product(NAMES, NAMES, corners.FLIPS, corners.FLIPS):
+            left, right = corners.Place(a, flip_a), corners.Place(b, flip_b)
+            assert (left, right) in pairs, (rail, left, right)
+            if a in ACTIVE and b in ACTIVE:
+                assert (left, right) in runs, (rail, left, right)
 
 
 def test_a_group_at_the_bound_stays_whole_and_one_past_it_splits():
@@ -290,6 +339,68 @@ def test_every_built_cell_equals_the_first_of_its_class_within_the_halo(halo):
             assert not all(same_windows(clipped_window(gds / f"{first}.gds", side, halo),
                                         clipped_window(gds / f"{other}.gds", side, halo))
                            for side in ("left", "right")), (first, other)
+
+
+def past_rows(path, row, recipe):
+    """Layers on which the cell in path and the row frame of its width and kind differ above its top edge or
+    below its bottom edge, texts included."""
+    layout, cell = corners.read_cell(path, recipe.name)
+    box = lef.region(layout, cell, "prBoundary.boundary").bbox()
+    frame = draw.framed(row, recipe, round(box.width() * layout.dbu / row.site_width))
+    far = 10 * max(cell.bbox().width(), cell.bbox().height(), frame.cell.bbox().height())
+    outside = kdb.Region(kdb.Box(-far, -far, far, far)) - kdb.Region(kdb.Box(-far, box.bottom, far, box.top))
+    found = []
+    for key, number in draw.layers().items():
+        own = kdb.Region(cell.begin_shapes_rec(layout.layer(*number))) & outside
+        theirs = kdb.Region(frame.cell.begin_shapes_rec(frame.layers[key])) & outside
+        texts = [text for text in kdb.Texts(cell.begin_shapes_rec(layout.layer(*number))).each()
+                 if outside.interacting(kdb.Region(text.bbox().enlarged(1))).count()]
+        if not (own ^ theirs).is_empty() or texts:
+            found.append(key)
+    return found
+
+
+def test_every_built_cell_reaches_past_its_top_and_bottom_edges_as_its_row_frame(row):
+    for recipe in catalogue.CELLS:
+        assert past_rows(ROOT / "build" / "gds" / f"{recipe.name}.gds", row, recipe) == [], recipe.name
+
+
+def test_nwell_one_grid_step_higher_past_the_top_edge_is_found(row, tmp_path):
+    recipe = catalogue.BY_NAME["hvinv_1"]
+    canvas = draw.draw(row, recipe, tmp_path / "hvinv_1.gds")
+    assert past_rows(tmp_path / "hvinv_1.gds", row, recipe) == []
+    canvas.box("NWell.drawing", 0.2, row.nwell_top, 0.4, row.nwell_top + 0.005)
+    canvas.write(tmp_path / "hvinv_1.gds")
+    assert past_rows(tmp_path / "hvinv_1.gds", row, recipe) == ["NWell.drawing"]
+
+
+def test_pin_label_below_the_bottom_edge_is_found(row, tmp_path):
+    recipe = catalogue.BY_NAME["hvfill_1"]
+    canvas = draw.draw(row, recipe, tmp_path / "hvfill_1.gds")
+    canvas.label("VSS", 0.24, -0.005)
+    canvas.write(tmp_path / "hvfill_1.gds")
+    assert past_rows(tmp_path / "hvfill_1.gds", row, recipe) == ["Metal1.text"]
+
+
+def test_missing_cell_fails_the_frame_comparison(row, tmp_path):
+    with pytest.raises(FileNotFoundError, match="hvtap.gds"):
+        past_rows(tmp_path / "hvtap.gds", row, catalogue.BY_NAME["hvtap"])
+
+
+def test_a_flexcell_cell_equals_its_klayout_db_drawing_within_the_halo_or_starts_a_class(row, halo, tmp_path):
+    """A flexcell cell whose side edges differ from the klayout.db drawing of its recipe must be the first of
+    its edge class, so that the corner arrays, which the sign-off checks, place it."""
+    gds = ROOT / "build" / "gds"
+    names = [recipe.name for recipe in catalogue.CELLS]
+    firsts = {members[0] for members in corners.classes(gds, names, halo)}
+    flexcell_cells = [name for name in names
+                      if json.loads((ROOT / "build" / "paths" / f"{name}.json").read_text())["path"] == "flexcell"]
+    assert "hvfill_2" in flexcell_cells
+    for name in flexcell_cells:
+        draw.draw(row, catalogue.BY_NAME[name], tmp_path / f"{name}.gds")
+        same = all(same_windows(clipped_window(gds / f"{name}.gds", side, halo),
+                                clipped_window(tmp_path / f"{name}.gds", side, halo)) for side in ("left", "right"))
+        assert same or name in firsts, name
 
 
 def depth_bands(path, name):
@@ -472,24 +583,66 @@ def test_generate_prints_the_classes_and_removes_arrays_of_an_earlier_build(tmp_
 DRAW_ALL = """
 import sys
 from pathlib import Path
-from andrive.layout import catalogue, corners, draw, template
+from andrive.layout import catalogue, corners, draw, flexcell, template
 row = template.from_kit(*catalogue.widest())
 gds = Path(sys.argv[1])
 gds.mkdir()
+by_flexcell = set(sys.argv[3:])
 for recipe in catalogue.CELLS:
-    draw.draw(row, recipe, gds / f"{recipe.name}.gds")
+    (flexcell.draw if recipe.name in by_flexcell else draw.draw)(row, recipe, gds / f"{recipe.name}.gds")
 corners.generate(gds, sys.argv[2])
 """
 
 
-@pytest.mark.slow
-def test_fill_without_tie_band_breaks_psd_a_in_the_array(tmp_path):
+def patched_arrays(tmp_path, patch, by_flexcell=()):
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "andrive", copy / "andrive", ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copytree(ROOT / "cells", copy / "cells")
-    subprocess.run(["patch", "-p1", "-s", "-i", str(PATCH)], cwd=copy, check=True)
-    subprocess.run([sys.executable, "-c", DRAW_ALL, str(tmp_path / "gds"), str(tmp_path / "corners")],
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
+    subprocess.run([sys.executable, "-c", DRAW_ALL, str(tmp_path / "gds"), str(tmp_path / "corners"), *by_flexcell],
                    cwd=copy, check=True, env=dict(os.environ, PYTHONPATH=str(copy)))
-    name = min(path.stem for path in (tmp_path / "corners").glob(f"{corners.piece_name('hvinv_1')}*.gds"))
-    counts = kitdrc.run(tmp_path / "corners" / f"{name}.gds", name, tmp_path / "drc")
+    return tmp_path / "corners"
+
+
+@pytest.mark.slow
+def test_fill_without_tie_band_breaks_psd_a_in_the_array(tmp_path):
+    folder = patched_arrays(tmp_path, PATCH)
+    name = min(path.stem for path in folder.glob(f"{corners.piece_name('hvinv_1')}*.gds"))
+    counts = kitdrc.run(folder / f"{name}.gds", name, tmp_path / "drc")
     assert counts.get("pSD.a", 0) > 0, counts
+
+
+def markers(report, rule):
+    """Bounding boxes in um of the items of one rule in a KLayout report database."""
+    database = rdb.ReportDatabase("")
+    database.load(str(report))
+    category = database.category_by_path(rule) or database.category_by_path(f"'{rule}'")
+    if category is None:
+        return []
+    found = []
+    for item in database.each_item_per_category(category.rdb_id()):
+        box = kdb.DBox()
+        for value in item.each_value():
+            if value.is_edge_pair():
+                box += value.edge_pair().bbox()
+            elif value.is_polygon():
+                box += value.polygon().bbox()
+            elif value.is_box():
+                box += value.box()
+        found.append(box)
+    return found
+
+
+@pytest.mark.slow
+def test_c4m_edges_of_the_two_site_fill_break_nw_b_at_the_free_vdd_edge(tmp_path):
+    folder = patched_arrays(tmp_path, C4M_EDGES, ["hvfill_2"])
+    name = min(path.stem for path in folder.glob(f"{corners.piece_name('hvfill_2')}*.gds"))
+    counts = kitdrc.run(folder / f"{name}.gds", name, tmp_path / "drc")
+    assert counts.get("NW.b", 0) > 0, counts
+    layout = kdb.Layout()
+    layout.read(str(folder / f"{name}.gds"))
+    edge = kdb.Region(layout.top_cell().begin_shapes_rec(
+        layout.layer(*draw.layers()["prBoundary.boundary"]))).bbox().top * layout.dbu
+    found = [box for report in sorted((tmp_path / "drc").glob("*.lyrdb")) for box in markers(report, "NW.b")]
+    assert len(found) == counts["NW.b"]
+    assert all(box.bottom >= edge for box in found), (edge, [str(box) for box in found])

@@ -153,8 +153,9 @@ def test_lanes_repeat_in_the_netlist():
     assert sum(master == "hvinv_4" for master in masters.values()) == 8
 
 
+# An odd number of rows leaves the top row's VDD edge free, which the routed check must see.
 def test_core_length_of_the_block():
-    assert fanout.core_length(fanout.CONFIG, 6.72) == pytest.approx(10 * 307.2)
+    assert fanout.core_length(fanout.CONFIG, 6.72) == pytest.approx(11 * 307.2)
 
 
 @pytest.mark.parametrize("line, message", [
@@ -173,7 +174,7 @@ def test_bad_core_fails(tmp_path, line, message):
 
 def test_generated_block_is_the_committed_one():
     text, missing, count = fanout.generate(LEF, LIBERTY, "Written by `python -m andrive.block.fanout`; do not edit.")
-    assert count == 7 and missing == []
+    assert count == 8 and missing == []
     assert text == (ROOT / "block" / "fanout" / "fanout.v").read_text()
 
 

@@ -4,22 +4,7 @@ import klayout.db as kdb
 import pytest
 
 from andrive import build
-from andrive.layout import catalogue, draw, flexcell, kitdrc, template
-
-# the measured misses
-MISS_FILL_BESIDE = (
-    "listed miss: flexcell hvfill_1 beside klayout.db hvinv_1 gives NBL.b 2 in the shifted stacks; c4m's "
-    "NWell reaches 0.62 um (NW.c1) past the sides and top, the template's 0.515 um"
-)
-MISS_FILL_ALONE = (
-    "listed miss: flexcell hvfill_1 alone has pSD.k 1 (a 0.31 um pSD strip across one 0.48 um site is "
-    "0.149 um2 < 0.25 um2)"
-)
-MISS_TAP_BESIDE = (
-    "listed miss: flexcell hvtap beside klayout.db hvinv_1 gives Cnt.g2 56, pSD.c 28 and pSD.b 2 with the "
-    "0.735 um rail"
-)
-
+from andrive.layout import catalogue, corners, draw, flexcell, kitdrc, template
 
 @pytest.fixture(scope="module")
 def row():
@@ -102,22 +87,72 @@ def test_klayout_db_cells_abut_in_every_flip(row, tmp_path):
 
 
 @pytest.mark.slow
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=MISS_FILL_BESIDE)
 def test_flexcell_fill_abuts_klayout_db_inverter_in_every_flip(row, tmp_path):
     assert check_abutment(row, tmp_path, "hvfill_1", "hvinv_1") == {}
 
 
 @pytest.mark.slow
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=MISS_FILL_ALONE)
 def test_flexcell_fill_alone_is_clean(row, tmp_path):
     flexcell.draw(row, catalogue.BY_NAME["hvfill_1"], tmp_path / "hvfill_1.gds")
     assert kitdrc.run(tmp_path / "hvfill_1.gds", "hvfill_1", tmp_path / "drc") == {}
 
 
 @pytest.mark.slow
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=MISS_TAP_BESIDE)
 def test_flexcell_tap_abuts_klayout_db_inverter_in_every_flip(row, tmp_path):
     assert check_abutment(row, tmp_path, "hvtap", "hvinv_1") == {}
+
+
+EDGE_NAMES = ("hvfill_2", "hvtap", "hvinv_4")
+
+
+def edge_zone(row, width):
+    """All but the part of a cell of this width that lies farther than the halo from its side edges."""
+    halo, right = draw.nm(corners.halo(row)[0]), draw.nm(width)
+    whole = kdb.Region(kdb.Box(-draw.nm(100), -draw.nm(100), right + draw.nm(100), draw.nm(100)))
+    if right <= 2 * halo:
+        return whole, kdb.Region()
+    core = kdb.Region(kdb.Box(halo, 0, right - halo, draw.nm(row.height)))
+    return whole - core, core
+
+
+@pytest.mark.parametrize("name", EDGE_NAMES)
+def test_flexcell_wells_and_implant_at_the_edges_are_the_row_frame(row, tmp_path, name):
+    recipe = catalogue.BY_NAME[name]
+    layout = flexcell.draw(row, recipe, tmp_path / f"{name}.gds")
+    cell = layout.cell(name)
+    width = flexcell.outline(layout, cell).width() * layout.dbu
+    frame = draw.framed(row, recipe, round(width / row.site_width))
+    zone, _ = edge_zone(row, width)
+    for key in flexcell.EDGE_LAYERS:
+        own = kdb.Region(cell.shapes(layout.layer(*draw.layers()[key]))) & zone
+        theirs = kdb.Region(frame.cell.shapes(frame.layers[key])) & zone
+        assert (own ^ theirs).is_empty(), (name, key)
+
+
+def test_flexcell_keeps_its_own_wells_and_implant_between_the_halos(row, tmp_path, monkeypatch):
+    recipe = catalogue.BY_NAME["hvinv_4"]
+    layout = flexcell.draw(row, recipe, tmp_path / "edges.gds")
+    monkeypatch.setattr(flexcell, "edges", lambda *arguments: None)
+    c4m = flexcell.draw(row, recipe, tmp_path / "c4m.gds")
+    width = flexcell.outline(layout, layout.cell("hvinv_4")).width() * layout.dbu
+    _, core = edge_zone(row, width)
+    assert not core.is_empty()
+    changed = []
+    for key in flexcell.EDGE_LAYERS:
+        number = draw.layers()[key]
+        own = kdb.Region(layout.cell("hvinv_4").shapes(layout.layer(*number)))
+        original = kdb.Region(c4m.cell("hvinv_4").shapes(c4m.layer(*number)))
+        assert ((own ^ original) & core).is_empty(), key
+        changed += [key] if not (own ^ original).is_empty() else []
+    assert "NWell.drawing" in changed
+
+
+def test_flexcell_cell_of_no_whole_number_of_sites_fails(row, tmp_path):
+    layout = kdb.Layout()
+    layout.dbu = draw.DBU
+    top = layout.create_cell("hvfill_2")
+    with pytest.raises(flexcell.Failed, match="not a whole number of 0.48 um sites"):
+        flexcell.edges(row, catalogue.BY_NAME["hvfill_2"], layout, top, 0.5)
 
 
 def test_tie_width_comes_from_its_recipe(row, tmp_path):

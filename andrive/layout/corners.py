@@ -103,11 +103,26 @@ def straight_tiles(firsts, names):
             for a, b in itertools.product(firsts, names) for flip_a, flip_b in itertools.product(FLIPS, FLIPS)]
 
 
-def pack(tiles, sizes):
-    """Tiles end to end into groups of rows of about ROW_LENGTH."""
+def free_edge_row(firsts, names):
+    """Every ordered pair side by side in each flip, then active cell, one fill, active cell, in one row whose
+    outer rail meets no other row."""
+    active = [name for name in names if catalogue.BY_NAME[name].kind != "fill"]
+    lower_active = [name for name in firsts if catalogue.BY_NAME[name].kind != "fill"]
+    row = []
+    for a, b in itertools.product(firsts, names):
+        for flip_a, flip_b in itertools.product(FLIPS, FLIPS):
+            row += [Place(a, flip_a), Place(b, flip_b)]
+    for a, b in itertools.product(lower_active, active):
+        for flip_a, flip_b in itertools.product(FLIPS, FLIPS):
+            row += [Place(a, flip_a), Place(FILL), Place(b, flip_b)]
+    return row
+
+
+def pack(tiles, sizes, row_length=ROW_LENGTH):
+    """Tiles end to end into groups of rows of about row_length."""
     groups, current, length = [], None, 0.0
     for tile in tiles:
-        if current is None or length >= ROW_LENGTH:
+        if current is None or length >= row_length:
             current = [[] for _ in tile]
             groups.append(current)
             length = 0.0
@@ -146,21 +161,25 @@ class Array:
 
 def build(names, sizes, site, height, lower_cells=None):
     """Rows 0, 2, 4 ... are upright and rows 1, 3, 5 ... flipped, so an even row shares its VDD rail with
-    the row above it and an odd row its VSS rail. Pairs across VDD come first, then single rows,
-    then pairs across VSS."""
+    the row above it and an odd row its VSS rail. The bottom row, whose VSS edge is free, and the top row,
+    an upright row whose VDD edge is free, hold the pairs side by side. Between them come the pairs across
+    VSS, single rows and the pairs across VDD, in rows as long as the free-edge rows."""
     active = [name for name in names if catalogue.BY_NAME[name].kind != "fill"]
     lower_cells = names if lower_cells is None else lower_cells
     lower_active = [name for name in lower_cells if catalogue.BY_NAME[name].kind != "fill"]
     pairs = corner_tiles(lower_cells, names, sizes, site) + run_tiles(lower_active, active, sizes, site)
-    rows = []
-    for group in pack(pairs, sizes):
+    free = free_edge_row(lower_cells, names)
+    length = max(ROW_LENGTH, sum(sizes[p.cell] for p in free))
+    rows = [free]
+    for group in pack(pairs, sizes, length):
         rows += group
-    for group in pack(straight_tiles(lower_active, active), sizes):
+    for group in pack(straight_tiles(lower_active, active), sizes, length):
         rows += group
-    if len(rows) % 2 == 0:
+    if len(rows) % 2 == 1:
         rows.append([])
-    for group in pack(pairs, sizes):
+    for group in pack(pairs, sizes, length):
         rows += group
+    rows.append(list(free))
     width = max(sum(sizes[p.cell] for p in row) for row in rows)
     rows = [padded(row, width, sizes, site) for row in rows]
     return Array(rows, round(width, 4), round(len(rows) * height, 4))

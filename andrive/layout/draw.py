@@ -282,17 +282,22 @@ def tie(template, recipe):
     return canvas
 
 
+def framed(template, recipe, sites):
+    """A canvas of the given width with the row frame of the recipe's kind. Fill carries no pSD in the well."""
+    canvas = Canvas(template, recipe.name, sites)
+    canvas.frame(well_implant=recipe.kind != "fill")
+    return canvas
+
+
 def tap(template, recipe):
-    canvas = Canvas(template, recipe.name, recipe.sites)
-    canvas.frame()
+    canvas = framed(template, recipe, recipe.sites)
     canvas.ties()
     canvas.pins(recipe.ports)
     return canvas
 
 
 def fill(template, recipe):
-    canvas = Canvas(template, recipe.name, recipe.sites)
-    canvas.frame(well_implant=False)
+    canvas = framed(template, recipe, recipe.sites)
     canvas.pins(recipe.ports)
     return canvas
 

@@ -184,7 +184,37 @@ def export(template, recipe, cell, nets):
         raise Failed(f"c4m cell height {cell.layout.boundary.top} is not the template's {height}")
     top.shapes(layer["prBoundary.boundary"]).insert(
         kdb.Box(_draw.nm(0), _draw.nm(0), _draw.nm(width), _draw.nm(height)))
+    edges(template, recipe, layout, top, width)
     return layout, top
+
+
+# c4m sizes these layers by its own rules, which reach past the edges by other amounts than the template's
+EDGE_LAYERS = ("NWell.drawing", "pSD.drawing", "ThickGateOx.drawing")
+
+
+def edges(template, recipe, layout, top, width):
+    """Replace c4m's wells, implant and thick oxide past the outline and within the halo of each side edge by
+    the template's row frame, so that a flexcell cell meets its neighbours, and a free row edge, as a klayout.db
+    cell of the same kind does."""
+    import klayout.db as kdb
+
+    from andrive.layout import corners
+
+    sites = width / template.site_width
+    if abs(sites - round(sites)) > 1e-6:
+        raise Failed(f"c4m cell width {width} is not a whole number of {template.site_width} um sites")
+    frame = _draw.framed(template, recipe, round(sites))
+    halo = _draw.nm(corners.halo(template)[0])
+    right, height = _draw.nm(width), _draw.nm(template.height)
+    whole = (top.bbox() + frame.cell.bbox()).enlarged(halo)
+    core = kdb.Region(kdb.Box(halo, 0, right - halo, height)) if right > 2 * halo else kdb.Region()
+    zone = kdb.Region(whole) - core
+    for key in EDGE_LAYERS:
+        index = layout.layer(*_draw.layers()[key])
+        own = kdb.Region(top.shapes(index)) & core
+        taken = kdb.Region(frame.cell.shapes(frame.layers[key])) & zone
+        top.shapes(index).clear()
+        top.shapes(index).insert((own + taken).merged())
 
 
 def draw(template, recipe, path, grid_sites=1):

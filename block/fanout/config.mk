@@ -7,10 +7,11 @@ export BLOCK_HOME := $(abspath $(dir $(DESIGN_CONFIG)))
 export VERILOG_FILES ?= $(BLOCK_HOME)/fanout.v
 export SDC_FILE = $(BLOCK_HOME)/constraint.sdc
 
-# Ten rows of 640 sites, so that one block shows the grid both tall and wide. The core's corner lies on the site
-# and row grid, which the tracks share.
-export DIE_AREA = 0 0 316.80 80.64
-export CORE_AREA = 4.80 6.72 312.00 73.92
+# Eleven rows of 640 sites, so that one block shows the grid both tall and wide. The rows alternate from a VSS
+# edge at the bottom, so an odd number of them leaves the top row's VDD edge free, with no row above it. The
+# core's corner lies on the site and row grid, which the tracks share.
+export DIE_AREA = 0 0 316.80 87.36
+export CORE_AREA = 4.80 6.72 312.00 80.64
 export PLACE_DENSITY = 0.5
 
 # The flow must keep every cell of the netlist as it is.

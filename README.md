@@ -79,7 +79,7 @@ The tables are checked between the points of the transition index by `python -m 
 
 ## Fan-out block
 
-The cells are placed and routed in a 3.3 V fan-out block of ten rows of 640 sites, 307.2 um wide, by `python -m andrive.block`, which `make` runs after the characterisation. The block, its platform and its power grid are described in `doc/block.rst`.
+The cells are placed and routed in a 3.3 V fan-out block of eleven rows of 640 sites, 307.2 um wide, by `python -m andrive.block`, which `make` runs after the characterisation. The block, its platform and its power grid are described in `doc/block.rst`.
 
 | step | tool | result |
 |---|---|---|
@@ -100,7 +100,7 @@ The project needs the sign-off tool `signoff`, which must be on PATH together wi
 
 After the sign-off, `python -m andrive.char.coverage` prints the coverage line, `coverage: N of 13 cells clean`, counted from the sign-off's `report.json` over its drc, lvs, lef, abutment and logic checks, and names every miss by cell and check. It fails below 10 of 13, and it fails on a report that is missing, garbled or lacks one of the five checks. A cell that the report lacks in a check counts as a miss.
 
-Besides the cells, the configuration lists the corner arrays `hvcorners_CELL` as cells of their own, so that the sign-off runs the kit's DRC and LVS on them. Two row cells are of one edge class when their shapes on every layer within a halo of each side edge are equal, where the halo is the largest rule distance that the template reads. The arrays place every ordered pair of the first cells of the classes corner to corner across a shared rail, so a cell whose edges equal an earlier cell's is not placed again. `python -m andrive.layout.corners` finds the classes on the built GDS and prints them, and `tests/test_corners.py` requires every cell to equal the first cell of its class within the halo. The arrays are split by the lower or left cell of each pair, and where that cell's pairs would hold more transistors than netgen matches in reasonable time, by the upper cell too (`hvcorners_CELL_a`, `_b` and so on), as `doc/template.rst` describes under Corner placement. `make` builds them in `build/corners` with `python -m andrive.layout.corners`.
+Besides the cells, the configuration lists the corner arrays `hvcorners_CELL` as cells of their own, so that the sign-off runs the kit's DRC and LVS on them. Two row cells are of one edge class when their shapes on every layer within a halo of each side edge are equal, where the halo is the largest rule distance that the template reads. The arrays place every ordered pair of the first cells of the classes corner to corner across a shared rail, and side by side in their bottom and top rows, whose VSS and VDD edges meet no row as the outer edges of a block do, so a cell whose edges equal an earlier cell's is not placed again. `python -m andrive.layout.corners` finds the classes on the built GDS and prints them, and `tests/test_corners.py` requires every cell to equal the first cell of its class within the halo and its row frame above and below its outline. The arrays are split by the lower or left cell of each pair, and where that cell's pairs would hold more transistors than netgen matches in reasonable time, by the upper cell too (`hvcorners_CELL_a`, `_b` and so on), as `doc/template.rst` describes under Corner placement. `make` builds them in `build/corners` with `python -m andrive.layout.corners`.
 
 The configuration holds two benches of our own. The characteriser writes `build/bench/max_transition.sp` from the built slow Liberty, and the bench drives each drive cell at its max_capacitance with a 1.2 ns input at the slow corner. Its rows require the worse output transition to stay within 1.2 ns. The bench `build/bench/clock_balance.sp` drives hvclkbuf_4 at every load of its index with a 0.1 ns input at the typical corner, and its row requires cell_rise and cell_fall to stay within 5 % of their mean. The `routed` check reads the fan-out block's `6_final.odb` and `6_final.gds`, which `make test` builds before the sign-off. The faults of the specification are planted by the patches in `tests/faults/`, and each must fail the check or test that its `[[fault]]` entry names. A fault's build draws each cell that its patch touches again by the path that the clean build chose for it, so it does not try c4m-flexcell again.
 

@@ -199,7 +199,7 @@ The fast corner is not timed. OpenSTA does not follow the flop's clear arc unles
 Results
 -------
 
-The figures below come from a run of ``python -m andrive.block`` on commit 042d6f8 with the core of eleven rows, outside CI, as ``python -m andrive.block`` printed them in ``build/block/report.txt``. The flow's own time varies from run to run and is given in the report only.
+The figures below come from the run of ``.ci/run`` on a clean clone of commit 33d6907 with two cores, as ``python -m andrive.block`` printed them in ``build/block/report.txt``. The flow's own time varies from run to run and is given in the report only.
 
 .. list-table::
    :header-rows: 1
@@ -245,7 +245,7 @@ The worst slack of each check is given in the table. No max_transition, max_capa
      - 4.50 ns
      - from ``reset_n`` through two reset buffers
 
-The clock tree reaches the 24 CLK pins in 0.545 to 0.556 ns at the typical corner and in 0.769 to 0.786 ns at the slow corner, as ``report_clock_latency`` gives it for rising edges. It was run once on the block driver's timing scripts of the same run, with that command added. The block has no path from one register to another, so this skew of less than 20 ps enters no check.
+The clock tree reaches the 24 CLK pins in 0.545 to 0.556 ns at the typical corner and in 0.769 to 0.786 ns at the slow corner, as ``report_clock_latency`` gives it for rising edges. It was run once outside CI on the block driver's timing scripts, with that command added, in a run of the block whose report equals this one. The block has no path from one register to another, so this skew of less than 20 ps enters no check.
 
 The grid at the design point gave the figures below. Each density is the worst branch of its layer, against the layer's rating.
 
@@ -291,6 +291,6 @@ The grid at the design point gave the figures below. Each density is the worst b
 
 The hand calculation along one path through the worst branch of each part gives 11.26 mV on VDD and 9.90 mV on VSS. The via stack takes 6.14 mV of the VDD sum and Via4 2.22 mV, and TopMetal1 and TopVia1 together 1.39 mV. The worst rail segment by ``andrive/block/rails.py``, fed from one end, is the VDD rail at y = 13.44 um between the straps at 180.24 and 196.56 um, with 1.050 mA of its 1.47 mA, and its largest branch in the analysis carries 0.579 mA. That rail draws 10.35 mA by ``andrive/block/rails.py`` and through its vias in the analysis alike. The worst segment between two straps by the divider is the VDD rail at y = 13.44 um between 196.56 and 212.88 um, which its strap at 212.88 um feeds with 0.745 mA, and its largest branch in the analysis carries 0.511 mA, 31.5 % apart. This is beyond the 10 % that ``tests/test_block.py`` requires, and that test is kept as a strict xfail under the pending row ``miss:rail-segment-spread``, whose cause it shares. The analysis shares the rail's current almost evenly between the via stacks at 180.24, 196.56, 212.88 and 229.2 um, with 0.598, 0.595, 0.584 and 0.535 mA, where the divider gives them 0.695, 0.800, 0.772 and 0.423 mA. In two runs outside CI with the number of lanes forced, the same core with seven lanes gave 17.2 % at its worst segment between two straps, and the core of ten rows with eight lanes 3.1 %.
 
-The ``routed`` check of ``signoff`` passed on this block in the same run. With the earlier ``hvfill_2``, whose NWell reached 0.62 um past its VDD edge and its sides where that of every other cell reaches 0.515 um, the same block failed it with five NW.b errors along the free VDD edge at the top of the core, at y = 81.21 um and x = 101.04, 120.24, 152.88, 177.84 and 273.84 um. Each was a notch of 0.2 um in the NWell between two ``hvfill_2`` that lay 1.44 um apart. At a shared VDD rail the NWell of the other row covers such a notch.
+The ``routed`` check of ``signoff`` passed on this block in the same CI run. With the earlier ``hvfill_2``, whose NWell reached 0.62 um past its VDD edge and its sides where that of every other cell reaches 0.515 um, the same block failed it, in a run outside CI, with five NW.b errors along the free VDD edge at the top of the core, at y = 81.21 um and x = 101.04, 120.24, 152.88, 177.84 and 273.84 um. Each was a notch of 0.2 um in the NWell between two ``hvfill_2`` that lay 1.44 um apart. At a shared VDD rail the NWell of the other row covers such a notch.
 
 A strip of six rows of the same 640 sites, the shape of the finding, was placed, routed and analysed once outside CI by ``python -m andrive.block`` with its ``CORE_AREA`` set to six rows, and passed every check of the block driver and the ``routed`` check of ``signoff``. Its grid gave a static IR drop of 7.94 mV on VDD and 7.79 mV on VSS. Its worst segment between two straps, divided, carries 0.712 mA against 0.350 mA in the analysis, 51 % apart.

@@ -435,4 +435,5 @@ that builds it.
      - ``tests/test_corners.py``, which compares every built cell past its
        top and bottom edges with its row frame and requires the old
        ``hvfill_2`` to fail NW.b at the free VDD edge of its array, the
-       sign-off of the corner arrays, and the routed check of the CI block.
+       sign-off of the corner arrays, and the routed check of the CI block,
+       all in the run of ``.ci/run`` on a clean clone of commit 33d6907.

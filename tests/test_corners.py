@@ -124,7 +124,7 @@ def test_both_free_edges_hold_every_ordered_pair_and_every_run_in_each_flip(arra
 
 
 def test_every_row_is_as_long_as_the_free_edge_rows(array):
-    free = round(sum(SIZES[p.cell] for p in corners.free_edge_row(NAMES, NAMES)), 4)
+    free = round(sum(SIZES[p.cell] for p in corners.free_edge_row(NAMES, NAMES, ACTIVE, ACTIVE)), 4)
     assert free > corners.ROW_LENGTH
     assert array.width == pytest.approx(free)
 
@@ -629,6 +629,7 @@ def markers(report, rule):
                 box += value.polygon().bbox()
             elif value.is_box():
                 box += value.box()
+        assert not box.empty(), f"an item of {rule} in {report} has no shape that this reader knows"
         found.append(box)
     return found
 

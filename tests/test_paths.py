@@ -6,6 +6,7 @@ import pytest
 from andrive import build
 from andrive.layout import catalogue, corners, draw, flexcell, kitdrc, template
 
+
 @pytest.fixture(scope="module")
 def row():
     return template.from_kit(*catalogue.widest())

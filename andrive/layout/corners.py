@@ -103,19 +103,14 @@ def straight_tiles(firsts, names):
             for a, b in itertools.product(firsts, names) for flip_a, flip_b in itertools.product(FLIPS, FLIPS)]
 
 
-def free_edge_row(firsts, names):
-    """Every ordered pair side by side in each flip, then active cell, one fill, active cell, in one row whose
-    outer rail meets no other row."""
-    active = [name for name in names if catalogue.BY_NAME[name].kind != "fill"]
-    lower_active = [name for name in firsts if catalogue.BY_NAME[name].kind != "fill"]
+def free_edge_row(firsts, names, lower_active, active):
+    """Every ordered pair side by side in each flip, then the straight runs, in one row whose outer rail meets
+    no other row."""
     row = []
     for a, b in itertools.product(firsts, names):
         for flip_a, flip_b in itertools.product(FLIPS, FLIPS):
             row += [Place(a, flip_a), Place(b, flip_b)]
-    for a, b in itertools.product(lower_active, active):
-        for flip_a, flip_b in itertools.product(FLIPS, FLIPS):
-            row += [Place(a, flip_a), Place(FILL), Place(b, flip_b)]
-    return row
+    return row + [place for (run,) in straight_tiles(lower_active, active) for place in run]
 
 
 def pack(tiles, sizes, row_length=ROW_LENGTH):
@@ -168,7 +163,7 @@ def build(names, sizes, site, height, lower_cells=None):
     lower_cells = names if lower_cells is None else lower_cells
     lower_active = [name for name in lower_cells if catalogue.BY_NAME[name].kind != "fill"]
     pairs = corner_tiles(lower_cells, names, sizes, site) + run_tiles(lower_active, active, sizes, site)
-    free = free_edge_row(lower_cells, names)
+    free = free_edge_row(lower_cells, names, lower_active, active)
     length = max(ROW_LENGTH, sum(sizes[p.cell] for p in free))
     rows = [free]
     for group in pack(pairs, sizes, length):

@@ -91,9 +91,9 @@ PULSES = (
 )
 
 
-def resolution(search):
+def resolution(search, steps=STEPS):
     fail, passing = search.bracket
-    return (passing - fail) / 2 ** STEPS
+    return (passing - fail) / 2 ** steps
 
 
 def ramp(slew):
@@ -116,9 +116,12 @@ def circuit(recipe, corner, netlist, title):
     data, clock, clear = ports(recipe)
     lines = [header(title, corner, [netlist]), f"Vdd vdd 0 {vdd:g}"]
     lines += [f"V{port.lower()} {port.lower()} 0 pwl(0 0 1n 0)" for port in (data, clock, clear)]
-    lines += [
-        instance(recipe, "X1", {}, "q"),
-        f"Cl q 0 {LOAD:g}p",
+    lines += [instance(recipe, "X1", {}, "q"), f"Cl q 0 {LOAD:g}p"]
+    return lines + control(vdd)
+
+
+def control(vdd):
+    lines = [
         ".control",
         "set num_threads=1",
         # no operating point listing before each of the hundreds of transients
@@ -152,18 +155,19 @@ def preamble(vdd):
     return points, START + 2 * edge + PREAMBLE + QUIET
 
 
-def measures(search, vdd, settle):
+def measures(search, vdd, settle, step=STEP):
     """Control lines that run the transient and judge it. The waveform lines set clock_time, edge_start and
-    stop first; Q is meant to be at the other level before edge_start and at the target level at stop."""
+    stop first; Q is meant to be at the other level before edge_start and at the target level at stop. step, in
+    ns, is also the largest time step of the transient."""
     target = level(search.target, vdd)
     initial = level(search.initial, vdd)
     band = SETTLED * vdd
     toward = "rise" if search.target else "fall"
     lines = [
         f"let stop = stop + {settle:g}n",
-        f"let until = stop + {STEP / 2:g}n",
+        f"let until = stop + {step / 2:g}n",
         "echo \"result until $&until\"",
-        f"tran {STEP:g}n $&until",
+        f"tran {step:g}n $&until",
         "meas tran at_edge find v(q) at=$&edge_start",
         "meas tran at_stop find v(q) at=$&stop",
         "let before = at_edge",
@@ -186,7 +190,7 @@ def measures(search, vdd, settle):
         lines += [
             f"meas tran entered when v(q)={target - band if search.target else band:g} {toward}=1 from=$&edge_start",
             # Q stands on the band's edge where it enters it, so the window starts one step later
-            f"let band_time = entered + {STEP:g}n",
+            f"let band_time = entered + {step:g}n",
         ]
     lines += [
         "meas tran top max v(q) from=$&band_time to=$&stop",
@@ -210,7 +214,7 @@ def keep(end):
     return [f"let {end}_{figure} = {figure}" for figure in FIGURES]
 
 
-def bisection(search, run, index):
+def bisection(search, run, index, steps=STEPS):
     """Control lines that run the reference, both ends of the bracket and the bisection for one point."""
     fail, passing = search.bracket
     lines = []
@@ -226,7 +230,7 @@ def bisection(search, run, index):
         lines += keep(end)
     lines += [
         "let step = 0",
-        f"while step < {STEPS}",
+        f"while step < {steps}",
         "let offset = (low_offset + high_offset)/2",
     ]
     lines += run(reference=False)
@@ -245,11 +249,14 @@ def later(name, first, second):
     return [f"let {name} = {first}", f"if {second} > {name}", f"let {name} = {second}", "end"]
 
 
-def table_run(recipe, search, vdd, reference):
-    """Control lines of one run at offset: the sources, the transient and its judgement."""
+def table_run(recipe, search, vdd, reference, driven=None, step=STEP):
+    """Control lines of one run at offset: the sources, the transient and its judgement. With driven, the name of
+    the source of an inverting cell whose output is D, that source takes D's wave inverted."""
     data, clock, clear = ports(recipe)
-    captured = level(search.target, vdd)
-    other = level(search.initial, vdd)
+    inverted = driven is not None
+    captured = level(search.target != inverted, vdd)
+    other = level(search.initial != inverted, vdd)
+    wave = driven or source(data)
     kind = "setup" if reference and search.kind == "hold" else search.kind
     lines = []
     if kind in ("setup", "hold"):
@@ -267,7 +274,7 @@ def table_run(recipe, search, vdd, reference):
             lines += [
                 "let pin_start = clock_time - offset - pin_ramp/2",
                 "let pin_end = pin_start + pin_ramp",
-                pwl(source(data), [("0", other), ("$&pin_start", other), ("$&pin_end", captured)]),
+                pwl(wave, [("0", other), ("$&pin_start", other), ("$&pin_end", captured)]),
             ]
         else:
             lines += [
@@ -275,7 +282,7 @@ def table_run(recipe, search, vdd, reference):
                 "let first_end = first_start + pin_ramp",
                 "let pin_start = clock_time + offset - pin_ramp/2",
                 "let pin_end = pin_start + pin_ramp",
-                pwl(source(data), [("0", other), ("$&first_start", other), ("$&first_end", captured),
+                pwl(wave, [("0", other), ("$&first_start", other), ("$&first_end", captured),
                                    ("$&pin_start", captured), ("$&pin_end", other)]),
             ]
         lines += [
@@ -299,7 +306,7 @@ def table_run(recipe, search, vdd, reference):
         ]
         lines += ["let edge_start = clock_start", "if pin_start < edge_start", "let edge_start = pin_start", "end"]
     lines += later("stop", "clock_end", "pin_end")
-    lines += measures(search, vdd, settle_time(recipe))
+    lines += measures(search, vdd, settle_time(recipe), step)
     return lines
 
 
@@ -535,7 +542,7 @@ def passes(search, vdd, reference, figures, at):
     return all(figures[MARGINS[margin]] <= 0 for margin in search.margins)
 
 
-def ends(search, vdd, reference, low, high, at):
+def ends(search, vdd, reference, low, high, at, steps=STEPS):
     """The failing and the passing end of one search, in s, checked against the criterion."""
     fail_end, pass_end = (value * 1e-9 for value in search.bracket)
     tolerance = PRINT_TOLERANCE * (pass_end - fail_end)
@@ -548,7 +555,7 @@ def ends(search, vdd, reference, low, high, at):
         if abs(high["offset"] - pass_end) <= tolerance:
             raise ConstraintError(f"{at}: the bracket does not close, its passing end {pass_end * 1e9:g} ns fails")
         raise ConstraintError(f"{at}: the passing end {high['offset'] * 1e9:.5g} ns does not meet the criterion")
-    step = resolution(search) * 1e-9
+    step = resolution(search, steps) * 1e-9
     if abs(high["offset"] - low["offset"] - step) > tolerance:
         raise ConstraintError(f"{at}: the search ended at {low['offset'] * 1e9:.5g} and {high['offset'] * 1e9:.5g} "
                               f"ns, not one step of {step * 1e9:.4g} ns apart")

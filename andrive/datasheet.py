@@ -76,12 +76,27 @@ def ports(recipe, typical):
         pin = pin_of(typical, recipe, port)
         where = f"pin {port} of {recipe.name}"
         if port in recipe.inputs:
-            rows.append((port, "input", f"{value_of(pin, 'capacitance', where) * 1e3:.3g}", ""))
+            capacitance = f"{value_of(pin, 'capacitance', where) * 1e3:.3g}"
+            span = capacitance_range(pin, where)
+            if span:
+                capacitance += f" ({span[0] * 1e3:.3g} to {span[1] * 1e3:.3g})"
+            rows.append((port, "input", capacitance, ""))
         elif recipe.kind in ("chain", "flop"):
             rows.append((port, "output", "", f"{value_of(pin, 'max_capacitance', where) * 1e3:g}"))
         else:
             rows.append((port, "output", "", ""))
     return rows
+
+
+def capacitance_range(pin, where):
+    """The least and greatest ends of a pin's rise and fall capacitance ranges, or None where it has neither."""
+    spans = [pin[f"{edge}_capacitance_range"] for edge in ("rise", "fall")]
+    if spans == [None, None]:
+        return None
+    if not all(isinstance(span, list) and len(span) == 2 for span in spans):
+        raise DatasheetError(f"{where} has a rise_capacitance_range or fall_capacitance_range without the other, "
+                             "or one that is not two numbers")
+    return min(float(span[0]) for span in spans), max(float(span[1]) for span in spans)
 
 
 def delay_arc(library, recipe):
@@ -130,6 +145,8 @@ def gather(recipe, build, corners, site, rating):
             "width": width, "height": height, "site": site, "sites": round(width / site),
             "devices": bool(recipe.stages),
             "ports": ports(recipe, typical_library),
+            "ranged": [port for port in recipe.inputs
+                       if capacitance_range(pin_of(typical_library, recipe, port), f"pin {port} of {recipe.name}")],
             "typical": typical.name, "rating": rating, "delays": None, "drive": None, "flop": None,
             "clock": recipe.clock,
             "leakage": leakages(recipe, libraries) if recipe.stages else None}
@@ -178,6 +195,15 @@ def page(data):
                   "driven by a 1.2 ns input, stays within 0.95 × 1.2 ns.", ""]
     lines += table(["port", "direction", "capacitance (fF)", "max_capacitance (fF)"],
                    [list(row) for row in data["ports"]])
+    if data["ranged"]:
+        names = " and ".join(data["ranged"])
+        lines += [f"The bracket after the capacitance of {names} gives the least and the greatest value over every "
+                  "state of the cell, which the Liberty holds as rise_capacitance_range and "
+                  "fall_capacitance_range. OpenSTA takes the lower end for hold and the upper end for setup."]
+        if data["clock"]:
+            lines[-1] += (f" With {data['clock']} high {names} sees only the closed master's diffusion, and with "
+                          f"{data['clock']} low it drives the open master.")
+        lines.append("")
 
     lines += section("Size")
     site = data["site"]

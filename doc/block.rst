@@ -199,7 +199,7 @@ The fast corner is not timed. OpenSTA does not follow the flop's clear arc unles
 Results
 -------
 
-The figures below come from the run of ``.ci/run`` on a clean clone of commit 33d6907 with two cores, as ``python -m andrive.block`` printed them in ``build/block/report.txt``. The flow's own time varies from run to run and is given in the report only.
+The figures below come from the run of ``.ci/run`` on a clean clone of commit 33d6907 with two cores, as ``python -m andrive.block`` printed them in ``build/block/report.txt``. The hold slacks come from a run of ``python -m andrive.block`` on eight cores after D of ``hvdfrtp_1`` gained its capacitance ranges, whose report equals that one in every other figure. The flow's own time varies from run to run and is given in the report only.
 
 .. list-table::
    :header-rows: 1
@@ -233,8 +233,8 @@ The worst slack of each check is given in the table. No max_transition, max_capa
      - 8.14 ns
      - at the slow corner, from the register of the seventh ``hvbuf_2`` lane to its output, 0.78 ns through the clock tree and 1.07 ns from CLK to Q
    * - hold
-     - 0.14 ns
-     - 0.23 ns
+     - 0.11 ns
+     - 0.17 ns
      - at the typical corner, from ``in`` through the root, the ``hvbuf_4`` trunk and the sixth ``hvbuf_4`` lane buffer and its ``hvinv_1`` pair to the register of that lane
    * - recovery
      - 5.30 ns

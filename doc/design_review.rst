@@ -437,3 +437,10 @@ that builds it.
        ``hvfill_2`` to fail NW.b at the free VDD edge of its array, the
        sign-off of the corner arrays, and the routed check of the CI block,
        all in the run of ``.ci/run`` on a clean clone of commit 33d6907.
+   * - 29
+     - Hold through D was optimistic.
+     - With ``hvinv_1`` driving D, OpenSTA's hold requirement lay 13 to 18 ps
+       before the transistors' at every corner.
+     - serious
+     - D gains capacitance ranges whose lower end is its CLK-high value.
+     - The sign-off's bench ``driven_hold``.

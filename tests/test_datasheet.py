@@ -16,7 +16,7 @@ def drive_data(**changes):
         "name": "hvinv_4", "description": "an inverter of 4 fingers of each device type", "function": "Y = !A",
         "width": 4.32, "height": 6.72, "site": 0.48, "sites": 9, "devices": True, "ports": [("A", "input", "6.5", ""), ("Y", "output", "", "375"),
                                                               ("VDD", "power", "", ""), ("VSS", "ground", "", "")],
-        "typical": "typ_3p3V_25C", "rating": 0.735e-3, "clock": "",
+        "ranged": [], "typical": "typ_3p3V_25C", "rating": 0.735e-3, "clock": "",
         "delays": {"loads": [0.005, 0.75], "corners": [("typ_3p3V_25C", [0.0365, 0.634], [0.0292, 0.578]),
                                                        ("slow_3p0V_125C", [0.05, 0.9], [0.04, 0.8])]},
         "drive": {"corner": "slow_3p0V_125C", "vdd": 3.0, "max_capacitance": 0.375, "rout": 1980.0, "ron": 537.0,
@@ -93,3 +93,37 @@ def test_a_current_past_the_rating_says_so(current, fast_current, says):
 
 def test_a_cell_without_devices_names_none():
     assert "sg13_hv_nmos" not in datasheet.page(drive_data(devices=False))
+
+
+def test_a_capacitance_range_is_explained_where_a_pin_has_one():
+    assert "rise_capacitance_range" not in datasheet.page(drive_data())
+    text = datasheet.page(drive_data(ranged=["D"], clock="CLK",
+                                     ports=[("D", "input", "9.62 (1.46 to 9.63)", ""), ("Q", "output", "", "98")]))
+    assert "The bracket after the capacitance of D gives the least and the greatest value" in text
+    assert "With CLK high D sees only the closed master's diffusion" in text
+
+
+class Pin(dict):
+    def __getitem__(self, name):
+        return self.get(name)
+
+
+@pytest.mark.parametrize("rise, fall, span", [
+    ([0.00146, 0.00963], [0.00145, 0.00961], (0.00145, 0.00963)),
+    ([0.00145, 0.00961], [0.00146, 0.00963], (0.00145, 0.00963)),
+], ids=["fall lower", "rise lower"])
+def test_capacitance_range_spans_both_edges(rise, fall, span):
+    found = datasheet.capacitance_range(Pin(rise_capacitance_range=rise, fall_capacitance_range=fall), "D")
+    assert found == pytest.approx(span)
+
+
+@pytest.mark.parametrize("pin", [Pin(rise_capacitance_range=[0.001, 0.009]),
+                                 Pin(rise_capacitance_range=[0.001], fall_capacitance_range=[0.001, 0.009])],
+                         ids=["one edge", "one number"])
+def test_a_garbled_capacitance_range_fails(pin):
+    with pytest.raises(datasheet.DatasheetError, match="capacitance_range"):
+        datasheet.capacitance_range(pin, "D")
+
+
+def test_a_pin_without_ranges_has_none():
+    assert datasheet.capacitance_range(Pin(capacitance=0.0065), "A") is None

@@ -405,6 +405,51 @@ def test_flop_data_capacitance_needs_its_state():
         write(flops=flop_without(drop))
 
 
+# D's capacitance ranges: the least and greatest lone-edge charge over every state, in both orders
+def data_charges(charges):
+    def change(records):
+        entries = [entry for entry in records["toggle"]["toggles"] if entry["pin"] == "D"]
+        assert len(entries) == len(charges)
+        for entry, charge in zip(entries, charges):
+            entry["rise_charge"] = [charge] * len(SLEWS)
+            entry["fall_charge"] = [0.9 * charge] * len(SLEWS)
+    return change
+
+
+@pytest.mark.parametrize("charges", [(0.0330, 0.0050, 0.0310, 0.0048), (0.0048, 0.0310, 0.0050, 0.0330)],
+                         ids=["clock high least", "clock low least"])
+def test_flop_data_capacitance_ranges_span_every_state(charges):
+    data = flop_pin(write(flops=flop_without(data_charges(charges))), "D")
+    least, greatest = min(charges) / CORNER.vdd, max(charges) / CORNER.vdd
+    assert data["rise_capacitance_range"] == pytest.approx([least, greatest], rel=1e-5)
+    assert data["fall_capacitance_range"] == pytest.approx([0.9 * least, 0.9 * greatest], rel=1e-5)
+    assert float(data["rise_capacitance"]) == pytest.approx(charges[0] / CORNER.vdd, rel=1e-5)
+
+
+def test_only_data_has_capacitance_ranges():
+    text = write()
+    for name in ("CLK", "RESET_B"):
+        assert flop_pin(text, name)["rise_capacitance_range"] is None
+        assert flop_pin(text, name)["fall_capacitance_range"] is None
+
+
+def test_flop_data_capacitance_ranges_need_both_clock_levels():
+    def drop(records):
+        records["toggle"]["toggles"] = [entry for entry in records["toggle"]["toggles"]
+                                        if not (entry["pin"] == "D" and entry["levels"]["CLK"] == 1)]
+    with pytest.raises(liberty.LibertyError, match="must hold CLK low and high"):
+        write(flops=flop_without(drop))
+
+
+def test_flop_data_charge_of_a_clock_high_state_cut_short_fails():
+    def cut(records):
+        entry = [entry for entry in records["toggle"]["toggles"]
+                 if entry["pin"] == "D" and entry["levels"]["CLK"] == 1][0]
+        entry["fall_charge"] = [0.005]
+    with pytest.raises(liberty.LibertyError, match="fall charge of D is missing or misshapen"):
+        write(flops=flop_without(cut))
+
+
 def test_flop_leakage_without_states_fails():
     with pytest.raises(liberty.LibertyError, match="leakage record has no states"):
         write(flops=flop_without(lambda records: records["leakage"].update(power={})))

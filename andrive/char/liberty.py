@@ -215,10 +215,36 @@ def data_capacitance(recipe, toggle, where):
     return tuple(charge[i] / toggle["vdd"] for charge in charges)
 
 
-def capacitance_lines(rise, fall, indent):
-    return [attribute("capacitance", number((rise + fall) / 2), indent),
-            attribute("rise_capacitance", number(rise), indent),
-            attribute("fall_capacitance", number(fall), indent)]
+def data_capacitance_ranges(recipe, toggle, where):
+    """The least and greatest rise and fall capacitance of D over its lone edges in every state. A hold race falls
+    just after the rising clock edge, where D sees only the closed master's diffusion, and OpenSTA times hold with
+    the lower end of a range."""
+    data, clock = (decks.roles(recipe)[role] for role in ("data", "clock"))
+    found = [entry for entry in toggle.get("toggles", []) if entry.get("pin") == data]
+    clocks = {entry.get("levels", {}).get(clock) for entry in found}
+    if clocks != {0, 1}:
+        raise LibertyError(f"{where}: the lone edges of {data} must hold {clock} low and high, found {clocks}")
+    slews = toggle.get("slews", [])
+    if CAPACITANCE_SLEW not in slews:
+        raise LibertyError(f"{where}: the slew index of the lone edges lacks {CAPACITANCE_SLEW} ns")
+    i = slews.index(CAPACITANCE_SLEW)
+    ranges = []
+    for edge in EDGES:
+        charges = [entry.get(f"{edge}_charge") for entry in found]
+        if not all(isinstance(charge, list) and len(charge) == len(slews) for charge in charges):
+            raise LibertyError(f"{where}: the {edge} charge of {data} is missing or misshapen")
+        values = [charge[i] / toggle["vdd"] for charge in charges]
+        ranges.append((min(values), max(values)))
+    return ranges
+
+
+def capacitance_lines(rise, fall, indent, ranges=None):
+    lines = [attribute("capacitance", number((rise + fall) / 2), indent),
+             attribute("rise_capacitance", number(rise), indent),
+             attribute("fall_capacitance", number(fall), indent)]
+    for edge, (least, greatest) in zip(EDGES, ranges or ()):
+        lines.append(f"{'  ' * indent}{edge}_capacitance_range ({number(least)}, {number(greatest)});")
+    return lines
 
 
 def constraint_lines(recipe, flop, related, timing_type, tables, where, indent):
@@ -247,13 +273,16 @@ def flop_input(recipe, pin, flop, leakage, where, indent):
     if pin == names["clock"]:
         body.append(attribute("clock", "true", indent + 1))
     body += [attribute("related_power_pin", "VDD", indent + 1), attribute("related_ground_pin", "VSS", indent + 1)]
+    ranges = None
     if pin == names["clock"]:
         rise, fall = input_capacitance(flop_record(flop, "clock", where))
     elif pin == names["clear"]:
         rise, fall = input_capacitance(flop_record(flop, "reset", where))
     else:
-        rise, fall = data_capacitance(recipe, flop_record(flop, "toggle", where), where)
-    body += capacitance_lines(rise, fall, indent + 1)
+        toggle = flop_record(flop, "toggle", where)
+        rise, fall = data_capacitance(recipe, toggle, where)
+        ranges = data_capacitance_ranges(recipe, toggle, where)
+    body += capacitance_lines(rise, fall, indent + 1, ranges)
     body.append(attribute("max_transition", number(decks.MAX_TRANSITION), indent + 1))
     if pin == names["clock"]:
         body += pulse_lines(recipe, pin, pulse, (("rise_constraint", "clock_high"), ("fall_constraint", "clock_low")),

@@ -116,6 +116,11 @@ def interpolate(table, slew, load):
     index_1, index_2, rows = table
     i, u = between(index_1, slew)
     j, v = between(index_2, load)
+    return blend(rows, i, u, j, v)
+
+
+def blend(rows, i, u, j, v):
+    """The table between rows i and i + 1 and columns j and j + 1, at fractions u and v of each step."""
     return ((1 - u) * (1 - v) * rows[i][j] + u * (1 - v) * rows[i + 1][j]
             + (1 - u) * v * rows[i][j + 1] + u * v * rows[i + 1][j + 1])
 

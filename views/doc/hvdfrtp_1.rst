@@ -19,7 +19,7 @@ Input capacitance is the typ_3p3V_25C Liberty's, at an input transition of 0.1 n
      - max_capacitance (fF)
    * - D
      - input
-     - 9.62
+     - 9.62 (1.46 to 9.63)
      -
    * - CLK
      - input
@@ -41,6 +41,8 @@ Input capacitance is the typ_3p3V_25C Liberty's, at an input transition of 0.1 n
      - ground
      -
      -
+
+The bracket after the capacitance of D gives the least and the greatest value over every state of the cell, which the Liberty holds as rise_capacitance_range and fall_capacitance_range. OpenSTA takes the lower end for hold and the upper end for setup. With CLK high D sees only the closed master's diffusion, and with CLK low it drives the open master.
 
 Size
 ----

@@ -65,7 +65,7 @@ The cells are characterised by `python -m andrive.char` on the netlists that `si
 
 The delay, transition and energy tables have an input transition index of 0.02, 0.05, 0.1, 0.2, 0.5, 0.8, 1.2, 1.8 and 2.5 ns and a load index of eight points for each cell. Delays are taken from 50 % to 50 % and transitions from 10 % to 90 %, with a straight input ramp. Internal power is the supply energy of each output edge less leakage, and less the load's C·VDD² on the rising edge. Leakage is the mean over the input states of an operating point each, and `doc/drive.rst` gives its resolution. The max_capacitance of each output is the largest load at which the worse output transition at the slow corner, driven by a 1.2 ns input, stays within 0.95 × 1.2 ns, rounded down to 1 fF. The same value stands in all three files. The Verilog specify delays are read from the typical Liberty at an input transition of 0.1 ns and a load of 0.02 pF.
 
-The flip-flop hvdfrtp_1 is characterised in the same way from CLK to Q and from RESET_B to Q. Its reset-to-Q tables give, at each point, the slower of the two clock levels, which is CLK high at every point of every corner in the build. Its setup, hold, recovery and removal tables have an index of their own, three clock transitions by three data or reset transitions, and are found by bisection inside ngspice, with the pass criterion that `doc/drive.rst` states. The pulse widths of CLK high, CLK low and RESET_B low are min_pulse_width groups of one point at a 0.1 ns transition. An operating point of a flip-flop can settle in either state, so its leakage is the supply current at the end of a transient that sets each state and holds it for 0.1 s, with a check that Q is at the intended level. The input capacitance of D is taken with CLK low, where D drives the open master.
+The flip-flop hvdfrtp_1 is characterised in the same way from CLK to Q and from RESET_B to Q. Its reset-to-Q tables give, at each point, the slower of the two clock levels, which is CLK high at every point of every corner in the build. Its setup, hold, recovery and removal tables have an index of their own, three clock transitions by three data or reset transitions, and are found by bisection inside ngspice, with the pass criterion that `doc/drive.rst` states. The pulse widths of CLK high, CLK low and RESET_B low are min_pulse_width groups of one point at a 0.1 ns transition. An operating point of a flip-flop can settle in either state, so its leakage is the supply current at the end of a transient that sets each state and holds it for 0.1 s, with a check that Q is at the intended level. The capacitance of D is its value with CLK low, where D drives the open master. With CLK high D sees only the closed master's diffusion, and a hold race falls just after the rising clock edge, so D also has a rise_capacitance_range and a fall_capacitance_range from the least to the greatest value over its lone edges in every state. OpenSTA times hold with the lower end and setup with the upper.
 
 Each ngspice run uses the kit's `cornerMOShv.lib` and `.spiceinit`, one thread and a folder of its own under `build/char/runs`. It is started with `PDK=ihp-sg13g2`, since the kit's `.spiceinit` finds its models through `$PDK_ROOT/$PDK`. The runs share the machine's cores. The measurements are kept in `build/char`, so `python -m andrive.char --simulate` with no names rewrites the views from them without simulating again.
 

@@ -68,7 +68,8 @@ def value_of(pin, name, where):
 
 
 def ports(recipe, typical):
-    rows = []
+    """The rows of the port table, and the inputs whose capacitance has a range."""
+    rows, ranged = [], []
     for port in recipe.ports:
         if port in SUPPLIES:
             rows.append((port, SUPPLIES[port], "", ""))
@@ -80,12 +81,13 @@ def ports(recipe, typical):
             span = capacitance_range(pin, where)
             if span:
                 capacitance += f" ({span[0] * 1e3:.3g} to {span[1] * 1e3:.3g})"
+                ranged.append(port)
             rows.append((port, "input", capacitance, ""))
         elif recipe.kind in ("chain", "flop"):
             rows.append((port, "output", "", f"{value_of(pin, 'max_capacitance', where) * 1e3:g}"))
         else:
             rows.append((port, "output", "", ""))
-    return rows
+    return rows, ranged
 
 
 def capacitance_range(pin, where):
@@ -141,12 +143,11 @@ def gather(recipe, build, corners, site, rating):
     typical_library = dict((corner.name, library) for corner, library in libraries)[typical.name]
     fast = measure.corner_of(measure.FAST_PROCESS, corners)
     width, height = lef.size(build / "lef" / f"{recipe.name}.lef")
+    rows, ranged = ports(recipe, typical_library)
     data = {"name": recipe.name, "description": describe(recipe), "function": function(recipe),
             "width": width, "height": height, "site": site, "sites": round(width / site),
             "devices": bool(recipe.stages),
-            "ports": ports(recipe, typical_library),
-            "ranged": [port for port in recipe.inputs
-                       if capacitance_range(pin_of(typical_library, recipe, port), f"pin {port} of {recipe.name}")],
+            "ports": rows, "ranged": ranged,
             "typical": typical.name, "rating": rating, "delays": None, "drive": None, "flop": None,
             "clock": recipe.clock,
             "leakage": leakages(recipe, libraries) if recipe.stages else None}

@@ -37,9 +37,8 @@ def results(passing, gap=None, supply=VDD):
     """Results of both searches, each closed at its passing end in s, the failing end gap below it."""
     gap = step() if gap is None else gap
     found = {"supply": [[supply]], "reference": [], "low": [], "high": []}
-    for number, name in enumerate(drivenhold.SEARCHES.values()):
+    for number, (edge, name) in enumerate(drivenhold.SEARCHES.items()):
         search = SEARCHES[name]
-        edge = list(drivenhold.SEARCHES)[number]
         found["reference"].append([number, level(search.initial), level(search.target), REFERENCE])
         found["low"].append([number] + run(search, passing[edge] - gap, False))
         found["high"].append([number] + run(search, passing[edge], True))

@@ -205,14 +205,7 @@ def data_capacitance(recipe, toggle, where):
              and all(entry.get("levels", {}).get(name) == level for name, level in levels.items())]
     if len(found) != 1:
         raise LibertyError(f"{where}: expected one lone edge of {data} with {levels}, found {len(found)}")
-    slews = toggle.get("slews", [])
-    if CAPACITANCE_SLEW not in slews:
-        raise LibertyError(f"{where}: the slew index of the lone edges lacks {CAPACITANCE_SLEW} ns")
-    i = slews.index(CAPACITANCE_SLEW)
-    charges = [found[0].get(f"{edge}_charge") for edge in EDGES]
-    if not all(isinstance(charge, list) and len(charge) == len(slews) for charge in charges):
-        raise LibertyError(f"{where}: the charge of {data} is missing or misshapen")
-    return tuple(charge[i] / toggle["vdd"] for charge in charges)
+    return tuple(values[0] for values in lone_capacitances(toggle, found, data, where))
 
 
 def data_capacitance_ranges(recipe, toggle, where):
@@ -224,18 +217,22 @@ def data_capacitance_ranges(recipe, toggle, where):
     clocks = {entry.get("levels", {}).get(clock) for entry in found}
     if clocks != {0, 1}:
         raise LibertyError(f"{where}: the lone edges of {data} must hold {clock} low and high, found {clocks}")
+    return [(min(values), max(values)) for values in lone_capacitances(toggle, found, data, where)]
+
+
+def lone_capacitances(toggle, entries, pin, where):
+    """The rise and the fall capacitance of each lone edge at CAPACITANCE_SLEW, charge over swing."""
     slews = toggle.get("slews", [])
     if CAPACITANCE_SLEW not in slews:
         raise LibertyError(f"{where}: the slew index of the lone edges lacks {CAPACITANCE_SLEW} ns")
     i = slews.index(CAPACITANCE_SLEW)
-    ranges = []
+    found = []
     for edge in EDGES:
-        charges = [entry.get(f"{edge}_charge") for entry in found]
+        charges = [entry.get(f"{edge}_charge") for entry in entries]
         if not all(isinstance(charge, list) and len(charge) == len(slews) for charge in charges):
-            raise LibertyError(f"{where}: the {edge} charge of {data} is missing or misshapen")
-        values = [charge[i] / toggle["vdd"] for charge in charges]
-        ranges.append((min(values), max(values)))
-    return ranges
+            raise LibertyError(f"{where}: the {edge} charge of {pin} is missing or misshapen")
+        found.append([charge[i] / toggle["vdd"] for charge in charges])
+    return found
 
 
 def capacitance_lines(rise, fall, indent, ranges=None):

@@ -199,7 +199,7 @@ The fast corner is not timed. OpenSTA does not follow the flop's clear arc unles
 Results
 -------
 
-The figures below come from the run of ``.ci/run`` on a clean clone of commit 33d6907 with two cores, as ``python -m andrive.block`` printed them in ``build/block/report.txt``. The hold slacks come from a run of ``python -m andrive.block`` on eight cores after D of ``hvdfrtp_1`` gained its capacitance ranges, whose report equals that one in every other figure. The flow's own time varies from run to run and is given in the report only.
+The figures below come from the run of ``.ci/run`` on a clean clone of commit 33d6907 with two cores, as ``python -m andrive.block`` printed them in ``build/block/report.txt``. The hold slacks come from the run of ``.ci/run`` on a clean clone of commit ed98a9e with six cores, after D of ``hvdfrtp_1`` gained its capacitance ranges, and that run's report gives every other figure of this section unchanged. The flow's own time varies from run to run and is given in the report only.
 
 .. list-table::
    :header-rows: 1

@@ -176,7 +176,8 @@ def test_opensta_agrees_with_the_liberty_composed(tmp_path):
     expected = {}
     for edge in ("rise", "fall"):
         span = data[f"{edge}_capacitance_range"]
-        load = span[0] if span else float(data[f"{edge}_capacitance"])
+        assert span, f"D of the committed Liberty has no {edge}_capacitance_range"
+        load = span[0]
         delay = extrapolate(views.read_table(arc, f"cell_{edge}"), drivenhold.SLEW, load)
         slew = extrapolate(views.read_table(arc, f"{edge}_transition"), drivenhold.SLEW, load)
         required = table_at(library, hold, f"{edge}_constraint",

@@ -90,8 +90,12 @@ def exact(name, slew, load):
     return a + b * slew + c * load + d * slew * load
 
 
+# the case Liberty's max_capacitance, 0.1 pF, lies below the centre 0.1183 pF of 0.1 and 0.14 pF
+CENTRES = [(slew, load) for slew in (0.1, 0.7746) for load in (0.007071, 0.01414, 0.02828, 0.05292, 0.08367)]
+
+
 def pairs():
-    return [(slew, load) for slew in midpoint.midpoints([0.02, 0.5, 1.2]) for load in midpoint.check_loads(INVERTER)]
+    return [(slew, load) for slew in (0.1, 0.7746) for load in (0.005, 0.07)] + CENTRES
 
 
 def log(error=0.0, rows=None):
@@ -137,7 +141,9 @@ def simulate(monkeypatch, text):
 def test_check_passes_within_the_bound(build, monkeypatch, capsys):
     decks = simulate(monkeypatch, log(0.0015))
     assert check(build) == 0
-    assert len(decks) == 1 and "compose point_slews values 0.1n 0.1n 0.7746n 0.7746n" in decks[0]
+    assert len(decks) == 1
+    assert "compose point_slews values " + " ".join(f"{slew:g}n" for slew, _ in pairs()) + "\n" in decks[0]
+    assert "compose point_loads values " + " ".join(f"{load:g}p" for _, load in pairs()) + "\n" in decks[0]
     record = json.loads((build / midpoint.RECORD).read_text())
     assert record["count"] == len(pairs()) * len(midpoint.TABLES) and record["beyond"] == 0
     assert record["worst"]["interpolated"] - record["worst"]["simulated"] == pytest.approx(-0.0015, abs=1e-6)
@@ -195,6 +201,20 @@ def test_check_fails_without_the_liberty(build, monkeypatch, capsys):
     ("cell_fall (delay_hvinv_1) {", "cell_fell (delay_hvinv_1) {"),
 ], ids=["not a number", "short row", "missing table"])
 def test_check_fails_on_a_table_it_cannot_read(build, monkeypatch, capsys, old, new):
+    simulate(monkeypatch, log())
+    path = build / "lib" / "andrive_typ_3p3V_25C.lib"
+    assert old in path.read_text()
+    path.write_text(path.read_text().replace(old, new, 1))
+    assert check(build) == 1
+    assert "midpoint check failed" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("old, new", [
+    ("      max_capacitance : 0.1;\n", ""),
+    ("      max_transition : 1.2;\n", ""),
+    ("max_capacitance : 0.1;", "max_capacitance : 0.1x;"),
+], ids=["no max_capacitance", "no max_transition", "garbled max_capacitance"])
+def test_check_fails_without_the_limits_of_a_drive(build, monkeypatch, capsys, old, new):
     simulate(monkeypatch, log())
     path = build / "lib" / "andrive_typ_3p3V_25C.lib"
     assert old in path.read_text()
@@ -270,6 +290,40 @@ def test_missing_pending_list_fails(build, monkeypatch, capsys):
     (build / "pending").unlink()
     assert check(build) == 1
     assert "does not exist" in capsys.readouterr().err
+
+
+# centres of the grid
+INDEX_1 = [0.02, 0.5, 1.2]
+INDEX_2 = [0.005, 0.01, 0.02]
+
+
+def test_centres_lie_within_both_limits():
+    assert midpoint.centres(INDEX_1, INDEX_2, 1.2, 0.1) == [(0.1, 0.007071), (0.1, 0.01414), (0.7746, 0.007071),
+                                                          (0.7746, 0.01414)]
+
+
+def test_centre_on_a_limit_is_taken():
+    assert midpoint.centres(INDEX_1, INDEX_2, 0.7746, 0.01414) == midpoint.centres(INDEX_1, INDEX_2, 1.2, 0.1)
+
+
+def test_centre_just_past_the_capacitance_is_left_out():
+    assert midpoint.centres(INDEX_1, INDEX_2, 1.2, 0.01413) == [(0.1, 0.007071), (0.7746, 0.007071)]
+
+
+def test_centre_just_past_the_transition_is_left_out():
+    assert midpoint.centres(INDEX_1, INDEX_2, 0.7745, 0.1) == [(0.1, 0.007071), (0.1, 0.01414)]
+
+
+def test_limits_are_the_input_s_transition_and_the_output_s_capacitance():
+    library = views.parse(CASES / "andrive_typ_3p3V_25C.lib")
+    assert midpoint.limits(library, INVERTER) == (1.2, 0.1)
+
+
+def test_plan_adds_the_centres_after_the_midpoints():
+    library = views.parse(CASES / "andrive_typ_3p3V_25C.lib")
+    found = midpoint.tables(library, INVERTER, "A")
+    assert midpoint.plan(INVERTER, found, (1.2, 0.1)) == pairs()
+    assert midpoint.plan(INVERTER, found) == pairs()[:4]
 
 
 # the decks and the flop

@@ -16,6 +16,14 @@ CELLS = {recipe.name: recipe for recipe in midpoint.cells()}
 
 # the figures that signoff/pending lists, each with its reason
 MISSES = {
+    "hvinv_4-A-typ_3p3V_25C-cell_fall-0.3162-0.01":
+        "the interpolation between 5 and 20 fF, where the delay bends with the load, is 2.2 ps and 5.1 % faster",
+    "hvinv_4-A-typ_3p3V_25C-cell_fall-0.9798-0.01":
+        "the interpolation between 5 and 20 fF, where the delay bends with the load, is 2.2 ps and 5.4 % faster",
+    "hvinv_8-A-typ_3p3V_25C-cell_fall-0.3162-0.02":
+        "the interpolation between 10 and 40 fF, where the delay bends with the load, is 2.2 ps and 5.2 % faster",
+    "hvinv_8-A-typ_3p3V_25C-cell_fall-0.9798-0.02":
+        "the interpolation between 10 and 40 fF, where the delay bends with the load, is 2.2 ps and 5.5 % faster",
     "hvinv_8-A-slow_3p0V_125C-rise_transition-0.1414-0.01":
         "the interpolation between 0.1 and 0.2 ns, where the index gains no point, is 3.8 ps and 5.9 % faster",
     "hvinv_4-A-slow_3p0V_125C-rise_transition-0.1414-0.005":
@@ -44,11 +52,19 @@ def test_index_keeps_the_max_capacitance_and_capacitance_slews():
     assert decks.MAX_TRANSITION in decks.SLEWS and decks.CAPACITANCE_SLEW in decks.SLEWS
 
 
-def test_record_covers_every_midpoint_at_both_loads():
+def pairs(recipe, corner):
+    found = [(slew, load) for slew in midpoint.midpoints(decks.SLEWS) for load in midpoint.check_loads(recipe)]
+    if recipe.kind == "chain":
+        capacitance = views.max_capacitance(library(corner), recipe)
+        found += [(slew, load) for slew in midpoint.midpoints(decks.SLEWS) if slew <= decks.MAX_TRANSITION
+                  for load in midpoint.midpoints(recipe.loads) if load <= capacitance]
+    return found
+
+
+def test_record_covers_every_midpoint_at_both_loads_and_every_centre_of_a_drive():
     expected = {f"{cell}-{pin}-{corner.name}-{table}-{slew:g}-{load:g}"
                 for cell, recipe in CELLS.items() for pin in midpoint.arcs(recipe) for corner in CORNERS
-                for table in midpoint.arc_tables(recipe, pin) for slew in midpoint.midpoints(decks.SLEWS)
-                for load in midpoint.check_loads(recipe)}
+                for table in midpoint.arc_tables(recipe, pin) for slew, load in pairs(recipe, corner)}
     found = [figure.key for figure in figures()]
     assert len(found) == len(set(found)) == record()["count"]
     assert set(found) == expected

@@ -166,18 +166,41 @@ def tables(library, recipe, pin):
     return {name: views.read_table(arc, name) for name in arc_tables(recipe, pin)}
 
 
-def plan(recipe, found):
-    """The (slew, load) pairs of a cell: each midpoint of its transition index at each load of the check."""
+def limits(library, recipe):
+    """The max_transition of a drive's input and the max_capacitance of its output, in ns and pF."""
+    cell = views.find(library.get_groups("cell"), recipe.name, "cell")
+    found = []
+    for port, name in ((recipe.inputs[0], "max_transition"), (recipe.outputs[0], "max_capacitance")):
+        value = views.find(cell.get_groups("pin"), port, "pin")[name]
+        try:
+            found.append(float(value))
+        except (TypeError, ValueError):
+            raise MidpointError(f"{recipe.name}: pin {port} has no {name} that is a number") from None
+    return tuple(found)
+
+
+def centres(index_1, index_2, max_transition, max_capacitance):
+    """The centre of each cell of a table's grid whose transition and load lie within the limits."""
+    return [(slew, load) for slew in midpoints(index_1) if slew <= max_transition
+            for load in midpoints(index_2) if load <= max_capacitance]
+
+
+def plan(recipe, found, bounds=None):
+    """The (slew, load) pairs of a cell: each midpoint of its transition index at each load of the check, then,
+    where the limits of a drive are given, the centre of each cell of its grid within them."""
     slews = {tuple(table[0]) for table in found.values()}
     loads = {tuple(table[1]) for table in found.values()}
     if len(slews) != 1 or len(loads) != 1:
         raise MidpointError(f"{recipe.name}: its tables have different indices")
-    index_2 = loads.pop()
+    index_1, index_2 = list(slews.pop()), list(loads.pop())
     chosen = check_loads(recipe)
     missing = [load for load in chosen if load not in index_2]
     if missing:
-        raise MidpointError(f"{recipe.name}: the load index {list(index_2)} lacks {missing[0]:g} pF")
-    return [(slew, load) for slew in midpoints(list(slews.pop())) for load in chosen]
+        raise MidpointError(f"{recipe.name}: the load index {index_2} lacks {missing[0]:g} pF")
+    pairs = [(slew, load) for slew in midpoints(index_1) for load in chosen]
+    if bounds is not None:
+        pairs += centres(index_1, index_2, *bounds)
+    return pairs
 
 
 def judge(recipe, pin, corner, pairs, found, results, where):
@@ -197,7 +220,7 @@ def check(build, corners, workers=None):
         for recipe in cells():
             for pin in arcs(recipe):
                 found = tables(library, recipe, pin)
-                pairs = plan(recipe, found)
+                pairs = plan(recipe, found, limits(library, recipe) if recipe.kind == "chain" else None)
                 text = deck(recipe, pin, corner, measure.netlist(recipe, build), pairs)
                 work.append((recipe, pin, corner, pairs, found, text, build / RUNS / corner.name / recipe.name / pin))
     outcomes = spice.run_all([(text, folder) for *_, text, folder in work], workers)
@@ -264,7 +287,7 @@ def main(argv=None):
     path.write_text(json.dumps(record(figures, keys), indent=1) + "\n")
     beyond, healed, unknown = verdict(figures, keys)
     misses = [figure for figure in figures if not figure.holds and figure.key in keys]
-    print(f"{len(figures)} figures at the midpoints of the transition index, {len(beyond) + len(misses)} beyond "
+    print(f"{len(figures)} figures between the points of the index, {len(beyond) + len(misses)} beyond "
           f"{DELAY_BOUND * 1e3:g} ps and {SHARE_BOUND * 100:g} %, of which {len(misses)} listed in {args.pending}")
     print(f"worst: {found.describe()}")
     for figure in misses:

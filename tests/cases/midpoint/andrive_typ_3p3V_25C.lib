@@ -10,10 +10,12 @@ library (andrive_typ_3p3V_25C) {
   cell (hvinv_1) {
     pin (A) {
       direction : input;
+      max_transition : 1.2;
     }
     pin (Y) {
       direction : output;
       function : "!A";
+      max_capacitance : 0.1;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;

@@ -444,3 +444,10 @@ that builds it.
      - serious
      - D gains capacitance ranges whose lower end is its CLK-high value.
      - The sign-off's bench ``driven_hold``.
+   * - 30
+     - Inverter delay was optimistic between loads.
+     - Between the first two loads of ``hvinv_4`` and ``hvinv_8``, typical
+       cell_fall lay 2.2 ps (5.5 %) below the transistors.
+     - serious
+     - Both indices gain a load there.
+     - The midpoint check at grid centres.

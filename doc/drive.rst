@@ -9,7 +9,7 @@ Rout is VDD / Isink with the output driven low and held at VDD. VOL is simulated
 
 The toggle rate is the highest frequency of a square input of half duty, with straight edges of 0.1 ns from 10 % to 90 %, at which the output, loaded with its max_capacitance at the slow corner, swings by at least 90 % of VDD in every cycle after the first 2. It is found by bisection over 12 steps of equal ratio between 10 MHz and 2000 MHz, and both ends of that bracket are simulated first. The input itself swings fully up to 4 GHz, above the bracket, so every rate here is bounded by the cell and not by its input. The hand calculation takes the output as straight ramps, each over its 10 % to 90 % transition divided by 0.8, with the phases between the output's 50 % points shorter and longer than half the period by the difference of the two delays, and asks the shorter phase to hold 90 % of the mean ramp. Its delays and transitions are the slow Liberty's at 0.1 ns and max_capacitance. The mean VDD current over the judged cycles at the toggle rate is set against the rate times the supply energy of one rise and one fall in the slow Liberty, which is the internal energy of both edges and the load's C · VDD².
 
-The Liberty's input capacitance, supply energy and leakage are each compared once with a second simulation in its own deck, whose runs lie in ``build/char/runs/crosscheck``. The input charge is taken over an edge of 1.2 ns at the largest load of the index, where the Liberty's is taken at 0.1 ns and the lightest load. The supply energy of each output edge is integrated over a window of 2 times the grid's settling, at 1.8 ns and the fifth load of the index, and set against the Liberty's internal energy there with the leakage over the window and, on a rising output, the load's C · VDD². The supply energies of a rise and a fall differ by that C · VDD², so a swap of the two edges fails. The leakage is the supply current at the end of a transient that holds each input state for 0.1 s, where the Liberty's comes from an operating point, at the slow corner where it is largest.
+The Liberty's input capacitance, supply energy and leakage are each compared once with a second simulation in its own deck, whose runs lie in ``build/char/runs/crosscheck``. The input charge is taken over an edge of 1.2 ns at the largest load of the index, where the Liberty's is taken at 0.1 ns and the lightest load. The supply energy of each output edge is integrated over a window of 2 times the grid's settling, at 1.8 ns and the fourth load from the heaviest of the index, and set against the Liberty's internal energy there with the leakage over the window and, on a rising output, the load's C · VDD². The supply energies of a rise and a fall differ by that C · VDD², so a swap of the two edges fails. The leakage is the supply current at the end of a transient that holds each input state for 0.1 s, where the Liberty's comes from an operating point, at the slow corner where it is largest.
 
 Drive strength selection
 ------------------------
@@ -213,7 +213,7 @@ Area is the width times the height of the cell's SIZE in its LEF. The delay is t
      - 3.3
      - 54.8352
      - 750
-     - 0.042
+     - 0.043
      - 0.337
      - 0.260
    * - sg13g2_inv_8
@@ -945,6 +945,9 @@ Delays at typ_3p3V_25C with an input transition of 0.1 ns, from ``build/char/run
    * - 5
      - 0.0365
      - 0.0292
+   * - 10
+     - 0.0429
+     - 0.0356
    * - 20
      - 0.0539
      - 0.0462
@@ -1107,6 +1110,9 @@ Delays at typ_3p3V_25C with an input transition of 0.1 ns, from ``build/char/run
    * - 10
      - 0.0363
      - 0.029
+   * - 20
+     - 0.0427
+     - 0.0354
    * - 40
      - 0.0537
      - 0.046

@@ -52,7 +52,7 @@ def test_typical_deck_names_its_corner_one_thread_and_the_chosen_edges():
     assert ".temp 25" in text
     # input capacitance at a 1.2 ns edge and the largest load of hvinv_1
     assert "let ramp = 1.2n/0.8\nlet load = 0.19p\nlet settle = 1n + 60000*load\n" in text
-    # supply energy at 1.8 ns and the fifth load, with twice the grid's settling
+    # supply energy at 1.8 ns and the fourth load from the heaviest, with twice the grid's settling
     assert "let ramp = 1.8n/0.8\nlet load = 0.07p\nlet settle = 2*(1n + 60000*load)\n" in text
     assert "meas tran e1 integ power from=$&start to=$&middle" in text
     assert "result capacitance" in text and "result energy" in text

@@ -199,22 +199,12 @@ def test_check_fails_without_the_liberty(build, monkeypatch, capsys):
     ('"0.283, 0.296,', '"0.283, 0.2x6,'),
     ('"0.283, 0.296,', '"0.296,'),
     ("cell_fall (delay_hvinv_1) {", "cell_fell (delay_hvinv_1) {"),
-], ids=["not a number", "short row", "missing table"])
-def test_check_fails_on_a_table_it_cannot_read(build, monkeypatch, capsys, old, new):
-    simulate(monkeypatch, log())
-    path = build / "lib" / "andrive_typ_3p3V_25C.lib"
-    assert old in path.read_text()
-    path.write_text(path.read_text().replace(old, new, 1))
-    assert check(build) == 1
-    assert "midpoint check failed" in capsys.readouterr().err
-
-
-@pytest.mark.parametrize("old, new", [
     ("      max_capacitance : 0.1;\n", ""),
     ("      max_transition : 1.2;\n", ""),
     ("max_capacitance : 0.1;", "max_capacitance : 0.1x;"),
-], ids=["no max_capacitance", "no max_transition", "garbled max_capacitance"])
-def test_check_fails_without_the_limits_of_a_drive(build, monkeypatch, capsys, old, new):
+], ids=["not a number", "short row", "missing table", "no max_capacitance", "no max_transition",
+        "garbled max_capacitance"])
+def test_check_fails_on_a_liberty_it_cannot_read(build, monkeypatch, capsys, old, new):
     simulate(monkeypatch, log())
     path = build / "lib" / "andrive_typ_3p3V_25C.lib"
     assert old in path.read_text()

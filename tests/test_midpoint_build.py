@@ -16,14 +16,6 @@ CELLS = {recipe.name: recipe for recipe in midpoint.cells()}
 
 # the figures that signoff/pending lists, each with its reason
 MISSES = {
-    "hvinv_4-A-typ_3p3V_25C-cell_fall-0.3162-0.01":
-        "the interpolation between 5 and 20 fF, where the delay bends with the load, is 2.2 ps and 5.1 % faster",
-    "hvinv_4-A-typ_3p3V_25C-cell_fall-0.9798-0.01":
-        "the interpolation between 5 and 20 fF, where the delay bends with the load, is 2.2 ps and 5.4 % faster",
-    "hvinv_8-A-typ_3p3V_25C-cell_fall-0.3162-0.02":
-        "the interpolation between 10 and 40 fF, where the delay bends with the load, is 2.2 ps and 5.2 % faster",
-    "hvinv_8-A-typ_3p3V_25C-cell_fall-0.9798-0.02":
-        "the interpolation between 10 and 40 fF, where the delay bends with the load, is 2.2 ps and 5.5 % faster",
     "hvinv_8-A-slow_3p0V_125C-rise_transition-0.1414-0.01":
         "the interpolation between 0.1 and 0.2 ns, where the index gains no point, is 3.8 ps and 5.9 % faster",
     "hvinv_4-A-slow_3p0V_125C-rise_transition-0.1414-0.005":

@@ -15,11 +15,12 @@ PARTS = (("capacitance", CAPACITANCE_PROCESS), ("energy", ENERGY_PROCESS), ("lea
 CAPACITANCE_SLEW = decks.MAX_TRANSITION
 
 # Supply energy is taken at a point of the Liberty's own index, with ENERGY_SETTLING times the grid's settling
-# allowance after each edge. ENERGY_LOAD is a place in the cell's load index. The input's edge couples charge
-# into VDD through the p-type gates, which makes an inverter's falling output return energy to the supply at
-# sharp inputs, so the slew is a slow one, where the fall's energy is mostly short-circuit current.
+# allowance after each edge. ENERGY_LOAD is a place in the cell's load index, counted from its heaviest load. The
+# input's edge couples charge into VDD through the p-type gates, which makes an inverter's falling output return
+# energy to the supply at sharp inputs, so the slew is a slow one, where the fall's energy is mostly short-circuit
+# current.
 ENERGY_SLEW = 1.8
-ENERGY_LOAD = 4
+ENERGY_LOAD = -4
 ENERGY_SETTLING = 2
 
 # Each leakage state is reached by an edge from the other and held for decks.LEAKAGE_HOLD, with the flop's

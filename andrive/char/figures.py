@@ -354,7 +354,7 @@ def document(results, pads, header, leakage_lines=(), clock_lines=(), kit_lines=
              f"taken over an edge of {crosscheck.CAPACITANCE_SLEW:g} ns at the largest load of the index, where the "
              "Liberty's is taken at 0.1 ns and the lightest load. The supply energy of each output edge is "
              f"integrated over a window of {crosscheck.ENERGY_SETTLING:g} times the grid's settling, at "
-             f"{crosscheck.ENERGY_SLEW:g} ns and the fifth load of the index, and set against the Liberty's internal "
+             f"{crosscheck.ENERGY_SLEW:g} ns and the fourth load from the heaviest of the index, and set against the Liberty's internal "
              "energy there with the leakage over the window and, on a rising output, the load's C · VDD². The "
              "supply energies of a rise and a fall differ by that C · VDD², so a swap of the two edges fails. The "
              "leakage is the supply current at the end of a transient that holds each input state for "

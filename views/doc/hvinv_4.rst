@@ -88,6 +88,13 @@ cell_rise and cell_fall from the input, with an input transition of 0.1 ns, from
      - 0.0425
      - 0.0303
      - 0.0216
+   * - 10
+     - 0.0429
+     - 0.0356
+     - 0.0562
+     - 0.0502
+     - 0.0352
+     - 0.0269
    * - 20
      - 0.0539
      - 0.0462

@@ -88,6 +88,13 @@ cell_rise and cell_fall from the input, with an input transition of 0.1 ns, from
      - 0.0422
      - 0.0301
      - 0.0214
+   * - 20
+     - 0.0427
+     - 0.0354
+     - 0.0559
+     - 0.0499
+     - 0.0351
+     - 0.0267
    * - 40
      - 0.0537
      - 0.046

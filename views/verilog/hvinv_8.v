@@ -8,6 +8,6 @@ module hvinv_8 (A, Y);
 
   // cell_rise and cell_fall of the typ_3p3V_25C Liberty at 0.1 ns and 0.02 pF
   specify
-    (A => Y) = (0.042, 0.035);
+    (A => Y) = (0.043, 0.035);
   endspecify
 endmodule

@@ -71,7 +71,7 @@ Each ngspice run uses the kit's `cornerMOShv.lib` and `.spiceinit`, one thread a
 
 The toggle rate of each drive is the highest frequency of a square input with 0.1 ns edges at which the output, loaded with its max_capacitance at the slow corner, swings by 90 % of VDD in every cycle after the first two. It is found by bisection inside one ngspice run for each drive, after the max_capacitance search whose load it takes, and `doc/drive.rst` sets it against a hand calculation from the slow Liberty and gives the mean VDD current at that rate.
 
-The tables are checked between the points of the transition index by `python -m andrive.char.midpoint`, which `make` runs after the characterisation. It simulates each drive, the flip-flop's clock-to-Q arc and its reset-to-Q arc with CLK high, at the geometric midpoint of every pair of neighbouring transition points, at the lightest load of the cell's index and the fourth from the heaviest. Each drive is also simulated at the centre of every cell of its grid, the geometric midpoints of its neighbouring transition points and of its neighbouring loads, where that transition and load lie within the max_transition of its input and the max_capacitance of its output in the Liberty of the corner. It fails where a delay or transition that the built Liberty interpolates there lies more than both 2 ps and 5 % from the simulation, unless `signoff/pending` lists that figure as a miss, and it fails on a simulation output or a table that it cannot read. It prints the worst figure and writes every figure to `build/char/midpoint.json`.
+The tables are checked between the points of their indices by `python -m andrive.char.midpoint`, which `make` runs after the characterisation. It simulates each drive, the flip-flop's clock-to-Q arc and its reset-to-Q arc with CLK high, at the geometric midpoint of every pair of neighbouring transition points, at the lightest load of the cell's index and the fourth from the heaviest. Each drive is also simulated at the centre of every cell of its grid, the geometric midpoints of its neighbouring transition points and of its neighbouring loads, where that transition and load lie within the max_transition of its input and the max_capacitance of its output in the Liberty of the corner. It fails where a delay or transition that the built Liberty interpolates there lies more than both 2 ps and 5 % from the simulation, unless `signoff/pending` lists that figure as a miss, and it fails on a simulation output or a table that it cannot read. It prints the worst figure and writes every figure to `build/char/midpoint.json`.
 
 ## Datasheets
 

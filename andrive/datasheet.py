@@ -47,6 +47,16 @@ def describe(recipe):
     raise DatasheetError(f"{recipe.name} is of no kind that a datasheet describes ({recipe.kind})")
 
 
+def loads(recipe):
+    if recipe.kind != "tie":
+        return None
+    return ("HI and LO may drive gate inputs and nets whose capacitance is to VSS. The n-type device, gated by HI, "
+            "pulls LO down and the p-type device, gated by LO, pulls HI up, so the two hold each other on. A load "
+            "that couples LO to VDD more strongly than HI can therefore leave the cell after power-up with HI low, "
+            "LO high and both devices off, a state that it leaves only through leakage. A net on LO with 20 fF to "
+            "VDD and 50 fF from HI to VSS holds the cell in that state.")
+
+
 def function(recipe):
     if recipe.kind == "flop":
         return f"Q = D on the rising edge of {recipe.clock}, and Q = 0 while {recipe.clear} is low"
@@ -149,7 +159,7 @@ def gather(recipe, build, corners, site, rating):
             "devices": bool(recipe.stages),
             "ports": rows, "ranged": ranged,
             "typical": typical.name, "rating": rating, "delays": None, "drive": None, "flop": None,
-            "clock": recipe.clock,
+            "clock": recipe.clock, "loads": loads(recipe),
             "leakage": leakages(recipe, libraries) if recipe.stages else None}
     if recipe.kind in ("chain", "flop"):
         data["delays"] = delays(recipe, libraries)
@@ -205,6 +215,10 @@ def page(data):
             lines[-1] += (f" With {data['clock']} high {names} sees only the closed master's diffusion, and with "
                           f"{data['clock']} low it drives the open master.")
         lines.append("")
+
+    if data["loads"]:
+        lines += section("Loads")
+        lines += [data["loads"], ""]
 
     lines += section("Size")
     site = data["site"]

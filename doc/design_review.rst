@@ -451,3 +451,10 @@ that builds it.
      - serious
      - Both indices gain a load there.
      - The midpoint check at grid centres.
+   * - 31
+     - The loads of hvtie were not stated.
+     - With 50 fF from HI to VSS and 20 fF from LO to VDD, HI stayed low
+       after power-up.
+     - serious
+     - The README and datasheet state them.
+     - No bench simulates power-up.

@@ -22,7 +22,7 @@ def drive_data(**changes):
         "drive": {"corner": "slow_3p0V_125C", "vdd": 3.0, "max_capacitance": 0.375, "rout": 1980.0, "ron": 537.0,
                   "vol": 0.155, "load_resistance": 10e3, "rate": 401.2e6, "current": 0.52e-3,
                   "fast": "fast_3p6V_m40C", "fast_current": 0.61e-3},
-        "flop": None, "leakage": [("typ_3p3V_25C", 2.649), ("slow_3p0V_125C", 326.3)],
+        "flop": None, "loads": None, "leakage": [("typ_3p3V_25C", 2.649), ("slow_3p0V_125C", 326.3)],
     }
     data.update(changes)
     return data
@@ -62,6 +62,20 @@ def test_page_of_a_fill_has_no_timing():
 @pytest.mark.parametrize("name", [recipe.name for recipe in catalogue.CELLS])
 def test_every_cell_is_described(name):
     assert datasheet.describe(catalogue.BY_NAME[name])
+
+
+def test_the_tie_page_gives_the_loads_that_hold_it_off():
+    recipe = catalogue.BY_NAME["hvtie"]
+    text = datasheet.page(drive_data(name="hvtie", loads=datasheet.loads(recipe), delays=None, drive=None))
+    section = text.split("\nLoads\n-----\n\n")[1].split("\n\n")[0]
+    assert section.startswith("HI and LO may drive gate inputs and nets whose capacitance is to VSS.")
+    assert "A net on LO with 20 fF to VDD and 50 fF from HI to VSS holds the cell in that state." in section
+    assert text.index("\nLoads\n") < text.index("\nSize\n")
+
+
+@pytest.mark.parametrize("name", [recipe.name for recipe in catalogue.CELLS if recipe.kind != "tie"])
+def test_only_the_tie_has_a_loads_section(name):
+    assert datasheet.loads(catalogue.BY_NAME[name]) is None
 
 
 def test_a_cell_of_no_known_kind_fails():

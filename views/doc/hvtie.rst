@@ -32,6 +32,11 @@ Ports
      -
      -
 
+Loads
+-----
+
+HI and LO may drive gate inputs and nets whose capacitance is to VSS. The n-type device, gated by HI, pulls LO down and the p-type device, gated by LO, pulls HI up, so the two hold each other on. A load that couples LO to VDD more strongly than HI can therefore leave the cell after power-up with HI low, LO high and both devices off, a state that it leaves only through leakage. A net on LO with 20 fF to VDD and 50 fF from HI to VSS holds the cell in that state.
+
 Size
 ----
 

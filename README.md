@@ -24,6 +24,8 @@ An hvinv_N has N fingers of hvinv_1's width, and an hvbuf_N a first stage of abo
 
 hvdfrtp_1 is a master-slave flip-flop of transmission gates. The clock is buffered by two inverters inside the cell, the reset clears both latches through a NAND2 in each, and an output inverter of hvinv_1's size drives Q. Its inner devices are one finger of 0.6 um (n-type) and 1.2 um (p-type), and its inner wires that cross run on Metal2, which its LEF gives as obstructions.
 
+hvtie holds HI at VDD and LO at VSS with two devices that hold each other on. HI and LO may drive gate inputs and nets whose capacitance is to VSS. A net on LO that couples to VDD more strongly than HI can leave the cell after power-up with HI low, LO high and both devices off, a state that it leaves only through leakage. Its datasheet gives such a load.
+
 A flow reads `views/lef/hvsite.lef`, which defines the site `hvsite`, before the cell LEFs. Without it OpenROAD warns that the macros reference an unknown site. The Liberty marks hvtap and the fill cells dont_use and dont_touch, and the fill cells is_filler_cell, as the kit's `sg13g2_stdcell` Liberty marks its own fill, so that synthesis never picks them.
 
 The row template, with every value and the rule that binds it, is described in `doc/template.rst`. The template reads the kit's rule values, the manufacturing grid and the track pitches of its technology LEF, and the drawing takes the GDS layer numbers from the kit's KLayout layer properties by name. The drive figures of the eight drives (max_capacitance, Rout, VOL and rise time, as the sg13g2_io documentation gives them for its pads, and the toggle rate), the sg13g2_io pad pins that a row cell may drive with the smallest drive for each, the drives set beside the kit's own cells, and the balance and duty cycle of hvclkbuf_4 are in `doc/drive.rst`. Each cell has a datasheet of one page in `views/doc`. The drawing path of each cell and the known differences between the kit's rule values and PDKMaster's are listed in `doc/provenance.rst`.

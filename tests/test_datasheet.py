@@ -73,9 +73,8 @@ def test_the_tie_page_gives_the_loads_that_hold_it_off():
     assert text.index("\nLoads\n") < text.index("\nSize\n")
 
 
-@pytest.mark.parametrize("name", [recipe.name for recipe in catalogue.CELLS if recipe.kind != "tie"])
-def test_only_the_tie_has_a_loads_section(name):
-    assert datasheet.loads(catalogue.BY_NAME[name]) is None
+def test_only_the_tie_has_a_loads_section():
+    assert [recipe.name for recipe in catalogue.CELLS if datasheet.loads(recipe) is not None] == ["hvtie"]
 
 
 def test_a_cell_of_no_known_kind_fails():

@@ -137,30 +137,11 @@ def test_driver_input_is_the_inverse_of_d():
 
 
 # OpenSTA against the Liberty tables composed here, at the typical corner
-def segment(index, value):
-    """The two index points that OpenSTA reads for value, the outer two where it lies beyond the index."""
-    k = max(0, min(len(index) - 2, sum(1 for point in index[1:-1] if point <= value)))
-    return k, (value - index[k]) / (index[k + 1] - index[k])
-
-
-def extrapolate(table, first, second):
-    # D's lower end, 1.46 fF, lies below the first load of hvinv_1, so the table is read beyond its index
-    index_1, index_2, rows = table
-    return views.blend(rows, *segment(index_1, first), *segment(index_2, second))
-
-
 def table_at(library, timing, name, variables):
     group = timing.get_groups(name)[0]
     template = views.find(library.get_groups("lu_table_template"), str(group.args[0]), "template")
-    return extrapolate(views.read_table(timing, name),
-                       *(variables[str(template[f"variable_{number}"])] for number in (1, 2)))
-
-
-@pytest.mark.parametrize("value, expected", [(0.5, 2.5), (2.5, 4.5), (-1.0, 1.0), (4.0, 6.0)],
-                         ids=["inside", "second segment", "below", "above"])
-def test_extrapolation_follows_the_outer_segments(value, expected):
-    table = ([0.0, 1.0, 3.0], [0.0, 1.0], [[2.0, 2.0], [3.0, 3.0], [5.0, 5.0]])
-    assert extrapolate(table, value, 0.5) == pytest.approx(expected)
+    return views.extrapolate(views.read_table(timing, name),
+                             *(variables[str(template[f"variable_{number}"])] for number in (1, 2)))
 
 
 def test_opensta_agrees_with_the_liberty_composed(tmp_path):
@@ -178,8 +159,8 @@ def test_opensta_agrees_with_the_liberty_composed(tmp_path):
         span = data[f"{edge}_capacitance_range"]
         assert span, f"D of the committed Liberty has no {edge}_capacitance_range"
         load = span[0]
-        delay = extrapolate(views.read_table(arc, f"cell_{edge}"), drivenhold.SLEW, load)
-        slew = extrapolate(views.read_table(arc, f"{edge}_transition"), drivenhold.SLEW, load)
+        delay = views.extrapolate(views.read_table(arc, f"cell_{edge}"), drivenhold.SLEW, load)
+        slew = views.extrapolate(views.read_table(arc, f"{edge}_transition"), drivenhold.SLEW, load)
         required = table_at(library, hold, f"{edge}_constraint",
                             {"related_pin_transition": drivenhold.SLEW, "constrained_pin_transition": slew})
         expected[edge] = (required - delay) * 1e3

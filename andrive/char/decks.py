@@ -63,7 +63,7 @@ def edge_measures(vdd, first, second):
     return lines
 
 
-def transient(recipe, vdd, slew_expression, load_expression):
+def transient(recipe, vdd, slew_expression, load_expression, step=STEP):
     """Control lines that run one rising and one falling input edge at a slew and a load."""
     return [
         f"let ramp = {slew_expression}/{HIGH - LOW:g}",
@@ -74,11 +74,11 @@ def transient(recipe, vdd, slew_expression, load_expression):
         "let middle = start + ramp + width",
         "let stop = start + 2*ramp + 2*width",
         "let period = 4*ramp + 4*width",
-        f"let beyond = stop + 0.5n + {STEP / 2:g}",
+        f"let beyond = stop + 0.5n + {step / 2:g}",
         "alter cl = $&load",
         f"alter @va[pulse] = [ 0 {vdd:g} $&start $&ramp $&ramp $&width $&period ]",
         "echo \"result until $&beyond\"",
-        f"tran {STEP:g} $&beyond",
+        f"tran {step:g} $&beyond",
     ]
 
 
@@ -143,13 +143,13 @@ def point_loop(pairs):
     ]
 
 
-def points(recipe, corner, netlist, pairs):
+def points(recipe, corner, netlist, pairs, step=STEP):
     """Delay and transition of both output edges at each (slew, load) pair, in ns and pF, with the grid's runs."""
     vdd = corner.vdd
     first, second = output_edges(recipe)
     lines = circuit(recipe, corner, netlist, f"{recipe.name} delay and transition at chosen points at {corner.name}")
     lines += point_loop(pairs)
-    lines += transient(recipe, vdd, "point_slews[k]", "point_loads[k]")
+    lines += transient(recipe, vdd, "point_slews[k]", "point_loads[k]", step)
     lines += edge_measures(vdd, first, second)
     lines += [
         "meas tran v1 find v(y) at=$&middle",
@@ -452,7 +452,7 @@ def flop_circuit(recipe, corner, netlist, title, options=()):
     return lines + [".control", "set num_threads=1"]
 
 
-def clock_run(recipe, vdd, slew_expression, load_expression):
+def clock_run(recipe, vdd, slew_expression, load_expression, step=FLOP_STEP):
     """Control lines of one clock-to-Q run, which leave Q's rise and fall transitions in t1 and t2."""
     clock = roles(recipe)["clock"].lower()
     output = recipe.outputs[0].lower()
@@ -464,11 +464,11 @@ def clock_run(recipe, vdd, slew_expression, load_expression):
         f"let settle = 1n + {flop_settle_ohm(recipe):g}*load",
     ]
     lines += [f"let {name} = {expression(terms)}" for name, terms in times.items()]
-    lines += [f"let beyond = stop + 0.5n + {FLOP_STEP / 2:g}", "alter cl = $&load"]
+    lines += [f"let beyond = stop + 0.5n + {step / 2:g}", "alter cl = $&load"]
     lines += schedule(recipe, vdd, edges)
     lines += [
         "echo \"result until $&beyond\"",
-        f"tran {FLOP_STEP:g} $&beyond",
+        f"tran {step:g} $&beyond",
         f"meas tran d1 trig v({clock}) val={threshold:g} rise=1 targ v({output}) val={threshold:g} rise=1",
         f"meas tran t1 trig v({output}) val={low:g} rise=1 targ v({output}) val={high:g} rise=1",
         f"meas tran d2 trig v({clock}) val={threshold:g} rise=2 targ v({output}) val={threshold:g} fall=1",
@@ -519,12 +519,12 @@ def clock_grid(recipe, corner, netlist):
     return "\n".join(lines) + "\n"
 
 
-def clock_points(recipe, corner, netlist, pairs):
+def clock_points(recipe, corner, netlist, pairs, step=FLOP_STEP):
     """Clock-to-Q delay and transition of both edges at each (slew, load) pair, with the clock grid's runs."""
     output = recipe.outputs[0].lower()
     lines = flop_circuit(recipe, corner, netlist, f"{recipe.name} clock-to-Q at chosen points at {corner.name}")
     lines += point_loop(pairs)
-    lines += clock_run(recipe, corner.vdd, "point_slews[k]", "point_loads[k]")
+    lines += clock_run(recipe, corner.vdd, "point_slews[k]", "point_loads[k]", step)
     lines += [
         f"meas tran v0 find v({output}) at=$&start",
         f"meas tran v1 find v({output}) at=$&middle",

@@ -119,6 +119,21 @@ def interpolate(table, slew, load):
     return blend(rows, i, u, j, v)
 
 
+def segment(index, value):
+    """The step of the index that OpenSTA reads at value, the outer one where value lies beyond the index, and the
+    fraction of that step at which value lies."""
+    if len(index) < 2 or any(first >= second for first, second in zip(index, index[1:])):
+        raise ViewError(f"index {index} is not increasing")
+    k = max(0, min(len(index) - 2, sum(1 for point in index[1:-1] if point <= value)))
+    return k, (value - index[k]) / (index[k + 1] - index[k])
+
+
+def extrapolate(table, slew, load):
+    """The table at slew and load as OpenSTA reads it, which goes on linearly beyond either index."""
+    index_1, index_2, rows = table
+    return blend(rows, *segment(index_1, slew), *segment(index_2, load))
+
+
 def blend(rows, i, u, j, v):
     """The table between rows i and i + 1 and columns j and j + 1, at fractions u and v of each step."""
     return ((1 - u) * (1 - v) * rows[i][j] + u * (1 - v) * rows[i + 1][j]

@@ -104,7 +104,7 @@ After the sign-off, `python -m andrive.char.coverage` prints the coverage line, 
 
 Besides the cells, the configuration lists the corner arrays `hvcorners_CELL` as cells of their own, so that the sign-off runs the kit's DRC and LVS on them. Two row cells are of one edge class when their shapes on every layer within a halo of each side edge are equal, where the halo is the largest rule distance that the template reads. The arrays place every ordered pair of the first cells of the classes corner to corner across a shared rail, and side by side in their bottom and top rows, whose VSS and VDD edges meet no row as the outer edges of a block do, so a cell whose edges equal an earlier cell's is not placed again. `python -m andrive.layout.corners` finds the classes on the built GDS and prints them, and `tests/test_corners.py` requires every cell to equal the first cell of its class within the halo and its row frame above and below its outline. The arrays are split by the lower or left cell of each pair, and where that cell's pairs would hold more transistors than netgen matches in reasonable time, by the upper cell too (`hvcorners_CELL_a`, `_b` and so on), as `doc/template.rst` describes under Corner placement. `make` builds them in `build/corners` with `python -m andrive.layout.corners`.
 
-The configuration holds three benches of our own. The characteriser writes `build/bench/max_transition.sp` from the built slow Liberty, and the bench drives each drive cell at its max_capacitance with a 1.2 ns input at the slow corner. Its rows require the worse output transition to stay within 1.2 ns. The bench `build/bench/clock_balance.sp` drives hvclkbuf_4 at every load of its index with a 0.1 ns input at the typical corner, and its row requires cell_rise and cell_fall to stay within 5 % of their mean. The bench `driven_hold` (`python -m andrive.char.drivenhold`) drives D of the extracted hvdfrtp_1 from the extracted hvinv_1, as in every lane of the fan-out block, with 0.1 ns edges on the driver's input and CLK and 20 fF on Q. At each corner it finds the least time from the clock edge to the driver's input edge at which Q keeps the captured level, by bisection to 0.4 ps with the criterion of `doc/drive.rst`, for both D edges. OpenSTA finds the same time from the committed Liberty of the corner, and the rows require OpenSTA's to lie no more than 2 ps before the transistors'. The `routed` check reads the fan-out block's `6_final.odb` and `6_final.gds`, which `make test` builds before the sign-off. The faults of the specification are planted by the patches in `tests/faults/`, and each must fail the check or test that its `[[fault]]` entry names. A fault's build draws each cell that its patch touches again by the path that the clean build chose for it, so it does not try c4m-flexcell again.
+The configuration holds four benches of our own. The characteriser writes `build/bench/max_transition.sp` from the built slow Liberty, and the bench drives each drive cell at its max_capacitance with a 1.2 ns input at the slow corner. Its rows require the worse output transition to stay within 1.2 ns. The bench `build/bench/clock_balance.sp` drives hvclkbuf_4 at every load of its index with a 0.1 ns input at the typical corner, and its row requires cell_rise and cell_fall to stay within 5 % of their mean. The bench `driven_hold` (`python -m andrive.char.drivenhold`) drives D of the extracted hvdfrtp_1 from the extracted hvinv_1, as in every lane of the fan-out block, with 0.1 ns edges on the driver's input and CLK and 20 fF on Q. At each corner it finds the least time from the clock edge to the driver's input edge at which Q keeps the captured level, by bisection to 0.4 ps with the criterion of `doc/drive.rst`, for both D edges. OpenSTA finds the same time from the committed Liberty of the corner, and the rows require OpenSTA's to lie no more than 2 ps before the transistors'. The bench `hold_load` (`python -m andrive.char.holdload`) loads each drive and the clock-to-Q arc of hvdfrtp_1 with the lower end of D's capacitance ranges, which OpenSTA takes for a driver of D on hold paths, and simulates them on the extracted cells at every point of the transition index up to max_transition, at each corner and with a quarter of the characteriser's time step. It reads each delay and transition table of the committed Liberty at that load as OpenSTA does, which goes on linearly beyond the ends of an index. Its row requires every figure to lie within 2 ps or 5 % of the simulation, and it prints the worst error as a share of the looser bound, over all cells and for each. The `routed` check reads the fan-out block's `6_final.odb` and `6_final.gds`, which `make test` builds before the sign-off. The faults of the specification are planted by the patches in `tests/faults/`, and each must fail the check or test that its `[[fault]]` entry names. A fault's build draws each cell that its patch touches again by the path that the clean build chose for it, so it does not try c4m-flexcell again.
 
 ## CI
 

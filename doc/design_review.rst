@@ -458,3 +458,10 @@ that builds it.
      - serious
      - The README and datasheet state them.
      - No bench simulates power-up.
+   * - 32
+     - The load indices started above D's least capacitance.
+     - OpenSTA read typical cell_fall of hvinv_1 at 1.2 ns and 1.457 fF beyond
+       the index, 8.6 ps slow.
+     - serious
+     - Every index starts at 1 fF.
+     - The bench ``hold_load``.

@@ -25,35 +25,35 @@ The table sets out each drive as the documentation sets out its output pads.
      - Rout at the slow corner
    * - hvinv_1
      - 92
-     - 5 to 190
+     - 1 to 190
      - 7.91 kΩ (3 V / 0.379 mA)
    * - hvinv_2
      - 187
-     - 5 to 380
+     - 1 to 380
      - 3.95 kΩ (3 V / 0.759 mA)
    * - hvinv_4
      - 375
-     - 5 to 750
+     - 1 to 750
      - 1.98 kΩ (3 V / 1.52 mA)
    * - hvinv_8
      - 750
-     - 10 to 1500
+     - 1 to 1500
      - 0.989 kΩ (3 V / 3.03 mA)
    * - hvbuf_2
      - 212
-     - 5 to 420
+     - 1 to 420
      - 3.95 kΩ (3 V / 0.759 mA)
    * - hvbuf_4
      - 421
-     - 5 to 850
+     - 1 to 850
      - 1.98 kΩ (3 V / 1.52 mA)
    * - hvbuf_8
      - 842
-     - 10 to 1700
+     - 1 to 1700
      - 0.989 kΩ (3 V / 3.03 mA)
    * - hvclkbuf_4
      - 420
-     - 5 to 850
+     - 1 to 850
      - 2.18 kΩ (3 V / 1.38 mA)
 
 The kit's output pads, as its typical sg13g2_io Liberty gives them, are read back for comparison only and set no limit of ours.
@@ -568,7 +568,7 @@ Figures at slow_3p0V_125C (3 V).
      - 92 fF
      - ``build/char/runs/search/slow_3p0V_125C/hvinv_1``
    * - load index
-     - 5 to 190 fF
+     - 1 to 190 fF
      - the recipe
    * - Isink
      - 0.379 mA
@@ -618,6 +618,9 @@ Delays at typ_3p3V_25C with an input transition of 0.1 ns, from ``build/char/run
    * - load (fF)
      - cell_rise (ns)
      - cell_fall (ns)
+   * - 1
+     - 0.0402
+     - 0.0331
    * - 5
      - 0.058
      - 0.0504
@@ -690,12 +693,12 @@ Comparisons with a hand calculation or a second simulation.
      - yes
    * - rise capacitance at a 1.2 ns edge and 190 fF against the Liberty's at typ_3p3V_25C
      - 0.007817 pF
-     - 0.007802 pF
+     - 0.007814 pF
      - 1 %
      - yes
    * - fall capacitance at a 1.2 ns edge and 190 fF against the Liberty's at typ_3p3V_25C
      - 0.007817 pF
-     - 0.007798 pF
+     - 0.007803 pF
      - 1 %
      - yes
    * - rise supply energy at 1.8 ns and 70 fF with 2 times the settling against the Liberty's at typ_3p3V_25C
@@ -730,7 +733,7 @@ Figures at slow_3p0V_125C (3 V).
      - 187 fF
      - ``build/char/runs/search/slow_3p0V_125C/hvinv_2``
    * - load index
-     - 5 to 380 fF
+     - 1 to 380 fF
      - the recipe
    * - Isink
      - 0.759 mA
@@ -780,6 +783,9 @@ Delays at typ_3p3V_25C with an input transition of 0.1 ns, from ``build/char/run
    * - load (fF)
      - cell_rise (ns)
      - cell_fall (ns)
+   * - 1
+     - 0.0325
+     - 0.0253
    * - 5
      - 0.0433
      - 0.036
@@ -852,12 +858,12 @@ Comparisons with a hand calculation or a second simulation.
      - yes
    * - rise capacitance at a 1.2 ns edge and 380 fF against the Liberty's at typ_3p3V_25C
      - 0.01446 pF
-     - 0.01444 pF
+     - 0.01442 pF
      - 1 %
      - yes
    * - fall capacitance at a 1.2 ns edge and 380 fF against the Liberty's at typ_3p3V_25C
      - 0.01446 pF
-     - 0.01445 pF
+     - 0.01446 pF
      - 1 %
      - yes
    * - rise supply energy at 1.8 ns and 100 fF with 2 times the settling against the Liberty's at typ_3p3V_25C
@@ -892,7 +898,7 @@ Figures at slow_3p0V_125C (3 V).
      - 375 fF
      - ``build/char/runs/search/slow_3p0V_125C/hvinv_4``
    * - load index
-     - 5 to 750 fF
+     - 1 to 750 fF
      - the recipe
    * - Isink
      - 1.52 mA
@@ -942,6 +948,9 @@ Delays at typ_3p3V_25C with an input transition of 0.1 ns, from ``build/char/run
    * - load (fF)
      - cell_rise (ns)
      - cell_fall (ns)
+   * - 1
+     - 0.0304
+     - 0.0232
    * - 5
      - 0.0365
      - 0.0292
@@ -1017,12 +1026,12 @@ Comparisons with a hand calculation or a second simulation.
      - yes
    * - rise capacitance at a 1.2 ns edge and 750 fF against the Liberty's at typ_3p3V_25C
      - 0.02793 pF
-     - 0.02792 pF
+     - 0.02788 pF
      - 1 %
      - yes
    * - fall capacitance at a 1.2 ns edge and 750 fF against the Liberty's at typ_3p3V_25C
      - 0.02792 pF
-     - 0.02788 pF
+     - 0.02793 pF
      - 1 %
      - yes
    * - rise supply energy at 1.8 ns and 200 fF with 2 times the settling against the Liberty's at typ_3p3V_25C
@@ -1057,7 +1066,7 @@ Figures at slow_3p0V_125C (3 V).
      - 750 fF
      - ``build/char/runs/search/slow_3p0V_125C/hvinv_8``
    * - load index
-     - 10 to 1500 fF
+     - 1 to 1500 fF
      - the recipe
    * - Isink
      - 3.03 mA
@@ -1107,6 +1116,9 @@ Delays at typ_3p3V_25C with an input transition of 0.1 ns, from ``build/char/run
    * - load (fF)
      - cell_rise (ns)
      - cell_fall (ns)
+   * - 1
+     - 0.0293
+     - 0.0222
    * - 10
      - 0.0363
      - 0.029
@@ -1182,12 +1194,12 @@ Comparisons with a hand calculation or a second simulation.
      - yes
    * - rise capacitance at a 1.2 ns edge and 1500 fF against the Liberty's at typ_3p3V_25C
      - 0.05487 pF
-     - 0.05485 pF
+     - 0.05481 pF
      - 1 %
      - yes
    * - fall capacitance at a 1.2 ns edge and 1500 fF against the Liberty's at typ_3p3V_25C
      - 0.05486 pF
-     - 0.05479 pF
+     - 0.05485 pF
      - 1 %
      - yes
    * - rise supply energy at 1.8 ns and 400 fF with 2 times the settling against the Liberty's at typ_3p3V_25C
@@ -1222,7 +1234,7 @@ Figures at slow_3p0V_125C (3 V).
      - 212 fF
      - ``build/char/runs/search/slow_3p0V_125C/hvbuf_2``
    * - load index
-     - 5 to 420 fF
+     - 1 to 420 fF
      - the recipe
    * - Isink
      - 0.759 mA
@@ -1272,6 +1284,9 @@ Delays at typ_3p3V_25C with an input transition of 0.1 ns, from ``build/char/run
    * - load (fF)
      - cell_rise (ns)
      - cell_fall (ns)
+   * - 1
+     - 0.1
+     - 0.109
    * - 5
      - 0.111
      - 0.12
@@ -1344,12 +1359,12 @@ Comparisons with a hand calculation or a second simulation.
      - yes
    * - rise capacitance at a 1.2 ns edge and 420 fF against the Liberty's at typ_3p3V_25C
      - 0.00784 pF
-     - 0.007827 pF
+     - 0.007826 pF
      - 1 %
      - yes
    * - fall capacitance at a 1.2 ns edge and 420 fF against the Liberty's at typ_3p3V_25C
      - 0.00784 pF
-     - 0.007836 pF
+     - 0.007834 pF
      - 1 %
      - yes
    * - rise supply energy at 1.8 ns and 100 fF with 2 times the settling against the Liberty's at typ_3p3V_25C
@@ -1384,7 +1399,7 @@ Figures at slow_3p0V_125C (3 V).
      - 421 fF
      - ``build/char/runs/search/slow_3p0V_125C/hvbuf_4``
    * - load index
-     - 5 to 850 fF
+     - 1 to 850 fF
      - the recipe
    * - Isink
      - 1.52 mA
@@ -1434,6 +1449,9 @@ Delays at typ_3p3V_25C with an input transition of 0.1 ns, from ``build/char/run
    * - load (fF)
      - cell_rise (ns)
      - cell_fall (ns)
+   * - 1
+     - 0.141
+     - 0.153
    * - 5
      - 0.148
      - 0.16
@@ -1511,7 +1529,7 @@ Comparisons with a hand calculation or a second simulation.
      - yes
    * - fall capacitance at a 1.2 ns edge and 850 fF against the Liberty's at typ_3p3V_25C
      - 0.00784 pF
-     - 0.007825 pF
+     - 0.007837 pF
      - 1 %
      - yes
    * - rise supply energy at 1.8 ns and 200 fF with 2 times the settling against the Liberty's at typ_3p3V_25C
@@ -1546,7 +1564,7 @@ Figures at slow_3p0V_125C (3 V).
      - 842 fF
      - ``build/char/runs/search/slow_3p0V_125C/hvbuf_8``
    * - load index
-     - 10 to 1700 fF
+     - 1 to 1700 fF
      - the recipe
    * - Isink
      - 3.03 mA
@@ -1596,6 +1614,9 @@ Delays at typ_3p3V_25C with an input transition of 0.1 ns, from ``build/char/run
    * - load (fF)
      - cell_rise (ns)
      - cell_fall (ns)
+   * - 1
+     - 0.136
+     - 0.148
    * - 10
      - 0.144
      - 0.156
@@ -1673,7 +1694,7 @@ Comparisons with a hand calculation or a second simulation.
      - yes
    * - fall capacitance at a 1.2 ns edge and 1700 fF against the Liberty's at typ_3p3V_25C
      - 0.01458 pF
-     - 0.01455 pF
+     - 0.01457 pF
      - 1 %
      - yes
    * - rise supply energy at 1.8 ns and 400 fF with 2 times the settling against the Liberty's at typ_3p3V_25C
@@ -1708,7 +1729,7 @@ Figures at slow_3p0V_125C (3 V).
      - 420 fF
      - ``build/char/runs/search/slow_3p0V_125C/hvclkbuf_4``
    * - load index
-     - 5 to 850 fF
+     - 1 to 850 fF
      - the recipe
    * - Isink
      - 1.38 mA
@@ -1758,6 +1779,9 @@ Delays at typ_3p3V_25C with an input transition of 0.1 ns, from ``build/char/run
    * - load (fF)
      - cell_rise (ns)
      - cell_fall (ns)
+   * - 1
+     - 0.151
+     - 0.152
    * - 5
      - 0.159
      - 0.16
@@ -1835,7 +1859,7 @@ Comparisons with a hand calculation or a second simulation.
      - yes
    * - fall capacitance at a 1.2 ns edge and 850 fF against the Liberty's at typ_3p3V_25C
      - 0.007504 pF
-     - 0.00749 pF
+     - 0.007502 pF
      - 1 %
      - yes
    * - rise supply energy at 1.8 ns and 200 fF with 2 times the settling against the Liberty's at typ_3p3V_25C

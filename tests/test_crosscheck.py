@@ -110,7 +110,7 @@ def test_typical_record_fills_each_edge(recipe, first, second):
     assert capacitance["rise_capacitance"] == pytest.approx(0.026 / 3.3)
     assert capacitance["fall_capacitance"] == pytest.approx(0.025 / 3.3)
     energy = found["energy"]
-    assert energy["slew"] == 1.8 and energy["load"] == recipe.loads[4]
+    assert energy["slew"] == 1.8 and energy["load"] == recipe.loads[crosscheck.ENERGY_LOAD]
     assert energy[f"{first}_supply_energy"] == pytest.approx(0.9)
     assert energy[f"{second}_supply_energy"] == pytest.approx(0.1)
     assert energy[f"{first}_window"] == pytest.approx(14.9)

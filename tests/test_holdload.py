@@ -249,15 +249,25 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
     assert "which sets SIGNOFF_CORNER" in capsys.readouterr().err
 
 
-def test_bench_without_a_drive_netlist_fails(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(holdload, "EXTRACTED", tmp_path / "extracted")
+def under_signoff(tmp_path, monkeypatch, vdd="3.3"):
     (tmp_path / "header.spice").write_text("* header\n")
     (tmp_path / "hvdfrtp_1.spice").write_text("* hvdfrtp_1\n")
-    for name, value in (("SIGNOFF_CORNER", TYPICAL.name), ("SIGNOFF_VDD", "3.3"),
+    for name, value in (("SIGNOFF_CORNER", TYPICAL.name), ("SIGNOFF_VDD", vdd),
                         ("SIGNOFF_HEADER", tmp_path / "header.spice"), ("SIGNOFF_NETLIST", tmp_path / "hvdfrtp_1.spice"),
                         ("SIGNOFF_DIR", tmp_path)):
         monkeypatch.setenv(name, str(value))
     monkeypatch.chdir(ROOT)
+
+
+def test_bench_at_another_supply_fails(tmp_path, monkeypatch, capsys):
+    under_signoff(tmp_path, monkeypatch, "3.6")
+    assert holdload.main() == 1
+    assert "signoff gives 3.6 V for typ_3p3V_25C" in capsys.readouterr().err
+
+
+def test_bench_without_a_drive_netlist_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(holdload, "EXTRACTED", tmp_path / "extracted")
+    under_signoff(tmp_path, monkeypatch)
     assert holdload.main() == 1
     assert "hvinv_1.spice does not exist" in capsys.readouterr().err
     assert not (tmp_path / holdload.RECORD).exists()
@@ -280,3 +290,29 @@ def test_deck_at_the_first_load_of_the_index_gives_the_built_table(tmp_path):
             # the characteriser's time step is four times the bench's
             assert values[name] == pytest.approx(views.interpolate(table, slew, load), abs=0.001), (slew, name)
         assert abs(values["cell_rise"] - values["cell_fall"]) > 0.002, "the edges must differ for a swap to show"
+
+
+# the committed Liberty
+CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
+
+
+def least_input_capacitance(library):
+    found = []
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            if str(pin["direction"]) != "input":
+                continue
+            found += [float(pin[name]) for name in CAPACITANCES if pin[name] is not None]
+            found += [float(pin[f"{edge}_capacitance_range"][0]) for edge in holdload.EDGES
+                      if pin[f"{edge}_capacitance_range"] is not None]
+    return min(found)
+
+
+@pytest.mark.parametrize("corner", [corner.name for corner in spice.corners(ROOT / spice.LIMITS)])
+def test_every_load_index_starts_at_or_below_the_least_input_capacitance(corner):
+    library = views.parse(ROOT / "views" / "lib" / f"andrive_{corner}.lib")
+    least = least_input_capacitance(library)
+    assert least == min(holdload.lightest(library).values())
+    for recipe, pin in holdload.arcs():
+        for name, (_, loads, _) in midpoint.tables(library, recipe, pin).items():
+            assert loads[0] <= least, f"{recipe.name} {name} starts at {loads[0]:g} pF, above {least:g} pF"

@@ -80,8 +80,9 @@ def test_midpoints_of_an_index_that_does_not_increase_fail():
 def test_check_loads_are_on_the_cell_index():
     for recipe in catalogue.CELLS:
         if recipe.kind == "chain":
-            first, second = midpoint.check_loads(recipe)
-            assert first in recipe.loads and second in recipe.loads and first != second
+            found = midpoint.check_loads(recipe)
+            assert len(found) == len(set(found)) == 3 and set(found) <= set(recipe.loads)
+            assert found[:2] == recipe.loads[:2]
 
 
 # the check on the case Liberty, with ngspice's output written here
@@ -91,11 +92,12 @@ def exact(name, slew, load):
 
 
 # the case Liberty's max_capacitance, 0.1 pF, lies below the centre 0.1183 pF of 0.1 and 0.14 pF
-CENTRES = [(slew, load) for slew in (0.1, 0.7746) for load in (0.007071, 0.01414, 0.02828, 0.05292, 0.08367)]
+CENTRES = [(slew, load) for slew in (0.1, 0.7746)
+           for load in (0.002236, 0.007071, 0.01414, 0.02828, 0.05292, 0.08367)]
 
 
 def pairs():
-    return [(slew, load) for slew in (0.1, 0.7746) for load in (0.005, 0.07)] + CENTRES
+    return [(slew, load) for slew in (0.1, 0.7746) for load in (0.001, 0.005, 0.07)] + CENTRES
 
 
 def log(error=0.0, rows=None):
@@ -196,8 +198,8 @@ def test_check_fails_without_the_liberty(build, monkeypatch, capsys):
 
 
 @pytest.mark.parametrize("old, new", [
-    ('"0.283, 0.296,', '"0.283, 0.2x6,'),
-    ('"0.283, 0.296,', '"0.296,'),
+    ('"0.2726, 0.283,', '"0.2726, 0.2x3,'),
+    ('"0.2726, 0.283,', '"0.283,'),
     ("cell_fall (delay_hvinv_1) {", "cell_fell (delay_hvinv_1) {"),
     ("      max_capacitance : 0.1;\n", ""),
     ("      max_transition : 1.2;\n", ""),
@@ -313,7 +315,7 @@ def test_plan_adds_the_centres_after_the_midpoints():
     library = views.parse(CASES / "andrive_typ_3p3V_25C.lib")
     found = midpoint.tables(library, INVERTER, "A")
     assert midpoint.plan(INVERTER, found, (1.2, 0.1)) == pairs()
-    assert midpoint.plan(INVERTER, found) == pairs()[:4]
+    assert midpoint.plan(INVERTER, found) == pairs()[:6]
 
 
 # the decks and the flop

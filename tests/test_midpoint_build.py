@@ -20,6 +20,12 @@ MISSES = {
         "the interpolation between 0.1 and 0.2 ns, where the index gains no point, is 3.8 ps and 5.9 % faster",
     "hvinv_4-A-slow_3p0V_125C-rise_transition-0.1414-0.005":
         "the interpolation between 0.1 and 0.2 ns, where the index gains no point, is 3.7 ps and 5.7 % faster",
+    "hvinv_8-A-typ_3p3V_25C-rise_transition-0.07071-0.001":
+        "the interpolation between 0.05 and 0.1 ns at 1 fF is 2.04 ps and 6.6 % faster",
+    "hvinv_2-A-slow_3p0V_125C-rise_transition-0.1414-0.002236":
+        "the interpolation between 0.1 and 0.2 ns and between 1 and 5 fF is 3.9 ps and 5.9 % faster",
+    "hvinv_8-A-slow_3p0V_125C-rise_transition-0.03162-0.003162":
+        "the interpolation between 0.02 and 0.05 ns and between 1 and 10 fF is 2.0 ps and 7.3 % slower",
 }
 
 
@@ -78,10 +84,10 @@ def test_record_lists_the_pending_misses():
 
 
 @pytest.mark.parametrize("cell", list(CELLS))
-def test_second_load_lies_within_max_capacitance(cell):
+def test_heaviest_check_load_lies_within_max_capacitance(cell):
     slow = measure.corner_of(measure.SLOW_PROCESS, CORNERS)
     recipe = CELLS[cell]
-    assert midpoint.check_loads(recipe)[1] <= views.max_capacitance(library(slow), recipe)
+    assert midpoint.check_loads(recipe)[-1] <= views.max_capacitance(library(slow), recipe)
 
 
 @pytest.mark.parametrize("corner", [corner.name for corner in CORNERS])

@@ -1,5 +1,4 @@
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -163,20 +162,9 @@ def figures(transistors, opensta):
     return lines
 
 
-def environment():
-    names = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise HoldError(f"the bench runs under signoff, which sets {', '.join(missing)}")
-    return {name: os.environ[name] for name in names}
-
-
 def main():
     try:
-        env = environment()
-        corner = spice.corner(env["SIGNOFF_CORNER"])
-        if not math.isclose(float(env["SIGNOFF_VDD"]), corner.vdd, rel_tol=1e-6):
-            raise HoldError(f"signoff gives {env['SIGNOFF_VDD']} V for {corner.name}, whose supply is {corner.vdd:g} V")
+        env, corner = spice.bench_environment()
         driver = EXTRACTED / f"{DRIVER}.spice"
         if not driver.is_file():
             raise HoldError(f"{driver} does not exist; run signoff extract first")

@@ -1,6 +1,5 @@
 import json
 import math
-import os
 import sys
 from dataclasses import asdict
 from pathlib import Path
@@ -155,20 +154,9 @@ def record(loads, figures):
     }
 
 
-def environment():
-    names = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise LoadError(f"the bench runs under signoff, which sets {', '.join(missing)}")
-    return {name: os.environ[name] for name in names}
-
-
 def main():
     try:
-        env = environment()
-        corner = spice.corner(env["SIGNOFF_CORNER"])
-        if not math.isclose(float(env["SIGNOFF_VDD"]), corner.vdd, rel_tol=1e-6):
-            raise LoadError(f"signoff gives {env['SIGNOFF_VDD']} V for {corner.name}, whose supply is {corner.vdd:g} V")
+        env, corner = spice.bench_environment()
         folder = Path(env["SIGNOFF_DIR"])
         # signoff gives the netlist of the flop, and the drives' are the ones that signoff extract wrote
         loads, figures = check(corner, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],

@@ -34,11 +34,11 @@ def midpoints(index):
 
 
 def check_loads(recipe):
-    """The lightest load of the cell's index and its fourth from the heaviest."""
-    # At the lightest load the output follows the input ramp and the delay bends most with the input transition.
+    """The two lightest loads of the cell's index and its fourth from the heaviest."""
+    # At the light loads the output follows the input ramp and the delay bends most with the input transition.
     # The fourth from the heaviest is the heaviest place of the index whose load lies within max_capacitance in every
     # cell.
-    return recipe.loads[0], recipe.loads[-4]
+    return recipe.loads[0], recipe.loads[1], recipe.loads[-4]
 
 
 @dataclass(frozen=True)

@@ -86,6 +86,19 @@ def corner(name, path=LIMITS):
     raise SpiceError(f"no corner {name} in {path}")
 
 
+def bench_environment():
+    """The variables that signoff sets for a command bench, and the corner that they name."""
+    names = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SpiceError(f"the bench runs under signoff, which sets {', '.join(missing)}")
+    env = {name: os.environ[name] for name in names}
+    found = corner(env["SIGNOFF_CORNER"])
+    if not math.isclose(float(env["SIGNOFF_VDD"]), found.vdd, rel_tol=1e-6):
+        raise SpiceError(f"signoff gives {env['SIGNOFF_VDD']} V for {found.name}, whose supply is {found.vdd:g} V")
+    return env, found
+
+
 def header(title, corner, netlists):
     lines = [f"* {title}", f".lib {MODELS} {corner.section}"]
     lines += [f".include {Path(netlist).resolve()}" for netlist in netlists]

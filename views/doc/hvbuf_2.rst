@@ -81,6 +81,13 @@ cell_rise and cell_fall from the input, with an input transition of 0.1 ns, from
      - slow_3p0V_125C fall (ns)
      - fast_3p6V_m40C rise (ns)
      - fast_3p6V_m40C fall (ns)
+   * - 1
+     - 0.1
+     - 0.109
+     - 0.136
+     - 0.154
+     - 0.081
+     - 0.0856
    * - 5
      - 0.111
      - 0.12

@@ -81,6 +81,13 @@ cell_rise and cell_fall from the input, with an input transition of 0.1 ns, from
      - slow_3p0V_125C fall (ns)
      - fast_3p6V_m40C rise (ns)
      - fast_3p6V_m40C fall (ns)
+   * - 1
+     - 0.141
+     - 0.153
+     - 0.191
+     - 0.222
+     - 0.114
+     - 0.116
    * - 5
      - 0.148
      - 0.16

@@ -19,7 +19,7 @@ Input capacitance is the typ_3p3V_25C Liberty's, at an input transition of 0.1 n
      - max_capacitance (fF)
    * - A
      - input
-     - 14.5
+     - 14.6
      -
    * - X
      - output
@@ -81,6 +81,13 @@ cell_rise and cell_fall from the input, with an input transition of 0.1 ns, from
      - slow_3p0V_125C fall (ns)
      - fast_3p6V_m40C rise (ns)
      - fast_3p6V_m40C fall (ns)
+   * - 1
+     - 0.136
+     - 0.148
+     - 0.183
+     - 0.213
+     - 0.11
+     - 0.113
    * - 10
      - 0.144
      - 0.156

@@ -27,7 +27,7 @@ Input capacitance is the typ_3p3V_25C Liberty's, at an input transition of 0.1 n
      -
    * - RESET_B
      - input
-     - 7.82
+     - 7.85
      -
    * - Q
      - output
@@ -64,6 +64,13 @@ cell_rise and cell_fall from the rising edge of CLK, with an input transition of
      - slow_3p0V_125C fall (ns)
      - fast_3p6V_m40C rise (ns)
      - fast_3p6V_m40C fall (ns)
+   * - 1
+     - 0.463
+     - 0.373
+     - 0.693
+     - 0.561
+     - 0.339
+     - 0.273
    * - 5
      - 0.491
      - 0.401

@@ -19,7 +19,7 @@ Input capacitance is the typ_3p3V_25C Liberty's, at an input transition of 0.1 n
      - max_capacitance (fF)
    * - A
      - input
-     - 7.8
+     - 7.81
      -
    * - Y
      - output
@@ -81,6 +81,13 @@ cell_rise and cell_fall from the input, with an input transition of 0.1 ns, from
      - slow_3p0V_125C fall (ns)
      - fast_3p6V_m40C rise (ns)
      - fast_3p6V_m40C fall (ns)
+   * - 1
+     - 0.0402
+     - 0.0331
+     - 0.0531
+     - 0.0479
+     - 0.0328
+     - 0.0245
    * - 5
      - 0.058
      - 0.0504

@@ -81,6 +81,13 @@ cell_rise and cell_fall from the input, with an input transition of 0.1 ns, from
      - slow_3p0V_125C fall (ns)
      - fast_3p6V_m40C rise (ns)
      - fast_3p6V_m40C fall (ns)
+   * - 1
+     - 0.0325
+     - 0.0253
+     - 0.0419
+     - 0.0378
+     - 0.0271
+     - 0.0182
    * - 5
      - 0.0433
      - 0.036

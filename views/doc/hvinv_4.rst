@@ -81,6 +81,13 @@ cell_rise and cell_fall from the input, with an input transition of 0.1 ns, from
      - slow_3p0V_125C fall (ns)
      - fast_3p6V_m40C rise (ns)
      - fast_3p6V_m40C fall (ns)
+   * - 1
+     - 0.0304
+     - 0.0232
+     - 0.039
+     - 0.0353
+     - 0.0255
+     - 0.0166
    * - 5
      - 0.0365
      - 0.0292

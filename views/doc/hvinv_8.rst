@@ -81,6 +81,13 @@ cell_rise and cell_fall from the input, with an input transition of 0.1 ns, from
      - slow_3p0V_125C fall (ns)
      - fast_3p6V_m40C rise (ns)
      - fast_3p6V_m40C fall (ns)
+   * - 1
+     - 0.0293
+     - 0.0222
+     - 0.0375
+     - 0.0339
+     - 0.0246
+     - 0.0158
    * - 10
      - 0.0363
      - 0.029

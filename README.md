@@ -65,7 +65,7 @@ The cells are characterised by `python -m andrive.char` on the netlists that `si
 | slow_3p0V_125C | ss | 3.0 V | 125 °C | `views/lib/andrive_slow_3p0V_125C.lib` |
 | fast_3p6V_m40C | ff | 3.6 V | −40 °C | `views/lib/andrive_fast_3p6V_m40C.lib` |
 
-The delay, transition and energy tables have an input transition index of 0.02, 0.05, 0.1, 0.2, 0.5, 0.8, 1.2, 1.8 and 2.5 ns and a load index of its own for each cell, of eight points, or of nine in hvinv_4 and hvinv_8. Their light loads lie closer together, because there an inverter's output falls while a slow input still rises, and cell_fall grows less than linearly with the load. Delays are taken from 50 % to 50 % and transitions from 10 % to 90 %, with a straight input ramp. Internal power is the supply energy of each output edge less leakage, and less the load's C·VDD² on the rising edge. Leakage is the mean over the input states of an operating point each, and `doc/drive.rst` gives its resolution. The max_capacitance of each output is the largest load at which the worse output transition at the slow corner, driven by a 1.2 ns input, stays within 0.95 × 1.2 ns, rounded down to 1 fF. The same value stands in all three files. The Verilog specify delays are read from the typical Liberty at an input transition of 0.1 ns and a load of 0.02 pF.
+The delay, transition and energy tables have an input transition index of 0.02, 0.05, 0.1, 0.2, 0.5, 0.8, 1.2, 1.8 and 2.5 ns and a load index of its own for each cell, of nine points, or of ten in hvinv_4 and hvinv_8. Every load index starts at 1 fF, below the least input capacitance of the library, the lower end of D's capacitance ranges, so that OpenSTA reads no table below its first load where a cell drives an input. Their light loads lie closer together, because there an inverter's output falls while a slow input still rises, and cell_fall grows less than linearly with the load. Delays are taken from 50 % to 50 % and transitions from 10 % to 90 %, with a straight input ramp. Internal power is the supply energy of each output edge less leakage, and less the load's C·VDD² on the rising edge. Leakage is the mean over the input states of an operating point each, and `doc/drive.rst` gives its resolution. The max_capacitance of each output is the largest load at which the worse output transition at the slow corner, driven by a 1.2 ns input, stays within 0.95 × 1.2 ns, rounded down to 1 fF. The same value stands in all three files. The Verilog specify delays are read from the typical Liberty at an input transition of 0.1 ns and a load of 0.02 pF.
 
 The flip-flop hvdfrtp_1 is characterised in the same way from CLK to Q and from RESET_B to Q. Its reset-to-Q tables give, at each point, the slower of the two clock levels, which is CLK high at every point of every corner in the build. Its setup, hold, recovery and removal tables have an index of their own, three clock transitions by three data or reset transitions, and are found by bisection inside ngspice, with the pass criterion that `doc/drive.rst` states. The pulse widths of CLK high, CLK low and RESET_B low are min_pulse_width groups of one point at a 0.1 ns transition. An operating point of a flip-flop can settle in either state, so its leakage is the supply current at the end of a transient that sets each state and holds it for 0.1 s, with a check that Q is at the intended level. The capacitance of D is its value with CLK low, where D drives the open master. With CLK high D sees only the closed master's diffusion, and a hold race falls just after the rising clock edge, so D also has a rise_capacitance_range and a fall_capacitance_range from the least to the greatest value over its lone edges in every state. OpenSTA times hold with the lower end and setup with the upper.
 
@@ -73,7 +73,7 @@ Each ngspice run uses the kit's `cornerMOShv.lib` and `.spiceinit`, one thread a
 
 The toggle rate of each drive is the highest frequency of a square input with 0.1 ns edges at which the output, loaded with its max_capacitance at the slow corner, swings by 90 % of VDD in every cycle after the first two. It is found by bisection inside one ngspice run for each drive, after the max_capacitance search whose load it takes, and `doc/drive.rst` sets it against a hand calculation from the slow Liberty and gives the mean VDD current at that rate.
 
-The tables are checked between the points of their indices by `python -m andrive.char.midpoint`, which `make` runs after the characterisation. It simulates each drive, the flip-flop's clock-to-Q arc and its reset-to-Q arc with CLK high, at the geometric midpoint of every pair of neighbouring transition points, at the lightest load of the cell's index and the fourth from the heaviest. Each drive is also simulated at the centre of every cell of its grid, the geometric midpoints of its neighbouring transition points and of its neighbouring loads, where that transition and load lie within the max_transition of its input and the max_capacitance of its output in the Liberty of the corner. It fails where a delay or transition that the built Liberty interpolates there lies more than both 2 ps and 5 % from the simulation, unless `signoff/pending` lists that figure as a miss, and it fails on a simulation output or a table that it cannot read. It prints the worst figure and writes every figure to `build/char/midpoint.json`.
+The tables are checked between the points of their indices by `python -m andrive.char.midpoint`, which `make` runs after the characterisation. It simulates each drive, the flip-flop's clock-to-Q arc and its reset-to-Q arc with CLK high, at the geometric midpoint of every pair of neighbouring transition points, at the two lightest loads of the cell's index and at the fourth from the heaviest. Each drive is also simulated at the centre of every cell of its grid, the geometric midpoints of its neighbouring transition points and of its neighbouring loads, where that transition and load lie within the max_transition of its input and the max_capacitance of its output in the Liberty of the corner. It fails where a delay or transition that the built Liberty interpolates there lies more than both 2 ps and 5 % from the simulation, unless `signoff/pending` lists that figure as a miss, and it fails on a simulation output or a table that it cannot read. It prints the worst figure and writes every figure to `build/char/midpoint.json`.
 
 ## Datasheets
 

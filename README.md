@@ -108,26 +108,26 @@ The configuration holds four benches of our own. The characteriser writes `build
 
 ## CI
 
-`.ci/run` installs what the build uses, runs `make test` and prints `signoff/pending`. Its budget is 60 minutes on a machine of two cores. The table gives the time of each step, as `tools/timed` printed it, in nine runs on clean clones with two cores (`taskset -c`) and an empty HOME. Commit 06d6cce has the packages by stage, commit bb16ce3 adds the corner arrays by edge class, commit 5351ba3 adds the transition index of nine points and the midpoint check, commit a22f12e has the TopMetal1 grid and the block of ten rows of 640 sites, and commit 1721173 adds the toggle rate, the second simulations of capacitance, energy and leakage, and the datasheets. Commit 33d6907 adds the free-edge rows of the corner arrays and the block of eleven rows, and commit 042d6f8, which has neither, was run again on the same machine just after it. Commit ed98a9e adds the bench `driven_hold` and the capacitance ranges of D, and commit 55a1b83 adds the centres of every drive's grid to the midpoint check and a load point each to hvinv_4 and hvinv_8. Each run passed the sign-off.
+`.ci/run` installs what the build uses, runs `make test` and prints `signoff/pending`. Its budget is 60 minutes on a machine of two cores. The table gives the time of each step, as `tools/timed` printed it, in ten runs on clean clones with two cores (`taskset -c`) and an empty HOME. Commit 06d6cce has the packages by stage, commit bb16ce3 adds the corner arrays by edge class, commit 5351ba3 adds the transition index of nine points and the midpoint check, commit a22f12e has the TopMetal1 grid and the block of ten rows of 640 sites, and commit 1721173 adds the toggle rate, the second simulations of capacitance, energy and leakage, and the datasheets. Commit 33d6907 adds the free-edge rows of the corner arrays and the block of eleven rows, and commit 042d6f8, which has neither, was run again on the same machine just after it. Commit ed98a9e adds the bench `driven_hold` and the capacitance ranges of D, commit 55a1b83 adds the centres of every drive's grid to the midpoint check and a load point each to hvinv_4 and hvinv_8, and commit 48eb4b0 adds the bench `hold_load` and a first load of 1 fF to every index. Each run passed the sign-off.
 
-| step | 06d6cce (s) | bb16ce3 (s) | 5351ba3 (s) | a22f12e (s) | 1721173 (s) | 042d6f8 (s) | 33d6907 (s) | ed98a9e (s) | 55a1b83 (s) |
-|---|---|---|---|---|---|---|---|---|---|
-| venv | 89 | 109 | 102 | 103 | 88 | 119 | 136 | 42 | 46 |
-| library | 174 | 175 | 129 | 131 | 132 | 208 | 347 | 76 | 83 |
-| extract | 215 | 69 | 58 | 84 | 68 | 85 | 160 | 45 | 49 |
-| characterisation | 984 | 943 | 1117 | 1379 | 787 | 1094 | 1198 | 485 | 502 |
-| midpoint | | | 154 | 159 | 83 | 123 | 139 | 52 | 111 |
-| datasheets | | | | | 16 | 22 | 27 | 6 | 8 |
-| block | 80 | 69 | 79 | 79 | 62 | 99 | 110 | 35 | 38 |
-| pytest | 300 | 252 | 300 | 298 | 224 | 350 | 504 | 136 | 137 |
-| signoff | 1970 | 982 | 974 | 1053 | 674 | 1085 | 1439 | 556 | 504 |
-| total | 3813 | 2601 | 2913 | 3286 | 2134 | 3187 | 4061 | 1433 | 1478 |
+| step | 06d6cce (s) | bb16ce3 (s) | 5351ba3 (s) | a22f12e (s) | 1721173 (s) | 042d6f8 (s) | 33d6907 (s) | ed98a9e (s) | 55a1b83 (s) | 48eb4b0 (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| venv | 89 | 109 | 102 | 103 | 88 | 119 | 136 | 42 | 46 | 40 |
+| library | 174 | 175 | 129 | 131 | 132 | 208 | 347 | 76 | 83 | 75 |
+| extract | 215 | 69 | 58 | 84 | 68 | 85 | 160 | 45 | 49 | 46 |
+| characterisation | 984 | 943 | 1117 | 1379 | 787 | 1094 | 1198 | 485 | 502 | 506 |
+| midpoint | | | 154 | 159 | 83 | 123 | 139 | 52 | 111 | 158 |
+| datasheets | | | | | 16 | 22 | 27 | 6 | 8 | 7 |
+| block | 80 | 69 | 79 | 79 | 62 | 99 | 110 | 35 | 38 | 40 |
+| pytest | 300 | 252 | 300 | 298 | 224 | 350 | 504 | 136 | 137 | 141 |
+| signoff | 1970 | 982 | 974 | 1053 | 674 | 1085 | 1439 | 556 | 504 | 663 |
+| total | 3813 | 2601 | 2913 | 3286 | 2134 | 3187 | 4061 | 1433 | 1478 | 1676 |
 
 The characterisation is the same code in the runs of 5351ba3 and a22f12e, and its time varies by more than the block's change. A run of commit 2da1f17, with the same block, took 1240 s to characterise. The run of 1721173 took 787 s to characterise although it adds eight toggle-rate searches and sixteen decks of second simulations, which points to a faster machine than in the earlier runs, so its column does not measure the change. Run alone on eight cores after a whole characterisation, with the views written again, the toggle-rate searches took 15 s and the second simulations 13 s.
 
 The sign-off's checks run side by side. With one corner array or more for each row cell, 22 arrays of 71,386 instances, drc ended after 852 s and the six faults after a further 1115 s, three of which draw the cells again and run drc or lvs over every cell and array. With the arrays by edge class, 9 arrays of 22,436 instances, drc ended after 277 s and the faults took 574 s in the run of 5351ba3. With the free-edge rows, 11 arrays of 25,085 instances, drc ended after 354 s and the faults after 888 s in the run of 33d6907, against 309 s and 684 s with the 9 arrays in the run of 042d6f8 on the same machine.
 
-The run of 33d6907 took 4061 s, past the budget of 60 minutes. The same machine characterised 042d6f8, whose simulations are those of 1721173, in 1094 s against 787 s in the earlier run, so it was about 1.4 times slower than then, and 042d6f8 took 3187 s in all. The free-edge rows, the two flexcell cells that now also run the abutment check and the block of eleven rows add 874 s at that speed. Of these the sign-off takes 354 s, the unit tests 154 s, the library 139 s and the extraction 75 s, and the characterisation, whose work did not change, 104 s by the spread between runs. The row `miss:ci-time-two-cores` of `signoff/pending` holds this until the characterisation, the largest step, gets faster. The run of ed98a9e took 1433 s on a machine that characterised the same simulations in 485 s, 2.5 times faster than the run of 33d6907, so its total measures that machine and not the change. In its sign-off, whose checks run side by side, the spec check with the three benches ended after 187 s, and after 51 s in a run of the same commit with six cores. The run of 55a1b83 took 1478 s, of which 502 s characterised. Its midpoint check, which also simulates the centres of every drive's grid, took 111 s against 52 s in the run of ed98a9e.
+The run of 33d6907 took 4061 s, past the budget of 60 minutes. The same machine characterised 042d6f8, whose simulations are those of 1721173, in 1094 s against 787 s in the earlier run, so it was about 1.4 times slower than then, and 042d6f8 took 3187 s in all. The free-edge rows, the two flexcell cells that now also run the abutment check and the block of eleven rows add 874 s at that speed. Of these the sign-off takes 354 s, the unit tests 154 s, the library 139 s and the extraction 75 s, and the characterisation, whose work did not change, 104 s by the spread between runs. The row `miss:ci-time-two-cores` of `signoff/pending` holds this until the characterisation, the largest step, gets faster. The run of ed98a9e took 1433 s on a machine that characterised the same simulations in 485 s, 2.5 times faster than the run of 33d6907, so its total measures that machine and not the change. In its sign-off, whose checks run side by side, the spec check with the three benches ended after 187 s, and after 51 s in a run of the same commit with six cores. The run of 55a1b83 took 1478 s, of which 502 s characterised. Its midpoint check, which also simulates the centres of every drive's grid, took 111 s against 52 s in the run of ed98a9e. The run of 48eb4b0 took 1676 s, of which 506 s characterised. Its midpoint check, which also simulates the second load of every index and the grid cells below it, took 158 s, and in its sign-off the spec check with the four benches ended after 281 s.
 
 The characterisation of `hvdfrtp_1` alone, at three corners on two cores (`taskset -c 0,1`), took 488 s at commit 7fdc2e1, on the transition index of seven points, of which the constraint tables and pulse widths are about a third.
 

@@ -1,6 +1,4 @@
-import json
 import re
-import shutil
 import subprocess
 from pathlib import Path
 

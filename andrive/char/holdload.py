@@ -49,7 +49,7 @@ def lightest(library):
 
 
 def arcs():
-    """Each drive from its input and the flop from its clock, with the tables of each arc's output."""
+    """Each drive from its input and the flop from its clock."""
     found = [(recipe, recipe.inputs[0]) for recipe in measure.timed_cells()]
     found += [(recipe, decks.roles(recipe)["clock"]) for recipe in measure.flop_cells()]
     return found
